@@ -3,7 +3,8 @@
 The kit's cell netlists (``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<VT>.sp``, the extracted .sp and not
 the .cdl) name their FinFETs ``M...`` with a ``W=`` that the BSIM-CMG OSDI model does not take. This
 writes the cells a bench asks for, with every sub-circuit they use, into a file outside the repository
-(``build/kitcells/``), with ``M`` renamed to ``N``, ``W=`` dropped and the layout comments cut. Nothing
+(``build/kitcells/``), with ``M`` renamed to ``N``, ``W=`` dropped, the layout comments cut and the
+wire resistors of the extraction shorted (capacitance only). Nothing
 of the kit is committed.
 
     python3 -m dahchord.kitcells OUT.sp CELL [CELL ...]
@@ -51,13 +52,23 @@ def read_subckts(path):
 
 
 def convert_line(line):
-    """One netlist line made fit for ngspice's OSDI FinFETs: M->N, no W=, no $ layout comments."""
+    """One netlist line made fit for ngspice's OSDI FinFETs: M->N, no W=, no $ layout comments.
+
+    The extraction's wire resistors (a few ohms against sub-femtofarad capacitors) are shorted by a
+    0 V source each: what stays is the capacitance-only extraction of the cell. Their femtosecond
+    time constants otherwise hold ngspice to femtosecond steps, some forty times slower a run.
+    """
     line = re.sub(r"\s\$.*$", "", line)
     if not line.strip() or line.lstrip().startswith("*"):
         return None
     if line[0] in "Mm":
         line = "N" + line[1:]
         line = re.sub(r"\s[Ww]=\S+", "", line)
+    elif line[0] in "Rr":
+        parts = line.split()
+        if len(parts) < 4:
+            raise ValueError(f"garbled resistor line in the kit netlist: {line!r}")
+        line = f"Vshort_{parts[0]} {parts[1]} {parts[2]} 0"
     return line
 
 

@@ -1,0 +1,233 @@
+rx_mic_ab bench: gain, -3 dB bandwidth, output common mode, R8 common-mode scan and codeword classes
+* The MIC (SC0: a = w0, b = w1; op - on = gain*(a - b))
+* is biased by rx_bias and loaded by four rx_sa (trims at the mid code 64, clocked at 2 GHz on four
+* phases through 100 ohm from 20 ps edges, q loaded by INVx2 kit cells). Each input is a receive
+* wire: a 50 ohm source (20 ps edges) into the pad and rx_term (50 ohm*rfac to vtt). A source offset
+* x gives x/kin at the pin; the deck measures kin and scales the sources so the pins carry the wanted
+* levels. Differential input d = a - b at the pins; gain = (op-on)/d.
+* Analyses:
+*   op   R8 scan: every input at vtt-100, vtt, vtt+100 mV with d = +-5 mV: gain, output cm;
+*        every codeword (outer level vo = 100 mV at the pins): gain and output cm, worst gain per
+*        class s2+s4 in {-2, 0, 2}
+*        (the class sets this MIC's input common mode, (s2+s4)/3 of the outer level)
+*   ac   gain and -3 dB bandwidth of (op-on)/d at input common mode vtt and vtt-100 mV
+*   tran 8 GBd codewords, two lead UIs; each UI sampled by the rx_sa of its phase, decision checked
+*        against the sign of d at the sampling instant
+* Figures (one unit each): ab_gain_db, ab_ocm_mv (at vtt); ab_gain_cmlo_db, ab_ocm_cmlo_mv,
+*   ab_gain_cmhi_db, ab_ocm_cmhi_mv (at vtt-100, vtt+100 mV); ab_gain_scan_min_db, ab_ocm_dev_max_mv;
+*   ab_power_uw (the MIC from its own supply, at vtt); ab_class_m2_gain_db, ab_class_0_gain_db,
+*   ab_class_p2_gain_db (worst of each class), ab_class_ocm_dev_max_mv; ab_bw_ghz, ab_bw_cmlo_ghz;
+*   ab_tran_decide_ok (1: every checked UI right), ab_tran_end_ps (the run reached its stop time)
+.include spice/rx_mic_ab.sp
+.include spice/rx_bias.sp
+.include spice/rx_term.sp
+.include spice/pad.sp
+.include spice/rx_sa.sp
+.include build/kitcells/bench.sp
+
+.param kin = {(50 + 50*rfac)/(50*rfac)}
+.param vo = 0.1
+Vdd vdd 0 {vdd}
+Vddm vddm 0 {vdd}
+Vtt vtt 0 {vdd/2}
+
+* --- wires: UI k spans 57.5p + k*125p (20 ps edges); codewords (s0 s1 s2 s3 s4) by UI:
+*   (1,-1,1,1,-1) (1,-1,1,1,-1) (1,1,-1,-1,-1) (-1,1,1,-1,1) (-1,-1,-1,1,1) (1,1,1,1,1) (-1,-1,-1,-1,-1) (1,1,-1,1,1)
+Va sa vtt dc 0 ac +1 pwl(0 {kin*vo*(0)} 37.5p {kin*vo*(0)} 57.5p {kin*vo*(1/3)} 182.5p {kin*vo*(1/3)}
++ 202.5p {kin*vo*(1/3)} 307.5p {kin*vo*(1/3)} 327.5p {kin*vo*(-1/3)} 432.5p {kin*vo*(-1/3)}
++ 452.5p {kin*vo*(1/3)} 557.5p {kin*vo*(1/3)} 577.5p {kin*vo*(-1/3)} 682.5p {kin*vo*(-1/3)}
++ 702.5p {kin*vo*(1)} 807.5p {kin*vo*(1)} 827.5p {kin*vo*(-1)} 932.5p {kin*vo*(-1)}
++ 952.5p {kin*vo*(1/3)})
+Vb sb vtt dc 0 ac -1 pwl(0 {kin*vo*(0)} 37.5p {kin*vo*(0)} 57.5p {kin*vo*(-1/3)}
++ 182.5p {kin*vo*(-1/3)} 202.5p {kin*vo*(-1/3)} 307.5p {kin*vo*(-1/3)} 327.5p {kin*vo*(-1)}
++ 432.5p {kin*vo*(-1)} 452.5p {kin*vo*(1)} 557.5p {kin*vo*(1)} 577.5p {kin*vo*(1/3)}
++ 682.5p {kin*vo*(1/3)} 702.5p {kin*vo*(1/3)} 807.5p {kin*vo*(1/3)} 827.5p {kin*vo*(-1/3)}
++ 932.5p {kin*vo*(-1/3)} 952.5p {kin*vo*(-1/3)})
+Rsa sa a 50
+Rsb sb b 50
+Xpa a vdd 0 pad
+Xpb b vdd 0 pad
+Xta a vtt vdd 0 rx_term
+Xtb b vtt vdd 0 rx_term
+
+* --- bias and the block ------------------------------------------------------------------------------
+Xbias vbn vbp ibd vdd 0 rx_bias
+Xdut a b vbn op on vddm 0 rx_mic_ab
+
+* --- load: four rx_sa on the four 2 GHz phases (rising at mid-UI of UI k = phase k mod 4), code 64 ---
+Vc0 c0 0 pulse(0 {vdd} 95p 20p 20p 230p 500p)
+Vc1 c1 0 pulse(0 {vdd} 220p 20p 20p 230p 500p)
+Vc2 c2 0 pulse(0 {vdd} 345p 20p 20p 230p 500p)
+Vc3 c3 0 pulse(0 {vdd} 470p 20p 20p 230p 500p)
+Rk0 c0 k0 100
+Rk1 c1 k1 100
+Rk2 c2 k2 100
+Rk3 c3 k3 100
+Xs0 op on k0 0 0 0 0 0 0 vdd q0 qb0 vdd 0 rx_sa
+Xs1 op on k1 0 0 0 0 0 0 vdd q1 qb1 vdd 0 rx_sa
+Xs2 op on k2 0 0 0 0 0 0 vdd q2 qb2 vdd 0 rx_sa
+Xs3 op on k3 0 0 0 0 0 0 vdd q3 qb3 vdd 0 rx_sa
+Xq0 0 vdd q0 nq0 INVx2_ASAP7_75t_R
+Xq1 0 vdd q1 nq1 INVx2_ASAP7_75t_R
+Xq2 0 vdd q2 nq2 INVx2_ASAP7_75t_R
+Xq3 0 vdd q3 nq3 INVx2_ASAP7_75t_R
+
+.control
+set noaskquit
+* --- source divider: pin offset = source offset / kin ------------------------------------------------
+alter va dc = 0.1
+op
+let kin = 0.1/(v(a)-v(vtt))
+set kin = "$&kin"
+
+* --- R8 scan over the input common mode (op): d = +5 mV then -5 mV, averaged ----------------------
+set gscan = 1e9
+foreach dcm 0 -0.1 0.1
+  let x = $kin*($dcm + (0.0025))
+  alter va dc = $&x
+  let x = $kin*($dcm + (-0.0025))
+  alter vb dc = $&x
+  op
+  let d = ((1)*v(a) + (-1)*v(b))
+  let g1 = (v(op)-v(on))/d
+  let c1 = (v(op)+v(on))/2
+  let icm = 1000*((v(a) + v(b))/2 - v(vtt))
+  set g1 = "$&g1"
+  set c1 = "$&c1"
+  set icm = "$&icm"
+  if $dcm = 0
+    let pw = 1e6*(-i(vddm))*v(vddm)
+    set pmic = "$&pw"
+  end
+  let x = $kin*($dcm + (-0.0025))
+  alter va dc = $&x
+  let x = $kin*($dcm + (0.0025))
+  alter vb dc = $&x
+  op
+  let d = ((1)*v(a) + (-1)*v(b))
+  let g = ((v(op)-v(on))/d + $g1)/2
+  let cm = 1000*((v(op)+v(on))/2 + $c1)/2
+  let gdb = 20*log10(g)
+  echo "scan: input cm vtt + $icm mV: gain $&g, output cm $&cm mV"
+  if $dcm = 0
+    set ocm0 = "$&cm"
+    echo "ab_gain_db = $&gdb"
+    echo "ab_ocm_mv = $&cm"
+  end
+  if $dcm < 0
+    set ocmlo = "$&cm"
+    echo "ab_gain_cmlo_db = $&gdb"
+    echo "ab_ocm_cmlo_mv = $&cm"
+  end
+  if $dcm > 0
+    set ocmhi = "$&cm"
+    echo "ab_gain_cmhi_db = $&gdb"
+    echo "ab_ocm_cmhi_mv = $&cm"
+  end
+  if g < $gscan
+    set gscan = "$&g"
+  end
+end
+let dlo = abs($ocmlo - $ocm0)
+let dhi = abs($ocmhi - $ocm0)
+let dmax = dlo
+if dhi > dlo
+  let dmax = dhi
+end
+let gdb = 20*log10($gscan)
+echo "ab_gain_scan_min_db = $&gdb"
+echo "ab_ocm_dev_max_mv = $&dmax"
+echo "ab_power_uw = $pmic"
+
+* --- codewords (op): pins at the codeword's wire levels, w = 1/3 [s0+s2+s4, -s0+s2+s4, -2s2+s4,
+*     s1+s3-s4, -s1+s3-s4, -2s3-s4] * vo; only the bits that reach this MIC are swept -----------------
+set gm2 = 1e9
+set gm0 = 1e9
+set gp2 = 1e9
+set cdev = 0
+foreach s0 -1 1
+  foreach s2 -1 1
+    foreach s4 -1 1
+      let x = $kin*0.1*($s0 + $s2 + $s4)/3
+      alter va dc = $&x
+      let x = $kin*0.1*(-1*$s0 + $s2 + $s4)/3
+      alter vb dc = $&x
+      op
+      let g = (v(op)-v(on))/((1)*v(a) + (-1)*v(b))
+      let cm = 1000*(v(op)+v(on))/2
+      let dev = abs(cm - $ocm0)
+      let sc = $s2 + $s4
+      echo "codeword s0 $s0 s2 $s2 s4 $s4: class $&sc, gain $&g, output cm $&cm mV"
+      if dev > $cdev
+        set cdev = "$&dev"
+      end
+      if sc < 0
+        if g < $gm2
+          set gm2 = "$&g"
+        end
+      end
+      if sc = 0
+        if g < $gm0
+          set gm0 = "$&g"
+        end
+      end
+      if sc > 0
+        if g < $gp2
+          set gp2 = "$&g"
+        end
+      end
+    end
+  end
+end
+let x = 20*log10($gm2)
+echo "ab_class_m2_gain_db = $&x"
+let x = 20*log10($gm0)
+echo "ab_class_0_gain_db = $&x"
+let x = 20*log10($gp2)
+echo "ab_class_p2_gain_db = $&x"
+echo "ab_class_ocm_dev_max_mv = $cdev"
+
+* --- ac: gain and -3 dB bandwidth at input common mode vtt and vtt-100 mV ------------------------------
+foreach dcm 0 -0.1
+  let x = $kin*$dcm
+  alter va dc = $&x
+  alter vb dc = $&x
+  ac dec 40 1e8 1e11
+  let h = vdb(op,on) - db(((1)*v(a) + (-1)*v(b)))
+  let h0 = h[0]
+  meas ac f3 when h = 'h0-3' fall=1
+  let f3g = f3/1e9
+  if $dcm = 0
+    echo "ab_bw_ghz = $&f3g"
+  else
+    echo "ab_bw_cmlo_ghz = $&f3g"
+  end
+end
+
+* --- tran at 8 GBd: decisions of the sampler of each UI's phase ---------------------------------------
+alter va dc = 0
+alter vb dc = 0
+tran 1p 1.2n
+* UI k (2..7) is sampled near 120p + 125p*k by phase k mod 4; its q holds until 500 ps later
+set ok = 1
+foreach k 2 3 4 5 6 7
+  let ts = 120p + 125p*$k
+  let tq = ts + 150p
+  let ph = $k % 4
+  set phs = "$&ph"
+  meas tran qv find v(q$phs) at=$&tq
+  meas tran pa find v(a) at=$&ts
+  meas tran pb find v(b) at=$&ts
+  let dd = ((1)*pa + (-1)*pb)
+  let got = qv gt 0.35
+  let w = dd gt 0
+  if got ne w
+    set ok = 0
+  end
+  echo "UI $k: phase $phs, d $&dd V, q $&got, expected $&w"
+end
+echo "ab_tran_decide_ok = $ok"
+let tend = 1e12*time[length(time)-1]
+echo "ab_tran_end_ps = $&tend"
+.endc
+.end

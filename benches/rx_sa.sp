@@ -1,0 +1,169 @@
+rx_sa: clock-to-q at 1, 10 and 100 mV, power, clock-pin load, kickback (design review R5)
+* One rx_sa at 2 GHz, trim code 64 (zero). The input changes sign every cycle, so q toggles on
+* each decision and the latch always starts from the opposite decision (the worst case for any
+* memory): cycles of -10, +1, -1, +1, -10, +10, -10, +100, -100, +100 mV differential.
+* tcq is clk (50 %) rising to q (50 %), both edges of q; each figure is the slower edge:
+*   tcq_1mv_ps, tcq_10mv_ps, tcq_100mv_ps.
+* sequence_ok: every decision of the sequence right and every tcq below 300 ps. The +-1 mV
+*   decisions over the input common mode are benches/rx_sa_cm.sp.
+* power_uw: rx_sa's own supply, averaged over the nine toggling cycles at 2 GHz (the clock pin
+*   is charged by the clock path and counted there: clk_cap_ff is the charge a rising clock edge
+*   draws into the pin, over vdd).
+* kick_dm_mv / kick_cm_mv: the largest differential / common-mode step that the sampler's kickback
+*   puts on its inputs through the 500 ohm source (a MIC output), 1 .. 4.4 ns.
+* Sources: clock from a kit BUFx4 (15 ps edges into it) that also drives the clock pins of four
+* more samplers (gate loads of 6+6 fins each); inputs from PWL sources with 20 ps edges through
+* 500 ohm; q and qb each loaded by a 4+4 fin inverter gate (about the 0.56 fF of a DFFHQNx1 D pin).
+.include spice/rx_sa.sp
+.include build/kitcells/bench.sp
+
+.param vcm=0.45
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vda vdda 0 {vdd}
+Vck ck0 vss pulse(0 {vdd} 32.5p 15p 15p 235p 500p)
+Xck vss vdd ck0 clkb BUFx4_ASAP7_75t_R
+Vckm clkb clk 0                                                     $ the DUT's clock-pin current
+Nck4n ckl clkb vss vss nmos_slvt l=20n nfin=24                        $ four more samplers' clock pins (gates)
+Nck4p ckl clkb vdd vdd pmos_slvt l=20n nfin=24
+* differential input: clock edges at 0.05 + k*0.5 ns; the input changes at 0.3 + k*0.5 ns.
+* The first edge comes early: the operating point leaves the symmetric SR latch on its metastable
+* point, and the transient crawls (30 Newton iterations a step) until an edge decides.
+Vp sp vss pwl(0 'vcm-0.005' 0.29n 'vcm-0.005' 0.31n 'vcm+0.0005' 0.79n 'vcm+0.0005' 0.81n 'vcm-0.0005'
++ 1.29n 'vcm-0.0005' 1.31n 'vcm+0.0005' 1.79n 'vcm+0.0005' 1.81n 'vcm-0.005' 2.29n 'vcm-0.005'
++ 2.31n 'vcm+0.005' 2.79n 'vcm+0.005' 2.81n 'vcm-0.005' 3.29n 'vcm-0.005' 3.31n 'vcm+0.05'
++ 3.79n 'vcm+0.05' 3.81n 'vcm-0.05' 4.29n 'vcm-0.05' 4.31n 'vcm+0.05')
+Vn sn vss pwl(0 'vcm+0.005' 0.29n 'vcm+0.005' 0.31n 'vcm-0.0005' 0.79n 'vcm-0.0005' 0.81n 'vcm+0.0005'
++ 1.29n 'vcm+0.0005' 1.31n 'vcm-0.0005' 1.79n 'vcm-0.0005' 1.81n 'vcm+0.005' 2.29n 'vcm+0.005'
++ 2.31n 'vcm-0.005' 2.79n 'vcm-0.005' 2.81n 'vcm+0.005' 3.29n 'vcm+0.005' 3.31n 'vcm-0.05'
++ 3.79n 'vcm-0.05' 3.81n 'vcm+0.05' 4.29n 'vcm+0.05' 4.31n 'vcm-0.05')
+Rp sp inp {500*rfac}
+Rn sn inn {500*rfac}
+Xsa inp inn clk vss vss vss vss vss vss vdda q qb vdda vss rx_sa
+Nlqn lq q  vss vss nmos_rvt l=20n nfin=4                             $ gate load on q: a DFFHQNx1 D pin
+Nlqp lq q  vdd vdd pmos_rvt l=20n nfin=4
+Nlbn lb qb vss vss nmos_rvt l=20n nfin=4                             $ the same on qb
+Nlbp lb qb vdd vdd pmos_rvt l=20n nfin=4
+
+.control
+save v(clk) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) i(vda) i(vckm) v(vdd)
+tran 1p 5.05n
+let vh = v(vdd)[0]/2
+let vdi = v(inp)-v(inn)-v(sp)+v(sn)
+let vci = (v(inp)+v(inn)-v(sp)-v(sn))/2
+set ok = 1
+meas tran tc2 when v(clk)=vh rise=2
+meas tran tq2 when v(q)=vh rise=1 td=$&tc2
+let tcq2 = tq2 - tc2
+let tend2 = tc2 + 400p
+meas tran qe2 find v(q) at=$&tend2
+if (qe2 lt vh) or (tcq2 gt 300p) or (tcq2 lt 0)
+  set ok = 0
+end
+meas tran tc3 when v(clk)=vh rise=3
+meas tran tq3 when v(q)=vh fall=1 td=$&tc3
+let tcq3 = tq3 - tc3
+let tend3 = tc3 + 400p
+meas tran qe3 find v(q) at=$&tend3
+if (qe3 gt vh) or (tcq3 gt 300p) or (tcq3 lt 0)
+  set ok = 0
+end
+meas tran tc4 when v(clk)=vh rise=4
+meas tran tq4 when v(q)=vh rise=1 td=$&tc4
+let tcq4 = tq4 - tc4
+let tend4 = tc4 + 400p
+meas tran qe4 find v(q) at=$&tend4
+if (qe4 lt vh) or (tcq4 gt 300p) or (tcq4 lt 0)
+  set ok = 0
+end
+meas tran tc5 when v(clk)=vh rise=5
+meas tran tq5 when v(q)=vh fall=1 td=$&tc5
+let tcq5 = tq5 - tc5
+let tend5 = tc5 + 400p
+meas tran qe5 find v(q) at=$&tend5
+if (qe5 gt vh) or (tcq5 gt 300p) or (tcq5 lt 0)
+  set ok = 0
+end
+meas tran tc6 when v(clk)=vh rise=6
+meas tran tq6 when v(q)=vh rise=1 td=$&tc6
+let tcq6 = tq6 - tc6
+let tend6 = tc6 + 400p
+meas tran qe6 find v(q) at=$&tend6
+if (qe6 lt vh) or (tcq6 gt 300p) or (tcq6 lt 0)
+  set ok = 0
+end
+meas tran tc7 when v(clk)=vh rise=7
+meas tran tq7 when v(q)=vh fall=1 td=$&tc7
+let tcq7 = tq7 - tc7
+let tend7 = tc7 + 400p
+meas tran qe7 find v(q) at=$&tend7
+if (qe7 gt vh) or (tcq7 gt 300p) or (tcq7 lt 0)
+  set ok = 0
+end
+meas tran tc8 when v(clk)=vh rise=8
+meas tran tq8 when v(q)=vh rise=1 td=$&tc8
+let tcq8 = tq8 - tc8
+let tend8 = tc8 + 400p
+meas tran qe8 find v(q) at=$&tend8
+if (qe8 lt vh) or (tcq8 gt 300p) or (tcq8 lt 0)
+  set ok = 0
+end
+meas tran tc9 when v(clk)=vh rise=9
+meas tran tq9 when v(q)=vh fall=1 td=$&tc9
+let tcq9 = tq9 - tc9
+let tend9 = tc9 + 400p
+meas tran qe9 find v(q) at=$&tend9
+if (qe9 gt vh) or (tcq9 gt 300p) or (tcq9 lt 0)
+  set ok = 0
+end
+meas tran tc10 when v(clk)=vh rise=10
+meas tran tq10 when v(q)=vh rise=1 td=$&tc10
+let tcq10 = tq10 - tc10
+let tend10 = tc10 + 400p
+meas tran qe10 find v(q) at=$&tend10
+if (qe10 lt vh) or (tcq10 gt 300p) or (tcq10 lt 0)
+  set ok = 0
+end
+let f1 = 1e12*max(max(tcq2, tcq3), tcq4)
+let f10 = 1e12*max(max(tcq5, tcq6), tcq7)
+let f100 = 1e12*max(max(tcq8, tcq9), tcq10)
+let f1min = 1e12*min(min(tcq2, tcq3), tcq4)
+* kickback onto the inputs around the 1 mV edges 3 and 4
+let kd = 0
+let kc = 0
+let ka = tc3 - 20p
+let kb = tc3 + 150p
+meas tran kdmax3 max vdi from=$&ka to=$&kb
+meas tran kdmin3 min vdi from=$&ka to=$&kb
+meas tran kcmax3 max vci from=$&ka to=$&kb
+meas tran kcmin3 min vci from=$&ka to=$&kb
+let kd = max(kd, max(abs(kdmax3), abs(kdmin3)))
+let kc = max(kc, max(abs(kcmax3), abs(kcmin3)))
+let ka = tc4 - 20p
+let kb = tc4 + 150p
+meas tran kdmax4 max vdi from=$&ka to=$&kb
+meas tran kdmin4 min vdi from=$&ka to=$&kb
+meas tran kcmax4 max vci from=$&ka to=$&kb
+meas tran kcmin4 min vci from=$&ka to=$&kb
+let kd = max(kd, max(abs(kdmax4), abs(kdmin4)))
+let kc = max(kc, max(abs(kcmax4), abs(kcmin4)))
+* power of rx_sa's own supply over nine cycles, and the clock pin's charge on edge 6
+meas tran ida avg i(vda) from=0.3n to=4.8n
+let pw = -1e6*ida*v(vdd)[0]
+let qa = tc6 - 60p
+let qb6 = tc6 + 60p
+meas tran qck integ i(vckm) from=$&qa to=$&qb6
+let cck = 1e15*qck/v(vdd)[0]
+let kdmv = 1000*kd
+let kcmv = 1000*kc
+echo "tcq_1mv_ps = $&f1"
+echo "tcq_1mv_min_ps = $&f1min"
+echo "tcq_10mv_ps = $&f10"
+echo "tcq_100mv_ps = $&f100"
+echo "power_uw = $&pw"
+echo "clk_cap_ff = $&cck"
+echo "kick_dm_mv = $&kdmv"
+echo "kick_cm_mv = $&kcmv"
+echo "sequence_ok = $ok"
+.endc
+.end

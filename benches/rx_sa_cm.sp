@@ -1,0 +1,115 @@
+rx_sa_cm: +-1 mV decisions over the input common mode (design review R5)
+* One rx_sa at 2 GHz, trim code 64 (zero), the input sequence of benches/rx_sa.sp cut to its first
+* four cycles: -10, +1, -1, +1 mV, so each 1 mV decision starts from the opposite decision.
+* decide_1mv_ok: the three 1 mV decisions are right at every input common mode from 0.35 to 0.60 V
+*   in 50 mV steps (the range required at tt);
+* cm_ok_min_mv / cm_ok_max_mv: the ends of the widest run of the grid 0.25..0.65 V (50 mV steps)
+*   about 0.45 V where they are all right (a grid end is printed when it still decides right).
+* Sources and loads as in benches/rx_sa.sp.
+.include spice/rx_sa.sp
+.include build/kitcells/bench.sp
+
+.param vcm=0.45
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vda vdda 0 {vdd}
+Vck ck0 vss pulse(0 {vdd} 32.5p 15p 15p 235p 500p)
+Xck vss vdd ck0 clkb BUFx4_ASAP7_75t_R
+Vckm clkb clk 0                                                     $ the DUT's clock-pin current
+Nck4n ckl clkb vss vss nmos_slvt l=20n nfin=24                        $ four more samplers' clock pins (gates)
+Nck4p ckl clkb vdd vdd pmos_slvt l=20n nfin=24
+* differential input: clock edges at 0.05 + k*0.5 ns; the input changes at 0.3 + k*0.5 ns.
+* The first edge comes early: the operating point leaves the symmetric SR latch on its metastable
+* point, and the transient crawls (30 Newton iterations a step) until an edge decides.
+Vp sp vss pwl(0 'vcm-0.005' 0.29n 'vcm-0.005' 0.31n 'vcm+0.0005' 0.79n 'vcm+0.0005' 0.81n 'vcm-0.0005'
++ 1.29n 'vcm-0.0005' 1.31n 'vcm+0.0005' 1.79n 'vcm+0.0005' 1.81n 'vcm-0.005' 2.29n 'vcm-0.005'
++ 2.31n 'vcm+0.005' 2.79n 'vcm+0.005' 2.81n 'vcm-0.005' 3.29n 'vcm-0.005' 3.31n 'vcm+0.05'
++ 3.79n 'vcm+0.05' 3.81n 'vcm-0.05' 4.29n 'vcm-0.05' 4.31n 'vcm+0.05')
+Vn sn vss pwl(0 'vcm+0.005' 0.29n 'vcm+0.005' 0.31n 'vcm-0.0005' 0.79n 'vcm-0.0005' 0.81n 'vcm+0.0005'
++ 1.29n 'vcm+0.0005' 1.31n 'vcm-0.0005' 1.79n 'vcm-0.0005' 1.81n 'vcm+0.005' 2.29n 'vcm+0.005'
++ 2.31n 'vcm-0.005' 2.79n 'vcm-0.005' 2.81n 'vcm+0.005' 3.29n 'vcm+0.005' 3.31n 'vcm-0.05'
++ 3.79n 'vcm-0.05' 3.81n 'vcm+0.05' 4.29n 'vcm+0.05' 4.31n 'vcm-0.05')
+Rp sp inp {500*rfac}
+Rn sn inn {500*rfac}
+Xsa inp inn clk vss vss vss vss vss vss vdda q qb vdda vss rx_sa
+Nlqn lq q  vss vss nmos_rvt l=20n nfin=4                             $ gate load on q: a DFFHQNx1 D pin
+Nlqp lq q  vdd vdd pmos_rvt l=20n nfin=4
+Nlbn lb qb vss vss nmos_rvt l=20n nfin=4                             $ the same on qb
+Nlbp lb qb vdd vdd pmos_rvt l=20n nfin=4
+
+.control
+save v(clk) v(q) v(vdd)
+* +-1 mV decisions over the input common mode: from 0.45 V down, then up, to the first failure
+set cmlo = 0.45
+set cmhi = 0.45
+foreach cm 0.45 0.40 0.35 0.30 0.25
+  alterparam vcm = $cm
+  reset
+  tran 1p 1.8n
+  let vh = v(vdd)[0]/2
+  set cok = 1
+  meas tran tc2 when v(clk)=vh rise=2
+  let te2 = tc2 + 200p
+  meas tran qe2 find v(q) at=$&te2
+  if qe2 lt vh
+    set cok = 0
+  end
+  meas tran tc3 when v(clk)=vh rise=3
+  let te3 = tc3 + 200p
+  meas tran qe3 find v(q) at=$&te3
+  if qe3 gt vh
+    set cok = 0
+  end
+  meas tran tc4 when v(clk)=vh rise=4
+  let te4 = tc4 + 200p
+  meas tran qe4 find v(q) at=$&te4
+  if qe4 lt vh
+    set cok = 0
+  end
+  destroy all
+  if $cok eq 0
+    break
+  end
+  set cmlo = $cm
+end
+foreach cm 0.50 0.55 0.60 0.65
+  alterparam vcm = $cm
+  reset
+  tran 1p 1.8n
+  let vh = v(vdd)[0]/2
+  set cok = 1
+  meas tran tc2 when v(clk)=vh rise=2
+  let te2 = tc2 + 200p
+  meas tran qe2 find v(q) at=$&te2
+  if qe2 lt vh
+    set cok = 0
+  end
+  meas tran tc3 when v(clk)=vh rise=3
+  let te3 = tc3 + 200p
+  meas tran qe3 find v(q) at=$&te3
+  if qe3 gt vh
+    set cok = 0
+  end
+  meas tran tc4 when v(clk)=vh rise=4
+  let te4 = tc4 + 200p
+  meas tran qe4 find v(q) at=$&te4
+  if qe4 lt vh
+    set cok = 0
+  end
+  destroy all
+  if $cok eq 0
+    break
+  end
+  set cmhi = $cm
+end
+let cmlomv = 1000*$cmlo
+let cmhimv = 1000*$cmhi
+set dok = 0
+if ($cmlo le 0.35) and ($cmhi ge 0.6)
+  set dok = 1
+end
+echo "cm_ok_min_mv = $&cmlomv"
+echo "cm_ok_max_mv = $&cmhimv"
+echo "decide_1mv_ok = $dok"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Bench commands of the sign-off configuration (blocks, lane) and their ngspice runner."""

@@ -1,0 +1,252 @@
+"""Blocks command bench (bench `blocks` of signoff/lane.toml): leaf-block figures at one corner.
+
+It runs the row decks of the leaf blocks through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+each in its own folder under $SIGNOFF_DIR, and computes the row figures from the data each deck writes
+with the tested measurements of dahchord.measure:
+
+    rl_min_db, rl_wK_min_db                 receive return loss, DC..4 GHz, pad + termination + MIC gates
+    dl_range_ps, dl_step_max_ps, dl_step_min_ps   delay line over codes 0..63
+    drv_z_untrimmed_min_ohm, drv_z_untrimmed_max_ohm  driver impedance at the untrimmed code, every level
+    drv_z_code0_max_ohm, drv_z_code63_min_ohm        the ends of the trim range (R10)
+
+Calibration (tx_cal), the fitted model and the logic's training are not built yet: their rows
+(drv_z_min/max after calibration, inner_levels, model_hmargin_ui, train_word_clocks) stay on the pending
+list and are not printed here. All figures come from transistor netlists (schematic, estimated wire loads).
+"""
+import os
+import re
+import sys
+
+import numpy as np
+from concurrent.futures import ThreadPoolExecutor
+
+from dahchord import kitcells, measure
+from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+
+F_RL_MAX_HZ = 4e9
+N_CODES = 64
+UNTRIMMED_CODE = 32
+LEVELS = ["p1", "p13", "m13", "m1"]  # +1, +1/3, -1/3, -1
+
+
+def fail(msg):
+    print(f"blocks: FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def bench_body(path, kit_path):
+    """The lines of a bench deck to run under the corner's header and netlist.
+
+    The title line goes (the composed deck has its own), `.include spice/<cell>.sp` goes (the cells come
+    from $SIGNOFF_NETLIST), the run-time kit-cell copy is named by its path in the run folder, and
+    other relative includes are made absolute.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"missing bench deck {path}")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    if not lines:
+        raise SimulationError(f"empty bench deck {path}")
+    body, kit = [], set()
+    for line in lines[1:]:
+        m = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if m:
+            inc = m.group(1)
+            if re.match(r"^spice/[^/]+\.sp$", inc):
+                continue
+            if inc.startswith("build/kitcells/"):
+                line = f".include {kit_path}"
+            elif not os.path.isabs(inc):
+                if not os.path.isfile(inc):
+                    raise SimulationError(f"{path} includes a missing file {inc}")
+                line = f".include {os.path.abspath(inc)}"
+        kit.update(re.findall(r"\b\w+_ASAP7_75t_(?:R|L|SL)\b", line))
+        body.append(line)
+    return body, sorted(kit)
+
+
+def run_bench(env, deck_path, outputs):
+    """Run a bench deck at the corner in its own folder; return the folder."""
+    name = os.path.splitext(os.path.basename(deck_path))[0]
+    run_dir = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(run_dir, exist_ok=True)
+    kit_path = os.path.join(run_dir, "kitcells.sp")
+    body, kit = bench_body(deck_path, kit_path)
+    if kit:
+        kitcells.write_cells(kit_path, kit)
+    deck = [f"{name} at corner {env['SIGNOFF_CORNER']} (blocks bench)",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}"] + body
+    run_deck(run_dir, name, "\n".join(deck) + "\n", outputs=outputs)
+    return run_dir
+
+
+INTEGRATION_METHODS = ("trap", "gear")
+DL_WORKERS = 2            # ngspice runs side by side for the delay line's 64 codes
+
+
+def ck_dly_deck(body, code, method):
+    """benches/ck_dly.sp's circuit at one code: its .param code and .option lines replaced, its own
+    .control loop left out; the run writes v(i), v(o) for the delay measurement."""
+    out = []
+    for line in body:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            break
+        if low.startswith(".param code"):
+            line = f".param code={code}"
+        elif low.startswith(".option"):
+            line = ".option rshunt=1e10 method=gear maxord=2" if method == "gear" else ".option rshunt=1e10"
+        elif low.startswith(".save"):
+            continue
+        out.append(line)
+    if not any(l.startswith(".param code=") for l in out):
+        raise SimulationError("benches/ck_dly.sp has no '.param code' line")
+    tran = [l for l in out if l.strip().lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise SimulationError("benches/ck_dly.sp must hold one .tran line")
+    tstop = spice_number(tran[0].split()[2])
+    out += [".control", "run", "wrdata ck_dly_code.txt v(i) v(o)",
+            "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]
+    return out, tstop
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (f p n u m k meg g), in SI units."""
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def edge_delays(t, vi, vo, vth, n_edge=3):
+    """Delay from the n-th rising (falling) crossing of vi through vth to that of vo (s):
+    (rise delay, fall delay). The third edge is the line's steady state."""
+    from dahchord.benches.lane import rising_edges
+    out = []
+    for sign in (1, -1):
+        ei = rising_edges(t, sign * vi, sign * vth, 0.0)
+        eo = rising_edges(t, sign * vo, sign * vth, 0.0)
+        if len(ei) < n_edge or len(eo) < n_edge:
+            raise SimulationError(f"fewer than {n_edge} edges at the delay line's input or output")
+        d = eo[n_edge - 1] - ei[n_edge - 1]
+        if d <= 0:
+            raise SimulationError("the delay line's output edge comes before its input edge")
+        out.append(float(d))
+    return tuple(out)
+
+
+def run_ck_dly_code(env, body, kit, code, vdd):
+    """Rise and fall delay (s) at one code; a run that stops early is tried with the other method."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"code{code:02d}")
+    os.makedirs(run_dir, exist_ok=True)
+    kit_path = os.path.join(run_dir, "kitcells.sp")
+    if kit:
+        kitcells.write_cells(kit_path, kit)
+    last = None
+    for method in INTEGRATION_METHODS:
+        lines, tstop = ck_dly_deck(body, code, method)
+        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
+        deck = [f"ck_dly code {code} at corner {env['SIGNOFF_CORNER']} ({method})",
+                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+        try:
+            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_code.txt"], tstop=tstop)
+        except SimulationError as exc:
+            last = exc
+            continue
+        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_code.txt"), 2)
+        return edge_delays(t, vi, vo, vdd / 2)
+    raise SimulationError(f"delay line at code {code}: {last}")
+
+
+def run_ck_dly(env):
+    """Rise and fall delays (s) of the delay line at codes 0..63: the circuit of benches/ck_dly.sp,
+    one run a code (its own .control loop is the design bench's), delays measured here."""
+    body, kit = bench_body("benches/ck_dly.sp", "build/kitcells/bench.sp")
+    vdd = float(env["SIGNOFF_VDD"])
+    with ThreadPoolExecutor(max_workers=DL_WORKERS) as pool:
+        res = list(pool.map(lambda c: run_ck_dly_code(env, body, kit, c, vdd), range(N_CODES)))
+    return {"rise": np.array([r[0] for r in res]), "fall": np.array([r[1] for r in res])}
+
+
+def delay_line_figures(dl):
+    """Range, largest and smallest step of the delay line, the worse of its rise and fall delays."""
+    rise, fall = measure.delay_steps(dl["rise"]), measure.delay_steps(dl["fall"])
+    return {"range": min(rise["range"], fall["range"]),
+            "step_max": max(rise["step_max"], fall["step_max"]),
+            "step_min": min(rise["step_min"], fall["step_min"])}
+
+
+def return_loss(env):
+    """Worst return loss of each receive wire, DC..4 GHz, from benches/rx_rl.sp (raw data rx_rl.txt)."""
+    folder = run_bench(env, "benches/rx_rl.sp", ["rx_rl.txt"])
+    return read_rl(os.path.join(folder, "rx_rl.txt"))
+
+
+def read_rl(path):
+    """rx_rl.txt (ngspice wrdata, one frequency column): Re and Im of each wire's input impedance (ohm);
+    the worst return loss of each wire from DC to 4 GHz."""
+    f, *cols = measure.read_wrdata(path, 12)
+    sel = f <= F_RL_MAX_HZ * (1 + 1e-9)
+    if sel.sum() < 10 or f[sel].max() < F_RL_MAX_HZ * 0.999:
+        raise SimulationError(f"{path}: the sweep does not reach 4 GHz with 10 points")
+    out = []
+    for w in range(6):
+        z = cols[2 * w][sel] + 1j * cols[2 * w + 1][sel]
+        out.append(float(np.min(measure.return_loss_db(z, 50.0))))
+    return out
+
+
+def driver_impedance(env):
+    """Driver impedance of every level at codes 0, 32 and 63 from benches/tx_sst_z.sp (tx_sst_z.txt)."""
+    folder = run_bench(env, "benches/tx_sst_z.sp", ["tx_sst_z.txt"])
+    return read_z(os.path.join(folder, "tx_sst_z.txt"))
+
+
+LEVEL_CODE = {3: "p1", 1: "p13", -1: "m13", -3: "m1"}   # tx_sst_z.txt's zl column
+
+
+def read_z(path):
+    """tx_sst_z.txt (ngspice wrdata, index column, then zc zl zz zv zp): Z (ohm, -dV/dI of two pad
+    operating points 40 mV apart, taken in the deck) per (code, level) of part 1 (codes 0, 32, 63)."""
+    idx, zc, zl, zz, zv, zp = measure.read_wrdata(path, 5)
+    z = {}
+    for c, l, v, part in zip(zc, zl, zz, zp):
+        if int(round(part)) != 1:
+            continue
+        lvl = LEVEL_CODE.get(int(round(l)))
+        if lvl is None or not np.isfinite(v) or v <= 0:
+            raise SimulationError(f"{path}: garbled row code {c} level {l} Z {v}")
+        z[(int(round(c)), lvl)] = float(v)
+    for code in (0, UNTRIMMED_CODE, 63):
+        for lvl in LEVELS:
+            if (code, lvl) not in z:
+                raise SimulationError(f"{path}: no impedance at code {code}, level {lvl}")
+    return z
+
+
+def main():
+    try:
+        env = corner_env()
+        rl = return_loss(env)
+        steps = delay_line_figures(run_ck_dly(env))
+        z = driver_impedance(env)
+    except (SimulationError, ValueError, OSError) as exc:
+        fail(str(exc))
+    for w, v in enumerate(rl):
+        print(f"rl_w{w}_min_db = {v:.2f}")
+    print(f"rl_min_db = {min(rl):.2f}")
+    print(f"dl_range_ps = {steps['range'] * 1e12:.2f}")
+    print(f"dl_step_max_ps = {steps['step_max'] * 1e12:.3f}")
+    print(f"dl_step_min_ps = {steps['step_min'] * 1e12:.3f}")
+    zu = [z[(UNTRIMMED_CODE, l)] for l in LEVELS]
+    print(f"drv_z_untrimmed_min_ohm = {min(zu):.2f}")
+    print(f"drv_z_untrimmed_max_ohm = {max(zu):.2f}")
+    print(f"drv_z_code0_max_ohm = {max(z[(0, l)] for l in LEVELS):.2f}")
+    print(f"drv_z_code63_min_ohm = {min(z[(63, l)] for l in LEVELS):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

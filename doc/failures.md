@@ -1,0 +1,257 @@
+# Design failures: cause and fix
+
+Each entry is a design that did not work when it was simulated, with its cause and the fix taken. The
+run that showed it is named (deck and corner); all are schematic (transistor) runs unless said.
+
+## Lane and its bench commands
+
+- **The whole lane's operating point does not converge** (gmin, source stepping and the transient
+  operating point all fail; trouble at a kit phase buffer, later at the driver's pad node), while the
+  receive side alone and one transmit wire alone do converge. Cause: hundreds of bistable nodes (mux
+  latches, sampler SR latches, the divider) whose DC solution the stepping methods cannot reach together.
+  Fix: the lane starts from 0 V (`uic`) with its supplies ramped over 100 ps, and the slow receive nodes
+  (rx_bias and its decoupling, the MICs, ck_rx's self-biased inverters) start from an operating point of
+  the receive side alone at the same corner (`.ic`), so no lead-in is spent on bias start-up.
+- **Kit cells from the extracted netlist held ngspice to femtosecond steps** (a 1 ns run of one
+  transmit wire did not finish in 5 minutes; the lane's first runs stalled at the phase buffers). Cause:
+  the extraction's wire resistors (a few ohms) against sub-femtofarad capacitors. Fix: the run-time copy
+  of each kit cell shorts those resistors and keeps the capacitors (capacitance-only extraction); the
+  same 1 ns run then took 45 s. The phases and data come through kit inverters (INVx13, INVx2), which
+  ran faster than the kit buffers at every corner tried.
+- **Lane cost**: about 53 ms per Newton iteration for some 5,400 BSIM-CMG devices and 4 to 5
+  iterations a time point (2.25 ns of lane in 167 s at tt with a 4 ps largest step, 474 s with 1 ps).
+  The lane is therefore about eight times over the architecture's 8 CPU-minutes a corner; the biggest
+  shares are the sixteen muxes (130 devices each) and the eight drivers (162 each). Not fixed yet.
+- **Clock path against the real bias**: ck_rx's tail (nmos_lvt) and ck_dly's footers were sized against a
+  bench bias of about 9 uA per fin, while rx_bias gives its gate voltages for nmos_slvt at 3.0 uA per
+  fin: in the first lane the clock receiver's output never passed 0.23 V and no sampler clock ran.
+  Fix: ck_rx's tail is 40 fins of nmos_slvt and ck_dly's headers, footers and mirror are 24 fins, and
+  the clock benches are biased by rx_bias itself.
+- **Random 'timestep too small' stops** in the delay-line bench (at rx_bias's divider node) and in the
+  lane (at the reset buffer), at codes or instants that change with the integration method. Fix, in
+  the bench commands: a run that stops early is run again with the other integration method (gear or
+  trapezoidal); figures come only from runs that reached their stop time.
+
+## Device tables
+
+### Device tables: sweep columns not found after a good run
+- Cause: ngspice writes every vector name in lower case in its wrdata header (`v(a1_invx1_asap7_75t_r_1_w0)`),
+  so the reader's look-up by the netlist's mixed-case node name failed with a KeyError after the
+  transient had run.
+- Fix: node names are lower-cased before the look-up; a missing column now stops the run with a message
+  naming the file and the column (tested with a garbled and a short data file).
+
+### Device tables: inverter delay bench too slow for `make tables`
+- Cause: a 0.25 ps maximum step over 500 ps with 294 inverters (the kit cell carries its extracted RC)
+  took about 60 s a corner, three minutes for the three corners with nothing else.
+- Fix: maximum step 0.5 ps; the truncation-error control still refines around the edges. At tt every
+  delay is within 0.019 ps (0.8 %) of the 0.25 ps run, the largest being inv_slvt_2_2 FO1 rise (2.200 ps
+  -> 2.218 ps); a 1 ps step was tried and rejected (0.066 ps, 3 % on the same FO1 rise). All three
+  corners now take under two minutes.
+
+### Device tables: "at VGS = vdd" row is in triode at VDS = vdd/2
+- Cause: not a fault of the sweep but a trap for readers: with |VDS| = vdd/2, every device except
+  nmos_rvt has Vdsat above VDS at full gate drive, so its gm/gds (1.2..2.0) and fT are triode values.
+- Fix: the summary prints Vdsat beside every point and marks the row "(triode: VDS < Vdsat)"; the
+  saturated values at full drive are the `@vdd` columns (|VDS| = vdd).
+
+## Channel model
+
+### Channel ladder: 16 sections delayed the pulse edges
+- Failure: the first RLGC ladder of channel/chan8.sp (16 sections of 1.5 mm, loss in every section,
+  2661 elements) matched the Network's S21 within 0.47 dB to 12 GHz, but its 125 ps pulse (15 ps
+  edges) crossed 50 % 4.2 ps after the Network's IFFT and differed by up to 14 % of the peak; its FEXT
+  rang at about 35 GHz.
+- Cause: a lumped L-C ladder's group delay rises towards its cut-off f_c = N / (pi t_d) (38 GHz for
+  16 sections of a 133 ps line): at 15 GHz the delay is already about 8 % long, so fast edges arrive late
+  and the ladder rings at its cut-off.
+- Fix: 32 sections (cut-off 77 GHz), with the loss networks lumped every 4 sections to keep the node
+  count: 2373 elements, pulse crossing 1.5 ps late, largest difference 5.5 % of the peak, through S21
+  within 0.37 dB and 2 degrees to 12 GHz (tests/test_channel.py).
+
+### Channel ladder: loss lumped every 8 sections resonated
+- Failure: 32 sections with R_dc, skin and dielectric branches lumped every 8 sections (1893 elements)
+  was 1.5 dB off the Network's S21 at 12 GHz and 0.56 dB at 8 GHz.
+- Cause: the lumped loss networks, 6 mm apart, form a periodic structure that is a large part of a
+  wavelength (15 mm at 12 GHz in e_eff 2.75); the series skin impedance lumped in one place also
+  reflects.
+- Fix: loss every 4 sections (3 mm): 0.23 dB to 8 GHz, 0.37 dB to 12 GHz.
+
+### Channel model: coupled-microstrip equations past their range
+- Failure: Kirschning-Jansen even/odd-mode equations at third and fourth neighbours (g = s/h of 17 and
+  23, outside the published 0.01..10) gave a capacitive coupling that no longer fell with distance
+  (0.10 % then 0.07 %), a floor of the fit, not physics.
+- Cause: the closed forms are curve fits valid to g = 10.
+- Fix: neighbours and second neighbours only (g = 3.6 and 10.6, the second a stated small extrapolation);
+  pairs with g > 16 uncoupled.
+
+### Ladder transient cost without KLU
+- Failure: the 2373-element ladder alone took 60 s of CPU for a 20 ns transient at a 1 ps largest step
+  with ngspice's default sparse solver.
+- Cause: about 1200 nodes and 1100 inductor branches, factored at every step.
+- Fix: `.options klu` in the deck: 15.6 s for the same run (ngspice 45). The lane deck should set it.
+
+## Transmitter (tx_mux4, tx_sst)
+
+- **tx_sst step above 2 % at code 0.** With an always-on base slice of 51.5 LSB, the first step read
+  2.003 % at tt (benches/tx_sst_z.sp): the 1-LSB slices (1 fin in leg B) carry a larger switch share
+  than the rest and come out a little above one LSB. Fix: base slice 52 LSB (step 1/52 = 1.92 % nominal,
+  1.96 % measured at tt, 1.97 % at ss), span still 2.22x.
+- **Z steps read noisy at the default tolerances.** Z = -dV/dI from two operating points 40 mV apart;
+  at reltol = 1e-3 the step between codes 9 and 10 read 2.00 % against 1.7 % on either side. Fix:
+  `.option reltol=1e-5 vntol=1e-7` in the impedance deck (abstol = 1e-15 made the operating point fail).
+- **Every DC solve needs gmin stepping.** The OSDI BSIM-CMG FinFETs do not converge by plain Newton from
+  zero (even one inverter), so each code and level costs ~1 s: 140 solves took 100..144 s a corner.
+  Fix: the impedance deck solves 12 points (codes 0/32/63 at four levels) and the carry codes
+  0 1 2 3 4 7 8 15 16 31 32 62 63 at +1 and -1 (each carry type at its lowest conductance, where its
+  step is largest; the slices add in parallel, so that covers monotonicity): 38 solves, ~40 s.
+- **MOS-capacitor dummy loads made the matrix singular.** A FinFET with drain, source and bulk on one
+  rail (dummy gate load on ck90/ck270 in tx_mux4, on b in tx_sst) leaves its inner drain node without a
+  conductance: "singular matrix ... nn_dk90#di". Fix: dummy inverters whose outputs load only themselves.
+- **Operating point of kit cells with latches and the driver failed** (gmin and source stepping and the
+  transient op all failed) in the tx_sst and tx_wire decks and, with the kit DFFs, in the mux deck.
+  Cause: many bistable nodes (kit flip-flops, mux latches) and stiff extracted RC in the kit cells.
+  Fix: clock sources start in a consistent phase state (ck180, ck270 as inverted pulses) and
+  `.option rshunt=1e9` (0.7 nA per node at vdd) in the decks that need it.
+- **Kit DFF launch flops made the mux bench take 4.6 min**, and it stopped ("timestep too small" inside
+  a BUFx4) at a 5 ps step limit. Fix: the RTL launch is modelled by kit INVx2 cells from PWL sources
+  timed after ck0 (allowed: kit buffers from PWL sources), 2 ps step limit: 29 s at tt.
+- **Mux windows alternated 123.8 / 126.3 ps** (skew 1.4 ps) with dummy loads equal in fins to the missing
+  latch clock load on ck90/ck270: a dummy inverter's output swings against its gate, so a dummy fin loads
+  more than a latch's clock fin and those phases arrived 1.3 ps late. Fix: 17 dummy fins for 24 missing:
+  windows 124.6..125.5 ps (skew 0.46 ps at tt).
+- **Mux duty distortion 6.2 ps** (high pulses 130 ps, low 118 ps) with p = n in the branch 3-stacks and
+  kit BUFx4 phases: a pmos 3-stack is slower than an nmos one, so q rose early and fell late. pmos 6 fins
+  against nmos 4 gave 1.4 ps (tt) but 5.2 ps at ss; pmos 7 then read -5 ps once the phases came from
+  kit INVx4 cells (slower phase edges: the stack's turn-on point on each edge moves), although the
+  phase pair itself (ck0 rising against ck180 falling) is within 0.3 ps. The duty depends on the phase
+  edge rate as much as on the stack ratio. Fix: pmos 5 against nmos 4 with the INVx4 phases:
+  1.6 / 0.7 / 2.0 ps at tt / ss / ff; the clock path that feeds the muxes should give edges like these.
+- **Bench bug: error counts started at 0, 1, 2.** ngspice's `vector(3)` is 0 1 2, not zeros, so the R6
+  deck reported 3 errors where every UI matched. Fix: `0*vector(3)`. Also `>` in a `let` is read as a
+  redirection in ngspice's control language: use `gt`, `eq`, `ne`.
+- **tx_sst bench crawled at ff** (0.2 ns not done in 5 min): a kit BUFx4 from the extracted kit
+  netlist, even with a constant input, takes ~3 time points per ps at ff, 0 C under trapezoidal
+  integration (its parasitic network has sub-femtosecond RC nodes), and with rshunt the whole deck
+  slowed further. Fix: the driver bench feeds a and b from 20 ps PWL sources through 100 ohm (a real
+  source impedance; no kit cell, no rshunt): 30 s at ff. Benches that must keep kit cells (the mux
+  phases, R6) run at ff in about 80 s.
+- **Mux bench crawled at ff after a sizing change** (200 ps of transient not done in 100 s; the same
+  deck had taken 36 s before the branch pmos went from 6 to 7 fins). Bisection: the DUT alone with
+  resistor-fed clocks runs 200 ps in 0.8 s; kit INVx2 data cells are harmless; the kit BUFx4 phase
+  buffers alone take ~3 time points per ps, and with the INVx2 cells the deck stalls. Cause: the
+  extracted BUFx4 netlist is numerically stiff at ff, 0 C (see the driver bench note above), and a small
+  change tips it over. Fix: the phases come through kit INVx4 cells from inverted pulse sources: 200 ps
+  in 119 time points; the mux and R6 benches use INVx4 for the phases.
+
+## Receive front end (rx_bias, MICs)
+
+- MIC as a pseudo-differential pair (sources at vss) with a mirrored common-mode replica: the output
+  common mode fell 130 mV over input common modes vtt +- 100 mV at ss. Cause: the pair current changes
+  5.7x over that range, and the replica and mirror sat at other drain voltages than the main pair
+  (FinFET output resistance: ~7 % current per 0.1 V, no better at longer L), so the cancellation missed
+  by ~55 uA. Fix: a tailed pair in weak inversion (the tail fixes the total current).
+- Tailed NMOS pair at 0.5 uA/fin with plain resistor loads: gain 5..6 and an output common-mode shift
+  of +38/-14 mV at ss over vtt +- 100 mV. Cause: the shift is gain x (dI/I)/(gm/ID), and the tail leaves
+  weak-inversion saturation (Vds < 3 kT/q) at the lowest input common mode. Fix: lower pair density
+  (0.17 uA/fin) for tail headroom and a smaller Thevenin load (divider) for a gain near 2.
+- A common-mode feedback tail (second tail device with its gate on the output common mode): the shift
+  fell only from 38 to 33 mV. Cause: loop gain ~0.7 and the extra device is starved by the same low
+  tail-node voltage. Dropped.
+- Split tails with a degeneration resistor between them (no DC in the resistor): good common mode
+  (17 mV) but each tail's delvtrand gives ~14 mV of input offset at gm/ID 20 (two matched tails form a
+  pair). Fix: one common tail with a degeneration resistor in each source (30 mV DC drop, bought back
+  by the lower pair density).
+- MIC gain of 3..4.6 (first cut, no degeneration): the MIC offset at the sampler (gain x 10 mV pair
+  sigma) would exceed the 22 mV sigma of the offset budget and push trims to their ends. Fix: source
+  degeneration (gm*R ~0.85) and a smaller load: gain 1.75..2.31 over corners and input common mode.
+- rx_mic_avg at ss: gain 1.46 on the s2+s4 = 0 codewords (a +-100 mV input compresses the pair).
+  Fix: loads 10 % larger in rx_mic_avg alone (1.57 at ss).
+- rx_bias with a PMOS-input OTA and vref = vdd/4: x sat 30..65 mV above vref (the OTA output could not
+  rise high enough to throttle the reference PMOS, and its rest point was far from the mirror diode's).
+  Fix: vref = vdd/2, an NMOS-input OTA with an lvt PMOS mirror whose diode sits at the reference PMOS's
+  gate voltage: x within 1.6 mV of vref.
+- Bench: four rx_sa clocked through BUFx4 kit cells made the transient ~40x slower (40k Newton
+  iterations for 0.3 ns; 3 minutes for 1.2 ns). Cause: not found (the buffers alone and the samplers
+  alone run fast). Fix in the MIC benches: clocks through 100 ohm from 20 ps edges (a real source
+  impedance), 19 s a corner.
+- Bench control scripts: a vector named like a node (let vbn = ...) shadows v(vbn); `>` in `let` is
+  a redirection in ngspice (use gt); vectors do not survive a new analysis (keep values in `set`).
+- Note for the mismatch model: delvtrand = +10 mV on nmos_slvt Nma of rx_mic_ab makes it conduct more,
+  as if its gate were 10 mV higher (the MIC balances at a = b - 10 mV; 22 mV at the output at tt).
+
+## Sampler (rx_sa)
+
+- rx_sa trim ladder, first cut: the R-2R ladder devices were written drain-source-gate instead of
+  drain-gate-source, so every ladder device had its gate on a ladder node and its source on vdd; the
+  sampler drew 35 uA static in the hold phase (xp, xn, tl held at 30 mV). Cause: pin order slip on a
+  device whose gate is a rail. Fix: d g s b order (gate vdd); the hold current fell to 0.34 uA.
+- rx_sa trim as an R-2R current divider of equal MOS devices hung from the tail node (the trim
+  current steered between xp and xn): at code 64 (zero trim) the sampler decided q=1 down to
+  -75 mV input at tt. Cause: the divider is exact only in DC; its internal nodes (0.25 fF each on
+  ~10 kOhm devices) delay the deep (LSB) branches by tens of ps, while the decision takes ~20 ps,
+  so in the transient the MSB branch (bit 6, to xp) carries far more than half of the trim current,
+  and the ladder is also a resistive bridge between xp and xn. Fix: trim moved out of the dynamic
+  path: two static R-2R resistor DACs (code and complement) set the gates of a trim pair on the same
+  clocked tail; only DC settles in the DAC.
+- rx_sa trim pair with its gates at a fixed 3/4 vdd (two R-2R DACs, pull-ups, a bridge resistor):
+  trim range 112 mV at ss but 180 mV at ff (ratio 1.6; the locked window of step <= 2.5 mV and
+  range >= 100 mV allows at most 1.6 with no margin). Cause: in a StrongARM the pair whose gates sit
+  higher turns on first while the tail pulls the common source down, and wins the early race; the
+  trim's weight so followed the gap between its common mode and the inputs', which moves with vdd
+  and the corner. With the trim gates forced to the input common mode (an experiment with ideal
+  sources) the ratio fell to 1.13, the vdd ratio. Fix: the trim gates take the input common mode
+  through a 200 k tap from inp and inn and the DAC through a 1/3 weight, with the DAC centred at
+  0.64 vdd; ss/tt/ff range 107/121/135 mV, largest step 1.70/1.98/2.21 mV (rx_sa_trim, subset).
+- rx_sa bench at input common mode 0.35 V: one 2.2 ns transient took 232 s (351 k Newton iterations
+  for 11.8 k time points, all in the first 100 ps). Cause: the operating point put the symmetric SR
+  latch on its metastable point (q = qb = 0.34 V), and the transient crawled off it. Fix: the benches
+  start the latch with `.ic v(q)=0`; a lane deck with 20 samplers needs the same (one .ic per q).
+- rx_sa output, first cut: NAND SR latch straight on the StrongARM outputs a and b; the toggle point
+  at code 64 moved by about 2 mV with the latch's state (the NAND pull-down stack whose series device
+  is off loads its input less), i.e. a memory of the last decision. Fix: inverters on a and b, and a
+  NOR latch behind them; the toggle point no longer depends on the previous decision (the same to
+  0.01 mV from either latch state, scratch run at tt).
+- rx_sa trim against the input common mode: with 6 trim fins at a 0.32 DAC weight the trim gates
+  sat 0.4*(0.64 vdd - cm) off the input common mode, so the trim's weight followed the input common
+  mode: tt range +-142 mV at 0.40 V but +-93 mV at 0.55 V; ss 0.55 V +-84 mV; ff 0.40 V largest step
+  2.79 mV (rx_sa_trim with vcm changed). Cause: the DAC weight is also the common-mode weight. Fix:
+  12 trim fins at a 0.18 weight and a 100 k tap (common-mode error 0.24*(0.64 vdd - cm)): ss 0.55 V
+  range -100.3/+101.6 mV, ff 0.40 V step 2.44 mV; at 0.45 V ss/tt/ff range >= 117 mV, step <= 2.28 mV.
+
+## Clock path (ck_rx, ck_dly, ck_div)
+
+- ck_dly, NMOS-only load switches with a small switch (1 fin per 1 fF): the steps were sublinear and
+  history-dependent (c0 gave 0.4 ps where 2.3 ps was planned; a segment's step grew with the load already
+  on). Cause: switch on-resistance times the load (~10 ps) was comparable to the stage delay, and an NMOS
+  switch charges its capacitor only to vdd - Vth, so the first edge after a quiet spell differs from the
+  steady state. Fix: transmission-gate switches sized with the load (1 fin per unit each half), and steps
+  measured on the third edge (steady state).
+- ck_dly, loads and LSBs on the last stage: c0 and c1 on the stage that drives the unstarved output buffer
+  gave steps 0.6x and 1.7x of their share. Cause: the buffer's delay depends on the starved stage's ramp,
+  so the last stage is more sensitive than an inner one, and c0 and c1 on one stage do not add (3 LSB
+  gave 3.1 LSB). Fix: 20 stages, segments on stages 2..16, c1 on 17, c0 on 18, unloaded stages 1, 19, 20;
+  c0 and c1 trimmed (1.2 and 2.1 units) from a tt run.
+- ck_dly, operating point fails (NaN, "trouble with node ibd") at ff, and later at tt: cause, nodes that
+  float in DC (a capacitor behind an off switch; the middle node of a NAND/NOR stack with both devices
+  off): the kit's BSIM-CMG cards carry gate leakage (igcmod/igbmod), which with only gmin to ground drives
+  such a node to about -1e21 V (shown on a single off PMOS with a floating source). Fix: every load has an
+  NMOS holding it at vss while off; benches set `.option rshunt=1e10` (0.07 nA at 0.7 V) for the
+  decoder's stack nodes.
+- ck_dly, transient stops ("timestep too small", node ibd or vdd) at some codes: two causes. Cross-coupled
+  keepers between the two chains' buffers (a latch fought by the buffers) made Newton fail at a
+  simultaneous edge: removed (the two chains are equal by construction). With a 5 ps maximum step the run
+  still stopped at some codes: benches use a 2 ps maximum step and `method=gear`, and each run's end time
+  is checked (dl_short_runs).
+- ck_dly, first-edge delay differs from the steady state at the long codes (ss code 63: rise 533 ps,
+  fall 501 ps on the first edges; 516/516 ps on the third). Cause: the start from the operating point
+  (full rails) against partly settled nodes 125 ps later. Fix: measure on the third rising and falling
+  edges.
+- ck_div bench: a shell `>` inside an ngspice `let` is taken as an output redirect ("ambiguous output
+  redirect"): use `gt`/`lt`.
+- ck_dly at ff (OPEN): the operating point of ck_dly alone (codes and inputs from V sources, ibd from a V
+  source too) fails or hangs at ff, code 0, with or without rshunt (1e9..1e10), gmin and gear; tt and ss
+  run. Not yet found: the decoder alone converges at every corner tried (tt), so it is in the chains
+  (transmission-gate loads, discharge devices, 20 stages); a 16-stage chain with no loads converges at ff.
+  Next step: bisect the chains at ff (loads off one by one), or start from `.ic` of the rails.
+
