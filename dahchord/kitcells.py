@@ -27,18 +27,23 @@ def kit_netlist_path(vt):
     return path
 
 
+def joined_lines(path):
+    """Lines of a SPICE netlist with '+' continuations folded into the line they continue."""
+    with open(path) as f:
+        raw = f.read().splitlines()
+    out = []
+    for line in raw:
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
 def read_subckts(path):
     """Map of sub-circuit name to its joined lines (continuations folded), from .subckt to .ends."""
     subckts, name, body = {}, None, []
-    with open(path) as f:
-        lines = f.read().splitlines()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in joined_lines(path):
         low = line.lower()
         if low.startswith(".subckt"):
             name, body = line.split()[1], [line]

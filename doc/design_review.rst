@@ -81,4 +81,4 @@ Rule for the part: the ss lane deck appends each subchannel's worst short patter
 responses with independent subchannels, and both transistor eye figures include it.
 
 Status: *open* (pending row ``review2-case6``): the worst-pattern search needs the pulse-response model,
-which is not built. RESULT_CASE6
+which is not built. No lane run with independent data was made to show the size of the effect.

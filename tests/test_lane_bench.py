@@ -142,3 +142,11 @@ def test_code_bits_order_and_range():
     assert lane.code_bits(32) == [0, 0, 0, 0, 0, 1]
     with pytest.raises(ValueError):
         lane.code_bits(64)
+
+
+def test_centre_offset_with_a_short_run_uses_a_shorter_window():
+    # a 22-UI run leaves fewer than 24 decoded events: the window shrinks instead of failing
+    data, sent, ev = synthetic_run(22, lag=2, t_eye0=2.0e-9, edge_offset=-30e-12)
+    shift = lane.centre_offset(data, sent, VDD)
+    err = (shift - 30e-12 + UI / 2) % UI - UI / 2
+    assert abs(err) < 4e-12

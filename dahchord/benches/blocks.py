@@ -1,8 +1,10 @@
 """Blocks command bench (bench `blocks` of signoff/lane.toml): leaf-block figures at one corner.
 
 It runs the row decks of the leaf blocks through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-each in its own folder under $SIGNOFF_DIR, and computes the row figures from the data each deck writes
-with the tested measurements of dahchord.measure:
+each in its own folder under $SIGNOFF_DIR, and computes the row figures from the data each deck writes:
+return loss from the complex input impedance (dahchord.measure.return_loss_db), the delay line's edges
+from its waveforms, one run a code (edge_delays), and the driver impedance as the deck's -dV/dI of two
+pad operating points 40 mV apart:
 
     rl_min_db, rl_wK_min_db                 receive return loss, DC..4 GHz, pad + termination + MIC gates
     dl_range_ps, dl_step_max_ps, dl_step_min_ps   delay line over codes 0..63
@@ -82,6 +84,7 @@ def run_bench(env, deck_path, outputs):
 
 
 INTEGRATION_METHODS = ("trap", "gear")
+DL_STEP = "1p"            # largest step: at the bench's 2 ps some codes stop ('timestep too small')
 DL_WORKERS = 2            # ngspice runs side by side for the delay line's 64 codes
 
 
@@ -102,10 +105,11 @@ def ck_dly_deck(body, code, method):
         out.append(line)
     if not any(l.startswith(".param code=") for l in out):
         raise SimulationError("benches/ck_dly.sp has no '.param code' line")
-    tran = [l for l in out if l.strip().lower().startswith(".tran")]
+    tran = [i for i, l in enumerate(out) if l.strip().lower().startswith(".tran")]
     if len(tran) != 1:
         raise SimulationError("benches/ck_dly.sp must hold one .tran line")
-    tstop = spice_number(tran[0].split()[2])
+    tstop = spice_number(out[tran[0]].split()[2])
+    out[tran[0]] = f".tran {DL_STEP} {out[tran[0]].split()[2]}"
     out += [".control", "run", "wrdata ck_dly_code.txt v(i) v(o)",
             "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]
     return out, tstop

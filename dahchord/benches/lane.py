@@ -15,9 +15,13 @@ five subchannels. Printed figures (name = value):
     delay_code                              the delay-line code of the run
 
 Until the logic trains on the model, the delay code is found here from short transistor runs at the
-same corner: the delay line's delay at every code (benches/ck_dly.sp) and the data-path timing of a short
-lane run at code 0. All figures come from transistor netlists (schematic, estimated wire loads).
+same corner: the clock path's delay at codes 0, 16, 32, 48 and 63 (interpolated between) and the
+data-path timing of a short lane run at code 0. The whole lane's operating point does not converge, so
+each run starts from 0 V with its supplies ramped, and the slow receive nodes start from an operating
+point of the receive side alone. All figures come from transistor netlists (schematic, estimated wire
+loads).
 """
+import json
 import os
 import re
 import resource
@@ -27,6 +31,7 @@ import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
 from dahchord import codebook, kitcells, measure
+from dahchord.kitcells import joined_lines
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 UI_S = 125e-12              # 8 GBd
@@ -38,8 +43,8 @@ T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge (R
 T_EDGE_S = 20e-12           # source edges before the kit cells
 T_RST_S = 1.0e-9            # RX divider held in reset until then
 T_START_S = 0.25e-9         # first ck0 rising edge
-INTEGRATION_METHODS = ("gear", "trap")
-T_STEP_S = 4e-12            # largest transient step (the edges set smaller ones themselves)
+# (method, largest step): a run that stops on 'timestep too small' is run again with the next pair
+INTEGRATION = (("gear", 2e-12), ("trap", 1e-12))
 T_RAMP_S = 100e-12          # supplies ramp up from 0 (the run starts from all nodes at 0 V)
 T_Q_READ_S = 350e-12        # sampler output read this long after its clock's rising edge
 N_WIRES = 6
@@ -112,19 +117,6 @@ RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")   # RX-side instances of the lane wi
 RX_PORTS = ["rst", "c0", "c1", "c2", "c3", "c4", "c5", "vddrx", "vddck", "vtt", "vss"]
 
 
-def joined_lines(path):
-    """Lines of a netlist with '+' continuations folded in."""
-    with open(path) as f:
-        raw = f.read().splitlines()
-    out = []
-    for line in raw:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
 def rx_part_netlist():
     """The lane's receive side whose nodes settle slowly (pads, rx_front with rx_bias and the MICs,
     the clock terminations, and ck_rx with its self-biased inverters), as a subckt whose nets and
@@ -182,7 +174,7 @@ def rx_initial_conditions(env, run_dir, code):
     return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())]
 
 
-def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear"):
+def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_step=2e-12):
     """The whole lane deck at the corner of env, for n_ui UI of the given leg bits and delay code."""
     t_stop = T_START_S + n_ui * UI_S + 2 * T_QR_S
     root = ROOT
@@ -217,7 +209,7 @@ def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear"):
     vecs += [f"i({s})" for s in SUPPLIES] + ["v(xl.rw0)", "v(xl.rckp)"]
     lines += [".control",
               "save " + " ".join(vecs),
-              f"tran {T_STEP_S:.3e} {t_stop:.5e} uic",
+              f"tran {t_step:.3e} {t_stop:.5e} uic",
               "rusage all",
               "wrdata lane.txt " + " ".join(vecs),
               "let tend = time[length(time)-1]",
@@ -234,18 +226,19 @@ def run_lane(env, legs, code, n_ui, tag):
     kitcells.write_cells(kit_path, KIT_CELLS)
     ic_lines = rx_initial_conditions(env, run_dir, code)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, method in enumerate(INTEGRATION_METHODS):
-        deck, t_stop, vecs = lane_deck(env, legs, code, n_ui, kit_path, ic_lines, method)
+    for attempt, (method, t_step) in enumerate(INTEGRATION):
+        deck, t_stop, vecs = lane_deck(env, legs, code, n_ui, kit_path, ic_lines, method, t_step)
         try:
             run_deck(run_dir, "lane", deck, outputs=["lane.txt"], tstop=t_stop)
             break
         except SimulationError as exc:
             # a run that stops on 'timestep too small' is tried once more with the other
             # integration method; the figures come only from a run that reached its stop time
-            if attempt == len(INTEGRATION_METHODS) - 1:
+            if attempt == len(INTEGRATION) - 1:
                 raise
             print(f"lane: run {tag} with {method} integration stopped ({exc}); "
-                  f"trying {INTEGRATION_METHODS[attempt + 1]}", file=sys.stderr)
+                  f"trying {INTEGRATION[attempt + 1][0]} at {INTEGRATION[attempt + 1][1] * 1e12:g} ps",
+                  file=sys.stderr)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
     t, *cols = measure.read_wrdata(os.path.join(run_dir, "lane.txt"), len(vecs))
@@ -351,7 +344,15 @@ def centre_offset(data, sent_bits, vdd, n_window=24):
     the window; its best phase less one half, times the UI, is how far the centre lies after the
     edges. The five subchannels' offsets are averaged on the circle of one UI."""
     edge_t, rx = sampled_bits(data, vdd)
-    start, u0, _, _ = align(sent_bits, rx, n_window)
+    # the window shrinks (to 12 UI at least) where a long latency leaves fewer decoded events
+    for n in range(n_window, 11, -1):
+        try:
+            start, u0, _, _ = align(sent_bits, rx, n)
+            break
+        except SimulationError:
+            if n == 12:
+                raise
+    n_window = n
     idx = np.arange(start, start + n_window)
     t_grid0 = float(np.mean(edge_t[idx] - (idx - start) * UI_S)) - UI_S / 2
     t = data["time"]
@@ -477,7 +478,10 @@ def main():
         data, cpu = run_lane(env, legs, code, N_UI_MAIN, "main")
         edge_t, rx = sampled_bits(data, vdd)
         cmp = compare(bits, edge_t, rx)
-        eye_list, _ = eyes(data, bits, cmp, edge_t)
+        eye_list, t0 = eyes(data, bits, cmp, edge_t)
+        with open(os.path.join(env["SIGNOFF_DIR"], "main", "eye.json"), "w") as f:
+            json.dump({"t0_s": t0, "ui_s": UI_S, "n_ui": N_COMPARE_UI, "corner": env["SIGNOFF_CORNER"],
+                       "bits": bits[cmp["u0"]:cmp["u0"] + N_COMPARE_UI].tolist()}, f)
         t = data["time"]
         win = (t >= cmp["t_first"]) & (t <= cmp["t_last"])
         powers = {}
