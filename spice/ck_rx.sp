@@ -7,7 +7,9 @@
 *        vbn      tail gate from rx_bias (an nmos_slvt diode at 3.0 uA/fin, V/R)
 *        o ob     CMOS 4 GHz to ck_dly; o follows inp
 * params: dvt_p dvt_n  delvtrand of the pair devices (V), default 0
-* Figures (schematic, transistors; benches/ck_rx.sp, `signoff sim signoff/lane.toml ck_rx --corner X`):
+* Figures (schematic, transistors; benches/ck_rx.sp, `signoff sim signoff/lane.toml ck_rx --corner X`), taken
+* with the earlier bench bias (10k*rfac into a 1-fin nmos_lvt diode, tail nmos_lvt 8 fins); not re-measured
+* since the tail moved to 40 fins of nmos_slvt on rx_bias's vbn (the clock path runs at tt in the lane):
 *   corner  duty o (%)  duty at +10 / -10 mV pair offset (%)  delay inp->o (ps)  o->ob skew (ps)  power (uW)
 *   tt      49.67       49.81 / 49.51                         24.1               0.04             90
 *   ss      49.87       49.99 / 49.74                         32.3               0.08             66

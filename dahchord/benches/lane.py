@@ -4,7 +4,7 @@ Five PRBS7 subchannels, shifted 0..4 UI, are mapped by the codebook to six wire 
 launched by kit cells on the TX supply into eight tx_wire (muxes, SST drivers, pads), carried by the
 coupled 24 mm route (channel/chan8.sp) to the RX front end (pads, terminations, five MICs) and sampled
 by twenty rx_sa on the four phases of the forwarded clock (ck_rx, ck_dly, ck_div). Every sampled bit is
-compared with the bit sent over 127 UI per subchannel after a lead-in, with one latency common to all
+compared with the bit sent over 127 UI per subchannel after a start-up, with one latency common to all
 five subchannels. Printed figures (name = value):
 
     prbs_errors, prbs_bits, codewords      bits compared over the window, errors, distinct codewords
@@ -37,7 +37,7 @@ from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 UI_S = 125e-12              # 8 GBd
 T_QR_S = 4 * UI_S           # quarter-rate period, 2 GHz
 N_COMPARE_UI = 127          # one PRBS7 period a subchannel
-N_UI_MAIN = 152             # whole run, lead-in included (architecture: <= 160 UI)
+N_UI_MAIN = 152             # whole run, start-up included (architecture: <= 160 UI)
 N_UI_SHORT = 40             # short timing run for the delay code
 T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge (R6: 40..200 ps)
 T_EDGE_S = 20e-12           # source edges before the kit cells
@@ -45,7 +45,7 @@ T_RST_S = 1.0e-9            # RX divider held in reset until then
 T_START_S = 0.25e-9         # first ck0 rising edge
 # (method, largest step): a run that stops on 'timestep too small' is run again with the next pair
 INTEGRATION = (("gear", 2e-12), ("trap", 1e-12))
-T_RAMP_S = 100e-12          # supplies ramp up from 0 (the run starts from all nodes at 0 V)
+T_RAMP_S = 100e-12          # TX supplies ramp up from 0 (the TX side starts from 0 V)
 T_Q_READ_S = 350e-12        # sampler output read this long after its clock's rising edge
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
@@ -113,45 +113,41 @@ def code_bits(code):
     return [(code >> i) & 1 for i in range(6)]
 
 
-RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")   # RX-side instances of the lane with slow-settling bias
-RX_PORTS = ["rst", "c0", "c1", "c2", "c3", "c4", "c5", "vddrx", "vddck", "vtt", "vss"]
+RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")   # RX-side instances of the lane that start from their op
+RX_PORTS = ["rst", "c0", "c1", "c2", "c3", "c4", "c5", "vddrx", "vddck", "vtt", "vss", "vckp", "vckn"]
 
 
 def rx_part_netlist():
-    """The lane's receive side whose nodes settle slowly (pads, rx_front with rx_bias and the MICs,
-    the clock terminations, and ck_rx with its self-biased inverters), as a subckt whose nets and
-    instances carry the lane's own names. The wires are held at vtt; the delay line, the divider and
-    the samplers (digital, quick to settle) are left out."""
+    """The lane's receive side that starts from its operating point (pads, rx_front with rx_bias and
+    the MICs, the clock terminations, the whole clock path), as a subckt whose nets and instances carry
+    the lane's own names. The data wires are held at vtt and the clock wires at a static differential
+    level (vckp, vckn), so the clock path sits in a defined logic state; the samplers are left out."""
     body = [l for l in joined_lines(os.path.join(ROOT, "spice/hier/lane.sp"))
             if l[:1] in "Xx" and l.split() and l.split()[0].lower().startswith(RX_INSTANCES)]
-    ck = [l for l in body if l.lower().startswith("xck ")]
-    if len(ck) != 1 or not any(l.lower().startswith("xrf ") for l in body):
+    if not any(l.lower().startswith("xck ") for l in body) or not any(l.lower().startswith("xrf ") for l in body):
         raise SimulationError("spice/hier/lane.sp: no RX front end or clock path found")
-    cp = joined_lines(os.path.join(ROOT, "spice/hier/clk_path.sp"))
-    head = [l for l in cp if l.lower().startswith(".subckt clk_path")]
-    rx = [l for l in cp if l.lower().startswith("xrx ")]
-    if len(head) != 1 or len(rx) != 1:
-        raise SimulationError("spice/hier/clk_path.sp: no ck_rx instance Xrx found")
-    body = [l.replace(" clk_path", " clk_path_rx") if l.lower().startswith("xck ") else l for l in body]
-    wires = [f"Ric_{w} {w} vtt 50" for w in ("rw0", "rw1", "rw2", "rw3", "rw4", "rw5", "rckp", "rckn")]
-    return ([head[0].replace("clk_path", "clk_path_rx", 1)] + rx + [".ends clk_path_rx",
-            ".subckt rxpart " + " ".join(RX_PORTS)] + body + wires + [".ends rxpart"])
+    wires = [f"Ric_{w} {w} vtt 50" for w in ("rw0", "rw1", "rw2", "rw3", "rw4", "rw5")]
+    wires += ["Ric_rckp rckp vckp 50", "Ric_rckn rckn vckn 50"]
+    return [".subckt rxpart " + " ".join(RX_PORTS)] + body + wires + [".ends rxpart"]
 
 
 def rx_initial_conditions(env, run_dir, code):
-    """.ic lines that start the lane's slow-settling receive nodes at their operating point.
+    """.ic lines that start the lane's receive side and clock path at their operating point.
 
-    The whole lane's operating point does not converge (its many latches), so the lane starts from
-    0 V (uic). rx_bias's decoupling and ck_rx's self-biased, AC-coupled inverters would then take
-    several ns to settle. An operating point of those parts alone at the corner, wires at vtt, gives
-    their node voltages, named as in the lane."""
+    The whole lane's operating point does not converge (its many latches), so the lane starts with
+    uic. From 0 V, rx_bias's decoupling and ck_rx's self-biased, AC-coupled inverters would take
+    several ns to settle, and the divider starts in a state from which it runs free instead of
+    dividing. An operating point of the receive side alone at the corner (divider in reset, clock wires
+    at a static differential level) gives their node voltages, named as in the lane."""
     cnodes = " ".join("vddck" if b else "0" for b in code_bits(code))
     deck = ["lane RX side at its operating point, for the lane's initial conditions",
             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}"]
+            f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}",
+            f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}"]
     deck += rx_part_netlist()
-    deck += [".options klu rshunt=1e9", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}", "Vtt vtt 0 {vdd/2}",
-             f"Xl vddck {cnodes} vddrx vddck vtt 0 rxpart",
+    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}", "Vtt vtt 0 {vdd/2}",
+             "Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
+             f"Xl vddck {cnodes} vddrx vddck vtt 0 vckp vckn rxpart",
              ".control", "op", "print all", ".endc", ".end"]
     log = run_deck(run_dir, "rx_op", "\n".join(deck) + "\n")
     ic = {}
@@ -162,16 +158,17 @@ def rx_initial_conditions(env, run_dir, code):
         name = parts[0].strip().lower()
         m = re.match(r"^v\((.+)\)$", name)
         name = m.group(1) if m else name
-        if not name.startswith("xl.") or "#" in name or name.startswith("xl.ric"):
+        if not name.startswith("xl.") or "#" in name:
             continue
         try:
             ic[name] = float(parts[1])
         except ValueError:
             continue
-    for need in ("xl.vbnck", "xl.ibd", "xl.o0p", "xl.xck.ck"):
+    for need in ("xl.vbnck", "xl.ibd", "xl.o0p", "xl.xck.ck", "xl.p0"):
         if need not in ic:
             raise SimulationError(f"the RX operating point gave no value for {need}")
-    return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())]
+    vdd = float(env["SIGNOFF_VDD"])
+    return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())] + [f".ic v(rst)={vdd:.6g}"]
 
 
 def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_step=2e-12):
@@ -186,9 +183,7 @@ def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_ste
     lines += list(ic_lines)
     lines += [f".options klu rshunt=1e9 method={method}" + (" maxord=2" if method == "gear" else ""), "* supplies, split so that each share of the energy can be printed",
               f"Vtx vddtx 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})",
-              f"Vrx vddrx 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})",
-              f"Vck vddck 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})",
-              f"Vtt vtt 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd/2}})",
+              "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}", "Vtt vtt 0 {vdd/2}",
               f"Vq vddq 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})"]
     lines += phase_sources(t_stop)
     lines += data_sources(legs)
@@ -286,7 +281,7 @@ def align(sent_bits, rx_bits, n_window):
 
     The latency (sent UI minus event index) is the one with the fewest errors over the middle
     events of the run; the window is then the last n_window events that still decode a sent UI
-    (the run's lead-in comes before it, and events after the sent stream's end after it).
+    (the run's start-up comes before it, and events after the sent stream's end after it).
     Returns (start event, first sent UI, errors, bits)."""
     n_rx, n_tx = len(rx_bits), len(sent_bits)
     n_mid = min(64, n_rx // 2)
@@ -310,7 +305,7 @@ def align(sent_bits, rx_bits, n_window):
 
 
 def compare(sent_bits, edge_t, rx_bits):
-    """Errors of every sampler decision over N_COMPARE_UI UI after the lead-in, with one latency
+    """Errors of every sampler decision over N_COMPARE_UI UI after the start-up, with one latency
     common to all five subchannels (align). Returns dict of the comparison."""
     start, u0, errs, nbits = align(sent_bits, rx_bits, N_COMPARE_UI)
     sent_win = sent_bits[u0:u0 + N_COMPARE_UI]

@@ -25,7 +25,42 @@ switched-load delay line and a divide-by-two quadrature generator.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from transistor netlists (schematic, estimated wire loads of 0.15 fF a net;
+no layout extracted), through the sign-off command's corner headers: `signoff sim signoff/lane.toml
+BENCH --corner C` (the same benches that `signoff run signoff/lane.toml` runs). Corners: tt 0.7 V 25 °C;
+ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Mismatch is not applied yet
+(every `delvtrand` is 0).
+
+| Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, five subchannels | 127 UI each after the start-up | LANE_ERR | not run (ngspice stops) | LANE_FF | 0 | transistors (lane) |
+| Bits compared | | LANE_BITS | — | — | ≥ 635 | transistors (lane) |
+| Codewords sent in the window | | LANE_CW | — | — | 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst subchannel | differential | LANE_EYEV mV | — | — | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst subchannel | | LANE_EYEH UI | — | — | ≥ 0.55 UI at ss | transistors (lane) |
+| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | LANE_E pJ/bit | — | — | ≤ 0.8 (stretch) | transistors (lane) |
+| Lane simulation cost | CPU s per simulated UI | LANE_CPU | — | — | — | lane |
+| Receiver return loss, worst wire, DC–4 GHz | pad, termination, MIC gates | 17.41 dB | 15.42 dB | 17.05 dB | ≥ 14 dB | transistors (blocks) |
+| Delay-line range, code 0 to 63 | | 214.5 ps | 273.0 ps | 166.9 ps | ≥ 125 ps at ff | transistors (blocks) |
+| Delay-line largest step | | 5.34 ps | 6.78 ps | 3.99 ps | ≤ 8 ps at ss | transistors (blocks) |
+| Delay-line smallest step (monotonic) | | 2.39 ps | 3.19 ps | 1.24 ps | ≥ 0 | transistors (blocks) |
+| Driver impedance, untrimmed (code 32), four levels | | 74.9–77.5 Ω | 91.6–96.2 Ω | 61.9–64.0 Ω | reported | transistors (blocks) |
+| Driver impedance at codes 0 / 63 (trim span) | | 125.4 / 54.6 Ω | 155.2 / 66.4 Ω | 103.6 / 45.1 Ω | span ≥ 2.2× | transistors (blocks) |
+| Driver impedance after calibration | | not built (tx_cal) | | | 75 Ω ± 10 % | pending |
+| Inner levels after calibration | | not built (tx_cal) | | | ≤ 10 % at ss | pending |
+| Model margin at 1e-12, model agreement | | not built (statistical eye) | | | ≥ 0.3 UI; ≤ 20 % | pending |
+
+Block figures from the design benches (same command, bench named; the datasheet rows of each block
+are in the header of its `spice/` file): MIC gain at least 1.57 (rx_mic_avg at ss) over input common
+modes vtt ± 100 mV, output common-mode shift at most 20.6 mV; sampler clock-to-q 34.7 / 46.6 / 28.2 ps at
+1 mV (tt/ss/ff), trim step at most 2.28 mV over ±117 mV or more; clock path phase error at most 0.68 ps
+at code 32 (ss); TX mux window skew 0.3 ps, slot order kept for data 40–200 ps after ck0 at every
+corner.
+
+`signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which CI
+prints; only SIGNOFF PASS is signed off. What stays open, in short: the lane at ss (ngspice stops in its
+short timing run) and so the eye rows; calibration (`tx_cal`), the logic, the statistical model, the
+OpenROAD flow, mismatch and the four planted faults are not built yet.
 
 ## Set up and run
 

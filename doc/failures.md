@@ -11,7 +11,14 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   latches, sampler SR latches, the divider) whose DC solution the stepping methods cannot reach together.
   Fix: the lane starts from 0 V (`uic`) with its supplies ramped over 100 ps, and the slow receive nodes
   (rx_bias and its decoupling, the MICs, ck_rx's self-biased inverters) start from an operating point of
-  the receive side alone at the same corner (`.ic`), so no lead-in is spent on bias start-up.
+  the receive side alone at the same corner (`.ic`), so no start-up time is spent on bias start-up.
+- **From a power-up start the divider runs free.** With the clock path starting from 0 V (or from an
+  operating point of ck_rx and the bias alone), ck_div never followed the 4 GHz clock: p0's period was
+  540 to 590 ps, and after about 3.5 ns the two latches oscillated by themselves at 72 ps (the first
+  transistor lane at tt, 295 errors in 635 bits; reproduced with the clock path alone). From its DC
+  operating point, reset held, the same clock path divides correctly (500 ps). Fix: the operating point
+  that gives the lane's initial conditions holds the whole clock path (ck_rx, ck_dly, ck_div in reset),
+  and the receive and clock supplies start at vdd; only the transmit side starts from 0 V.
 - **Kit cells from the extracted netlist held ngspice to femtosecond steps** (a 1 ns run of one
   transmit wire did not finish in 5 minutes; the lane's first runs stalled at the phase buffers). Cause:
   the extraction's wire resistors (a few ohms) against sub-femtofarad capacitors. Fix: the run-time copy

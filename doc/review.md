@@ -15,7 +15,7 @@ The second review's cases are in the companion document "Second design review: c
 | R4 | mismatch drawn in netlist order differs between decks | pytest: one instance has the same `delvtrand` in the blocks and lane netlists; lane residual-offset print | planned: `dahchord.mismatch` not built (pending `mismatch`); every matched pair already takes a `delvtrand` parameter, 0 for now |
 | R5 | sampler output changes inside the p0 retiming window | `rx_sa` clock-to-q at 1, 10, 100 mV (benches/rx_sa.sp) at tt/ss/ff; cocotb retimer with clock-to-q 30..130 ps | run: benches/rx_sa.sp at tt/ss/ff, clock-to-q (slower edge) 34.7/46.6/28.2 ps at 1 mV, 30.5/40.6/24.9 ps at 10 mV, 27.4/36.2/22.3 ps at 100 mV; the fastest edge is 21 ps at ff, so the retimer bench must draw clock-to-q from 20 ps (not 30) to 130 ps. The retimer (cocotb) is planned with the logic. |
 | R6 | TX mux captures race the RTL launch on ck0 | tx_wire deck (benches/tx_wire_r6.sp) with d0..d3 40..200 ps after ck0: UI order at the pad | run: benches/tx_wire_r6.sp with d0..d3 arriving 40, 100 and 200 ps after ck0 at tt/ss/ff: slot order at the pad equal to the sent order in every case; worst timing margin 35.9/31.6/38.2 ps. |
-| R7 | divide-by-2 turns duty error into quadrature error | clock path at ss, seeds 1..5, driven by the channel's clock-pair waveform; model margin with and without phase offsets | run, partly: benches/clk_path.sp at code 32 with no mismatch, tt/ss/ff: worst phase error 0.22/0.68/0.07 ps, p0 duty 47.7/46.5/48.4 %; benches/ck_rx.sp with +-10 mV pair offset: duty 49.51..49.99 % (the ff -10 mV case 0.03 % outside +-0.5 %). Seeds 1..5 with the channel's clock waveform and the model margin with phase offsets are not run (pending `mismatch`, `model`). |
+| R7 | divide-by-2 turns duty error into quadrature error | clock path at ss, seeds 1..5, driven by the channel's clock-pair waveform; model margin with and without phase offsets | run, partly: benches/clk_path.sp at code 32 with no mismatch: with rx_bias at tt, worst phase error 0.21 ps, p0 duty 47.7 %; with the earlier stand-in bias (before ck_rx and ck_dly were resized for rx_bias) ss/ff gave 0.68/0.07 ps; benches/ck_rx.sp with +-10 mV pair offset (stand-in bias): duty 49.51..49.99 % (the ff -10 mV case 0.03 % outside +-0.5 %); not re-run on rx_bias. Seeds 1..5 with the channel's clock waveform and the model margin with phase offsets are not run (pending `mismatch`, `model`). |
 | R8 | MIC gain and output common mode follow the input common mode | `rx_mic_ab`/`rx_mic_avg` benches at ss and ff with s2+s4 in {-2, 0, 2}; lane eye per subchannel | run: benches/rx_mic_ab.sp, rx_mic_avg.sp, rx_mic_mean.sp at tt/ss/ff over input common modes vtt +-100 mV and codeword classes s2+s4 in {-2, 0, 2}: worst gain 2.00/1.75/2.15 (ab), 1.82/1.57/1.93 (avg), 1.98/1.73/2.12 (mean), output common-mode shift at most 20.6 mV. The lane prints the eye of each subchannel. |
 | R9 | CI time over the limit if serial | the lane's CPU seconds per UI (printed by the lane bench) and CI's wall time | run: RESULT_R9_RUN |
 | R10 | switch-only trim can't remove the resistor spread | `tx_sst_z` bench through `blocks`: Z at codes 0, 32, 63 at every corner | run: benches/tx_sst_z.sp (and the `blocks` bench at every corner): Z at code 32 74.9-77.5 / 91.6-96.1 / 61.9-64.0 ohm (tt/ss/ff), code 0 121.6-125.4 / 149.8-155.2 / 100.3-103.6 ohm, code 63 54.5-56.5 / 66.4-70.3 / 45.1-46.7 ohm; step at most 1.97 %, span 2.22-2.24x; the 75 ohm code at 32/51/17 (pull-up), inside 4..59 at every corner. The calibration (tx_cal) that must land there is planned. |
