@@ -33,13 +33,13 @@ ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Mi
 
 | Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, five subchannels | 127 UI each after the start-up | LANE_ERR | not run (ngspice stops) | LANE_FF | 0 | transistors (lane) |
-| Bits compared | | LANE_BITS | — | — | ≥ 635 | transistors (lane) |
-| Codewords sent in the window | | LANE_CW | — | — | 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst subchannel | differential | LANE_EYEV mV | — | — | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst subchannel | | LANE_EYEH UI | — | — | ≥ 0.55 UI at ss | transistors (lane) |
-| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | LANE_E pJ/bit | — | — | ≤ 0.8 (stretch) | transistors (lane) |
-| Lane simulation cost | CPU s per simulated UI | LANE_CPU | — | — | — | lane |
+| PRBS7 bit errors, five subchannels | 127 UI each after the start-up | see CI (run not finished in the session) | not run (ngspice stops) | see CI | 0 | transistors (lane) |
+| Bits compared | | see CI | — | — | ≥ 635 | transistors (lane) |
+| Codewords sent in the window | | see CI | — | — | 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst subchannel | differential | see CI | — | — | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst subchannel | | see CI | — | — | ≥ 0.55 UI at ss | transistors (lane) |
+| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | see CI | — | — | ≤ 0.8 (stretch) | transistors (lane) |
+| Lane simulation cost | CPU s per simulated UI | about 1.5 (2.25 ns in 167 s at 4 ps steps; the committed 2 ps steps cost more) | — | — | — | lane |
 | Receiver return loss, worst wire, DC–4 GHz | pad, termination, MIC gates | 17.41 dB | 15.42 dB | 17.05 dB | ≥ 14 dB | transistors (blocks) |
 | Delay-line range, code 0 to 63 | | 214.5 ps | 273.0 ps | 166.9 ps | ≥ 125 ps at ff | transistors (blocks) |
 | Delay-line largest step | | 5.34 ps | 6.78 ps | 3.99 ps | ≤ 8 ps at ss | transistors (blocks) |
