@@ -4,8 +4,8 @@ The kit's cell netlists (``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<VT>.sp``, the
 the .cdl) name their FinFETs ``M...`` with a ``W=`` that the BSIM-CMG OSDI model does not take. This
 writes the cells a bench asks for, with every sub-circuit they use, into a file outside the repository
 (``build/kitcells/``), with ``M`` renamed to ``N``, ``W=`` dropped, the layout comments cut and the
-wire resistors of the extraction shorted (capacitance only). Nothing
-of the kit is committed.
+wire resistors of the extraction shorted (capacitance only): the nets that a resistor joins are merged
+into one node. Nothing of the kit is committed.
 
     python3 -m dahchord.kitcells OUT.sp CELL [CELL ...]
 """
@@ -59,9 +59,7 @@ def read_subckts(path):
 def convert_line(line):
     """One netlist line made fit for ngspice's OSDI FinFETs: M->N, no W=, no $ layout comments.
 
-    The extraction's wire resistors (a few ohms against sub-femtofarad capacitors) are shorted by a
-    0 V source each: what stays is the capacitance-only extraction of the cell. Their femtosecond
-    time constants otherwise hold ngspice to femtosecond steps, some forty times slower a run.
+    Resistor lines come back unchanged: merge_resistor_nets() removes them from a whole sub-circuit.
     """
     line = re.sub(r"\s\$.*$", "", line)
     if not line.strip() or line.lstrip().startswith("*"):
@@ -69,12 +67,75 @@ def convert_line(line):
     if line[0] in "Mm":
         line = "N" + line[1:]
         line = re.sub(r"\s[Ww]=\S+", "", line)
-    elif line[0] in "Rr":
-        parts = line.split()
-        if len(parts) < 4:
-            raise ValueError(f"garbled resistor line in the kit netlist: {line!r}")
-        line = f"Vshort_{parts[0]} {parts[1]} {parts[2]} 0"
     return line
+
+
+def _node_fields(tokens):
+    """Indices of the node fields of an element line (N: d g s b; C, V: two; X: all but the name,
+    the sub-circuit and parameters)."""
+    kind = tokens[0][0].upper()
+    need = {"N": 6, "C": 4, "V": 4, "R": 4}.get(kind)
+    if need is not None and len(tokens) < need:
+        raise ValueError(f"garbled line in the kit netlist: {' '.join(tokens)!r}")
+    if kind == "N":
+        return range(1, 5)
+    if kind in "CVR":
+        return range(1, 3)
+    if kind == "X":
+        return [i for i in range(1, len(tokens) - 1) if "=" not in tokens[i]]
+    raise ValueError(f"unexpected element in a kit cell: {' '.join(tokens)!r}")
+
+
+def merge_resistor_nets(body):
+    """A sub-circuit's converted lines with the extraction's wire resistors shorted.
+
+    The resistors (a few ohms against sub-femtofarad capacitors) would hold ngspice to femtosecond
+    steps; what stays is the capacitance-only extraction. Each group of nets joined by resistors
+    becomes one node, named by its port where it has one. Replacing each resistor by a 0 V source
+    instead added a branch unknown per resistor (hundreds in an INVx13) and, in the whole lane, runs
+    stopped with 'timestep too small' at such nets. Two ports joined by resistors keep one 0 V source
+    between them, since ports cannot be merged."""
+    header, *lines = body
+    ports = header.split()[2:]
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    elements, shorts = [], []
+    for line in lines:
+        if line.lower().startswith(".ends"):
+            continue
+        tokens = line.split()
+        if tokens[0][0] in "Rr":
+            if len(tokens) < 4:
+                raise ValueError(f"garbled resistor line in the kit netlist: {line!r}")
+            shorts.append((tokens[1], tokens[2]))
+        else:
+            elements.append(tokens)
+    port_set = {p.lower() for p in ports}
+    extra = []
+    for a, b in shorts:
+        ra, rb = find(a.lower()), find(b.lower())
+        if ra == rb:
+            continue
+        if ra in port_set and rb in port_set:
+            extra.append(f"Vshort_{ra}_{rb} {ra} {rb} 0")
+            continue
+        if rb in port_set:
+            ra, rb = rb, ra
+        parent[rb] = ra                      # a port, where there is one, names the group
+    out = [header]
+    for tokens in elements:
+        t = list(tokens)
+        for i in _node_fields(t):
+            t[i] = find(t[i].lower())
+        out.append(" ".join(t))
+    return out + extra + [".ends"]
 
 
 def cells_with_children(subckts, cells):
@@ -97,6 +158,43 @@ def cells_with_children(subckts, cells):
     return order
 
 
+def flatten(subckts, name):
+    """A cell's converted lines with its parasitic sub-circuits (the extraction's PM_* nets) inlined:
+    each instance's inner nets get the instance's name as a prefix, its ports the nets it is wired to.
+    Returns [header, element lines..., '.ends']."""
+    cells_with_children(subckts, [name])          # every sub-circuit it uses must exist
+
+    def body(sub, prefix, mapping):
+        lines = []
+        for line in subckts[sub][1:]:
+            conv = convert_line(line)
+            if conv is None or conv.lower().startswith(".ends"):
+                continue
+            tokens = conv.split()
+            if tokens[0][0] in "Xx":
+                child = tokens[-1]
+                ports = subckts[child][0].split()[2:]
+                nodes = [t for t in tokens[1:-1] if "=" not in t]
+                if len(nodes) != len(ports):
+                    raise ValueError(f"{sub}: instance {tokens[0]} has {len(nodes)} nodes for "
+                                     f"{len(ports)} ports of {child}")
+                inner = {p.lower(): mapping.get(n.lower(), prefix + n.lower()) for p, n in zip(ports, nodes)}
+                tag = re.sub(r"[^a-z0-9]", "_", tokens[0].lower())
+                lines += body(child, f"{prefix}{tag}__", inner)
+                continue
+            tokens[0] = tokens[0][0] + prefix + tokens[0][1:]
+            for i in _node_fields(tokens):
+                n = tokens[i].lower()
+                tokens[i] = mapping.get(n, prefix + n)
+            lines.append(" ".join(tokens))
+        return lines
+
+    header = subckts[name][0]
+    ports = [p.lower() for p in header.split()[2:]]
+    top = {p: p for p in ports}
+    return [".subckt " + name + " " + " ".join(ports)] + body(name, "", top) + [".ends"]
+
+
 def write_cells(out_path, cells):
     """Write the named cells (VT taken from each name's suffix _R, _L or _SL) to out_path."""
     by_vt = {}
@@ -108,11 +206,8 @@ def write_cells(out_path, cells):
     out = ["* Generated by dahchord/kitcells.py from the ASAP7 cell netlists at run time; not committed."]
     for vt, names in sorted(by_vt.items()):
         subckts = read_subckts(kit_netlist_path(vt))
-        for name in cells_with_children(subckts, names):
-            for line in subckts[name]:
-                conv = convert_line(line)
-                if conv is not None:
-                    out.append(conv)
+        for name in names:
+            out += merge_resistor_nets(flatten(subckts, name))
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     with open(out_path, "w") as f:
         f.write("\n".join(out) + "\n")

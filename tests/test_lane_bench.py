@@ -150,3 +150,25 @@ def test_centre_offset_with_a_short_run_uses_a_shorter_window():
     shift = lane.centre_offset(data, sent, VDD)
     err = (shift - 30e-12 + UI / 2) % UI - UI / 2
     assert abs(err) < 4e-12
+
+
+def test_rx_initial_conditions_hold_the_constant_supplies(monkeypatch, tmp_path):
+    """Under uic a node without .ic starts at 0 V, supplies included: the RX and clock supplies and
+    vtt must get their own .ic, at vdd, vdd and vdd/2 of the corner (not a factor of 2 off)."""
+    log = "\n".join(["xl.vbnck = 2.4e-01", "xl.ibd = 2.4e-01", "v(xl.o0p) = 4.5e-01",
+                     "xl.xck.ck = 3.3e-01", "xl.p0 = 0.0e+00", "n.xl.xck.nx#t = 1e-05",
+                     "vddrx = 6.65e-01"])
+    monkeypatch.setattr(lane, "run_deck", lambda *a, **k: log)
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.665"}
+    lines = lane.rx_initial_conditions(env, str(tmp_path), 23)
+    assert ".ic v(vddrx)=0.665" in lines and ".ic v(vddck)=0.665" in lines
+    assert ".ic v(vtt)=0.3325" in lines and ".ic v(rst)=0.665" in lines
+    assert ".ic v(xl.vbnck)=0.24" in lines and ".ic v(xl.o0p)=0.45" in lines
+    assert not any("#" in l for l in lines)
+
+
+def test_rx_initial_conditions_fail_without_the_bias_node(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "run_deck", lambda *a, **k: "xl.ibd = 2.4e-01\nxl.o0p = 0.45\n")
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.7"}
+    with pytest.raises(SimulationError):
+        lane.rx_initial_conditions(env, str(tmp_path), 0)

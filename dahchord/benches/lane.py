@@ -168,7 +168,11 @@ def rx_initial_conditions(env, run_dir, code):
         if need not in ic:
             raise SimulationError(f"the RX operating point gave no value for {need}")
     vdd = float(env["SIGNOFF_VDD"])
-    return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())] + [f".ic v(rst)={vdd:.6g}"]
+    # Under uic a capacitor starts at the difference of its nodes' .ic values, a node without one
+    # counting as 0 V, supply nodes included: rx_bias's compensation capacitor from vbp to vdd would
+    # start 0.7 V off and throw vbp to 1.07 V. The constant supplies therefore get their own .ic.
+    supplies = [f".ic v(vddrx)={vdd:.6g}", f".ic v(vddck)={vdd:.6g}", f".ic v(vtt)={vdd / 2:.6g}"]
+    return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())] + [f".ic v(rst)={vdd:.6g}"] + supplies
 
 
 def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_step=2e-12):

@@ -27,19 +27,24 @@ switched-load delay line and a divide-by-two quadrature generator.
 
 All figures below come from transistor netlists (schematic, estimated wire loads of 0.15 fF a net;
 no layout extracted), through the sign-off command's corner headers: `signoff sim signoff/lane.toml
-BENCH --corner C` (the same benches that `signoff run signoff/lane.toml` runs). Corners: tt 0.7 V 25 °C;
+BENCH --corner C` (the same benches that `signoff run signoff/lane.toml` runs). The lane figures come
+from `signoff sim signoff/lane.toml lane --corner tt|ss|ff`, the three corners run side by side on
+this machine; the lane bench chose its delay code itself from short transistor runs at each corner (the
+logic's training is not built). Corners: tt 0.7 V 25 °C;
 ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Mismatch is not applied yet
 (every `delvtrand` is 0).
 
 | Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, five subchannels | 127 UI each after the start-up | see CI (run not finished in the session) | not run (ngspice stops) | see CI | 0 | transistors (lane) |
-| Bits compared | | see CI | — | — | ≥ 635 | transistors (lane) |
-| Codewords sent in the window | | see CI | — | — | 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst subchannel | differential | see CI | — | — | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst subchannel | | see CI | — | — | ≥ 0.55 UI at ss | transistors (lane) |
-| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | see CI | — | — | ≤ 0.8 (stretch) | transistors (lane) |
-| Lane simulation cost | CPU s per simulated UI | about 1.5 (2.25 ns in 167 s at 4 ps steps; the committed 2 ps steps cost more) | — | — | — | lane |
+| PRBS7 bit errors, five subchannels | 127 UI each after the start-up, one latency for all | 0 | 0 | 0 | 0 | transistors (lane) |
+| Bits compared | | 635 | 635 | 635 | ≥ 635 | transistors (lane) |
+| Codewords sent in the window | | 32 | 32 | 32 | 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst subchannel (SC4) | differential, noiseless, 127 UI | 245.6 mV | 194.6 mV | 281.7 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst subchannel (SC4) | | 0.766 UI | 0.766 UI | 0.688 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Delay code chosen by the lane bench | from its short runs at the corner | 48 | 29 | 29 | — | transistors (lane) |
+| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | 0.321 pJ | 0.249 pJ | 0.410 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Power by supply: TX / RX / clock / vtt | over the compared window | 11.56 / 0.75 / 0.47 / 0.05 mW | 8.94 / 0.59 / 0.34 / 0.07 mW | 14.87 / 0.98 / 0.50 / 0.06 mW | — | transistors (lane) |
+| Lane simulation cost | CPU s per simulated UI, main run | 19.4 | 18.1 | 21.5 | 8 CPU-min a corner (architecture) | lane |
 | Receiver return loss, worst wire, DC–4 GHz | pad, termination, MIC gates | 17.41 dB | 15.42 dB | 17.05 dB | ≥ 14 dB | transistors (blocks) |
 | Delay-line range, code 0 to 63 | | 214.5 ps | 273.0 ps | 166.9 ps | ≥ 125 ps at ff | transistors (blocks) |
 | Delay-line largest step | | 5.34 ps | 6.78 ps | 3.99 ps | ≤ 8 ps at ss | transistors (blocks) |
@@ -58,9 +63,18 @@ at code 32 (ss); TX mux window skew 0.3 ps, slot order kept for data 40–200 ps
 corner.
 
 `signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which CI
-prints; only SIGNOFF PASS is signed off. What stays open, in short: the lane at ss (ngspice stops in its
-short timing run) and so the eye rows; calibration (`tx_cal`), the logic, the statistical model, the
-OpenROAD flow, mismatch and the four planted faults are not built yet.
+prints; only SIGNOFF PASS is signed off. What stays open, in short: calibration (`tx_cal`) and so the calibrated driver impedance and inner
+levels, `lb_sw`, the logic, the statistical model (model margin and agreement), the OpenROAD flow,
+mismatch and the four planted faults are not built yet; the lane's eyes come from PRBS7 shifted 0..4 UI
+and do not yet hold the worst independent-data pattern; a lane corner costs about an hour of CPU (main
+run 46 to 55 CPU-minutes, plus the short timing run and five clock-path runs), some eight times the
+architecture's budget of 8 CPU-minutes.
+
+The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI (transistors;
+`signoff sim signoff/lane.toml lane --corner tt`, drawn by `python3 -m dahchord.plots eye RUN/main
+doc/plots/eye_tt.png`):
+
+![tt eye at the sampler inputs](doc/plots/eye_tt.png)
 
 ## Set up and run
 

@@ -19,12 +19,29 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   operating point, reset held, the same clock path divides correctly (500 ps). Fix: the operating point
   that gives the lane's initial conditions holds the whole clock path (ck_rx, ck_dly, ck_div in reset),
   and the receive and clock supplies start at vdd; only the transmit side starts from 0 V.
+- **That fix was not enough: the bias drifted away from its operating point.** The lane at tt with the
+  clock path's `.ic` still gave p0 periods of 540 to 560 ps (short timing run, code 0, 34 errors in
+  120 bits). The clock path alone, started with `uic` from the same `.ic` values, showed vbn and ibd
+  falling from 248 to 175 mV in 4 ns, the delay line dropping edges and the divider running free; from
+  a computed operating point it divided correctly. Cause: under `uic` a capacitor starts at the
+  difference of its nodes' `.ic` values, and a node without one counts as 0 V, the supply nodes too:
+  rx_bias's compensation capacitor (vbp to vdd) started 0.7 V off, which threw vbp to 1.07 V at t = 0
+  (shown on rx_bias alone). Fix: the lane's `.ic` lines hold the constant supplies too (vddrx, vddck at
+  vdd, vtt at vdd/2), with a pytest case; the clock path then divides at 500 ps from the first
+  period after reset.
 - **Kit cells from the extracted netlist held ngspice to femtosecond steps** (a 1 ns run of one
   transmit wire did not finish in 5 minutes; the lane's first runs stalled at the phase buffers). Cause:
   the extraction's wire resistors (a few ohms) against sub-femtofarad capacitors. Fix: the run-time copy
   of each kit cell shorts those resistors and keeps the capacitors (capacitance-only extraction); the
   same 1 ns run then took 45 s. The phases and data come through kit inverters (INVx13, INVx2), which
   ran faster than the kit buffers at every corner tried.
+- **The lane stopped at kit-cell nets at ss and ff** ('timestep too small' at the ss phase inverter
+  xb_ck0.n_m0_d at 1.53 ns, with gear at 2 ps and trapezoidal at 1 ps; at the ff reset inverter
+  xb_rst.n_m0_d at 0.25 ns). Cause: the shorted extraction resistors were 0 V sources, one branch
+  unknown each (some 1,500 in the lane), inside the kit's parasitic sub-circuits whose every net is a
+  port. Fix: the copier inlines each cell's parasitic sub-circuits and merges the nets that a resistor
+  joins into one node (the same circuit, without the extra unknowns); the same ss and ff short decks
+  then ran past 1.8 ns with gear at 2 ps.
 - **Lane cost**: about 53 ms per Newton iteration for some 5,400 BSIM-CMG devices and 4 to 5
   iterations a time point (2.25 ns of lane in 167 s at tt with a 4 ps largest step, 474 s with 1 ps).
   The lane is therefore about eight times over the architecture's 8 CPU-minutes a corner; the biggest
