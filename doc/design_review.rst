@@ -81,4 +81,7 @@ Rule for the part: the ss lane deck appends each subchannel's worst short patter
 responses with independent subchannels, and both transistor eye figures include it.
 
 Status: *open* (pending row ``review2-case6``): the worst-pattern search needs the pulse-response model,
-which is not built. No lane run with independent data was made to show the size of the effect.
+which is not built. No lane run with independent data was made to show the size of the effect. The
+ss lane's worst eye from the shifted PRBS7 is 194.6 mV and 0.766 UI (SC4; ``signoff sim
+signoff/lane.toml lane --corner ss``, transistors); how much of it the cancelling terms supply is not
+known.

@@ -103,7 +103,7 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make check`. O
 | `benches/` | plain ngspice decks, one purpose each; `kitcells.txt` names the kit cells they use |
 | `dahchord/` | codebook, channel model, measurements, device tables, kit-cell copier; `benches/` holds the two command benches of the sign-off (`blocks`, `lane`) |
 | `signoff/` | `lane.toml` (benches and cells), `lane.limits.toml` (the locked rows, an equal copy), `parts/`, `pending` |
-| `tests/` | pytest: codebook, channel, measurements, tables, the lane bench's own measurements |
+| `tests/` | pytest: codebook, channel, measurements, tables, kit-cell copier, the lane and blocks benches' own measurements and start-up |
 | `doc/` | design failures, the design-review table, the second review's cases, plots |
 
 Figures in this project name the run that made them and say whether they come from the model or from
