@@ -2,10 +2,10 @@
 
 The kit's cell netlists (``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<VT>.sp``, the extracted .sp and not
 the .cdl) name their FinFETs ``M...`` with a ``W=`` that the BSIM-CMG OSDI model does not take. This
-writes the cells a bench asks for, with every sub-circuit they use, into a file outside the repository
-(``build/kitcells/``), with ``M`` renamed to ``N``, ``W=`` dropped, the layout comments cut and the
-wire resistors of the extraction shorted (capacitance only): the nets that a resistor joins are merged
-into one node. Nothing of the kit is committed.
+writes the cells a bench asks for, each flattened (its parasitic sub-circuits inlined), into a file
+outside the repository (``build/kitcells/``), with ``M`` renamed to ``N``, ``W=`` dropped, the layout
+comments cut and the wire resistors of the extraction shorted (capacitance only): the nets that a
+resistor joins are merged into one node. Nothing of the kit is committed.
 
     python3 -m dahchord.kitcells OUT.sp CELL [CELL ...]
 """
@@ -87,7 +87,7 @@ def _node_fields(tokens):
 
 
 def merge_resistor_nets(body):
-    """A sub-circuit's converted lines with the extraction's wire resistors shorted.
+    """A flattened cell's lines (flatten()) with the extraction's wire resistors shorted.
 
     The resistors (a few ohms against sub-femtofarad capacitors) would hold ngspice to femtosecond
     steps; what stays is the capacitance-only extraction. Each group of nets joined by resistors
@@ -112,8 +112,6 @@ def merge_resistor_nets(body):
             continue
         tokens = line.split()
         if tokens[0][0] in "Rr":
-            if len(tokens) < 4:
-                raise ValueError(f"garbled resistor line in the kit netlist: {line!r}")
             shorts.append((tokens[1], tokens[2]))
         else:
             elements.append(tokens)
@@ -138,42 +136,25 @@ def merge_resistor_nets(body):
     return out + extra + [".ends"]
 
 
-def cells_with_children(subckts, cells):
-    """The named cells and every sub-circuit they instantiate, children first."""
-    order, seen = [], set()
-
-    def visit(name):
-        if name in seen:
-            return
-        if name not in subckts:
-            raise KeyError(f"no sub-circuit {name} in the kit netlist")
-        seen.add(name)
-        for line in subckts[name][1:]:
-            if line and line[0] in "xX":
-                visit(line.split()[-1])
-        order.append(name)
-
-    for cell in cells:
-        visit(cell)
-    return order
-
-
 def flatten(subckts, name):
     """A cell's converted lines with its parasitic sub-circuits (the extraction's PM_* nets) inlined:
     each instance's inner nets get the instance's name as a prefix, its ports the nets it is wired to.
     Returns [header, element lines..., '.ends']."""
-    cells_with_children(subckts, [name])          # every sub-circuit it uses must exist
+    def lookup(sub):
+        if sub not in subckts:
+            raise KeyError(f"no sub-circuit {sub} in the kit netlist")
+        return subckts[sub]
 
     def body(sub, prefix, mapping):
         lines = []
-        for line in subckts[sub][1:]:
+        for line in lookup(sub)[1:]:
             conv = convert_line(line)
             if conv is None or conv.lower().startswith(".ends"):
                 continue
             tokens = conv.split()
             if tokens[0][0] in "Xx":
                 child = tokens[-1]
-                ports = subckts[child][0].split()[2:]
+                ports = lookup(child)[0].split()[2:]
                 nodes = [t for t in tokens[1:-1] if "=" not in t]
                 if len(nodes) != len(ports):
                     raise ValueError(f"{sub}: instance {tokens[0]} has {len(nodes)} nodes for "
@@ -189,8 +170,7 @@ def flatten(subckts, name):
             lines.append(" ".join(tokens))
         return lines
 
-    header = subckts[name][0]
-    ports = [p.lower() for p in header.split()[2:]]
+    ports = [p.lower() for p in lookup(name)[0].split()[2:]]
     top = {p: p for p in ports}
     return [".subckt " + name + " " + " ".join(ports)] + body(name, "", top) + [".ends"]
 
