@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from dahchord import mismatch
+
+NETLIST = """
+.subckt pair a b o vdd vss dvt_a=0
+Nma o a s vss nmos_slvt l=20n nfin=8 delvtrand={dvt_a}
+Nmb o b s vss nmos_slvt l=20n nfin=8
++ delvtrand=0
+Nt s vss vss vss nmos_slvt l=20n nfin=8
+.ends pair
+.subckt front a b o1 o2 vdd vss
+Xp1 a b o1 vdd vss pair dvt_a=0
+Xp2 b a o2 vdd vss pair
+.ends front
+"""
+
+
+def test_same_seed_and_path_give_the_same_offset_in_any_order():
+    first = [mismatch.delvt(1, p) for p in ("xrf.xm0.nma", "xrf.xm0.nmb")]
+    second = [mismatch.delvt(1, p) for p in ("xrf.xm0.nmb", "xrf.xm0.nma")]
+    assert first == second[::-1]
+    assert mismatch.delvt(1, "XRF.XM0.NMA") == first[0]
+    assert mismatch.delvt(2, "xrf.xm0.nma") != first[0]
+
+
+def test_offsets_have_the_stated_sigma():
+    values = np.array([mismatch.delvt(3, f"x{i}.nma") for i in range(4000)])
+    assert abs(values.std() - 7.07e-3) < 0.4e-3
+    assert abs(values.mean()) < 0.5e-3
+
+
+def test_matched_devices_walk_the_hierarchy():
+    paths = mismatch.matched_devices(NETLIST, "front")
+    assert paths == ["xp1.nma", "xp1.nmb", "xp2.nma", "xp2.nmb"]
+
+
+def test_alter_lines_name_the_flattened_device():
+    lines = mismatch.alter_lines(1, NETLIST, "front", "xl")
+    assert lines[0].startswith("alter @n.xl.xp1.nma[delvtrand]=")
+    value = float(lines[0].split("=")[1])
+    assert value == pytest.approx(mismatch.delvt(1, "xp1.nma"), rel=1e-5)
+
+
+def test_missing_top_fails():
+    with pytest.raises(ValueError):
+        mismatch.matched_devices(NETLIST, "nosuch")
