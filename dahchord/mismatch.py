@@ -61,13 +61,15 @@ def matched_devices(netlist_text, top):
     return out
 
 
-def alter_lines(seed, netlist_text, top, prefix):
+def alter_lines(seed, netlist_text, top, prefix, key_prefix=""):
     """ngspice control lines that give every matched device below instance `prefix` (of subckt
-    `top`) its offset for this seed; they go before the analysis. An OSDI device's flattened name
-    is its own letter, a dot, then the instance path (n.xl.xrf.xm0.nma)."""
+    `top`) its offset for this seed; they go before the analysis. Offsets are keyed by key_prefix
+    plus the path below the instance, so a block deck that places a part of the lane under its own
+    instance name draws the lane's offsets (key_prefix 'xrf.' for rx_front). An OSDI device's
+    flattened name is its own letter, a dot, then the instance path (n.xl.xrf.xm0.nma)."""
     lines = []
     for path in matched_devices(netlist_text, top):
         letter = path.rsplit(".", 1)[-1][0]
         full = f"{prefix}.{path}" if prefix else path
-        lines.append(f"alter @{letter}.{full}[delvtrand]={delvt(seed, path):.6e}")
+        lines.append(f"alter @{letter}.{full}[delvtrand]={delvt(seed, key_prefix + path):.6e}")
     return lines

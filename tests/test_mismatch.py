@@ -46,3 +46,11 @@ def test_alter_lines_name_the_flattened_device():
 def test_missing_top_fails():
     with pytest.raises(ValueError):
         mismatch.matched_devices(NETLIST, "nosuch")
+
+
+def test_key_prefix_draws_the_lane_offsets_under_another_instance():
+    plain = mismatch.alter_lines(1, NETLIST, "front", "xfe")
+    block = mismatch.alter_lines(1, NETLIST, "front", "xfe", key_prefix="xrf.")
+    assert [l.split("=")[0] for l in block] == [l.split("=")[0] for l in plain]
+    assert [l.split("=")[1] for l in block] != [l.split("=")[1] for l in plain]
+    assert [float(l.split("=")[1]) for l in block] == [mismatch.delvt(1, "xrf." + p) for p in mismatch.matched_devices(NETLIST, "front")]
