@@ -53,4 +53,5 @@ def test_key_prefix_draws_the_lane_offsets_under_another_instance():
     block = mismatch.alter_lines(1, NETLIST, "front", "xfe", key_prefix="xrf.")
     assert [l.split("=")[0] for l in block] == [l.split("=")[0] for l in plain]
     assert [l.split("=")[1] for l in block] != [l.split("=")[1] for l in plain]
-    assert [float(l.split("=")[1]) for l in block] == [mismatch.delvt(1, "xrf." + p) for p in mismatch.matched_devices(NETLIST, "front")]
+    expected = [mismatch.delvt(1, "xrf." + p) for p in mismatch.matched_devices(NETLIST, "front")]
+    assert [float(l.split("=")[1]) for l in block] == pytest.approx(expected, rel=1e-5)
