@@ -1,0 +1,137 @@
+import functools
+
+import numpy as np
+
+from dahchord import channel
+
+UI_S = 125e-12
+DT_S = UI_S / 16
+N_FFT = 2048                     # 16 ns period, 62.5 MHz bins up to 64 GHz
+N_PRE = 16                       # samples kept before the switching instant
+N_KEEP = 640                     # 5 ns of response, long enough for the route's reflections to die
+C_PAD_F = 200e-15
+R_TERM_OHM = 50.0
+WIRES = channel.WIRES            # route order w0 w1 w2 ckp ckn w3 w4 w5
+DATA_WIRE_NAMES = ("w0", "w1", "w2", "w3", "w4", "w5")
+MODEL_WIRES = ("w0", "w1", "w2", "w3", "w4", "w5", "ckp", "ckn")   # push_legs and h_v order
+ROUTE_INDEX = [WIRES.index(name) for name in MODEL_WIRES]
+
+
+def frequencies_hz(dt_s=DT_S, n_fft=N_FFT):
+    """Bins of the real FFT, f_k = k / (n_fft dt) for k = 0 .. n_fft/2 (Hz)."""
+    return np.fft.rfftfreq(n_fft, dt_s)
+
+
+@functools.lru_cache(maxsize=1)
+def route_admittance():
+    """16-port Y (S) of the route at every FFT bin above DC, ports 0..7 near end, 8..15 far end."""
+    return channel.admittance_parameters(frequencies_hz()[1:])
+
+
+def far_end_transfer(z_source_ohm, c_pad_f, r_term_ohm, c_in_f=0.0):
+    """H[f, v, s] = V_far,v / V_oc,s over the FFT bins: far-end voltage of route wire v per volt of
+    open-circuit source on route wire s, by nodal analysis of
+
+        (Y_route + diag(1/Z_s + j w C_pad  near,  1/R_t + j w (C_pad + C_in)  far)) V = I,
+        I_near,s = V_oc,s / Z_s.
+
+    At DC the route is its series resistance R_dc L per wire, uncoupled."""
+    f_hz = frequencies_hz()
+    z_s = np.broadcast_to(np.asarray(z_source_ohm, dtype=float), (channel.N_LINES,))
+    n = channel.N_LINES
+    h = np.zeros((f_hz.size, n, n), dtype=complex)
+
+    r_line = channel.R_DC * channel.LENGTH
+    h[0] = np.diag(r_term_ohm / (z_s + r_line + r_term_ohm))
+
+    w = 2j * np.pi * f_hz[1:, None]
+    load = np.concatenate([1 / z_s[None, :] + w * c_pad_f,
+                           np.broadcast_to(1 / r_term_ohm + w * (c_pad_f + c_in_f), (w.size, n))], axis=1)
+    total = route_admittance() + load[:, :, None] * np.eye(2 * n)[None]
+    drive = np.zeros((2 * n, n))
+    drive[np.arange(n), np.arange(n)] = 1 / z_s
+    v = np.linalg.solve(total, np.broadcast_to(drive, (w.size, 2 * n, n)))
+    h[1:] = v[:, n:, :]
+    return h
+
+
+def source_pulse_spectrum(f_hz, ui_s, edge_s):
+    """Spectrum (V s per V) of a one-UI trapezoid of unit height whose rising edge crosses 50 % at
+    t = 0: P(f) = ui sinc(f ui) sinc(f t_r) exp(-j pi f ui), with t_r = edge_s / 0.6 the 0..100 % ramp
+    of a 20-80 % edge."""
+    t_ramp = edge_s / 0.6
+    return ui_s * np.sinc(f_hz * ui_s) * np.sinc(f_hz * t_ramp) * np.exp(-1j * np.pi * f_hz * ui_s)
+
+
+def mic_pole(f_hz, pole_hz):
+    """Single-pole response of a multi-input comparator, 1 / (1 + j f / f_p)."""
+    return 1 / (1 + 1j * np.asarray(f_hz) / pole_hz)
+
+
+def to_time(spectrum, dt_s=DT_S, n_fft=N_FFT, n_pre=N_PRE, n_keep=N_KEEP):
+    """Waveform samples x[n] at t = (n - n_pre) dt of a spectrum in V s over the rfft bins (last axis):
+    x = irfft(X) / dt, rotated so the samples before t = 0 come first, n_keep of them kept."""
+    x = np.fft.irfft(spectrum, n_fft, axis=-1) / dt_s
+    return np.roll(x, n_pre, axis=-1)[..., :n_keep]
+
+
+def wire_pulses(z_source_ohm, edge_s, amplitude_v, cfac=1.0, rfac=1.0, ui_s=UI_S, c_in_f=0.0):
+    """Far-end pulse responses p[v][s][n] (V) of every route wire v to a one-UI pulse of amplitude_v
+    (open circuit) on route wire s, all other sources at mid; t = (n - N_PRE) DT_S after the switching
+    instant. Pads C_PAD_F cfac at both ends, termination R_TERM_OHM rfac to an AC ground (vtt)."""
+    f = frequencies_hz()
+    h = far_end_transfer(z_source_ohm, C_PAD_F * cfac, R_TERM_OHM * rfac, c_in_f * cfac)
+    spectrum = amplitude_v * h * source_pulse_spectrum(f, ui_s, edge_s)[:, None, None]
+    return to_time(np.moveaxis(spectrum, 0, -1))
+
+
+def mic_weights(mic):
+    """Gain matrix G[k][w] (V/V) of comparator k on data wire w from the fitted MIC dicts."""
+    g = np.zeros((5, 6))
+    for k, entry in enumerate(mic):
+        for name, gain in entry["gain"].items():
+            g[k, DATA_WIRE_NAMES.index(name)] = gain
+    return g
+
+
+def subchannel_pulses(z_source_ohm, edge_s, amplitude_v, mic, cfac=1.0, rfac=1.0, ui_s=UI_S, c_in_f=0.0):
+    """Pulse responses at the sampler inputs and at the comparator inputs' common mode.
+
+        h_v[k][w](f)  = P_k(f) sum_d G[k][d] H[d][w](f) A P_src(f)          (V, differential)
+        h_cm[k][w](f) = sum_d |G[k][d]| H[d][w](f) A P_src(f) / sum_d |G[k][d]|   (V, about vtt)
+
+    w in MODEL_WIRES order (w0..w5, ckp, ckn), P_k the comparator's pole. Returns (h_v, h_cm) as
+    (5, 8, N_KEEP) arrays."""
+    f = frequencies_hz()
+    h = far_end_transfer(z_source_ohm, C_PAD_F * cfac, R_TERM_OHM * rfac, c_in_f * cfac)
+    src = amplitude_v * source_pulse_spectrum(f, ui_s, edge_s)
+    data_rows = [WIRES.index(name) for name in DATA_WIRE_NAMES]
+    far = h[:, data_rows, :][:, :, ROUTE_INDEX] * src[:, None, None]           # (f, d, w)
+    g = mic_weights(mic)
+    poles = np.stack([mic_pole(f, entry["pole_hz"]) for entry in mic])         # (k, f)
+    diff = np.einsum("kd,fdw->kwf", g, far) * poles[:, None, :]
+    weights = np.abs(g) / np.abs(g).sum(axis=1, keepdims=True)
+    common = np.einsum("kd,fdw->kwf", weights, far)
+    return to_time(diff), to_time(common)
+
+
+def clock_arrival_s(z_source_ohm, edge_s, amplitude_v, cfac=1.0, rfac=1.0, ui_s=UI_S, n_periods=40):
+    """Rising zero crossing of ckp - ckn at the receive pads after the switching instant of an even
+    UI (s), for the pattern ckp = +1 on even UIs and -1 on odd ones (ckn its complement), after
+    n_periods of it have settled the route."""
+    p = wire_pulses(z_source_ohm, edge_s, amplitude_v, cfac, rfac, ui_s)
+    ckp, ckn = WIRES.index("ckp"), WIRES.index("ckn")
+    diff_pulse = (p[ckp, ckp] - p[ckp, ckn]) - (p[ckn, ckp] - p[ckn, ckn])
+    steps = int(round(ui_s / DT_S))
+    n_ui = 2 * n_periods
+    wave = np.zeros(n_ui * steps + diff_pulse.size)
+    for u in range(n_ui):
+        wave[u * steps:u * steps + diff_pulse.size] += (1 if u % 2 == 0 else -1) * diff_pulse
+    t = (np.arange(wave.size) - N_PRE) * DT_S - (n_ui - 2) * ui_s
+    window = (t >= 0) & (t < 2 * ui_s)
+    tw, vw = t[window], wave[window]
+    rising = np.nonzero((vw[:-1] <= 0) & (vw[1:] > 0))[0]
+    if rising.size != 1:
+        raise ValueError(f"ckp - ckn crosses zero upwards {rising.size} times in a clock period")
+    i = rising[0]
+    return float(tw[i] - vw[i] * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i]))
