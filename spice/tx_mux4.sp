@@ -1,36 +1,3 @@
-* tx_mux4: quarter-rate 4:1 serialiser, 2 GHz phases ck0 ck90 ck180 ck270 (125 ps apart) to 8 GBd at q.
-* d0..d3 are launched by the RTL on ck0's rising edge and are valid 40..200 ps after it. All four are
-* captured on ck180's rising edge (250 ps) by master-slave flip-flops (master transparent while ck0 is
-* high, slave while ck180 is high), so no slot races the launch (R6). d2 and d3, whose windows reach past
-* the next capture, are re-latched (d2 on ck270 high, d3 on ck0 high). Four clocked tristate inverters
-* (3-stacks: data at the rail, the opening clock, then the closing clock at the output node qb) put one
-* bit on qb in each 125 ps window; an inverter drives q. A window opens on one phase's rising edge and
-* closes on the previous phase's falling edge, and every branch has the same structure, so the window
-* widths are set by the phase spacing alone. The slot order at q is d0, d1, d2, d3 at every corner:
-*   d0: 375..500 ps (ck270 & ck180)   d1: 500..625 (ck0 & ck270)
-*   d2: 625..750 (ck90 & ck0)          d3: 750..875 (ck180 & ck90)        after ck0's rising edge at 0.
-* Figures (schematic, transistors; benches/tx_mux4.sp, signoff sim signoff/lane.toml tx_mux4 --corner
-* tt|ss|ff; phases through kit INVx4 cells, data through kit INVx2 cells ~97 ps after ck0, q into
-* tx_sst's input stage):                                      tt       ss       ff
-*   latency, ck0 rising at the pin to the start of d0 at q    391      395      388   ps
-*   windows (mean of both polarities)                  124.8..125.3 124.8..125.3 124.8..125.3 ps
-*   window skew, largest |window - 125 ps|                    0.28     0.29     0.26  ps
-*   duty distortion at q (half the high/low difference)       1.6      0.7      2.0   ps
-*   capture margin, ck180 rising minus the master output      140      136      143   ps
-*   branch inputs before their windows open / after close     114/137  111/141  116/135 ps
-*   power (own supply, four cycles of mixed data)             13.1     12.6     15.7  uW
-*   slot order d0 d1 d2 d3 over 16 UIs: correct at every corner.
-* Timing margins at 2 GHz (nominal, before gate delays): capture setup 50 ps for data valid at 200 ps;
-* f0 -> its window 125 ps ahead (f0 settles ~280 ps); g2, g3 hold 125 ps past their windows. With data
-* 33..200 ps after ck0 (benches/tx_wire_r6.sp) the worst margin is 32 ps (ss, setup side).
-* Each phase carries about 45 fins of gate load; ck90 and ck270 carry dummy gate loads so that the four
-* phases load their drivers alike and arrive equally late (window skew).
-*
-* ports: d0 d1 d2 d3  CMOS data, 4 fins each (n2 + p2)
-*        ck0 ck90 ck180 ck270  CMOS 2 GHz phases, about 45 fins each (about 2.8 fF at tt)
-*        q     8 GBd CMOS output into tx_sst's leg input (a or b: 10 fins)
-*        vdd vss
-* all devices slvt, l = 20 nm: the fastest kit flavour at 0.665 V, 100 C.
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
 * m0: master of d0, transparent while ck0 is high, closes on ck180 rising
 Np_m01 pm01 d0 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
