@@ -545,7 +545,7 @@ def main(argv=None):
         plot(a.plot)
     if a.ladder:
         n = write_ladder(a.ladder, a.sections, loss_every=a.loss_every,
-                         command=f"python3 -m dahchord.channel --ladder {a.ladder} --sections {a.sections}"
+                         command=f"python3 -m dahchord.channel --ladder --sections {a.sections}"
                                  f" --loss-every {a.loss_every}")
         print(f"ladder_elements = {n}")
 
