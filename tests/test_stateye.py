@@ -1,0 +1,196 @@
+import numpy as np
+import pytest
+import scipy.optimize
+import scipy.special
+
+from dahchord import codebook, lanemodel, stateye
+
+UI = 125e-12
+DT = UI / 128
+T_CENTRE = 250e-12
+Q_2E12 = -scipy.special.ndtri(2e-12)          # 0.5 Phi(-Q) = 1e-12
+
+
+def rect_params(amplitude=0.3, post_cursor=0.0, noise=1e-3, rj=1e-12, ramp_ui=0.0):
+    """Every comparator sees exactly its own subchannel: h_v[k][w] = C[k][w] p(t), with p a one-UI
+    rectangle of the given amplitude centred on T_CENTRE (a slight peak at the centre, edges ramped
+    over ramp_ui inside the UI) and an optional flat post-cursor over the next UI, so cursor
+    c_kk = (C M)[k][k] p."""
+    t = -UI + np.arange(8 * 128) * DT
+    x = (t - T_CENTRE) / UI
+    shape = np.clip((0.5 - np.abs(x)) / ramp_ui, 0.0, 1.0) if ramp_ui else 1.0
+    p = np.where(np.abs(x) < 0.5 - 1e-9, amplitude * shape * (1 + 1e-3 * (1 - 2 * np.abs(x))), 0.0)
+    p += np.where((x >= 0.5 - 1e-9) & (x < 1.5 - 1e-9), post_cursor, 0.0)
+    h = np.zeros((5, 8, t.size))
+    h[:, :6] = codebook.COMPARATOR_MATRIX[:, :, None] * p[None, None, :]
+    driver = {"z_pu_a_ohm": [112.5] * 64, "z_pu_b_ohm": [225.0] * 64, "z_pd_a_ohm": [112.5] * 64,
+              "z_pd_b_ohm": [225.0] * 64, "edge_s": 20e-12}
+    return {
+        "corner": "tt", "seed": 0, "ui_s": UI, "vdd_v": 0.7, "noise_v_rms": noise, "rj_s_rms": rj,
+        "pulse": {"dt_s": DT, "t0_s": -UI, "z_source_ohm": 75.0, "r_term_ohm": 50.0,
+                  "h_v": h.tolist(), "h_cm_v": np.zeros_like(h).tolist()},
+        "driver": driver,
+        "mic": [{"gain": {"w0": 1.0}, "pole_hz": 20e9, "gain_cm": [1.0, 1.0, 1.0]}] * 5,
+        "clock": {"t_arrival_s": 0.0, "t_p0_s": [T_CENTRE + (c - 32) * 1e-12 for c in range(64)],
+                  "phase_s": [0.0] * 4, "duty": 0.5},
+        "sampler": {"offset_v": [0.0] * 20, "trim_step_v": [1e-3] * 20, "t_aperture_s": 0.0},
+        "cal": {"rref_ohm": 75.0, "vref_v": 0.35, "cmp_offset_v": 0.0},
+    }
+
+
+def codes(delay_code=32, trims=None):
+    return {"pu": 10, "pd": 10, "delay_code": delay_code, "trims": trims or [64] * 20}
+
+
+# --- DISTRIBUTIONS ---------------------------------------------------------------------------------
+
+def test_isi_cdf_of_one_cursor_and_noise_is_two_gaussians():
+    v, cdf = stateye.isi_cdf([[20e-3]], 1e-3)
+    for x in (-27e-3, -20e-3, -14e-3, 0.0, 21e-3):
+        want = 0.5 * (scipy.special.ndtr((x - 20e-3) / 1e-3) + scipy.special.ndtr((x + 20e-3) / 1e-3))
+        assert stateye.cdf_at(v, cdf, [x])[0] == pytest.approx(want, rel=0.02, abs=1e-14)
+
+
+def test_ber_of_a_known_eye():
+    # main 50 mV, one cursor of 20 mV, 3 mV noise: BER = (Phi(-70/3) + Phi(-30/3)) / 2 at zero threshold
+    v, cdf = stateye.isi_cdf([[20e-3]], 3e-3)
+    ber = stateye.bit_error_rate(np.array([50e-3]), v, cdf, 0.0)[0]
+    assert ber == pytest.approx(0.5 * scipy.special.ndtr(-10.0), rel=0.03)
+
+
+def test_threshold_offset_costs_the_near_side():
+    v, cdf = stateye.isi_cdf([[0.0]], 1e-3)
+    for y in (4e-3, -4e-3):
+        ber = stateye.bit_error_rate(np.array([10e-3]), v, cdf, y)[0]
+        assert ber == pytest.approx(0.5 * scipy.special.ndtr(-6.0), rel=0.03)
+
+
+def test_doubled_noise_closes_the_vertical_eye_by_the_expected_amount():
+    def opening(noise):
+        p = rect_params(noise=noise)
+        return stateye.vertical_eye_v(p, codes())["per_sampler"][0]
+    single, double = opening(1e-3), opening(2e-3)
+    # SC0 main cursor 2/3 of 300 mV; the 1e-12 edge lies where 0.5 Phi((y - m) / sigma) = 1e-12
+    main = 0.2 * (1 + 1e-3)
+    assert single == pytest.approx(2 * (main - Q_2E12 * 1e-3), abs=0.2e-3)
+    assert single - double == pytest.approx(2 * Q_2E12 * 1e-3, abs=0.2e-3)
+
+
+def test_jitter_average_of_a_step():
+    t = np.arange(-200, 201) * 0.25e-12
+    ber = np.where(t < 0, 0.5, 0.0)
+    out = stateye.with_jitter(t, ber, 2e-12)
+    i = int(np.argmin(np.abs(t - 4e-12)))
+    # the sampled step falls half a grid step before t = 0
+    assert out[i] == pytest.approx(0.5 * scipy.special.ndtr(-4.125 / 2), rel=0.02)
+    assert out[np.argmin(np.abs(t))] == pytest.approx(0.25, rel=0.05)
+
+
+# --- HORIZONTAL MARGIN -----------------------------------------------------------------------------
+
+def expected_margin_ui(offset_s):
+    """A one-UI rectangle with 1 ps rms jitter: each contour edge lies Q 1 ps inside the rectangle."""
+    edge = Q_2E12 * 1e-12
+    return 2 * (UI / 2 - edge - abs(offset_s)) / UI
+
+
+def test_margin_of_a_centred_rectangle():
+    m = stateye.horizontal_margin_ui(rect_params(), codes(32))
+    assert m["worst_ui"] == pytest.approx(expected_margin_ui(0.0), abs=0.01)
+
+
+@pytest.mark.parametrize("code", [22, 42])
+def test_margin_falls_when_the_sampling_point_moves_either_way(code):
+    m = stateye.horizontal_margin_ui(rect_params(), codes(code))
+    assert m["worst_ui"] == pytest.approx(expected_margin_ui(10e-12), abs=0.01)
+    assert m["worst_ui"] < stateye.horizontal_margin_ui(rect_params(), codes(32))["worst_ui"] - 0.1
+
+
+@pytest.mark.parametrize("phase, skew", [(1, 8e-12), (2, -12e-12)])
+def test_worst_sampler_is_the_skewed_phase(phase, skew):
+    p = rect_params()
+    p["clock"]["phase_s"][phase] = skew
+    p["clock"]["phase_s"][3 - phase] = skew / 2
+    m = stateye.horizontal_margin_ui(p, codes(32))
+    assert m["worst_sampler"] % 4 == phase
+    assert m["worst_ui"] == pytest.approx(expected_margin_ui(skew), abs=0.01)
+
+
+@pytest.mark.parametrize("worst", [3, 17])
+def test_worst_sampler_is_the_one_with_most_residual_offset(worst):
+    p = rect_params(amplitude=0.3, ramp_ui=0.25)
+    trims = [64] * 20
+    trims[worst] = 64 + 40
+    trims[20 - worst] = 64 + 20
+    m = stateye.horizontal_margin_ui(p, codes(32, trims))
+    assert m["worst_sampler"] == worst
+    assert m["per_sampler"][20 - worst] > m["worst_ui"] + 0.02
+
+
+def test_margin_is_zero_on_a_closed_point():
+    p = rect_params()
+    p["sampler"]["offset_v"] = [0.5] * 20
+    assert stateye.horizontal_margin_ui(p, codes(32))["worst_ui"] == 0.0
+
+
+# --- DETERMINISTIC EYE AND AGREEMENT ---------------------------------------------------------------
+
+def test_deterministic_eye_of_rectangles():
+    p = rect_params(amplitude=0.3, post_cursor=0.03)
+    eye = stateye.deterministic_eye(p, codebook.subchannel_bits(127), 10, 10)
+    main = np.array([2 / 3, 2 / 3, 1, 1, 2 / 3]) * 0.3
+    post = np.array([2 / 3, 2 / 3, 1, 1, 2 / 3]) * 0.03
+    assert np.allclose(eye["height_v"], 2 * (main - post), rtol=0.01)
+    assert np.all(eye["width_ui"] > 0.95)
+
+
+def test_agreement_figure_definition():
+    model = [0.10, 0.20, 0.30, 0.40, 0.50]
+    transistor = [0.10, 0.25, 0.30, 0.40, 0.40]
+    assert stateye.agreement_pct(model, transistor) == (pytest.approx(25.0), 4)
+    assert stateye.agreement_pct(model[::-1], transistor[::-1]) == (pytest.approx(25.0), 0)
+    with pytest.raises(ValueError):
+        stateye.agreement_pct(model, [0.1, 0.2, 0.0, 0.4, 0.5])
+    with pytest.raises(ValueError):
+        stateye.agreement_pct(model[:4], transistor[:4])
+
+
+def test_worst_pattern_sets_each_cursor_against_the_decided_bit():
+    p = rect_params(amplitude=0.3, post_cursor=0.03)
+    bits, decided = stateye.worst_pattern(p, 0, T_CENTRE, 10, 10, n_before=3, n_after=1)
+    assert bits.shape == (10, 5)
+    assert bits[decided[0], 0] == 1 and bits[decided[1], 0] == 0
+    assert bits[decided[0] - 1, 0] == 0 and bits[decided[1] - 1, 0] == 1
+    eye = stateye.deterministic_eye(p, np.concatenate([codebook.subchannel_bits(127), bits]), 10, 10)
+    assert eye["height_v"][0] == pytest.approx(2 * (0.2 - 0.02), rel=0.01)
+
+
+def test_centre_code_prefers_an_inner_run():
+    flags = np.zeros(64, dtype=bool)
+    flags[0:12] = True
+    flags[30:40] = True
+    assert stateye.centre_code(flags) == 34
+    flags[30:40] = False
+    assert stateye.centre_code(flags) == 5
+    assert stateye.centre_code(np.zeros(64, dtype=bool)) is None
+
+
+def test_passing_codes_follow_the_rectangle():
+    # codes 32 +- (62.5 - 6.9) ps pass; 1 ps a code
+    ok = stateye.passing_codes(rect_params(), 10, 10, [64] * 20)
+    assert ok[32] and ok[0] and ok[63]
+    p = rect_params()
+    p["clock"]["t_p0_s"] = [T_CENTRE + (c - 32) * 3e-12 for c in range(64)]
+    ok = stateye.passing_codes(p, 10, 10, [64] * 20)
+    assert ok[32 - 18] and ok[32 + 18] and not ok[32 - 20] and not ok[32 + 20]
+    assert stateye.centre_code(ok) == 32
+
+
+def test_nominal_slow_corner_margin():
+    p = lanemodel.nominal_params("ss")
+    trims = list(stateye.offset_trims(p))
+    eyes = stateye.subchannel_eyes(p, p["levels"]["pu"], p["levels"]["pd"])
+    code = stateye.centre_code(stateye.passing_codes(p, p["levels"]["pu"], p["levels"]["pd"], trims, eyes=eyes))
+    margin = stateye.horizontal_margin_ui(p, codes(code, trims) | {"pu": p["levels"]["pu"], "pd": p["levels"]["pd"]},
+                                          eyes=eyes)
+    assert 0.5 < margin["worst_ui"] < 0.95
