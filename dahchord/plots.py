@@ -1,10 +1,14 @@
 """Plots for the datasheet, from runs that the bench commands leave in their folders.
 
     python3 -m dahchord.plots eye RUN_DIR OUT.png
+    python3 -m dahchord.plots bathtub MODEL_DIR OUT.png
+    python3 -m dahchord.plots training MODEL_DIR OUT.png
 
-RUN_DIR is a lane run's folder (lane.txt and eye.json, written by the lane bench's main run): the
+eye: RUN_DIR is a lane run's folder (lane.txt and eye.json, written by the lane bench's main run): the
 differential eye of each subchannel at the sampler inputs over the compared 127 UI, folded on the UI
-grid that the bench measured its eye on (two UI wide).
+grid that the bench measured its eye on (two UI wide). bathtub and training: MODEL_DIR holds a model
+run's params.json and codes.json (and trace.csv for training), as the blocks bench leaves them in its
+model folder or `python3 -m dahchord.stateye --nominal CORNER --out DIR` writes them.
 """
 import json
 import os
@@ -55,7 +59,96 @@ def plot_eye(run_dir, out_png):
     fig.savefig(out_png, dpi=80)
 
 
+def read_trace(path):
+    """A training trace (CSV with columns delay_code,slip,pass): a (64, 16) array of 1 (pass), 0 (fail)
+    and -1 (not tried). ValueError on a missing column, a value out of range or an empty file."""
+    import csv
+    grid = np.full((64, 16), -1, dtype=int)
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"delay_code", "slip", "pass"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: needs the columns delay_code, slip, pass")
+        rows = 0
+        for row in reader:
+            code, slip, ok = int(row["delay_code"]), int(row["slip"]), int(row["pass"])
+            if not (0 <= code < 64 and 0 <= slip < 16 and ok in (0, 1)):
+                raise ValueError(f"{path}: row {row} out of range")
+            grid[code, slip] = ok
+            rows += 1
+    if rows == 0:
+        raise ValueError(f"{path}: no rows")
+    return grid
+
+
+def plot_training(run_dir, out_png):
+    """Pass and fail of the delay training per delay code and word slip, with the chosen code, from a
+    model run's folder (trace.csv and codes.json written by the training entry)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.colors import ListedColormap
+    grid = read_trace(os.path.join(run_dir, "trace.csv"))
+    with open(os.path.join(run_dir, "codes.json")) as f:
+        codes = json.load(f)
+    with open(os.path.join(run_dir, "params.json")) as f:
+        corner = json.load(f).get("corner", "?")
+    fig, ax = plt.subplots(figsize=(6.4, 2.8))
+    ax.imshow(grid.T, origin="lower", aspect="auto", interpolation="nearest", vmin=-1, vmax=1,
+              cmap=ListedColormap(["0.9", "tab:red", "tab:green"]), extent=(-0.5, 63.5, -0.5, 15.5))
+    ax.axvline(codes["delay_code"], color="k", lw=1.2)
+    ax.annotate(f"chosen code {codes['delay_code']}, slip {codes.get('slip', '?')}",
+                (codes["delay_code"], 15.5), (codes["delay_code"] + 1, 16.3), fontsize=8, annotation_clip=False)
+    ax.set_xlabel("delay code")
+    ax.set_ylabel("word slip (UI)")
+    ax.set_title(f"delay training at {corner}: green pass, red fail (RTL on the model; "
+                 f"python3 -m dahchord.benches.train)", fontsize=8, pad=14)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    plt.close(fig)
+
+
+def plot_bathtub(run_dir, out_png):
+    """Bathtub curves of the model at the trained codes: estimated BER against sampling time for each
+    subchannel at its worst phase's residual offset, the sampling points and the 1e-12 line, from a
+    folder holding params.json and codes.json."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from dahchord import lanemodel, stateye
+    params = lanemodel.load_params(os.path.join(run_dir, "params.json"))
+    with open(os.path.join(run_dir, "codes.json")) as f:
+        codes = json.load(f)
+    ui = params["ui_s"]
+    eyes = stateye.subchannel_eyes(params, codes["pu"], codes["pd"])
+    margin = stateye.horizontal_margin_ui(params, codes, eyes=eyes)
+    residual = stateye.residual_offsets_v(params, codes["trims"])
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for k in range(5):
+        i = 4 * k + int(np.argmin(margin["per_sampler"][4 * k:4 * k + 4]))
+        tub = stateye.bathtub(params, eyes[k], residual[i])
+        x = eyes[k]["times_s"] / ui - margin["sample_ui"][i]
+        line, = ax.semilogy(x, np.maximum(tub, 1e-30), lw=1.0,
+                            label=f"{SC_NAMES[k]}: {margin['per_sampler'][i]:.3f} UI")
+    ax.axhline(stateye.BER_TARGET, color="0.4", lw=0.8, ls="--")
+    ax.axvline(0.0, color="k", lw=0.8)
+    ax.set_xlim(-0.75, 0.75)
+    ax.set_ylim(1e-20, 1)
+    ax.set_xlabel("sampling time from the trained point (UI)")
+    ax.set_ylabel("estimated BER")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(f"model bathtub at {params['corner']} ({params.get('source', 'fit')} parameters), delay code "
+                 f"{codes['delay_code']}\n{params['noise_v_rms'] * 1e3:g} mV rms noise, "
+                 f"{params['rj_s_rms'] * 1e12:g} ps rms jitter; margin at 1e-12 (worst phase of each)",
+                 fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    plt.close(fig)
+
+
+PLOTS = {"eye": plot_eye, "bathtub": plot_bathtub, "training": plot_training}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "eye":
-        sys.exit("usage: python3 -m dahchord.plots eye RUN_DIR OUT.png")
-    plot_eye(sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        sys.exit("usage: python3 -m dahchord.plots eye|bathtub|training RUN_DIR OUT.png")
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])

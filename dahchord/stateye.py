@@ -7,6 +7,7 @@ BER_TARGET = 1e-12
 N_PER_UI = 128                  # time points a UI on the eye's grid
 V_STEP = 0.1e-3                 # V, voltage bin of the ISI distribution
 N_JITTER_SIGMA = 6
+PMF_FLOOR = 1e-15
 
 
 # --- PULSES AND CURSORS ----------------------------------------------------------------------------
@@ -96,10 +97,13 @@ def isi_cdf(cursor_v, noise_v_rms, v_step=V_STEP):
     # Grid centred on zero: sample j is at v = (j - n/2) v_step.
     shift = np.exp(1j * omega * (n // 2) * v_step)
     pmf = np.fft.irfft(phi * shift[None, :], n, axis=1)
-    pmf = np.clip(pmf, 1e-300, None)
+
+    # Drop bins under PMF_FLOOR: the FFT's round-off (about 1e-17 a bin) would otherwise add up over
+    # thousands of bins to a false tail near 1e-13.
+    pmf = np.where(pmf < PMF_FLOOR, 0.0, pmf)
     pmf /= pmf.sum(axis=1, keepdims=True)
     v = (np.arange(n) - n // 2 + 0.5) * v_step
-    return v, np.cumsum(pmf, axis=1)
+    return v, np.cumsum(pmf, axis=1) + 1e-300
 
 
 def cdf_at(v, cdf, x):
@@ -397,3 +401,61 @@ def worst_pattern(params, k, t_sample_s, pu, pd, n_before=8, n_after=1):
     decided = n_before
     bits = np.concatenate([block, 1 - block])
     return bits, [decided, len(span) + decided]
+
+
+# --- FIGURES ---------------------------------------------------------------------------------------
+
+def figures(params, codes, divider_phase=0):
+    """The model's figures at trained codes: 1e-12 horizontal margin (UI) and vertical eye (mV),
+    worst sampler, and each subchannel's worst margin."""
+    eyes = subchannel_eyes(params, codes["pu"], codes["pd"])
+    margin = horizontal_margin_ui(params, codes, divider_phase, eyes=eyes)
+    vertical = vertical_eye_v(params, codes, divider_phase, eyes=eyes)
+    out = {"model_hmargin_ui": margin["worst_ui"], "model_hmargin_sampler": margin["worst_sampler"],
+           "model_veye_mv": 1e3 * vertical["worst_v"]}
+    for k in range(5):
+        out[f"model_hmargin_sc{k}_ui"] = float(margin["per_sampler"][4 * k:4 * k + 4].min())
+    return out
+
+
+def nominal_codes(params, divider_phase=0):
+    """Codes the logic would reach on params: driver codes nearest 75 ohm, trims at the toggle points,
+    the delay code at the centre of the model's passing window (None if no code passes)."""
+    pu, pd = params["levels"]["pu"], params["levels"]["pd"]
+    trims = [int(x) for x in offset_trims(params)]
+    code = centre_code(passing_codes(params, pu, pd, trims, divider_phase))
+    return {"pu": pu, "pd": pd, "delay_code": None if code is None else int(code), "trims": trims}
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import os
+    parser = argparse.ArgumentParser(prog="python3 -m dahchord.stateye")
+    parser.add_argument("--params", help="params.json (fitted); or --nominal CORNER")
+    parser.add_argument("--codes", help="codes.json; without it the model's own centre code is used")
+    parser.add_argument("--nominal", choices=sorted(lanemodel.CORNERS), help="design parameters of a corner")
+    parser.add_argument("--out", help="folder to write params.json and codes.json to")
+    args = parser.parse_args(argv)
+    if bool(args.params) == bool(args.nominal):
+        parser.error("give exactly one of --params and --nominal")
+    params = lanemodel.load_params(args.params) if args.params else lanemodel.nominal_params(args.nominal)
+    if args.codes:
+        with open(args.codes) as f:
+            codes = json.load(f)
+    else:
+        codes = nominal_codes(params)
+    if codes.get("delay_code") is None:
+        raise SystemExit("stateye: no delay code passes on this model")
+    if args.out:
+        os.makedirs(args.out, exist_ok=True)
+        lanemodel.save_params(params, os.path.join(args.out, "params.json"))
+        with open(os.path.join(args.out, "codes.json"), "w") as f:
+            json.dump(codes, f)
+    print(f"delay_code = {codes['delay_code']}")
+    for name, value in figures(params, codes).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -48,7 +48,7 @@ def test_isi_cdf_of_one_cursor_and_noise_is_two_gaussians():
     v, cdf = stateye.isi_cdf([[20e-3]], 1e-3)
     for x in (-27e-3, -20e-3, -14e-3, 0.0, 21e-3):
         want = 0.5 * (scipy.special.ndtr((x - 20e-3) / 1e-3) + scipy.special.ndtr((x + 20e-3) / 1e-3))
-        assert stateye.cdf_at(v, cdf, [x])[0] == pytest.approx(want, rel=0.02, abs=1e-14)
+        assert stateye.cdf_at(v, cdf, [x])[0] == pytest.approx(want, rel=0.03, abs=1e-14)
 
 
 def test_ber_of_a_known_eye():
@@ -194,3 +194,25 @@ def test_nominal_slow_corner_margin():
     margin = stateye.horizontal_margin_ui(p, codes(code, trims) | {"pu": p["levels"]["pu"], "pd": p["levels"]["pd"]},
                                           eyes=eyes)
     assert 0.5 < margin["worst_ui"] < 0.95
+
+
+# --- PLOT INPUTS -----------------------------------------------------------------------------------
+
+def test_training_trace_reads_pass_fail_and_untried(tmp_path):
+    from dahchord import plots
+    path = tmp_path / "trace.csv"
+    path.write_text("delay_code,slip,pass\n0,0,0\n0,1,1\n63,15,1\n")
+    grid = plots.read_trace(path)
+    assert grid.shape == (64, 16)
+    assert grid[0, 0] == 0 and grid[0, 1] == 1 and grid[63, 15] == 1 and grid[5, 5] == -1
+
+
+@pytest.mark.parametrize("text", ["delay_code,slip\n0,0\n", "delay_code,slip,pass\n64,0,1\n",
+                                  "delay_code,slip,pass\n3,16,1\n", "delay_code,slip,pass\n3,1,2\n",
+                                  "delay_code,slip,pass\n", "", "delay_code,slip,pass\n3,x,1\n"])
+def test_garbled_training_trace_fails(tmp_path, text):
+    from dahchord import plots
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_trace(path)
