@@ -403,6 +403,23 @@ def worst_pattern(params, k, t_sample_s, pu, pd, n_before=8, n_after=1):
     return bits, [decided, len(span) + decided]
 
 
+def worst_sequence(params, codes, n_before=4, n_after=1, divider_phase=0):
+    """Bits (n, 5) to append to a test sequence: for each subchannel in turn, its worst short pattern
+    (worst_pattern) at the sampling time of its phase with the least margin. Returns (bits, the rows
+    of the decided UIs, two a subchannel)."""
+    eyes = subchannel_eyes(params, codes["pu"], codes["pd"])
+    margin = horizontal_margin_ui(params, codes, divider_phase, eyes=eyes)
+    blocks, decided, row = [], [], 0
+    for k in range(5):
+        i = 4 * k + int(np.argmin(margin["per_sampler"][4 * k:4 * k + 4]))
+        bits, rows = worst_pattern(params, k, margin["sample_ui"][i] * params["ui_s"], codes["pu"], codes["pd"],
+                                   n_before, n_after)
+        blocks.append(bits)
+        decided += [row + r for r in rows]
+        row += bits.shape[0]
+    return np.concatenate(blocks), decided
+
+
 # --- FIGURES ---------------------------------------------------------------------------------------
 
 def figures(params, codes, divider_phase=0):

@@ -165,6 +165,15 @@ def test_worst_pattern_sets_each_cursor_against_the_decided_bit():
     assert eye["height_v"][0] == pytest.approx(2 * (0.2 - 0.02), rel=0.01)
 
 
+def test_worst_sequence_takes_each_subchannel_in_turn():
+    p = rect_params(amplitude=0.3, post_cursor=0.03)
+    bits, decided = stateye.worst_sequence(p, codes(32), n_before=2, n_after=1)
+    assert bits.shape == (5 * 2 * 4, 5) and len(decided) == 10
+    for k in range(5):
+        assert bits[decided[2 * k], k] == 1 and bits[decided[2 * k + 1], k] == 0
+        assert bits[decided[2 * k] - 1, k] == 0
+
+
 def test_centre_code_prefers_an_inner_run():
     flags = np.zeros(64, dtype=bool)
     flags[0:12] = True
