@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from dahchord import lanemodel, pulse
@@ -88,6 +90,21 @@ def clock_params(clk_fit, t_arrival_s):
             "duty": duty}
 
 
+def corner_factor(env, corner, name):
+    """A corner parameter (rfac, cfac) from signoff's SIGNOFF_<NAME>, in env or the process
+    environment, else from the locked corner of that name; ValueError when neither has it."""
+    for key in (f"SIGNOFF_{name.upper()}", f"SIGNOFF_{name}"):
+        value = env.get(key, os.environ.get(key))
+        if value is not None:
+            x = float(value)
+            if not np.isfinite(x) or x <= 0:
+                raise ValueError(f"{key} = {value!r} is not a usable factor")
+            return x
+    if corner not in lanemodel.CORNERS:
+        raise ValueError(f"corner {corner!r} has no {name}: set SIGNOFF_{name.upper()}")
+    return lanemodel.CORNERS[corner][name]
+
+
 def model_params(fits, env, seed=1):
     """params.json from the three groups' fit runs at one corner ({"tx", "rx", "clk"}) and the corner
     variables of signoff (SIGNOFF_CORNER, SIGNOFF_VDD); the pulses are made at the driver code
@@ -96,10 +113,8 @@ def model_params(fits, env, seed=1):
         if name not in fits or not isinstance(fits[name], dict):
             raise ValueError(f"no {name} fit run")
     corner = env["SIGNOFF_CORNER"]
-    if corner not in lanemodel.CORNERS:
-        raise ValueError(f"unknown corner {corner!r}")
     vdd = float(env["SIGNOFF_VDD"])
-    rfac, cfac = lanemodel.CORNERS[corner]["rfac"], lanemodel.CORNERS[corner]["cfac"]
+    rfac, cfac = corner_factor(env, corner, "rfac"), corner_factor(env, corner, "cfac")
 
     driver = driver_params(fits["tx"])
     mic = mic_params(fits["rx"])

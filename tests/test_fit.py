@@ -85,3 +85,9 @@ def test_garbled_fit_fails(edit):
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         fit.model_params(fit_runs(), {"SIGNOFF_CORNER": "nokit", "SIGNOFF_VDD": "0.7"})
+
+
+def test_corner_factors_from_signoff_variables():
+    params = fit.model_params(fit_runs(), {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "0.665",
+                                           "SIGNOFF_RFAC": "1.15", "SIGNOFF_CFAC": "1.1"})
+    assert params["rfac"] == 1.15 and params["pulse"]["r_term_ohm"] == pytest.approx(57.5)
