@@ -1,0 +1,515 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from dahchord import kitcells, mismatch
+from dahchord.benches.ngspice import SimulationError, corner_env, run_deck, spiceinit_text
+
+N_CODES = 64
+UNTRIMMED_CODE = 32
+RREF_OHM = 75.0
+CAL_KEY_PREFIX = "xcal."           # tx_cal's own instance path in the mismatch table
+LEVEL_NAMES = {3: "p1", 1: "p13", -1: "m13", -3: "m1"}
+WORKERS = 2
+CMP_READ_S = 340e-12               # cmp read 140 ps after the clock edge of benches/tx_cal.sp
+TRAN_STOP_S = 350e-12
+OFFSET_SEARCH_OHM = (60.0, 95.0)   # Rref span for the offset search: the node moves about 60 mV
+OFFSET_SEARCH_STEPS = 14
+FORCED_OFFSETS_V = (10e-3, -10e-3, 20e-3, -20e-3, 30e-3, -30e-3)
+
+
+# DECKS
+
+def deck_lines(path, kit_path, params=None, keep_control=True):
+    """A bench deck's lines for the corner's header and netlist: the title, `.include spice/...` and
+    the deck's own .control section (unless kept) go, the kit-cell copy is named by kit_path, other
+    relative includes become absolute, and `.param NAME=...` lines named in params are replaced."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"missing bench deck {path}")
+    with open(path) as f:
+        lines = f.read().splitlines()[1:]
+    params = dict(params or {})
+    out, kit, in_control = [], set(), False
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+        if in_control and not keep_control:
+            if low.startswith(".endc"):
+                in_control = False
+            continue
+        if low.startswith(".endc"):
+            in_control = False
+        m = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if m:
+            inc = m.group(1)
+            if re.match(r"^spice/[^/]+\.sp$", inc):
+                continue
+            if inc.startswith("build/kitcells/"):
+                line = f".include {kit_path}"
+            elif not os.path.isabs(inc):
+                if not os.path.isfile(inc):
+                    raise SimulationError(f"{path} includes a missing file {inc}")
+                line = f".include {os.path.abspath(inc)}"
+        m = re.match(r"^\s*\.param\s+(.*)$", line, re.I)
+        if m and params:
+            names = [w.split("=")[0].strip().lower() for w in m.group(1).split()]
+            if any(n in params for n in names):
+                line = ".param " + " ".join(f"{n}={params.pop(n)}" if n in params else w
+                                            for n, w in zip(names, m.group(1).split()))
+        kit.update(re.findall(r"\b\w+_ASAP7_75t_(?:R|L|SL)\b", line))
+        if low == ".end":
+            continue
+        out.append(line)
+    if params:
+        raise SimulationError(f"{path} has no .param line for {sorted(params)}")
+    return out, sorted(kit)
+
+
+def compose(env, deck_path, run_dir, params=None, keep_control=True, extra=()):
+    """The deck text for a run folder: title, corner header and netlist, the bench, extra lines."""
+    os.makedirs(run_dir, exist_ok=True)
+    kit_path = os.path.join(run_dir, "kitcells.sp")
+    body, kit = deck_lines(deck_path, kit_path, params, keep_control)
+    if kit:
+        kitcells.write_cells(kit_path, kit)
+    name = os.path.splitext(os.path.basename(deck_path))[0]
+    head = [f"{name} at corner {env['SIGNOFF_CORNER']} (transmit group)",
+            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + body + list(extra) + [".end"]) + "\n"
+
+
+def run_bench(env, deck_path, folder, params=None):
+    """Run a deck with its own .control section in env's run folder; return the log."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], folder)
+    name = os.path.splitext(os.path.basename(deck_path))[0]
+    return run_deck(run_dir, name, compose(env, deck_path, run_dir, params))
+
+
+# MEASUREMENTS
+
+def read_rows(log, tag, n_fields, expected):
+    """Rows `tag f1 f2 ...` of a log as float arrays, exactly `expected` of them, all finite."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != n_fields + 1:
+            raise SimulationError(f"garbled {tag} line: {line.strip()}")
+        try:
+            values = [float(w) for w in words[1:]]
+        except ValueError:
+            raise SimulationError(f"garbled {tag} line: {line.strip()}") from None
+        if not all(np.isfinite(values)):
+            raise SimulationError(f"non-finite {tag} line: {line.strip()}")
+        rows.append(values)
+    if len(rows) != expected:
+        raise SimulationError(f"{len(rows)} {tag} lines, expected {expected}")
+    return np.array(rows)
+
+
+def leg_tables(rows):
+    """Rows (code, level, z_a, z_b) of benches/tx_sst_legs.sp: level +1 gives the pull-up, -1 the
+    pull-down. Returns {"z_pu_a_ohm", "z_pu_b_ohm", "z_pd_a_ohm", "z_pd_b_ohm"}, each 64 values by code."""
+    out = {}
+    for level, side in ((1, "pu"), (-1, "pd")):
+        sel = rows[rows[:, 1] == level]
+        codes = sel[:, 0].astype(int)
+        if sorted(codes.tolist()) != list(range(N_CODES)):
+            raise SimulationError(f"leg rows at level {level} do not cover codes 0..63 once each")
+        order = np.argsort(codes)
+        for column, leg in ((2, "a"), (3, "b")):
+            z = sel[order, column]
+            if np.any(z <= 0):
+                raise SimulationError(f"non-positive impedance in leg {leg}, level {level}")
+            out[f"z_{side}_{leg}_ohm"] = [float(v) for v in z]
+    return out
+
+
+def level_figures(rows):
+    """Rows (level, z, v) at the four levels (+3, +1, -1, -3 in thirds) into 50 ohm to vdd/2.
+
+    drv_z_min_ohm, drv_z_max_ohm: lowest and highest Z over the levels. inner_err_max_pct: the largest
+    of |(v_inner - v_mid)/(±(v_p1 - v_m1)/6) - 1| in %, with v_mid = (v_p1 + v_m1)/2."""
+    by_level = {}
+    for level, z, v in rows:
+        key = int(round(level))
+        if key not in LEVEL_NAMES or key in by_level:
+            raise SimulationError(f"unexpected or repeated level {level}")
+        if not z > 0:
+            raise SimulationError(f"non-positive impedance {z} at level {level}")
+        by_level[key] = (float(z), float(v))
+    if sorted(by_level) != sorted(LEVEL_NAMES):
+        raise SimulationError(f"levels {sorted(by_level)} do not cover all four")
+    v_p1, v_m1 = by_level[3][1], by_level[-3][1]
+    if not v_p1 > v_m1:
+        raise SimulationError(f"outer levels inverted: +1 at {v_p1} V, -1 at {v_m1} V")
+    v_mid = (v_p1 + v_m1) / 2
+    third = (v_p1 - v_m1) / 6
+    err_p = 100 * ((by_level[1][1] - v_mid) / third - 1)
+    err_m = 100 * ((v_mid - by_level[-1][1]) / third - 1)
+    zs = [z for z, _ in by_level.values()]
+    out = {"drv_z_min_ohm": min(zs), "drv_z_max_ohm": max(zs),
+           "inner_err_max_pct": max(abs(err_p), abs(err_m)),
+           "inner_err_p13_pct": err_p, "inner_err_m13_pct": err_m}
+    for key, name in LEVEL_NAMES.items():
+        out[f"z_{name}_ohm"] = by_level[key][0]
+        out[f"v_{name}_v"] = by_level[key][1]
+    return out
+
+
+def echo_figures(log, names):
+    """Figures `name = value` echoed by a deck, each exactly once and finite."""
+    out = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"figure {name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SimulationError(f"figure {name} is not a number: {found[0]}") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"figure {name} is not finite")
+        out[name] = value
+    return out
+
+
+def threshold_code(decide, low=0, high=N_CODES):
+    """Smallest code c in low..high-1 with decide(c) true, for a decide that is false below some code
+    and true from it on; high when it is never true. Binary search, at most 7 decisions over 0..64."""
+    while low < high:
+        mid = (low + high) // 2
+        if decide(mid):
+            high = mid
+        else:
+            low = mid + 1
+    return low
+
+
+def chopped_code(code_chop0, code_chop1):
+    """Calibrated code from the threshold codes of the two chop polarities, held in 0..63; flag when
+    either search pinned at an end code (0, or 64 for none). A threshold code is the first code past
+    the crossing, so the crossing lies half a code below the mean: floor((c0 + c1)/2) is the nearest."""
+    for c in (code_chop0, code_chop1):
+        if not 0 <= c <= N_CODES:
+            raise ValueError(f"threshold code {c} outside 0..64")
+    flag = any(c in (0, N_CODES) for c in (code_chop0, code_chop1))
+    code = min((code_chop0 + code_chop1) // 2, N_CODES - 1)
+    return code, flag
+
+
+def offset_from_flip(v_flip, v_ref):
+    """Comparator input offset on the positive input (V), from the node voltage at which the chop-0
+    decision flips: cmp = [v_node + v_os > v_ref], so v_os = v_ref - v_flip."""
+    if not (np.isfinite(v_flip) and np.isfinite(v_ref)):
+        raise ValueError("flip or reference voltage is not finite")
+    return v_ref - v_flip
+
+
+# CALIBRATION SESSION
+
+class CalSession:
+    """benches/tx_cal.sp's circuit in one interactive ngspice (pipe mode), so each comparison is one
+    short transient after `alter` on the code, select and chop sources: the smallest stand-in for the
+    calibration logic. The comparator's pair takes the offsets of the seed (or a forced offset)."""
+
+    def __init__(self, env, folder, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None):
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.run_dir = os.path.join(env["SIGNOFF_DIR"], folder)
+        text = compose(env, "benches/tx_cal.sp", self.run_dir, keep_control=False)
+        with open(env["SIGNOFF_NETLIST"]) as f:
+            netlist = f.read()
+        if forced_offset_v is None:
+            alters = mismatch.alter_lines(seed, netlist, "tx_cal", "xdut", CAL_KEY_PREFIX)
+        else:
+            # A higher threshold on the positive-input device needs that much more at inp.
+            alters = [f"alter @n.xdut.{dev}[delvtrand]=0" for dev in mismatch.matched_devices(netlist, "tx_cal")]
+            alters.append(f"alter @n.xdut.nip[delvtrand]={-forced_offset_v:.6e}")
+        if not alters:
+            raise SimulationError("tx_cal has no matched devices in the netlist")
+        self.count = 0
+        with open(os.path.join(self.run_dir, ".spiceinit"), "w") as f:
+            f.write(spiceinit_text())
+        with open(os.path.join(self.run_dir, "tx_cal.sp"), "w") as f:
+            f.write(text)
+        self.log = open(os.path.join(self.run_dir, "tx_cal.log"), "w")
+        env_run = dict(os.environ, HOME=self.run_dir)
+        self.proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "tx_cal.sp"], cwd=self.run_dir,
+                                     env=env_run, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command(["set noaskquit"] + alters + [f"alter @rcal[resistance]={rref_ohm:.6g}"])
+
+    def command(self, lines):
+        """Send control lines, wait for their marker; raise on an ngspice error."""
+        self.count += 1
+        mark = f"tx_cal_done_{self.count}"
+        self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            text = line.strip()
+            if text == mark:
+                bad = [l for l in out if re.match(r"^(error|fatal)", l, re.I)
+                       or "timestep too small" in l.lower() or "no such vector" in l.lower()]
+                if bad:
+                    raise SimulationError(f"tx_cal session: {bad[0]} (see {self.run_dir}/tx_cal.log)")
+                return out
+            out.append(text)
+        raise SimulationError(f"ngspice ended in the tx_cal session; see {self.run_dir}/tx_cal.log")
+
+    def value(self, out, name):
+        found = [l for l in out if re.match(rf"^{name}\s*=", l)]
+        if len(found) != 1:
+            raise SimulationError(f"tx_cal session: no single value of {name}")
+        return float(found[0].split("=")[1])
+
+    def code_alters(self, side, code):
+        return [f"alter @v{side}{k}[dc]={self.vdd * ((code >> k) & 1):.6g}" for k in range(6)]
+
+    def compare(self, sel, chop, pu, pd):
+        """cmp (0/1) after one clock edge with these inputs."""
+        lines = (self.code_alters("pu", pu) + self.code_alters("pd", pd)
+                 + [f"alter @vsel[dc]={self.vdd * sel:.6g}", f"alter @vchop[dc]={self.vdd * chop:.6g}",
+                    f"tran 4p {TRAN_STOP_S:.4g}",
+                    "let tend = time[length(time)-1]", "print tend",
+                    f"meas tran dec find v(cmp) at={CMP_READ_S:.4g}",
+                    "meas tran vnode find v(xdut.sig) at=150p",
+                    "meas tran vref find v(xdut.vref) at=150p"])
+        out = self.command(lines)
+        if self.value(out, "tend") < TRAN_STOP_S * (1 - 1e-6):
+            raise SimulationError("tx_cal transient stopped early")
+        dec = self.value(out, "dec")
+        if abs(dec - self.vdd / 2) < 0.3 * self.vdd:
+            raise SimulationError(f"tx_cal comparator output undecided ({dec:.3f} V)")
+        self.last_node_v = self.value(out, "vnode")
+        self.last_vref_v = self.value(out, "vref")
+        return int(dec > self.vdd / 2)
+
+    def close(self):
+        if self.proc.poll() is None:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            try:
+                self.proc.wait(30)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+
+def chopped_search(session):
+    """The calibration as the logic runs it: each search twice with the chop polarity held, the two
+    threshold codes averaged; the pull-up against Rref first (sel low: cmp = 1 asks for a lower pu),
+    then the pull-down against the calibrated pull-up copy (sel high: cmp = 1 asks for a higher pd)."""
+    pu_codes = [threshold_code(lambda c, ch=ch: session.compare(0, ch, c, UNTRIMMED_CODE) == 1)
+                for ch in (0, 1)]
+    pu, pu_flag = chopped_code(*pu_codes)
+    pd_codes = [threshold_code(lambda c, ch=ch: session.compare(1, ch, pu, c) == 0) for ch in (0, 1)]
+    pd, pd_flag = chopped_code(*pd_codes)
+    return {"pu": pu, "pd": pd, "flag": int(pu_flag or pd_flag), "pu_chop": pu_codes, "pd_chop": pd_codes}
+
+
+def calibrate(env, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, folder="tx_cal"):
+    """The chopped search on the transistor tx_cal at the corner: (pu, pd, flag) and the details."""
+    session = CalSession(env, folder, seed, rref_ohm, forced_offset_v)
+    try:
+        result = chopped_search(session)
+    finally:
+        session.close()
+    return result
+
+
+def comparator_offset(env, seed=1, folder="tx_cal_offset"):
+    """tx_cal's comparator input offset at the seed (V, on the positive input): Rref is searched at
+    the untrimmed pull-up code until the chop-0 decision flips, and the node there is set against vref."""
+    session = CalSession(env, folder, seed)
+    try:
+        low, high = OFFSET_SEARCH_OHM
+        for ohm, want in ((low, 0), (high, 1)):
+            session.command([f"alter @rcal[resistance]={ohm:.6g}"])
+            if session.compare(0, 0, UNTRIMMED_CODE, UNTRIMMED_CODE) != want:
+                raise SimulationError(f"comparator offset outside the search span at Rref {ohm} ohm")
+        nodes = []
+        for _ in range(OFFSET_SEARCH_STEPS):
+            mid = (low + high) / 2
+            session.command([f"alter @rcal[resistance]={mid:.9g}"])
+            if session.compare(0, 0, UNTRIMMED_CODE, UNTRIMMED_CODE):
+                high = mid
+            else:
+                low = mid
+            nodes.append(session.last_node_v)
+        v_ref = session.last_vref_v
+    finally:
+        session.close()
+    return offset_from_flip(nodes[-1], v_ref), v_ref
+
+
+# BLOCK RUNS
+
+def leg_runs(env):
+    """Each leg's impedance against code (benches/tx_sst_legs.sp), one run a level side by side."""
+    def one(level):
+        folder = os.path.join(env["SIGNOFF_DIR"], f"tx_sst_legs_{'p' if level > 0 else 'm'}")
+        text = compose(env, "benches/tx_sst_legs.sp", folder)
+        text = text.replace("foreach lev 1 -1", f"foreach lev {level}")
+        return run_deck(folder, "tx_sst_legs", text)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        logs = list(pool.map(one, (1, -1)))
+    rows = np.vstack([read_rows(log, "leg_row", 4, N_CODES) for log in logs])
+    return leg_tables(rows)
+
+
+def driver_edge(env):
+    """20-80 % pad edge into 50 ohm at the untrimmed code (benches/tx_sst.sp), mean of rise and fall."""
+    log = run_bench(env, "benches/tx_sst.sp", "tx_sst_edge")
+    fig = echo_figures(log, ["sst_rise_ps", "sst_fall_ps"])
+    if not all(0 < v < 100 for v in fig.values()):
+        raise SimulationError(f"pad edges out of range: {fig}")
+    return 1e-12 * (fig["sst_rise_ps"] + fig["sst_fall_ps"]) / 2, fig
+
+
+def rows_at_codes(env, pu, pd, folder=None):
+    """Driver impedance at every level and the inner-level error at codes (pu, pd), into 50 ohm to
+    vdd/2 (benches/tx_sst_codes.sp). One tx_sst stands for every wire: the eight drivers share one
+    netlist, the codes and the supply, and no device of theirs takes a mismatch offset, so their DC
+    levels and impedances are the same."""
+    for code in (pu, pd):
+        if not (isinstance(code, (int, np.integer)) and 0 <= code < N_CODES):
+            raise ValueError(f"driver code {code} is not an integer in 0..63")
+    folder = folder or f"tx_sst_codes_{pu}_{pd}"
+    log = run_bench(env, "benches/tx_sst_codes.sp", folder, params={"pu": int(pu), "pd": int(pd)})
+    out = level_figures(read_rows(log, "level_row", 3, 4))
+    out.update({"pu": int(pu), "pd": int(pd)})
+    return out
+
+
+def fit_runs(env, seed=1):
+    """The transmit group's block runs for the model at the corner."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        edge = pool.submit(driver_edge, env)
+        offset = pool.submit(comparator_offset, env, seed)
+        edge_s, _ = edge.result()
+        cmp_offset_v, vref_v = offset.result()
+    out = leg_runs(env)
+    out["edge_s"] = edge_s
+    out["cal"] = {"rref_ohm": RREF_OHM, "vref_v": vref_v, "cmp_offset_v": cmp_offset_v,
+                  "replica": "pull-up: legs A and B of tx_sst (tx_slice) at pu pulling up against Rref "
+                             "to vss; pull-down: a pull-up copy at pu against legs A and B pulling down at "
+                             "pd; each node against vref = vdd/2 from a ratioed divider"}
+    return out
+
+
+# COMMANDS
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command_cal(env, args):
+    cal = calibrate(env, seed=args.seed)
+    rows = rows_at_codes(env, cal["pu"], cal["pd"])
+    print_figures({"cal_pu_code": cal["pu"], "cal_pd_code": cal["pd"], "cal_flag": cal["flag"],
+                   "cal_pu_chop0_code": cal["pu_chop"][0], "cal_pu_chop1_code": cal["pu_chop"][1],
+                   "cal_pd_chop0_code": cal["pd_chop"][0], "cal_pd_chop1_code": cal["pd_chop"][1],
+                   "cal_z_min_ohm": rows["drv_z_min_ohm"], "cal_z_max_ohm": rows["drv_z_max_ohm"],
+                   "cal_inner_err_max_pct": rows["inner_err_max_pct"]})
+
+
+def command_offsets(env, args):
+    """Calibration with the comparator offset forced to each of FORCED_OFFSETS_V, two at a time."""
+    def one(offset_v):
+        tag = f"{'p' if offset_v > 0 else 'm'}{round(abs(offset_v) * 1e3):d}"
+        cal = calibrate(env, forced_offset_v=offset_v, folder=f"tx_cal_os_{tag}")
+        rows = rows_at_codes(env, cal["pu"], cal["pd"], folder=f"tx_sst_codes_os_{tag}")
+        return tag, cal, rows
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, FORCED_OFFSETS_V))
+    figures = {}
+    for tag, cal, rows in results:
+        figures.update({f"os_{tag}_pu_code": cal["pu"], f"os_{tag}_pd_code": cal["pd"],
+                        f"os_{tag}_flag": cal["flag"], f"os_{tag}_z_min_ohm": rows["drv_z_min_ohm"],
+                        f"os_{tag}_z_max_ohm": rows["drv_z_max_ohm"]})
+    figures["os_z_min_ohm"] = min(r["drv_z_min_ohm"] for _, _, r in results)
+    figures["os_z_max_ohm"] = max(r["drv_z_max_ohm"] for _, _, r in results)
+    figures["os_flags"] = sum(c["flag"] for _, c, _ in results)
+    print_figures(figures)
+
+
+def command_rref150(env, args):
+    cal = calibrate(env, seed=args.seed, rref_ohm=150.0, folder="tx_cal_rref150")
+    print_figures({"rref150_pu_code": cal["pu"], "rref150_pd_code": cal["pd"], "rref150_flag": cal["flag"],
+                   "rref150_pu_chop0_code": cal["pu_chop"][0], "rref150_pu_chop1_code": cal["pu_chop"][1]})
+
+
+def command_drift(env, args):
+    """Impedance at codes calibrated elsewhere (args.pu, args.pd), then the background steps of one
+    LSB, pu before pd, toward this corner's own calibrated codes, the impedance after each step."""
+    before = rows_at_codes(env, args.pu, args.pd, folder="tx_drift_before")
+    cal = calibrate(env, seed=args.seed, folder="tx_cal_drift")
+    pu, pd, steps = args.pu, args.pd, 0
+    figures = {"drift_z_min_before_ohm": before["drv_z_min_ohm"],
+               "drift_z_max_before_ohm": before["drv_z_max_ohm"]}
+    while (pu, pd) != (cal["pu"], cal["pd"]):
+        if pu != cal["pu"]:
+            pu += 1 if cal["pu"] > pu else -1
+        else:
+            pd += 1 if cal["pd"] > pd else -1
+        steps += 1
+        step = rows_at_codes(env, pu, pd, folder=f"tx_drift_step{steps}")
+        figures[f"drift_step{steps}_z_max_ohm"] = step["drv_z_max_ohm"]
+        figures[f"drift_step{steps}_z_min_ohm"] = step["drv_z_min_ohm"]
+    after = rows_at_codes(env, pu, pd, folder="tx_drift_after")
+    figures.update({"drift_pu_code": pu, "drift_pd_code": pd, "drift_steps": steps,
+                    "drift_z_min_after_ohm": after["drv_z_min_ohm"],
+                    "drift_z_max_after_ohm": after["drv_z_max_ohm"]})
+    print_figures(figures)
+
+
+def command_rows(env, args):
+    rows = rows_at_codes(env, args.pu, args.pd)
+    print_figures({k: v for k, v in rows.items() if k not in ("pu", "pd")})
+
+
+def command_fit(env, args):
+    fit = fit_runs(env, seed=args.seed)
+    figures = {"fit_edge_ps": fit["edge_s"] * 1e12,
+               "fit_cmp_offset_mv": fit["cal"]["cmp_offset_v"] * 1e3,
+               "fit_vref_v": fit["cal"]["vref_v"]}
+    for key in ("z_pu_a_ohm", "z_pu_b_ohm", "z_pd_a_ohm", "z_pd_b_ohm"):
+        figures[f"fit_{key[:-4]}_c0_ohm"] = fit[key][0]
+        figures[f"fit_{key[:-4]}_c63_ohm"] = fit[key][63]
+    print_figures(figures)
+
+
+COMMANDS = {"cal": command_cal, "offsets": command_offsets, "rref150": command_rref150,
+            "drift": command_drift, "rows": command_rows, "fit": command_fit}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dahchord.benches.tx")
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--pu", type=int, default=UNTRIMMED_CODE)
+    parser.add_argument("--pd", type=int, default=UNTRIMMED_CODE)
+    args = parser.parse_args(argv)
+    try:
+        env = corner_env()
+        COMMANDS[args.command](env, args)
+    except (SimulationError, ValueError, OSError) as exc:
+        print(f"tx: FAILED: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
