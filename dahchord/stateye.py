@@ -1,5 +1,4 @@
 import numpy as np
-import scipy.special
 
 from dahchord import codebook, lanemodel, measure
 

@@ -1,6 +1,5 @@
 import numpy as np
 import pytest
-import scipy.optimize
 import scipy.special
 
 from dahchord import codebook, lanemodel, stateye
