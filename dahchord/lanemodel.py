@@ -263,7 +263,9 @@ class LinkModel:
     Sampler j of RX cycle m decides at
         T = (4 m + 2 divider_phase + j) UI + t_arrival + t_p0[code] + phase[j] + t_aperture + extra,
     on v_k(T) = g_k(cm) sum_u sum_w l[u][w] h_v[k][w](T - u UI), with offset, trim and noise:
-        q = [v_k(T) + offset[i] + (trim[i] - 64) step[i] + n > 0],   i = 4 k + j."""
+        q = [v_k(T) + offset[i] + (trim[i] - 64) step[i] + n > 0],   i = 4 k + j.
+    UI 0 is the first UI pushed, and the decision times take ckp to rise at the start of every even UI;
+    the clock legs pushed set only the clock's crosstalk."""
 
     def __init__(self, params, seed=1, noise=True, extra_delay_s=0.0, divider_phase=0):
         check_params(params)
