@@ -193,6 +193,12 @@ def bathtub(params, eye, threshold_v):
     return with_jitter(eye["times_s"], ber, params["rj_s_rms"])
 
 
+def ber_map(params, eye, thresholds_v):
+    """Estimated BER over sampling time and threshold offset, (n_threshold, n_time), jitter included:
+    the statistical eye whose 1e-12 level is the contour."""
+    return np.array([bathtub(params, eye, y) for y in np.asarray(thresholds_v, dtype=float)])
+
+
 def contour_edges_s(times_s, ber, t_sample_s, target=BER_TARGET):
     """Times (s) where BER(t) first exceeds target to the left and to the right of t_sample_s, by
     linear interpolation of log10 BER. (t_sample, t_sample) if the point itself is above target.

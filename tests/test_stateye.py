@@ -85,6 +85,18 @@ def test_jitter_average_of_a_step():
     assert out[np.argmin(np.abs(t))] == pytest.approx(0.25, rel=0.05)
 
 
+def test_contour_of_a_rectangle_is_a_box():
+    p = rect_params(amplitude=0.3)
+    eye = stateye.subchannel_eye(p, 0, 10, 10)
+    y = np.array([-0.25, -0.15, 0.0, 0.15, 0.25])
+    ber = stateye.ber_map(p, eye, y)
+    centre = int(np.argmin(np.abs(eye["times_s"] - T_CENTRE)))
+    outside = int(np.argmin(np.abs(eye["times_s"] - T_CENTRE - 0.75 * UI)))
+    assert ber.shape == (5, eye["times_s"].size)
+    assert list(ber[:, centre] < 1e-12) == [False, True, True, True, False]
+    assert np.all(ber[:, outside] > 0.4)
+
+
 # --- HORIZONTAL MARGIN -----------------------------------------------------------------------------
 
 def expected_margin_ui(offset_s):
