@@ -1,9 +1,7 @@
-"""Known-answer tests of the lane bench's own measurements: clock edges, sampled bits, the common
-latency and error count, the eye centre against the sampling edges, and the delay-code choice."""
 import numpy as np
 import pytest
 
-from dahchord import codebook
+from dahchord import codebook, measure
 from dahchord.benches import lane
 from dahchord.benches.ngspice import SimulationError
 
@@ -12,19 +10,17 @@ VDD = 0.7
 DT = 1e-12
 
 
-def synthetic_run(n_ui, lag, t_eye0, edge_offset, errors=(), amp=0.05, rise=30e-12):
-    """A lane run on a 1 ps grid: sampler inputs carry sent UI u centred at t_eye0 + (u + 1/2) UI; the
-    four phases rise edge_offset after the eye centres; sampling event i decides the UI that its edge
-    falls in (and is flipped where (i, k) is in errors). lag only lengthens the run."""
-    sent = codebook.subchannel_bits(n_ui)
-    t_end = t_eye0 + (n_ui + 4) * UI
-    t = np.arange(0, t_end, DT)
+def synthetic_run(n_ui, lag_s=0.6e-9, edge_offset=0.0, errors=(), amp=0.05, rise=30e-12, start=0):
+    """A lane run on a 1 ps grid for stream UIs start .. start + n_ui - 1. Sent UI u (local) has its
+    eye centre at T_START_S + u UI + lag_s at the sampler inputs, and the phase edge that decides it
+    comes edge_offset after that centre. Sampling event i is flipped where (i, k) is in errors."""
+    sent = codebook.subchannel_bits(start + n_ui)[start:]
+    t_eye0 = lane.T_START_S + lag_s - UI / 2
+    t = np.arange(0, t_eye0 + (n_ui + 4) * UI, DT)
     data = {"time": t}
-    # data eye: tanh edges at the UI boundaries t_eye0 + u UI
     for k in range(5):
         s = 2 * sent[:, k] - 1
         v = np.zeros_like(t)
-        u_of_t = np.floor((t - t_eye0) / UI).astype(int)
         for u in range(n_ui):
             lo, hi = t_eye0 + u * UI, t_eye0 + (u + 1) * UI
             sel = (t >= lo) & (t < hi)
@@ -35,30 +31,28 @@ def synthetic_run(n_ui, lag, t_eye0, edge_offset, errors=(), amp=0.05, rise=30e-
                             + (nxt - s[u]) * 0.5 * (1 + np.tanh((x - hi) / (rise / 4))))
         data[f"v(xl.o{k}p)"] = 0.45 + v / 2
         data[f"v(xl.o{k}n)"] = 0.45 - v / 2
-    # phases: event i at the centre of the UI that is sampled, sampling event i <-> UI i - lag
-    first = int(np.ceil((lane.T_RST_S + 2 * lane.T_QR_S - t_eye0) / UI)) + 1
-    ev_t = []
+    first = int(np.ceil((lane.T_SETTLED_S - t_eye0) / UI)) + 1
     for j in range(4):
         ph = np.zeros_like(t)
         for m in range(first + j, n_ui - 1, 4):
             te = t_eye0 + (m + 0.5) * UI + edge_offset
             ph[(t >= te) & (t < te + 2 * UI)] = VDD
         data[f"v(xl.{lane.PHASES[j]})"] = ph
-    events = sorted(t_eye0 + (m + 0.5) * UI + edge_offset for m in range(first, n_ui - 1))
     for k in range(5):
         for j in range(4):
             data[f"v(q{k}_{j})"] = np.zeros_like(t)
-    for i, te in enumerate(events):
-        j = (i) % 4
-        u = i + first
+    for i, m in enumerate(range(first, n_ui - 1)):
+        te = t_eye0 + (m + 0.5) * UI + edge_offset
         for k in range(5):
-            val = sent[u, k] if 0 <= u < n_ui else 0
+            val = sent[m, k]
             if (i, k) in errors:
                 val = 1 - val
-            q = data[f"v(q{k}_{j})"]
+            q = data[f"v(q{k}_{(m - first) % 4})"]
             q[(t >= te + 60e-12) & (t < te + 4 * UI + 60e-12)] = val * VDD
-    return data, sent, np.array(events)
+    return data, sent, first
 
+
+# EDGES AND BITS
 
 def test_rising_edges_of_a_square_wave():
     n = np.arange(2000)
@@ -66,76 +60,184 @@ def test_rising_edges_of_a_square_wave():
     v = np.where((n % 500) < 250, VDD, 0.0)
     e = lane.rising_edges(t, v, VDD / 2, 0.1e-9)
     assert np.allclose(e, [500e-12, 1000e-12, 1500e-12], atol=1.5e-12)
-    # a falling-edge detector (swapped edge) would give 250, 750, ... ps
     assert not np.any(np.abs(e - 750e-12) < 10e-12)
 
 
-def test_compare_finds_the_planted_latency_and_errors():
-    n = 175
-    data, sent, ev = synthetic_run(n, lag=3, t_eye0=2.0e-9, edge_offset=0.0,
-                                   errors={(140, 2), (141, 4)})
-    edge_t, rx = lane.sampled_bits(data, VDD)
-    cmp = lane.compare(sent, edge_t, rx)
-    assert cmp["bits"] == 5 * lane.N_COMPARE_UI
-    assert cmp["codewords"] == 32
-    flipped_in_window = sum(1 for (i, k) in [(140, 2), (141, 4)] if i >= cmp["start"])
-    assert cmp["errors"] == flipped_in_window >= 1
-
-
-def test_compare_counts_every_bit_of_a_swapped_subchannel_pair():
-    n = 175
-    data, sent, ev = synthetic_run(n, lag=2, t_eye0=2.0e-9, edge_offset=0.0)
-    for j in range(4):
-        data[f"v(q2_{j})"], data[f"v(q3_{j})"] = data[f"v(q3_{j})"], data[f"v(q2_{j})"]
-    edge_t, rx = lane.sampled_bits(data, VDD)
-    cmp = lane.compare(sent, edge_t, rx)
-    assert cmp["errors"] > 50
-
-
 def test_sampled_bits_fails_without_clock():
-    data, sent, ev = synthetic_run(40, lag=1, t_eye0=2.0e-9, edge_offset=0.0)
+    data, sent, _ = synthetic_run(40)
     for p in lane.PHASES:
         data[f"v(xl.{p})"] = np.zeros_like(data["time"])
     with pytest.raises(SimulationError):
         lane.sampled_bits(data, VDD)
 
 
+def test_judge_window_finds_the_latency_and_the_planted_errors():
+    data, sent, first_event = synthetic_run(80, errors={(30, 2), (31, 4), (2, 0)})
+    edge_t, rx = lane.sampled_bits(data, VDD)
+    judged = lane.judge_window(sent, edge_t, rx, 30, 40)
+    assert judged["bits"] == 200
+    assert judged["shift"] == first_event
+    # events 30 and 31 decide UIs 30 + shift and 31 + shift, inside the window; event 2 is outside
+    assert judged["errors"] == 2
+    assert abs(judged["lag_s"] - 0.6e-9) < 2e-12
+
+
+def test_judge_window_counts_every_bit_of_a_swapped_subchannel_pair():
+    data, sent, _ = synthetic_run(80)
+    for j in range(4):
+        data[f"v(q2_{j})"], data[f"v(q3_{j})"] = data[f"v(q3_{j})"], data[f"v(q2_{j})"]
+    edge_t, rx = lane.sampled_bits(data, VDD)
+    assert lane.judge_window(sent, edge_t, rx, 30, 40)["errors"] > 30
+
+
+def test_judge_window_fails_for_unsent_or_unsampled_uis():
+    data, sent, _ = synthetic_run(60)
+    edge_t, rx = lane.sampled_bits(data, VDD)
+    with pytest.raises(SimulationError):
+        lane.judge_window(sent, edge_t, rx, 40, 30)         # UIs past the sent stream
+    with pytest.raises(SimulationError):
+        lane.judge_window(sent, edge_t[:10], rx[:10], 30, 20)
+
+
+# SEGMENTS
+
+@pytest.mark.parametrize("n_segments", [1, 2, 3, 4])
+def test_segment_plan_covers_the_window_once_with_its_lead_in(n_segments):
+    plan = lane.segment_plan(n_segments)
+    covered = []
+    for p in plan:
+        assert p["start"] % 4 == 0
+        assert p["first"] - p["start"] >= lane.N_LEAD_UI
+        assert p["start"] + p["n_sent"] >= p["first"] + p["n"] + lane.N_TAIL_UI
+        assert p["n_sent"] % 4 == 0
+        covered += list(range(p["first"], p["first"] + p["n"]))
+    assert covered == list(range(lane.N_LEAD_UI, lane.N_LEAD_UI + lane.N_COMPARE_UI))
+
+
+def test_segment_plan_rejects_no_segment():
+    with pytest.raises(ValueError):
+        lane.segment_plan(0)
+
+
+def test_eye_union_takes_the_worst_of_each_phase_in_either_order():
+    bits_a = np.array([1, 0, 1, 0])
+    a = np.array([[0.05, -0.05, 0.04, -0.06],
+                  [0.02, -0.01, 0.03, -0.02]])         # phase 0: 90 mV, phase 1: 30 mV
+    bits_b = np.array([0, 1])
+    b = np.array([[-0.03, 0.02],
+                  [-0.04, 0.05]])                     # phase 0: 50 mV, phase 1: 90 mV
+    for parts in ([(a, bits_a), (b, bits_b)], [(b, bits_b), (a, bits_a)]):
+        e = lane.eye_union(parts)
+        # phase 0: min one 0.02 (b) - max zero -0.03 (b) = 50 mV; phase 1: 0.02 - (-0.01) = 30 mV
+        assert np.allclose(e["heights"], [0.05, 0.03])
+        assert e["height_v"] == pytest.approx(0.05)
+        assert e["best_phase_ui"] == 0.0
+        assert e["width_ui"] == 1.0
+
+
+def test_eye_union_of_a_closed_phase():
+    a = np.array([[0.05, -0.05], [-0.01, 0.01]])
+    e = lane.eye_union([(a, np.array([1, 0]))])
+    assert e["heights"][1] == pytest.approx(-0.02)
+    assert e["width_ui"] == 0.5
+
+
+@pytest.mark.parametrize("parts", [
+    [],
+    [(np.zeros((4, 3)), np.array([1, 0]))],                                    # shapes differ
+    [(np.full((2, 2), np.nan), np.array([1, 0]))],                            # garbled samples
+    [(np.zeros((2, 2)), np.array([1, 2]))],                                   # not bits
+    [(np.zeros((2, 2)), np.array([1, 1])), (np.zeros((2, 1)), np.array([1]))],  # no zero anywhere
+    [(np.zeros((2, 2)), np.array([1, 0])), (np.zeros((3, 2)), np.array([1, 0]))],  # other grids
+])
+def test_eye_union_fails_on_missing_or_garbled_input(parts):
+    with pytest.raises(ValueError):
+        lane.eye_union(parts)
+
+
+def split_results(data, sent, cuts):
+    edge_t, rx = lane.sampled_bits(data, VDD)
+    return [{"data": data, "sent": sent, "judged": lane.judge_window(sent, edge_t, rx, a, b - a)}
+            for a, b in zip(cuts, cuts[1:])]
+
+
+def test_joined_segments_give_the_eye_and_errors_of_the_whole_window():
+    amp = 0.05
+    data, sent, _ = synthetic_run(110, amp=amp, errors={(40, 1), (70, 3)})
+    whole = lane.join_segments(split_results(data, sent, [30, 100]))
+    parts = lane.join_segments(split_results(data, sent, [30, 52, 75, 100]))
+    assert parts["errors"] == whole["errors"] == 2
+    assert parts["bits"] == whole["bits"] == 350
+    for k in range(5):
+        assert parts["eyes"][k]["height_v"] == pytest.approx(whole["eyes"][k]["height_v"], abs=1e-6)
+        assert parts["eyes"][k]["width_ui"] == whole["eyes"][k]["width_ui"]
+        assert abs(parts["eyes"][k]["height_v"] - 2 * amp) < 0.1 * amp    # 100 mV, not 50 or 200
+        assert 0.6 < parts["eyes"][k]["width_ui"] <= 1.0
+    t0 = lane.T_START_S + 30 * UI + whole["lag_s"] - UI / 2
+    direct = measure.eye_opening(data["time"], data["v(xl.o2p)"] - data["v(xl.o2n)"], t0, UI, sent[30:100, 2])
+    assert whole["eyes"][2]["height_v"] == pytest.approx(direct["height_v"], abs=1e-6)
+
+
+def test_joined_segment_eye_sees_a_bad_ui_in_any_segment():
+    data, sent, _ = synthetic_run(110)
+    good = lane.join_segments(split_results(data, sent, [30, 52, 75, 100]))
+    t = data["time"]
+    centre = lane.T_START_S + 80 * UI + good["lag_s"]
+    sel = np.abs(t - centre) < UI / 2
+    sign = 1 if sent[80, 0] else -1
+    data["v(xl.o0p)"] = data["v(xl.o0p)"] - sign * 0.02 * sel
+    data["v(xl.o0n)"] = data["v(xl.o0n)"] + sign * 0.02 * sel
+    bad = lane.join_segments(split_results(data, sent, [30, 52, 75, 100]))
+    assert bad["eyes"][0]["height_v"] == pytest.approx(good["eyes"][0]["height_v"] - 0.04, abs=2e-3)
+    assert bad["eyes"][1]["height_v"] == pytest.approx(good["eyes"][1]["height_v"], abs=1e-6)
+
+
+def test_segments_that_disagree_on_the_sampling_instant_fail():
+    a = {"lag_s": 0.60e-9, "n": 40}
+    b = {"lag_s": 0.60e-9 + UI, "n": 40}
+    assert lane.common_lag([a, dict(a, lag_s=0.61e-9)]) == pytest.approx(0.605e-9)
+    with pytest.raises(SimulationError):
+        lane.common_lag([a, b])
+    with pytest.raises(SimulationError):
+        lane.common_lag([b, a])
+
+
+def test_cpu_per_bit():
+    assert lane.cpu_per_bit(1270.0, 635) == pytest.approx(2.0)
+    for cpu, bits in ((100.0, 0), (float("nan"), 635), (-1.0, 635), (100.0, None)):
+        with pytest.raises((ValueError, TypeError)):
+            lane.cpu_per_bit(cpu, bits)
+
+
+# DELAY CODE
+
 @pytest.mark.parametrize("offset_ps", [-40.0, 25.0])
 def test_centre_offset_measures_edge_to_eye_centre(offset_ps):
-    n = 64
-    data, sent, ev = synthetic_run(n, lag=2, t_eye0=2.0e-9, edge_offset=offset_ps * 1e-12)
+    data, sent, _ = synthetic_run(40, edge_offset=offset_ps * 1e-12)
     shift = lane.centre_offset(data, sent, VDD)
-    # the edges sit offset after the centre: the centre lies -offset after the edges (mod a UI)
     want = (-offset_ps * 1e-12) % UI
     err = (shift - want + UI / 2) % UI - UI / 2
     assert abs(err) < 4e-12
 
 
-def test_eyes_height_of_a_clean_signal():
-    n = 175
-    amp = 0.05
-    data, sent, ev = synthetic_run(n, lag=2, t_eye0=2.0e-9, edge_offset=0.0, amp=amp)
-    edge_t, rx = lane.sampled_bits(data, VDD)
-    cmp = lane.compare(sent, edge_t, rx)
-    eye_list, _ = lane.eyes(data, sent, cmp, edge_t)
-    for e in eye_list:
-        assert abs(e["height_v"] - 2 * amp) < 0.1 * amp   # 100 mV eye, not 50 mV or 200 mV
-        assert 0.6 < e["width_ui"] <= 1.0
-
-
 def test_choose_code_linear_line():
-    delays = np.arange(64) * 3e-12 + 50e-12      # 3 ps a code, 189 ps range
+    delays = np.arange(64) * 3e-12 + 50e-12
     assert lane.choose_code(delays, 60e-12) == 20
-    # 120 ps is reachable directly (code 40); 5 ps is code 2 near the end, or 130 ps = code 43
     assert lane.choose_code(delays, 120e-12) == 40
     assert lane.choose_code(delays, 5e-12) == 43
 
 
 def test_choose_code_short_line_fails_for_unreachable_shift():
-    delays = np.arange(64) * 0.5e-12              # 31.5 ps range only
     with pytest.raises(SimulationError):
-        lane.choose_code(delays, 100e-12)
+        lane.choose_code(np.arange(64) * 0.5e-12, 100e-12)
 
+
+def test_unwrap_delays_adds_the_half_period_where_the_delay_wraps():
+    got = lane.unwrap_delays([200e-12, 240e-12, 30e-12, 70e-12])
+    assert np.allclose(got, [200e-12, 240e-12, 280e-12, 320e-12])
+
+
+# CODES
 
 def test_code_bits_order_and_range():
     assert lane.code_bits(1) == [1, 0, 0, 0, 0, 0]
@@ -144,31 +246,67 @@ def test_code_bits_order_and_range():
         lane.code_bits(64)
 
 
-def test_centre_offset_with_a_short_run_uses_a_shorter_window():
-    # a 22-UI run leaves fewer than 24 decoded events: the window shrinks instead of failing
-    data, sent, ev = synthetic_run(22, lag=2, t_eye0=2.0e-9, edge_offset=-30e-12)
-    shift = lane.centre_offset(data, sent, VDD)
-    err = (shift - 30e-12 + UI / 2) % UI - UI / 2
-    assert abs(err) < 4e-12
+def test_code_ports_follow_the_lane_port_order():
+    trims = [64] * 20
+    trims[5] = 1                                      # sampler xs1_1
+    codes = {"pu": 33, "pd": 2, "delay_code": 17, "trims": trims}
+    ports = lane.code_ports(codes, "TX", "RX", "CK")
+    assert len(ports) == 6 + 12 + 140
+    assert ports[:6] == ["CK", "0", "0", "0", "CK", "0"]
+    assert ports[6:12] == ["TX", "0", "0", "0", "0", "TX"]
+    assert ports[12:18] == ["0", "TX", "0", "0", "0", "0"]
+    assert ports[18:25] == ["0"] * 6 + ["RX"]
+    assert ports[18 + 7 * 5:18 + 7 * 6] == ["RX"] + ["0"] * 6
+
+
+@pytest.mark.parametrize("change", [{"pu": 64}, {"pd": -1}, {"delay_code": 1.5}, {"trims": [64] * 19},
+                                    {"trims": [64] * 19 + [128]}, {"pu": None}])
+def test_codes_out_of_range_fail(change):
+    codes = {"pu": 32, "pd": 32, "delay_code": 10, "trims": [64] * 20}
+    codes.update(change)
+    with pytest.raises(ValueError):
+        lane.check_codes(codes)
+
+
+# INITIAL CONDITIONS
+
+def fake_ops(front_log, sampler_log):
+    def run(run_dir, name, deck, *a, **k):
+        return front_log if name == "rx_op" else sampler_log
+    return run
+
+
+FRONT = "\n".join(["xl.vbnck = 2.4e-01", "xl.ibd = 2.4e-01", "v(xl.o0p) = 4.5e-01", "xl.xck.ck = 3.3e-01",
+                   "xl.p0 = 0.0e+00", "n.xl.xck.nx#t = 1e-05", "vddrx = 6.65e-01"]
+                  + [f"xl.o{k}{s} = 4.5e-01" for k in range(5) for s in "pn"]
+                  + [f"xl.{p} = 0.0e+00" for p in lane.PHASES])
+SAMPLERS = "\n".join(["xl.xs0_0.gp = 4.6e-01", "q0_0 = 3.4e-01", "xl.qb0_0 = 6.6e-01", "vin_o0p#branch = 1e-9"])
 
 
 def test_rx_initial_conditions_hold_the_constant_supplies(monkeypatch, tmp_path):
     """Under uic a node without .ic starts at 0 V, supplies included: the RX and clock supplies and
     vtt must get their own .ic, at vdd, vdd and vdd/2 of the corner (not a factor of 2 off)."""
-    log = "\n".join(["xl.vbnck = 2.4e-01", "xl.ibd = 2.4e-01", "v(xl.o0p) = 4.5e-01",
-                     "xl.xck.ck = 3.3e-01", "xl.p0 = 0.0e+00", "n.xl.xck.nx#t = 1e-05",
-                     "vddrx = 6.65e-01"])
-    monkeypatch.setattr(lane, "run_deck", lambda *a, **k: log)
+    monkeypatch.setattr(lane, "run_deck", fake_ops(FRONT, SAMPLERS))
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.665"}
-    lines = lane.rx_initial_conditions(env, str(tmp_path), 23)
+    codes = {"pu": 32, "pd": 32, "delay_code": 23, "trims": [64] * 20}
+    lines = lane.rx_initial_conditions(env, str(tmp_path), codes)
     assert ".ic v(vddrx)=0.665" in lines and ".ic v(vddck)=0.665" in lines
     assert ".ic v(vtt)=0.3325" in lines and ".ic v(rst)=0.665" in lines
     assert ".ic v(xl.vbnck)=0.24" in lines and ".ic v(xl.o0p)=0.45" in lines
+    assert ".ic v(xl.xs0_0.gp)=0.46" in lines and ".ic v(q0_0)=0.34" in lines
+    assert ".ic v(xl.qb0_0)=0.66" in lines
     assert not any("#" in l for l in lines)
 
 
 def test_rx_initial_conditions_fail_without_the_bias_node(monkeypatch, tmp_path):
-    monkeypatch.setattr(lane, "run_deck", lambda *a, **k: "xl.ibd = 2.4e-01\nxl.o0p = 0.45\n")
+    monkeypatch.setattr(lane, "run_deck", fake_ops("xl.ibd = 2.4e-01\nxl.o0p = 0.45\n", SAMPLERS))
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.7"}
     with pytest.raises(SimulationError):
-        lane.rx_initial_conditions(env, str(tmp_path), 0)
+        lane.rx_initial_conditions(env, str(tmp_path), {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20})
+
+
+def test_rx_initial_conditions_fail_without_the_samplers(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "run_deck", fake_ops(FRONT, "q0_0 = 0.3\n"))
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.7"}
+    with pytest.raises(SimulationError):
+        lane.rx_initial_conditions(env, str(tmp_path), {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20})

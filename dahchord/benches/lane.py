@@ -1,58 +1,44 @@
-"""Lane command bench (bench `lane` of signoff/lane.toml): the corner's whole transistor lane.
-
-Five PRBS7 subchannels, shifted 0..4 UI, are mapped by the codebook to six wire levels and leg bits,
-launched by kit cells on the TX supply into eight tx_wire (muxes, SST drivers, pads), carried by the
-coupled 24 mm route (channel/chan8.sp) to the RX front end (pads, terminations, five MICs) and sampled
-by twenty rx_sa on the four phases of the forwarded clock (ck_rx, ck_dly, ck_div). Every sampled bit is
-compared with the bit sent over 127 UI per subchannel after a start-up, with one latency common to all
-five subchannels. Printed figures (name = value):
-
-    prbs_errors, prbs_bits, codewords      bits compared over the window, errors, distinct codewords
-    eye_v_mv, eye_h_ui                      worst subchannel's eye at the sampler inputs (differential)
-    eye_v_scK_mv, eye_h_scK_ui              each subchannel's eye
-    energy_pj_bit, p_<supply>_mw            energy per delivered bit and each supply's share
-    cpu_s_per_ui                            CPU seconds of ngspice per simulated UI
-    delay_code                              the delay-line code of the run
-
-Until the logic trains on the model, the delay code is found here from short transistor runs at the
-same corner: the clock path's delay at codes 0, 16, 32, 48 and 63 (interpolated between) and the
-data-path timing of a short lane run at code 0. The whole lane's operating point does not converge, so
-each run starts from 0 V with its supplies ramped, and the slow receive nodes start from an operating
-point of the receive side alone. All figures come from transistor netlists (schematic, estimated wire
-loads).
-"""
+import argparse
 import json
+import math
 import os
 import re
-import resource
 import sys
+import time
 
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
-from dahchord import codebook, kitcells, measure
+from dahchord import codebook, kitcells, measure, mismatch
 from dahchord.kitcells import joined_lines
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 UI_S = 125e-12              # 8 GBd
 T_QR_S = 4 * UI_S           # quarter-rate period, 2 GHz
 N_COMPARE_UI = 127          # one PRBS7 period a subchannel
-N_UI_MAIN = 152             # whole run, start-up included (architecture: <= 160 UI)
-N_UI_SHORT = 40             # short timing run for the delay code
-T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge (R6: 40..200 ps)
-T_EDGE_S = 20e-12           # source edges before the kit cells
-T_RST_S = 1.0e-9            # RX divider held in reset until then
+N_SEGMENTS = 3
+N_LEAD_UI = 24              # channel and pipeline memory, clock-path start-up
+N_TAIL_UI = 8               # launch to sampler read of the last compared UI
+N_UI_SHORT = 40             # timing run for the delay code
+T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge
+T_EDGE_S = 20e-12
 T_START_S = 0.25e-9         # first ck0 rising edge
-# (method, largest step): a run that stops on 'timestep too small' is run again with the next pair
-INTEGRATION = (("gear", 2e-12), ("trap", 1e-12))
-T_RAMP_S = 100e-12          # TX supplies ramp up from 0 (the TX side starts from 0 V)
-T_Q_READ_S = 350e-12        # sampler output read this long after its clock's rising edge
+T_RAMP_S = 100e-12          # TX supplies ramp up from 0 V
+T_RST_S = 1.0e-9            # RX divider released
+T_SETTLED_S = 2.2e-9        # sampling edges before this belong to the clock path's start-up
+T_Q_READ_S = 350e-12        # sampler output read after its clock's rising edge
+MISMATCH_SEED = 1
+R_VTT_OHM = 0.5             # vtt regulator output, bump and plane, scaled by rfac
+C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled by cfac
+# (method, largest step, trtol); a run that stops on 'timestep too small' is run again with the next
+INTEGRATION = (("gear", 2e-12, 7), ("trap", 1e-12, 7))
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
         "spice/hier/lane.sp", "channel/chan8.sp"]
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx13_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 SUPPLIES = ["vtx", "vrx", "vck", "vtt"]
 PHASES = ["p0", "p90", "p180", "p270"]
+N_EYE_PHASES = 64
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
@@ -60,6 +46,48 @@ def fail(msg):
     print(f"lane: FAILED: {msg}", file=sys.stderr)
     sys.exit(1)
 
+
+# CODES
+
+def check_codes(codes):
+    """The codes dict {"pu", "pd", "delay_code", "trims"[20]}, every code in range, else ValueError."""
+    for key, top in (("pu", 63), ("pd", 63), ("delay_code", 63)):
+        value = codes.get(key)
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise ValueError(f"code {key} = {value!r} is not an integer in 0..{top}")
+    trims = codes.get("trims")
+    if not isinstance(trims, (list, tuple)) or len(trims) != 20:
+        raise ValueError("trims must be a list of 20 codes, sampler 4*k + j")
+    for i, value in enumerate(trims):
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= 127:
+            raise ValueError(f"trim {i} = {value!r} is not an integer in 0..127")
+    return codes
+
+
+def bits_of(code, width):
+    return [(int(code) >> i) & 1 for i in range(width)]
+
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"delay code {code} out of 0..63")
+    return bits_of(code, 6)
+
+
+def code_ports(codes, high_tx, high_rx, high_ck):
+    """Lane ports c0..c5, pu0..pu5, pd0..pd5 and the trims t<k>_<j>_<b>, each tied to its
+    side's supply node (1) or to ground (0), in the lane's port order."""
+    check_codes(codes)
+    tie = lambda bit, high: high if bit else "0"
+    ports = [tie(b, high_ck) for b in code_bits(codes["delay_code"])]
+    ports += [tie(b, high_tx) for b in bits_of(codes["pu"], 6)]
+    ports += [tie(b, high_tx) for b in bits_of(codes["pd"], 6)]
+    for trim in codes["trims"]:
+        ports += [tie(b, high_rx) for b in bits_of(trim, 7)]
+    return ports
+
+
+# TRANSMIT STREAM
 
 def tx_schedule(n_ui):
     """Subchannel bits (n_ui, 5), wire levels (n_ui, 6) and leg bits (n_ui, 6, 2) of the sent stream."""
@@ -70,12 +98,9 @@ def tx_schedule(n_ui):
 
 
 def data_sources(legs):
-    """Lines of the 48 data sources: wire K, leg A/B, slot S, each through a kit INVx2 on vddtx (the
-    source carries the complement).
-
-    Slot S of quarter-rate cycle n carries UI 4n+S; it is launched T_LAUNCH_S after ck0's rising edge
-    of cycle n, as the TX logic does (the mux captures on ck180).
-    """
+    """The 48 data sources (wire K, leg A/B, slot S), each through a kit INVx2 on vddtx, so the
+    source carries the complement. Slot S of quarter-rate cycle n carries UI 4n+S, launched
+    T_LAUNCH_S after ck0's rising edge of cycle n as the TX logic does."""
     n_cyc = legs.shape[0] // 4
     t_change = [T_START_S + n * T_QR_S + T_LAUNCH_S for n in range(n_cyc)]
     lines = []
@@ -95,9 +120,8 @@ def data_sources(legs):
     return lines
 
 
-def phase_sources(t_stop):
-    """TX quarter-rate phases ck0/90/180/270 (2 GHz, 50 %), each through a kit INVx13 on vddtx (the
-    source carries the complement); each drives the sixteen muxes."""
+def phase_sources():
+    """TX quarter-rate phases ck0/90/180/270, 2 GHz, each through a kit INVx13 on vddtx."""
     lines = []
     for j, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         delay = T_START_S + j * UI_S
@@ -107,50 +131,88 @@ def phase_sources(t_stop):
     return lines
 
 
-def code_bits(code):
-    if not 0 <= code <= 63:
-        raise ValueError(f"delay code {code} out of 0..63")
-    return [(code >> i) & 1 for i in range(6)]
+def vtt_source(node="vtt"):
+    return ["Vtt vtt_reg 0 {vdd/2}", f"Rtt vtt_reg {node} {{{R_VTT_OHM}*rfac}}",
+            f"Ctt {node} 0 {{{C_VTT_F}*cfac}}"]
 
 
-RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")   # RX-side instances of the lane that start from their op
-RX_PORTS = ["rst", "c0", "c1", "c2", "c3", "c4", "c5", "vddrx", "vddck", "vtt", "vss", "vckp", "vckn"]
+# SEGMENTS
+
+def segment_plan(n_segments, n_compare=N_COMPARE_UI, n_lead=N_LEAD_UI, n_tail=N_TAIL_UI):
+    """Each segment's sent and compared UIs, as UIs of one stream: the compared window is UI n_lead
+    to n_lead + n_compare - 1. A segment sends from `start`, a multiple of 4 so that every UI keeps
+    its quarter-rate slot, at least n_lead UI before its first compared UI, and n_tail UI past its last."""
+    if n_segments < 1 or n_segments > n_compare:
+        raise ValueError(f"{n_segments} segments for {n_compare} UI")
+    cuts = [n_lead + round(i * n_compare / n_segments) for i in range(n_segments + 1)]
+    plan = []
+    for first, end in zip(cuts, cuts[1:]):
+        start = 4 * ((first - n_lead) // 4)
+        n_sent = 4 * math.ceil((end + n_tail - start) / 4)
+        plan.append({"start": start, "first": first, "n": end - first, "n_sent": n_sent})
+    return plan
+
+
+def default_jobs(n_segments):
+    return max(1, min(n_segments, len(os.sched_getaffinity(0))))
+
+
+# RECEIVE SIDE OPERATING POINT
+
+RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")
+SAMPLER_INSTANCES = ("xs",)
+
+
+def trim_port_names():
+    return [f"t{k}_{j}_{b}" for k in range(5) for j in range(4) for b in range(7)]
+
+
+def q_names():
+    return [f"q{k}_{j}" for k in range(5) for j in range(4)]
+
+
+def lane_instances(prefixes):
+    lines = [l for l in joined_lines(os.path.join(ROOT, "spice/hier/lane.sp"))
+             if l.split() and l[:1] in "Xx" and l.split()[0].lower().startswith(prefixes)]
+    if not lines:
+        raise SimulationError(f"spice/hier/lane.sp: no instances {', '.join(prefixes)}")
+    return lines
 
 
 def rx_part_netlist():
-    """The lane's receive side that starts from its operating point (pads, rx_front with rx_bias and
-    the MICs, the clock terminations, the whole clock path), as a subckt whose nets and instances carry
-    the lane's own names. The data wires are held at vtt and the clock wires at a static differential
-    level (vckp, vckn), so the clock path sits in a defined logic state; the samplers are left out."""
-    body = [l for l in joined_lines(os.path.join(ROOT, "spice/hier/lane.sp"))
-            if l[:1] in "Xx" and l.split() and l.split()[0].lower().startswith(RX_INSTANCES)]
-    if not any(l.lower().startswith("xck ") for l in body) or not any(l.lower().startswith("xrf ") for l in body):
-        raise SimulationError("spice/hier/lane.sp: no RX front end or clock path found")
+    """The lane's receive side but the samplers (pads, rx_front, the clock terminations, the clock
+    path) as a subckt whose nets and instances carry the lane's own names. The data wires are held
+    at vtt and the clock wires at a static differential level (vckp, vckn), so the clock path sits
+    in a defined state."""
+    body = lane_instances(RX_INSTANCES)
+    for need in ("xck ", "xrf "):
+        if not any(l.lower().startswith(need) for l in body):
+            raise SimulationError(f"spice/hier/lane.sp: no instance {need.strip()} for the RX operating point")
     wires = [f"Ric_{w} {w} vtt 50" for w in ("rw0", "rw1", "rw2", "rw3", "rw4", "rw5")]
     wires += ["Ric_rckp rckp vckp 50", "Ric_rckn rckn vckn 50"]
-    return [".subckt rxpart " + " ".join(RX_PORTS)] + body + wires + [".ends rxpart"]
+    ports = ["rst", "c0", "c1", "c2", "c3", "c4", "c5", "vddrx", "vddck", "vtt", "vss", "vckp", "vckn"]
+    return [".subckt rxpart " + " ".join(ports)] + body + wires + [".ends rxpart"]
 
 
-def rx_initial_conditions(env, run_dir, code):
-    """.ic lines that start the lane's receive side and clock path at their operating point.
+def sampler_part_netlist():
+    """The twenty samplers as in the lane, their inputs and clocks brought out as ports."""
+    inputs = [f"o{k}{s}" for k in range(5) for s in "pn"] + PHASES
+    ports = inputs + trim_port_names() + q_names() + ["vddrx", "vss"]
+    return [".subckt sapart " + " ".join(ports)] + lane_instances(SAMPLER_INSTANCES) + [".ends sapart"]
 
-    The whole lane's operating point does not converge (its many latches), so the lane starts with
-    uic. From 0 V, rx_bias's decoupling and ck_rx's self-biased, AC-coupled inverters would take
-    several ns to settle, and the divider starts in a state from which it runs free instead of
-    dividing. An operating point of the receive side alone at the corner (divider in reset, clock wires
-    at a static differential level) gives their node voltages, named as in the lane."""
-    cnodes = " ".join("vddck" if b else "0" for b in code_bits(code))
-    deck = ["lane RX side at its operating point, for the lane's initial conditions",
-            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}",
-            f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}"]
-    deck += rx_part_netlist()
-    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}", "Vtt vtt 0 {vdd/2}",
-             "Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
-             f"Xl vddck {cnodes} vddrx vddck vtt 0 vckp vckn rxpart",
-             ".control", "op", "print all", ".endc", ".end"]
-    log = run_deck(run_dir, "rx_op", "\n".join(deck) + "\n")
-    ic = {}
+
+def netlist_text(env, extra=()):
+    """The text of $SIGNOFF_NETLIST and the hierarchy files, for the mismatch table."""
+    parts = []
+    for path in [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, h) for h in HIER[:-1]]:
+        with open(path) as f:
+            parts.append(f.read())
+    return "\n".join(parts + list(extra)) + "\n"
+
+
+def parse_op(log):
+    """Node voltages of an ngspice 'print all' listing: {name: volts}, v(...) unwrapped."""
+    values = {}
     for line in log.splitlines():
         parts = line.split(" = ")
         if len(parts) != 2:
@@ -158,57 +220,101 @@ def rx_initial_conditions(env, run_dir, code):
         name = parts[0].strip().lower()
         m = re.match(r"^v\((.+)\)$", name)
         name = m.group(1) if m else name
-        if not name.startswith("xl.") or "#" in name:
-            continue
         try:
-            ic[name] = float(parts[1])
+            values[name] = float(parts[1])
         except ValueError:
             continue
+    return values
+
+
+def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()):
+    """.ic lines that start the lane's receive side, clock path and samplers at their operating point.
+
+    The whole lane's operating point does not converge, so the lane starts with uic. From 0 V the
+    bias, ck_rx's self-biased inverters and the samplers' trim DACs would take several ns to settle,
+    and the divider would run free. An operating point of the receive side alone (divider in reset,
+    clock wires at a static differential level) gives their node voltages, named as in the lane.
+    The samplers take a second operating point, their inputs and clocks held at the first one's
+    values, because with them the first does not converge."""
+    ports = code_ports(codes, "0", "vddrx", "vddck")
+    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    deck = ["lane RX side at its operating point, for the lane's initial conditions"] + head
+    deck += [f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}",
+             f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}"]
+    deck += rx_part_netlist()
+    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}"] + vtt_source()
+    deck += ["Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
+             "Xl vddck " + " ".join(ports[:6]) + " vddrx vddck vtt 0 vckp vckn rxpart",
+             ".control"] + list(alter_front) + ["op", "print all", ".endc", ".end"]
+    front = parse_op(run_deck(run_dir, "rx_op", "\n".join(deck) + "\n"))
     for need in ("xl.vbnck", "xl.ibd", "xl.o0p", "xl.xck.ck", "xl.p0"):
-        if need not in ic:
+        if need not in front:
             raise SimulationError(f"the RX operating point gave no value for {need}")
+
+    inputs = [f"o{k}{s}" for k in range(5) for s in "pn"] + PHASES
+    deck = ["lane samplers at their operating point, inputs and clocks from the RX side's"] + head
+    deck += sampler_part_netlist()
+    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}"]
+    deck += [f"Vin_{n} {n} 0 {front['xl.' + n]:.6g}" for n in inputs]
+    deck += ["Xl " + " ".join(inputs + ports[18:] + q_names()) + " vddrx 0 sapart",
+             ".control"] + list(alter_samplers) + ["op", "print all", ".endc", ".end"]
+    samplers = parse_op(run_deck(run_dir, "sa_op", "\n".join(deck) + "\n"))
+    if "xl.xs0_0.gp" not in samplers:
+        raise SimulationError("the samplers' operating point gave no value for xl.xs0_0.gp")
+
+    ic = {n: v for n, v in front.items() if n.startswith("xl.") and "#" not in n}
+    ic.update({n: v for n, v in samplers.items()
+               if (n.startswith("xl.xs") or re.fullmatch(r"xl\.qb\d_\d", n)) and "#" not in n})
+    ic.update({n: v for n, v in samplers.items() if re.fullmatch(r"q\d_\d", n)})
     vdd = float(env["SIGNOFF_VDD"])
     # Under uic a capacitor starts at the difference of its nodes' .ic values, a node without one
-    # counting as 0 V, supply nodes included: rx_bias's compensation capacitor from vbp to vdd would
-    # start 0.7 V off and throw vbp to 1.07 V. The constant supplies therefore get their own .ic.
-    supplies = [f".ic v(vddrx)={vdd:.6g}", f".ic v(vddck)={vdd:.6g}", f".ic v(vtt)={vdd / 2:.6g}"]
+    # counting as 0 V, supply nodes included. The constant supplies therefore get their own .ic.
+    supplies = [f".ic v(vddrx)={vdd:.6g}", f".ic v(vddck)={vdd:.6g}", f".ic v(vtt)={vdd / 2:.6g}",
+                f".ic v(vtt_reg)={vdd / 2:.6g}"]
     return [f".ic v({n})={v:.6g}" for n, v in sorted(ic.items())] + [f".ic v(rst)={vdd:.6g}"] + supplies
 
 
-def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_step=2e-12):
-    """The whole lane deck at the corner of env, for n_ui UI of the given leg bits and delay code."""
-    t_stop = T_START_S + n_ui * UI_S + 2 * T_QR_S
-    root = ROOT
-    lines = [f"dahchord lane, corner {env['SIGNOFF_CORNER']}, {n_ui} UI, delay code {code}",
+# LANE DECK
+
+def lane_vectors():
+    vecs = [f"v(xl.o{k}{s})" for k in range(5) for s in "pn"]
+    vecs += [f"v(xl.{p})" for p in PHASES]
+    vecs += [f"v({q})" for q in q_names()]
+    vecs += [f"i({s})" for s in SUPPLIES] + ["v(xl.rw0)", "v(xl.rckp)"]
+    return vecs
+
+
+def lane_deck(env, legs, codes, kit_path, ic_lines=(), alter=(), integration=INTEGRATION[0]):
+    """The whole lane deck at the corner of env for the given leg bits (n_ui, 6, 2) and codes."""
+    method, t_max, trtol = integration
+    n_ui = legs.shape[0]
+    t_stop = T_START_S + n_ui * UI_S
+    lines = [f"dahchord lane, corner {env['SIGNOFF_CORNER']}, {n_ui} UI, delay code {codes['delay_code']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {kit_path}"]
-    lines += [f".include {os.path.join(root, h)}" for h in HIER]
+    lines += [f".include {os.path.join(ROOT, h)}" for h in HIER]
     lines += list(ic_lines)
-    lines += [f".options klu rshunt=1e9 method={method}" + (" maxord=2" if method == "gear" else ""), "* supplies, split so that each share of the energy can be printed",
+    lines += [f".options klu rshunt=1e9 method={method} trtol={trtol:g}" + (" maxord=2" if method == "gear" else ""),
+              "* SUPPLIES",
               f"Vtx vddtx 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})",
-              "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}", "Vtt vtt 0 {vdd/2}",
-              f"Vq vddq 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})"]
-    lines += phase_sources(t_stop)
-    lines += data_sources(legs)
+              "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}",
+              f"Vq vddq 0 pwl(0 0 {T_RAMP_S:.3e} {{vdd}})"] + vtt_source()
+    lines += ["* TX PHASES AND DATA"] + phase_sources() + data_sources(legs)
     lines.append(f"Vs_rst s_rst 0 pwl(0 0 {T_RST_S:.4e} 0 {T_RST_S + T_EDGE_S:.4e} {{vdd}})")
     lines.append("Xb_rst 0 vddck s_rst rst INVx2_ASAP7_75t_R")
-    cb = code_bits(code)
-    cnodes = " ".join("vddck" if b else "0" for b in cb)
     data = " ".join(f"d{k}{leg}{s}" for k in range(N_WIRES) for leg in "ab" for s in range(4))
-    qs = " ".join(f"q{k}_{j}" for k in range(5) for j in range(4))
-    lines.append(f"Xl {data} ck0 ck90 ck180 ck270 rst {cnodes} {qs} vddtx vddrx vddck vtt 0 lane")
-    lines.append("* sampler outputs loaded by the retiming logic's input (kit inverters, own supply)")
+    ports = code_ports(codes, "vddtx", "vddrx", "vddck")
+    lines.append(f"Xl {data} ck0 ck90 ck180 ck270 rst {' '.join(ports)} {' '.join(q_names())}"
+                 " vddtx vddrx vddck vtt 0 lane")
+    lines.append("* RETIMING LOAD (kit inverters on their own supply)")
     for k in range(5):
         for j in range(4):
             lines.append(f"Xld{k}_{j} 0 vddq q{k}_{j} qld{k}_{j} INVx1_ASAP7_75t_R")
-    vecs = [f"v(xl.o{k}{s})" for k in range(5) for s in "pn"]
-    vecs += [f"v(xl.{p})" for p in PHASES]
-    vecs += [f"v(q{k}_{j})" for k in range(5) for j in range(4)]
-    vecs += [f"i({s})" for s in SUPPLIES] + ["v(xl.rw0)", "v(xl.rckp)"]
-    lines += [".control",
-              "save " + " ".join(vecs),
-              f"tran {t_step:.3e} {t_stop:.5e} uic",
+    vecs = lane_vectors()
+    lines += [".control", f'echo "mismatch seed {MISMATCH_SEED}, {len(alter)} devices"'] + list(alter)
+    lines += ["save " + " ".join(vecs),
+              f"tran {t_max:.3e} {t_stop:.5e} 0 {t_max:.3e} uic",
               "rusage all",
               "wrdata lane.txt " + " ".join(vecs),
               "let tend = time[length(time)-1]",
@@ -217,37 +323,39 @@ def lane_deck(env, legs, code, n_ui, kit_path, ic_lines=(), method="gear", t_ste
     return "\n".join(lines) + "\n", t_stop, vecs
 
 
-def run_lane(env, legs, code, n_ui, tag):
-    """Run the lane deck; return (columns dict, CPU seconds)."""
+def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION):
+    """Run the lane deck in its own folder; return (columns dict, {cpu_s, wall_s, integration})."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], tag)
     kit_path = os.path.join(run_dir, "kitcells.sp")
     os.makedirs(run_dir, exist_ok=True)
     kitcells.write_cells(kit_path, KIT_CELLS)
-    ic_lines = rx_initial_conditions(env, run_dir, code)
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, (method, t_step) in enumerate(INTEGRATION):
-        deck, t_stop, vecs = lane_deck(env, legs, code, n_ui, kit_path, ic_lines, method, t_step)
+    spent = {"cpu_s": 0.0, "wall_s": 0.0}
+    for attempt, integration in enumerate(integrations):
+        deck, t_stop, vecs = lane_deck(env, legs, codes, kit_path, ic_lines, alter, integration)
+        usage = {}
         try:
-            run_deck(run_dir, "lane", deck, outputs=["lane.txt"], tstop=t_stop)
+            run_deck(run_dir, "lane", deck, outputs=["lane.txt"], tstop=t_stop, usage=usage)
             break
         except SimulationError as exc:
-            # a run that stops on 'timestep too small' is tried once more with the other
-            # integration method; the figures come only from a run that reached its stop time
-            if attempt == len(INTEGRATION) - 1:
+            # figures come only from a run that reached its stop time
+            if attempt == len(integrations) - 1:
                 raise
-            print(f"lane: run {tag} with {method} integration stopped ({exc}); "
-                  f"trying {INTEGRATION[attempt + 1][0]} at {INTEGRATION[attempt + 1][1] * 1e12:g} ps",
+            print(f"lane: run {tag} with {integration} stopped ({exc}); trying {integrations[attempt + 1]}",
                   file=sys.stderr)
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+        finally:
+            spent["cpu_s"] += usage.get("cpu_s", 0.0)
+            spent["wall_s"] += usage.get("wall_s", 0.0)
+    spent["integration"] = integration
     t, *cols = measure.read_wrdata(os.path.join(run_dir, "lane.txt"), len(vecs))
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise SimulationError(f"lane run {tag} data end at {t[-1]:.4g} s before {t_stop:.4g} s")
     data = {"time": t}
     for name, col in zip(vecs, cols):
         data[name] = col
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise SimulationError(f"lane run {tag} data end at {t[-1]:.4g} s before {t_stop:.4g} s")
-    return data, cpu
+    return data, spent
 
+
+# BITS AND EYES
 
 def rising_edges(t, v, vth, t_min):
     """Times at which v rises through vth (linear interpolation), after t_min."""
@@ -257,17 +365,13 @@ def rising_edges(t, v, vth, t_min):
     return times[times > t_min]
 
 
-def sampled_bits(data, vdd):
-    """Received stream: every sampler decision in order of its clock edge.
-
-    Returns (edge times (m,), bits (m, 5)): row i is the decision of the four-phase sampling event i
-    for all five subchannels (the five samplers of one phase share its edge).
-    """
+def sampled_bits(data, vdd, t_min=T_SETTLED_S):
+    """Every sampler decision in order of its clock edge: (edge times (m,), bits (m, 5)); row i is
+    sampling event i for all five subchannels (the five samplers of one phase share its edge)."""
     t = data["time"]
     events = []
     for j, ph in enumerate(PHASES):
-        edges = rising_edges(t, data[f"v(xl.{ph})"], vdd / 2, T_RST_S + 2 * T_QR_S)
-        for te in edges:
+        for te in rising_edges(t, data[f"v(xl.{ph})"], vdd / 2, t_min):
             tr = te + T_Q_READ_S
             if tr >= t[-1]:
                 continue
@@ -280,111 +384,173 @@ def sampled_bits(data, vdd):
     return np.array([e[0] for e in events]), np.array([e[1] for e in events], dtype=int)
 
 
-def align(sent_bits, rx_bits, n_window):
-    """One latency for all five subchannels, and the window of n_window sampling events to judge.
+def judge_window(sent_bits, edge_t, rx_bits, first, n):
+    """Errors over sent UIs first .. first + n - 1 with one latency common to all five subchannels:
+    event i decides UI i + shift, the shift with the fewest errors (the smallest if tied).
 
-    The latency (sent UI minus event index) is the one with the fewest errors over the middle
-    events of the run; the window is then the last n_window events that still decode a sent UI
-    (the run's start-up comes before it, and events after the sent stream's end after it).
-    Returns (start event, first sent UI, errors, bits)."""
-    n_rx, n_tx = len(rx_bits), len(sent_bits)
-    n_mid = min(64, n_rx // 2)
-    if n_mid < 8 or n_rx < n_window:
-        raise SimulationError(f"only {n_rx} sampling events for a window of {n_window}")
-    i0 = (n_rx - n_mid) // 2
+    Returns dict(errors, bits, shift, events (indices), lag_s): lag_s is the mean time from each
+    UI's nominal launch (T_START_S + u UI) to the edge that decides it."""
+    n_rx = len(rx_bits)
+    if first < 0 or first + n > len(sent_bits):
+        raise SimulationError(f"UIs {first}..{first + n - 1} were not all sent ({len(sent_bits)} UI)")
+    shifts = range(first + n - n_rx, first + 1)
+    if n_rx < n or not len(shifts):
+        raise SimulationError(f"only {n_rx} sampling events for a window of {n} UI")
+    want = sent_bits[first:first + n]
     best = None
-    for u0 in range(0, n_tx - n_mid + 1):
-        errs, _ = measure.bit_errors(sent_bits[u0:u0 + n_mid], rx_bits[i0:i0 + n_mid])
+    for shift in shifts:
+        errs, nbits = measure.bit_errors(want, rx_bits[first - shift:first - shift + n])
         if best is None or errs < best[0]:
-            best = (errs, u0 - i0)
-    delta = best[1]                       # event i decides sent UI i + delta
-    i_end = min(n_rx - 1, n_tx - 2 - delta)
-    start = i_end - n_window + 1
-    if start < 0 or start + delta < 0:
-        raise SimulationError(f"the run holds no {n_window} events that decode sent UIs "
-                              f"(latency {delta} UI, {n_rx} events, {n_tx} UI sent)")
-    errs, nbits = measure.bit_errors(sent_bits[start + delta:start + delta + n_window],
-                                     rx_bits[start:start + n_window])
-    return start, start + delta, errs, nbits
+            best = (errs, nbits, shift)
+    errs, nbits, shift = best
+    events = np.arange(first - shift, first - shift + n)
+    lag = float(np.mean(edge_t[events] - (T_START_S + (events + shift) * UI_S)))
+    return {"errors": errs, "bits": nbits, "shift": shift, "events": events, "lag_s": lag,
+            "first": first, "n": n}
 
 
-def compare(sent_bits, edge_t, rx_bits):
-    """Errors of every sampler decision over N_COMPARE_UI UI after the start-up, with one latency
-    common to all five subchannels (align). Returns dict of the comparison."""
-    start, u0, errs, nbits = align(sent_bits, rx_bits, N_COMPARE_UI)
-    sent_win = sent_bits[u0:u0 + N_COMPARE_UI]
-    return {"errors": errs, "bits": nbits, "u0": u0, "start": start,
-            "codewords": codebook.codewords_used(sent_win), "t_first": edge_t[start],
-            "t_last": edge_t[start + N_COMPARE_UI - 1]}
+def eye_samples(t, v, t0, n_ui, n_phase=N_EYE_PHASES):
+    """v at t0 + (u + j / n_phase) UI: array (n_phase, n_ui)."""
+    phases = np.arange(n_phase) / n_phase
+    times = t0 + (np.arange(n_ui)[None, :] + phases[:, None]) * UI_S
+    return measure.sample_at(t, v, times.ravel()).reshape(times.shape)
 
 
-def eyes(data, sent_bits, cmp, edge_t):
-    """Each subchannel's eye at the sampler inputs over the compared window (uniform UI grid).
+def eye_union(parts):
+    """Eye over the union of windows: parts is a list of (samples (n_phase, n_ui), bits (n_ui,)) on
+    one phase grid. At each phase h = min of v over every UI that carries a 1, less the max over
+    every UI that carries a 0. Returns dict(height_v, best_phase_ui, width_ui, heights) as
+    measure.eye_opening does."""
+    if not parts:
+        raise ValueError("no segments to join")
+    n_phase = None
+    low_one, high_zero = None, None
+    for samples, bits in parts:
+        samples = np.asarray(samples, dtype=float)
+        bits = np.asarray(bits)
+        if samples.ndim != 2 or samples.shape[1] != bits.size or samples.size == 0:
+            raise ValueError(f"samples {samples.shape} do not match {bits.size} bits")
+        if n_phase is not None and samples.shape[0] != n_phase:
+            raise ValueError("segments sampled on different phase grids")
+        if not np.all(np.isfinite(samples)) or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError("samples must be finite and bits 0 or 1")
+        n_phase = samples.shape[0]
+        ones = samples[:, bits == 1].min(axis=1, initial=np.inf)
+        zeros = samples[:, bits == 0].max(axis=1, initial=-np.inf)
+        low_one = ones if low_one is None else np.minimum(low_one, ones)
+        high_zero = zeros if high_zero is None else np.maximum(high_zero, zeros)
+    if not np.all(np.isfinite(low_one)) or not np.all(np.isfinite(high_zero)):
+        raise ValueError("the joined window must carry both 0 and 1")
+    heights = low_one - high_zero
+    best = int(np.argmax(heights))
+    return {"height_v": float(heights[best]), "best_phase_ui": best / n_phase,
+            "width_ui": measure._longest_cyclic_run(heights > 0) / n_phase, "heights": heights}
 
-    The grid starts half a UI before the mean sampling edge of the window, so each phase of the
-    eye is read about the instant where the samplers decide.
-    """
-    t = data["time"]
-    idx = np.arange(cmp["start"], cmp["start"] + N_COMPARE_UI)
-    te = edge_t[idx]
-    t0 = float(np.mean(te - (idx - cmp["start"]) * UI_S)) - UI_S / 2
-    bits = sent_bits[cmp["u0"]:cmp["u0"] + N_COMPARE_UI]
-    out = []
+
+def common_lag(judged):
+    """One edge lag for every segment (s): they must agree within a quarter UI, since every
+    segment starts the same clock path at the same instant."""
+    lags = np.array([j["lag_s"] for j in judged])
+    if lags.max() - lags.min() > UI_S / 4:
+        raise SimulationError("segments disagree on the sampling instant: lags "
+                              + ", ".join(f"{x * 1e12:.1f}" for x in lags) + " ps")
+    weights = np.array([j["n"] for j in judged], dtype=float)
+    return float(np.sum(lags * weights) / weights.sum())
+
+
+def join_segments(results):
+    """Errors, bits and the five eyes over the whole window from the segments' runs.
+
+    results: list of dict(data, sent (the segment's own stream bits), judged (judge_window)). Every
+    segment is sampled on one grid, half a UI either side of the common edge lag."""
+    judged = [r["judged"] for r in results]
+    lag = common_lag(judged)
+    errors = sum(j["errors"] for j in judged)
+    bits = sum(j["bits"] for j in judged)
+    eyes = []
     for k in range(5):
-        v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
-        out.append(measure.eye_opening(t, v, t0, UI_S, bits[:, k]))
-    return out, t0
+        parts = []
+        for r, j in zip(results, judged):
+            data = r["data"]
+            v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
+            t0 = T_START_S + j["first"] * UI_S + lag - UI_S / 2
+            parts.append((eye_samples(data["time"], v, t0, j["n"]), r["sent"][j["first"]:j["first"] + j["n"], k]))
+        eyes.append(eye_union(parts))
+    return {"errors": errors, "bits": bits, "eyes": eyes, "lag_s": lag}
 
 
-def centre_offset(data, sent_bits, vdd, n_window=24):
+def cpu_per_bit(cpu_s, bits):
+    if not bits > 0 or not cpu_s >= 0 or not math.isfinite(cpu_s):
+        raise ValueError(f"CPU {cpu_s!r} s over {bits!r} bits")
+    return cpu_s / bits
+
+
+def window_power(data, t_first, t_last, vdd):
+    """Energy (J) each supply delivers between t_first and t_last, and that time (s)."""
+    t = data["time"]
+    win = (t >= t_first) & (t <= t_last)
+    if np.count_nonzero(win) < 2:
+        raise SimulationError("no simulated points in the compared window")
+    energy = {}
+    for s in SUPPLIES:
+        i = data[f"i({s})"][win]
+        # a source's current flows in at its + node, so delivered power is -v*i; the termination
+        # rail burns power whichever way its current flows
+        p = -vdd * i if s != "vtt" else vdd / 2 * np.abs(i)
+        energy[s] = float(np.trapezoid(p, t[win]))
+    return energy, float(t[win][-1] - t[win][0])
+
+
+# DELAY CODE
+
+def centre_offset(data, sent_bits, vdd, n_window=16):
     """Time from the sampling edges to the data eye centre at the sampler inputs (s, modulo a UI).
 
     The eye of each subchannel is folded on a UI grid that starts half a UI before the mean edge of
-    the window; its best phase less one half, times the UI, is how far the centre lies after the
+    the window. Its best phase less one half, times the UI, is how far the centre lies after the
     edges. The five subchannels' offsets are averaged on the circle of one UI."""
     edge_t, rx = sampled_bits(data, vdd)
-    # the window shrinks (to 12 UI at least) where a long latency leaves fewer decoded events
     for n in range(n_window, 11, -1):
+        first = len(sent_bits) - N_TAIL_UI - n
         try:
-            start, u0, _, _ = align(sent_bits, rx, n)
+            judged = judge_window(sent_bits, edge_t, rx, first, n)
             break
         except SimulationError:
             if n == 12:
                 raise
-    n_window = n
-    idx = np.arange(start, start + n_window)
-    t_grid0 = float(np.mean(edge_t[idx] - (idx - start) * UI_S)) - UI_S / 2
     t = data["time"]
+    t_grid0 = T_START_S + judged["first"] * UI_S + judged["lag_s"] - UI_S / 2
+    bits_all = sent_bits[first:first + n]
     offs = []
     for k in range(5):
         v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
-        bits = sent_bits[u0:u0 + n_window, k]
+        bits = bits_all[:, k]
         e = measure.eye_opening(t, v, t_grid0, UI_S, bits)
         if e["width_ui"] <= 0:
-            raise SimulationError(f"subchannel {k}: no open eye at the sampler inputs in the short run")
+            raise SimulationError(f"subchannel {k}: no open eye at the sampler inputs in the timing run")
         # re-anchor the grid so the tallest phase sits mid-UI, then take the centre of the open run
         t_c = t_grid0 + (e["best_phase_ui"] - 0.5) * UI_S
         e = measure.eye_opening(t, v, t_c, UI_S, bits)
         h = e["heights"] > 0
         n_ph = len(h)
-        mid = n_ph // 2
-        lo, hi = mid, mid
+        lo = hi = n_ph // 2
         while lo > 0 and h[lo - 1]:
             lo -= 1
         while hi < n_ph - 1 and h[hi + 1]:
             hi += 1
-        centre = t_c + ((lo + hi) / 2 / n_ph) * UI_S        # absolute time of an eye centre
-        offs.append(centre - (t_grid0 + UI_S / 2))           # after the mean edge of UI 0
+        centre = t_c + ((lo + hi) / 2 / n_ph) * UI_S
+        offs.append(centre - (t_grid0 + UI_S / 2))
     ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(offs) / UI_S)))
     return float(ang / (2 * np.pi) * UI_S) % UI_S
 
 
 DL_CODES = (0, 16, 32, 48, 63)   # codes at which the clock path's delay is simulated
+T_CK_WINDOW_S = (2.2e-9, 3.4e-9) # p0 edges judged here, after the start-up at code 63 and ss
 
 
 def clock_path_deck(env, code):
     """The clock path as in the lane (pads, 50 ohm terminations, rx_bias, clk_path) fed by a 4 GHz
-    differential clock through 50 ohm with 30 ps edges, for the delay at one code."""
+    differential clock through 50 ohm with 30 ps edges."""
     cnodes = " ".join("vdd" if b else "0" for b in code_bits(code))
     return "\n".join([
         f"clock path delay at code {code}",
@@ -401,38 +567,37 @@ def clock_path_deck(env, code):
         "Vr rst 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)",
         f"Xck ckp ckn vbn ibd rst {cnodes} p0 p90 p180 p270 vdd 0 clk_path",
         "Cp0 p0 0 9f", "Cp90 p90 0 9f", "Cp180 p180 0 9f", "Cp270 p270 0 9f",
-        ".control", "tran 1p 2.2n", "wrdata ckpath.txt v(p0)",
+        ".control", f"tran 1p {T_CK_WINDOW_S[1]:.3e}", "wrdata ckpath.txt v(p0)",
         "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]) + "\n"
 
 
-def clock_path_delay(env, code):
+def clock_path_delay(env, code, usage=None):
     """Time of p0's rising edges after the source clock's rising edges, modulo 250 ps (s), at code."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], f"ckpath_c{code}")
-    run_deck(run_dir, "ckpath", clock_path_deck(env, code), outputs=["ckpath.txt"], tstop=2.2e-9)
+    run_deck(run_dir, "ckpath", clock_path_deck(env, code), outputs=["ckpath.txt"],
+             tstop=T_CK_WINDOW_S[1], usage=usage)
     t, v = measure.read_wrdata(os.path.join(run_dir, "ckpath.txt"), 1)
     vdd = float(env["SIGNOFF_VDD"])
-    edges = rising_edges(t, v, vdd / 2, 1.0e-9)
+    edges = rising_edges(t, v, vdd / 2, T_CK_WINDOW_S[0])
     if len(edges) < 2:
         raise SimulationError(f"the clock path gives no p0 edges at code {code}")
-    period = 2 * UI_S * 2            # p0 is 2 GHz; the source's rising edges come every 250 ps
+    if np.ptp(np.diff(edges)) > 10e-12:
+        raise SimulationError(f"p0 periods at code {code} spread by {np.ptp(np.diff(edges)) * 1e12:.1f} ps: "
+                              "the clock path has not settled")
     src = 15e-12                      # the source crosses mid-swing 15 ps after each 250 ps start
-    return float(np.mean((edges - src) % (period / 2)))
+    return float(np.mean((edges - src) % (2 * UI_S)))
 
 
-def delay_table(env):
-    """Clock-path delay at every code 0..63 (s): simulated at DL_CODES, unwrapped (neighbours are
-    less than 250 ps apart), and interpolated in between."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        meas = list(pool.map(lambda c: clock_path_delay(env, c), DL_CODES))
-    half = 2 * UI_S
-    unwrapped = [meas[0]]
-    for m in meas[1:]:
+def unwrap_delays(measured, half=2 * UI_S):
+    """The delay grows with the code, and neighbours differ by less than 250 ps."""
+    unwrapped = [measured[0]]
+    for m in measured[1:]:
         d = m - unwrapped[-1]
         d = (d + half / 2) % half - half / 2
         if d < -10e-12:
-            d += half                 # the delay grows with the code
+            d += half
         unwrapped.append(unwrapped[-1] + d)
-    return np.interp(np.arange(64), DL_CODES, unwrapped)
+    return unwrapped
 
 
 def choose_code(delays, shift):
@@ -454,61 +619,167 @@ def choose_code(delays, shift):
     return best[1]
 
 
-def main():
+def lane_codes(env, alter=(), integrations=INTEGRATION, usage=None):
+    """Codes for the lane at the corner of env: {"pu", "pd", "delay_code", "trims"[20]}.
+
+    Driver codes sit at 32 and trims at 64. The delay code comes from the clock path's delay at
+    DL_CODES (interpolated between) and a short lane run at code 0 that places the data eye centre
+    against the code-0 sampling edges."""
+    spent = usage if isinstance(usage, dict) else {}
+    spent.setdefault("cpu_s", 0.0)
+    spent.setdefault("wall_s", 0.0)
+    start = time.monotonic()
+    probe = {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20}
+    bits, _, legs = tx_schedule(N_UI_SHORT)
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "timing")
+    os.makedirs(run_dir, exist_ok=True)
+    ic_lines = rx_initial_conditions(env, run_dir, probe, *alter_rx(env, alter))
+    ck_use = [{} for _ in DL_CODES]
+
+    def short_run():
+        return run_lane(env, legs, probe, "timing", ic_lines, alter, integrations)
+
+    # the short run and the clock-path runs are independent: at most three decks at once
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        f_short = pool.submit(short_run)
+        ck = [pool.submit(clock_path_delay, env, c, u) for c, u in zip(DL_CODES, ck_use)]
+        measured = [f.result() for f in ck]
+        short, short_use = f_short.result()
+    delays = np.interp(np.arange(64), DL_CODES, unwrap_delays(measured))
+    shift = centre_offset(short, bits, float(env["SIGNOFF_VDD"]))
+    spent["cpu_s"] += short_use["cpu_s"] + sum(u.get("cpu_s", 0.0) for u in ck_use)
+    spent["wall_s"] += time.monotonic() - start
+    code = choose_code(delays, shift)
+    print(f"lane: delay code {code} from the bench's own search (eye centre {shift * 1e12:.1f} ps after "
+          "the code-0 edges); driver codes 32, trims 64", file=sys.stderr)
+    return {"pu": 32, "pd": 32, "delay_code": code, "trims": [64] * 20}
+
+
+# MISMATCH
+
+def alter_lane(env):
+    return mismatch.alter_lines(MISMATCH_SEED, netlist_text(env), "lane", "xl")
+
+
+def alter_rx(env, lane_alter):
+    """The lane's own offsets for the devices that the two RX operating points hold."""
+    if not lane_alter:
+        return [], []
+    front = netlist_text(env, ["\n".join(rx_part_netlist())])
+    samplers = netlist_text(env, ["\n".join(sampler_part_netlist())])
+    return (mismatch.alter_lines(MISMATCH_SEED, front, "rxpart", "xl"),
+            mismatch.alter_lines(MISMATCH_SEED, samplers, "sapart", "xl"))
+
+
+# BENCH
+
+def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(), tag="seg"):
+    """Run the segments side by side; return (joined figures, per-segment records, stream bits)."""
+    plan = segment_plan(n_segments)
+    n_stream = max(p["start"] + p["n_sent"] for p in plan)
+    bits, _, legs = tx_schedule(n_stream)
+    op_dir = os.path.join(env["SIGNOFF_DIR"], f"{tag}_op")
+    os.makedirs(op_dir, exist_ok=True)
+    ic_lines = rx_initial_conditions(env, op_dir, codes, *alter_rx(env, alter))
+    vdd = float(env["SIGNOFF_VDD"])
+
+    def one(i):
+        p = plan[i]
+        sent = bits[p["start"]:p["start"] + p["n_sent"]]
+        data, use = run_lane(env, legs[p["start"]:p["start"] + p["n_sent"]], codes, f"{tag}{i}",
+                             ic_lines, alter, integrations)
+        edge_t, rx = sampled_bits(data, vdd)
+        judged = judge_window(sent, edge_t, rx, p["first"] - p["start"], p["n"])
+        return {"data": data, "sent": sent, "judged": judged, "use": use, "edge_t": edge_t, "plan": p}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, range(len(plan))))
+    joined = join_segments(results)
+    joined["codewords"] = codebook.codewords_used(bits[N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI])
+    energy = {s: 0.0 for s in SUPPLIES}
+    duration = 0.0
+    for i, r in enumerate(results):
+        j = r["judged"]
+        t_first = T_START_S + j["first"] * UI_S + joined["lag_s"] - UI_S / 2
+        e, d = window_power(r["data"], t_first, t_first + j["n"] * UI_S, vdd)
+        for s in SUPPLIES:
+            energy[s] += e[s]
+        duration += d
+        with open(os.path.join(env["SIGNOFF_DIR"], f"{tag}{i}", "eye.json"), "w") as f:
+            json.dump({"t0_s": t_first, "ui_s": UI_S, "n_ui": j["n"], "corner": env["SIGNOFF_CORNER"],
+                       "bits": r["sent"][j["first"]:j["first"] + j["n"]].tolist()}, f)
+    joined["powers"] = {s: energy[s] / duration for s in SUPPLIES}
+    return joined, results
+
+
+def parse_integration(text):
+    method, t_max, trtol = text.split(":")
+    if method not in ("gear", "trap"):
+        raise argparse.ArgumentTypeError(f"method {method} is not gear or trap")
+    return (method, float(t_max), float(trtol))
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m dahchord.benches.lane")
+    p.add_argument("--segments", type=int, default=N_SEGMENTS)
+    p.add_argument("--jobs", type=int, default=None, help="segments run at once (default: the cores there are)")
+    p.add_argument("--delay-code", type=int, default=None, help="skip the delay-code search")
+    p.add_argument("--integration", type=parse_integration, action="append",
+                   help="method:largest_step:trtol, tried in order (default gear:2e-12:7, trap:1e-12:7)")
+    a = p.parse_args(argv)
+    integrations = tuple(a.integration) if a.integration else INTEGRATION
+    jobs = a.jobs or default_jobs(a.segments)
+    start = time.monotonic()
     try:
         env = corner_env()
-        vdd = float(env["SIGNOFF_VDD"])
         for h in HIER:
             if not os.path.isfile(os.path.join(ROOT, h)):
                 raise SimulationError(f"missing input file {h}")
-        bits_short, _, legs_short = tx_schedule(N_UI_SHORT)
-        bits, levels, legs = tx_schedule(N_UI_MAIN)
-        # the delay line's table and the short lane run are independent: run them side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            f_delays = pool.submit(delay_table, env)
-            f_short = pool.submit(run_lane, env, legs_short, 0, N_UI_SHORT, "short_code0")
-            delays = f_delays.result()
-            short, _ = f_short.result()
-        shift = centre_offset(short, bits_short, vdd)
-        code = choose_code(delays, shift)
-        print(f"lane: delay code {code} chosen by this bench from short transistor runs "
-              f"(eye centre {shift * 1e12:.1f} ps after the code-0 edges); not yet from the logic",
-              file=sys.stderr)
-        data, cpu = run_lane(env, legs, code, N_UI_MAIN, "main")
-        edge_t, rx = sampled_bits(data, vdd)
-        cmp = compare(bits, edge_t, rx)
-        eye_list, t0 = eyes(data, bits, cmp, edge_t)
-        with open(os.path.join(env["SIGNOFF_DIR"], "main", "eye.json"), "w") as f:
-            json.dump({"t0_s": t0, "ui_s": UI_S, "n_ui": N_COMPARE_UI, "corner": env["SIGNOFF_CORNER"],
-                       "bits": bits[cmp["u0"]:cmp["u0"] + N_COMPARE_UI].tolist()}, f)
-        t = data["time"]
-        win = (t >= cmp["t_first"]) & (t <= cmp["t_last"])
-        powers = {}
-        for s in SUPPLIES:
-            i = data[f"i({s})"][win]
-            v = vdd / 2 if s == "vtt" else vdd
-            # a supply source's current flows in at its + node: delivered power is -v*i; the
-            # termination rail burns power whichever way its current flows, so it counts |i|
-            p = -v * i if s != "vtt" else v * np.abs(i)
-            powers[s] = float(np.trapezoid(p, t[win]) / (t[win][-1] - t[win][0]))
+        alter = alter_lane(env)
+        if not alter:
+            raise SimulationError("no device of the lane carries delvtrand: no mismatch to apply")
+        print(f"lane: mismatch seed {MISMATCH_SEED} on {len(alter)} devices", file=sys.stderr)
+        search = {}
+        if a.delay_code is None:
+            codes = lane_codes(env, alter, integrations, search)
+        else:
+            codes = {"pu": 32, "pd": 32, "delay_code": a.delay_code, "trims": [64] * 20}
+        check_codes(codes)
+        joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter)
+        lane_cpu = sum(r["use"]["cpu_s"] for r in results)
+        lane_ui = sum(r["plan"]["n_sent"] for r in results)
+        per_bit = cpu_per_bit(lane_cpu, joined["bits"])
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         fail(str(exc))
-    print(f"prbs_errors = {cmp['errors']}")
-    print(f"prbs_bits = {cmp['bits']}")
-    print(f"codewords = {cmp['codewords']}")
-    print(f"delay_code = {code}")
-    for k, e in enumerate(eye_list):
+    eyes = joined["eyes"]
+    print(f"prbs_errors = {joined['errors']}")
+    print(f"prbs_bits = {joined['bits']}")
+    print(f"codewords = {joined['codewords']}")
+    print(f"delay_code = {codes['delay_code']}")
+    print(f"mismatch_seed = {MISMATCH_SEED}")
+    for k, e in enumerate(eyes):
         print(f"eye_v_sc{k}_mv = {e['height_v'] * 1e3:.2f}")
         print(f"eye_h_sc{k}_ui = {e['width_ui']:.3f}")
-    print(f"eye_v_mv = {min(e['height_v'] for e in eye_list) * 1e3:.2f}")
-    print(f"eye_h_ui = {min(e['width_ui'] for e in eye_list):.3f}")
+    print(f"eye_v_mv = {min(e['height_v'] for e in eyes) * 1e3:.2f}")
+    print(f"eye_h_ui = {min(e['width_ui'] for e in eyes):.3f}")
     total = 0.0
     for s in SUPPLIES:
-        print(f"p_{s}_mw = {powers[s] * 1e3:.3f}")
-        total += powers[s]
+        print(f"p_{s}_mw = {joined['powers'][s] * 1e3:.3f}")
+        total += joined["powers"][s]
     print(f"p_total_mw = {total * 1e3:.3f}")
     print(f"energy_pj_bit = {measure.energy_per_bit(total, 5 / UI_S) * 1e12:.4f}")
-    print(f"cpu_s_per_ui = {cpu / N_UI_MAIN:.3f}")
+    print(f"segments = {len(results)}")
+    for i, r in enumerate(results):
+        print(f"seg{i}_cpu_s = {r['use']['cpu_s']:.1f}")
+        print(f"seg{i}_wall_s = {r['use']['wall_s']:.1f}")
+        print(f"seg{i}_errors = {r['judged']['errors']}")
+    print(f"edge_lag_ps = {joined['lag_s'] * 1e12:.2f}")
+    print(f"cpu_s_per_ui = {lane_cpu / lane_ui:.3f}")
+    print(f"cpu_s_per_bit = {per_bit:.3f}")
+    if search:
+        print(f"search_cpu_s = {search['cpu_s']:.1f}")
+        print(f"search_wall_s = {search['wall_s']:.1f}")
+    print(f"bench_wall_s = {time.monotonic() - start:.1f}")
     return 0
 
 

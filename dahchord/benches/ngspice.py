@@ -1,12 +1,8 @@
-"""Running one ngspice deck in batch, one thread, in its own folder, and failing loudly.
-
-A run fails (SimulationError) when ngspice exits non-zero, prints an error, does not reach the
-transient's stop time (ASAP7 runs can stop early with exit code 0), or leaves a requested output
-file missing. The start-up file sets one thread and loads the kit's BSIM-CMG OSDI model.
-"""
 import os
 import re
+import signal
 import subprocess
+import time
 
 NGSPICE_TIMEOUT_S = 3600
 
@@ -42,11 +38,13 @@ def spiceinit_text():
     return f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
 
 
-def run_deck(run_dir, name, deck_text, outputs=(), tstop=None, timeout_s=NGSPICE_TIMEOUT_S):
+def run_deck(run_dir, name, deck_text, outputs=(), tstop=None, timeout_s=NGSPICE_TIMEOUT_S, usage=None):
     """Write deck_text to run_dir/name.sp and run ngspice -b there; return the log text.
 
-    outputs: files the deck must write (relative to run_dir). tstop: the transient stop time in s,
-    checked against the last 'time' the log reports through the deck's own 'echo "tend = ..."'.
+    A run fails (SimulationError) when ngspice exits non-zero, prints an error, leaves a requested
+    output file missing, or does not reach tstop (checked against the deck's own 'echo "tend = ..."'
+    line, since ASAP7 runs can stop early with exit code 0). usage, if a dict, receives the run's
+    own CPU seconds (cpu_s) and wall seconds (wall_s).
     """
     os.makedirs(run_dir, exist_ok=True)
     with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
@@ -61,17 +59,35 @@ def run_deck(run_dir, name, deck_text, outputs=(), tstop=None, timeout_s=NGSPICE
             os.remove(path)
     env = dict(os.environ)
     env["HOME"] = run_dir  # ngspice reads .spiceinit from here and from the working folder
-    try:
-        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout_s)
-    except FileNotFoundError as exc:
-        raise SimulationError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"ngspice deck {name} ran past {timeout_s} s") from exc
-    log = proc.stdout
-    with open(log_path, "w") as f:
-        f.write(log)
+
+    # RUN
+    # The child is reaped with wait4 so that its own CPU time is known even while other decks run
+    # side by side in this process.
+    start = time.monotonic()
+    with open(log_path, "w") as log_file:
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=run_dir, env=env,
+                                    stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError as exc:
+            raise SimulationError("ngspice is not on PATH") from exc
+        while True:
+            pid, status, rusage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout_s:
+                proc.send_signal(signal.SIGKILL)
+                os.wait4(proc.pid, 0)
+                proc.returncode = -signal.SIGKILL
+                raise SimulationError(f"ngspice deck {name} ran past {timeout_s} s")
+            time.sleep(0.2)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if isinstance(usage, dict):
+        usage["cpu_s"] = rusage.ru_utime + rusage.ru_stime
+        usage["wall_s"] = time.monotonic() - start
+    with open(log_path) as f:
+        log = f.read()
+
+    # CHECKS
     if proc.returncode != 0:
         raise SimulationError(f"ngspice deck {name} exited {proc.returncode}; see {log_path}")
     bad = [l for l in log.splitlines()
