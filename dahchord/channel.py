@@ -544,8 +544,10 @@ def main(argv=None):
     if a.plot:
         plot(a.plot)
     if a.ladder:
+        # The header names the committed path whatever the output, so that a check build elsewhere
+        # (build/channel/chan8.sp) equals the committed file.
         n = write_ladder(a.ladder, a.sections, loss_every=a.loss_every,
-                         command=f"python3 -m dahchord.channel --ladder --sections {a.sections}"
+                         command=f"python3 -m dahchord.channel --ladder channel/chan8.sp --sections {a.sections}"
                                  f" --loss-every {a.loss_every}")
         print(f"ladder_elements = {n}")
 
