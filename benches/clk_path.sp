@@ -1,40 +1,66 @@
-* clk_path bench: phase spacings p0->p90->p180->p270->p0, duty and phase error at the sampler clock pins
-* The clock wires' receive ends as in benches/ck_rx.sp (source through 50 ohm, 200 fF pad, 50 ohm*rfac to
-* vtt, 4 GHz, 35 ps edges, +-100 mV per wire). vbn and ibd from resistors and diode-connected NMOS
-* (stand-ins for rx_bias). Delay code 32 (static). Each phase loaded with 9 fF (five rx_sa clock pins and
-* wire, stand-in until rx_sa exists). rst falls at 1 ns.
+clk_path bench: four phases at the sampler clock pins from the 4 GHz clock pair, one delay code
 .include spice/rx_bias.sp
 .include spice/ck_rx.sp
 .include spice/ck_dly.sp
 .include spice/ck_div.sp
 .include spice/pad.sp
+.include spice/rx_term.sp
 .include spice/hier/clk_path.sp
-.param off=0
+.param code=32
+
+* SUPPLIES
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vdd/2}
-Vsp sp 0 pulse({vdd/2-0.2} {vdd/2+0.2} 0 35p 35p 90p 250p)
-Vsn sn 0 pulse({vdd/2+0.2} {vdd/2-0.2} 0 35p 35p 90p 250p)
-Rsp sp inp 50
-Rsn sn inn 50
-Xpp inp vdd 0 pad
-Xpn inn vdd 0 pad
-Rtp inp vtt {50*rfac}
-Rtn inn vtt {50*rfac}
-Xbias vbn vbp ibd vdd 0 rx_bias                          $ the lane's own bias block (V/R)
-Vr rst 0 pwl(0 {vdd} 1.01n {vdd} 1.03n 0)
-Xck inp inn vbn ibd rst 0 0 0 0 0 vdd p0 p90 p180 p270 vdd 0 clk_path dvt_p={off/2} dvt_n={-off/2}
-C0 p0 0 {9f*cfac}
-C1 p90 0 {9f*cfac}
-C2 p180 0 {9f*cfac}
-C3 p270 0 {9f*cfac}
-.save v(p0) v(p90) v(p180) v(p270) v(vdd) v(inp)
-.option rshunt=1e10 method=gear
-.tran 2p 8n
+
+* CLOCK PAIR
+* The source swings +-0.2 V behind 50 ohm, so each pin moves +-100 mV about vtt, as the clock pair
+* arrives after the channel at ss. Both wires start at vtt, so ck_rx's AC coupling starts at its
+* balanced operating point instead of settling for several 4 ns time constants.
+Vsp sp 0 pwl(0 {vdd/2} 15p {vdd/2+0.2} 110p {vdd/2+0.2} 140p {vdd/2-0.2} 235p {vdd/2-0.2} 265p {vdd/2+0.2} r=15p)
+Vsn sn 0 pwl(0 {vdd/2} 15p {vdd/2-0.2} 110p {vdd/2-0.2} 140p {vdd/2+0.2} 235p {vdd/2+0.2} 265p {vdd/2-0.2} r=15p)
+Rsp sp ckp 50
+Rsn sn ckn 50
+Xpp ckp vdd 0 pad
+Xpn ckn vdd 0 pad
+Xtp ckp vtt vdd 0 rx_term
+Xtn ckn vtt vdd 0 rx_term
+
+* BIAS, RESET, CODE
+Xbias vbn vbp ibd vdd 0 rx_bias
+Vr rst 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)
+Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+Xck ckp ckn vbn ibd rst c0 c1 c2 c3 c4 c5 p0 p90 p180 p270 vdd 0 clk_path
+
+* SAMPLER CLOCK PINS
+* Five rx_sa clock pins a phase as gates: a 6-fin nmos tail and 2+2+1+1 pmos precharge fins each.
+Nl0n 0 p0 0 0 nmos_slvt l=20n nfin=30
+Nl0p vdd p0 vdd vdd pmos_slvt l=20n nfin=30
+Nl1n 0 p90 0 0 nmos_slvt l=20n nfin=30
+Nl1p vdd p90 vdd vdd pmos_slvt l=20n nfin=30
+Nl2n 0 p180 0 0 nmos_slvt l=20n nfin=30
+Nl2p vdd p180 vdd vdd pmos_slvt l=20n nfin=30
+Nl3n 0 p270 0 0 nmos_slvt l=20n nfin=30
+Nl3p vdd p270 vdd vdd pmos_slvt l=20n nfin=30
+Cl0 p0 0 {5*cwire*cfac}
+Cl1 p90 0 {5*cwire*cfac}
+Cl2 p180 0 {5*cwire*cfac}
+Cl3 p270 0 {5*cwire*cfac}
+
+.option rshunt=1e10 method=gear maxord=2
+.save v(ckp) v(ckn) v(p0) v(p90) v(p180) v(p270)
+.tran 1p 6n
+
 .control
-set noaskquit
 run
 let hv = v(vdd)[0]/2
-meas tran t0 when v(p0)=$&hv rise=10
+meas tran tck when v(ckp)=v(ckn) rise=16
+meas tran t0 when v(p0)=$&hv rise=1 td=$&tck
 meas tran t1 when v(p90)=$&hv rise=1 td=$&t0
 meas tran t2 when v(p180)=$&hv rise=1 td=$&t1
 meas tran t3 when v(p270)=$&hv rise=1 td=$&t2

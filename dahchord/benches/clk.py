@@ -1,0 +1,501 @@
+"""Clock-path runs at one corner: phase spacings, p0 duty and delay against code, power-up, sweeps.
+
+Every deck is a plain bench in benches/ run through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+each in its own folder under $SIGNOFF_DIR, with the bench's own .control block replaced by one that
+writes the waveforms; the figures are computed here. Mismatch comes from dahchord.mismatch, keyed as in
+the lane (xck. for clk_path, xrf.xbias. for rx_bias), so a seed gives the lane's own offsets.
+
+    python3 -m dahchord.benches.clk fit                   fit_runs at the signoff corner (command bench)
+    python3 -m dahchord.benches.clk seeds --corners ss,ff --seeds 2,3,4,5 --out build/clk_seeds
+    python3 -m dahchord.benches.clk crossed --out build/clk_crossed
+    python3 -m dahchord.benches.clk powerup --corners ss,ff --temps 0,100 --out build/clk_powerup
+"""
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from dahchord import mismatch, measure
+from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+HALF_PERIOD_S = 125e-12            # 4 GHz half period: the nominal phase spacing
+CK_PERIOD_S = 250e-12              # 4 GHz forwarded clock
+P0_PERIOD_S = 500e-12              # 2 GHz sampler phases
+FIT_CODES = (0, 16, 32, 48, 63)    # codes simulated by fit_runs; the others are interpolated
+WORKERS = 2                        # ngspice runs side by side
+LEAF_CELLS = ["pad", "rx_term", "rx_bias", "ck_rx", "ck_dly", "ck_div"]
+MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+# MEASUREMENTS
+
+def crossings(t, v, level, t_from=0.0, direction=1):
+    """Times (s) at which v crosses level going up (direction 1) or down (-1), linearly interpolated,
+    after t_from."""
+    t = np.asarray(t, float)
+    v = direction * (np.asarray(v, float) - level)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("a waveform must be two equal finite 1-D arrays")
+    idx = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
+    times = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    return times[times > t_from]
+
+
+def circular_mean(x, period):
+    """Mean of times x taken modulo period, in [0, period)."""
+    ang = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(x) / period)))
+    return float(ang / (2 * np.pi) * period) % period
+
+
+def phase_figures(t, vck, phases, vth, t_from, n_min=3):
+    """Four-phase figures of the clock path from its waveforms.
+
+    t, vck: time and ckp - ckn at the receive pads; phases: p0, p90, p180, p270; vth: mid-swing.
+    Edges after t_from are used, one row per p0 period. Returns
+      spacing_s  [4]  mean p0->p90, p90->p180, p180->p270, p270->next p0 rising-edge spacings
+      phase_s    [4]  mean p_j edge minus p0 edge minus j * 125 ps (phase_s[0] = 0)
+      err_max_s       worst |spacing - 125 ps| and |phase_s| over every period
+      duty            p0 high time over its period
+      t_p0_s          p0 rising edge after the preceding rising zero crossing of vck, modulo 250 ps
+      period_s        mean p0 period
+    A divider that does not run at exactly half the clock rate, or too few periods, is an error."""
+    e = [crossings(t, p, vth, t_from) for p in phases]
+    f0 = crossings(t, phases[0], vth, t_from, -1)
+    ref = crossings(t, vck, 0.0, t_from - CK_PERIOD_S)
+    rows = []
+    for k in range(len(e[0]) - 1):
+        start, stop = e[0][k], e[0][k + 1]
+        row = [start]
+        for j in (1, 2, 3):
+            inside = e[j][(e[j] > start) & (e[j] < stop)]
+            if len(inside) != 1:
+                raise ValueError(f"p{90 * j} has {len(inside)} rising edges in a p0 period")
+            row.append(inside[0])
+        fall = f0[(f0 > start) & (f0 < stop)]
+        if len(fall) != 1:
+            raise ValueError("p0 has no single falling edge in its period")
+        rows.append(row + [stop, fall[0]])
+    if len(rows) < n_min:
+        raise ValueError(f"only {len(rows)} whole p0 periods after {t_from:.3g} s")
+    r = np.array(rows)
+    period = r[:, 4] - r[:, 0]
+    if np.max(np.abs(period - P0_PERIOD_S)) > 1e-12:
+        raise ValueError(f"p0 period {period.min():.4g}..{period.max():.4g} s, not twice the clock's")
+    spacing = np.diff(r[:, :5], axis=1)
+    phase = r[:, :4] - r[:, :1] - np.arange(4) * HALF_PERIOD_S
+    before = np.array([ref[ref <= s].max() if np.any(ref <= s) else np.nan for s in r[:, 0]])
+    if np.any(np.isnan(before)):
+        raise ValueError("no clock crossing before a p0 edge")
+    return {"spacing_s": spacing.mean(axis=0).tolist(),
+            "phase_s": phase.mean(axis=0).tolist(),
+            "err_max_s": float(max(np.abs(spacing - HALF_PERIOD_S).max(), np.abs(phase).max())),
+            "duty": float(np.mean((r[:, 5] - r[:, 0]) / period)),
+            "t_p0_s": circular_mean(r[:, 0] - before, CK_PERIOD_S),
+            "period_s": float(period.mean())}
+
+
+def unwrap_delays(codes, delays, period=CK_PERIOD_S):
+    """Delays taken modulo period at increasing codes, unwrapped so that they never fall by more
+    than a tenth of a period from one code to the next (the line's delay grows with the code)."""
+    out = [float(delays[0])]
+    for d in delays[1:]:
+        step = (d - out[-1]) % period
+        if step > 0.9 * period:
+            step -= period
+        out.append(out[-1] + step)
+    return out
+
+
+# DECKS
+
+def corner_env_for(run_dir, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
+    """An env like signoff's for a corner the project chooses: a header with the kit's model card,
+    temperature and corner parameters, and a netlist that includes the leaf cells."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    card = os.path.join(pdk, "asap7", "models", "ngspice", MODEL_CARD[process])
+    if not os.path.isfile(card):
+        raise SimulationError(f"missing model card {card}")
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    header = os.path.join(run_dir, "header.sp")
+    with open(header, "w") as f:
+        f.write(f".include {card}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
+                f".param rfac={rfac}\n.param cfac={cfac}\n.param cwire={cwire}\n")
+    netlist = os.path.join(run_dir, "cells.sp")
+    with open(netlist, "w") as f:
+        f.write("".join(f".include {os.path.join(ROOT, 'spice', c + '.sp')}\n" for c in LEAF_CELLS))
+    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
+            "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
+            "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
+
+
+def bench_lines(path):
+    """A bench deck's lines after its title, up to its own .control block: leaf-cell includes dropped
+    (the cells come from the corner's netlist), other includes made absolute."""
+    with open(os.path.join(ROOT, path)) as f:
+        lines = f.read().splitlines()
+    if not lines:
+        raise SimulationError(f"empty bench deck {path}")
+    out = []
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            break
+        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = m.group(1)
+            if re.match(r"^spice/[^/]+\.sp$", inc):
+                continue
+            line = f".include {os.path.join(ROOT, inc)}"
+        out.append(line)
+    return out
+
+
+def set_param(lines, name, value):
+    """The deck's `.param name=...` line replaced by the given value; a deck without it is an error."""
+    pattern = re.compile(rf"^\s*\.param\s+{name}\s*=", re.I)
+    hits = [i for i, l in enumerate(lines) if pattern.match(l)]
+    if len(hits) != 1:
+        raise SimulationError(f"the bench has {len(hits)} '.param {name}' lines, not one")
+    lines = list(lines)
+    lines[hits[0]] = f".param {name}={value}"
+    return lines
+
+
+def tran_stop(lines):
+    """Stop time (s) of the deck's one .tran line."""
+    tran = [l for l in lines if l.strip().lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise SimulationError("the bench must hold one .tran line")
+    from dahchord.benches.blocks import spice_number
+    return spice_number(tran[0].split()[2])
+
+
+def netlist_text(env):
+    """The leaf cells and the clock-path hierarchy as text, for the mismatch table's device walk."""
+    text = []
+    for path in [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/clk_path.sp")]:
+        with open(path) as f:
+            body = f.read()
+        for inc in re.findall(r"^\s*\.include\s+(\S+)", body, re.M | re.I):
+            if os.path.isfile(inc) and inc.endswith(".sp"):
+                with open(inc) as g:
+                    text.append(g.read())
+        text.append(body)
+    return "\n".join(text)
+
+
+def mismatch_lines(env, seed):
+    """alter lines for the clock path (instance xck) and its rx_bias (instance xbias) at this seed,
+    drawn with the lane's keys."""
+    if seed is None:
+        return []
+    text = netlist_text(env)
+    lines = mismatch.alter_lines(seed, text, "clk_path", "xck", key_prefix="xck.")
+    lines += mismatch.alter_lines(seed, text, "rx_bias", "xbias", key_prefix="xrf.xbias.")
+    if not lines:
+        raise SimulationError("no device of the clock path carries delvtrand")
+    return lines
+
+
+def run_bench(env, bench, tag, params, seed, vectors, step="1p"):
+    """Run a bench deck at the corner with params replaced and the seed's offsets; returns the
+    wrdata columns (time first) of the named vectors."""
+    lines = bench_lines(bench)
+    for name, value in params.items():
+        lines = set_param(lines, name, value)
+    tstop = tran_stop(lines)
+    lines = [l for l in lines if not l.strip().lower().startswith((".tran", ".save"))]
+    run_dir = os.path.join(env["SIGNOFF_DIR"], tag)
+    deck = [f"{os.path.basename(bench)} {tag} at corner {env['SIGNOFF_CORNER']}",
+            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+    deck += [".control"] + mismatch_lines(env, seed)
+    deck += [f"tran {step} {tstop:.6g}", "wrdata wave.txt " + " ".join(vectors),
+             "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]
+    run_deck(run_dir, "bench", "\n".join(deck) + "\n", outputs=["wave.txt"], tstop=tstop)
+    return measure.read_wrdata(os.path.join(run_dir, "wave.txt"), len(vectors))
+
+
+PHASE_VECTORS = ["v(ckp)-v(ckn)", "v(p0)", "v(p90)", "v(p180)", "v(p270)"]
+
+
+def clock_path_at(env, code, seed=1, t_from=3.0e-9):
+    """Phase figures of benches/clk_path.sp at one code and seed (None: no mismatch)."""
+    tag = f"clk_path_c{code}_s{seed}"
+    cols = run_bench(env, "benches/clk_path.sp", tag, {"code": code}, seed, PHASE_VECTORS)
+    t, vck, *ph = cols
+    try:
+        return phase_figures(t, vck, ph, float(env["SIGNOFF_VDD"]) / 2, t_from)
+    except ValueError as exc:
+        raise SimulationError(f"clock path at code {code}, seed {seed}: {exc}") from exc
+
+
+def fit_runs(env, seed=1):
+    """Clock-path figures for the model: p0 delay per code (simulated at FIT_CODES and interpolated
+    linearly in between), per-phase offsets and p0 duty (means over the simulated codes)."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        res = list(pool.map(lambda c: clock_path_at(env, c, seed), FIT_CODES))
+    delays = unwrap_delays(FIT_CODES, [r["t_p0_s"] for r in res])
+    t_p0 = np.interp(np.arange(64), FIT_CODES, delays)
+    phase = np.mean([r["phase_s"] for r in res], axis=0)
+    return {"t_p0_s": [float(x) for x in t_p0],
+            "phase_s": [float(x) for x in phase],
+            "duty": float(np.mean([r["duty"] for r in res])),
+            "codes_simulated": list(FIT_CODES),
+            "err_max_s": float(max(r["err_max_s"] for r in res)),
+            "by_code": {str(c): r for c, r in zip(FIT_CODES, res)}}
+
+
+# POWER-UP
+
+def settle_time(t, v, rel_tol=0.01, t_final=2e-9):
+    """Time (s) after which v stays within rel_tol of its final value, the mean of its last t_final."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    tail = t >= t[-1] - t_final
+    if tail.sum() < 2 or t[-1] - t[0] < 2 * t_final:
+        raise ValueError("the waveform is too short to have a final value")
+    final = float(np.mean(v[tail]))
+    if final == 0:
+        raise ValueError("the final value is zero: no relative band")
+    outside = np.nonzero(np.abs(v - final) > rel_tol * abs(final))[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == len(t) - 1 or t[last + 1] > t[-1] - t_final:
+        raise ValueError("the waveform has not settled before its final stretch")
+    return float(t[last + 1])
+
+
+def cycles_to_lock(t, p0, vth, t_release, tol=1e-12, n_check=5):
+    """Whole p0 periods after reset release before every later period is 500 ps within tol.
+
+    The count starts at the first p0 rising edge after t_release; at least n_check good periods must
+    follow, or the divider is not shown to run, which is an error."""
+    edges = crossings(t, p0, vth, t_release)
+    if len(edges) < n_check + 1:
+        raise ValueError(f"only {len(edges)} p0 rising edges after release")
+    period = np.diff(edges)
+    bad = np.nonzero(np.abs(period - P0_PERIOD_S) > tol)[0]
+    first_good = 0 if len(bad) == 0 else int(bad[-1]) + 1
+    if len(period) - first_good < n_check:
+        raise ValueError(f"fewer than {n_check} periods of 500 ps at the end of the run")
+    return first_good
+
+
+def phase_events(t, phases, vth, t_from=None):
+    """Digital trace of the phases: a list of (time, states) at time t_from (or t[0]) and at every
+    later crossing of vth by any phase, states being 0/1 per phase in order."""
+    t = np.asarray(t, float)
+    t0 = float(t[0]) if t_from is None else float(t_from)
+    events = []
+    for j, v in enumerate(phases):
+        events += [(float(x), j, 1) for x in crossings(t, v, vth, t0)]
+        events += [(float(x), j, 0) for x in crossings(t, v, vth, t0, -1)]
+    events.sort()
+    k0 = int(np.searchsorted(t, t0))
+    state = [int(np.asarray(v)[min(k0, len(t) - 1)] > vth) for v in phases]
+    rows = [(t0, tuple(state))]
+    for time, j, level in events:
+        if state[j] == level:
+            raise ValueError(f"phase {j} crosses the same way twice at {time:.4g} s")
+        state[j] = level
+        rows.append((time, tuple(state)))
+    return rows
+
+
+def write_phase_csv(path, rows, comment):
+    """rows from phase_events as CSV: a comment line, then time_s,p0,p90,p180,p270."""
+    with open(path, "w") as f:
+        f.write(f"# {comment}\n")
+        f.write("time_s,p0,p90,p180,p270\n")
+        for time, states in rows:
+            f.write(f"{time:.6e}," + ",".join(str(s) for s in states) + "\n")
+
+
+POWERUP_VECTORS = ["v(vbn)", "v(rst)", "v(p0)", "v(p90)", "v(p180)", "v(p270)"]
+T_RELEASE_S = 25e-9
+
+
+def powerup_at(env, early=0, seed=1, csv_path=None, csv_comment=""):
+    """benches/clk_powerup.sp at the corner: rx_bias settling, p0 periods to lock after release."""
+    tag = f"clk_powerup_e{early}_s{seed}"
+    cols = run_bench(env, "benches/clk_powerup.sp", tag, {"early": early, "trel": f"{T_RELEASE_S:.3g}"},
+                     seed, POWERUP_VECTORS, step="2p")
+    t, vbn, rst, *ph = cols
+    vth = float(env["SIGNOFF_VDD"]) / 2
+    try:
+        released = crossings(t, rst, vth, T_RELEASE_S - 1e-9, -1)
+        if len(released) != 1:
+            raise ValueError("reset is not released once at the end of the bias wait")
+        out = {"bias_settle_s": settle_time(t, vbn),
+               "cycles_to_lock": cycles_to_lock(t, ph[0], vth, released[0]),
+               "t_release_s": float(released[0])}
+        rows = phase_events(t, ph, vth)
+        out["phase_changes"] = len(rows) - 1
+        if csv_path:
+            write_phase_csv(csv_path, rows, csv_comment)
+    except ValueError as exc:
+        raise SimulationError(f"power-up at corner {env['SIGNOFF_CORNER']}, early={early}: {exc}") from exc
+    return out
+
+
+# PLAIN BENCHES AT A CORNER
+
+def run_plain(env, bench, tag, tstop_figure):
+    """A bench deck as written (its own .control block) at the corner: its printed figures."""
+    with open(os.path.join(ROOT, bench)) as f:
+        lines = f.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = m.group(1)
+            if re.match(r"^spice/[^/]+\.sp$", inc):
+                continue
+            if inc.startswith("build/kitcells/"):
+                from dahchord import kitcells
+                kit = sorted(set(re.findall(r"\b\w+_ASAP7_75t_R\b", "\n".join(lines))))
+                path = os.path.join(env["SIGNOFF_DIR"], tag, "kitcells.sp")
+                os.makedirs(os.path.dirname(path), exist_ok=True)
+                kitcells.write_cells(path, kit)
+                line = f".include {path}"
+            else:
+                line = f".include {os.path.join(ROOT, inc)}"
+        body.append(line)
+    deck = [f"{os.path.basename(bench)} at corner {env['SIGNOFF_CORNER']}",
+            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
+    log = run_deck(os.path.join(env["SIGNOFF_DIR"], tag), "bench", "\n".join(deck) + "\n")
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", log, re.M):
+        figures[name] = float(value)
+    if tstop_figure not in figures:
+        raise SimulationError(f"{bench} at {env['SIGNOFF_CORNER']} printed no {tstop_figure}")
+    bad = [k for k, v in figures.items() if not np.isfinite(v)]
+    if bad:
+        raise SimulationError(f"{bench} at {env['SIGNOFF_CORNER']}: {bad[0]} is not a number")
+    return figures
+
+
+# SWEEPS
+
+LOCKED = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
+          "tt": ("tt", 0.7, 25, 1.0, 1.0)}
+CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90),
+           "ff_0v665_100c": ("ff", 0.665, 100, 0.85, 0.90),
+           "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
+TEMP_ENDS = {"ss_100c": ("ss", 0.665, 100, 1.15, 1.10), "ss_0c": ("ss", 0.665, 0, 1.15, 1.10),
+             "ff_0c": ("ff", 0.735, 0, 0.85, 0.90), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90)}
+PHASE_ERR_MAX_S = 4e-12
+
+
+def env_named(out, name, spec, seed=1):
+    process, vdd, temp, rfac, cfac = spec
+    return corner_env_for(os.path.join(out, name), process, vdd, temp, rfac, cfac, seed=seed, name=name)
+
+
+def sweep_seeds(out, corners, seeds, codes):
+    """Clock path at each corner, seed and code: worst phase error, spacings, duty."""
+    jobs = [(c, s, k) for c in corners for s in seeds for k in codes]
+    envs = {c: env_named(out, c, LOCKED[c]) for c in corners}
+
+    def one(job):
+        c, s, k = job
+        return job, clock_path_at(envs[c], k, s)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        res = list(pool.map(one, jobs))
+    rows = []
+    for (c, s, k), r in res:
+        rows.append({"corner": c, "seed": s, "code": k, "err_max_ps": r["err_max_s"] * 1e12,
+                     "spacing_ps": [x * 1e12 for x in r["spacing_s"]], "duty": r["duty"],
+                     "t_p0_ps": r["t_p0_s"] * 1e12, "met": r["err_max_s"] <= PHASE_ERR_MAX_S})
+    return rows
+
+
+def sweep_crossed(out, corners, with_delay_line=True):
+    """The clock blocks' own benches at the crossed corners: ck_rx, ck_div, rx_bias and the delay
+    line's range and steps (one run a code, as the blocks bench)."""
+    from dahchord.benches import blocks
+    rows = {}
+    for name in corners:
+        env = env_named(out, name, CROSSED[name])
+        r = {}
+        r.update(run_plain(env, "benches/ck_rx.sp", "ck_rx", "rx_tstop_ns"))
+        r.update(run_plain(env, "benches/ck_div.sp", "ck_div", "div_tstop_ns"))
+        r.update(run_plain(env, "benches/rx_bias.sp", "rx_bias", "bias_tran_end_ps"))
+        if with_delay_line:
+            dl = blocks.delay_line_figures(blocks.run_ck_dly(env))
+            r.update({"dl_range_ps": dl["range"] * 1e12, "dl_step_max_ps": dl["step_max"] * 1e12,
+                      "dl_step_min_ps": dl["step_min"] * 1e12})
+        rows[name] = r
+        print(name, json.dumps(r), flush=True)
+    return rows
+
+
+def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
+    """Power-up at both temperature ends: normal release at every corner, early release and a reset
+    pulse at the first; the phase trace of csv_corner's normal run goes to csv_path."""
+    jobs = [(c, 0) for c in corners] + [(corners[0], 1)]
+
+    def one(job):
+        c, early = job
+        env = env_named(out, c, TEMP_ENDS[c])
+        path = csv_path if (c == csv_corner and early == 0) else None
+        comment = ("generated by python3 -m dahchord.benches.clk powerup (benches/clk_powerup.sp, "
+                   f"corner {c}, seed 1, delay code 0, ck_div released at {T_RELEASE_S * 1e9:g} ns); "
+                   "phases at mid-swing as 0/1, one row at every change")
+        return job, powerup_at(env, early, 1, path, comment)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return [{"corner": c, "early": e, **r} for (c, e), r in pool.map(one, jobs)]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.clk")
+    ap.add_argument("what", choices=["seeds", "crossed", "powerup"])
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corners", default="")
+    ap.add_argument("--seeds", default="1,2,3,4,5")
+    ap.add_argument("--codes", default="0,32,63")
+    ap.add_argument("--no-delay-line", action="store_true")
+    ap.add_argument("--csv", default="")
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    try:
+        if a.what == "seeds":
+            corners = a.corners.split(",") if a.corners else ["ss", "ff"]
+            rows = sweep_seeds(a.out, corners, [int(s) for s in a.seeds.split(",")],
+                               [int(c) for c in a.codes.split(",")])
+            for r in rows:
+                print(f"{r['corner']} seed {r['seed']} code {r['code']:2d}: worst phase error "
+                      f"{r['err_max_ps']:.2f} ps, spacings " + " ".join(f"{x:.2f}" for x in r["spacing_ps"])
+                      + f", p0 duty {100 * r['duty']:.2f} %" + ("" if r["met"] else "  MISSED"))
+            ok = all(r["met"] for r in rows)
+        elif a.what == "crossed":
+            corners = a.corners.split(",") if a.corners else list(CROSSED)
+            rows = sweep_crossed(a.out, corners, not a.no_delay_line)
+            ok = True
+        else:
+            corners = a.corners.split(",") if a.corners else list(TEMP_ENDS)
+            rows = sweep_powerup(a.out, corners, csv_path=a.csv or None)
+            for r in rows:
+                print(f"{r['corner']} {'early release, reset pulse' if r['early'] else 'release after bias wait'}: "
+                      f"rx_bias settles in {r['bias_settle_s'] * 1e9:.1f} ns, p0 at 500 ps after "
+                      f"{r['cycles_to_lock']} periods")
+            ok = all(r["cycles_to_lock"] <= 10 for r in rows)
+    except (SimulationError, ValueError, OSError) as exc:
+        print(f"clk: FAILED: {exc}", file=sys.stderr)
+        return 1
+    with open(os.path.join(a.out, f"{a.what}.json"), "w") as f:
+        json.dump(rows, f, indent=1)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+"""Known-answer tests of the clock-path measurements: edges, phase spacings and offsets, duty, p0
+delay, unwrapping over codes, settling, lock after reset and the digital phase trace."""
+import numpy as np
+import pytest
+
+from dahchord.benches import clk
+from dahchord.benches.ngspice import SimulationError
+
+DT = 0.1e-12
+VDD = 0.7
+
+
+def square(t, period, t_rise, high_time):
+    """0/VDD square wave with linear 10 ps edges, rising at t_rise + k * period."""
+    phase = (t - t_rise) % period
+    edge = 10e-12
+    v = np.clip(phase / edge + 0.5, 0, 1)
+    v = np.where(phase > high_time - edge / 2, np.clip((high_time + edge / 2 - phase) / edge, 0, 1), v)
+    v = np.where(phase > period - edge / 2, np.clip((phase - period + edge / 2) / edge, 0, 1), v)
+    return VDD * v
+
+
+def four_phases(offsets=(0, 0, 0, 0), t0=100e-12, high=250e-12, t_stop=4e-9):
+    t = np.arange(0, t_stop, DT)
+    phases = [square(t, 500e-12, t0 + j * 125e-12 + offsets[j], high) for j in range(4)]
+    vck = np.sin(2 * np.pi * 4e9 * (t - 60e-12))          # rising zero crossings at 60 ps + k * 250 ps
+    return t, vck, phases
+
+
+# EDGES
+
+def test_crossings_of_a_known_ramp_both_ways():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t < 0.5e-9, t / 1e-9, 1 - t / 1e-9) * 2        # up through 0.4 at 200 ps, down at 800 ps
+    assert clk.crossings(t, v, 0.4)[0] == pytest.approx(200e-12, abs=1e-15)
+    assert clk.crossings(t, v, 0.4, direction=-1)[0] == pytest.approx(800e-12, abs=1e-15)
+    assert len(clk.crossings(t, v, 0.4, t_from=300e-12)) == 0
+
+
+def test_crossings_refuse_garbled_waveforms():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        clk.crossings(t, np.r_[np.zeros(10), np.nan], 0.5)
+    with pytest.raises(ValueError):
+        clk.crossings(t, np.zeros(10), 0.5)
+
+
+def test_circular_mean_across_the_wrap():
+    m = clk.circular_mean([249e-12, 1e-12], 250e-12)
+    assert min(m, 250e-12 - m) < 1e-15
+    assert clk.circular_mean([10e-12, 20e-12], 250e-12) == pytest.approx(15e-12, abs=1e-15)
+
+
+# PHASE FIGURES
+
+def test_ideal_quadrature():
+    t, vck, ph = four_phases()
+    r = clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+    assert r["spacing_s"] == pytest.approx([125e-12] * 4, abs=0.02e-12)
+    assert r["err_max_s"] < 0.02e-12
+    assert r["duty"] == pytest.approx(0.5, abs=1e-4)
+    assert r["period_s"] == pytest.approx(500e-12, abs=0.01e-12)
+    assert r["t_p0_s"] == pytest.approx(40e-12, abs=0.05e-12)   # p0 at 100 ps, clock crossing at 60 ps
+
+
+def test_one_late_phase_gives_signed_offset_and_spacings():
+    t, vck, ph = four_phases(offsets=(0, 2e-12, 0, 0))
+    r = clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+    assert r["phase_s"] == pytest.approx([0, 2e-12, 0, 0], abs=0.02e-12)
+    assert r["spacing_s"] == pytest.approx([127e-12, 123e-12, 125e-12, 125e-12], abs=0.02e-12)
+    assert r["err_max_s"] == pytest.approx(2e-12, abs=0.02e-12)
+
+
+def test_early_phase_has_the_other_sign():
+    t, vck, ph = four_phases(offsets=(0, -2e-12, 0, 0))
+    r = clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+    assert r["phase_s"][1] == pytest.approx(-2e-12, abs=0.02e-12)
+    assert r["spacing_s"][0] == pytest.approx(123e-12, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("offsets", [(0, 2e-12, 0, -3e-12), (0, -3e-12, 0, 2e-12)])
+def test_worst_error_is_the_larger_in_either_order(offsets):
+    t, vck, ph = four_phases(offsets=offsets)
+    r = clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+    # one phase 2 ps late and one 3 ps early: spacings 127/123/122/128 ps or 122/128/127/123 ps
+    assert r["err_max_s"] == pytest.approx(3e-12, abs=0.03e-12)
+
+
+def test_duty_below_half():
+    t, vck, ph = four_phases(high=235e-12)
+    r = clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+    assert r["duty"] == pytest.approx(0.47, abs=1e-4)
+
+
+def test_free_running_divider_fails():
+    t = np.arange(0, 4e-9, DT)
+    ph = [square(t, 540e-12, 100e-12 + j * 135e-12, 270e-12) for j in range(4)]
+    vck = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(ValueError):
+        clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+
+
+def test_missing_phase_fails():
+    t, vck, ph = four_phases()
+    ph[2] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        clk.phase_figures(t, vck, ph, VDD / 2, 1e-9)
+
+
+def test_too_few_periods_fail():
+    t, vck, ph = four_phases(t_stop=2.0e-9)
+    with pytest.raises(ValueError):
+        clk.phase_figures(t, vck, ph, VDD / 2, 1.2e-9)
+
+
+# DELAY AGAINST CODE
+
+def test_unwrap_delays_over_the_250_ps_wrap():
+    assert clk.unwrap_delays([0, 16, 32], [240e-12, 5e-12, 20e-12]) == pytest.approx(
+        [240e-12, 255e-12, 270e-12])
+
+
+def test_unwrap_keeps_a_small_backward_step():
+    assert clk.unwrap_delays([0, 1], [100e-12, 99e-12]) == pytest.approx([100e-12, 99e-12])
+
+
+def test_fit_runs_interpolates_between_simulated_codes(monkeypatch):
+    def fake(env, code, seed=1, t_from=3e-9):
+        return {"t_p0_s": (40e-12 + 4e-12 * code) % 250e-12, "phase_s": [0, 1e-12, -1e-12, 0.5e-12],
+                "duty": 0.48, "err_max_s": 1e-12, "spacing_s": [125e-12] * 4, "period_s": 500e-12}
+    monkeypatch.setattr(clk, "clock_path_at", fake)
+    r = clk.fit_runs({}, seed=1)
+    assert len(r["t_p0_s"]) == 64
+    assert r["t_p0_s"][0] == pytest.approx(40e-12)
+    assert r["t_p0_s"][63] == pytest.approx(40e-12 + 4e-12 * 63)
+    assert r["t_p0_s"][10] == pytest.approx(80e-12)
+    assert r["phase_s"] == pytest.approx([0, 1e-12, -1e-12, 0.5e-12])
+    assert r["duty"] == pytest.approx(0.48)
+
+
+# POWER-UP
+
+def test_settle_time_of_an_exponential():
+    t = np.arange(0, 100e-9, 10e-12)
+    v = 0.25 * (1 - np.exp(-t / 4e-9))
+    assert clk.settle_time(t, v) == pytest.approx(4e-9 * np.log(100), rel=0.01)
+
+
+def test_unsettled_waveform_fails():
+    t = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(ValueError):
+        clk.settle_time(t, 0.25 * (1 - np.exp(-t / 4e-9)))
+
+
+def test_cycles_to_lock_counts_the_bad_periods():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    edges = [2.0e-9, 2.56e-9, 3.1e-9, 3.65e-9]
+    edges += [edges[-1] + 500e-12 * k for k in range(1, 12)]
+    v = np.zeros_like(t)
+    for e in edges:
+        v[(t >= e) & (t < e + 200e-12)] = VDD
+    assert clk.cycles_to_lock(t, v, VDD / 2, 1.9e-9, tol=1e-12) == 3
+
+
+def test_cycles_to_lock_without_a_running_divider_fails():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    v = square(t, 540e-12, 0, 270e-12)
+    with pytest.raises(ValueError):
+        clk.cycles_to_lock(t, v, VDD / 2, 1e-9)
+
+
+def test_phase_trace_rows_and_csv(tmp_path):
+    t, _, ph = four_phases(t_stop=1.2e-9)
+    rows = clk.phase_events(t, ph, VDD / 2)
+    assert rows[0][0] == 0.0
+    assert rows[0][1] == (0, 0, 1, 1)          # p180 and p270 are high at t = 0, as a square of 500 ps
+    assert all(b[0] >= a[0] for a, b in zip(rows, rows[1:]))      # p0 rises as p180 falls
+    changes = [sum(x != y for x, y in zip(a[1], b[1])) for a, b in zip(rows, rows[1:])]
+    assert set(changes) == {1}
+    first_p0 = next(r for r in rows if r[1][0] == 1)
+    assert first_p0[0] == pytest.approx(100e-12, abs=0.05e-12)
+    path = tmp_path / "ph.csv"
+    clk.write_phase_csv(str(path), rows, "made by a test")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# made by a test"
+    assert lines[1] == "time_s,p0,p90,p180,p270"
+    assert len(lines) == len(rows) + 2
+
+
+def test_set_param_needs_exactly_one_line():
+    lines = [".param code=32", "V1 a 0 1"]
+    assert clk.set_param(lines, "code", 5)[0] == ".param code=5"
+    with pytest.raises(SimulationError):
+        clk.set_param(["V1 a 0 1"], "code", 5)
