@@ -1,0 +1,352 @@
+"""The logic bench: cocotb cases on Icarus around the lane model, the encoder against the Python
+codebook, and the Icarus reset test driven by the clock path's power-up phases.
+
+    python3 -m dahchord.benches.logic [--only CASE ...]
+    python3 -m dahchord.benches.logic --write-powerup-model tests/cases/powerup_phases_model.csv
+
+Prints one line per case, then failures = N, cases = N and reset_unknowns = N. Exits non-zero when a
+build or a simulation cannot complete or a case leaves no result.
+"""
+import argparse
+import copy
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+
+import numpy as np
+
+from dahchord import codebook, lanemodel
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "rx_align", "cal",
+       "train", "seq", "regs", "dahchord_top"]
+LOGIC_TESTS = os.path.join(ROOT, "tests", "logic")
+ONE_DIE_CASES = ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
+                 "arrival_phase_ss", "arrival_phase_ff", "divider_and_latency"]
+TWO_DIE_CASES = ["two_dies"]
+ENCODER_CASES = ["encoder_codebook"]
+POWERUP_CASES = ("powerup_phases_ss.csv", "powerup_phases_model.csv")
+PHASE_COLUMNS = ("time_s", "p0", "p90", "p180", "p270")
+
+SIM_TIME_LIMIT_S = 1800
+
+
+class BenchError(RuntimeError):
+    """A build or a run that did not complete."""
+
+
+def rtl_sources(rtl_dir=None):
+    folder = rtl_dir or os.path.join(ROOT, "rtl")
+    paths = [os.path.join(folder, name + ".sv") for name in RTL]
+    missing = [p for p in paths if not os.path.isfile(p)]
+    if missing:
+        raise BenchError(f"missing RTL: {missing}")
+    return paths
+
+
+# ---------------------------------------------------------------------------------------------------
+# MEASUREMENTS
+# ---------------------------------------------------------------------------------------------------
+
+def runs(passing):
+    """Runs of consecutive passing codes: [(start, length)] for one list of 64 booleans."""
+    out, start = [], None
+    for code, ok in enumerate(list(passing) + [False]):
+        if ok and start is None:
+            start = code
+        elif not ok and start is not None:
+            out.append((start, code - start))
+            start = None
+    return out
+
+
+def window_rule(pass_table, min_run, tie_codes=0):
+    """The training rule on a table pass_table[latency][code]: the centre of the longest run that
+    touches neither end, else of the longest end-touching run of at least min_run codes. Returns
+    [(centre, length, latency)], longest first: the chosen run and every other run of its kind
+    within tie_codes of its length, which a noisy sweep may choose as well."""
+    interior, ends = [], []
+    for latency, row in pass_table.items():
+        for start, length in runs(row):
+            touches = start == 0 or start + length == 64
+            (ends if touches else interior).append((length, start, latency))
+    for group, floor in ((interior, 1), (ends, min_run)):
+        if group and max(g[0] for g in group) >= floor:
+            longest = max(g[0] for g in group)
+            chosen = sorted((g for g in group if g[0] >= max(longest - tie_codes, floor)),
+                            key=lambda g: -g[0])
+            return [(start + (length - 1) // 2, length, latency) for length, start, latency in chosen]
+    return []
+
+
+def true_centre(params, extra_delay_s, divider_phase=0, n_ui=320, min_run=12, tie_codes=2):
+    """Noiseless PRBS7 through the model at every delay code, with each sampler's offset trimmed to
+    the nearest code: a code passes at latency L when every decision of sampler j in RX cycle m
+    equals the bit sent in UI 4m + j - L. Returns window_rule's list of (centre, length, latency)."""
+    bits = codebook.subchannel_bits(n_ui)
+    legs = [[codebook.legs(level) for level in codebook.codeword(row)] for row in bits]
+    clock_a = np.array([1, 0, 1, 0])
+    pass_table = {}
+    first = 16
+    base = lanemodel.LinkModel(params, noise=False, extra_delay_s=extra_delay_s, divider_phase=divider_phase)
+    for u in range(n_ui):
+        a = np.array([leg[0] for leg in legs[u]] + [clock_a[u % 4], 1 - clock_a[u % 4]])
+        b = np.array([leg[1] for leg in legs[u]] + [clock_a[u % 4], 1 - clock_a[u % 4]])
+        base.push_legs(a, b, params["levels"]["pu"], params["levels"]["pd"])
+    sampler = params["sampler"]
+    trims = np.clip(np.round(64 - np.asarray(sampler["offset_v"]) / np.asarray(sampler["trim_step_v"])),
+                    0, 127).astype(int).tolist()
+    for code in range(64):
+        model = copy.copy(base)          # same pushed UIs, its own cycle count
+        decided = []
+        while True:
+            try:
+                decided.append(model.sample_cycle(code, trims))
+            except RuntimeError:
+                break
+        received = np.array(decided)                     # (m, j, k)
+        ui_index = 4 * np.arange(received.shape[0])[:, None] + np.arange(4)[None, :]
+        for latency in range(-32, 64):
+            sent = ui_index - latency
+            use = (sent >= first) & (sent < n_ui)
+            if use.sum() < 160:
+                continue
+            ok = bool(np.all(received[use] == bits[sent[use]]))
+            pass_table.setdefault(latency, [False] * 64)[code] = ok
+    return window_rule(pass_table, min_run, tie_codes)
+
+
+def matches_in_order(sent, received, count):
+    """True when count received words equal consecutive sent words, in order."""
+    if len(received) < count:
+        return False
+    tail = received[-count:]
+    for offset in range(len(sent) - count + 1):
+        if sent[offset:offset + count] == tail:
+            return True
+    return False
+
+
+# ---------------------------------------------------------------------------------------------------
+# POWER-UP PHASES
+# ---------------------------------------------------------------------------------------------------
+
+def read_phases(path):
+    """Rows (time_ps, p0, p90, p180, p270) of a phase file: a header naming the columns time_s, p0,
+    p90, p180, p270, then one row at every change, levels 0/1, times rising. Lines starting with '#'
+    are comments. ValueError on anything else."""
+    rows = []
+    header = None
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = [x.strip() for x in text.split(",")]
+            if header is None:
+                header = tuple(fields)
+                if header != PHASE_COLUMNS:
+                    raise ValueError(f"{path}:{number}: columns {header}, expected {PHASE_COLUMNS}")
+                continue
+            if len(fields) != 5:
+                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 5")
+            try:
+                t_ps = round(float(fields[0]) * 1e12)
+                levels = [int(x) for x in fields[1:]]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {text!r}") from None
+            if any(v not in (0, 1) for v in levels):
+                raise ValueError(f"{path}:{number}: levels must be 0 or 1")
+            if rows and t_ps < rows[-1][0]:
+                raise ValueError(f"{path}:{number}: time goes back")
+            rows.append((t_ps, *levels))
+    if header is None or not rows:
+        raise ValueError(f"{path}: no phase rows")
+    return rows
+
+
+def powerup_model_rows(seed=5, periods=24, glitch_periods=3.2):
+    """Phases of a divider released at t = 0: for the first glitch_periods periods of 500 ps each
+    phase carries narrow pulses (15 to 60 ps wide, at random times), then clean quadrature at
+    2 GHz with p0 rising at 1.7 ns. Levels are 0 before release, as a held divider stops p0."""
+    import random
+    generator = random.Random(seed)
+    edges = {j: [] for j in range(4)}
+    glitch_end = int(glitch_periods * 500)
+    for j in range(4):
+        t = generator.randint(20, 120)
+        while t < glitch_end - 60:
+            width = generator.randint(15, 60)
+            edges[j].append((t, 1))
+            edges[j].append((t + width, 0))
+            t += width + generator.randint(40, 260)
+    first = 1700
+    for n in range(periods):
+        for j in range(4):
+            rise = first + 500 * n + 125 * j
+            edges[j].append((rise, 1))
+            edges[j].append((rise + 250, 0))
+    times = sorted({t for j in range(4) for t, _ in edges[j]} | {0})
+    level = [0, 0, 0, 0]
+    rows = []
+    for t in times:
+        for j in range(4):
+            for edge_t, value in edges[j]:
+                if edge_t == t:
+                    level[j] = value
+        rows.append((t, *level))
+    return rows
+
+
+def write_powerup_model(path):
+    rows = powerup_model_rows()
+    with open(path, "w") as f:
+        f.write("# Generated by python3 -m dahchord.benches.logic --write-powerup-model; do not edit.\n")
+        f.write("# Divider released at t = 0: narrow pulses for 3.2 periods, then quadrature at 2 GHz.\n")
+        f.write(",".join(PHASE_COLUMNS) + "\n")
+        for t_ps, *levels in rows:
+            f.write(f"{t_ps * 1e-12:.4e}," + ",".join(str(v) for v in levels) + "\n")
+
+
+def powerup_case():
+    """The power-up bench's phase file if there is one, else the model's."""
+    for name in POWERUP_CASES:
+        path = os.path.join(ROOT, "tests", "cases", name)
+        if os.path.isfile(path):
+            return path
+    raise BenchError(f"no power-up phase file: {POWERUP_CASES} in tests/cases")
+
+
+# ---------------------------------------------------------------------------------------------------
+# RUNS
+# ---------------------------------------------------------------------------------------------------
+
+def run_reset_test(work, rtl_dir=None):
+    """Icarus reset test: returns (reset_unknowns, log text)."""
+    case = powerup_case()
+    rows = read_phases(case)
+    phases = os.path.join(work, "phases.txt")
+    with open(phases, "w") as f:
+        for t_ps, *levels in rows:
+            f.write(f"{t_ps} " + " ".join(str(v) for v in levels) + "\n")
+    binary = os.path.join(work, "tb_reset.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_reset",
+                            *rtl_sources(rtl_dir), os.path.join(LOGIC_TESTS, "tb_reset.sv")],
+                           capture_output=True, text=True, cwd=work)
+    if build.returncode != 0:
+        raise BenchError(f"reset test build failed:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", binary, f"+phases={phases}", f"+rows={len(rows)}"],
+                         capture_output=True, text=True, cwd=work, timeout=SIM_TIME_LIMIT_S)
+    log = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise BenchError(f"reset test run failed:\n{log}")
+    values = [line.split("=", 1)[1].strip() for line in log.splitlines()
+              if line.startswith("reset_unknowns =")]
+    if len(values) != 1 or not values[0].isdigit():
+        raise BenchError(f"reset test printed no reset_unknowns line:\n{log}")
+    return int(values[0]), os.path.basename(case), log
+
+
+def run_cocotb(work, top, sources, cases, extra_env=None, module=None):
+    """Build and run one cocotb top; returns {case: passed} from cocotb's results file."""
+    from cocotb_tools.runner import get_runner
+    build_dir = os.path.join(work, f"build_{top}")
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build_dir, build_args=["-g2012"],
+                 timescale=("1ps", "1ps"), always=True, log_file=os.path.join(work, f"{top}_build.log"))
+    env = {"PYTHONPATH": ROOT + os.pathsep + LOGIC_TESTS + os.pathsep + os.environ.get("PYTHONPATH", ""),
+           "LOGIC_RESULTS_DIR": work}
+    env.update(extra_env or {})
+    results = os.path.join(work, f"results_{top}.xml")
+    if os.path.exists(results):
+        os.remove(results)
+    if module is None:
+        module = "encoder_cases" if top == "cnrz5_enc" else "logic_cases"
+    runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=LOGIC_TESTS,
+                testcase=cases, extra_env=env, results_xml=results, seed=1,
+                log_file=os.path.join(work, f"{top}_run.log"))
+    return read_results(results, cases)
+
+
+def read_results(path, cases):
+    """{case: passed} for every case asked for; BenchError if one left no result."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no cocotb results file {path}")
+    outcome = {}
+    for testcase in ElementTree.parse(path).getroot().iter("testcase"):
+        name = testcase.get("name")
+        bad = testcase.find("failure") is not None or testcase.find("error") is not None
+        skipped = testcase.find("skipped") is not None
+        outcome[name] = not bad and not skipped
+    missing = [c for c in cases if c not in outcome]
+    if missing:
+        raise BenchError(f"cases left no result: {missing}")
+    return {c: outcome[c] for c in cases}
+
+
+def case_note(work, case):
+    path = os.path.join(work, f"case_{case}.json")
+    if not os.path.isfile(path):
+        return ""
+    import json
+    with open(path) as f:
+        figures = json.load(f)
+    keep = {k: v for k, v in figures.items() if not isinstance(v, (list, dict)) or k in ("prbs7", "prbs31")}
+    return " " + json.dumps(keep, separators=(",", ":"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--only", nargs="*", help="run only these cases (and no reset test unless named 'reset')")
+    parser.add_argument("--rtl", help="RTL folder (default rtl/)")
+    parser.add_argument("--write-powerup-model", metavar="CSV")
+    args = parser.parse_args(argv)
+
+    if args.write_powerup_model:
+        write_powerup_model(args.write_powerup_model)
+        return 0
+
+    work = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"), "logic")
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
+    wanted = set(args.only) if args.only else None
+    start = time.process_time()
+    results = {}
+    try:
+        sources = rtl_sources(args.rtl)
+        bench_sources = [os.path.join(LOGIC_TESTS, n + ".sv") for n in ("tb_clocks", "tb_die")]
+        for top, cases in (("tb_one", ONE_DIE_CASES), ("tb_two", TWO_DIE_CASES),
+                           ("cnrz5_enc", ENCODER_CASES)):
+            chosen = [c for c in cases if wanted is None or c in wanted]
+            if not chosen:
+                continue
+            extra = [] if top == "cnrz5_enc" else bench_sources + [os.path.join(LOGIC_TESTS, top + ".sv")]
+            results.update(run_cocotb(work, top, sources + extra, chosen))
+        reset_unknowns = None
+        phase_file = ""
+        if wanted is None or "reset" in wanted:
+            reset_unknowns, phase_file, _ = run_reset_test(work, args.rtl)
+            results["reset"] = reset_unknowns == 0
+    except BenchError as exc:
+        print(f"logic bench could not complete: {exc}", file=sys.stderr)
+        return 2
+
+    for case, passed in results.items():
+        note = f" (phases from {phase_file})" if case == "reset" else case_note(work, case)
+        print(f"case {case} = {'pass' if passed else 'FAIL'}{note}")
+    children = os.times()
+    cpu = time.process_time() - start + children.children_user + children.children_system
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"failures = {sum(not p for p in results.values())}")
+    print(f"cases = {len(results)}")
+    if reset_unknowns is not None:
+        print(f"reset_unknowns = {reset_unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+// Link sequencer: bias wait, divider and RX reset release, calibration, training and mission mode.
+`timescale 1ps / 1ps
+
+module seq #(
+  parameter int unsigned BiasWords       = 16,     // 32 ns after RX supply-up; rx_bias settles in 16 ns at ss
+  parameter int unsigned RxResetWords    = 8,      // 32 p0 periods after ck_div leaves reset
+  parameter int unsigned FifoWords       = 3,
+  parameter int unsigned StepTimeout     = 4096,
+  parameter int unsigned SupplyTimeout   = 65535
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        rx_pwr_ok_i,       // RX supply up, asynchronous
+  input  logic        hold_i,
+  input  logic        step_i,
+  input  logic        relock_i,          // restart the divider and RX path, then train again
+  input  logic [15:0] train_timeout_i,
+  input  logic        cal_done_i,
+  input  logic        cal_pinned_i,
+  input  logic        train_done_i,
+  input  logic        train_failed_i,
+  input  logic        train_busy_i,
+  output logic        ck_div_rst_o,
+  output logic        rx_rst_no,
+  output logic        fifo_rst_no,
+  output logic        cal_start_o,
+  output logic        offset_start_o,
+  output logic        sweep_start_o,
+  output logic        recentre_start_o,
+  output logic        train_abort_o,
+  output logic        mission_o,
+  output logic [3:0]  state_o,
+  output logic [1:0]  tx_pattern_o,      // 0 zero-differential, 1 training word, 2 mission source
+  output logic [4:0]  done_o,            // cal, offset, train, re-centre, mission
+  output logic        timeout_o,
+  output logic        failed_o,
+  output logic [3:0]  fail_state_o
+);
+
+  typedef enum logic [3:0] {
+    Bias, Release, Cal, Offset, Train, Recentre, Mission, Fail, Hold
+  } state_e;
+
+  state_e      state_q, pending_q;
+  logic [1:0]  pwr_sync_q;
+  logic [15:0] words_q;
+  logic [15:0] limit;
+  logic        timed_out;
+  logic        advance;
+  logic        relock_q;
+  logic        failing;
+  state_e      target;
+
+  // Clock crossing: the RX supply-good level is taken into the word clock domain by two flops.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) pwr_sync_q <= 2'b00;
+    else         pwr_sync_q <= {pwr_sync_q[0], rx_pwr_ok_i};
+  end
+
+  always_comb begin
+    case (state_q)
+      Bias:    limit = 16'(SupplyTimeout);
+      Train:   limit = train_timeout_i;
+      default: limit = 16'(StepTimeout);
+    endcase
+  end
+  assign timed_out = (words_q >= limit) && (state_q >= Cal) && (state_q <= Recentre);
+
+  // NEXT STATE
+  always_comb begin
+    advance = 1'b0;
+    failing = 1'b0;
+    target  = state_q;
+    case (state_q)
+      // A relock keeps the driver codes and sampler trims and goes straight to training.
+      Release: if (words_q == 16'(RxResetWords + FifoWords)) begin
+        advance = 1'b1;
+        if (relock_q) target = Train;
+        else          target = Cal;
+      end
+      Cal: if (cal_done_i) begin
+        failing = cal_pinned_i;
+        advance = !cal_pinned_i;
+        target  = Offset;
+      end
+      Offset: begin
+        failing = train_failed_i;
+        advance = train_done_i && !train_failed_i;
+        target  = Train;
+      end
+      // A sweep that finds nothing starts again inside train, so only the time-out ends this state.
+      Train: begin
+        advance = train_done_i;
+        target  = Recentre;
+      end
+      Recentre: begin
+        failing = train_failed_i;
+        advance = train_done_i && !train_failed_i;
+        target  = Mission;
+      end
+      Hold: begin
+        advance = step_i;
+        target  = pending_q;
+      end
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q          <= Bias;
+      pending_q        <= Bias;
+      words_q          <= '0;
+      ck_div_rst_o     <= 1'b1;
+      rx_rst_no        <= 1'b0;
+      fifo_rst_no      <= 1'b0;
+      cal_start_o      <= 1'b0;
+      offset_start_o   <= 1'b0;
+      sweep_start_o    <= 1'b0;
+      recentre_start_o <= 1'b0;
+      train_abort_o    <= 1'b0;
+      done_o           <= '0;
+      timeout_o        <= 1'b0;
+      failed_o         <= 1'b0;
+      fail_state_o     <= '0;
+      relock_q         <= 1'b0;
+    end else if (relock_i && state_q != Bias && state_q != Release) begin
+      state_q       <= Bias;
+      words_q       <= '0;
+      relock_q      <= 1'b1;
+      ck_div_rst_o  <= 1'b1;
+      rx_rst_no     <= 1'b0;
+      fifo_rst_no   <= 1'b0;
+      train_abort_o <= 1'b1;
+      done_o[2]     <= 1'b0;
+      done_o[3]     <= 1'b0;
+      done_o[4]     <= 1'b0;
+    end else begin
+      cal_start_o      <= 1'b0;
+      offset_start_o   <= 1'b0;
+      sweep_start_o    <= 1'b0;
+      recentre_start_o <= 1'b0;
+      train_abort_o    <= 1'b0;
+      words_q          <= (state_q == Hold) ? 16'd0 : words_q + 16'd1;
+
+      // BIAS WAIT AND RESET RELEASE
+      // The bias wait counts from RX supply-up, not from the logic's own reset. The RX reset is
+      // released on the word clock because p0 glitches for a few periods after the divider starts,
+      // and rx_retime releases it again on p0 through two flops.
+      if (state_q == Bias) begin
+        if (!pwr_sync_q[1]) begin
+          words_q <= '0;
+        end else if (words_q == 16'(BiasWords)) begin
+          ck_div_rst_o <= 1'b0;
+          words_q      <= '0;
+          state_q      <= Release;
+        end
+      end
+      if (state_q == Release) begin
+        if (words_q == 16'(RxResetWords)) rx_rst_no <= 1'b1;
+        if (advance) fifo_rst_no <= 1'b1;
+      end
+      if (state_q == Mission) done_o[4] <= 1'b1;
+
+      // TRANSITIONS
+      if (timed_out || failing) begin
+        timeout_o     <= timed_out;
+        failed_o      <= 1'b1;
+        fail_state_o  <= state_q;
+        train_abort_o <= 1'b1;
+        state_q       <= Fail;
+      end else if (advance) begin
+        words_q <= '0;
+        case (state_q)
+          Cal:      done_o[0] <= 1'b1;
+          Offset:   done_o[1] <= 1'b1;
+          Train:    done_o[2] <= 1'b1;
+          Recentre: done_o[3] <= 1'b1;
+          default: ;
+        endcase
+        if (hold_i && state_q != Hold) begin
+          pending_q <= target;
+          state_q   <= Hold;
+        end else begin
+          state_q          <= target;
+          cal_start_o      <= (target == Cal);
+          offset_start_o   <= (target == Offset);
+          sweep_start_o    <= (target == Train);
+          if (target == Train) relock_q <= 1'b0;
+          recentre_start_o <= (target == Recentre);
+        end
+      end
+    end
+  end
+
+  // TRANSMIT PATTERN
+  // A held end keeps the pattern of the step it has finished, so the far end can finish the same step.
+  always_comb begin
+    if (state_q == Mission)                                               tx_pattern_o = 2'd2;
+    else if (state_q == Train || (state_q == Hold && pending_q == Recentre)) tx_pattern_o = 2'd1;
+    else                                                                  tx_pattern_o = 2'd0;
+  end
+
+  assign mission_o = (state_q == Mission);
+  assign state_o   = state_q;
+
+endmodule

@@ -1,0 +1,26 @@
+// Logic bench top with one die, its transmitter looped to its own receiver through the model.
+`timescale 1ps / 1ps
+
+module tb_one;
+
+  logic clk_word, ck0, ref0, ref90, ref180, ref270;
+
+  tb_clocks u_clocks (
+    .clk_word_o (clk_word),
+    .ck0_o      (ck0),
+    .ref0_o     (ref0),
+    .ref90_o    (ref90),
+    .ref180_o   (ref180),
+    .ref270_o   (ref270)
+  );
+
+  tb_die #(.Seed(1)) die_a (
+    .clk_word_i (clk_word),
+    .ck0_i      (ck0),
+    .ref0_i     (ref0),
+    .ref90_i    (ref90),
+    .ref180_i   (ref180),
+    .ref270_i   (ref270)
+  );
+
+endmodule
