@@ -1,29 +1,25 @@
 tx_sst: levels, pad edges, pulse response and power of the SST driver at the untrimmed code 32
-* Leg inputs a and b from PWL sources (20 ps edges, as the tx_mux4 output gives) through 100 ohm; code 32
-* on pu and pd (pu5 = pd5 = 1, tied to vdd; the rest to vss); pad block (200 fF) and the 50 ohm line as
-* 50 ohm to vtt = vdd/2. (Kit cells as the source made the fast-corner transient crawl: design failures log.)
-* Levels per UI (125 ps, UI 0 at 200 ps): -1 x6, +1 x6, -1 x6, +1/3 x6, -1/3 x6, -1 x6, +1 x1 (pulse),
-* -1 x6, (+1 -1) x4 (both legs toggling every UI), -1 x2.
-* Figures: sst_l<level>_mv (pad about vtt, settled, last 80 ps of each run; lp1 +1, lp3 +1/3, lm3 -1/3,
-* lm1 -1), sst_inner_err_max_pct (largest deviation of an inner level about the outer mid-point from a
-* third of the outer level, at code 32), sst_rise_ps / sst_fall_ps (20-80 % of the -1/+1 swing at the pad),
-* sst_delay_ps (a at the pin to the pad, 50 %), sst_h0_mv / sst_h1_mv / sst_hm1_mv (single-UI pulse
-* above -1 at the middle of its UI at the pad, one UI later and one UI earlier), sst_static_<level>_uw (driver supply in each settled state),
-* sst_dyn_toggle_uw (supply over 8 UI of toggling minus the static mean: pre-drivers and switching at
-* one transition per UI on each leg), sst_dyn_random_uw (half of it: random data).
 .include spice/tx_sst.sp
 .include spice/pad.sp
+
+* SUPPLIES
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vss vss 0 0
 Vt vtt 0 {vdd/2}
+
+* LEG INPUTS
+* Levels per UI from 200 ps: -1 x6, +1 x6, -1 x6, +1/3 x6, -1/3 x6, -1 x6, one +1, -1 x6, (+1 -1) x4, -1 x2.
 Va as 0 pwl(0 0 940p 0 960p {vdd} 1690p {vdd} 1710p 0 2440p 0 2460p {vdd} 3190p {vdd} 3210p 0 4690p 0 4710p {vdd} 4815p {vdd} 4835p 0 5565p 0 5585p {vdd} 5690p {vdd} 5710p 0 5815p 0 5835p {vdd} 5940p {vdd} 5960p 0 6065p 0 6085p {vdd} 6190p {vdd} 6210p 0 6315p 0 6335p {vdd} 6440p {vdd} 6460p 0)
 Vb bs 0 pwl(0 0 940p 0 960p {vdd} 1690p {vdd} 1710p 0 3190p 0 3210p {vdd} 3940p {vdd} 3960p 0 4690p 0 4710p {vdd} 4815p {vdd} 4835p 0 5565p 0 5585p {vdd} 5690p {vdd} 5710p 0 5815p 0 5835p {vdd} 5940p {vdd} 5960p 0 6065p 0 6085p {vdd} 6190p {vdd} 6210p 0 6315p 0 6335p {vdd} 6440p {vdd} 6460p 0)
 Rsa as a 100
 Rsb bs b 100
+
+* DRIVER AT CODE 32, PAD AND LINE
 Xdut a b vss vss vss vss vss vdd vss vss vss vss vss vdd pad vdrv vss tx_sst
 Xpad pad vdd vss pad
 Rl pad vtt {50*rfac}
+
 .control
 set noaskquit
 tran 1p 6.85n
@@ -73,7 +69,7 @@ let x = 1e12*(tf20 - tf80)
 echo "sst_fall_ps = $&x"
 let x = 1e12*(tp50 - ta50)
 echo "sst_delay_ps = $&x"
-* pulse cursors: the middle of the pulse's UI at the pad is a's 50 % rise plus the delay plus half a UI
+* PULSE CURSORS
 meas tran tap when v(a)=$&vt rise=1 td=4650p
 let tc = tap + (tp50 - ta50) + 62.5e-12
 let tc1 = tc + 125e-12

@@ -1,22 +1,10 @@
 tx_sst_z: output impedance of tx_sst at every level, untrimmed code 32, end codes, and per code
-* Z = -dV/dI at the pad from two operating points: the 50 ohm line resistance to a source at vdd/2 -+ 20 mV.
-* Levels: lp1 = +1 (a,b)=(1,1), lp3 = +1/3 (1,0), lm3 = -1/3 (0,1), lm1 = -1 (0,0).
-* Part 1: codes 0, 32, 63 (pu = pd = code) at the four levels: z_c<code>_<level>_ohm, and at code 32
-*   z_untrimmed_<level>_ohm, z_untrimmed_min_ohm, z_untrimmed_max_ohm (R10).
-* Part 2: codes 0 1 2 3 4 7 8 15 16 31 32 62 63 at +1 (the pull-up code alone sets Z) and at -1 (the
-*   pull-down code alone): the largest and smallest step between adjacent codes over every carry
-*   (z_step_max_pct, z_step_min_pct; < 0 = not monotonic),
-*   span Z(0)/Z(63) in percent (z_span_pct), and the code where Z crosses 75 ohm by linear interpolation
-*   (z75_pu_code, z75_pd_code): the code a calibration must find at this corner.
-* Raw data: tx_sst_z.txt in the run folder, a header line "idx zc zl zz zv zp", then 38 rows, one per
-*   pair of operating points: idx row number 0..37; zc code (pu = pd = code); zl level (3 = +1, 1 = +1/3,
-*   -1 = -1/3, -3 = -1); zz Z in ohm (-dV/dI); zv pad voltage in V (mean of the two points, source at
-*   vdd/2 -+ 20 mV); zp part (1: rows 0..11, codes 0/32/63 x four levels; 2: rows 12..24 at +1 and
-*   25..37 at -1, codes as listed above). The untrimmed rows are 4..7 (code 32).
-* Static inputs: the leg inputs a, b and the codes are static levels, tied to 0 or {vdd} by V sources.
 .include spice/tx_sst.sp
-* tight tolerances: Z comes from a 40 mV difference, and a step of 2 % must read to 0.05 %
+
+* Z comes from a 40 mV difference and a 2 % step must read to 0.05 %, so the tolerances are tight.
 .option reltol=1e-5 vntol=1e-7
+
+* SUPPLIES, LEG INPUTS AND CODES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Va a 0 {vdd}
@@ -33,6 +21,8 @@ Vpd2 pd2 0 0
 Vpd3 pd3 0 0
 Vpd4 pd4 0 0
 Vpd5 pd5 0 {vdd}
+
+* DRIVER AND LINE
 Xdut a b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss tx_sst
 Rl pad t {50*rfac}
 Vt t 0 {vdd/2}
@@ -46,13 +36,16 @@ let vhi_v = vdd_v/2 + 0.02
 set vlo = "$&vlo_v"
 set vhi = "$&vhi_v"
 set nrow = 38
-* results kept as strings across the plots that each dc makes
+* The output file tx_sst_z.txt holds a row per pair of operating points (zc code, zl level in thirds,
+* zz ohm, zv pad volts, zp part) and is read by the blocks bench. Results are kept as strings across
+* the plots that each dc makes.
 set zc_list = ( )
 set zl_list = ( )
 set zz_list = ( )
 set zv_list = ( )
 set zp_list = ( )
-* ---- part 1: codes 0, 32, 63 at four levels
+
+* PART 1: CODES 0, 32, 63 AT FOUR LEVELS
 foreach code 0 32 63
   foreach lev 3 1 -1 -3
     let c = $code
@@ -116,7 +109,8 @@ foreach code 0 32 63
     end
   end
 end
-* ---- part 2: every code at +1 (pull-up) and -1 (pull-down)
+
+* PART 2: CARRY CODES AT +1 AND -1
 foreach lev 3 -3
   foreach cs 0 1 2 3 4 7 8 15 16 31 32 62 63
     let c = $cs
@@ -160,7 +154,8 @@ foreach lev 3 -3
     set zp_list = ( $zp_list 2 )
   end
 end
-* ---- collect into vectors of one plot and reduce
+
+* COLLECT AND REDUCE
 setplot new
 let idx = vector($nrow)
 let zc = vector($nrow)

@@ -1,27 +1,15 @@
 tx_wire_r6: design-review R6, the slot order at the pad with data launched 40, 100 and 200 ps after ck0
-* One transmit wire (spice/hier/tx_wire.sp: two tx_mux4, tx_sst at code 32, pad) into 50 ohm to vtt.
-* Phases: pulse sources, 20 ps edges, through kit INVx4 cells (ck180, ck270 the complements of ck0, ck90;
-* the kit BUFx4 crawls at ff: design failures log).
-* Data: the RTL's nibbles for legs A and B, PWL sources (20 ps edges, value = not bit) through kit INVx2
-* cells, changing a set time after each ck0 50 % point at the source: cycles c1..c3 at 38 ps, c4..c6 at
-* 100 ps, c7..c9 at 206 ps, c0 and c10 at 100 ps; the data inverter and the clock inverter are alike, so
-* the mux pins see about 40, 100 and 200 ps after ck0 at its pin (printed per corner as
-* r6_arrive_d<D>_ps). Every bit toggles in c2, c5 and c8.
-* Checks: the pad level in the middle of each of the 36 UIs of c1..c9 (thresholds at vtt and vtt +- 0.133
-* vdd, between the +-1 and +-1/3 levels at every corner) against the levels sent, per launch delay:
-* r6_order_ok_d40 / _d100 / _d200 = 1 when all 12 UIs of that group match; r6_errors = all mismatches.
-* Margins: in c2, c5, c8 the earliest master-latch output change after ck0 rising (the slave closed on
-* ck0 rising: hold side) and the latest before ck180 rising (setup side); r6_margin_min_ps is the worst
-* of all. r6_arrive_d<D>_ps: the latest data pin change after ck0 at the mux in that group (c2, c5, c8).
-* r6_latency_ps: ck0 rising at the mux to the start of c1's first slot at the pad (vtt crossing).
 .include spice/tx_mux4.sp
 .include spice/tx_sst.sp
 .include spice/pad.sp
 .include spice/hier/tx_wire.sp
 .include build/kitcells/bench.sp
-* 1 Gohm from every node to ground (0.7 nA at vdd): the operating point of the kit cells with the
-* driver does not converge without it
+
+* Put 1 Gohm from every node to ground, because the operating point of the kit cells with the driver
+* does not converge without it.
 .option rshunt=1e9
+
+* SUPPLIES AND PHASES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vt vtt 0 {vdd/2}
@@ -33,6 +21,9 @@ Xb0 vss vdd c0s ck0 INVx4_ASAP7_75t_R
 Xb1 vss vdd c1s ck90 INVx4_ASAP7_75t_R
 Xb2 vss vdd c2s ck180 INVx4_ASAP7_75t_R
 Xb3 vss vdd c3s ck270 INVx4_ASAP7_75t_R
+
+* NIBBLES OF LEGS A AND B
+* They change 38 ps (c1..c3), 100 ps (c0, c4..c6, c10) and 206 ps (c7..c9) after ck0; every bit toggles in c2, c5, c8.
 VA0 sA0 0 pwl(0 {vdd} 578p {vdd} 598p 0 1078p 0 1098p {vdd} 1578p {vdd} 1598p 0 2140p 0 2160p {vdd} 2640p {vdd} 2660p 0 3746p 0 3766p {vdd} 4246p {vdd} 4266p 0 4746p 0 4766p {vdd})
 VA1 sA1 0 pwl(0 {vdd} 578p {vdd} 598p 0 1078p 0 1098p {vdd} 2140p {vdd} 2160p 0 2640p 0 2660p {vdd} 3140p {vdd} 3160p 0 4246p 0 4266p {vdd} 4746p {vdd} 4766p 0 5140p 0 5160p {vdd})
 VA2 sA2 0 pwl(0 {vdd} 1078p {vdd} 1098p 0 1578p 0 1598p {vdd} 2140p {vdd} 2160p 0 2640p 0 2660p {vdd} 3140p {vdd} 3160p 0 3746p 0 3766p {vdd} 4246p {vdd} 4266p 0 5140p 0 5160p {vdd})
@@ -49,6 +40,8 @@ XiB0 vss vdd sB0 dB0 INVx2_ASAP7_75t_R
 XiB1 vss vdd sB1 dB1 INVx2_ASAP7_75t_R
 XiB2 vss vdd sB2 dB2 INVx2_ASAP7_75t_R
 XiB3 vss vdd sB3 dB3 INVx2_ASAP7_75t_R
+
+* ONE WIRE AT CODE 32
 Xw dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 ck0 ck90 ck180 ck270
 + vss vss vss vss vss vdd vss vss vss vss vss vdd pad vdd vss tx_wire
 Rl pad vtt {50*rfac}
@@ -70,7 +63,8 @@ meas tran tl when v(pad)=$vh rise=1 td=$&t
 let lat = tl - tk1
 let x = 1e12*lat
 echo "r6_latency_ps = $&x"
-* ---- levels in the middle of each UI of c1..c9
+
+* LEVELS MID-UI, C1..C9
 set lev = ( 3 1 -1 -3 -3 -1 1 3 1 -1 -1 1 -1 3 1 -3 1 -3 -1 3 3 1 1 -3 -1 3 -1 1 1 -3 1 -1 -3 1 3 1 )
 let err = 0*vector(3)
 let n = 0
@@ -105,7 +99,8 @@ let ok = err[2] eq 0
 echo "r6_order_ok_d200 = $&ok"
 let x = err[0] + err[1] + err[2]
 echo "r6_errors = $&x"
-* ---- margins and arrivals in c2, c5, c8 (every bit toggles)
+
+* MARGINS AND ARRIVALS IN C2, C5, C8
 let mmin = 1e6
 foreach cyc 2 5 8
   let t = tk1 + ($cyc - 1)*500e-12 - 20e-12

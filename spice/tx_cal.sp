@@ -2,69 +2,71 @@
 + dvt_ip=0 dvt_in=0 dvt_lnp=0 dvt_lnn=0 dvt_lpp=0 dvt_lpn=0
 
 * SELECT AND CHOP INVERTERS
-Nn_sel selb sel vss vss nmos_slvt l=20n nfin=2                  $ drives 42 slice data inputs and four gates
-Np_sel selb sel vdd vdd pmos_slvt l=20n nfin=2
+Nn_sel selb sel vss vss nmos_slvt l=20n nfin=8                  $ drives 1380 fins of slice gates: about 0.2 ns to settle, tt
+Np_sel selb sel vdd vdd pmos_slvt l=20n nfin=8
+Nn_sep selp selb vss vss nmos_slvt l=20n nfin=8                 $ 690 fins, so the sel pin sees 16
+Np_sep selp selb vdd vdd pmos_slvt l=20n nfin=8
 Nn_cho chopb chop vss vss nmos_slvt l=20n nfin=1
 Np_cho chopb chop vdd vdd pmos_slvt l=20n nfin=1
 
 * PULL-UP REPLICA AGAINST RREF
 * Legs A and B of tx_sst at code pu, on while sel is low. The pull-down halves have their enables tied off.
-Xua0 selb pu0 vss rref vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xua1 selb pu1 vss rref vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xua2 selb pu2 vss rref vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xua3 selb pu3 vss rref vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xua4 selb pu4 vss rref vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xua5 selb pu5 vss rref vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=221.9 rn=212.9
-Xuabase selb vdd vss rref vdd vss tx_slice ngp=20 ngn=13 nsp=156 nsn=103 rp=136.5 rn=130.5
-Xub0 selb pu0 vss rref vdd vss tx_slice ngp=1 ngn=1 nsp=1 nsn=1 rp=11974.3 rn=13624.3
-Xub1 selb pu1 vss rref vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xub2 selb pu2 vss rref vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xub3 selb pu3 vss rref vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xub4 selb pu4 vss rref vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xub5 selb pu5 vss rref vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xubbase selb vdd vss rref vdd vss tx_slice ngp=10 ngn=6 nsp=78 nsn=52 rp=273.1 rn=262.0
+Xua0 selb pu0 vss rref vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xua1 selb pu1 vss rref vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xua2 selb pu2 vss rref vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xua3 selb pu3 vss rref vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xua4 selb pu4 vss rref vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xua5 selb pu5 vss rref vdd vss tx_slice ngp=24 ngn=16 nsp=192 nsn=128 rp=239.4 rn=234.9
+Xuabase selb vdd vss rref vdd vss tx_slice ngp=40 ngn=26 nsp=312 nsn=206 rp=147.3 rn=144.3
+Xub0 selb pu0 vss rref vdd vss tx_slice ngp=2 ngn=2 nsp=2 nsn=2 rp=14210.0 rn=15035.0
+Xub1 selb pu1 vss rref vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xub2 selb pu2 vss rref vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xub3 selb pu3 vss rref vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xub4 selb pu4 vss rref vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xub5 selb pu5 vss rref vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xubbase selb vdd vss rref vdd vss tx_slice ngp=20 ngn=12 nsp=156 nsn=104 rp=294.7 rn=289.1
 
 * PULL-UP COPY AND PULL-DOWN REPLICA
 * Both on while sel is high, so mid sits at vdd/2 when the pull-down matches the calibrated pull-up.
-Xca0 sel pu0 vss mid vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xca1 sel pu1 vss mid vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xca2 sel pu2 vss mid vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xca3 sel pu3 vss mid vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xca4 sel pu4 vss mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xca5 sel pu5 vss mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=221.9 rn=212.9
-Xcabase sel vdd vss mid vdd vss tx_slice ngp=20 ngn=13 nsp=156 nsn=103 rp=136.5 rn=130.5
-Xcb0 sel pu0 vss mid vdd vss tx_slice ngp=1 ngn=1 nsp=1 nsn=1 rp=11974.3 rn=13624.3
-Xcb1 sel pu1 vss mid vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xcb2 sel pu2 vss mid vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xcb3 sel pu3 vss mid vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xcb4 sel pu4 vss mid vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xcb5 sel pu5 vss mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xcbbase sel vdd vss mid vdd vss tx_slice ngp=10 ngn=6 nsp=78 nsn=52 rp=273.1 rn=262.0
-Xda0 selb vss pd0 mid vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xda1 selb vss pd1 mid vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xda2 selb vss pd2 mid vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xda3 selb vss pd3 mid vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xda4 selb vss pd4 mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xda5 selb vss pd5 mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=221.9 rn=212.9
-Xdabase selb vss vdd mid vdd vss tx_slice ngp=20 ngn=13 nsp=156 nsn=103 rp=136.5 rn=130.5
-Xdb0 selb vss pd0 mid vdd vss tx_slice ngp=1 ngn=1 nsp=1 nsn=1 rp=11974.3 rn=13624.3
-Xdb1 selb vss pd1 mid vdd vss tx_slice ngp=1 ngn=1 nsp=3 nsn=2 rp=7100.5 rn=6812.1
-Xdb2 selb vss pd2 mid vdd vss tx_slice ngp=1 ngn=1 nsp=6 nsn=4 rp=3550.2 rn=3406.1
-Xdb3 selb vss pd3 mid vdd vss tx_slice ngp=2 ngn=1 nsp=12 nsn=8 rp=1775.1 rn=1703.0
-Xdb4 selb vss pd4 mid vdd vss tx_slice ngp=3 ngn=2 nsp=24 nsn=16 rp=887.6 rn=851.5
-Xdb5 selb vss pd5 mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=443.8 rn=425.8
-Xdbbase selb vss vdd mid vdd vss tx_slice ngp=10 ngn=6 nsp=78 nsn=52 rp=273.1 rn=262.0
+Xca0 selp pu0 vss mid vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xca1 selp pu1 vss mid vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xca2 selp pu2 vss mid vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xca3 selp pu3 vss mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xca4 selp pu4 vss mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xca5 selp pu5 vss mid vdd vss tx_slice ngp=24 ngn=16 nsp=192 nsn=128 rp=239.4 rn=234.9
+Xcabase selp vdd vss mid vdd vss tx_slice ngp=40 ngn=26 nsp=312 nsn=206 rp=147.3 rn=144.3
+Xcb0 selp pu0 vss mid vdd vss tx_slice ngp=2 ngn=2 nsp=2 nsn=2 rp=14210.0 rn=15035.0
+Xcb1 selp pu1 vss mid vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xcb2 selp pu2 vss mid vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xcb3 selp pu3 vss mid vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xcb4 selp pu4 vss mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xcb5 selp pu5 vss mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xcbbase selp vdd vss mid vdd vss tx_slice ngp=20 ngn=12 nsp=156 nsn=104 rp=294.7 rn=289.1
+Xda0 selb vss pd0 mid vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xda1 selb vss pd1 mid vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xda2 selb vss pd2 mid vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xda3 selb vss pd3 mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xda4 selb vss pd4 mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xda5 selb vss pd5 mid vdd vss tx_slice ngp=24 ngn=16 nsp=192 nsn=128 rp=239.4 rn=234.9
+Xdabase selb vss vdd mid vdd vss tx_slice ngp=40 ngn=26 nsp=312 nsn=206 rp=147.3 rn=144.3
+Xdb0 selb vss pd0 mid vdd vss tx_slice ngp=2 ngn=2 nsp=2 nsn=2 rp=14210.0 rn=15035.0
+Xdb1 selb vss pd1 mid vdd vss tx_slice ngp=2 ngn=2 nsp=6 nsn=4 rp=7661.7 rn=7517.5
+Xdb2 selb vss pd2 mid vdd vss tx_slice ngp=2 ngn=2 nsp=12 nsn=8 rp=3830.8 rn=3758.8
+Xdb3 selb vss pd3 mid vdd vss tx_slice ngp=4 ngn=2 nsp=24 nsn=16 rp=1915.4 rn=1879.4
+Xdb4 selb vss pd4 mid vdd vss tx_slice ngp=6 ngn=4 nsp=48 nsn=32 rp=957.7 rn=939.7
+Xdb5 selb vss pd5 mid vdd vss tx_slice ngp=12 ngn=8 nsp=96 nsn=64 rp=478.9 rn=469.8
+Xdbbase selb vss vdd mid vdd vss tx_slice ngp=20 ngn=12 nsp=156 nsn=104 rp=294.7 rn=289.1
 
 * REFERENCE DIVIDER
 Rv1 vdd vref {20k*rfac}                                          $ ratioed, so vref = vdd/2 at every rfac; 17.5 uA
 Rv2 vref vss {20k*rfac}
-Cv vref vss {500f*cfac}                                          $ holds vref against kickback: 5 ns against 20 ps of clock edge
+Cv vref vss {500f*cfac}                                          $ 5 ns with the divider, so vref holds through the clock edge's kick
 
 * INPUT SELECT
 * sel low passes rref, sel high passes mid. The comparator gates draw no current, so the gates drop nothing.
 Nn_s0 sig selb rref vss nmos_slvt l=20n nfin=2
-Np_s0 sig sel rref vdd pmos_slvt l=20n nfin=2
-Nn_s1 sig sel mid vss nmos_slvt l=20n nfin=2
+Np_s0 sig selp rref vdd pmos_slvt l=20n nfin=2
+Nn_s1 sig selp mid vss nmos_slvt l=20n nfin=2
 Np_s1 sig selb mid vdd pmos_slvt l=20n nfin=2
 Nn_sr ref vdd vref vss nmos_slvt l=20n nfin=2                    $ always on: vref sees the same gate in its path as sig
 Np_sr ref vss vref vdd pmos_slvt l=20n nfin=2
@@ -88,7 +90,7 @@ Cin inn vss {10f*cfac}
 
 * STRONGARM COMPARATOR
 Ntail tl clk vss vss nmos_slvt l=20n nfin=6                      $ clocked tail, 42 uA a fin at VGS = vdd (slvt table)
-Nip xp inp tl vss nmos_slvt l=20n nfin=8 delvtrand={dvt_ip}      $ gm/ID 5 at 0.33..0.37 V common mode (slvt table); 10 mV pair offset
+Nip xp inp tl vss nmos_slvt l=20n nfin=8 delvtrand={dvt_ip}      $ gm/ID about 9 at VGS = 0.35 V (slvt table, tt); 10 mV pair sigma
 Nin xn inn tl vss nmos_slvt l=20n nfin=8 delvtrand={dvt_in}
 Nlnp a b xp vss nmos_slvt l=20n nfin=4 delvtrand={dvt_lnp}       $ latch nmos, half the input fins
 Nlnn b a xn vss nmos_slvt l=20n nfin=4 delvtrand={dvt_lnn}
@@ -125,6 +127,7 @@ Np_o cmp m vdd vdd pmos_slvt l=20n nfin=2
 
 * WIRE LOAD
 Cw_selb selb vss {cwire*cfac}
+Cw_selp selp vss {cwire*cfac}
 Cw_chopb chopb vss {cwire*cfac}
 Cw_mid mid vss {cwire*cfac}
 Cw_sig sig vss {cwire*cfac}

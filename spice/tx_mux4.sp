@@ -1,5 +1,8 @@
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 q vdd vss
-* m0: master of d0, transparent while ck0 is high, closes on ck180 rising
+
+* MASTER LATCHES
+* Each is transparent while ck0 is high and closes on ck180 rising, so no slot races the launch on ck0.
+* m0
 Np_m01 pm01 d0 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_m02 xm0 ck180 pm01 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_m02 xm0 ck0 nm01 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -16,7 +19,7 @@ Cw_pm01 pm01 vss {cwire*cfac}
 Cw_nm01 nm01 vss {cwire*cfac}
 Cw_pm02 pm02 vss {cwire*cfac}
 Cw_nm02 nm02 vss {cwire*cfac}
-* m1: master of d1, transparent while ck0 is high, closes on ck180 rising
+* m1
 Np_m11 pm11 d1 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_m12 xm1 ck180 pm11 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_m12 xm1 ck0 nm11 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -33,7 +36,7 @@ Cw_pm11 pm11 vss {cwire*cfac}
 Cw_nm11 nm11 vss {cwire*cfac}
 Cw_pm12 pm12 vss {cwire*cfac}
 Cw_nm12 nm12 vss {cwire*cfac}
-* m2: master of d2, transparent while ck0 is high, closes on ck180 rising
+* m2
 Np_m21 pm21 d2 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_m22 xm2 ck180 pm21 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_m22 xm2 ck0 nm21 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -50,7 +53,7 @@ Cw_pm21 pm21 vss {cwire*cfac}
 Cw_nm21 nm21 vss {cwire*cfac}
 Cw_pm22 pm22 vss {cwire*cfac}
 Cw_nm22 nm22 vss {cwire*cfac}
-* m3: master of d3, transparent while ck0 is high, closes on ck180 rising
+* m3
 Np_m31 pm31 d3 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_m32 xm3 ck180 pm31 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_m32 xm3 ck0 nm31 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -67,7 +70,10 @@ Cw_pm31 pm31 vss {cwire*cfac}
 Cw_nm31 nm31 vss {cwire*cfac}
 Cw_pm32 pm32 vss {cwire*cfac}
 Cw_nm32 nm32 vss {cwire*cfac}
-* s0: slave of d0: f0 changes 0..40 ps after ck180 rises, holds 500 ps
+
+* SLAVE LATCHES
+* f0..f3 change 0..40 ps after ck180 rises and hold for 500 ps.
+* s0
 Np_s01 ps01 m0q vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_s02 xs0 ck0 ps01 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_s02 xs0 ck180 ns01 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -84,7 +90,7 @@ Cw_ps01 ps01 vss {cwire*cfac}
 Cw_ns01 ns01 vss {cwire*cfac}
 Cw_ps02 ps02 vss {cwire*cfac}
 Cw_ns02 ns02 vss {cwire*cfac}
-* s1: slave of d1: f1 changes 0..40 ps after ck180 rises, holds 500 ps
+* s1
 Np_s11 ps11 m1q vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_s12 xs1 ck0 ps11 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_s12 xs1 ck180 ns11 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -101,7 +107,7 @@ Cw_ps11 ps11 vss {cwire*cfac}
 Cw_ns11 ns11 vss {cwire*cfac}
 Cw_ps12 ps12 vss {cwire*cfac}
 Cw_ns12 ns12 vss {cwire*cfac}
-* s2: slave of d2: f2 changes 0..40 ps after ck180 rises, holds 500 ps
+* s2
 Np_s21 ps21 m2q vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_s22 xs2 ck0 ps21 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_s22 xs2 ck180 ns21 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -118,7 +124,7 @@ Cw_ps21 ps21 vss {cwire*cfac}
 Cw_ns21 ns21 vss {cwire*cfac}
 Cw_ps22 ps22 vss {cwire*cfac}
 Cw_ns22 ns22 vss {cwire*cfac}
-* s3: slave of d3: f3 changes 0..40 ps after ck180 rises, holds 500 ps
+* s3
 Np_s31 ps31 m3q vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_s32 xs3 ck0 ps31 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_s32 xs3 ck180 ns31 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -135,7 +141,10 @@ Cw_ps31 ps31 vss {cwire*cfac}
 Cw_ns31 ns31 vss {cwire*cfac}
 Cw_ps32 ps32 vss {cwire*cfac}
 Cw_ns32 ns32 vss {cwire*cfac}
-* r2: re-latch of d2, transparent while ck270 is high: g2 holds d2 through its window 625..750
+
+* RE-LATCHES
+* d2 and d3 have windows past the next capture, so g2 (open on ck270) and g3 (open on ck0) hold them.
+* r2
 Np_r21 pr21 f2 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_r22 xr2 ck90 pr21 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_r22 xr2 ck270 nr21 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -152,7 +161,7 @@ Cw_pr21 pr21 vss {cwire*cfac}
 Cw_nr21 nr21 vss {cwire*cfac}
 Cw_pr22 pr22 vss {cwire*cfac}
 Cw_nr22 nr22 vss {cwire*cfac}
-* r3: re-latch of d3, transparent while ck0 is high: g3 holds d3 through its window 750..875
+* r3
 Np_r31 pr31 f3 vdd vdd pmos_slvt l=20n nfin=2 $ input tristate, data device at the rail; p = n: pmos 44.7, nmos 49.1 uA/fin at |VGS| = |VDS| = vdd (tables, tt)
 Np_r32 xr3 ck180 pr31 vdd pmos_slvt l=20n nfin=2 $ clock device at the storage node
 Nn_r32 xr3 ck0 nr31 vss nmos_slvt l=20n nfin=2 $ clock device at the storage node
@@ -169,8 +178,12 @@ Cw_pr31 pr31 vss {cwire*cfac}
 Cw_nr31 nr31 vss {cwire*cfac}
 Cw_pr32 pr32 vss {cwire*cfac}
 Cw_nr32 nr32 vss {cwire*cfac}
-* branch 0: f0 onto qb in window 375..500 ps (ck270 and ck180 high); N stack: ck180 (closes) at qb, ck270 (opens), data at vss;
-*   P stack: ck0 (closes) at qb, ck90 (opens), data at vdd; the P clocks are the N clocks' complements
+
+* OUTPUT BRANCHES
+* Each stack has the data at the rail, then the opening clock, then the closing clock at qb. A window
+* opens on one phase rising and closes on the previous phase falling, so the phase spacing alone sets
+* its width. The P stacks take the complements of the N stacks' clocks.
+* branch 0: f0 in 375..500 ps after ck0 rises
 Nn_b0c qb ck180 nb01 vss nmos_slvt l=20n nfin=4 $ closing clock at qb: it alone ends the window
 Nn_b0o nb01 ck270 nb02 vss nmos_slvt l=20n nfin=4 $ opening clock; 3-stack of 4 fins: ~3.8 kohm into ~2 fF at qb
 Nn_b0d nb02 f0 vss vss nmos_slvt l=20n nfin=4 $ data at the rail: settled before the window opens
@@ -181,8 +194,7 @@ Cw_nb01 nb01 vss {cwire*cfac}
 Cw_nb02 nb02 vss {cwire*cfac}
 Cw_pb01 pb01 vss {cwire*cfac}
 Cw_pb02 pb02 vss {cwire*cfac}
-* branch 1: f1 onto qb in window 0..125 ps (ck0 and ck270 high); N stack: ck270 (closes) at qb, ck0 (opens), data at vss;
-*   P stack: ck90 (closes) at qb, ck180 (opens), data at vdd; the P clocks are the N clocks' complements
+* branch 1: f1 in 0..125 ps
 Nn_b1c qb ck270 nb11 vss nmos_slvt l=20n nfin=4 $ closing clock at qb: it alone ends the window
 Nn_b1o nb11 ck0 nb12 vss nmos_slvt l=20n nfin=4 $ opening clock; 3-stack of 4 fins: ~3.8 kohm into ~2 fF at qb
 Nn_b1d nb12 f1 vss vss nmos_slvt l=20n nfin=4 $ data at the rail: settled before the window opens
@@ -193,8 +205,7 @@ Cw_nb11 nb11 vss {cwire*cfac}
 Cw_nb12 nb12 vss {cwire*cfac}
 Cw_pb11 pb11 vss {cwire*cfac}
 Cw_pb12 pb12 vss {cwire*cfac}
-* branch 2: g2 onto qb in window 125..250 ps (ck90 and ck0 high); N stack: ck0 (closes) at qb, ck90 (opens), data at vss;
-*   P stack: ck180 (closes) at qb, ck270 (opens), data at vdd; the P clocks are the N clocks' complements
+* branch 2: g2 in 125..250 ps
 Nn_b2c qb ck0 nb21 vss nmos_slvt l=20n nfin=4 $ closing clock at qb: it alone ends the window
 Nn_b2o nb21 ck90 nb22 vss nmos_slvt l=20n nfin=4 $ opening clock; 3-stack of 4 fins: ~3.8 kohm into ~2 fF at qb
 Nn_b2d nb22 g2 vss vss nmos_slvt l=20n nfin=4 $ data at the rail: settled before the window opens
@@ -205,8 +216,7 @@ Cw_nb21 nb21 vss {cwire*cfac}
 Cw_nb22 nb22 vss {cwire*cfac}
 Cw_pb21 pb21 vss {cwire*cfac}
 Cw_pb22 pb22 vss {cwire*cfac}
-* branch 3: g3 onto qb in window 250..375 ps (ck180 and ck90 high); N stack: ck90 (closes) at qb, ck180 (opens), data at vss;
-*   P stack: ck270 (closes) at qb, ck0 (opens), data at vdd; the P clocks are the N clocks' complements
+* branch 3: g3 in 250..375 ps
 Nn_b3c qb ck90 nb31 vss nmos_slvt l=20n nfin=4 $ closing clock at qb: it alone ends the window
 Nn_b3o nb31 ck180 nb32 vss nmos_slvt l=20n nfin=4 $ opening clock; 3-stack of 4 fins: ~3.8 kohm into ~2 fF at qb
 Nn_b3d nb32 g3 vss vss nmos_slvt l=20n nfin=4 $ data at the rail: settled before the window opens
@@ -217,15 +227,17 @@ Cw_nb31 nb31 vss {cwire*cfac}
 Cw_nb32 nb32 vss {cwire*cfac}
 Cw_pb31 pb31 vss {cwire*cfac}
 Cw_pb32 pb32 vss {cwire*cfac}
-* output inverter: qb carries the inverted bit; q drives tx_sst's 10-fin input at FO 1.25 for a clean 8 GBd edge
-Np_o q qb vdd vdd pmos_slvt l=20n nfin=4 $ p = n (tables: balanced inverter)
+
+* OUTPUT INVERTER
+Np_o q qb vdd vdd pmos_slvt l=20n nfin=4 $ drives the 20-fin leg input of tx_sst at FO 2.5; p = n, balanced (tables)
 Nn_o q qb vss vss nmos_slvt l=20n nfin=4 $ gate load on qb 8 fins, beside four branches' drains
 Cw_qb qb vss {cwire*cfac}
 Cw_q q vss {cwire*cfac}
-* phase load balance (fins of gate): ck0 n22 + p23, ck180 n21 + p24, ck90 n9 + p12, ck270 n10 + p11.
-* Dummy inverters on ck90 and ck270 make up the difference; their own outputs swing against their gates,
-* so a dummy fin loads more than a latch's clock fin and 17 fins match 24 (window widths, tx_mux4 bench).
-* A MOS capacitor with drain, source and bulk on one rail would leave the FinFET's inner nodes singular.
+
+* PHASE LOAD BALANCE
+* ck0 and ck180 carry 45 fins of gate, ck90 and ck270 21; dummy inverters make up the difference. A
+* dummy's output swings against its gate, so 17 of its fins load like 24 of a latch's clock fins. A MOS
+* capacitor with drain, source and bulk on one rail would leave the FinFET's inner nodes singular.
 Nn_dk90 dk90 ck90 vss vss nmos_slvt l=20n nfin=8 $ dummy gate load, ck90
 Np_dk90 dk90 ck90 vdd vdd pmos_slvt l=20n nfin=9 $ dummy gate load, ck90
 Nn_dk270 dk270 ck270 vss vss nmos_slvt l=20n nfin=7 $ dummy gate load, ck270

@@ -151,14 +151,28 @@ def test_threshold_code_finds_first_true():
 
 
 def test_chopped_code_averages_and_cancels_offset():
-    # an offset moves the two chop polarities' thresholds by +-3 codes about 40
-    assert tx.chopped_code(37, 43) == (40, False)
-    assert tx.chopped_code(43, 37) == (40, False)
-    assert tx.chopped_code(40, 41) == (40, False)
+    assert tx.chopped_code(40, 40) == (40, False)
+    # crossings at 36.5 and 42.5 meet at 39.45 in conductance
+    assert tx.chopped_code(37, 43) == (39, False)
+    assert tx.chopped_code(43, 37) == (39, False)
+    # a large offset spreads the thresholds unevenly about the true code; the geometric mean holds it
+    assert tx.chopped_code(26, 60) == (41, False)
+    assert tx.chopped_code(60, 26) == (41, False)
+
+
+def test_chopped_code_cancels_an_ideal_divider_offset():
+    # node vdd*x/(1+x) with x = (52 + code)/93 (true code 41) against vdd/2, offset +-d
+    vdd = 0.665
+    for d in (0.01, 0.02, 0.03):
+        thresholds = []
+        for v_os in (d, -d):
+            thresholds.append(next(c for c in range(65)
+                                   if c == 64 or vdd * (52 + c) / (93 + 52 + c) + v_os > vdd / 2))
+        assert tx.chopped_code(*thresholds)[0] == 41
 
 
 def test_chopped_code_flags_pinned_ends():
-    assert tx.chopped_code(0, 0) == (0, True)
+    assert tx.chopped_code(0, 0)[1] is True
     assert tx.chopped_code(64, 64) == (63, True)
     assert tx.chopped_code(0, 5)[1] is True
     with pytest.raises(ValueError):
@@ -216,3 +230,15 @@ def test_rows_at_codes_rejects_codes_out_of_range():
     for pu, pd in ((64, 3), (-1, 3), (3, 2.5)):
         with pytest.raises(ValueError):
             tx.rows_at_codes({}, pu, pd)
+
+
+def test_check_temperature():
+    log = "Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n" * 2
+    tx.check_temperature(log, 0.0)
+    tx.check_temperature("", None)
+    with pytest.raises(SimulationError):
+        tx.check_temperature(log, 100.0)
+    with pytest.raises(SimulationError):
+        tx.check_temperature("no analysis here", 0.0)
+    with pytest.raises(SimulationError):
+        tx.check_temperature(log + "Doing analysis at TEMP = 100.000000 and TNOM = 27.0\n", 0.0)

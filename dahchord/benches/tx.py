@@ -13,6 +13,7 @@ from dahchord.benches.ngspice import SimulationError, corner_env, run_deck, spic
 
 N_CODES = 64
 UNTRIMMED_CODE = 32
+BASE_LSB = 52                      # the always-on slice of each leg, in code LSBs
 RREF_OHM = 75.0
 CAL_KEY_PREFIX = "xcal."           # tx_cal's own instance path in the mismatch table
 LEVEL_NAMES = {3: "p1", 1: "p13", -1: "m13", -3: "m1"}
@@ -72,8 +73,9 @@ def deck_lines(path, kit_path, params=None, keep_control=True):
     return out, sorted(kit)
 
 
-def compose(env, deck_path, run_dir, params=None, keep_control=True, extra=()):
-    """The deck text for a run folder: title, corner header and netlist, the bench, extra lines."""
+def compose(env, deck_path, run_dir, params=None, keep_control=True, temp_c=None):
+    """The deck text for a run folder: title, corner header and netlist, the bench. temp_c replaces the
+    corner's temperature (the last .temp line holds)."""
     os.makedirs(run_dir, exist_ok=True)
     kit_path = os.path.join(run_dir, "kitcells.sp")
     body, kit = deck_lines(deck_path, kit_path, params, keep_control)
@@ -82,14 +84,27 @@ def compose(env, deck_path, run_dir, params=None, keep_control=True, extra=()):
     name = os.path.splitext(os.path.basename(deck_path))[0]
     head = [f"{name} at corner {env['SIGNOFF_CORNER']} (transmit group)",
             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    return "\n".join(head + body + list(extra) + [".end"]) + "\n"
+    if temp_c is not None:
+        head.append(f".temp {float(temp_c):g}")
+    return "\n".join(head + body + [".end"]) + "\n"
 
 
-def run_bench(env, deck_path, folder, params=None):
+def run_bench(env, deck_path, folder, params=None, temp_c=None):
     """Run a deck with its own .control section in env's run folder; return the log."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], folder)
     name = os.path.splitext(os.path.basename(deck_path))[0]
-    return run_deck(run_dir, name, compose(env, deck_path, run_dir, params))
+    log = run_deck(run_dir, name, compose(env, deck_path, run_dir, params, temp_c=temp_c))
+    check_temperature(log, temp_c)
+    return log
+
+
+def check_temperature(log, temp_c):
+    """An overridden temperature must be the one every analysis ran at."""
+    if temp_c is None:
+        return
+    temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", log)}
+    if temps != {float(temp_c)}:
+        raise SimulationError(f"analyses ran at {sorted(temps)} C, not {temp_c} C")
 
 
 # MEASUREMENTS
@@ -195,15 +210,22 @@ def threshold_code(decide, low=0, high=N_CODES):
 
 
 def chopped_code(code_chop0, code_chop1):
-    """Calibrated code from the threshold codes of the two chop polarities, held in 0..63; flag when
-    either search pinned at an end code (0, or 64 for none). A threshold code is the first code past
-    the crossing, so the crossing lies half a code below the mean: floor((c0 + c1)/2) is the nearest."""
+    """Calibrated code from the threshold codes c0, c1 of the two chop polarities, held in 0..63; flag
+    when either search pinned at an end code (0, or 64 for none).
+
+    The node is vdd*x/(1 + x) against vref = vdd/2, with x the replica's conductance ratio, so an offset
+    +-d gives x = (vdd/2 + d)/(vdd/2 - d) and its inverse: their geometric mean is the true ratio at any d,
+    while the plain mean of codes reads high by 2(d/(vdd/2))^2 (1.6 % at 30 mV, ss). The conductance is
+    BASE_LSB + code, and each threshold code lies half a code past its crossing:
+
+        code = round(sqrt((B + c0 - 1/2)(B + c1 - 1/2)) - B),  B = 52"""
     for c in (code_chop0, code_chop1):
         if not 0 <= c <= N_CODES:
             raise ValueError(f"threshold code {c} outside 0..64")
     flag = any(c in (0, N_CODES) for c in (code_chop0, code_chop1))
-    code = min((code_chop0 + code_chop1) // 2, N_CODES - 1)
-    return code, flag
+    g = np.sqrt((BASE_LSB + code_chop0 - 0.5) * (BASE_LSB + code_chop1 - 0.5))
+    code = int(np.floor(g - BASE_LSB + 0.5))
+    return min(max(code, 0), N_CODES - 1), flag
 
 
 def offset_from_flip(v_flip, v_ref):
@@ -221,18 +243,20 @@ class CalSession:
     short transient after `alter` on the code, select and chop sources: the smallest stand-in for the
     calibration logic. The comparator's pair takes the offsets of the seed (or a forced offset)."""
 
-    def __init__(self, env, folder, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None):
+    def __init__(self, env, folder, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, temp_c=None):
         self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp_c = temp_c
         self.run_dir = os.path.join(env["SIGNOFF_DIR"], folder)
-        text = compose(env, "benches/tx_cal.sp", self.run_dir, keep_control=False)
+        text = compose(env, "benches/tx_cal.sp", self.run_dir, keep_control=False, temp_c=temp_c)
         with open(env["SIGNOFF_NETLIST"]) as f:
             netlist = f.read()
         if forced_offset_v is None:
             alters = mismatch.alter_lines(seed, netlist, "tx_cal", "xdut", CAL_KEY_PREFIX)
         else:
-            # A higher threshold on the positive-input device needs that much more at inp.
+            # A positive delvtrand lowers an nmos threshold in the kit's cards, so on the positive-input
+            # device it adds to the positive input.
             alters = [f"alter @n.xdut.{dev}[delvtrand]=0" for dev in mismatch.matched_devices(netlist, "tx_cal")]
-            alters.append(f"alter @n.xdut.nip[delvtrand]={-forced_offset_v:.6e}")
+            alters.append(f"alter @n.xdut.nip[delvtrand]={forced_offset_v:.6e}")
         if not alters:
             raise SimulationError("tx_cal has no matched devices in the netlist")
         self.count = 0
@@ -285,6 +309,7 @@ class CalSession:
                     "meas tran vnode find v(xdut.sig) at=150p",
                     "meas tran vref find v(xdut.vref) at=150p"])
         out = self.command(lines)
+        check_temperature("\n".join(out), self.temp_c)
         if self.value(out, "tend") < TRAN_STOP_S * (1 - 1e-6):
             raise SimulationError("tx_cal transient stopped early")
         dec = self.value(out, "dec")
@@ -318,9 +343,9 @@ def chopped_search(session):
     return {"pu": pu, "pd": pd, "flag": int(pu_flag or pd_flag), "pu_chop": pu_codes, "pd_chop": pd_codes}
 
 
-def calibrate(env, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, folder="tx_cal"):
+def calibrate(env, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, folder="tx_cal", temp_c=None):
     """The chopped search on the transistor tx_cal at the corner: (pu, pd, flag) and the details."""
-    session = CalSession(env, folder, seed, rref_ohm, forced_offset_v)
+    session = CalSession(env, folder, seed, rref_ohm, forced_offset_v, temp_c)
     try:
         result = chopped_search(session)
     finally:
@@ -328,10 +353,10 @@ def calibrate(env, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, folder="tx_c
     return result
 
 
-def comparator_offset(env, seed=1, folder="tx_cal_offset"):
+def comparator_offset(env, seed=1, folder="tx_cal_offset", forced_offset_v=None):
     """tx_cal's comparator input offset at the seed (V, on the positive input): Rref is searched at
     the untrimmed pull-up code until the chop-0 decision flips, and the node there is set against vref."""
-    session = CalSession(env, folder, seed)
+    session = CalSession(env, folder, seed, forced_offset_v=forced_offset_v)
     try:
         low, high = OFFSET_SEARCH_OHM
         for ohm, want in ((low, 0), (high, 1)):
@@ -377,7 +402,7 @@ def driver_edge(env):
     return 1e-12 * (fig["sst_rise_ps"] + fig["sst_fall_ps"]) / 2, fig
 
 
-def rows_at_codes(env, pu, pd, folder=None):
+def rows_at_codes(env, pu, pd, folder=None, temp_c=None):
     """Driver impedance at every level and the inner-level error at codes (pu, pd), into 50 ohm to
     vdd/2 (benches/tx_sst_codes.sp). One tx_sst stands for every wire: the eight drivers share one
     netlist, the codes and the supply, and no device of theirs takes a mismatch offset, so their DC
@@ -386,7 +411,8 @@ def rows_at_codes(env, pu, pd, folder=None):
         if not (isinstance(code, (int, np.integer)) and 0 <= code < N_CODES):
             raise ValueError(f"driver code {code} is not an integer in 0..63")
     folder = folder or f"tx_sst_codes_{pu}_{pd}"
-    log = run_bench(env, "benches/tx_sst_codes.sp", folder, params={"pu": int(pu), "pd": int(pd)})
+    log = run_bench(env, "benches/tx_sst_codes.sp", folder, params={"pu": int(pu), "pd": int(pd)},
+                    temp_c=temp_c)
     out = level_figures(read_rows(log, "level_row", 3, 4))
     out.update({"pu": int(pu), "pd": int(pd)})
     return out
@@ -436,6 +462,8 @@ def command_offsets(env, args):
         results = list(pool.map(one, FORCED_OFFSETS_V))
     figures = {}
     for tag, cal, rows in results:
+        figures.update({f"os_{tag}_pu_chop0_code": cal["pu_chop"][0], f"os_{tag}_pu_chop1_code": cal["pu_chop"][1],
+                        f"os_{tag}_pd_chop0_code": cal["pd_chop"][0], f"os_{tag}_pd_chop1_code": cal["pd_chop"][1]})
         figures.update({f"os_{tag}_pu_code": cal["pu"], f"os_{tag}_pd_code": cal["pd"],
                         f"os_{tag}_flag": cal["flag"], f"os_{tag}_z_min_ohm": rows["drv_z_min_ohm"],
                         f"os_{tag}_z_max_ohm": rows["drv_z_max_ohm"]})
@@ -452,13 +480,21 @@ def command_rref150(env, args):
 
 
 def command_drift(env, args):
-    """Impedance at codes calibrated elsewhere (args.pu, args.pd), then the background steps of one
-    LSB, pu before pd, toward this corner's own calibrated codes, the impedance after each step."""
-    before = rows_at_codes(env, args.pu, args.pd, folder="tx_drift_before")
-    cal = calibrate(env, seed=args.seed, folder="tx_cal_drift")
-    pu, pd, steps = args.pu, args.pd, 0
-    figures = {"drift_z_min_before_ohm": before["drv_z_min_ohm"],
-               "drift_z_max_before_ohm": before["drv_z_max_ohm"]}
+    """Calibration at args.cold_c, the impedance at those codes there and at the corner's own
+    temperature, then the background steps of one LSB, pu before pd, toward the codes calibrated at
+    the corner's temperature, with the impedance after each step."""
+    cold = calibrate(env, seed=args.seed, folder="tx_cal_cold", temp_c=args.cold_c)
+    at_cold = rows_at_codes(env, cold["pu"], cold["pd"], folder="tx_drift_cold", temp_c=args.cold_c)
+    before = rows_at_codes(env, cold["pu"], cold["pd"], folder="tx_drift_before")
+    cal = calibrate(env, seed=args.seed, folder="tx_cal_hot")
+    pu, pd, steps = cold["pu"], cold["pd"], 0
+    figures = {"drift_cold_pu_code": cold["pu"], "drift_cold_pd_code": cold["pd"],
+               "drift_cold_flag": cold["flag"],
+               "drift_z_min_cold_ohm": at_cold["drv_z_min_ohm"],
+               "drift_z_max_cold_ohm": at_cold["drv_z_max_ohm"],
+               "drift_z_min_before_ohm": before["drv_z_min_ohm"],
+               "drift_z_max_before_ohm": before["drv_z_max_ohm"],
+               "drift_hot_flag": cal["flag"]}
     while (pu, pd) != (cal["pu"], cal["pd"]):
         if pu != cal["pu"]:
             pu += 1 if cal["pu"] > pu else -1
@@ -473,6 +509,17 @@ def command_drift(env, args):
                     "drift_z_min_after_ohm": after["drv_z_min_ohm"],
                     "drift_z_max_after_ohm": after["drv_z_max_ohm"]})
     print_figures(figures)
+
+
+def command_offset(env, args):
+    """The comparator's input offset at the seed, with no mismatch, and with +-20 mV forced."""
+    cases = [("seed", None), ("none", 0.0), ("p20", 20e-3), ("m20", -20e-3)]
+
+    def one(case):
+        tag, forced = case
+        return tag, comparator_offset(env, args.seed, f"tx_cal_offset_{tag}", forced)[0]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        print_figures({f"cmp_offset_{tag}_mv": 1e3 * v for tag, v in pool.map(one, cases)})
 
 
 def command_rows(env, args):
@@ -491,7 +538,7 @@ def command_fit(env, args):
     print_figures(figures)
 
 
-COMMANDS = {"cal": command_cal, "offsets": command_offsets, "rref150": command_rref150,
+COMMANDS = {"cal": command_cal, "offset": command_offset, "offsets": command_offsets, "rref150": command_rref150,
             "drift": command_drift, "rows": command_rows, "fit": command_fit}
 
 
@@ -501,6 +548,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--pu", type=int, default=UNTRIMMED_CODE)
     parser.add_argument("--pd", type=int, default=UNTRIMMED_CODE)
+    parser.add_argument("--cold-c", type=float, default=0.0)
     args = parser.parse_args(argv)
     try:
         env = corner_env()
