@@ -12,13 +12,14 @@ TRIM_MID = 64
 CM_POINTS_V = (-0.1, 0.0, 0.1)          # MIC input common mode about vtt at which gain_cm is given
 LEG_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))   # index 2a + b: -1, -1/3, +1/3, +1
 
-# Corner values of the lock and the design budgets the nominal model is built from.
+# Corner values of the lock and the design budgets the nominal model is built from. The driver's
+# conductance is (52 + code) LSB, 75 ohm at code 26 (tt); ss and ff scale it by 1.24 and 0.83.
 CORNERS = {
-    "tt": dict(vdd_v=0.700, rfac=1.00, cfac=1.00, z_code0_ohm=123.0, z_code63_ohm=55.5, edge_s=20e-12,
+    "tt": dict(vdd_v=0.700, rfac=1.00, cfac=1.00, z_code0_ohm=112.5, z_code63_ohm=50.9, edge_s=20e-12,
                mic_scale=1.00, dl_step_s=3.5e-12, dl_base_s=150e-12, trim_step_v=2.0e-3),
-    "ss": dict(vdd_v=0.665, rfac=1.15, cfac=1.10, z_code0_ohm=152.0, z_code63_ohm=68.0, edge_s=24e-12,
+    "ss": dict(vdd_v=0.665, rfac=1.15, cfac=1.10, z_code0_ohm=139.5, z_code63_ohm=63.1, edge_s=24e-12,
                mic_scale=0.875, dl_step_s=4.3e-12, dl_base_s=185e-12, trim_step_v=1.9e-3),
-    "ff": dict(vdd_v=0.735, rfac=0.85, cfac=0.90, z_code0_ohm=102.0, z_code63_ohm=46.0, edge_s=17e-12,
+    "ff": dict(vdd_v=0.735, rfac=0.85, cfac=0.90, z_code0_ohm=93.4, z_code63_ohm=42.2, edge_s=17e-12,
                mic_scale=1.07, dl_step_s=2.6e-12, dl_base_s=115e-12, trim_step_v=2.2e-3),
 }
 
