@@ -60,21 +60,33 @@ def plot_eye(run_dir, out_png):
 
 
 def read_trace(path):
-    """A training trace (CSV with columns delay_code,slip,pass): a (64, 16) array of 1 (pass), 0 (fail)
-    and -1 (not tried). ValueError on a missing column, a value out of range or an empty file."""
+    """A training trace as a (64, 16) array of 1 (pass), 0 (fail) and -1 (not tried), by delay code
+    and slip. The CSV holds either one row a trial (columns delay_code, slip, pass) or one row a code
+    (columns sweep, code, slip0 .. slip15, a later sweep overwriting an earlier one); lines starting
+    with # are notes. ValueError on a missing column, a value out of range or no rows."""
     import csv
     grid = np.full((64, 16), -1, dtype=int)
     with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        if reader.fieldnames is None or not {"delay_code", "slip", "pass"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: needs the columns delay_code, slip, pass")
-        rows = 0
-        for row in reader:
-            code, slip, ok = int(row["delay_code"]), int(row["slip"]), int(row["pass"])
-            if not (0 <= code < 64 and 0 <= slip < 16 and ok in (0, 1)):
-                raise ValueError(f"{path}: row {row} out of range")
-            grid[code, slip] = ok
-            rows += 1
+        lines = [line for line in f if line.strip() and not line.lstrip().startswith("#")]
+    reader = csv.DictReader(lines)
+    names = set(reader.fieldnames or [])
+    wide = {"code"} | {f"slip{s}" for s in range(16)}
+    if {"delay_code", "slip", "pass"} <= names:
+        trials = ((row["delay_code"], row["slip"], row["pass"]) for row in reader)
+    elif wide <= names:
+        trials = ((row["code"], s, row[f"slip{s}"]) for row in reader for s in range(16))
+    else:
+        raise ValueError(f"{path}: needs the columns delay_code, slip, pass or code, slip0..slip15")
+    rows = 0
+    for code, slip, ok in trials:
+        try:
+            code, slip, ok = int(code), int(slip), int(ok)
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: {code!r}, {slip!r}, {ok!r} is not a trial") from None
+        if not (0 <= code < 64 and 0 <= slip < 16 and ok in (0, 1)):
+            raise ValueError(f"{path}: code {code}, slip {slip}, pass {ok} out of range")
+        grid[code, slip] = ok
+        rows += 1
     if rows == 0:
         raise ValueError(f"{path}: no rows")
     return grid
@@ -82,7 +94,7 @@ def read_trace(path):
 
 def plot_training(run_dir, out_png):
     """Pass and fail of the delay training per delay code and word slip, with the chosen code, from a
-    model run's folder (trace.csv and codes.json written by the training entry)."""
+    model run's folder (params.json, and trace.csv and codes.json as the training entry writes them)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -91,17 +103,17 @@ def plot_training(run_dir, out_png):
     with open(os.path.join(run_dir, "codes.json")) as f:
         codes = json.load(f)
     with open(os.path.join(run_dir, "params.json")) as f:
-        corner = json.load(f).get("corner", "?")
+        params = json.load(f)
     fig, ax = plt.subplots(figsize=(6.4, 2.8))
     ax.imshow(grid.T, origin="lower", aspect="auto", interpolation="nearest", vmin=-1, vmax=1,
               cmap=ListedColormap(["0.9", "tab:red", "tab:green"]), extent=(-0.5, 63.5, -0.5, 15.5))
     ax.axvline(codes["delay_code"], color="k", lw=1.2)
-    ax.annotate(f"chosen code {codes['delay_code']}, slip {codes.get('slip', '?')}",
-                (codes["delay_code"], 15.5), (codes["delay_code"] + 1, 16.3), fontsize=8, annotation_clip=False)
+    ax.text(codes["delay_code"] + 1, 14.2, f"chosen code {codes['delay_code']}, slip {codes.get('slip', '?')}",
+            fontsize=8, bbox=dict(facecolor="white", edgecolor="none", pad=1.5))
     ax.set_xlabel("delay code")
     ax.set_ylabel("word slip (UI)")
-    ax.set_title(f"delay training at {corner}: green pass, red fail (RTL on the model; "
-                 f"python3 -m dahchord.benches.train)", fontsize=8, pad=14)
+    ax.set_title(f"delay training at {params.get('corner', '?')} ({params.get('source', 'fit')} parameters): "
+                 f"pass green, fail red (RTL on the model)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out_png, dpi=80)
     plt.close(fig)

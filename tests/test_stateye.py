@@ -227,7 +227,18 @@ def test_training_trace_reads_pass_fail_and_untried(tmp_path):
     assert grid[0, 0] == 0 and grid[0, 1] == 1 and grid[63, 15] == 1 and grid[5, 5] == -1
 
 
-@pytest.mark.parametrize("text", ["delay_code,slip\n0,0\n", "delay_code,slip,pass\n64,0,1\n",
+def test_training_trace_reads_one_row_a_code(tmp_path):
+    from dahchord import plots
+    path = tmp_path / "trace.csv"
+    head = "sweep,code," + ",".join(f"slip{s}" for s in range(16)) + "\n"
+    row = [0] * 16
+    row[10] = 1
+    path.write_text(head + "0,5," + ",".join(map(str, row)) + "\n# chosen delay code 5 at slip 10\n")
+    grid = plots.read_trace(path)
+    assert grid[5, 10] == 1 and grid[5, 9] == 0 and grid[6, 10] == -1
+
+
+@pytest.mark.parametrize("text", ["delay_code,slip\n0,0\n", "sweep,code,slip0\n0,1,1\n", "delay_code,slip,pass\n64,0,1\n",
                                   "delay_code,slip,pass\n3,16,1\n", "delay_code,slip,pass\n3,1,2\n",
                                   "delay_code,slip,pass\n", "", "delay_code,slip,pass\n3,x,1\n"])
 def test_garbled_training_trace_fails(tmp_path, text):
