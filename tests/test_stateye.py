@@ -247,3 +247,12 @@ def test_garbled_training_trace_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plots.read_trace(path)
+
+
+def test_figures_command_needs_one_parameter_source(tmp_path):
+    with pytest.raises(SystemExit):
+        stateye.main([])
+    with pytest.raises(SystemExit):
+        stateye.main(["--nominal", "ss", "--params", str(tmp_path / "params.json")])
+    with pytest.raises(FileNotFoundError):
+        stateye.main(["--params", str(tmp_path / "params.json")])
