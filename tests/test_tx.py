@@ -175,6 +175,8 @@ def test_chopped_code_flags_pinned_ends():
     assert tx.chopped_code(0, 0)[1] is True
     assert tx.chopped_code(64, 64) == (63, True)
     assert tx.chopped_code(0, 5)[1] is True
+    assert tx.chopped_code(1, 5)[1] is True
+    assert tx.chopped_code(2, 63)[1] is False
     with pytest.raises(ValueError):
         tx.chopped_code(-1, 3)
 

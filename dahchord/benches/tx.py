@@ -20,6 +20,7 @@ LEVEL_NAMES = {3: "p1", 1: "p13", -1: "m13", -3: "m1"}
 WORKERS = 2
 CMP_READ_S = 340e-12               # cmp read 140 ps after the clock edge of benches/tx_cal.sp
 TRAN_STOP_S = 350e-12
+TRAN_ATTEMPTS = (("4p", "trap"), ("1p", "trap"), ("1p", "gear"))
 OFFSET_SEARCH_OHM = (60.0, 95.0)   # Rref span for the offset search: the node moves about 60 mV
 OFFSET_SEARCH_STEPS = 14
 FORCED_OFFSETS_V = (10e-3, -10e-3, 20e-3, -20e-3, 30e-3, -30e-3)
@@ -211,7 +212,8 @@ def threshold_code(decide, low=0, high=N_CODES):
 
 def chopped_code(code_chop0, code_chop1):
     """Calibrated code from the threshold codes c0, c1 of the two chop polarities, held in 0..63; flag
-    when either search pinned at an end code (0, or 64 for none).
+    when either search pinned, that is when its settled code (the last code before the threshold, as
+    the logic's successive approximation leaves it, held at 0) is an end code 0 or 63.
 
     The node is vdd*x/(1 + x) against vref = vdd/2, with x the replica's conductance ratio, so an offset
     +-d gives x = (vdd/2 + d)/(vdd/2 - d) and its inverse: their geometric mean is the true ratio at any d,
@@ -222,7 +224,7 @@ def chopped_code(code_chop0, code_chop1):
     for c in (code_chop0, code_chop1):
         if not 0 <= c <= N_CODES:
             raise ValueError(f"threshold code {c} outside 0..64")
-    flag = any(c in (0, N_CODES) for c in (code_chop0, code_chop1))
+    flag = any(c in (0, 1, N_CODES) for c in (code_chop0, code_chop1))
     g = np.sqrt((BASE_LSB + code_chop0 - 0.5) * (BASE_LSB + code_chop1 - 0.5))
     code = int(np.floor(g - BASE_LSB + 0.5))
     return min(max(code, 0), N_CODES - 1), flag
@@ -260,6 +262,7 @@ class CalSession:
         if not alters:
             raise SimulationError("tx_cal has no matched devices in the netlist")
         self.count = 0
+        self.retries = 0
         with open(os.path.join(self.run_dir, ".spiceinit"), "w") as f:
             f.write(spiceinit_text())
         with open(os.path.join(self.run_dir, "tx_cal.sp"), "w") as f:
@@ -271,8 +274,9 @@ class CalSession:
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command(["set noaskquit"] + alters + [f"alter @rcal[resistance]={rref_ohm:.6g}"])
 
-    def command(self, lines):
-        """Send control lines, wait for their marker; raise on an ngspice error."""
+    def command(self, lines, allow_timestep=False):
+        """Send control lines, wait for their marker; raise on an ngspice error. With allow_timestep, a
+        'timestep too small' stop is returned to the caller (None) for a retry."""
         self.count += 1
         mark = f"tx_cal_done_{self.count}"
         self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
@@ -282,6 +286,8 @@ class CalSession:
             self.log.write(line)
             text = line.strip()
             if text == mark:
+                if allow_timestep and any("timestep too small" in l.lower() for l in out):
+                    return None
                 bad = [l for l in out if re.match(r"^(error|fatal)", l, re.I)
                        or "timestep too small" in l.lower() or "no such vector" in l.lower()]
                 if bad:
@@ -301,14 +307,21 @@ class CalSession:
 
     def compare(self, sel, chop, pu, pd):
         """cmp (0/1) after one clock edge with these inputs."""
-        lines = (self.code_alters("pu", pu) + self.code_alters("pd", pd)
-                 + [f"alter @vsel[dc]={self.vdd * sel:.6g}", f"alter @vchop[dc]={self.vdd * chop:.6g}",
-                    f"tran 4p {TRAN_STOP_S:.4g}",
-                    "let tend = time[length(time)-1]", "print tend",
-                    f"meas tran dec find v(cmp) at={CMP_READ_S:.4g}",
-                    "meas tran vnode find v(xdut.sig) at=150p",
-                    "meas tran vref find v(xdut.vref) at=150p"])
-        out = self.command(lines)
+        self.command(self.code_alters("pu", pu) + self.code_alters("pd", pd)
+                     + [f"alter @vsel[dc]={self.vdd * sel:.6g}", f"alter @vchop[dc]={self.vdd * chop:.6g}"])
+        # Some states stop the transient with 'timestep too small' at the clock edge (ff), so a failed
+        # run is repeated with a finer step and then with gear integration.
+        for step, method in TRAN_ATTEMPTS:
+            out = self.command([f"option method={method}", f"tran {step} {TRAN_STOP_S:.4g}",
+                                "let tend = time[length(time)-1]", "print tend",
+                                f"meas tran dec find v(cmp) at={CMP_READ_S:.4g}",
+                                "meas tran vnode find v(xdut.sig) at=150p",
+                                "meas tran vref find v(xdut.vref) at=150p"], allow_timestep=True)
+            if out is not None:
+                break
+            self.retries += 1
+        else:
+            raise SimulationError(f"tx_cal transient failed at every step and method (pu {pu}, pd {pd})")
         check_temperature("\n".join(out), self.temp_c)
         if self.value(out, "tend") < TRAN_STOP_S * (1 - 1e-6):
             raise SimulationError("tx_cal transient stopped early")
@@ -351,6 +364,12 @@ def calibrate(env, seed=1, rref_ohm=RREF_OHM, forced_offset_v=None, folder="tx_c
     finally:
         session.close()
     return result
+
+
+def calibrated_codes(env, seed=1, rref_ohm=RREF_OHM):
+    """(pu, pd, flag) of the chopped search on the transistor tx_cal at the corner."""
+    result = calibrate(env, seed=seed, rref_ohm=rref_ohm)
+    return result["pu"], result["pd"], result["flag"]
 
 
 def comparator_offset(env, seed=1, folder="tx_cal_offset", forced_offset_v=None):
