@@ -27,29 +27,36 @@ module prbs_chk #(
   logic [79:0] mismatch;
   logic [15:0] subchannel0;
   logic [2:0]  increment [20];
+  logic [2:0]  position_errors [5][4];
   logic [CountWidth-1:0] count_q [20];
 
   // PREDICTION
-  always_comb begin
-    sequence_bits[34:0] = history_q;
-    for (int t = 35; t < 51; t++) begin
-      if (prbs31_q) sequence_bits[t] = sequence_bits[t - 28] ^ sequence_bits[t - 31];
-      else          sequence_bits[t] = sequence_bits[t - 6] ^ sequence_bits[t - 7];
-    end
-    for (int u = 0; u < 16; u++) begin
-      subchannel0[u] = word_i[5 * u];
-      for (int k = 0; k < 5; k++) expected[5 * u + k] = sequence_bits[35 + u - k];
-    end
-    mismatch = expected ^ word_i;
+  assign sequence_bits[34:0] = history_q;
+
+  for (genvar t = 35; t < 51; t++) begin : g_next
+    assign sequence_bits[t] = prbs31_q ? sequence_bits[t - 28] ^ sequence_bits[t - 31]
+                                       : sequence_bits[t - 6] ^ sequence_bits[t - 7];
   end
 
+  for (genvar u = 0; u < 16; u++) begin : g_ui
+    assign subchannel0[u] = word_i[5 * u];
+    for (genvar k = 0; k < 5; k++) begin : g_subchannel
+      assign expected[5 * u + k] = sequence_bits[35 + u - k];
+    end
+  end
+
+  assign mismatch = expected ^ word_i;
+
   // ERRORS PER SAMPLER
-  always_comb begin
-    for (int i = 0; i < 20; i++) increment[i] = 3'd0;
-    for (int u = 0; u < 16; u++)
-      for (int k = 0; k < 5; k++)
-        if (mismatch[5 * u + k])
-          increment[4 * k + ((u + phase_base_i) % 4)] = increment[4 * k + ((u + phase_base_i) % 4)] + 3'd1;
+  // Word position p (UI 4m+p) was taken by phase (p + phase_base_i) mod 4.
+  for (genvar k = 0; k < 5; k++) begin : g_count
+    for (genvar p = 0; p < 4; p++) begin : g_position
+      assign position_errors[k][p] = 3'(mismatch[5 * p + k]) + 3'(mismatch[5 * (4 + p) + k])
+                                   + 3'(mismatch[5 * (8 + p) + k]) + 3'(mismatch[5 * (12 + p) + k]);
+    end
+    for (genvar j = 0; j < 4; j++) begin : g_phase
+      assign increment[4 * k + j] = position_errors[k][2'(j) - phase_base_i];
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -91,7 +98,8 @@ module prbs_chk #(
 
   assign locked_o = (state_q == Check);
 
-  always_comb
-    for (int i = 0; i < 20; i++) errors_o[CountWidth * i +: CountWidth] = count_q[i];
+  for (genvar i = 0; i < 20; i++) begin : g_errors
+    assign errors_o[CountWidth * i +: CountWidth] = count_q[i];
+  end
 
 endmodule

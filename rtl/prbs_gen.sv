@@ -18,15 +18,17 @@ module prbs_gen (
   logic [34:0] history_q;
   logic [50:0] sequence_bits;     // p[n-35] .. p[n+15]
 
-  always_comb begin
-    sequence_bits[34:0] = history_q;
-    for (int t = 35; t < 51; t++) begin
-      if (prbs31_i) sequence_bits[t] = sequence_bits[t - 28] ^ sequence_bits[t - 31];
-      else          sequence_bits[t] = sequence_bits[t - 6] ^ sequence_bits[t - 7];
+  assign sequence_bits[34:0] = history_q;
+
+  for (genvar t = 35; t < 51; t++) begin : g_next
+    assign sequence_bits[t] = prbs31_i ? sequence_bits[t - 28] ^ sequence_bits[t - 31]
+                                       : sequence_bits[t - 6] ^ sequence_bits[t - 7];
+  end
+
+  for (genvar u = 0; u < 16; u++) begin : g_ui
+    for (genvar k = 0; k < 5; k++) begin : g_subchannel
+      assign word_o[5 * u + k] = sequence_bits[35 + u - k];
     end
-    for (int u = 0; u < 16; u++)
-      for (int k = 0; k < 5; k++)
-        word_o[5 * u + k] = sequence_bits[35 + u - k];
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -22,8 +22,9 @@ module rx_align (
 
   assign window = {raw_i, previous_q};
 
-  always_comb
-    for (int s = 0; s < 16; s++) match[s] = (window[5 * s +: 80] == TrainingWord);
+  for (genvar s = 0; s < 16; s++) begin : g_slip
+    assign match[s] = (window[5 * s +: 80] == TrainingWord);
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

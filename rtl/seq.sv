@@ -19,7 +19,6 @@ module seq #(
   input  logic        cal_pinned_i,
   input  logic        train_done_i,
   input  logic        train_failed_i,
-  input  logic        train_busy_i,
   output logic        ck_div_rst_o,
   output logic        rx_rst_no,
   output logic        fifo_rst_no,
@@ -72,7 +71,8 @@ module seq #(
     failing = 1'b0;
     target  = state_q;
     case (state_q)
-      // A relock keeps the driver codes and sampler trims and goes straight to training.
+      // A relock keeps the driver codes and sampler trims: it goes straight to the delay sweep and
+      // from there to mission mode.
       Release: if (words_q == 16'(RxResetWords + FifoWords)) begin
         advance = 1'b1;
         if (relock_q) target = Train;
@@ -91,7 +91,8 @@ module seq #(
       // A sweep that finds nothing starts again inside train, so only the time-out ends this state.
       Train: begin
         advance = train_done_i;
-        target  = Recentre;
+        if (relock_q) target = Mission;
+        else          target = Recentre;
       end
       Recentre: begin
         failing = train_failed_i;
@@ -186,7 +187,7 @@ module seq #(
           cal_start_o      <= (target == Cal);
           offset_start_o   <= (target == Offset);
           sweep_start_o    <= (target == Train);
-          if (target == Train) relock_q <= 1'b0;
+          if (target == Mission) relock_q <= 1'b0;
           recentre_start_o <= (target == Recentre);
         end
       end

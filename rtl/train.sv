@@ -2,8 +2,10 @@
 `timescale 1ps / 1ps
 
 module train #(
+  parameter int unsigned OffsetStartWords  = 32,    // first trial: the far end's pattern is still in flight
   parameter int unsigned OffsetSettleWords = 8,
-  parameter int unsigned OffsetCountWords  = 8,
+  parameter int unsigned OffsetCountWords  = 16,
+  parameter int unsigned SweepStartWords   = 32,    // first code: the far end's pattern is still in flight
   parameter int unsigned SweepSettleWords  = 8,
   parameter int unsigned SweepCheckWords   = 4
 ) (
@@ -34,7 +36,7 @@ module train #(
   output logic [15:0]  trace_pass_o
 );
 
-  localparam int unsigned Half = 2 * OffsetCountWords;   // half the decisions of one measurement
+  localparam int unsigned Half = 2 * OffsetCountWords;   // half the 4 * OffsetCountWords decisions
 
   typedef enum logic [3:0] {
     Idle, OffsetSettle, OffsetCount, OffsetStep, OffsetResult,
@@ -51,16 +53,16 @@ module train #(
   logic [6:0]   trim_q [20];
   logic [6:0]   lo_q [20];
   logic [6:0]   hi_q [20];
-  logic [5:0]   ones_q [20];
-  logic [5:0]   ones_lo_q [20];
-  logic [5:0]   ones_hi_q [20];
+  logic [6:0]   ones_q [20];
+  logic [6:0]   ones_lo_q [20];
+  logic [6:0]   ones_hi_q [20];
   logic         zero_q [20];           // majority decision at trim 0
   logic [6:0]   trial [20];
   logic [2:0]   word_ones [20];
   logic         majority [20];
   logic [6:0]   toggle [20];
-  logic [5:0]   distance_lo [20];
-  logic [5:0]   distance_hi [20];
+  logic [6:0]   distance_lo [20];
+  logic [6:0]   distance_hi [20];
   logic         offset_trial;
 
   logic [5:0]   code_q;
@@ -87,28 +89,23 @@ module train #(
   assign last_code  = code_override_i ? override_code_i : 6'd63;
 
   // OFFSET MEASUREMENT
-  always_comb begin
-    for (int i = 0; i < 20; i++) begin
-      case (step_q)
-        AtZero:  trial[i] = 7'd0;
-        AtFull:  trial[i] = 7'd127;
-        default: trial[i] = 7'((8'(lo_q[i]) + 8'(hi_q[i])) >> 1);
-      endcase
-      word_ones[i] = '0;
-      majority[i]  = (ones_q[i] > 6'(Half));
-    end
-    for (int k = 0; k < 5; k++)
-      for (int j = 0; j < 4; j++)
-        for (int m = 0; m < 4; m++)
-          word_ones[4 * k + j] = word_ones[4 * k + j] + 3'(raw_i[5 * (4 * m + j) + k]);
+  for (genvar i = 0; i < 20; i++) begin : g_sampler
+    assign trial[i]    = (step_q == AtZero) ? 7'd0 :
+                         (step_q == AtFull) ? 7'd127 : 7'((8'(lo_q[i]) + 8'(hi_q[i])) >> 1);
+    assign majority[i] = (ones_q[i] > 7'(Half));
+
+    // The final trim is whichever end of the last interval came nearer to half ones.
+    assign distance_lo[i] = (ones_lo_q[i] > 7'(Half)) ? ones_lo_q[i] - 7'(Half) : 7'(Half) - ones_lo_q[i];
+    assign distance_hi[i] = (ones_hi_q[i] > 7'(Half)) ? ones_hi_q[i] - 7'(Half) : 7'(Half) - ones_hi_q[i];
+    assign toggle[i]      = (distance_lo[i] <= distance_hi[i]) ? lo_q[i] : hi_q[i];
+
+    assign trim_o[7 * i +: 7] = offset_trial ? trial[i] : trim_q[i];
   end
 
-  // The final trim is whichever end of the last interval came nearer to half ones.
-  always_comb begin
-    for (int i = 0; i < 20; i++) begin
-      distance_lo[i] = (ones_lo_q[i] > 6'(Half)) ? ones_lo_q[i] - 6'(Half) : 6'(Half) - ones_lo_q[i];
-      distance_hi[i] = (ones_hi_q[i] > 6'(Half)) ? ones_hi_q[i] - 6'(Half) : 6'(Half) - ones_hi_q[i];
-      toggle[i]      = (distance_lo[i] <= distance_hi[i]) ? lo_q[i] : hi_q[i];
+  for (genvar k = 0; k < 5; k++) begin : g_subchannel
+    for (genvar j = 0; j < 4; j++) begin : g_phase
+      assign word_ones[4 * k + j] = 3'(raw_i[5 * j + k]) + 3'(raw_i[5 * (4 + j) + k])
+                                  + 3'(raw_i[5 * (8 + j) + k]) + 3'(raw_i[5 * (12 + j) + k]);
     end
   end
 
@@ -214,7 +211,7 @@ module train #(
           // OFFSET CALIBRATION
           OffsetSettle: if (raw_valid_i) begin
             words_q <= words_q + 8'd1;
-            if (words_q == 8'(OffsetSettleWords - 1)) begin
+            if (words_q == ((step_q == AtZero) ? 8'(OffsetStartWords - 1) : 8'(OffsetSettleWords - 1))) begin
               words_q <= '0;
               for (int i = 0; i < 20; i++) ones_q[i] <= '0;
               state_q <= OffsetCount;
@@ -222,7 +219,7 @@ module train #(
           end
           OffsetCount: if (raw_valid_i) begin
             words_q <= words_q + 8'd1;
-            for (int i = 0; i < 20; i++) ones_q[i] <= ones_q[i] + 6'(word_ones[i]);
+            for (int i = 0; i < 20; i++) ones_q[i] <= ones_q[i] + 7'(word_ones[i]);
             if (words_q == 8'(OffsetCountWords - 1)) state_q <= OffsetStep;
           end
           OffsetStep: begin
@@ -280,7 +277,7 @@ module train #(
           // DELAY SWEEP WITH WORD LOCK AT EVERY CODE
           SweepSettle: if (match_valid_i) begin
             words_q <= words_q + 8'd1;
-            if (words_q == 8'(SweepSettleWords - 1)) begin
+            if (words_q == ((code_q == first_code) ? 8'(SweepStartWords - 1) : 8'(SweepSettleWords - 1))) begin
               words_q <= '0;
               pass_q  <= '1;
               state_q <= SweepCheck;
@@ -358,8 +355,5 @@ module train #(
   assign trace_pass_o  = pass_q;
 
   assign offset_trial = (state_q == OffsetSettle) || (state_q == OffsetCount) || (state_q == OffsetStep);
-
-  always_comb
-    for (int i = 0; i < 20; i++) trim_o[7 * i +: 7] = offset_trial ? trial[i] : trim_q[i];
 
 endmodule

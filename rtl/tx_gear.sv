@@ -26,8 +26,8 @@ module tx_gear (
   logic [1:0]   quarter_q;
   logic         load;
   logic [47:0]  quarter_legs;
-  logic [23:0]  data_a_q;
-  logic [23:0]  data_b_q;
+  logic [23:0]  data_a_d, data_a_q;
+  logic [23:0]  data_b_d, data_b_q;
 
   // WORD DOMAIN
   always_ff @(posedge clk_word_i or negedge rst_ni) begin
@@ -69,6 +69,13 @@ module tx_gear (
     end
   end
 
+  for (genvar d = 0; d < 6; d++) begin : g_driver
+    for (genvar n = 0; n < 4; n++) begin : g_ui
+      assign data_a_d[4 * d + n] = quarter_legs[12 * n + d];
+      assign data_b_d[4 * d + n] = quarter_legs[12 * n + 6 + d];
+    end
+  end
+
   // LAUNCH ON CK0
   always_ff @(posedge ck0_i or negedge rst_ck0_n) begin
     if (!rst_ck0_n) begin
@@ -83,12 +90,8 @@ module tx_gear (
       end else begin
         quarter_q <= quarter_q + 2'd1;
       end
-      for (int d = 0; d < 6; d++) begin
-        for (int n = 0; n < 4; n++) begin
-          data_a_q[4 * d + n] <= quarter_legs[12 * n + d];
-          data_b_q[4 * d + n] <= quarter_legs[12 * n + 6 + d];
-        end
-      end
+      data_a_q <= data_a_d;
+      data_b_q <= data_b_d;
     end
   end
 

@@ -75,9 +75,16 @@ def test_matches_in_order():
 # PHASE FILES
 
 def test_read_phases_model_case():
-    rows = logic.read_phases(os.path.join(CASES, "powerup_phases_model.csv"))
+    release_ps, rows = logic.read_phases(os.path.join(CASES, "powerup_phases_model.csv"))
+    assert release_ps == 0
     assert rows[0] == (0, 0, 0, 0, 0)
     assert all(b[0] >= a[0] for a, b in zip(rows, rows[1:]))
+
+
+def test_read_phases_release_and_times(tmp_path):
+    path = tmp_path / "phases.csv"
+    path.write_text("# ck_div released at 25 ns\ntime_s,p0,p90,p180,p270\n0,0,0,0,0\n2.5125e-08,1,0,0,0\n")
+    assert logic.read_phases(str(path)) == (25000, [(0, 0, 0, 0, 0), (25125, 1, 0, 0, 0)])
 
 
 def test_powerup_model_is_clean_after_the_glitches():
@@ -89,13 +96,17 @@ def test_powerup_model_is_clean_after_the_glitches():
     assert clean[0] == 1700
 
 
+GOOD_HEAD = "# released at 1 ns\ntime_s,p0,p90,p180,p270\n"
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "time_s,p0,p90,p180\n0,0,0,0\n",
-    "time_s,p0,p90,p180,p270\n0,0,0,0\n",
-    "time_s,p0,p90,p180,p270\n0,0,0,2,0\n",
-    "time_s,p0,p90,p180,p270\n1e-9,0,0,0,0\n0,1,0,0,0\n",
-    "time_s,p0,p90,p180,p270\nx,0,0,0,0\n",
+    "time_s,p0,p90,p180,p270\n0,0,0,0,0\n",
+    "# released at 1 ns\ntime_s,p0,p90,p180\n0,0,0,0\n",
+    GOOD_HEAD + "0,0,0,0\n",
+    GOOD_HEAD + "0,0,0,2,0\n",
+    GOOD_HEAD + "1e-9,0,0,0,0\n0,1,0,0,0\n",
+    GOOD_HEAD + "x,0,0,0,0\n",
 ])
 def test_read_phases_garbled_fails(tmp_path, text):
     path = tmp_path / "phases.csv"

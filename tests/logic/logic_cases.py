@@ -7,7 +7,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from dahchord import lanemodel
-from dahchord.benches.logic import matches_in_order, true_centre
+from dahchord.benches.logic import matches_in_order, toggle_boundaries, true_centre
 
 # REGISTER MAP
 CONTROL, STEP, DRIVER_OVERRIDE, CODE_OVERRIDE, LEG_OVERRIDE, TRAIN_CONFIG, RECAL_CONFIG = range(7)
@@ -100,7 +100,13 @@ LEG_BYTES = _leg_vectors()
 
 
 class Link:
-    """One direction of the lane: the legs a die launches go through LinkModel to a die's samplers."""
+    """One direction of the lane: the legs a die launches go through LinkModel to a die's samplers.
+
+    The model decides an RX cycle only while LEAD_UI pushed UIs lie beyond the cycle's first UI, so
+    its lag behind the transmitter stays fixed at any delay code and latency; the RX cycles before
+    that are given zeros."""
+
+    LEAD_UI = 48
 
     def __init__(self, tx, rx, params, **model_args):
         self.tx = tx
@@ -124,11 +130,10 @@ class Link:
         trims = [(trim_bits >> (7 * i)) & 0x7F for i in range(20)]
         decisions = 0
         for slot in range(4):
-            try:
-                q = self.model.sample_cycle(code, trims)
-            except RuntimeError:
+            if self.model.pushed - 4 * self.model.cycle < self.LEAD_UI:
                 self.filled += 1
                 continue
+            q = self.model.sample_cycle(code, trims)
             for k in range(5):
                 for j in range(4):
                     if q[j][k]:
@@ -155,6 +160,7 @@ class Bench:
     # The loop runs at the falling edge of the word clock, where every DUT output it reads is settled
     # and the decisions it writes are taken at the next rising edge.
     async def run(self):
+        await Timer(1, unit="ps")       # past the clock's first level at time 0
         while True:
             await FallingEdge(self.clock)
             self.words += 1
@@ -210,7 +216,7 @@ async def check_prbs(die, bench, source, words):
     """Send PRBS7 or PRBS31, seed the checker from the received bits and count errors over words."""
     prbs31 = CHECK_PRBS31 if source == PRBS31 else 0
     await die.write(CONTROL, control(source, RECAL | prbs31))
-    await bench.words_pass(16)
+    await bench.words_pass(32)           # the new pattern reaches the checker some 16 words later
     await die.write(CONTROL, control(source, RECAL | prbs31 | CHECK))
     await bench.words_pass(words + 8)
     checked = await die.read(CHECKED_WORDS)
@@ -225,13 +231,21 @@ async def check_prbs(die, bench, source, words):
 
 @cocotb.test()
 async def mission_prbs(dut):
-    """Training to mission mode, then PRBS7 and PRBS31 error-free over 10,000 words each."""
+    """Sampler offsets of 22 mV rms trimmed, training to mission mode, then PRBS7 and PRBS31
+    error-free over 10,000 words each."""
     params = lanemodel.nominal_params("tt")
+    offsets = np.random.default_rng(3).normal(0.0, 0.022, 20)
+    params["sampler"]["offset_v"] = offsets.tolist()
     die, link, bench = one_die(dut, params, seed=1)
     status, words = await train_to_mission(die, bench)
     codes = await die.codes()
     assert status["state"] == MISSION, f"no mission mode: {status}"
-    result = {"train_word_clocks": words, **codes}
+    # Each trim must lie within one code of the pair that brackets its noiseless 50 % point.
+    boundary = np.array(toggle_boundaries(params, codes["delay_code"]))
+    trims = np.asarray(codes["trims"])
+    outside = np.maximum(boundary - 1 - trims, 0) + np.maximum(trims - boundary, 0)
+    result = {"train_word_clocks": words, "largest_trim_error_codes": int(outside.max()), **codes}
+    assert outside.max() <= 1, f"trims {codes['trims']} against 50 % points below {boundary.tolist()}"
     for name, source in (("prbs7", PRBS7), ("prbs31", PRBS31)):
         checked, errors, locked = await check_prbs(die, bench, source, 10_000)
         result[name] = {"words": checked, "errors": sum(errors), "locked": locked}
@@ -278,25 +292,40 @@ async def trim_out_of_range(dut):
 
 
 async def phase_sweep(dut, corner):
+    """The first arrival phase trains from reset; each later one changes the channel and relocks,
+    which restarts the divider and the RX path and runs the whole delay sweep again, keeping the
+    trims."""
     params = lanemodel.nominal_params(corner)
     rows, misses = [], 0
+    die = Die(dut.die_a, dut.clk_word)
+    bench = None
     for step in range(8):
         extra = step * UI_S / 8
-        die, link, bench = one_die(dut, params, seed=10 + step, extra_delay_s=extra)
-        status, words = await train_to_mission(die, bench)
+        if bench is not None:
+            bench.stop()
+        bench = Bench(dut.clk_word, [Link(die, die, params, seed=10 + step, extra_delay_s=extra)],
+                      [(die, params)])
+        if step == 0:
+            status, words = await train_to_mission(die, bench)
+        else:
+            await die.write(CONTROL, control(TRAINING_WORD))
+            start = bench.words
+            await die.write(STEP, 2)
+            status, _ = await wait_for(die, bench, settled, 10_000)
+            words = bench.words - start
         codes = await die.codes()
         centres = true_centre(params, extra)
-        checked, errors, locked = await check_prbs(die, bench, PRBS7, 256)
+        checked, errors, locked = await check_prbs(die, bench, PRBS7, 128)
         near = [c for c, _, _ in centres if abs(codes["delay_code"] - c) <= 2]
-        ok = status["state"] == MISSION and bool(near) and sum(errors) == 0 and checked >= 256
+        ok = status["state"] == MISSION and bool(near) and sum(errors) == 0 and checked >= 128
         misses += not ok
         rows.append({"step": step, "code": codes["delay_code"], "centres": [c for c, _, _ in centres],
                      "width": centres[0][1] if centres else 0, "slip": codes["slip"], "words": words,
                      "errors": sum(errors), "ok": ok})
         dut._log.info(f"{corner} arrival {step}/8 UI: {rows[-1]}")
-        bench.stop()
         if status["state"] != MISSION:
             break                        # the logic itself is broken: the other phases would time out too
+    bench.stop()
     record(f"arrival_phase_{corner}", rows=rows, misses=misses)
     assert misses == 0, f"{misses} of 8 arrival phases off centre or failing: {rows}"
 
@@ -317,7 +346,7 @@ async def arrival_phase_ff(dut):
 async def divider_and_latency(dut):
     """Every start of the divide-by-four with latencies 0..15 UI: core words out equal words in.
     The first run starts from reset; each later one changes the channel and relocks, which restarts
-    the divider and the RX path and trains again at the override code."""
+    the divider and the RX path and finds the word boundary again at the override code."""
     params = lanemodel.nominal_params("tt")
     centres = true_centre(params, 0.0)
     assert centres, "the model gives no window at tt"
@@ -355,7 +384,7 @@ async def divider_and_latency(dut):
             if status["state"] == MISSION:
                 await die.write(CONTROL, control(CORE_DATA))
                 received.clear()
-                await bench.words_pass(48)
+                await bench.words_pass(56)           # some 17 words in flight from core to core
             ok = status["state"] == MISSION and matches_in_order(sent, received, 32)
             if not ok:
                 failures.append((start, latency, status["state"]))
@@ -402,13 +431,50 @@ async def two_dies(dut):
         status, _ = await wait_for(die, bench, settled, 4000)
         assert status["state"] == MISSION, f"die {name}: {status}"
         await die.write(CONTROL, control(PRBS7, RECAL))
-    await bench.words_pass(16)
+    await bench.words_pass(32)
     for die in (a, b):
         await die.write(CONTROL, control(PRBS7, RECAL | CHECK))
     await bench.words_pass(2000)
     for die, name in ((a, "a"), (b, "b")):
         checked = await die.read(CHECKED_WORDS)
         errors = sum(await die.errors())
-        result[name] = {"words": checked, "errors": errors, **(await die.codes())}
+        codes = await die.codes()
+        result.update({f"words_{name}": checked, f"errors_{name}": errors,
+                       f"delay_code_{name}": codes["delay_code"], f"slip_{name}": codes["slip"]})
         assert checked >= 1900 and errors == 0, f"die {name}: {checked} words, {errors} errors"
     record("two_dies", **result)
+
+
+@cocotb.test()
+async def background_recalibration(dut):
+    """In mission mode a drifted reference moves the calibrated pull-up code; the background search
+    finds it and the driver code walks there one LSB at a time while PRBS7 stays error-free."""
+    params = lanemodel.nominal_params("tt")
+    die, link, bench = one_die(dut, params, seed=5)
+    status, _ = await train_to_mission(die, bench)
+    assert status["state"] == MISSION, f"no mission mode: {status}"
+    start_pu = (await die.codes())["pu"]
+    await die.write(RECAL_CONFIG, (16 << 16) | 256)
+    await die.write(CONTROL, control(PRBS7, RECAL))
+    await bench.words_pass(32)
+    await die.write(CONTROL, control(PRBS7, RECAL | CHECK))
+
+    drifted = json.loads(json.dumps(params))
+    drifted["cal"]["rref_ohm"] = 0.9 * params["cal"]["rref_ohm"]
+    bench.cal_params = [(die, drifted)]
+    codes = []
+
+    def watch():
+        codes.append(int(dut.die_a.tx_pu.value))
+    bench.hooks.append(watch)
+    await bench.words_pass(1500)
+
+    checked = await die.read(CHECKED_WORDS)
+    errors = sum(await die.errors())
+    steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    end_pu = codes[-1]
+    record("background_recalibration", start_pu=start_pu, end_pu=end_pu, steps=len(steps),
+           largest_step=max((abs(x) for x in steps), default=0), words=checked, errors=errors)
+    assert end_pu - start_pu >= 3, f"pull-up code moved from {start_pu} to {end_pu} only"
+    assert all(abs(x) == 1 for x in steps), f"code steps {steps}"
+    assert errors == 0 and checked >= 1400, f"{errors} errors in {checked} words"

@@ -25,6 +25,7 @@ module tb_die #(
 
   // OBSERVED FROM COCOTB
   logic [255:0] tx_history = '0;
+  logic [255:0] tx_ui_wire;
   logic [255:0] tx_ui = '0;           // last word's 16 UI: leg A of the 8 drivers at [16u +: 8], B at [16u+8 +: 8]
   logic [31:0]  reg_rdata;
   logic [79:0]  rx_word;
@@ -85,13 +86,16 @@ module tb_die #(
   // TX LEGS AS LAUNCHED
   always @(posedge ck0_i) tx_history <= {leg_b, leg_a, tx_history[255:64]};
 
-  always @(posedge clk_word_i)
-    for (int c = 0; c < 4; c++)
-      for (int n = 0; n < 4; n++)
-        for (int d = 0; d < 8; d++) begin
-          tx_ui[16 * (4 * c + n) + d]     <= tx_history[64 * c + 4 * d + n];
-          tx_ui[16 * (4 * c + n) + 8 + d] <= tx_history[64 * c + 32 + 4 * d + n];
-        end
+  for (genvar c = 0; c < 4; c++) begin : g_cycle
+    for (genvar n = 0; n < 4; n++) begin : g_ui
+      for (genvar d = 0; d < 8; d++) begin : g_driver
+        assign tx_ui_wire[16 * (4 * c + n) + d]     = tx_history[64 * c + 4 * d + n];
+        assign tx_ui_wire[16 * (4 * c + n) + 8 + d] = tx_history[64 * c + 32 + 4 * d + n];
+      end
+    end
+  end
+
+  always @(posedge clk_word_i) tx_ui <= tx_ui_wire;
 
   // DECISIONS, ONE RX CYCLE AT EACH REFERENCE P0 EDGE
   always @(posedge clk_word_i) decisions_q <= decisions;

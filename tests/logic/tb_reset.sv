@@ -20,6 +20,8 @@ module tb_reset;
   logic         cal_sel, cal_chop, cal_clk, lb_en, ck_div_rst;
   logic [139:0] trim;
 
+  localparam int MaxRows = 100000;
+
   int unsigned lfsr = 32'h1;
   int          unknown [16];
   string       names [16];
@@ -83,35 +85,50 @@ module tb_reset;
   always @(posedge cal_clk) cal_cmp <= #100 next_random() >> 31;
 
   // PHASES FROM THE POWER-UP CASE
-  // The rows are played from the moment ck_div leaves reset, the file's time origin being its own
-  // reset release; after the last row the phases run on, clean, from its last p0 rising edge.
+  // Rows before the file's own divider release are played from time 0, while the logic is still in
+  // reset, and their last levels are held; the rest are played from the moment ck_div leaves reset.
+  // After the last row the phases run on, clean, from its last p0 rising edge.
+  longint row_time [MaxRows];
+  logic [3:0] row_level [MaxRows];
+
   initial begin
-    int file, rows, status;
+    int file, rows, status, first;
     longint t_ps, last_p0_rise, start;
     int l0, l90, l180, l270;
     string path;
 
     if (!$value$plusargs("phases=%s", path)) $fatal(1, "no +phases= file");
-    if (!$value$plusargs("release_ps=%d", release_ps)) release_ps = 0;
+    if (!$value$plusargs("release_ps=%d", release_ps)) $fatal(1, "no +release_ps= value");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
+    rows = 0;
+    while (!$feof(file) && rows < MaxRows) begin
+      status = $fscanf(file, "%d %d %d %d %d\n", t_ps, l0, l90, l180, l270);
+      if (status != 5) break;
+      row_time[rows]  = t_ps;
+      row_level[rows] = {l270[0], l180[0], l90[0], l0[0]};
+      rows++;
+    end
+    $fclose(file);
+    $display("phase_rows = %0d", rows);
+
+    first = 0;
+    while (first < rows && row_time[first] < release_ps) begin
+      if (row_time[first] > $time) #(row_time[first] - $time);
+      {p270, p180, p90, p0} = row_level[first];
+      first++;
+    end
 
     wait (rst_n === 1'b1);
     @(negedge ck_div_rst);
     start = $time;
     last_p0_rise = -1;
-    rows = 0;
-    while (!$feof(file)) begin
-      status = $fscanf(file, "%d %d %d %d %d\n", t_ps, l0, l90, l180, l270);
-      if (status != 5) break;
-      rows++;
-      if (start + t_ps - release_ps > $time) #(start + t_ps - release_ps - $time);
-      if (l0 && !p0) last_p0_rise = $time;
-      p0 = l0; p90 = l90; p180 = l180; p270 = l270;
+    for (int r = first; r < rows; r++) begin
+      if (start + row_time[r] - release_ps > $time) #(start + row_time[r] - release_ps - $time);
+      if (row_level[r][0] && !p0) last_p0_rise = $time;
+      {p270, p180, p90, p0} = row_level[r];
     end
-    $fclose(file);
-    if (rows == 0 || last_p0_rise < 0) $fatal(1, "no phase rows with a p0 edge in %s", path);
-    $display("phase_rows = %0d", rows);
+    if (last_p0_rise < 0) $fatal(1, "no p0 edge after the release in %s", path);
 
     // Continue from the last p0 edge, so every phase keeps its quadrature.
     while ($time >= last_p0_rise + 500) last_p0_rise += 500;
