@@ -21,7 +21,10 @@ rx_front bench: the six receive wires through pads and rx_front, PRBS7 codewords
 .param kin = {(50 + 50*rfac)/(50*rfac)}
 .param vo = 0.1
 Vdd vdd 0 {vdd}
-Vtt vtt 0 {vdd/2}
+* vtt regulator behind its output resistance, with the on-die decoupling
+Vtt vtt_reg 0 {vdd/2}
+Rtt vtt_reg vtt {0.5*rfac}
+Ctt vtt 0 {200p*cfac}
 V0 s0 vtt pwl(0 {kin*vo*(0)} 37.5p {kin*vo*(0)} 57.5p {kin*vo*(1/3)} 182.5p {kin*vo*(1/3)}
 + 202.5p {kin*vo*(1/3)} 307.5p {kin*vo*(1/3)} 327.5p {kin*vo*(-1/3)} 432.5p {kin*vo*(-1/3)}
 + 452.5p {kin*vo*(-1/3)} 557.5p {kin*vo*(-1/3)} 577.5p {kin*vo*(-1)} 682.5p {kin*vo*(-1)}

@@ -1,23 +1,4 @@
 rx_mic_ab bench: gain, -3 dB bandwidth, output common mode, R8 common-mode scan and codeword classes
-* The MIC (SC0: a = w0, b = w1; op - on = gain*(a - b))
-* is biased by rx_bias and loaded by four rx_sa (trims at the mid code 64, clocked at 2 GHz on four
-* phases through 100 ohm from 20 ps edges, q loaded by INVx2 kit cells). Each input is a receive
-* wire: a 50 ohm source (20 ps edges) into the pad and rx_term (50 ohm*rfac to vtt). A source offset
-* x gives x/kin at the pin; the deck measures kin and scales the sources so the pins carry the wanted
-* levels. Differential input d = a - b at the pins; gain = (op-on)/d.
-* Analyses:
-*   op   R8 scan: every input at vtt-100, vtt, vtt+100 mV with d = +-5 mV: gain, output cm;
-*        every codeword (outer level vo = 100 mV at the pins): gain and output cm, worst gain per
-*        class s2+s4 in {-2, 0, 2}
-*        (the class sets this MIC's input common mode, (s2+s4)/3 of the outer level)
-*   ac   gain and -3 dB bandwidth of (op-on)/d at input common mode vtt and vtt-100 mV
-*   tran 8 GBd codewords, two lead UIs; each UI sampled by the rx_sa of its phase, decision checked
-*        against the sign of d at the sampling instant
-* Figures (one unit each): ab_gain_db, ab_ocm_mv (at vtt); ab_gain_cmlo_db, ab_ocm_cmlo_mv,
-*   ab_gain_cmhi_db, ab_ocm_cmhi_mv (at vtt-100, vtt+100 mV); ab_gain_scan_min_db, ab_ocm_dev_max_mv;
-*   ab_power_uw (the MIC from its own supply, at vtt); ab_class_m2_gain_db, ab_class_0_gain_db,
-*   ab_class_p2_gain_db (worst of each class), ab_class_ocm_dev_max_mv; ab_bw_ghz, ab_bw_cmlo_ghz;
-*   ab_tran_decide_ok (1: every checked UI right), ab_tran_end_ps (the run reached its stop time)
 .include spice/rx_mic_ab.sp
 .include spice/rx_bias.sp
 .include spice/rx_term.sp
@@ -25,13 +6,19 @@ rx_mic_ab bench: gain, -3 dB bandwidth, output common mode, R8 common-mode scan 
 .include spice/rx_sa.sp
 .include build/kitcells/bench.sp
 
+* A source offset x gives x/kin at the pin (50 ohm source into pad and termination), so the
+* deck measures kin and scales the sources to put the wanted levels on the pins.
 .param kin = {(50 + 50*rfac)/(50*rfac)}
 .param vo = 0.1
 Vdd vdd 0 {vdd}
 Vddm vddm 0 {vdd}
-Vtt vtt 0 {vdd/2}
+* vtt regulator behind its output resistance, with the on-die decoupling
+Vtt vtt_reg 0 {vdd/2}
+Rtt vtt_reg vtt {0.5*rfac}
+Ctt vtt 0 {200p*cfac}
 
-* --- wires: UI k spans 57.5p + k*125p (20 ps edges); codewords (s0 s1 s2 s3 s4) by UI:
+* WIRES
+* UI k spans 57.5p + k*125p (20 ps edges); codewords (s0 s1 s2 s3 s4) by UI:
 *   (1,-1,1,1,-1) (1,-1,1,1,-1) (1,1,-1,-1,-1) (-1,1,1,-1,1) (-1,-1,-1,1,1) (1,1,1,1,1) (-1,-1,-1,-1,-1) (1,1,-1,1,1)
 Va sa vtt dc 0 ac +1 pwl(0 {kin*vo*(0)} 37.5p {kin*vo*(0)} 57.5p {kin*vo*(1/3)} 182.5p {kin*vo*(1/3)}
 + 202.5p {kin*vo*(1/3)} 307.5p {kin*vo*(1/3)} 327.5p {kin*vo*(-1/3)} 432.5p {kin*vo*(-1/3)}
@@ -50,11 +37,12 @@ Xpb b vdd 0 pad
 Xta a vtt vdd 0 rx_term
 Xtb b vtt vdd 0 rx_term
 
-* --- bias and the block ------------------------------------------------------------------------------
+* BIAS AND THE BLOCK
 Xbias vbn vbp ibd vdd 0 rx_bias
 Xdut a b vbn op on vddm 0 rx_mic_ab
 
-* --- load: four rx_sa on the four 2 GHz phases (rising at mid-UI of UI k = phase k mod 4), code 64 ---
+* LOAD
+* Four rx_sa on the four 2 GHz phases (rising at mid-UI of UI k = phase k mod 4), code 64
 Vc0 c0 0 pulse(0 {vdd} 95p 20p 20p 230p 500p)
 Vc1 c1 0 pulse(0 {vdd} 220p 20p 20p 230p 500p)
 Vc2 c2 0 pulse(0 {vdd} 345p 20p 20p 230p 500p)
@@ -74,13 +62,15 @@ Xq3 0 vdd q3 nq3 INVx2_ASAP7_75t_R
 
 .control
 set noaskquit
-* --- source divider: pin offset = source offset / kin ------------------------------------------------
+* SOURCE DIVIDER
+* pin offset = source offset / kin
 alter va dc = 0.1
 op
 let kin = 0.1/(v(a)-v(vtt))
 set kin = "$&kin"
 
-* --- R8 scan over the input common mode (op): d = +5 mV then -5 mV, averaged ----------------------
+* R8 SCAN OVER THE INPUT COMMON MODE (OP)
+* d = +5 mV then -5 mV, averaged
 set gscan = 1e9
 foreach dcm 0 -0.1 0.1
   let x = $kin*($dcm + (0.0025))
@@ -139,7 +129,8 @@ echo "ab_gain_scan_min_db = $&gdb"
 echo "ab_ocm_dev_max_mv = $&dmax"
 echo "ab_power_uw = $pmic"
 
-* --- codewords (op): pins at the codeword's wire levels, w = 1/3 [s0+s2+s4, -s0+s2+s4, -2s2+s4,
+* CODEWORDS (OP)
+* Pins at the codeword's wire levels, w = 1/3 [s0+s2+s4, -s0+s2+s4, -2s2+s4,
 *     s1+s3-s4, -s1+s3-s4, -2s3-s4] * vo; only the bits that reach this MIC are swept -----------------
 set gm2 = 1e9
 set gm0 = 1e9
@@ -187,7 +178,8 @@ let x = 20*log10($gp2)
 echo "ab_class_p2_gain_db = $&x"
 echo "ab_class_ocm_dev_max_mv = $cdev"
 
-* --- ac: gain and -3 dB bandwidth at input common mode vtt and vtt-100 mV ------------------------------
+* AC
+* Gain and -3 dB bandwidth at input common mode vtt and vtt-100 mV
 foreach dcm 0 -0.1
   let x = $kin*$dcm
   alter va dc = $&x
@@ -204,7 +196,8 @@ foreach dcm 0 -0.1
   end
 end
 
-* --- tran at 8 GBd: decisions of the sampler of each UI's phase ---------------------------------------
+* TRANSIENT AT 8 GBd
+* Decisions of the sampler of each UI's phase
 alter va dc = 0
 alter vb dc = 0
 tran 1p 1.2n

@@ -19,7 +19,10 @@ rx_rl bench: input impedance and return loss of the six receive wires, DC to 4 G
 .include spice/hier/rx_front.sp
 
 Vdd vdd 0 {vdd}
-Vtt vtt 0 {vdd/2}
+* vtt regulator behind its output resistance, with the on-die decoupling
+Vtt vtt_reg 0 {vdd/2}
+Rtt vtt_reg vtt {0.5*rfac}
+Ctt vtt 0 {200p*cfac}
 V0 s0 0 dc {vdd/2} ac 0
 V1 s1 0 dc {vdd/2} ac 0
 V2 s2 0 dc {vdd/2} ac 0
