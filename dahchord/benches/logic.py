@@ -1,12 +1,3 @@
-"""The logic bench: cocotb cases on Icarus around the lane model, the encoder against the Python
-codebook, and the Icarus reset test driven by the clock path's power-up phases.
-
-    python3 -m dahchord.benches.logic [--only CASE ...]
-    python3 -m dahchord.benches.logic --write-powerup-model tests/cases/powerup_phases_model.csv
-
-Prints one line per case, then failures = N, cases = N and reset_unknowns = N. Exits non-zero when a
-build or a simulation cannot complete or a case leaves no result.
-"""
 import argparse
 import copy
 import os
@@ -337,7 +328,9 @@ def case_note(work, case):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Logic bench: cocotb cases on Icarus around the lane model, and the reset test. "
+                    "Prints failures, cases and reset_unknowns; exits non-zero when a run cannot complete.")
     parser.add_argument("--only", nargs="*", help="run only these cases (and no reset test unless named 'reset')")
     parser.add_argument("--rtl", help="RTL folder (default rtl/)")
     parser.add_argument("--write-powerup-model", metavar="CSV")

@@ -1,12 +1,3 @@
-"""Driver calibration and receiver training by the RTL (dahchord_top, cocotb on Icarus) on the lane
-model of a parameter file; writes the codes that the transistor benches use.
-
-    python3 -m dahchord.benches.train --params P.json --out codes.json [--trace T.csv]
-
-codes.json holds pu, pd, delay_code, trims (20), slip, word_clocks (reset to mission mode) and flags.
-Exits 1 when the logic raises a fail flag or does not reach mission mode, 2 when the run cannot
-complete.
-"""
 import argparse
 import json
 import os
@@ -16,11 +7,45 @@ from dahchord import lanemodel
 from dahchord.benches import logic
 
 
+def plot_trace(trace_path, png_path, codes, source):
+    """The last sweep as a map of passing codes against slip, with the chosen code marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    rows = []
+    with open(trace_path) as f:
+        for line in f:
+            if line[0].isdigit():
+                rows.append([int(x) for x in line.split(",")])
+    if not rows:
+        raise ValueError(f"{trace_path}: no sweep rows")
+    last = max(r[0] for r in rows)
+    passed = np.zeros((16, 64))
+    for sweep, code, *slips in rows:
+        if sweep == last:
+            passed[:, code] = slips
+    fig, ax = plt.subplots(figsize=(6.4, 2.6), dpi=100)
+    ax.imshow(passed, aspect="auto", origin="lower", cmap="Greys", extent=(-0.5, 63.5, -0.5, 15.5))
+    ax.plot([codes["delay_code"]], [codes["slip"]], "r|", markersize=14, markeredgewidth=2)
+    ax.set_xlabel("delay code")
+    ax.set_ylabel("slip (UI)")
+    ax.set_title(f"training sweep on the model ({source}): code {codes['delay_code']}, "
+                 f"slip {codes['slip']}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png_path)
+    plt.close(fig)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Driver calibration and receiver training by the RTL on the lane model of a parameter "
+                    "file. Exits 1 on a fail flag or no mission mode, 2 when the run cannot complete.")
     parser.add_argument("--params", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--trace")
+    parser.add_argument("--trace", help="CSV of pass/fail per delay code and slip")
+    parser.add_argument("--plot", help="PNG of the trace (needs --trace)")
     parser.add_argument("--seed", type=int, default=1, help="noise seed of the model")
     parser.add_argument("--work", help="build and run folder (default: beside --out)")
     args = parser.parse_args(argv)
@@ -56,6 +81,11 @@ def main(argv=None):
     print(f"pu = {codes['pu']}")
     print(f"pd = {codes['pd']}")
     print(f"train_word_clocks = {codes['word_clocks']}")
+    if args.plot:
+        if not args.trace:
+            print("train: --plot needs --trace", file=sys.stderr)
+            return 2
+        plot_trace(args.trace, args.plot, codes, os.path.basename(args.params))
     if codes["flags"]:
         print(f"train: fail flags {codes['flags']}", file=sys.stderr)
         return 1
