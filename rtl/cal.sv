@@ -8,6 +8,7 @@ module cal #(
   input  logic        rst_ni,
   input  logic        start_i,
   input  logic        background_i,     // mission mode with recalibration enabled
+  input  logic        search_now_i,     // register request for a background search, in mission mode
   input  logic [15:0] interval_i,       // word clocks between background searches
   input  logic [15:0] step_words_i,     // word clocks between one-LSB steps of the driver codes
   input  logic        cmp_i,            // tx_cal comparator, asynchronous
@@ -75,7 +76,7 @@ module cal #(
       case (state_q)
         Idle: begin
           timer_q <= background_i ? timer_q + 16'd1 : 16'd0;
-          if (start_i || (background_i && timer_q >= interval_i)) begin
+          if (start_i || (background_i && (timer_q >= interval_i || search_now_i))) begin
             startup_q <= start_i;
             timer_q   <= '0;
             search_q  <= 2'd0;

@@ -46,7 +46,7 @@ module dahchord_top (
   localparam logic [191:0] ZeroDiff     = {16{6'b000000, 6'b111111}};
 
   // REGISTER FIELDS
-  logic        loopback, hold, step, relock, recal_en, chk_enable, chk_prbs31, pattern_force;
+  logic        loopback, hold, step, relock, recal_now, recal_en, chk_enable, chk_prbs31, pattern_force;
   logic [2:0]  tx_source;
   logic        drv_override, code_override, leg_override;
   logic [5:0]  drv_pu, drv_pd, override_code, leg_a, leg_b, min_run;
@@ -94,6 +94,7 @@ module dahchord_top (
     .hold_o           (hold),
     .step_o           (step),
     .relock_o         (relock),
+    .recal_now_o      (recal_now),
     .recal_en_o       (recal_en),
     .chk_enable_o     (chk_enable),
     .chk_prbs31_o     (chk_prbs31),
@@ -210,6 +211,7 @@ module dahchord_top (
     .rst_ni       (rst_ni),
     .start_i      (cal_start),
     .background_i (mission && recal_en),
+    .search_now_i (recal_now),
     .interval_i   (recal_interval),
     .step_words_i (recal_step),
     .cmp_i        (cal_cmp_i),

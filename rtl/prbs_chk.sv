@@ -90,7 +90,7 @@ module prbs_chk #(
           history_q <= sequence_bits[50:16];
           words_o   <= words_o + 32'd1;
           for (int i = 0; i < 20; i++)
-            if (count_q[i] <= {CountWidth{1'b1}} - 4) count_q[i] <= count_q[i] + increment[i];
+            if (count_q[i] <= {CountWidth{1'b1}} - 4) count_q[i] <= count_q[i] + CountWidth'(increment[i]);
         end
       endcase
     end

@@ -16,6 +16,7 @@ module regs #(
   output logic                     hold_o,
   output logic                     step_o,
   output logic                     relock_o,
+  output logic                     recal_now_o,
   output logic                     recal_en_o,
   output logic                     chk_enable_o,
   output logic                     chk_prbs31_o,
@@ -55,11 +56,13 @@ module regs #(
       leg_q     <= '0;
       train_q   <= {16'd8192, 16'd12};
       recal_q   <= {16'd64, 16'd16384};
-      step_o    <= 1'b0;
-      relock_o  <= 1'b0;
+      step_o      <= 1'b0;
+      relock_o    <= 1'b0;
+      recal_now_o <= 1'b0;
     end else begin
-      step_o   <= we_i && addr_i == 7'd1 && wdata_i[0];
-      relock_o <= we_i && addr_i == 7'd1 && wdata_i[1];
+      step_o      <= we_i && addr_i == 7'd1 && wdata_i[0];
+      relock_o    <= we_i && addr_i == 7'd1 && wdata_i[1];
+      recal_now_o <= we_i && addr_i == 7'd1 && wdata_i[2];
       if (we_i) begin
         case (addr_i)
           7'd0: control_q <= {22'd0, 1'b1, wdata_i[8:0]};
@@ -110,9 +113,9 @@ module regs #(
       7'd10: rdata_o = chk_words_i;
       default: begin
         if (addr_i >= 7'd16 && addr_i < 7'd36)
-          rdata_o = 32'(errors_i[CountWidth * (addr_i - 7'd16) +: CountWidth]);
+          rdata_o = 32'(errors_i[CountWidth * (32'(addr_i) - 32'd16) +: CountWidth]);
         else if (addr_i >= 7'd48 && addr_i < 7'd68)
-          rdata_o = 32'(trims_i[7 * (addr_i - 7'd48) +: 7]);
+          rdata_o = 32'(trims_i[7 * (32'(addr_i) - 32'd48) +: 7]);
       end
     endcase
   end

@@ -447,34 +447,44 @@ async def two_dies(dut):
 
 @cocotb.test()
 async def background_recalibration(dut):
-    """In mission mode a drifted reference moves the calibrated pull-up code; the background search
-    finds it and the driver code walks there one LSB at a time while PRBS7 stays error-free."""
+    """In mission mode a reference 10 % low moves the calibrated pull-up code. A search requested
+    by register finds it, and the driver code walks there one LSB at a time; with the reference
+    restored, the timer's own search brings it back. PRBS7 stays error-free throughout."""
     params = lanemodel.nominal_params("tt")
     die, link, bench = one_die(dut, params, seed=5)
     status, _ = await train_to_mission(die, bench)
     assert status["state"] == MISSION, f"no mission mode: {status}"
     start_pu = (await die.codes())["pu"]
-    await die.write(RECAL_CONFIG, (16 << 16) | 256)
+    await die.write(RECAL_CONFIG, (16 << 16) | 0xFFFF)
     await die.write(CONTROL, control(PRBS7, RECAL))
     await bench.words_pass(32)
     await die.write(CONTROL, control(PRBS7, RECAL | CHECK))
 
-    drifted = json.loads(json.dumps(params))
-    drifted["cal"]["rref_ohm"] = 0.9 * params["cal"]["rref_ohm"]
-    bench.cal_params = [(die, drifted)]
     codes = []
 
     def watch():
         codes.append(int(dut.die_a.tx_pu.value))
     bench.hooks.append(watch)
-    await bench.words_pass(1500)
+
+    drifted = json.loads(json.dumps(params))
+    drifted["cal"]["rref_ohm"] = 0.9 * params["cal"]["rref_ohm"]
+    bench.cal_params = [(die, drifted)]
+    await die.write(STEP, 4)
+    await bench.words_pass(700)
+    moved_pu = codes[-1]
+
+    bench.cal_params = [(die, params)]
+    await die.write(RECAL_CONFIG, (16 << 16) | 256)
+    await bench.words_pass(900)
+    end_pu = codes[-1]
 
     checked = await die.read(CHECKED_WORDS)
     errors = sum(await die.errors())
     steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
-    end_pu = codes[-1]
-    record("background_recalibration", start_pu=start_pu, end_pu=end_pu, steps=len(steps),
-           largest_step=max((abs(x) for x in steps), default=0), words=checked, errors=errors)
-    assert end_pu - start_pu >= 3, f"pull-up code moved from {start_pu} to {end_pu} only"
+    record("background_recalibration", start_pu=start_pu, moved_pu=moved_pu, end_pu=end_pu,
+           steps=len(steps), largest_step=max((abs(x) for x in steps), default=0), words=checked,
+           errors=errors)
+    assert moved_pu - start_pu >= 3, f"pull-up code moved from {start_pu} to {moved_pu} only"
+    assert abs(end_pu - start_pu) <= 1, f"pull-up code back at {end_pu}, started at {start_pu}"
     assert all(abs(x) == 1 for x in steps), f"code steps {steps}"
-    assert errors == 0 and checked >= 1400, f"{errors} errors in {checked} words"
+    assert errors == 0 and checked >= 1500, f"{errors} errors in {checked} words"
