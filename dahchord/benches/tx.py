@@ -252,6 +252,8 @@ class CalSession:
         text = compose(env, "benches/tx_cal.sp", self.run_dir, keep_control=False, temp_c=temp_c)
         with open(env["SIGNOFF_NETLIST"]) as f:
             netlist = f.read()
+        if not re.search(r"^\s*\.subckt\s+tx_cal\s", netlist, re.I | re.M):
+            raise SimulationError("tx_cal is not in $SIGNOFF_NETLIST: the bench's cell list must name it")
         if forced_offset_v is None:
             alters = mismatch.alter_lines(seed, netlist, "tx_cal", "xdut", CAL_KEY_PREFIX)
         else:
