@@ -7,8 +7,8 @@ ck_div_overlap bench: the divider with i and ib both high for ovl at every edge
 Vdd vdd 0 {vdd}
 
 * CLOCK
-* ib's source is stretched by ovl at both ends, so i and ib overlap high by about ovl at each edge.
-Vs s 0 pulse(0 {vdd} {20p-ovl} 25p 25p {100p+2*ovl} 250p)
+* s is shortened by ovl at both ends, so ib (its complement) overlaps i high by about ovl at each edge.
+Vs s 0 pulse(0 {vdd} {20p+ovl} 25p 25p {100p-2*ovl} 250p)
 Vsb sb 0 pulse({vdd} 0 20p 25p 25p 100p 250p)
 Xdi 0 vdd sb i INVx2_ASAP7_75t_R
 Xdib 0 vdd s ib INVx2_ASAP7_75t_R

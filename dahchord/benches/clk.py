@@ -1,14 +1,10 @@
 """Clock-path runs at one corner: phase spacings, p0 duty and delay against code, power-up, sweeps.
 
-Every deck is a plain bench in benches/ run through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-each in its own folder under $SIGNOFF_DIR, with the bench's own .control block replaced by one that
-writes the waveforms; the figures are computed here. Mismatch comes from dahchord.mismatch, keyed as in
-the lane (xck. for clk_path, xrf.xbias. for rx_bias), so a seed gives the lane's own offsets.
-
-    python3 -m dahchord.benches.clk fit                   fit_runs at the signoff corner (command bench)
-    python3 -m dahchord.benches.clk seeds --corners ss,ff --seeds 2,3,4,5 --out build/clk_seeds
-    python3 -m dahchord.benches.clk crossed --out build/clk_crossed
-    python3 -m dahchord.benches.clk powerup --corners ss,ff --temps 0,100 --out build/clk_powerup
+Every deck is a plain bench in benches/ run through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+its own folder under $SIGNOFF_DIR. The bench's own .control block is replaced by one that writes the
+waveforms, and the figures are computed here. Offsets come from dahchord.mismatch with the lane's keys
+(xck. for clk_path, xrf.xbias. for rx_bias), so a seed gives the lane's own clock-path offsets. The
+recorded sweeps (seeds, crossed corners, power-up) make their own corner headers.
 """
 import argparse
 import json
@@ -465,7 +461,9 @@ def main(argv=None):
     ap.add_argument("--codes", default="0,32,63")
     ap.add_argument("--no-delay-line", action="store_true")
     ap.add_argument("--csv", default="")
+    ap.add_argument("--workers", type=int, default=WORKERS)
     a = ap.parse_args(argv)
+    globals()["WORKERS"] = a.workers
     os.makedirs(a.out, exist_ok=True)
     try:
         if a.what == "seeds":
