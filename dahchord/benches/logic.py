@@ -17,7 +17,8 @@ RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "
        "train", "seq", "regs", "dahchord_top"]
 LOGIC_TESTS = os.path.join(ROOT, "tests", "logic")
 ONE_DIE_CASES = ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
-                 "arrival_phase_ss", "arrival_phase_ff", "divider_and_latency", "background_recalibration"]
+                 "arrival_phase_ss", "arrival_phase_ff", "end_window", "divider_and_latency",
+                 "background_recalibration"]
 TWO_DIE_CASES = ["two_dies"]
 ENCODER_CASES = ["encoder_codebook"]
 POWERUP_CASES = ("powerup_phases_ss.csv", "powerup_phases_model.csv")

@@ -343,6 +343,35 @@ async def arrival_phase_ff(dut):
 
 
 @cocotb.test()
+async def end_window(dut):
+    """A delay line of 2 ps a code at ff spans about one UI, so the eye leaves only runs that touch
+    an end of the range: training takes the centre of the longer one, and with the minimum end run
+    set above its width it raises the no-window flag instead."""
+    params = lanemodel.nominal_params("ff")
+    start = params["clock"]["t_p0_s"][0]
+    params["clock"]["t_p0_s"] = [start + code * 2.0e-12 for code in range(64)]
+    centres = true_centre(params, 0.0)
+    assert centres, "the model gives no window"
+    centre, width, _ = centres[0]
+    assert centre - (width - 1) // 2 == 0 or centre + width // 2 >= 63, f"an interior run: {centres}"
+
+    die, link, bench = one_die(dut, params, seed=6)
+    status, _ = await train_to_mission(die, bench)
+    code = (await die.codes())["delay_code"]
+    taken = status["state"] == MISSION and any(abs(code - c) <= 2 for c, _, _ in centres)
+    bench.stop()
+
+    die, link, bench = one_die(dut, params, seed=7)
+    await die.reset()
+    await die.write(TRAIN_CONFIG, (2048 << 16) | (width + 2))
+    refused, _ = await wait_for(die, bench, settled, 8000)
+    record("end_window", code=code, centres=[c for c, _, _ in centres], width=width,
+           refused_state=refused["state"], no_window=refused["no_window"])
+    assert taken, f"code {code}, true centres {centres}, {status}"
+    assert refused["state"] == FAIL and refused["no_window"] and refused["fail_state"] == TRAIN, f"{refused}"
+
+
+@cocotb.test()
 async def divider_and_latency(dut):
     """Every start of the divide-by-four with latencies 0..15 UI: core words out equal words in.
     The first run starts from reset; each later one changes the channel and relocks, which restarts
