@@ -1,0 +1,635 @@
+"""Receive front-end runs at one corner: MIC fits, sampler toggle codes at the offset-calibration
+pattern, trim step and sampling instant, and the recorded seed and crossed-corner sweeps.
+
+Every deck runs through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own folder under
+$SIGNOFF_DIR. The front end is rx_front under instance xrf and the samplers are xs<k>_<j>, as in
+spice/hier/lane.sp, so dahchord.mismatch gives every device the lane's own offset at a seed. vtt is fed
+through its regulator's source impedance with the on-die decoupling, as in the lane.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from dahchord import kitcells, mismatch
+from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+WIRES = ["w0", "w1", "w2", "w3", "w4", "w5"]
+N_SUB = 5
+N_PHASE = 4
+TRIM_MID = 64
+TRIM_BITS = 7
+R_DRIVER_OHM = 75.0         # SST driver, both legs
+R_VTT_OHM = 0.5             # vtt regulator output, bump and plane, scaled by rfac (as the lane)
+C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled by cfac (as the lane)
+DELTA_V = 0.01              # pin step for the gain matrix
+CM_STEPS_V = (-0.1, 0.0, 0.1)
+T_CLK0_S = 60e-12           # first p0 rising edge at the clock source
+T_PHASE_S = 125e-12
+T_QR_S = 500e-12
+T_READ_S = 200e-12          # q read this long after its clock edge
+CLOCK_CELL = "BUFx4_ASAP7_75t_R"
+RX_CELLS = ["pad", "rx_term", "rx_bias", "rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa"]
+MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+WORKERS = 2                 # ngspice runs side by side in a sweep
+
+# Comparator k's input as weights on the wires, and the unit pattern that gives it 1 V with no
+# common mode: SC0 w0-w1, SC1 w3-w4, SC2 (w0+w1)/2-w2, SC3 (w3+w4)/2-w5, SC4 mean-mean.
+COMPARATORS = [
+    {"w0": 1.0, "w1": -1.0},
+    {"w3": 1.0, "w4": -1.0},
+    {"w0": 0.5, "w1": 0.5, "w2": -1.0},
+    {"w3": 0.5, "w4": 0.5, "w5": -1.0},
+    {"w0": 1 / 3, "w1": 1 / 3, "w2": 1 / 3, "w3": -1 / 3, "w4": -1 / 3, "w5": -1 / 3},
+]
+UNIT_PATTERNS = [
+    {"w0": 0.5, "w1": -0.5},
+    {"w3": 0.5, "w4": -0.5},
+    {"w0": 1 / 3, "w1": 1 / 3, "w2": -2 / 3},
+    {"w3": 1 / 3, "w4": 1 / 3, "w5": -2 / 3},
+    {"w0": 0.5, "w1": 0.5, "w2": 0.5, "w3": -0.5, "w4": -0.5, "w5": -0.5},
+]
+
+
+# MEASUREMENTS
+
+def gain_matrix(d_out, d_pin):
+    """Small-signal gains G (V/V) of the comparator outputs against the pin voltages, from runs that
+    each step one source: d_out (runs x outputs) = d_pin (runs x pins) G, so G = d_pin^-1 d_out.
+    Every run must move the pins independently."""
+    d_out = np.asarray(d_out, float)
+    d_pin = np.asarray(d_pin, float)
+    if d_pin.ndim != 2 or d_pin.shape[0] != d_pin.shape[1] or d_out.shape[0] != d_pin.shape[0]:
+        raise ValueError(f"gain_matrix needs as many runs as pins: {d_pin.shape}, {d_out.shape}")
+    if not (np.all(np.isfinite(d_out)) and np.all(np.isfinite(d_pin))):
+        raise ValueError("gain_matrix: a step is not a number")
+    if np.linalg.cond(d_pin) > 1e6:
+        raise ValueError("gain_matrix: the pin steps are not independent")
+    return np.linalg.solve(d_pin, d_out)
+
+
+def comparator_gain(gains, pattern):
+    """Gain of one comparator along its unit pattern: sum over wires of G[wire] * pattern[wire],
+    the differential output for 1 V at the comparator's input."""
+    return float(sum(gains[w] * u for w, u in pattern.items()))
+
+
+def pole_frequency(f_hz, h):
+    """-3 dB frequency (Hz) of a response h(f): where |h| first falls to |h(f0)|/sqrt(2), found by
+    interpolation in log f. A response that never falls that far is an error."""
+    f_hz = np.asarray(f_hz, float)
+    mag = np.abs(np.asarray(h))
+    if len(f_hz) < 3 or len(mag) != len(f_hz) or not np.all(np.isfinite(mag)) or mag[0] <= 0:
+        raise ValueError("pole_frequency: garbled response")
+    target = mag[0] / np.sqrt(2)
+    below = np.nonzero(mag <= target)[0]
+    if len(below) == 0:
+        raise ValueError("pole_frequency: the response does not fall by 3 dB in the sweep")
+    i = below[0]
+    if i == 0:
+        raise ValueError("pole_frequency: the response starts below its own -3 dB level")
+    x0, x1 = np.log(f_hz[i - 1]), np.log(f_hz[i])
+    y0, y1 = mag[i - 1], mag[i]
+    return float(np.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def sar_update(low, bit, q_at_trial):
+    """One step of the toggle-code search: the trial code is low + 2^bit; low moves up to it when the
+    sampler still decides 0 there. low ends as the highest code that decides 0."""
+    return low + (1 << bit) if q_at_trial == 0 else low
+
+
+def toggle_code(low, q_at_low, q_above):
+    """The 50 % toggle point as the lowest code that decides 1, from the search's result: low (the
+    highest code found deciding 0), the decision at low and at low + 1. Code 0 deciding 1 gives 0
+    (offset beyond the range), code 127 deciding 0 gives 128; anything else must be 0 then 1."""
+    if low == 0 and q_at_low == 1:
+        return 0
+    if low == 2 ** TRIM_BITS - 1:
+        if q_at_low != 0:
+            raise ValueError("toggle_code: code 127 decides 1 but was found deciding 0")
+        return 2 ** TRIM_BITS
+    if q_at_low != 0 or q_above != 1:
+        raise ValueError(f"toggle_code: decisions at codes {low} and {low + 1} are {q_at_low} and "
+                         f"{q_above}, not 0 then 1")
+    return low + 1
+
+
+def trim_step(code_a, toggle_a, code_b, toggle_b):
+    """Trim step (V a code) with the sign of the model's convention: effective input =
+    v_in + offset + (code - 64) * step, so step = -(toggle_b - toggle_a) / (code_b - code_a) from
+    the input voltages at which two codes toggle."""
+    if code_a == code_b:
+        raise ValueError("trim_step needs two different codes")
+    step = -(toggle_b - toggle_a) / (code_b - code_a)
+    if not np.isfinite(step):
+        raise ValueError("trim_step: a toggle point is not a number")
+    return float(step)
+
+
+def offset_figures(offsets_v, range_v, step_v):
+    """Offset spread at the sampler inputs: sigma (V, about zero, since offsets are zero-mean),
+    the trim range in sigma, the worst offset in sigma and the residual bound after trim (one step:
+    the toggle code leaves at most one code's worth)."""
+    x = np.asarray(offsets_v, float)
+    if x.size < 2 or not np.all(np.isfinite(x)):
+        raise ValueError("offset_figures: need two or more finite offsets")
+    sigma = float(np.sqrt(np.mean(x ** 2)))
+    if sigma <= 0:
+        raise ValueError("offset_figures: all offsets are zero")
+    return {"sigma_v": sigma, "range_sigma": float(range_v / sigma),
+            "worst_sigma": float(np.max(np.abs(x)) / sigma), "residual_max_v": float(abs(step_v))}
+
+
+def read_figures(log, names):
+    """name = value lines of an ngspice log for the given names; a missing or non-numeric one fails."""
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M):
+        found[name] = value
+    out = {}
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"the run printed no {name}")
+        try:
+            out[name] = float(found[name])
+        except ValueError:
+            raise SimulationError(f"{name} = {found[name]} is not a number") from None
+        if not np.isfinite(out[name]):
+            raise SimulationError(f"{name} is not finite")
+    return out
+
+
+# DECKS
+
+def netlist_text(env):
+    """The corner's leaf cells and rx_front as text, for the mismatch table's device walk."""
+    text = []
+    for path in [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/rx_front.sp")]:
+        with open(path) as f:
+            body = f.read()
+        for inc in re.findall(r"^\s*\.include\s+(\S+)", body, re.M | re.I):
+            if os.path.isfile(inc):
+                with open(inc) as g:
+                    text.append(g.read())
+        text.append(body)
+    return "\n".join(text)
+
+
+def mismatch_lines(env, seed):
+    """alter lines for rx_front (xrf) and the twenty samplers (xs<k>_<j>), with the lane's keys."""
+    text = netlist_text(env)
+    lines = mismatch.alter_lines(seed, text, "rx_front", "xrf", key_prefix="xrf.")
+    for k in range(N_SUB):
+        for j in range(N_PHASE):
+            name = f"xs{k}_{j}"
+            lines += mismatch.alter_lines(seed, text, "rx_sa", name, key_prefix=name + ".")
+    if len(lines) < N_SUB * N_PHASE:
+        raise SimulationError("the samplers and MICs carry no delvtrand")
+    return lines
+
+
+def code_bit_lines(name, param):
+    """Static trim bits of one sampler from a code parameter: each bit tied to vdd or vss through
+    1 ohm, the other side open (1 Gohm)."""
+    lines = []
+    for b in range(TRIM_BITS):
+        bit = f"(floor({param}/{2 ** b})-2*floor({param}/{2 ** (b + 1)}))"
+        lines.append(f"Rh_{name}_{b} vdd t_{name}_{b} {{1+1e9*(1-{bit})}}")
+        lines.append(f"Rl_{name}_{b} t_{name}_{b} 0 {{1+1e9*{bit}}}")
+    return lines
+
+
+def front_lines(kit_path, clocked):
+    """The receive side as in the lane: pads, rx_front, vtt through its source impedance, twenty
+    samplers on static trim codes. Each wire is driven by a 75 ohm source (the SST driver's
+    Thevenin) from s<K>, set relative to the regulator's vdd/2; clocked samplers take four 2 GHz phases through kit buffers, otherwise their
+    clock pins are held low (precharge: the input gates load the MIC outputs)."""
+    lines = [f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}", f".include {kit_path}",
+             "Vdd vdd 0 {vdd}", "Vtt vtt_reg 0 {vdd/2}", f"Rtt vtt_reg vtt {{{R_VTT_OHM}*rfac}}",
+             f"Ctt vtt 0 {{{C_VTT_F}*cfac}}"]
+    for k, w in enumerate(WIRES):
+        lines += [f"V{k} s{k} vtt_reg dc 0", f"Rd{k} s{k} {w} {R_DRIVER_OHM}", f"Xp{k} {w} vdd 0 pad"]
+    lines.append("Xrf w0 w1 w2 w3 w4 w5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd vdd 0 rx_front")
+    lines += ["Cw_vbnck vbnck 0 {cwire*cfac}", "Cw_ibd ibd 0 {cwire*cfac}"]
+    for j in range(N_PHASE):
+        if clocked:
+            t0 = T_CLK0_S + j * T_PHASE_S
+            lines += [f"Vck{j} ck{j}s 0 pulse(0 {{vdd}} {t0:.4e} 15p 15p {T_QR_S / 2 - 15e-12:.4e} {T_QR_S:.4e})",
+                      f"Xck{j} 0 vdd ck{j}s p{j} {CLOCK_CELL}"]
+        else:
+            lines.append(f"Rck{j} p{j} 0 1")
+    for k in range(N_SUB):
+        for j in range(N_PHASE):
+            name = f"{k}_{j}"
+            lines.append(f".param c{name}={TRIM_MID}")
+            lines += code_bit_lines(name, f"c{name}")
+            bits = " ".join(f"t_{name}_{b}" for b in range(TRIM_BITS))
+            lines.append(f"Xs{name} o{k}p o{k}n p{j} {bits} q{name} qb{name} vdd 0 rx_sa")
+            lines += [f"Cw_q{name} q{name} 0 {{cwire*cfac}}", f"Cw_qb{name} qb{name} 0 {{cwire*cfac}}"]
+    return lines
+
+
+def deck_head(env, title):
+    return [f"{title} at corner {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}"]
+
+
+def write_kit(run_dir, cells=(CLOCK_CELL,)):
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(run_dir, "kitcells.sp")
+    kitcells.write_cells(path, list(cells))
+    return path
+
+
+# MIC FITS
+
+T_STATE_S = 0.5e-9          # each source state of the gain run, five vtt decoupling time constants
+T_SOURCE_EDGE_S = 40e-12
+
+
+def mic_states():
+    """Source states of the gain run: at each input common mode, every wire stepped by +-DELTA_V/2
+    in turn, as (common mode index, wire index, sign)."""
+    return [(ci, k, sign) for ci in range(len(CM_STEPS_V)) for k in range(len(WIRES)) for sign in (1, -1)]
+
+
+def mic_source_lines():
+    """Each wire's source as a PWL through the states, each held T_STATE_S (after one lead state at
+    vtt); kin scales a source step to the step at the pin behind 75 ohm and the 50 ohm termination."""
+    states = mic_states()
+    lines = [".param kin={(75+50*rfac)/(50*rfac)}"]
+    for m in range(len(WIRES)):
+        values = [0.0] + [CM_STEPS_V[ci] + (sign * DELTA_V / 2 if k == m else 0.0) for ci, k, sign in states]
+        pts = [(0.0, values[0])]
+        for i in range(1, len(values)):
+            t = i * T_STATE_S
+            pts += [(t, values[i - 1]), (t + T_SOURCE_EDGE_S, values[i])]
+        pwl = " ".join(f"{t:.5e} {{kin*({v:.6g})}}" for t, v in pts)
+        lines.append(f"V{m} s{m} vtt_reg dc 0 pwl({pwl})")
+    return lines, (len(states) + 1) * T_STATE_S
+
+
+def mic_fit_deck(env, seed, run_dir):
+    """A transient through the source states (the operating points of the gain matrix, each settled
+    from the last), then an ac run a comparator along its unit pattern at vtt."""
+    lines = deck_head(env, "rx front-end MIC fit") + front_lines(write_kit(run_dir), clocked=False)
+    sources, t_stop = mic_source_lines()
+    lines = [l for l in lines if not re.match(r"^V\d ", l)] + sources
+    probes = [f"v({w})" for w in WIRES] + [f"v(o{k}p)-v(o{k}n)" for k in range(N_SUB)]
+    # gear: trap stops with 'timestep too small' at vtt on the first common-mode step
+    lines.append(".options method=gear")
+    ctl = [".control", "set noaskquit"] + mismatch_lines(env, seed)
+    ctl += [f"tran 2p {t_stop:.5e} 0 50p"]
+    for pi, p in enumerate(probes):
+        ctl.append(f"let pr{pi} = {p}")
+    ctl += ["wrdata mic_states.txt " + " ".join(f"pr{pi}" for pi in range(len(probes))),
+            "let tend = time[length(time)-1]", 'echo "tend = $&tend"']
+    for k, pattern in enumerate(UNIT_PATTERNS):
+        for m, w in enumerate(WIRES):
+            ctl.append(f"alter v{m} ac = {pattern.get(w, 0.0):.6g}")
+        ctl.append("ac dec 40 1e8 1e11")
+        cin = " + ".join(f"({u:.6g})*v({w})" for w, u in COMPARATORS[k].items())
+        ctl += [f"let hm{k} = mag((v(o{k}p) - v(o{k}n))/({cin}))", f"wrdata mic_ac{k}.txt hm{k}"]
+    ctl += [".endc", ".end"]
+    return lines + ctl, t_stop
+
+
+def state_values(t, columns, n_states):
+    """Each column's value at the end of every state (one edge time before the next edge), lead state
+    dropped: an array (states, columns). A run that does not reach the last state fails."""
+    t = np.asarray(t, float)
+    ends = np.arange(2, n_states + 2) * T_STATE_S - T_SOURCE_EDGE_S
+    if t[-1] < ends[-1]:
+        raise SimulationError(f"the gain run stopped at {t[-1]:.4g} s before its last state")
+    return np.array([np.interp(ends, t, c) for c in columns]).T
+
+
+def mic_fits(env, seed=1):
+    """Per MIC: its gain against each input pin at vtt (signed, V/V), its gain along the unit
+    pattern at vtt - 100 mV, vtt, vtt + 100 mV (gain_cm, with the pins' common modes), and the
+    -3 dB frequency of its differential response (pole_hz)."""
+    from dahchord.measure import read_wrdata
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_mic_fit")
+    deck, t_stop = mic_fit_deck(env, seed, run_dir)
+    outputs = ["mic_states.txt"] + [f"mic_ac{k}.txt" for k in range(N_SUB)]
+    run_deck(run_dir, "mic_fit", "\n".join(deck) + "\n", outputs=outputs, tstop=t_stop)
+    t, *cols = read_wrdata(os.path.join(run_dir, "mic_states.txt"), len(WIRES) + N_SUB)
+    states = mic_states()
+    values = state_values(t, cols, len(states))
+    mics = [{"gain": {}, "gain_cm": [], "cm_pin_v": []} for _ in range(N_SUB)]
+    for ci in range(len(CM_STEPS_V)):
+        rows = {(k, sign): values[i] for i, (c, k, sign) in enumerate(states) if c == ci}
+        d_pin = [rows[(k, 1)][:len(WIRES)] - rows[(k, -1)][:len(WIRES)] for k in range(len(WIRES))]
+        d_out = [rows[(k, 1)][len(WIRES):] - rows[(k, -1)][len(WIRES):] for k in range(len(WIRES))]
+        cm = float(np.mean([rows[(k, s)][:len(WIRES)] for k in range(len(WIRES)) for s in (1, -1)]))
+        g = gain_matrix(d_out, d_pin)
+        for k in range(N_SUB):
+            gains = {w: float(g[m, k]) for m, w in enumerate(WIRES)}
+            mics[k]["gain_cm"].append(comparator_gain(gains, UNIT_PATTERNS[k]))
+            mics[k]["cm_pin_v"].append(cm)
+            if CM_STEPS_V[ci] == 0.0:
+                mics[k]["gain"] = {w: gains[w] for w in COMPARATORS[k]}
+    for k in range(N_SUB):
+        f, hm = read_wrdata(os.path.join(run_dir, f"mic_ac{k}.txt"), 1)
+        mics[k]["pole_hz"] = pole_frequency(f, hm)
+    return mics
+
+
+# SAMPLER TOGGLE CODES
+
+def read_times():
+    """Each phase's q read time: its first rising edge at the clock source plus T_READ_S."""
+    return [T_CLK0_S + j * T_PHASE_S + T_READ_S for j in range(N_PHASE)]
+
+
+def toggle_deck(env, seed, run_dir):
+    """The offset-calibration pattern (+1/3 on all six wires: each source at 2/3 vdd behind 75 ohm)
+    and a search of all twenty trims at once: a step sets each code by alterparam, restarts from the
+    operating point (the trim DACs settled) and runs to each phase's first decision. The SR latches
+    start from q = 0 by .ic, since their operating point is the metastable one and the transient would
+    crawl until the first edge."""
+    lines = deck_head(env, "rx front-end toggle codes") + front_lines(write_kit(run_dir), clocked=True)
+    lines = [l.replace("vtt_reg dc 0", "vtt_reg dc {vdd/6}") if re.match(r"^V\d ", l) else l for l in lines]
+    names = [f"{k}_{j}" for k in range(N_SUB) for j in range(N_PHASE)]
+    vdd = float(env["SIGNOFF_VDD"])
+    lines += [f".ic v(q{n})=0 v(qb{n})={vdd:.4g}" for n in names]
+    t_stop = max(read_times()) + 20e-12
+    ctl = [".control", "set noaskquit"] + mismatch_lines(env, seed)
+    ctl += [f"save {' '.join(f'v(q{n})' for n in names)} v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(vtt) v(vdd)"
+            + " " + " ".join(f"v(o{k}p) v(o{k}n)" for k in range(N_SUB))]
+    ctl += ["op"]
+    for w in WIRES:
+        ctl += [f"let y = v({w})", f'echo "cal_pin_{w} = $&y"']
+    ctl += ["let y = v(vtt)", 'echo "cal_vtt = $&y"']
+    for k in range(N_SUB):
+        ctl += [f"let y = (v(o{k}p) + v(o{k}n))/2", f'echo "cal_ocm_{k} = $&y"']
+    for n in names:
+        ctl.append(f"set low{n} = 0")
+    alters = mismatch_lines(env, seed)
+
+    def step(tag, code_expr):
+        out = []
+        for n in names:
+            out += [f"let x = {code_expr(n)}", f"alterparam c{n} = $&x"]
+        # reset rebuilds the devices from the netlist, so the offsets are applied again
+        out += ["reset"] + alters + [f"tran 1p {t_stop:.4e} 0 2p", "let vh = v(vdd)[0]/2"]
+        for n in names:
+            j = int(n.split("_")[1])
+            out += [f"meas tran qv{n} find v(q{n}) at={read_times()[j]:.4e}", f"let d = qv{n} gt vh",
+                    f"set d{tag}{n} = $&d", f'echo "{tag}_{n} = $&d"']
+        out += ["let tend = time[length(time)-1]", 'echo "tend = $&tend"', "destroy all"]
+        return out
+
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        ctl += step(f"b{bit}", lambda n, b=bit: f"$low{n} + {1 << b}")
+        for n in names:
+            ctl += [f"if $db{bit}{n} = 0", f"  let x = $low{n} + {1 << bit}", f"  set low{n} = $&x", "end"]
+    for n in names:
+        ctl += [f'echo "low_{n} = $low{n}"']
+    ctl += step("at", lambda n: f"$low{n}")
+    ctl += step("ab", lambda n: f"min($low{n} + 1, 127)")
+    ctl += [".endc", ".end"]
+    return lines + ctl, names, t_stop
+
+
+def toggle_codes(env, seed=1):
+    """Each sampler's toggle code at the offset-calibration pattern, and the pattern's levels."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], f"rx_toggle_s{seed}")
+    deck, names, t_stop = toggle_deck(env, seed, run_dir)
+    log = run_deck(run_dir, "toggle", "\n".join(deck) + "\n")
+    ends = [float(x) for x in re.findall(r"^tend\s*=\s*(\S+)", log, re.M)]
+    if len(ends) != TRIM_BITS + 2 or min(ends) < t_stop * (1 - 1e-6):
+        raise SimulationError(f"toggle-code run: {len(ends)} of {TRIM_BITS + 2} steps reached {t_stop:g} s")
+    fig = read_figures(log, [f"low_{n}" for n in names] + [f"at_{n}" for n in names]
+                       + [f"ab_{n}" for n in names] + [f"cal_pin_{w}" for w in WIRES] + ["cal_vtt"]
+                       + [f"cal_ocm_{k}" for k in range(N_SUB)])
+    codes = [toggle_code(int(fig[f"low_{n}"]), int(fig[f"at_{n}"]), int(fig[f"ab_{n}"])) for n in names]
+    vdd = float(env["SIGNOFF_VDD"])
+    cal = {"pin_cm_v": [fig[f"cal_pin_{w}"] - vdd / 2 for w in WIRES], "vtt_v": fig["cal_vtt"],
+           "mic_out_cm_v": [fig[f"cal_ocm_{k}"] for k in range(N_SUB)]}
+    return codes, cal
+
+
+# SAMPLER TRIM STEP AND SAMPLING INSTANT
+
+def sampler_deck(env, vcm, run_dir):
+    """One rx_sa at the MIC outputs' common mode, driven through 500 ohm: the toggle input at codes 32
+    and 96 by bisection on the decision (the sign of a - b 45 ps after the clock edge), then the
+    sampling instant as the input step time that splits a -5 to +5 mV step's decision."""
+    kit = write_kit(run_dir, ["INVx2_ASAP7_75t_R"])
+    lines = deck_head(env, "rx_sa trim step and sampling instant") + [
+        f".include {kit}", f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0",
+        "Vdd vdd 0 {vdd}", "Vckb ckb 0 pulse({vdd} 0 30p 15p 15p 235p 500p)",
+        f"Xck 0 vdd ckb clk INVx2_ASAP7_75t_R",
+        "Vp sp 0 pwl(0 {vcm+vid/2-step*0.005} {ts-5p} {vcm+vid/2-step*0.005} {ts+5p} {vcm+vid/2+step*0.005})",
+        "Vn sn 0 pwl(0 {vcm-vid/2+step*0.005} {ts-5p} {vcm-vid/2+step*0.005} {ts+5p} {vcm-vid/2-step*0.005})",
+        "Rp sp inp {500*rfac}", "Rn sn inn {500*rfac}"]
+    lines += code_bit_lines("x", "code")
+    lines.append("Xsa inp inn clk " + " ".join(f"t_x_{b}" for b in range(TRIM_BITS)) + " q qb vdd 0 rx_sa")
+    lines += ["Cw_q q 0 {cwire*cfac}", "Cw_qb qb 0 {cwire*cfac}"]
+    ctl = [".control", "set noaskquit", "save v(clk) v(xsa.a) v(xsa.b) v(vdd)"]
+
+    def trial():
+        return ["reset", "tran 0.25p 110p", "let vh = v(vdd)[0]/2", "let dab = v(xsa.a)-v(xsa.b)",
+                "meas tran tck when v(clk)=vh rise=1", "let tlate = tck+45p",
+                "meas tran dlate find dab at=tlate", "let qd = dlate lt 0", "let tckv = tck",
+                "set qv = $&qd", "set tcks = $&tckv", "destroy all"]
+
+    for code in (32, 96):
+        ctl += [f"alterparam code = {code}", "set lo = -0.2", "set hi = 0.2", "set n = 0",
+                "while $n lt 14", "let x = ($lo + $hi)/2", "set xv = $&x", "alterparam vid = $xv"]
+        ctl += trial()
+        ctl += ["if $qv gt 0", "set hi = $xv", "else", "set lo = $xv", "end",
+                "let n = $n + 1", "set n = $&n", "end", "let tg = ($lo + $hi)/2",
+                f'echo "toggle_{code} = $&tg"']
+    ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
+            "set lo = 10e-12", "set hi = 110e-12", "set n = 0", "while $n lt 10",
+            "let x = ($lo + $hi)/2", "set tv = $&x", "alterparam ts = $tv"]
+    ctl += trial()
+    ctl += ["if $qv gt 0", "set lo = $tv", "else", "set hi = $tv", "end", "let n = $n + 1",
+            "set n = $&n", "end", "let ta = ($lo + $hi)/2 - $tcks", 'echo "t_aperture = $&ta"',
+            ".endc", ".end"]
+    return lines + ctl
+
+
+def sampler_fit(env, vcm):
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_sa_fit")
+    deck = sampler_deck(env, vcm, run_dir)
+    log = run_deck(run_dir, "sa_fit", "\n".join(deck) + "\n")
+    fig = read_figures(log, ["toggle_32", "toggle_96", "t_aperture"])
+    step = trim_step(32, fig["toggle_32"], 96, fig["toggle_96"])
+    if step <= 0:
+        raise SimulationError(f"rx_sa trim step {step:.3g} V: a higher code must act as a positive input")
+    if not 0 < fig["t_aperture"] < 100e-12:
+        raise SimulationError(f"rx_sa sampling instant {fig['t_aperture']:.3g} s is outside the clock's first 100 ps")
+    return step, fig["t_aperture"]
+
+
+# FIT RUNS
+
+def sampler_runs(env, seed):
+    codes, cal = toggle_codes(env, seed)
+    step, t_aperture = sampler_fit(env, float(np.mean(cal["mic_out_cm_v"])))
+    return codes, cal, step, t_aperture
+
+
+def fit_runs(env, seed=1):
+    """The receive group's fits for the model at this corner and seed: the MIC fits beside the
+    sampler runs. One trim step serves every sampler, taken on one rx_sa at the MIC outputs' mean
+    common mode during offset calibration."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        mic_job = pool.submit(mic_fits, env, seed)
+        sampler_job = pool.submit(sampler_runs, env, seed)
+        mics = mic_job.result()
+        codes, cal, step, t_aperture = sampler_job.result()
+    return {"mic": mics, "toggle_code": codes, "trim_step_v": [step] * (N_SUB * N_PHASE),
+            "t_aperture_s": t_aperture, "offset_cal": cal, "seed": seed}
+
+
+# SWEEPS
+
+LOCKED = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
+          "tt": ("tt", 0.7, 25, 1.0, 1.0)}
+CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90),
+           "ff_0v665_100c": ("ff", 0.665, 100, 0.85, 0.90),
+           "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
+CROSSED_BENCHES = [("benches/rx_mic_ab.sp", "ab_tran_end_ps"), ("benches/rx_mic_avg.sp", "avg_tran_end_ps"),
+                   ("benches/rx_mic_mean.sp", "mean_tran_end_ps"), ("benches/rx_sa_trim.sp", "trim_trials"),
+                   ("benches/rx_rl.sp", "rl_min_db")]
+
+
+def corner_env_for(run_dir, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
+    """An env like signoff's at a corner the project chooses: the kit's model card, temperature and
+    corner parameters in a header, and a netlist that includes the receive cells."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    card = os.path.join(pdk, "asap7", "models", "ngspice", MODEL_CARD[process])
+    if not os.path.isfile(card):
+        raise SimulationError(f"missing model card {card}")
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    header = os.path.join(run_dir, "header.sp")
+    with open(header, "w") as f:
+        f.write(f".include {card}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
+                f".param rfac={rfac}\n.param cfac={cfac}\n.param cwire={cwire}\n")
+    netlist = os.path.join(run_dir, "cells.sp")
+    with open(netlist, "w") as f:
+        f.write("".join(f".include {os.path.join(ROOT, 'spice', c + '.sp')}\n" for c in RX_CELLS))
+    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
+            "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
+            "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
+
+
+def run_plain(env, bench, tag, last_figure):
+    """A bench deck as written (its own .control block) at the corner: its printed figures."""
+    with open(os.path.join(ROOT, bench)) as f:
+        lines = f.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = m.group(1)
+            if re.match(r"^spice/[^/]+\.sp$", inc):
+                continue
+            if inc.startswith("build/kitcells/"):
+                kit = sorted(set(re.findall(r"\b\w+_ASAP7_75t_R\b", "\n".join(lines))))
+                path = os.path.join(env["SIGNOFF_DIR"], tag, "kitcells.sp")
+                os.makedirs(os.path.dirname(path), exist_ok=True)
+                kitcells.write_cells(path, kit)
+                line = f".include {path}"
+            else:
+                line = f".include {os.path.join(ROOT, inc)}"
+        body.append(line)
+    deck = deck_head(env, os.path.basename(bench)) + body
+    log = run_deck(os.path.join(env["SIGNOFF_DIR"], tag), "bench", "\n".join(deck) + "\n")
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", log, re.M):
+        figures[name] = float(value)
+    if last_figure not in figures:
+        raise SimulationError(f"{bench} at {env['SIGNOFF_CORNER']} printed no {last_figure}")
+    return figures
+
+
+def env_named(out, name, spec, seed=1):
+    process, vdd, temp, rfac, cfac = spec
+    return corner_env_for(os.path.join(out, name), process, vdd, temp, rfac, cfac, seed=seed, name=name)
+
+
+def sweep_seeds(out, corners, seeds):
+    """Toggle codes of the twenty samplers at each corner and seed, as offsets at the sampler input."""
+    rows = []
+    for c in corners:
+        env = env_named(out, c, LOCKED[c])
+        first_codes, first_cal = toggle_codes(env, seeds[0])
+        step, _ = sampler_fit(env, float(np.mean(first_cal["mic_out_cm_v"])))
+        offsets = []
+        for s in seeds:
+            codes, cal = (first_codes, first_cal) if s == seeds[0] else toggle_codes(env, s)
+            off = [-(code - TRIM_MID) * step for code in codes]
+            offsets += off
+            rows.append({"corner": c, "seed": s, "toggle_code": codes, "offset_mv": [1e3 * x for x in off],
+                         "pin_cm_mv": [1e3 * x for x in cal["pin_cm_v"]], "vtt_v": cal["vtt_v"]})
+            print(f"{c} seed {s}: toggle codes {codes}, pin common mode "
+                  + " ".join(f"{1e3 * x:+.1f}" for x in cal["pin_cm_v"]) + " mV", flush=True)
+        fig = offset_figures(offsets, TRIM_MID * step, step)
+        rows.append({"corner": c, "summary": True, "trim_step_mv": 1e3 * step, **fig})
+        print(f"{c}: sigma {1e3 * fig['sigma_v']:.2f} mV at the sampler input, trim range "
+              f"{fig['range_sigma']:.2f} sigma, worst {fig['worst_sigma']:.2f} sigma, residual <= "
+              f"{1e3 * fig['residual_max_v']:.2f} mV", flush=True)
+    return rows
+
+
+def sweep_crossed(out, corners):
+    """The receive blocks' own benches at the crossed corners, WORKERS runs side by side."""
+    jobs = [(name, bench, last) for name in corners for bench, last in CROSSED_BENCHES]
+    envs = {name: env_named(out, name, CROSSED[name]) for name in corners}
+
+    def one(job):
+        name, bench, last = job
+        return name, run_plain(envs[name], bench, os.path.splitext(os.path.basename(bench))[0], last)
+    rows = {name: {} for name in corners}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name, figures in pool.map(one, jobs):
+            rows[name].update(figures)
+    for name in corners:
+        print(name, json.dumps(rows[name]), flush=True)
+    return rows
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.rx")
+    ap.add_argument("what", choices=["fit", "seeds", "crossed"])
+    ap.add_argument("--out", default="")
+    ap.add_argument("--corners", default="")
+    ap.add_argument("--seeds", default="1,2,3,4,5")
+    a = ap.parse_args(argv)
+    try:
+        if a.what == "fit":
+            rows = fit_runs(corner_env(), 1)
+            print(json.dumps(rows))
+            return 0
+        if not a.out:
+            raise SimulationError("--out is needed for a sweep")
+        os.makedirs(a.out, exist_ok=True)
+        if a.what == "seeds":
+            corners = a.corners.split(",") if a.corners else ["ss", "ff"]
+            rows = sweep_seeds(a.out, corners, [int(s) for s in a.seeds.split(",")])
+        else:
+            corners = a.corners.split(",") if a.corners else list(CROSSED)
+            rows = sweep_crossed(a.out, corners)
+    except (SimulationError, ValueError, OSError) as exc:
+        print(f"rx: FAILED: {exc}", file=sys.stderr)
+        return 1
+    with open(os.path.join(a.out, f"{a.what}.json"), "w") as f:
+        json.dump(rows, f, indent=1)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+import re
+import numpy as np
+import pytest
+
+from dahchord.benches import rx
+from dahchord.benches.ngspice import SimulationError
+
+
+# GAIN MATRIX
+
+def test_gain_matrix_recovers_known_gains_from_coupled_steps():
+    gains = np.array([[2.0, 0.0], [-2.0, 1.0], [0.0, -1.0]])       # pins x outputs
+    d_pin = np.array([[4e-3, 0.1e-3, 0.0], [0.1e-3, 4e-3, 0.2e-3], [0.0, 0.1e-3, 3e-3]])
+    d_out = d_pin @ gains
+    assert rx.gain_matrix(d_out, d_pin) == pytest.approx(gains, abs=1e-9)
+
+
+def test_gain_matrix_sign_follows_the_step():
+    d_pin = np.eye(2) * 4e-3
+    d_out = np.array([[-8e-3], [8e-3]])
+    g = rx.gain_matrix(d_out, d_pin)
+    assert g[0, 0] == pytest.approx(-2.0)
+    assert g[1, 0] == pytest.approx(2.0)
+
+
+def test_gain_matrix_rejects_dependent_or_missing_steps():
+    with pytest.raises(ValueError):
+        rx.gain_matrix(np.zeros((2, 1)), np.array([[1e-3, 1e-3], [1e-3, 1e-3]]))
+    with pytest.raises(ValueError):
+        rx.gain_matrix(np.zeros((2, 1)), np.eye(3))
+    with pytest.raises(ValueError):
+        rx.gain_matrix(np.array([[np.nan], [0.0]]), np.eye(2))
+
+
+def test_comparator_gain_along_the_unit_pattern():
+    gains = {"w0": 1.5, "w1": 1.1, "w2": -2.6}
+    assert rx.comparator_gain(gains, rx.UNIT_PATTERNS[2]) == pytest.approx((1.5 + 1.1) / 3 + 2.6 * 2 / 3)
+    ab = {"w0": 2.0, "w1": -2.0}
+    assert rx.comparator_gain(ab, rx.UNIT_PATTERNS[0]) == pytest.approx(2.0)
+
+
+def test_unit_patterns_give_one_volt_and_no_common_mode():
+    for weights, pattern in zip(rx.COMPARATORS, rx.UNIT_PATTERNS):
+        assert sum(weights.get(w, 0) * u for w, u in pattern.items()) == pytest.approx(1.0)
+        assert sum(pattern.values()) == pytest.approx(0.0)
+
+
+# POLE
+
+def test_pole_of_a_one_pole_response():
+    f = np.logspace(8, 11, 121)
+    h = 2.0 / (1 + 1j * f / 12e9)
+    assert rx.pole_frequency(f, h) == pytest.approx(12e9, rel=0.01)
+
+
+def test_pole_tells_two_poles_apart_in_either_order():
+    f = np.logspace(8, 11, 121)
+    low = rx.pole_frequency(f, 1 / (1 + 1j * f / 6e9))
+    high = rx.pole_frequency(f, 1 / (1 + 1j * f / 12e9))
+    assert low == pytest.approx(6e9, rel=0.01)
+    assert high == pytest.approx(2 * low, rel=0.02)
+
+
+def test_pole_fails_on_a_flat_or_garbled_response():
+    f = np.logspace(8, 11, 121)
+    with pytest.raises(ValueError):
+        rx.pole_frequency(f, np.ones_like(f))
+    with pytest.raises(ValueError):
+        rx.pole_frequency(f, np.full_like(f, np.nan))
+    with pytest.raises(ValueError):
+        rx.pole_frequency(f[:2], np.ones(2))
+
+
+# TOGGLE SEARCH
+
+def search(offset_codes):
+    """The deck's search run in Python on a sampler that decides 1 from code offset_codes up."""
+    low = 0
+    for bit in range(rx.TRIM_BITS - 1, -1, -1):
+        trial = low + (1 << bit)
+        low = rx.sar_update(low, bit, int(trial >= offset_codes))
+    q_low = int(low >= offset_codes)
+    q_above = int(min(low + 1, 127) >= offset_codes)
+    return rx.toggle_code(low, q_low, q_above)
+
+
+@pytest.mark.parametrize("toggle", [1, 37, 64, 65, 100, 127])
+def test_search_finds_the_lowest_code_that_decides_one(toggle):
+    assert search(toggle) == toggle
+
+
+def test_search_reports_saturation_at_both_ends():
+    assert search(0) == 0
+    assert search(128) == 128
+
+
+def test_toggle_code_rejects_inconsistent_decisions():
+    with pytest.raises(ValueError):
+        rx.toggle_code(40, 1, 1)
+    with pytest.raises(ValueError):
+        rx.toggle_code(40, 0, 0)
+    with pytest.raises(ValueError):
+        rx.toggle_code(127, 1, 1)
+
+
+# TRIM STEP AND OFFSETS
+
+def test_trim_step_sign_and_size():
+    # toggle input falls 2 mV a code: a higher code acts as a positive input
+    assert rx.trim_step(32, 64e-3, 96, -64e-3) == pytest.approx(2e-3)
+    assert rx.trim_step(96, -64e-3, 32, 64e-3) == pytest.approx(2e-3)
+    assert rx.trim_step(32, -64e-3, 96, 64e-3) == pytest.approx(-2e-3)
+    with pytest.raises(ValueError):
+        rx.trim_step(32, 0.0, 32, 0.0)
+
+
+def test_offset_figures_known_set():
+    offsets = np.array([20e-3, -20e-3, 20e-3, -20e-3])
+    fig = rx.offset_figures(offsets, 100e-3, 2e-3)
+    assert fig["sigma_v"] == pytest.approx(20e-3)
+    assert fig["range_sigma"] == pytest.approx(5.0)
+    assert fig["worst_sigma"] == pytest.approx(1.0)
+    assert fig["residual_max_v"] == pytest.approx(2e-3)
+
+
+def test_offset_figures_worst_in_either_order():
+    a = rx.offset_figures([1e-3, 30e-3], 0.1, 2e-3)
+    b = rx.offset_figures([30e-3, 1e-3], 0.1, 2e-3)
+    assert a["worst_sigma"] == pytest.approx(b["worst_sigma"])
+    assert a["worst_sigma"] > 1.3
+
+
+def test_offset_figures_fail_on_missing_data():
+    with pytest.raises(ValueError):
+        rx.offset_figures([1e-3], 0.1, 2e-3)
+    with pytest.raises(ValueError):
+        rx.offset_figures([1e-3, np.nan], 0.1, 2e-3)
+
+
+# STATES AND LOG FIGURES
+
+def test_state_values_sample_each_state_end():
+    n = 3
+    t = np.linspace(0, (n + 1) * rx.T_STATE_S, 4001)
+    col = np.floor(t / rx.T_STATE_S)                # state index as a staircase
+    vals = rx.state_values(t, [col], n)
+    assert vals[:, 0] == pytest.approx([1, 2, 3])
+
+
+def test_state_values_fail_on_a_short_run():
+    t = np.linspace(0, 2 * rx.T_STATE_S, 100)
+    with pytest.raises(SimulationError):
+        rx.state_values(t, [t], 3)
+
+
+def test_read_figures_wants_every_name_and_a_number():
+    log = "kin = 2.15\ncal_vtt = 3.5e-01\nbad = nan\n"
+    assert rx.read_figures(log, ["kin", "cal_vtt"]) == {"kin": 2.15, "cal_vtt": 0.35}
+    with pytest.raises(SimulationError):
+        rx.read_figures(log, ["missing"])
+    with pytest.raises(SimulationError):
+        rx.read_figures(log, ["bad"])
+    with pytest.raises(SimulationError):
+        rx.read_figures("x = abc\n", ["x"])
+
+
+def test_mic_source_states_cover_every_wire_both_signs():
+    states = rx.mic_states()
+    assert len(states) == len(rx.CM_STEPS_V) * len(rx.WIRES) * 2
+    lines, t_stop = rx.mic_source_lines()
+    assert t_stop == pytest.approx((len(states) + 1) * rx.T_STATE_S)
+    assert sum(1 for l in lines if l.startswith("V")) == len(rx.WIRES)
+
+
+# DECKS
+
+@pytest.fixture
+def rx_env(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".include {rx.ROOT}/spice/{c}.sp\n" for c in rx.RX_CELLS))
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_SEED": "1"}
+
+
+def test_mismatch_lines_draw_the_lane_offsets(rx_env):
+    from dahchord import mismatch
+    lines = rx.mismatch_lines(rx_env, 1)
+    sampler = [l for l in lines if l.startswith("alter @n.xs2_1.nip[delvtrand]=")]
+    assert len(sampler) == 1
+    assert float(sampler[0].split("=")[1]) == pytest.approx(mismatch.delvt(1, "xs2_1.nip"), rel=1e-5)
+    mic = [l for l in lines if l.startswith("alter @n.xrf.xm2.nmc[delvtrand]=")]
+    assert float(mic[0].split("=")[1]) == pytest.approx(mismatch.delvt(1, "xrf.xm2.nmc"), rel=1e-5)
+    for name in ("nlnp", "nlpn", "ntp", "ntn"):
+        assert any(l.startswith(f"alter @n.xs4_3.{name}[delvtrand]=") for l in lines)
+
+
+def test_toggle_deck_places_the_lane_samplers_at_the_calibration_pattern(rx_env, tmp_path, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    deck, names, t_stop = rx.toggle_deck(rx_env, 1, str(tmp_path / "toggle"))
+    text = "\n".join(deck)
+    assert len(names) == 20
+    assert "Xs4_3 o4p o4n p3 " in text
+    sources = [l for l in deck if re.match(r"^V\d ", l)]
+    assert len(sources) == 6 and all("vtt_reg dc {vdd/6}" in l for l in sources)
+    assert text.count("reset") == rx.TRIM_BITS + 2
+    assert t_stop > max(rx.read_times())
