@@ -38,7 +38,7 @@ HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx13_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 SUPPLIES = ["vtx", "vrx", "vck", "vtt"]
 PHASES = ["p0", "p90", "p180", "p270"]
-N_EYE_PHASES = 64
+N_EYE_PHASES = 128         # eye width resolution 1/128 UI
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
@@ -619,7 +619,7 @@ def choose_code(delays, shift):
     return best[1]
 
 
-def lane_codes(env, alter=(), integrations=INTEGRATION, usage=None):
+def lane_codes(env, alter=(), integrations=INTEGRATION, usage=None, jobs=3):
     """Codes for the lane at the corner of env: {"pu", "pd", "delay_code", "trims"[20]}.
 
     Driver codes sit at 32 and trims at 64. The delay code comes from the clock path's delay at
@@ -639,8 +639,8 @@ def lane_codes(env, alter=(), integrations=INTEGRATION, usage=None):
     def short_run():
         return run_lane(env, legs, probe, "timing", ic_lines, alter, integrations)
 
-    # the short run and the clock-path runs are independent: at most three decks at once
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the short run and the clock-path runs are independent
+    with ThreadPoolExecutor(max_workers=max(1, min(3, jobs))) as pool:
         f_short = pool.submit(short_run)
         ck = [pool.submit(clock_path_delay, env, c, u) for c, u in zip(DL_CODES, ck_use)]
         measured = [f.result() for f in ck]
@@ -741,7 +741,7 @@ def main(argv=None):
         print(f"lane: mismatch seed {MISMATCH_SEED} on {len(alter)} devices", file=sys.stderr)
         search = {}
         if a.delay_code is None:
-            codes = lane_codes(env, alter, integrations, search)
+            codes = lane_codes(env, alter, integrations, search, jobs)
         else:
             codes = {"pu": 32, "pd": 32, "delay_code": a.delay_code, "trims": [64] * 20}
         check_codes(codes)
