@@ -14,10 +14,10 @@ module cal #(
   input  logic        cmp_i,            // tx_cal comparator, asynchronous
   output logic [5:0]  cal_pu_o,
   output logic [5:0]  cal_pd_o,
-  output logic        cal_sel_o,        // 0 pull-up against Rref, 1 pull-down against the pull-up copy
+  output logic        cal_sel_o,        // 0 pull-up against Rref, 1 pull-down against pull-up copy
   output logic        cal_chop_o,
   output logic        cal_clk_o,
-  output logic [5:0]  pu_o,             // driver codes, moved one LSB at a time after the first search
+  output logic [5:0]  pu_o,             // driver codes, one LSB a step after the first search
   output logic [5:0]  pd_o,
   output logic        busy_o,
   output logic        done_o,           // pulse at the end of the start-up search

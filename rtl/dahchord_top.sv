@@ -46,7 +46,8 @@ module dahchord_top (
   localparam logic [191:0] ZeroDiff     = {16{6'b000000, 6'b111111}};
 
   // REGISTER FIELDS
-  logic        loopback, hold, step, relock, recal_now, recal_en, chk_enable, chk_prbs31, pattern_force;
+  logic        loopback, hold, step, relock, recal_now, recal_en;
+  logic        chk_enable, chk_prbs31, pattern_force;
   logic [2:0]  tx_source;
   logic        drv_override, code_override, leg_override;
   logic [5:0]  drv_pu, drv_pd, override_code, leg_a, leg_b, min_run;
@@ -112,7 +113,8 @@ module dahchord_top (
     .train_timeout_o  (train_timeout),
     .recal_interval_o (recal_interval),
     .recal_step_o     (recal_step),
-    .status_i         ({9'd0, train_busy, cal_busy, chk_locked, fail_state, fifo_error, no_lock, no_window,
+    .status_i         ({9'd0, train_busy, cal_busy, chk_locked, fail_state, fifo_error, no_lock,
+                        no_window,
                         |saturated, cal_pinned, seq_timeout, seq_failed, done_flags, state}),
     .codes_i          ({4'd0, slip, 2'd0, delay_code, 2'd0, tx_pd_o, 2'd0, tx_pu_o}),
     .saturated_i      (saturated),

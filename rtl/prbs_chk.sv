@@ -1,4 +1,4 @@
-// PRBS7 or PRBS31 word checker, seeded from received subchannel 0 bits, counting errors per sampler.
+// PRBS7 or PRBS31 word checker, seeded from received SC0 bits, counting errors per sampler.
 `timescale 1ps / 1ps
 
 module prbs_chk #(
@@ -13,7 +13,7 @@ module prbs_chk #(
   input  logic [1:0]               phase_base_i,   // sampler phase of UI 0 of the aligned word
   output logic                     locked_o,
   output logic [31:0]              words_o,
-  output logic [20*CountWidth-1:0] errors_o        // sampler i = 4k+j at [CountWidth*i +: CountWidth]
+  output logic [20*CountWidth-1:0] errors_o        // sampler i = 4k+j at [CountWidth*i +:]
 );
 
   typedef enum logic [1:0] {Idle, Seed, Check} state_e;
@@ -90,7 +90,8 @@ module prbs_chk #(
           history_q <= sequence_bits[50:16];
           words_o   <= words_o + 32'd1;
           for (int i = 0; i < 20; i++)
-            if (count_q[i] <= {CountWidth{1'b1}} - 4) count_q[i] <= count_q[i] + CountWidth'(increment[i]);
+            if (count_q[i] <= {CountWidth{1'b1}} - 4)
+              count_q[i] <= count_q[i] + CountWidth'(increment[i]);
         end
       endcase
     end

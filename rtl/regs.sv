@@ -20,7 +20,7 @@ module regs #(
   output logic                     recal_en_o,
   output logic                     chk_enable_o,
   output logic                     chk_prbs31_o,
-  output logic [2:0]               tx_source_o,       // 0 training word, 1 PRBS7, 2 PRBS31, 3 core, 4 zero-differential
+  output logic [2:0]               tx_source_o,       // 0..4: training, PRBS7, PRBS31, core, +1/3
   output logic                     pattern_force_o,
   output logic                     drv_override_o,
   output logic [5:0]               drv_pu_o,

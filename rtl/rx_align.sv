@@ -1,4 +1,4 @@
-// Word alignment: a slip of 0..15 UI over two received words, and a training-word match at every slip.
+// Word alignment: a slip of 0..15 UI over two received words, and a training-word match per slip.
 `timescale 1ps / 1ps
 
 module rx_align (

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module seq #(
-  parameter int unsigned BiasWords       = 16,     // 32 ns after RX supply-up; rx_bias settles in 16 ns at ss
+  parameter int unsigned BiasWords       = 16,     // 32 ns; rx_bias settles in 16 ns at ss
   parameter int unsigned RxResetWords    = 8,      // 32 p0 periods after ck_div leaves reset
   parameter int unsigned FifoWords       = 3,
   parameter int unsigned StepTimeout     = 4096,
@@ -195,7 +195,7 @@ module seq #(
   end
 
   // TRANSMIT PATTERN
-  // A held end keeps the pattern of the step it has finished, so the far end can finish the same step.
+  // A held end keeps the pattern of the step it has finished, so the far end can finish that step.
   always_comb begin
     if (state_q == Mission)                                               tx_pattern_o = 2'd2;
     else if (state_q == Train || (state_q == Hold && pending_q == Recentre)) tx_pattern_o = 2'd1;

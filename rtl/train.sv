@@ -1,11 +1,11 @@
-// Receiver training: sampler offsets at the zero-differential pattern, then the delay sweep with word lock.
+// Receiver training: sampler offsets at the zero-differential pattern, then the delay sweep.
 `timescale 1ps / 1ps
 
 module train #(
-  parameter int unsigned OffsetStartWords  = 32,    // first trial: the far end's pattern is still in flight
+  parameter int unsigned OffsetStartWords  = 32,    // first trial: far end's pattern in flight
   parameter int unsigned OffsetSettleWords = 8,
   parameter int unsigned OffsetCountWords  = 16,
-  parameter int unsigned SweepStartWords   = 32,    // first code: the far end's pattern is still in flight
+  parameter int unsigned SweepStartWords   = 32,    // first code: far end's pattern in flight
   parameter int unsigned SweepSettleWords  = 8,
   parameter int unsigned SweepCheckWords   = 4
 ) (
@@ -20,14 +20,14 @@ module train #(
   input  logic         match_valid_i,
   input  logic [15:0]  match_i,
   input  logic [5:0]   min_run_i,         // narrowest end-touching run that is accepted
-  input  logic         code_override_i,   // sweep only override_code_i and take the first slip that passes
+  input  logic         code_override_i,   // sweep override_code_i alone, take its first slip
   input  logic [5:0]   override_code_i,
   output logic [139:0] trim_o,            // sampler i at [7i +: 7]
   output logic [5:0]   delay_code_o,
   output logic [3:0]   slip_o,
   output logic         busy_o,
-  output logic         done_o,            // pulse: offset, re-centre or sweep finished without a flag
-  output logic         failed_o,          // pulse: offset or re-centre saturated, or a sweep found nothing
+  output logic         done_o,            // pulse: offset, re-centre or sweep ended without a flag
+  output logic         failed_o,          // pulse: a trim saturated, or a sweep found nothing
   output logic [19:0]  saturated_o,       // samplers whose decision is the same at trims 0 and 127
   output logic         no_window_o,       // last sweep: word lock somewhere, but no run wide enough
   output logic         no_lock_o,         // last sweep: no slip matched at any code
@@ -95,8 +95,10 @@ module train #(
     assign majority[i] = (ones_q[i] > 7'(Half));
 
     // The final trim is whichever end of the last interval came nearer to half ones.
-    assign distance_lo[i] = (ones_lo_q[i] > 7'(Half)) ? ones_lo_q[i] - 7'(Half) : 7'(Half) - ones_lo_q[i];
-    assign distance_hi[i] = (ones_hi_q[i] > 7'(Half)) ? ones_hi_q[i] - 7'(Half) : 7'(Half) - ones_hi_q[i];
+    assign distance_lo[i] = (ones_lo_q[i] > 7'(Half)) ? ones_lo_q[i] - 7'(Half)
+                                                      : 7'(Half) - ones_lo_q[i];
+    assign distance_hi[i] = (ones_hi_q[i] > 7'(Half)) ? ones_hi_q[i] - 7'(Half)
+                                                      : 7'(Half) - ones_hi_q[i];
     assign toggle[i]      = (distance_lo[i] <= distance_hi[i]) ? lo_q[i] : hi_q[i];
 
     assign trim_o[7 * i +: 7] = offset_trial ? trial[i] : trim_q[i];
@@ -211,7 +213,8 @@ module train #(
           // OFFSET CALIBRATION
           OffsetSettle: if (raw_valid_i) begin
             words_q <= words_q + 8'd1;
-            if (words_q == ((step_q == AtZero) ? 8'(OffsetStartWords - 1) : 8'(OffsetSettleWords - 1))) begin
+            if (words_q == ((step_q == AtZero) ? 8'(OffsetStartWords - 1)
+                                               : 8'(OffsetSettleWords - 1))) begin
               words_q <= '0;
               for (int i = 0; i < 20; i++) ones_q[i] <= '0;
               state_q <= OffsetCount;
@@ -270,14 +273,16 @@ module train #(
             end else begin
               done_o <= 1'b1;
               for (int i = 0; i < 20; i++)
-                trim_q[i] <= recentre_q ? 7'((8'(trim_q[i]) + 8'(toggle[i]) + 8'd1) >> 1) : toggle[i];
+                trim_q[i] <= recentre_q ? 7'((8'(trim_q[i]) + 8'(toggle[i]) + 8'd1) >> 1)
+                                        : toggle[i];
             end
           end
 
           // DELAY SWEEP WITH WORD LOCK AT EVERY CODE
           SweepSettle: if (match_valid_i) begin
             words_q <= words_q + 8'd1;
-            if (words_q == ((code_q == first_code) ? 8'(SweepStartWords - 1) : 8'(SweepSettleWords - 1))) begin
+            if (words_q == ((code_q == first_code) ? 8'(SweepStartWords - 1)
+                                                   : 8'(SweepSettleWords - 1))) begin
               words_q <= '0;
               pass_q  <= '1;
               state_q <= SweepCheck;
@@ -306,9 +311,11 @@ module train #(
               end
             end
             if (code_override_i && first_pass_valid) begin
-              slip_o  <= first_pass_slip;
-              done_o  <= 1'b1;
-              state_q <= Idle;
+              slip_o      <= first_pass_slip;
+              done_o      <= 1'b1;
+              no_window_o <= 1'b0;
+              no_lock_o   <= 1'b0;
+              state_q     <= Idle;
             end else if (code_q == last_code) begin
               state_q <= SweepDecide;
             end else begin
@@ -322,11 +329,16 @@ module train #(
               delay_code_o <= interior_start_q + 6'((interior_length_q - 7'd1) >> 1);
               slip_o       <= interior_slip_q;
               done_o       <= 1'b1;
+              no_window_o  <= 1'b0;
+              no_lock_o    <= 1'b0;
               state_q      <= Idle;
-            end else if (!code_override_i && end_length_q != '0 && end_length_q >= 7'(min_run_i)) begin
+            end else if (!code_override_i && end_length_q != '0
+                         && end_length_q >= 7'(min_run_i)) begin
               delay_code_o <= end_start_q + 6'((end_length_q - 7'd1) >> 1);
               slip_o       <= end_slip_q;
               done_o       <= 1'b1;
+              no_window_o  <= 1'b0;
+              no_lock_o    <= 1'b0;
               state_q      <= Idle;
             end else begin
               // Nothing usable: flag the cause and sweep again until the sequencer times out, since
@@ -354,6 +366,7 @@ module train #(
   assign trace_code_o  = code_q;
   assign trace_pass_o  = pass_q;
 
-  assign offset_trial = (state_q == OffsetSettle) || (state_q == OffsetCount) || (state_q == OffsetStep);
+  assign offset_trial = (state_q == OffsetSettle) || (state_q == OffsetCount)
+                     || (state_q == OffsetStep);
 
 endmodule

@@ -47,8 +47,8 @@ module tx_gear (
   end
   assign rst_ck0_n = rst_sync_q[1];
 
-  // Clock crossing: word_q is taken into the ck0 domain two ck0 cycles after a synchronised change of
-  // toggle_q, half a word after it was written and half a word before it changes again.
+  // Clock crossing: word_q is taken into the ck0 domain two ck0 cycles after a synchronised
+  // change of toggle_q, half a word after it was written and half a word before it changes again.
   always_ff @(posedge ck0_i or negedge rst_ck0_n) begin
     if (!rst_ck0_n) toggle_sync_q <= 3'b000;
     else            toggle_sync_q <= {toggle_sync_q[1:0], toggle_q};

@@ -1,4 +1,4 @@
-// One die of the logic bench: dahchord_top with its RX phases gated by ck_div and behavioural samplers.
+// One die of the logic bench: dahchord_top, RX phases gated by ck_div, behavioural samplers.
 `timescale 1ps / 1ps
 
 module tb_die #(
@@ -26,7 +26,7 @@ module tb_die #(
   // OBSERVED FROM COCOTB
   logic [255:0] tx_history = '0;
   logic [255:0] tx_ui_wire;
-  logic [255:0] tx_ui = '0;           // last word's 16 UI: leg A of the 8 drivers at [16u +: 8], B at [16u+8 +: 8]
+  logic [255:0] tx_ui = '0;           // last word's 16 UI: legs A at [16u +: 8], B at [16u+8 +: 8]
   logic [31:0]  reg_rdata;
   logic [79:0]  rx_word;
   logic         rx_valid;

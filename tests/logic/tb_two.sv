@@ -1,4 +1,4 @@
-// Logic bench top with two dies, each transmitter sent through the model to the other die's receiver.
+// Logic bench top with two dies, each transmitter sent through the model to the other receiver.
 `timescale 1ps / 1ps
 
 module tb_two;
