@@ -1,15 +1,4 @@
 rx_front bench: the six receive wires through pads and rx_front, PRBS7 codewords at 8 GBd
-* Each wire wK: a 50 ohm source (20 ps edges, levels of the codeword at 100 mV outer level at the
-* pins, sources scaled by kin) into the far-end pad and rx_front (rx_term, the five MICs, rx_bias).
-* Subchannel k carries PRBS7 shifted by k UI (dahchord.codebook.subchannel_bits, seed 0x7F); UI u spans
-* 57.5p + u*125p; UIs 2..128 (127 UI, 32 distinct codewords) are checked at mid-UI:
-* sign(oKp - oKn) must equal s_k (bit 1 <-> positive). Each MIC output carries the gate load of four
-* rx_sa input devices (8 nmos_slvt fins, ~0.45 fF each: 1.8 fF; the 20 samplers are left out to keep
-* the run short: benches/rx_mic_*.sp load each MIC with four real rx_sa).
-* Figures: front_errors (count of wrong signs), front_sc<k>_min_mv (smallest |oKp - oKn| at mid-UI, the
-* eye opening at the sampler without channel loss), front_power_uw (rx_front from vdd), front_tran_end_ps.
-* Bit table: the deck's .control rebuilds s_k from the pins (SC0 w0-w1 ... SC4 mean-mean), so the
-* check is against the code's own comparator equations.
 .include spice/pad.sp
 .include spice/rx_term.sp
 .include spice/rx_bias.sp
@@ -17,6 +6,9 @@ rx_front bench: the six receive wires through pads and rx_front, PRBS7 codewords
 .include spice/rx_mic_avg.sp
 .include spice/rx_mic_mean.sp
 .include spice/hier/rx_front.sp
+
+* Subchannel k carries PRBS7 shifted by k UI; UIs 2..128 are checked at mid-UI against the
+* comparator equations applied to the pins.
 
 .param kin = {(50 + 50*rfac)/(50*rfac)}
 .param vo = 0.1

@@ -1,15 +1,4 @@
 rx_rl bench: input impedance and return loss of the six receive wires, DC to 4 GHz
-* Each receive wire wK ends in its far-end pad (200 fF*cfac) and rx_front: rx_term (50 ohm*rfac to vtt)
-* and the gates of the MICs it feeds, with the MICs biased by rx_front's rx_bias. Every wire is fed
-* through 50 ohm from a source at vtt; one ac run a wire drives that wire's source alone (ac 1 V), the
-* others stay at vtt through their 50 ohm. Zin = v(wK)/i, i = (v(sK) - v(wK))/50 ohm;
-* return loss RL = -20 log10 |(Zin - 50)/(Zin + 50)| against the 50 ohm line.
-* Prints rl_wK_min_db (worst over 1 MHz..4 GHz, 81 points) and rl_min_db (worst wire), and the
-* capacitance a wire sees beyond its pad at 1 GHz (the MIC gates): cin_wK_ff,
-* cin_max_ff (budget 50 fF at ss).
-* Writes rx_rl.txt in the run folder (wrdata, one scale column, vector names on the first line):
-*   13 columns: frequency (Hz), then for K = 0..5 Re(Zin_K) (ohm) and Im(Zin_K) (ohm)
-*   (names: frequency fz0 fi0 fz1 fi1 ... fz5 fi5), 81 rows, 1 MHz to 4 GHz.
 .include spice/pad.sp
 .include spice/rx_term.sp
 .include spice/rx_bias.sp
@@ -17,6 +6,9 @@ rx_rl bench: input impedance and return loss of the six receive wires, DC to 4 G
 .include spice/rx_mic_avg.sp
 .include spice/rx_mic_mean.sp
 .include spice/hier/rx_front.sp
+
+* rx_rl.txt (wrdata, one scale column, names on the first line): frequency, then Re and Im of
+* each wire's input impedance (fz0 fi0 .. fz5 fi5), 81 points from 1 MHz to 4 GHz.
 
 Vdd vdd 0 {vdd}
 * vtt regulator behind its output resistance, with the on-die decoupling

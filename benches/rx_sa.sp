@@ -1,21 +1,9 @@
-rx_sa: clock-to-q at 1, 10 and 100 mV, power, clock-pin load, kickback (design review R5)
-* One rx_sa at 2 GHz, trim code 64 (zero). The input changes sign every cycle, so q toggles on
-* each decision and the latch always starts from the opposite decision (the worst case for any
-* memory): cycles of -10, +1, -1, +1, -10, +10, -10, +100, -100, +100 mV differential.
-* tcq is clk (50 %) rising to q (50 %), both edges of q; each figure is the slower edge:
-*   tcq_1mv_ps, tcq_10mv_ps, tcq_100mv_ps.
-* sequence_ok: every decision of the sequence right and every tcq below 300 ps. The +-1 mV
-*   decisions over the input common mode are benches/rx_sa_cm.sp.
-* power_uw: rx_sa's own supply, averaged over the nine toggling cycles at 2 GHz (the clock pin
-*   is charged by the clock path and counted there: clk_cap_ff is the charge a rising clock edge
-*   draws into the pin, over vdd).
-* kick_dm_mv / kick_cm_mv: the largest differential / common-mode step that the sampler's kickback
-*   puts on its inputs through the 500 ohm source (a MIC output), 1 .. 4.4 ns.
-* Sources: clock from a kit BUFx4 (15 ps edges into it) that also drives the clock pins of four
-* more samplers (gate loads of 6+6 fins each); inputs from PWL sources with 20 ps edges through
-* 500 ohm; q and qb each loaded by a 4+4 fin inverter gate (about the 0.56 fF of a DFFHQNx1 D pin).
+rx_sa: clock-to-q at 1, 10 and 100 mV, power, clock-pin load, kickback
 .include spice/rx_sa.sp
 .include build/kitcells/bench.sp
+
+* The input changes sign every cycle, so each decision starts from the opposite one: -10, +1, -1,
+* +1, -10, +10, -10, +100, -100, +100 mV. tcq is clk 50 % to q 50 %, the slower edge.
 
 .param vcm=0.45
 Vdd vdd 0 {vdd}

@@ -1,15 +1,9 @@
-rx_sa_aperture: sampling instant and aperture of rx_sa (design review R5)
-* The differential input steps from -a to +b at time ts (10 ps edge); the sampler weighs the input
-* over its aperture, so q = 1 while b*(1-F(ts)) > a*F(ts), F being the share of the sampling weight
-* before ts. The step time at which the decision flips is found by bisection (0.25 ps) for
-* (a, b) = (9, 1), (5, 5) and (1, 9) mV, the points F = 0.1, 0.5 and 0.9.
-* Figures: sample_delay_ps (F = 0.5 point after clk crosses vdd/2 rising), aperture_ps (F = 0.1 to
-* F = 0.9, 10 ps input edge included), each trial one clock edge from a settled precharge; trim
-* code 64, input common mode 0.45 V.
-* Sources: clock from a kit INVx2 (15 ps edges into it), inputs from PWL sources through 500 ohm,
-* code bits tied to vdd or vss, q and qb each loaded by a 4+4 fin inverter gate.
+rx_sa_aperture: sampling instant and aperture of rx_sa
 .include spice/rx_sa.sp
 .include build/kitcells/bench.sp
+
+* The decision flips where b*(1 - F(ts)) = a*F(ts), F being the share of the sampling weight
+* before the step time ts: (a, b) = (9, 1), (5, 5), (1, 9) mV give F = 0.1, 0.5, 0.9.
 
 .param vcm=0.45 amv=5 bmv=5 ts=60p
 Vdd vdd 0 {vdd}

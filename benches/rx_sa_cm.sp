@@ -1,11 +1,4 @@
-rx_sa_cm: +-1 mV decisions over the input common mode (design review R5)
-* One rx_sa at 2 GHz, trim code 64 (zero), the input sequence of benches/rx_sa.sp cut to its first
-* four cycles: -10, +1, -1, +1 mV, so each 1 mV decision starts from the opposite decision.
-* decide_1mv_ok: the three 1 mV decisions are right at every input common mode from 0.35 to 0.60 V
-*   in 50 mV steps (the range required at tt);
-* cm_ok_min_mv / cm_ok_max_mv: the ends of the widest run of the grid 0.25..0.65 V (50 mV steps)
-*   about 0.45 V where they are all right (a grid end is printed when it still decides right).
-* Sources and loads as in benches/rx_sa.sp.
+rx_sa_cm: +-1 mV decisions over the input common mode
 .include spice/rx_sa.sp
 .include build/kitcells/bench.sp
 

@@ -206,3 +206,26 @@ def test_toggle_deck_places_the_lane_samplers_at_the_calibration_pattern(rx_env,
     assert len(sources) == 6 and all("vtt_reg dc {vdd/6}" in l for l in sources)
     assert text.count("reset") == rx.TRIM_BITS + 2
     assert t_stop > max(rx.read_times())
+
+
+def test_corner_env_for_writes_the_chosen_corner(tmp_path, monkeypatch):
+    pdk = tmp_path / "pdk"
+    card = pdk / "asap7" / "models" / "ngspice"
+    card.mkdir(parents=True)
+    (card / "7nm_SS.pm").write_text("* card\n")
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    env = rx.corner_env_for(tmp_path / "ss_0c", "ss", 0.665, 0, 1.15, 1.10, name="ss_0c")
+    header = open(env["SIGNOFF_HEADER"]).read()
+    assert ".temp 0\n" in header and ".param rfac=1.15\n" in header and ".param cfac=1.1\n" in header
+    assert env["SIGNOFF_VDD"] == "0.665" and env["SIGNOFF_CORNER"] == "ss_0c"
+    cells = open(env["SIGNOFF_NETLIST"]).read()
+    assert all(f"spice/{c}.sp" in cells for c in rx.RX_CELLS)
+
+
+def test_corner_env_for_fails_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimulationError):
+        rx.corner_env_for(tmp_path / "x", "ss", 0.665, 0, 1.15, 1.10)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SimulationError):
+        rx.corner_env_for(tmp_path / "x", "ss", 0.665, 0, 1.15, 1.10)
