@@ -244,3 +244,9 @@ def test_check_temperature():
         tx.check_temperature("no analysis here", 0.0)
     with pytest.raises(SimulationError):
         tx.check_temperature(log + "Doing analysis at TEMP = 100.000000 and TNOM = 27.0\n", 0.0)
+
+
+def test_background_steps_one_lsb_pull_up_first():
+    assert tx.background_steps(39, 39, 41, 41) == [(40, 39), (41, 39), (41, 40), (41, 41)]
+    assert tx.background_steps(41, 40, 39, 41) == [(40, 40), (39, 40), (39, 41)]
+    assert tx.background_steps(20, 20, 20, 20) == []

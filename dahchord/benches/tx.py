@@ -500,6 +500,19 @@ def command_rref150(env, args):
                    "rref150_pu_chop0_code": cal["pu_chop"][0], "rref150_pu_chop1_code": cal["pu_chop"][1]})
 
 
+def background_steps(pu, pd, pu_target, pd_target):
+    """The driver codes after each background step of one LSB from (pu, pd) to the targets, the
+    pull-up code first."""
+    path = []
+    while (pu, pd) != (pu_target, pd_target):
+        if pu != pu_target:
+            pu += 1 if pu_target > pu else -1
+        else:
+            pd += 1 if pd_target > pd else -1
+        path.append((pu, pd))
+    return path
+
+
 def command_drift(env, args):
     """Calibration at args.cold_c, the impedance at those codes there and at the corner's own
     temperature, then the background steps of one LSB, pu before pd, toward the codes calibrated at
@@ -508,7 +521,6 @@ def command_drift(env, args):
     at_cold = rows_at_codes(env, cold["pu"], cold["pd"], folder="tx_drift_cold", temp_c=args.cold_c)
     before = rows_at_codes(env, cold["pu"], cold["pd"], folder="tx_drift_before")
     cal = calibrate(env, seed=args.seed, folder="tx_cal_hot")
-    pu, pd, steps = cold["pu"], cold["pd"], 0
     figures = {"drift_cold_pu_code": cold["pu"], "drift_cold_pd_code": cold["pd"],
                "drift_cold_flag": cold["flag"],
                "drift_z_min_cold_ohm": at_cold["drv_z_min_ohm"],
@@ -516,15 +528,13 @@ def command_drift(env, args):
                "drift_z_min_before_ohm": before["drv_z_min_ohm"],
                "drift_z_max_before_ohm": before["drv_z_max_ohm"],
                "drift_hot_flag": cal["flag"]}
-    while (pu, pd) != (cal["pu"], cal["pd"]):
-        if pu != cal["pu"]:
-            pu += 1 if cal["pu"] > pu else -1
-        else:
-            pd += 1 if cal["pd"] > pd else -1
-        steps += 1
+    path = background_steps(cold["pu"], cold["pd"], cal["pu"], cal["pd"])
+    for steps, (pu, pd) in enumerate(path, start=1):
         step = rows_at_codes(env, pu, pd, folder=f"tx_drift_step{steps}")
         figures[f"drift_step{steps}_z_max_ohm"] = step["drv_z_max_ohm"]
         figures[f"drift_step{steps}_z_min_ohm"] = step["drv_z_min_ohm"]
+    pu, pd = path[-1] if path else (cold["pu"], cold["pd"])
+    steps = len(path)
     after = rows_at_codes(env, pu, pd, folder="tx_drift_after")
     figures.update({"drift_pu_code": pu, "drift_pd_code": pd, "drift_steps": steps,
                     "drift_z_min_after_ohm": after["drv_z_min_ohm"],
