@@ -229,3 +229,15 @@ def test_corner_env_for_fails_without_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SimulationError):
         rx.corner_env_for(tmp_path / "x", "ss", 0.665, 0, 1.15, 1.10)
+
+
+def test_crossed_misses_flag_each_limit_both_ways():
+    good = {"avg_class_0_gain_db": 3.8, "ab_ocm_dev_max_mv": 21.0, "trim_step_max_mv": 2.4,
+            "trim_range_pos_mv": 104.0, "trim_range_neg_mv": 104.0, "rl_min_db": 15.3, "sequence_ok": 1.0}
+    assert rx.crossed_misses({"ss_0c": good}) == []
+    bad = dict(good, avg_class_0_gain_db=3.4, ab_ocm_dev_max_mv=30.7, trim_step_max_mv=2.6,
+               trim_range_neg_mv=99.0, rl_min_db=13.9, sequence_ok=0.0)
+    misses = rx.crossed_misses({"ff_100c": bad})
+    assert len(misses) == 6
+    assert all(m.startswith("ff_100c ") for m in misses)
+    assert rx.crossed_misses({"x": {"trim_step_max_mv": float("nan")}}) == ["x trim_step_max_mv nan"]

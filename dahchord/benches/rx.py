@@ -500,7 +500,36 @@ CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 
            "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
 CROSSED_BENCHES = [("benches/rx_mic_ab.sp", "ab_tran_end_ps"), ("benches/rx_mic_avg.sp", "avg_tran_end_ps"),
                    ("benches/rx_mic_mean.sp", "mean_tran_end_ps"), ("benches/rx_sa_trim.sp", "trim_trials"),
-                   ("benches/rx_rl.sp", "rl_min_db")]
+                   ("benches/rx_rl.sp", "rl_min_db"), ("benches/rx_sa.sp", "sequence_ok"),
+                   ("benches/rx_sa_cm.sp", "decide_1mv_ok")]
+
+
+GAIN_MIN_DB = 20 * np.log10(1.5)
+CROSSED_LIMITS = [                      # (figure pattern, least, most)
+    (r"^(ab|avg|mean)_(gain|gain_cmlo|gain_cmhi|gain_scan_min|class_m2_gain|class_0_gain|class_p2_gain)_db$",
+     GAIN_MIN_DB, None),
+    (r"^(ab|avg|mean)_ocm_dev_max_mv$", None, 30.0),
+    (r"^(ab|avg|mean)_tran_decide_ok$", 1, None),
+    (r"^trim_step_max_mv$", None, 2.5),
+    (r"^trim_range_(pos|neg)_mv$", 100.0, None),
+    (r"^trim_monotonic_ok$", 1, None),
+    (r"^trim_search_fail$", None, 0),
+    (r"^rl_min_db$", 14.0, None),
+    (r"^(sequence_ok|decide_1mv_ok)$", 1, None),
+]
+
+
+def crossed_misses(rows):
+    """Figures of the crossed-corner sweep outside their limits, as 'corner figure value' lines."""
+    misses = []
+    for corner, figures in rows.items():
+        for pattern, least, most in CROSSED_LIMITS:
+            hits = {k: v for k, v in figures.items() if re.match(pattern, k)}
+            for name, value in hits.items():
+                if not np.isfinite(value) or (least is not None and value < least) or \
+                        (most is not None and value > most):
+                    misses.append(f"{corner} {name} {value:g}")
+    return misses
 
 
 def corner_env_for(run_dir, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
@@ -585,9 +614,12 @@ def sweep_seeds(out, corners, seeds):
     return rows
 
 
-def sweep_crossed(out, corners):
+def sweep_crossed(out, corners, benches=None):
     """The receive blocks' own benches at the crossed corners, WORKERS runs side by side."""
-    jobs = [(name, bench, last) for name in corners for bench, last in CROSSED_BENCHES]
+    chosen = [(b, last) for b, last in CROSSED_BENCHES if not benches or os.path.basename(b)[:-3] in benches]
+    if not chosen:
+        raise SimulationError(f"no receive bench among {benches}")
+    jobs = [(name, bench, last) for name in corners for bench, last in chosen]
     envs = {name: env_named(out, name, CROSSED[name]) for name in corners}
 
     def one(job):
@@ -608,6 +640,7 @@ def main(argv=None):
     ap.add_argument("--out", default="")
     ap.add_argument("--corners", default="")
     ap.add_argument("--seeds", default="1,2,3,4,5")
+    ap.add_argument("--benches", default="", help="crossed: these benches only (e.g. rx_sa,rx_sa_cm)")
     a = ap.parse_args(argv)
     try:
         if a.what == "fit":
@@ -620,15 +653,19 @@ def main(argv=None):
         if a.what == "seeds":
             corners = a.corners.split(",") if a.corners else ["ss", "ff"]
             rows = sweep_seeds(a.out, corners, [int(s) for s in a.seeds.split(",")])
+            ok = True
         else:
             corners = a.corners.split(",") if a.corners else list(CROSSED)
-            rows = sweep_crossed(a.out, corners)
+            rows = sweep_crossed(a.out, corners, a.benches.split(",") if a.benches else None)
+            for line in crossed_misses(rows):
+                print(f"MISSED {line}")
+            ok = not crossed_misses(rows)
     except (SimulationError, ValueError, OSError) as exc:
         print(f"rx: FAILED: {exc}", file=sys.stderr)
         return 1
     with open(os.path.join(a.out, f"{a.what}.json"), "w") as f:
         json.dump(rows, f, indent=1)
-    return 0
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
