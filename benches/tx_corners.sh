@@ -2,25 +2,30 @@
 # Crossed corners of the transmit blocks' shortest benches, one signoff sim run a point.
 set -euo pipefail
 
-benches="tx_mux4 tx_sst tx_sst_z tx_cal_search"
+all="tx_mux4 tx_sst tx_sst_z tx_cal_search"
+with_r="tx_sst tx_sst_z tx_cal_search"
+
+# signoff refuses an rfac on a deck without resistors, so the mux takes the cfac of an RC point alone.
 points=(
-  "ss_0c       --corner ss --at temp=0"
-  "ff_100c     --corner ff --at temp=100"
-  "ff_lowv     --corner ff --at vdd=0.665 --at temp=100"
-  "ss_rc_low   --corner ss --at rfac=0.85 --at cfac=0.90"
-  "ff_rc_high  --corner ff --at rfac=1.15 --at cfac=1.10"
+  "ss_0c       $all      --corner ss --at temp=0"
+  "ff_100c     $all      --corner ff --at temp=100"
+  "ff_lowv     $all      --corner ff --at vdd=0.665 --at temp=100"
+  "ss_rc_low   $with_r   --corner ss --at rfac=0.85 --at cfac=0.90"
+  "ss_c_low    tx_mux4   --corner ss --at cfac=0.90"
+  "ff_rc_high  $with_r   --corner ff --at rfac=1.15 --at cfac=1.10"
+  "ff_c_high   tx_mux4   --corner ff --at cfac=1.10"
 )
 
 mkdir -p build/signoff/tx_corners
 status=0
 for point in "${points[@]}"; do
-  read -r name args <<< "$point"
+  read -r -a words <<< "$point"
+  name=${words[0]}
   out="build/signoff/tx_corners/$name"
-  # shellcheck disable=SC2086
-  if ! signoff sim signoff/lane.toml $benches $args -j 2 --out "$out" > "$out.log" 2>&1; then
+  if ! signoff sim signoff/lane.toml "${words[@]:1}" -j 2 --out "$out" > "$out.log" 2>&1; then
     echo "$name: FAILED (see $out.log)"
     status=1
   fi
-  grep -h "^tx_" "$out.log" | sed "s/^/$name: /"
+  grep -h "^tx_" "$out.log" | sed "s/^/$name: /" || true
 done
 exit $status
