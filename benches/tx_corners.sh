@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Crossed corners of the transmit blocks' shortest benches, one signoff sim run a point.
 set -euo pipefail
 
 all="tx_mux4 tx_sst tx_sst_z tx_cal_search"
