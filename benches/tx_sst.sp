@@ -14,6 +14,8 @@ Va as 0 pwl(0 0 940p 0 960p {vdd} 1690p {vdd} 1710p 0 2440p 0 2460p {vdd} 3190p 
 Vb bs 0 pwl(0 0 940p 0 960p {vdd} 1690p {vdd} 1710p 0 3190p 0 3210p {vdd} 3940p {vdd} 3960p 0 4690p 0 4710p {vdd} 4815p {vdd} 4835p 0 5565p 0 5585p {vdd} 5690p {vdd} 5710p 0 5815p 0 5835p {vdd} 5940p {vdd} 5960p 0 6065p 0 6085p {vdd} 6190p {vdd} 6210p 0 6315p 0 6335p {vdd} 6440p {vdd} 6460p 0)
 Rsa as a 100
 Rsb bs b 100
+Cw_a a 0 {cwire*cfac}
+Cw_b b 0 {cwire*cfac}
 
 * DRIVER AT CODE 32, PAD AND LINE
 Xdut a b vss vss vss vss vss vdd vss vss vss vss vss vdd pad vdrv vss tx_sst
