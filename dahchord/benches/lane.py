@@ -30,8 +30,10 @@ T_Q_READ_S = 350e-12        # sampler output read after its clock's rising edge
 MISMATCH_SEED = 1
 R_VTT_OHM = 0.5             # vtt regulator output, bump and plane, scaled by rfac
 C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled by cfac
-# (method, largest step, trtol); a run that stops on 'timestep too small' is run again with the next
-INTEGRATION = (("gear", 2e-12, 7), ("trap", 1e-12, 7))
+# (method, largest step, trtol); a run that stops on 'timestep too small' is run again with the next.
+# At 4 ps both methods gave the decisions of gear at 2 ps with eyes within 1 % for about 37 % less CPU,
+# but gear moved the sampling edges by 3.5 ps and trapezoidal by 0.8 ps; gear at 8 ps stopped.
+INTEGRATION = (("trap", 4e-12, 7), ("gear", 2e-12, 7), ("trap", 1e-12, 7))
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
         "spice/hier/lane.sp", "channel/chan8.sp"]
@@ -725,7 +727,7 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=None, help="segments run at once (default: the cores there are)")
     p.add_argument("--delay-code", type=int, default=None, help="skip the delay-code search")
     p.add_argument("--integration", type=parse_integration, action="append",
-                   help="method:largest_step:trtol, tried in order (default gear:2e-12:7, trap:1e-12:7)")
+                   help="method:largest_step:trtol, tried in order (default: INTEGRATION)")
     a = p.parse_args(argv)
     integrations = tuple(a.integration) if a.integration else INTEGRATION
     jobs = a.jobs or default_jobs(a.segments)
