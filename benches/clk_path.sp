@@ -36,21 +36,17 @@ Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 Xck ckp ckn vbn ibd rst c0 c1 c2 c3 c4 c5 p0 p90 p180 p270 vdd 0 clk_path
+* ck_rx's inputs are open at DC, so its keepers and the divider's closed latches have no preferred
+* state in the operating point. These hints pick one; without them the ff operating point fails.
+.nodeset v(xck.ck)=0.7 v(xck.ckb)=0 v(xck.dk)=0.7 v(xck.dkb)=0 v(xck.xdv.q1)=0 v(xck.xdv.q1b)=0.7 v(xck.xdv.q2)=0 v(xck.xdv.q2b)=0.7
 
 * SAMPLER CLOCK PINS
-* Five rx_sa clock pins a phase as gates: a 6-fin nmos tail and 2+2+1+1 pmos precharge fins each.
-Nl0n 0 p0 0 0 nmos_slvt l=20n nfin=30
-Nl0p vdd p0 vdd vdd pmos_slvt l=20n nfin=30
-Nl1n 0 p90 0 0 nmos_slvt l=20n nfin=30
-Nl1p vdd p90 vdd vdd pmos_slvt l=20n nfin=30
-Nl2n 0 p180 0 0 nmos_slvt l=20n nfin=30
-Nl2p vdd p180 vdd vdd pmos_slvt l=20n nfin=30
-Nl3n 0 p270 0 0 nmos_slvt l=20n nfin=30
-Nl3p vdd p270 vdd vdd pmos_slvt l=20n nfin=30
-Cl0 p0 0 {5*cwire*cfac}
-Cl1 p90 0 {5*cwire*cfac}
-Cl2 p180 0 {5*cwire*cfac}
-Cl3 p270 0 {5*cwire*cfac}
+* Five rx_sa clock pins a phase (0.7 fF each) and their wires. Capacitors, not gate-connected devices:
+* a pmos with drain, source and bulk on vdd made the ff operating point singular.
+Cl0 p0 0 {5*(0.7f+cwire)*cfac}
+Cl1 p90 0 {5*(0.7f+cwire)*cfac}
+Cl2 p180 0 {5*(0.7f+cwire)*cfac}
+Cl3 p270 0 {5*(0.7f+cwire)*cfac}
 
 .option rshunt=1e10 method=gear maxord=2
 .save v(ckp) v(ckn) v(p0) v(p90) v(p180) v(p270)

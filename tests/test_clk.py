@@ -192,3 +192,25 @@ def test_set_param_needs_exactly_one_line():
     assert clk.set_param(lines, "code", 5)[0] == ".param code=5"
     with pytest.raises(SimulationError):
         clk.set_param(["V1 a 0 1"], "code", 5)
+
+
+# DELAY LINE
+
+def test_dnl_of_one_double_step():
+    d = np.arange(64) * 4e-12
+    d[32:] += 4e-12                      # one step of 2 LSB among 62 of 1: LSB = 256/63 ps
+    lsb = 256e-12 / 63
+    assert clk.delay_line_dnl(d) == pytest.approx(8e-12 / lsb - 1, rel=1e-9)
+
+
+def test_dnl_of_a_backward_step_counts_as_large():
+    d = np.arange(64) * 4e-12
+    d[40] = d[39] - 1e-12
+    assert clk.delay_line_dnl(d) > 1.2
+
+
+def test_dnl_refuses_a_falling_line_and_nan():
+    with pytest.raises(ValueError):
+        clk.delay_line_dnl(np.arange(64)[::-1] * 1e-12)
+    with pytest.raises(ValueError):
+        clk.delay_line_dnl([0, np.nan, 2e-12])

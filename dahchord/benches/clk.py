@@ -380,6 +380,31 @@ def run_plain(env, bench, tag, tstop_figure):
     return figures
 
 
+# DELAY LINE
+
+def delay_line_dnl(delays):
+    """Largest |step / LSB - 1| of a delay line, delays (s) in code order, LSB = range / (codes - 1)."""
+    d = np.asarray(delays, float)
+    if d.ndim != 1 or len(d) < 3 or not np.all(np.isfinite(d)):
+        raise ValueError("a delay line needs three or more finite delays")
+    lsb = (d[-1] - d[0]) / (len(d) - 1)
+    if lsb <= 0:
+        raise ValueError("the delay line's range is not positive")
+    return float(np.max(np.abs(np.diff(d) / lsb - 1)))
+
+
+def delay_line_rows(env):
+    """Range, steps and DNL of benches/ck_dly.sp at the corner, one run a code (the blocks bench's
+    runner), the worse of the rise and fall delays."""
+    from dahchord.benches import blocks
+    blocks.DL_WORKERS = WORKERS
+    dl = blocks.run_ck_dly(env)
+    fig = blocks.delay_line_figures(dl)
+    return {"dl_range_ps": fig["range"] * 1e12, "dl_step_max_ps": fig["step_max"] * 1e12,
+            "dl_step_min_ps": fig["step_min"] * 1e12,
+            "dl_dnl_max_lsb": max(delay_line_dnl(dl["rise"]), delay_line_dnl(dl["fall"]))}
+
+
 # SWEEPS
 
 LOCKED = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
@@ -404,11 +429,17 @@ def sweep_seeds(out, corners, seeds, codes):
 
     def one(job):
         c, s, k = job
-        return job, clock_path_at(envs[c], k, s)
+        try:
+            return job, clock_path_at(envs[c], k, s)
+        except SimulationError as exc:
+            return job, exc
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         res = list(pool.map(one, jobs))
     rows = []
     for (c, s, k), r in res:
+        if isinstance(r, SimulationError):
+            rows.append({"corner": c, "seed": s, "code": k, "failed": str(r), "met": False})
+            continue
         rows.append({"corner": c, "seed": s, "code": k, "err_max_ps": r["err_max_s"] * 1e12,
                      "spacing_ps": [x * 1e12 for x in r["spacing_s"]], "duty": r["duty"],
                      "t_p0_ps": r["t_p0_s"] * 1e12, "met": r["err_max_s"] <= PHASE_ERR_MAX_S})
@@ -418,7 +449,6 @@ def sweep_seeds(out, corners, seeds, codes):
 def sweep_crossed(out, corners, with_delay_line=True):
     """The clock blocks' own benches at the crossed corners: ck_rx, ck_div, rx_bias and the delay
     line's range and steps (one run a code, as the blocks bench)."""
-    from dahchord.benches import blocks
     rows = {}
     for name in corners:
         env = env_named(out, name, CROSSED[name])
@@ -427,9 +457,7 @@ def sweep_crossed(out, corners, with_delay_line=True):
         r.update(run_plain(env, "benches/ck_div.sp", "ck_div", "div_tstop_ns"))
         r.update(run_plain(env, "benches/rx_bias.sp", "rx_bias", "bias_tran_end_ps"))
         if with_delay_line:
-            dl = blocks.delay_line_figures(blocks.run_ck_dly(env))
-            r.update({"dl_range_ps": dl["range"] * 1e12, "dl_step_max_ps": dl["step_max"] * 1e12,
-                      "dl_step_min_ps": dl["step_min"] * 1e12})
+            r.update(delay_line_rows(env))
         rows[name] = r
         print(name, json.dumps(r), flush=True)
     return rows
@@ -454,7 +482,7 @@ def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.clk")
-    ap.add_argument("what", choices=["seeds", "crossed", "powerup"])
+    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline"])
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="")
     ap.add_argument("--seeds", default="1,2,3,4,5")
@@ -471,10 +499,20 @@ def main(argv=None):
             rows = sweep_seeds(a.out, corners, [int(s) for s in a.seeds.split(",")],
                                [int(c) for c in a.codes.split(",")])
             for r in rows:
+                if "failed" in r:
+                    print(f"{r['corner']} seed {r['seed']} code {r['code']:2d}: FAILED {r['failed']}")
+                    continue
                 print(f"{r['corner']} seed {r['seed']} code {r['code']:2d}: worst phase error "
                       f"{r['err_max_ps']:.2f} ps, spacings " + " ".join(f"{x:.2f}" for x in r["spacing_ps"])
                       + f", p0 duty {100 * r['duty']:.2f} %" + ("" if r["met"] else "  MISSED"))
             ok = all(r["met"] for r in rows)
+        elif a.what == "delayline":
+            rows = {}
+            for name in a.corners.split(","):
+                spec = LOCKED.get(name) or CROSSED[name]
+                rows[name] = delay_line_rows(env_named(a.out, name, spec))
+                print(name, json.dumps(rows[name]), flush=True)
+            ok = True
         elif a.what == "crossed":
             corners = a.corners.split(",") if a.corners else list(CROSSED)
             rows = sweep_crossed(a.out, corners, not a.no_delay_line)
