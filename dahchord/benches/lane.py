@@ -31,8 +31,7 @@ MISMATCH_SEED = 1
 R_VTT_OHM = 0.5             # vtt regulator output, bump and plane, scaled by rfac
 C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled by cfac
 # (method, largest step, trtol); a run that stops on 'timestep too small' is run again with the next.
-# At 4 ps both methods gave the decisions of gear at 2 ps with eyes within 1 % for about 37 % less CPU,
-# but gear moved the sampling edges by 3.5 ps and trapezoidal by 0.8 ps; gear at 8 ps stopped.
+# The first is the cheapest setting that matched gear at 2 ps in the lane bench's --integration runs at tt.
 INTEGRATION = (("trap", 4e-12, 7), ("gear", 2e-12, 7), ("trap", 1e-12, 7))
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
@@ -676,7 +675,7 @@ def alter_rx(env, lane_alter):
 # BENCH
 
 def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(), tag="seg"):
-    """Run the segments side by side; return (joined figures, per-segment records, stream bits)."""
+    """Run the segments side by side; return (joined figures, per-segment records)."""
     plan = segment_plan(n_segments)
     n_stream = max(p["start"] + p["n_sent"] for p in plan)
     bits, _, legs = tx_schedule(n_stream)
