@@ -248,8 +248,8 @@ def write_kit(run_dir, cells=(CLOCK_CELL,)):
 
 # MIC FITS
 
-T_STATE_S = 0.5e-9          # each source state of the gain run, five vtt decoupling time constants
-T_SOURCE_EDGE_S = 40e-12
+T_STATE_S = 0.5e-9          # each source state of the gain run: three vtt decoupling time constants after the edge
+T_SOURCE_EDGE_S = 100e-12     # 40 ps edges stopped the ss run with 'timestep too small' at vtt
 
 
 def mic_states():
