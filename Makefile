@@ -4,7 +4,9 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup tables channel lane blocks test check
+.PHONY: setup tables channel channel-check lane blocks logic test check \
+        model-nominal model-plots tx-cal tx-corners rx-seeds rx-crossed \
+        clk-seeds clk-crossed clk-powerup clk-delayline crossed
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -22,8 +24,12 @@ tables: build/tables/summary.md
 build/tables/summary.md: $(VENV)/.installed dahchord/tables.py dahchord/kitcells.py signoff/lane.limits.toml
 	$(PY) -m dahchord.tables --out build/tables
 
+# The committed ladder, and a fresh build of it that the sign-off's [[rebuilt]] entry compares.
 channel: setup
 	$(PY) -m dahchord.channel --write channel/chan8.sp
+
+channel-check: setup
+	$(PY) -m dahchord.channel --write build/channel/chan8.sp
 
 lane: setup
 	signoff sim signoff/lane.toml lane --corner tt
@@ -31,8 +37,48 @@ lane: setup
 blocks: setup
 	signoff sim signoff/lane.toml blocks --corner tt
 
+logic: setup
+	signoff sim signoff/lane.toml logic
+
 test: setup
 	$(PY) -m pytest -q tests
 
-check: setup
+check: setup channel-check
 	bash .ci/check
+
+# MODEL
+model-nominal: setup
+	$(PY) -m dahchord.stateye --nominal ss --out build/model_nominal_ss
+
+model-plots: setup
+	$(PY) -m dahchord.plots bathtub build/signoff/lane.sim.blocks/spec/blocks/ss/model doc/plots/bathtub_ss.png
+	$(PY) -m dahchord.plots training build/signoff/lane.sim.blocks/spec/blocks/ss/model doc/plots/training_ss.png
+
+# RECORDED SWEEPS (outside CI; results go to the datasheet)
+tx-cal: setup
+	signoff sim signoff/lane.toml tx_cal_search tx_cal_rref150 tx_cal_offset --corner tt,ss,ff -j 2
+	signoff sim signoff/lane.toml tx_cal_offsets --corner ss,ff
+	signoff sim signoff/lane.toml tx_drift --corner ss
+
+tx-corners: setup
+	bash benches/tx_corners.sh
+
+rx-seeds: setup
+	$(PY) -m dahchord.benches.rx seeds --out build/sweeps/rx_seeds
+
+rx-crossed: setup
+	$(PY) -m dahchord.benches.rx crossed --out build/sweeps/rx_crossed
+
+clk-seeds: setup
+	$(PY) -m dahchord.benches.clk seeds --corners ss,ff --seeds 1,2,3,4,5 --codes 0,32,63 --out build/clk_seeds
+
+clk-crossed: setup
+	$(PY) -m dahchord.benches.clk crossed --out build/clk_crossed
+
+clk-powerup: setup
+	$(PY) -m dahchord.benches.clk powerup --out build/clk_powerup --csv tests/cases/powerup_phases_ss.csv
+
+clk-delayline: setup
+	$(PY) -m dahchord.benches.clk delayline --corners ss,ff --out build/clk_dl
+
+crossed: tx-corners rx-crossed clk-crossed

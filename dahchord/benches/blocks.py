@@ -1,20 +1,3 @@
-"""Blocks command bench (bench `blocks` of signoff/lane.toml): leaf-block figures at one corner.
-
-It runs the row decks of the leaf blocks through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-each in its own folder under $SIGNOFF_DIR, and computes the row figures from the data each deck writes:
-return loss from the complex input impedance (dahchord.measure.return_loss_db), the delay line's edges
-from its waveforms, one run a code (edge_delays), and the driver impedance as the deck's -dV/dI of two
-pad operating points 40 mV apart:
-
-    rl_min_db, rl_wK_min_db                 receive return loss, DC..4 GHz, pad + termination + MIC gates
-    dl_range_ps, dl_step_max_ps, dl_step_min_ps   delay line over codes 0..63
-    drv_z_untrimmed_min_ohm, drv_z_untrimmed_max_ohm  driver impedance at the untrimmed code, every level
-    drv_z_code0_max_ohm, drv_z_code63_min_ohm        the ends of the trim range (R10)
-
-Calibration (tx_cal), the fitted model and the logic's training are not built yet: their rows
-(drv_z_min/max after calibration, inner_levels, model_hmargin_ui, train_word_clocks) stay on the pending
-list and are not printed here. All figures come from transistor netlists (schematic, estimated wire loads).
-"""
 import os
 import re
 import sys
@@ -22,7 +5,9 @@ import sys
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
-from dahchord import kitcells, measure
+from dahchord import kitcells, measure, stateye
+from dahchord.benches import codes as chain
+from dahchord.benches import tx
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 F_RL_MAX_HZ = 4e9
@@ -230,14 +215,28 @@ def read_z(path):
     return z
 
 
+def row_decks(env):
+    """Return loss, the delay line's 64 codes and the driver impedance at codes 0, 32 and 63."""
+    return {"rl": return_loss(env), "dl": delay_line_figures(run_ck_dly(env)), "z": driver_impedance(env)}
+
+
 def main():
     try:
         env = corner_env()
-        rl = return_loss(env)
-        steps = delay_line_figures(run_ck_dly(env))
-        z = driver_impedance(env)
-    except (SimulationError, ValueError, OSError) as exc:
+        seed = int(env.get("SIGNOFF_SEED") or 1)
+        # the chain (fits, model, training) and the row decks share no run folder: run them side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            f_chain = pool.submit(chain.trained_codes, env, 1)
+            f_rows = pool.submit(row_decks, env)
+            trained, params, fits = f_chain.result()
+            rows = f_rows.result()
+        driver = tx.rows_at_codes(env, trained["pu"], trained["pd"])
+        model = stateye.figures(params, trained)
+    except (SimulationError, ValueError, KeyError, OSError) as exc:
         fail(str(exc))
+    rl, steps, z = rows["rl"], rows["dl"], rows["z"]
+    print(f"mismatch_seed = 1")
+    print(f"signoff_seed = {seed}")
     for w, v in enumerate(rl):
         print(f"rl_w{w}_min_db = {v:.2f}")
     print(f"rl_min_db = {min(rl):.2f}")
@@ -249,6 +248,27 @@ def main():
     print(f"drv_z_untrimmed_max_ohm = {max(zu):.2f}")
     print(f"drv_z_code0_max_ohm = {max(z[(0, l)] for l in LEVELS):.2f}")
     print(f"drv_z_code63_min_ohm = {min(z[(63, l)] for l in LEVELS):.2f}")
+    print(f"cal_pu_code = {trained['pu']}")
+    print(f"cal_pd_code = {trained['pd']}")
+    print(f"trained_delay_code = {trained['delay_code']}")
+    print(f"trained_slip = {trained.get('slip', -1)}")
+    print(f"trim_code_min = {min(trained['trims'])}")
+    print(f"trim_code_max = {max(trained['trims'])}")
+    for key in ("drv_z_min_ohm", "drv_z_max_ohm", "inner_err_max_pct"):
+        print(f"{key} = {driver[key]:.3f}")
+    for key, value in model.items():
+        if key.endswith("_ui"):
+            print(f"{key} = {value:.4f}")
+        elif key.endswith("_mv"):
+            print(f"{key} = {value:.2f}")
+    print(f"train_word_clocks = {int(trained['word_clocks'])}")
+    print(f"clk_phase_err_max_ps = {fits['clk']['err_max_s'] * 1e12:.2f}")
+    print(f"clk_p0_duty_pct = {fits['clk']['duty'] * 100:.2f}")
+    cal = fits["rx"]["offset_cal"]
+    print(f"offcal_pin_cm_max_mv = {1e3 * max(abs(v) for v in cal['pin_cm_v']):.2f}")
+    print(f"offcal_vtt_v = {cal['vtt_v']:.4f}")
+    for i, code in enumerate(fits["rx"]["toggle_code"]):
+        print(f"toggle_code_s{i // 4}_{i % 4} = {int(code)}")
     return 0
 
 
