@@ -305,8 +305,10 @@ def test_rx_initial_conditions_fail_without_the_bias_node(monkeypatch, tmp_path)
         lane.rx_initial_conditions(env, str(tmp_path), {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20})
 
 
-def test_rx_initial_conditions_fail_without_the_samplers(monkeypatch, tmp_path):
+def test_samplers_without_an_operating_point_start_from_0_v(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(lane, "run_deck", fake_ops(FRONT, "q0_0 = 0.3\n"))
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.7"}
-    with pytest.raises(SimulationError):
-        lane.rx_initial_conditions(env, str(tmp_path), {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20})
+    lines = lane.rx_initial_conditions(env, str(tmp_path), {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20})
+    assert not any("xl.xs" in l or "q0_0" in l for l in lines)
+    assert ".ic v(xl.vbnck)=0.24" in lines
+    assert "samplers start from 0 V" in capsys.readouterr().err

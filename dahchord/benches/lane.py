@@ -228,6 +228,13 @@ def parse_op(log):
     return values
 
 
+def clock_path_hints(path, vdd):
+    """ck_rx's inputs are open at DC, so its keepers and the divider's latches have no preferred state
+    in an operating point: these hints pick one (without them the ff operating point fails)."""
+    high = {"ck": 1, "ckb": 0, "dk": 1, "dkb": 0, "xdv.q1": 0, "xdv.q1b": 1, "xdv.q2": 0, "xdv.q2b": 1}
+    return ".nodeset " + " ".join(f"v({path}.{n})={vdd * h:.6g}" for n, h in high.items())
+
+
 def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()):
     """.ic lines that start the lane's receive side, clock path and samplers at their operating point.
 
@@ -245,8 +252,8 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += rx_part_netlist()
     deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}"] + vtt_source()
     deck += ["Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
-             "Xl vddck " + " ".join(ports[:6]) + " vddrx vddck vtt 0 vckp vckn rxpart",
-             ".control"] + list(alter_front) + ["op", "print all", ".endc", ".end"]
+             "Xl vddck " + " ".join(ports[:6]) + " vddrx vddck vtt 0 vckp vckn rxpart"]
+    deck += [clock_path_hints("xl.xck", float(env["SIGNOFF_VDD"])), ".control"] + list(alter_front) + ["op", "print all", ".endc", ".end"]
     front = parse_op(run_deck(run_dir, "rx_op", "\n".join(deck) + "\n"))
     for need in ("xl.vbnck", "xl.ibd", "xl.o0p", "xl.xck.ck", "xl.p0"):
         if need not in front:
@@ -259,9 +266,15 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += [f"Vin_{n} {n} 0 {front['xl.' + n]:.6g}" for n in inputs]
     deck += ["Xl " + " ".join(inputs + ports[18:] + q_names()) + " vddrx 0 sapart",
              ".control"] + list(alter_samplers) + ["op", "print all", ".endc", ".end"]
-    samplers = parse_op(run_deck(run_dir, "sa_op", "\n".join(deck) + "\n"))
-    if "xl.xs0_0.gp" not in samplers:
-        raise SimulationError("the samplers' operating point gave no value for xl.xs0_0.gp")
+    # A sampler operating point that fails leaves the samplers to start from 0 V, as the rest of the
+    # lane does: their trim DACs then settle during the lead-in, which is said on stderr.
+    try:
+        samplers = parse_op(run_deck(run_dir, "sa_op", "\n".join(deck) + "\n"))
+        if "xl.xs0_0.gp" not in samplers:
+            raise SimulationError("the samplers' operating point gave no value for xl.xs0_0.gp")
+    except SimulationError as exc:
+        print(f"lane: samplers start from 0 V ({exc})", file=sys.stderr)
+        samplers = {}
 
     ic = {n: v for n, v in front.items() if n.startswith("xl.") and "#" not in n}
     ic.update({n: v for n, v in samplers.items()
@@ -566,7 +579,7 @@ def clock_path_deck(env, code):
         "Xpp ckp vdd 0 pad", "Xpn ckn vdd 0 pad",
         "Xtp ckp vtt vdd 0 rx_term", "Xtn ckn vtt vdd 0 rx_term",
         "Vr rst 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)",
-        f"Xck ckp ckn vbn ibd rst {cnodes} p0 p90 p180 p270 vdd 0 clk_path",
+        f"Xck ckp ckn vbn ibd rst {cnodes} p0 p90 p180 p270 vdd 0 clk_path", clock_path_hints("xck", float(env["SIGNOFF_VDD"])),
         "Cp0 p0 0 9f", "Cp90 p90 0 9f", "Cp180 p180 0 9f", "Cp270 p270 0 9f",
         ".control", f"tran 1p {T_CK_WINDOW_S[1]:.3e}", "wrdata ckpath.txt v(p0)",
         "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]) + "\n"
