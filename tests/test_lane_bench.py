@@ -220,23 +220,6 @@ def test_centre_offset_measures_edge_to_eye_centre(offset_ps):
     assert abs(err) < 4e-12
 
 
-def test_choose_code_linear_line():
-    delays = np.arange(64) * 3e-12 + 50e-12
-    assert lane.choose_code(delays, 60e-12) == 20
-    assert lane.choose_code(delays, 120e-12) == 40
-    assert lane.choose_code(delays, 5e-12) == 43
-
-
-def test_choose_code_short_line_fails_for_unreachable_shift():
-    with pytest.raises(SimulationError):
-        lane.choose_code(np.arange(64) * 0.5e-12, 100e-12)
-
-
-def test_unwrap_delays_adds_the_half_period_where_the_delay_wraps():
-    got = lane.unwrap_delays([200e-12, 240e-12, 30e-12, 70e-12])
-    assert np.allclose(got, [200e-12, 240e-12, 280e-12, 320e-12])
-
-
 # CODES
 
 def test_code_bits_order_and_range():

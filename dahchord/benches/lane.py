@@ -9,7 +9,8 @@ import time
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
-from dahchord import codebook, kitcells, measure, mismatch
+from dahchord import codebook, kitcells, measure, mismatch, stateye
+from dahchord.benches import codes as chain
 from dahchord.kitcells import joined_lines
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
@@ -19,7 +20,6 @@ N_COMPARE_UI = 127          # one PRBS7 period a subchannel
 N_SEGMENTS = 3
 N_LEAD_UI = 24              # channel and pipeline memory, clock-path start-up
 N_TAIL_UI = 8               # launch to sampler read of the last compared UI
-N_UI_SHORT = 40             # timing run for the delay code
 T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge
 T_EDGE_S = 20e-12
 T_START_S = 0.25e-9         # first ck0 rising edge
@@ -250,7 +250,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += [f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}",
              f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}"]
     deck += rx_part_netlist()
-    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}"] + vtt_source()
+    deck += [".options klu rshunt=1e9", "Vrx vddrx 0 {vdd}", "Vck vddck 0 {vdd}"] + vtt_source()
     deck += ["Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
              "Xl vddck " + " ".join(ports[:6]) + " vddrx vddck vtt 0 vckp vckn rxpart"]
     deck += [clock_path_hints("xl.xck", float(env["SIGNOFF_VDD"])), ".control"] + list(alter_front) + ["op", "print all", ".endc", ".end"]
@@ -262,7 +262,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     inputs = [f"o{k}{s}" for k in range(5) for s in "pn"] + PHASES
     deck = ["lane samplers at their operating point, inputs and clocks from the RX side's"] + head
     deck += sampler_part_netlist()
-    deck += [".options klu rshunt=1e10", "Vrx vddrx 0 {vdd}"]
+    deck += [".options klu rshunt=1e9", "Vrx vddrx 0 {vdd}"]
     deck += [f"Vin_{n} {n} 0 {front['xl.' + n]:.6g}" for n in inputs]
     deck += ["Xl " + " ".join(inputs + ports[18:] + q_names()) + " vddrx 0 sapart",
              ".control"] + list(alter_samplers) + ["op", "print all", ".endc", ".end"]
@@ -558,115 +558,26 @@ def centre_offset(data, sent_bits, vdd, n_window=16):
     return float(ang / (2 * np.pi) * UI_S) % UI_S
 
 
-DL_CODES = (0, 16, 32, 48, 63)   # codes at which the clock path's delay is simulated
-T_CK_WINDOW_S = (2.2e-9, 3.4e-9) # p0 edges judged here, after the start-up at code 63 and ss
 
 
-def clock_path_deck(env, code):
-    """The clock path as in the lane (pads, 50 ohm terminations, rx_bias, clk_path) fed by a 4 GHz
-    differential clock through 50 ohm with 30 ps edges."""
-    cnodes = " ".join("vdd" if b else "0" for b in code_bits(code))
-    return "\n".join([
-        f"clock path delay at code {code}",
-        f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}",
-        ".options klu rshunt=1e10",
-        "Vdd vdd 0 {vdd}", "Vtt vtt 0 {vdd/2}",
-        "Xbias vbn vbp ibd vdd 0 rx_bias",
-        "Vp sp 0 pulse({vdd/2-0.13} {vdd/2+0.13} 0 30p 30p 95p 250p)",
-        "Vn sn 0 pulse({vdd/2+0.13} {vdd/2-0.13} 0 30p 30p 95p 250p)",
-        "Rp sp ckp 50", "Rn sn ckn 50",
-        "Xpp ckp vdd 0 pad", "Xpn ckn vdd 0 pad",
-        "Xtp ckp vtt vdd 0 rx_term", "Xtn ckn vtt vdd 0 rx_term",
-        "Vr rst 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)",
-        f"Xck ckp ckn vbn ibd rst {cnodes} p0 p90 p180 p270 vdd 0 clk_path", clock_path_hints("xck", float(env["SIGNOFF_VDD"])),
-        "Cp0 p0 0 9f", "Cp90 p90 0 9f", "Cp180 p180 0 9f", "Cp270 p270 0 9f",
-        ".control", f"tran 1p {T_CK_WINDOW_S[1]:.3e}", "wrdata ckpath.txt v(p0)",
-        "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]) + "\n"
+def lane_codes(env):
+    """Codes for the lane at the corner of env, from the chain that the blocks bench runs too: the
+    block fits at mismatch seed 1, the fitted model, and the logic's calibration and training on it.
+    Returns (codes, params)."""
+    codes, params, _ = chain.trained_codes(env, MISMATCH_SEED)
+    codes = {"pu": int(codes["pu"]), "pd": int(codes["pd"]), "delay_code": int(codes["delay_code"]),
+             "trims": [int(t) for t in codes["trims"]], "slip": codes.get("slip")}
+    print(f"lane: codes from the logic's training on the fitted model: driver {codes['pu']}/{codes['pd']}, "
+          f"delay {codes['delay_code']}, trims {min(codes['trims'])}..{max(codes['trims'])}", file=sys.stderr)
+    return codes, params
 
 
-def clock_path_delay(env, code, usage=None):
-    """Time of p0's rising edges after the source clock's rising edges, modulo 250 ps (s), at code."""
-    run_dir = os.path.join(env["SIGNOFF_DIR"], f"ckpath_c{code}")
-    run_deck(run_dir, "ckpath", clock_path_deck(env, code), outputs=["ckpath.txt"],
-             tstop=T_CK_WINDOW_S[1], usage=usage)
-    t, v = measure.read_wrdata(os.path.join(run_dir, "ckpath.txt"), 1)
-    vdd = float(env["SIGNOFF_VDD"])
-    edges = rising_edges(t, v, vdd / 2, T_CK_WINDOW_S[0])
-    if len(edges) < 2:
-        raise SimulationError(f"the clock path gives no p0 edges at code {code}")
-    if np.ptp(np.diff(edges)) > 10e-12:
-        raise SimulationError(f"p0 periods at code {code} spread by {np.ptp(np.diff(edges)) * 1e12:.1f} ps: "
-                              "the clock path has not settled")
-    src = 15e-12                      # the source crosses mid-swing 15 ps after each 250 ps start
-    return float(np.mean((edges - src) % (2 * UI_S)))
-
-
-def unwrap_delays(measured, half=2 * UI_S):
-    """The delay grows with the code, and neighbours differ by less than 250 ps."""
-    unwrapped = [measured[0]]
-    for m in measured[1:]:
-        d = m - unwrapped[-1]
-        d = (d + half / 2) % half - half / 2
-        if d < -10e-12:
-            d += half
-        unwrapped.append(unwrapped[-1] + d)
-    return unwrapped
-
-
-def choose_code(delays, shift):
-    """Code whose extra delay over code 0 is nearest shift + m UI (m >= 0), away from the ends."""
-    extra = np.asarray(delays) - delays[0]
-    best = None
-    for m in range(0, 4):
-        target = shift + m * UI_S
-        if target > extra[-1] + UI_S / 8:
-            break
-        c = int(np.argmin(np.abs(extra - target)))
-        err = abs(extra[c] - target)
-        edge = min(c, 63 - c)
-        key = (err > 4e-12, -edge, err)
-        if best is None or key < best[0]:
-            best = (key, c)
-    if best is None:
-        raise SimulationError("the delay line cannot reach the data eye centre")
-    return best[1]
-
-
-def lane_codes(env, alter=(), integrations=INTEGRATION, usage=None, jobs=3):
-    """Codes for the lane at the corner of env: {"pu", "pd", "delay_code", "trims"[20]}.
-
-    Driver codes sit at 32 and trims at 64. The delay code comes from the clock path's delay at
-    DL_CODES (interpolated between) and a short lane run at code 0 that places the data eye centre
-    against the code-0 sampling edges."""
-    spent = usage if isinstance(usage, dict) else {}
-    spent.setdefault("cpu_s", 0.0)
-    spent.setdefault("wall_s", 0.0)
-    start = time.monotonic()
-    probe = {"pu": 32, "pd": 32, "delay_code": 0, "trims": [64] * 20}
-    bits, _, legs = tx_schedule(N_UI_SHORT)
-    run_dir = os.path.join(env["SIGNOFF_DIR"], "timing")
-    os.makedirs(run_dir, exist_ok=True)
-    ic_lines = rx_initial_conditions(env, run_dir, probe, *alter_rx(env, alter))
-    ck_use = [{} for _ in DL_CODES]
-
-    def short_run():
-        return run_lane(env, legs, probe, "timing", ic_lines, alter, integrations)
-
-    # the short run and the clock-path runs are independent
-    with ThreadPoolExecutor(max_workers=max(1, min(3, jobs))) as pool:
-        f_short = pool.submit(short_run)
-        ck = [pool.submit(clock_path_delay, env, c, u) for c, u in zip(DL_CODES, ck_use)]
-        measured = [f.result() for f in ck]
-        short, short_use = f_short.result()
-    delays = np.interp(np.arange(64), DL_CODES, unwrap_delays(measured))
-    shift = centre_offset(short, bits, float(env["SIGNOFF_VDD"]))
-    spent["cpu_s"] += short_use["cpu_s"] + sum(u.get("cpu_s", 0.0) for u in ck_use)
-    spent["wall_s"] += time.monotonic() - start
-    code = choose_code(delays, shift)
-    print(f"lane: delay code {code} from the bench's own search (eye centre {shift * 1e12:.1f} ps after "
-          "the code-0 edges); driver codes 32, trims 64", file=sys.stderr)
-    return {"pu": 32, "pd": 32, "delay_code": code, "trims": [64] * 20}
+def model_agreement(params, codes, sent_window, eyes):
+    """The model run noiseless on the lane's own compared sequence against the transistor eyes (R12):
+    (worst error %, its subchannel, model heights (V))."""
+    model = stateye.deterministic_eye(params, sent_window, codes["pu"], codes["pd"])
+    worst, k = stateye.agreement_pct(model["height_v"], [e["height_v"] for e in eyes])
+    return worst, k, model["height_v"]
 
 
 # MISMATCH
@@ -753,13 +664,19 @@ def main(argv=None):
         if not alter:
             raise SimulationError("no device of the lane carries delvtrand: no mismatch to apply")
         print(f"lane: mismatch seed {MISMATCH_SEED} on {len(alter)} devices", file=sys.stderr)
-        search = {}
-        if a.delay_code is None:
-            codes = lane_codes(env, alter, integrations, search, jobs)
-        else:
-            codes = {"pu": 32, "pd": 32, "delay_code": a.delay_code, "trims": [64] * 20}
+        search = {"cpu_s": 0.0, "wall_s": 0.0}
+        t_search = time.monotonic()
+        codes, params = lane_codes(env)
+        search["wall_s"] = time.monotonic() - t_search
+        if a.delay_code is not None:
+            codes["delay_code"] = a.delay_code
         check_codes(codes)
         joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter)
+        window = tx_schedule(N_LEAD_UI + N_COMPARE_UI)[0][N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI]
+        agreement, agree_k, model_heights = model_agreement(params, codes, window, joined["eyes"])
+        first = results[0]
+        offset = centre_offset(first["data"], first["sent"], float(env["SIGNOFF_VDD"]))
+        offset = (offset + UI_S / 2) % UI_S - UI_S / 2
         lane_cpu = sum(r["use"]["cpu_s"] for r in results)
         lane_ui = sum(r["plan"]["n_sent"] for r in results)
         per_bit = cpu_per_bit(lane_cpu, joined["bits"])
@@ -788,11 +705,19 @@ def main(argv=None):
         print(f"seg{i}_wall_s = {r['use']['wall_s']:.1f}")
         print(f"seg{i}_errors = {r['judged']['errors']}")
     print(f"edge_lag_ps = {joined['lag_s'] * 1e12:.2f}")
+    print(f"pu_code = {codes['pu']}")
+    print(f"pd_code = {codes['pd']}")
+    print(f"trim_code_min = {min(codes['trims'])}")
+    print(f"trim_code_max = {max(codes['trims'])}")
+    for k in range(5):
+        print(f"model_eye_v_sc{k}_mv = {model_heights[k] * 1e3:.2f}")
+    print(f"model_eye_err_pct = {agreement:.2f}")
+    print(f"model_eye_err_sc = {agree_k}")
+    print(f"model_sequence_ui = {len(window)}")
+    print(f"sampling_offset_ps = {offset * 1e12:.2f}")
     print(f"cpu_s_per_ui = {lane_cpu / lane_ui:.3f}")
     print(f"cpu_s_per_bit = {per_bit:.3f}")
-    if search:
-        print(f"search_cpu_s = {search['cpu_s']:.1f}")
-        print(f"search_wall_s = {search['wall_s']:.1f}")
+    print(f"codes_wall_s = {search['wall_s']:.1f}")
     print(f"bench_wall_s = {time.monotonic() - start:.1f}")
     return 0
 
