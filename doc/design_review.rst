@@ -1,87 +1,251 @@
-Second design review: cases and their status
+Design review: findings and where they stand
 ============================================
 
-Six cases came from a second reading of the plan and the specification, with nothing simulated. Each is
-entered here in short, with what it would take to show it, what this project did, and where it stands.
-A case whose part is not built yet has its rule written into the part's description below and a row
-on the pending list (``signoff/pending``); it is tested when the part is built.
+Three rounds of review found faults in the plan and in the first lane: fourteen findings on the
+architecture (R1 to R14), six cases from a second reading of the plan, eight findings on the first
+transistor lane (L1 to L8) and five on the revised plan (P1 to P5). This table keeps, for each, the
+failing case, its severity, the fix or the reason for none, the test or run that covers it and its
+status. Runs are named by command and corner; every figure comes from transistor netlists (schematic,
+doubled wire loads of 0.30 fF a net) unless it says model or logic.
 
-Status words: *fixed* (the cause is mended and a run shows it), *handled* (the design already covers
-it), *not built yet* (the part does not exist; rule recorded, row pending), *open* (listed and unmet),
-*wrong* (the case does not hold, with the reason).
+Severity: *high* (a binding row or the link fails), *medium* (a margin or a budget of the plan is
+missed), *low* (cost, reporting). Status: *closed* (fixed or handled, and a run or test shows it),
+*open* (listed on ``signoff/pending`` with its figure), *partly closed* (the part that is built is shown,
+the rest is listed).
 
-1. Word lock before delay training can fail with an open eye
--------------------------------------------------------------
-Where: the training logic (``train``, ``seq``). The forwarded clock arrives at an arbitrary phase; a
-starting delay code outside the all-five passing window makes subchannels or phases disagree by one UI,
-no slip matches the training word, and the sequencer times out before the delay sweep that would find
-the eye. One starting phase a corner can pass by luck.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 24 25 16
 
-Rule for the part: word lock runs inside the delay sweep. At every delay code all sixteen slips are
-tried; the longest run of codes that passes at one slip is chosen, and that slip is kept with the
-centre code. The logic bench starts training from arrival phases spread over one UI.
-
-Status: *not built yet* (pending row ``logic``). The lane bench of this version does not use the
-logic: it searches the delay code and one common latency itself.
-
-2. Transmitter and receiver sit on different dies with their own sequencers
----------------------------------------------------------------------------
-Where: ``seq``, ``train``, ``prbs_chk``. With all eight wires running from die A to die B and no
-handshake, A may send the training word or PRBS while B still sets its trims for a zero differential
-input, and B's checkers cannot be seeded from a generator on die A.
-
-Rule for the part: registers hold and step each end's state and pattern, with done flags for each step;
-the datasheet gives the two-die order (B's offset calibration while A holds equal levels, then word
-lock, then PRBS); checkers seed themselves from received bits after word lock.
-
-Status: *not built yet* (pending row ``logic``).
-
-3. The chopped impedance search settles at the comparator offset
-----------------------------------------------------------------
-Where: ``tx_cal`` and ``cal`` (R11). With chopping inside one up/down search, the two polarities
-disagree once the node is within the offset of the reference, the decisions alternate and the code
-stops there: at tt a 10 mV offset gives about 84 ohm after the pull-down step, above 82.5 ohm.
-
-Rule for the part: each search runs twice, once with each chop polarity held fixed, and the settled
-codes are averaged. The ``tx_cal`` bench forces comparator offsets of +-10, +-20 and +-30 mV.
-
-Status: *not built yet* (pending rows ``tx_cal``, ``logic``, and the rows ``drv_z_min``/``drv_z_max``).
-
-4. At the fast corner a wide eye can be rejected as "no window"
----------------------------------------------------------------
-Where: ``train`` (longest passing run touching neither end) with ``ck_dly`` (range at ff). Windows repeat
-every UI; a 200 ps range holds a whole interior window only up to 75 ps wide, so a 90 ps eye placed
-badly gives two end-touching runs and a "no window" flag though a centred code exists.
-
-Rule for the part: when no interior run exists, training takes the centre of the longer end-touching
-run if it is wider than a set minimum, and flags "no window" only below it; the logic bench sweeps the
-arrival phase over one UI at ff and ss. The delay line's range at ff is printed by the ``blocks`` bench.
-
-Status: *not built yet* for the training logic (pending row ``logic``). The lane bench's own code
-choice already prefers, among codes that reach the eye centre, the one farthest from both ends.
-
-5. A contour-width margin lets a badly placed sampling point pass
------------------------------------------------------------------
-Where: the statistical eye's margin definition and row ``model_margin``. A 46 ps wide 1e-12 contour
-that starts 6 ps before the trained point reads 0.37 UI though the early-side margin is 0.05 UI.
-
-Rule for the part: the margin is twice the shorter distance from the trained sampling point to the edges
-of the 1e-12 contour, for the worst subchannel and sampler phase; a pytest moves the point off centre
-and sees the figure fall.
-
-Status: *not built yet* (pending row ``model`` and row ``model_margin``).
-
-6. PRBS shifts of one UI make crosstalk and ISI share bits
-----------------------------------------------------------
-Where: the lane's eye rows and the model agreement. With subchannels shifted 0..4 UI, SC1's present bit is
-SC0's previous one, so only 64 of the 1,024 codeword pairs occur and a post-cursor and a crosstalk term
-that multiply the same bit can cancel, making the eye read high.
-
-Rule for the part: the ss lane deck appends each subchannel's worst short pattern, found from the pulse
-responses with independent subchannels, and both transistor eye figures include it.
-
-Status: *open* (pending row ``review2-case6``): the worst-pattern search needs the pulse-response model,
-which is not built. No lane run with independent data was made to show the size of the effect. The
-ss lane's worst eye from the shifted PRBS7 is 194.6 mV and 0.766 UI (SC4; ``signoff sim
-signoff/lane.toml lane --corner ss``, transistors); how much of it the cancelling terms supply is not
-known.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - R1
+     - RX word boundary is latency mod 16 UI; self-seeding checkers miss a slip or an SC2/SC3 swap
+     - high
+     - ``rx_align`` slips 0 to 15 UI against a training word; one checker state for all five subchannels
+     - logic bench case ``divider_and_latency`` (4 divider states x latencies 0 to 15 UI, 64 of 64 words
+       equal); ``fault-logic`` (SC2/SC3 swap in ``rx_retime``) caught by ``signoff run``
+     - closed
+   * - R2
+     - a delay range of one UI at ff splits the window; inverter delays break the ss step
+     - high
+     - switched-load line with R-C tracking bias; training takes the longer end-touching run above a
+       minimum
+     - ``blocks`` at every corner (range at ff, step at ss, monotonic); logic bench ``end_window``;
+       ``make clk-delayline`` at ss gives DNL 0.37 LSB
+     - partly closed: rows met; DNL over the plan's 0.3 LSB and ff range 166.9 ps under the 200 ps
+       target (pending ``dl-dnl``)
+   * - R3
+     - +-60 mV trim is 2.7 sigma; eye-edge centring finds no edge
+     - high
+     - offset calibration at the zero-differential pattern; 7-bit trim of at least +-100 mV
+     - ``rx_sa_trim`` at tt/ss/ff and the crossed corners: step at most 2.41 mV, range at least
+       104.2 mV over the MIC output common-mode window; logic bench ``trim_out_of_range`` raises the
+       saturated-trim flag
+     - closed
+   * - R4
+     - mismatch drawn in netlist order differs between decks
+     - high
+     - ``dahchord.mismatch`` keys each offset by seed and instance path; the block decks pass the lane's
+       key prefix
+     - ``tests/test_mismatch.py``; ``blocks`` and ``lane`` apply seed 1 to every device that carries
+       ``delvtrand``
+     - closed
+   * - R5
+     - a sampler's output changes inside the p0 retiming window
+     - high
+     - ``rx_retime`` captures each sampler on its opposite phase first; every hand-off at least 250 ps
+     - logic bench with sampler clock-to-q drawn from 20 to 130 ps (``rx_sa`` measures 30.5 to 53.3 ps
+       at 1 mV); the flow's slack rows are not built
+     - partly closed (pending ``flow``)
+   * - R6
+     - TX mux captures race the RTL launch on ck0
+     - high
+     - ``tx_mux4`` captures on ck180 and re-latches later slots
+     - ``tx_wire_r6`` at tt/ss/ff: slot order kept for data 40 to 200 ps after ck0, worst margin 24.5 ps
+       (ss)
+     - closed
+   * - R7
+     - divide-by-two turns duty error into quadrature error
+     - medium
+     - ck_rx coupled into self-biased inverters; per-phase offsets in the model
+     - ``ck_rx`` duty error at most 0.41 % at every locked and crossed corner; ``make clk-seeds``; model
+       margin with +-4 ps phase offsets 0.652 UI against 0.716 UI (model, nominal ss)
+     - partly closed: the 4 ps path budget holds at seed 1 only (see L1)
+   * - R8
+     - MIC gain and output common mode follow the input common mode
+     - high
+     - degenerated pair in weak inversion with one tail and Thevenin loads
+     - ``rx_mic_*`` at tt/ss/ff and ``make rx-crossed``: gain at least 1.54 (avg, ff 0.665 V 100 C),
+       output common-mode shift at most 21.1 mV
+     - closed
+   * - R9
+     - CI over its time limit if the lane runs serially
+     - medium
+     - the lane's window in three segments run side by side; codes from the model chain instead of lane
+       runs
+     - ``.ci/run`` on a clean clone (wall time in the closing record of each landing)
+     - partly closed: under 60 minutes on 8 cores; about 280 CPU-minutes, over a 2-core machine's 120
+       minutes (pending ``ci-two-cores``)
+   * - R10
+     - switch-only trim cannot remove the resistor spread
+     - high
+     - legs of ``tx_slice`` (resistor with its own switch), 6-bit codes
+     - ``tx_sst_z``: step at most 1.93 %, span 2.21; calibrated codes 14 to 41 at the locked corners and
+       15 to 39 at the crossed ones, inside 4 to 59
+     - closed
+   * - R11
+     - the cal comparator's offset moves the code; one Rref cannot calibrate the pull-down
+     - high
+     - ZQ replica: pull-up against Rref, then a calibrated pull-up copy against the pull-down; chopped
+       comparator, two held-polarity searches averaged
+     - ``make tx-cal``: forced offsets of +-10, +-20, +-30 mV at ss and ff give 73.8 to 76.2 ohm with no
+       flag; Rref 150 ohm flags at tt, ss and ff; logic bench ``impossible_calibration``
+     - closed
+   * - R12
+     - a 1e-12 statistical eye is smaller than a noiseless 127-UI transistor eye
+     - medium
+     - agreement compares the model run noiseless on the lane's own sequence
+     - ``lane`` prints ``model_eye_err_pct`` and the sequence length; ``tests/test_stateye.py`` on the
+       figure's definition
+     - closed
+   * - R13
+     - a held divider stops p0, so synchronous RX resets never act
+     - high
+     - RX-domain reset asserted asynchronously, released on the core clock and synchronised to p0
+     - Icarus reset test on both power-up phase files: 0 of 16 outputs unknown
+     - closed
+   * - R14
+     - energy leaves out the TX phases' charging power
+     - low
+     - phases and data pass through kit cells on the TX supply
+     - ``lane`` prints each supply's power
+     - closed
+   * - case 1
+     - word lock before the delay sweep fails with an open eye at a bad starting phase
+     - high
+     - word lock inside the sweep, all 16 slips at each code
+     - logic bench ``arrival_phase_ss`` and ``arrival_phase_ff``: 16 of 16 trained codes within +-2 codes
+       of the model's centre
+     - closed
+   * - case 2
+     - two dies with their own sequencers train out of order
+     - high
+     - each end's state and pattern held and stepped from ``regs`` with done flags; checkers seed from
+       received bits
+     - logic bench ``two_dies`` (resets 2,000 word clocks apart): PRBS7 both ways, 0 errors
+     - closed
+   * - case 3
+     - a chopped search settles at the comparator offset
+     - high
+     - each search run twice with the chop polarity held, the codes averaged
+     - ``make tx-cal`` (as R11)
+     - closed
+   * - case 4
+     - a wide eye at ff is refused as "no window"
+     - medium
+     - the longer end-touching run is taken when it is wider than a set minimum
+     - logic bench ``end_window``: taken at code 37 (true 37), refused below the minimum
+     - closed
+   * - case 5
+     - a contour-width margin lets a badly placed sampling point pass
+     - high
+     - margin is twice the shorter distance from the trained point to the 1e-12 contour, worst sampler
+     - ``tests/test_stateye.py`` moves the point off centre both ways and sees the figure fall
+     - closed
+   * - case 6
+     - PRBS shifts of one UI let crosstalk and ISI share bits
+     - medium
+     - the worst short pattern from the pulse responses, appended to the ss lane deck
+     - ``dahchord.stateye.worst_sequence`` (model: -3.3 % on the ss SC0 eye); not yet in the lane deck
+     - open (pending ``review2-case6``)
+   * - L1
+     - ck_dly's chains share no device and carry no mismatch; the phase split reaches 9 to 22 ps
+     - high
+     - ``delvtrand`` on every timing device of ck_rx, ck_dly and ck_div; two redesigns of the line were
+       tried and reverted (a pulse-train single chain, denser sources)
+     - ``make clk-seeds`` at ss and ff, codes 0, 32, 63: seed 1 at most 3.4 ps, seeds 2 to 5 up to 21 ps
+     - open (pending ``mismatch``)
+   * - L2
+     - from power-up the divider runs free; nothing holds it until the bias is up
+     - high
+     - ``seq`` waits for the bias from RX supply-up, then releases ``ck_div``; nonoverlap feet in
+       ``ck_div``
+     - ``make clk-powerup`` at ss and ff, 0 and 100 C: p0 at 500 ps within one period of release; a reset
+       pulse recovers a free-running start; ``ck_div_overlap`` up to 40 ps
+     - closed
+   * - L3
+     - ck_rx's tail is in triode at ss
+     - high
+     - no tail: each wire coupled into a self-biased inverter
+     - ``ck_rx`` with +-10 mV offset and +-30 mV common mode at every locked and crossed corner
+     - closed
+   * - L4
+     - MIC tails leave saturation cold; output common-mode shift 30.7 mV
+     - medium
+     - 24-fin tails, lower pair density, larger loads
+     - ``make rx-crossed`` at ss 0 C: shift 21.1 mV, gain at least 1.81
+     - closed
+   * - L5
+     - the sampler's trim pair reads 1.43 times at the input; offset sigma 25.5 to 27.8 mV
+     - medium
+     - 6-fin trim pair at a larger DAC weight; latch pairs carry ``delvtrand``
+     - ``make rx-seeds`` at ss and ff: sigma 22.2 and 26.2 mV, trim range 4.8 and 4.5 sigma, residual
+       one step
+     - closed
+   * - L6
+     - the offset-calibration pattern sinks 6 times the level current into an ideal vtt
+     - medium
+     - +1/3 on all six wires; vtt through 0.5 ohm x rfac with 200 pF x cfac
+     - ``blocks`` prints the pin common mode during offset calibration (about +46 to +50 mV) and vtt
+     - closed
+   * - L7
+     - no slice shared with ``tx_cal``; the calibration drifts with temperature
+     - medium
+     - ``tx_slice`` shared by ``tx_sst`` and the replica; background recalibration
+     - ``tx_drift`` at ss: calibrated at 0 C, +2.0 to +2.7 % at 100 C, back to 74.15 to 75.31 ohm after
+       four one-LSB steps
+     - closed
+   * - L8
+     - the lane costs an hour a corner; CI took 79 minutes
+     - high
+     - three segments run side by side; trapezoidal at 4 ps; codes from the model chain
+     - split against continuous at tt: same 635 decisions, eyes within 0.13 %; ``.ci/run`` timed
+     - closed
+   * - P1
+     - the split lane cannot reach 30 minutes; ``lane`` repeats ``blocks``
+     - medium
+     - ``lane`` runs only the fits at seed 1 and the training, then its segments; samplers start from
+       their operating point
+     - ``.ci/run`` on a clean clone (closing record)
+     - partly closed (see R9)
+   * - P2
+     - a clean-clone CI for every step costs too much
+     - low
+     - one clean-clone ``.ci/run`` at the end of a session; ``signoff sim`` while working
+     - the closing record
+     - closed
+   * - P3
+     - the retimer's hand-offs are too short and the SDC leaves three phases unclocked
+     - high
+     - hand-offs of at least 250 ps in ``rx_retime``; the SDC's four phases are the flow's
+     - logic bench; the flow is not built
+     - partly closed (pending ``flow``)
+   * - P4
+     - calibration at power-up temperature drifts; recalibration takes the link down
+     - medium
+     - background search on a timer, new codes one LSB a step at a word boundary
+     - logic bench ``background_recalibration`` (16 steps, PRBS7 1,601 words, 0 errors); ``tx_drift``
+     - closed
+   * - P5
+     - the RX reset counts on a glitching p0; the bias wait starts at logic reset
+     - high
+     - 32 ns bias wait from RX supply-up; RX reset 16 ns after the divider's release, then two flops on
+       p0; delay code 0 while ``ck_div`` is in reset
+     - Icarus reset test driven by ``tests/cases/powerup_phases_ss.csv`` (from ``make clk-powerup``) and a
+       modelled glitch file
+     - closed

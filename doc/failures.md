@@ -51,6 +51,25 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   fin: in the first lane the clock receiver's output never passed 0.23 V and no sampler clock ran.
   Fix: ck_rx's tail is 40 fins of nmos_slvt and ck_dly's headers, footers and mirror are 24 fins, and
   the clock benches are biased by rx_bias itself.
+- **Samplers in the receive side's operating point.** With the twenty samplers added to the operating
+  point that gives the lane's initial conditions, the tt point failed (singular matrix at the latch
+  nodes; gmin and source stepping failed), while the samplers alone converged. Fix: two operating
+  points, the front end and clock path first, then the samplers with their inputs and clocks held at
+  the first one's values.
+- **Receive-side operating points failed at ff and ss after the clock-path and sampler changes** (the
+  front end at ff, the samplers at ss: NaN at every node). Cause: `rshunt=1e10` left the coupled
+  ck_rx's keepers, the divider latches and the SR latches with too little conductance to ground for
+  Newton to converge. Fix: `rshunt=1e9` (0.7 nA a node at vdd), the value the lane deck itself uses;
+  both points then converge (scratch runs of the failing decks at ff and ss).
+- **Clock start-up past the search window at ss with doubled wire loads.** At code 63 the first good p0
+  edge came 1.6 ns after reset, with glitches before it. Fix: sampling edges are read from 2.2 ns, and
+  each segment's compared window starts at about 3.9 ns.
+- **Gear at an 8 ps largest step stopped** ('timestep too small' at vtt, 0.37 ns, tt). Trapezoidal at
+  4 ps is the first setting, gear at 2 ps and trapezoidal at 1 ps the fallbacks: trapezoidal at 4 ps
+  gave the same decisions as gear at 2 ps with eyes within 1 % for about 37 % less time (tt, segments 0
+  and 1), while gear at 4 ps moved the sampling edges by 3.5 ps.
+- **Channel ladder header.** Its first line named the output path, so a check build into build/ differed
+  from the committed file. Fix: the header names the committed path whatever the output.
 - **Random 'timestep too small' stops** in the delay-line bench (at rx_bias's divider node) and in the
   lane (at the reset buffer), at codes or instants that change with the integration method. Fix, in
   the bench commands: a run that stops early is run again with the other integration method (gear or
@@ -168,6 +187,23 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   change tips it over. Fix: the phases come through kit INVx4 cells from inverted pulse sources: 200 ps
   in 119 time points; the mux and R6 benches use INVx4 for the phases.
 
+- **Calibration code headroom at ss.** With the switch a quarter of each slice and the tt code at 32, the
+  ss code was 51: a 20 mV comparator offset pinned one chop search at 63 and raised the flag, and 30 mV
+  gave 80.2 ohm. Fix: the switch an eighth of each slice (twice the switch fins, gates and pre-drivers)
+  and the tt code at 26; the ss code is now 41 and the ff code 13.5, so +-30 mV stays inside the range,
+  and the spread between levels fell from 4.8 % to under 1.6 %.
+- **Averaging the chop codes.** The plain mean of the two threshold codes read low in Z at large offsets
+  (-4.2 % at +-30 mV at ss). The block runs average in conductance (geometric mean), which cancels an
+  additive offset. The RTL's `cal` still takes the plain mean: at the seed-1 offset of 15.9 mV the
+  calibrated Z stays within 74.96 to 75.58 ohm at ss (blocks), but the RTL should follow.
+- **tx_cal SR latch on the StrongARM outputs.** A NAND latch straight on a and b loaded them unequally
+  with its state, and a 0.5 mV input decided wrongly. Fix: inverters isolate a and b from a NOR latch.
+- **tx_cal kickback.** The signal path ran through two pass gates and vref through none, a signal-side
+  error that chopping does not remove. Fix: an always-on dummy pass gate on vref and 10 fF on each
+  comparator gate; the residual offset with no mismatch is 0.004 mV.
+- **tx_cal transients stopped at ff** at some code states ('timestep too small' at the clock edge). Fix:
+  the comparison is retried at 1 ps, then with gear.
+
 ## Receive front end (rx_bias, MICs)
 
 - MIC as a pseudo-differential pair (sources at vss) with a mirrored common-mode replica: the output
@@ -203,6 +239,15 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   a redirection in ngspice (use gt); vectors do not survive a new analysis (keep values in `set`).
 - Note for the mismatch model: delvtrand = +10 mV on nmos_slvt Nma of rx_mic_ab makes it conduct more,
   as if its gate were 10 mV higher (the MIC balances at a = b - 10 mV; 22 mV at the output at tt).
+
+- **MIC common-mode shift cold (L4).** With 40-fin tails at 0.16 uA/fin and a 30 mV degeneration drop,
+  the rx_mic_avg tail node fell to 62 mV at ss 0 C and vtt - 100 mV, and the output common-mode shift
+  reached 30.7 mV (rx_mic_ab 28.0 mV). Fix: 24-fin tails, 0.10 uA/fin in the pair and larger loads:
+  21.1 mV (avg) and 16.4 mV (ab) at ss 0 C.
+- **MIC fit stopped at ss** ('timestep too small' at vtt) with 20 to 40 ps source edges, gear included.
+  Fix: 100 ps edges in the gain run.
+- **MIC fit too slow.** Each of 36 operating points needed gmin stepping (294 s). Fix: one transient
+  through the states (85 s).
 
 ## Sampler (rx_sa)
 
@@ -243,6 +288,16 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   12 trim fins at a 0.18 weight and a 100 k tap (common-mode error 0.24*(0.64 vdd - cm)): ss 0.55 V
   range -100.3/+101.6 mV, ff 0.40 V step 2.44 mV; at 0.45 V ss/tt/ff range >= 117 mV, step <= 2.28 mV.
 
+- **Trim pair stronger than the input pair (L5).** The 12-fin trim pair read 1.37 times at the input, so
+  its own offset added to the sampler's. Fix: a 6-fin trim pair at DAC weight 0.36, the DACs centred at
+  0.67 vdd (the MIC output common mode at every corner); it now reads 0.77 times (scratch runs, one
+  device at +5 mV), and the sampler's own sigma fell from about 18.3 to 14.4 mV.
+- **Trim step too coarse at ff** (2.75 mV at 0.452 V) with the first 6-fin version (weight 0.39, window
+  +-40 mV): trim strength grows as the common mode falls. Fix: weight 0.36 and a +-30 mV window, inside
+  which the MIC output common mode stays.
+- **Toggle-code run too slow.** The SR latches started at their metastable point and the run crawled to
+  the first edge (356 s). Fix: `.ic` on q and qb and the first decision read (225 s).
+
 ## Clock path (ck_rx, ck_dly, ck_div)
 
 - ck_dly, NMOS-only load switches with a small switch (1 fin per 1 fF): the steps were sublinear and
@@ -279,3 +334,50 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   (transmission-gate loads, discharge devices, 20 stages); a 16-stage chain with no loads converges at ff.
   Next step: bisect the chains at ff (loads off one by one), or start from `.ic` of the rails.
 
+- **ck_rx tail in triode at ss (L3).** The pair's tail had 0 to 30 mV across it at ss. Fix: each clock
+  wire is coupled through 20 fF into its own self-biased inverter; there is no pair and no tail, and the
+  duty error with +-10 mV inverter offset and +-30 mV common mode is at most 0.41 % (ck_rx, every locked
+  and crossed corner).
+- **ck_div could run as a ring (L2).** Its two latches could be open together, so a stalled or
+  overlapping clock closed the loop. Fix: each latch's foot is a NOR gate, so latch 1 opens only while
+  ib and rst are low and latch 2 only while i is low; i/ib overlap of up to 40 ps is tolerated at ss.
+- **Clock-path bench drift.** Started from a static differential, ck_rx's coupling capacitors held the
+  offset (tau about 4 ns) and p0 periods wandered from 500.3 to 501.6 ps. Fix: both wires start at vtt.
+- **Clock-path operating point at ff.** It failed at code 0, because ck_rx's keepers and the closed
+  divider latches have no preferred state at DC. Fix: capacitor pin loads and `.nodeset` hints; seeds 3
+  to 5 still fail there (listed).
+- **Pulse-train single chain (L1, first attempt).** Each i and ib edge fired a pulse into one chain with
+  a toggle at the output; the pulses (55 ps at ss, 32 ps at ff) shrank and died within about 8 stages at
+  code 63. A loaded starved stage needs about as long to swing as the time between pulses. Reverted.
+- **Denser chain sources (L1, second attempt).** Headers and footers at 9 to 12 uA/fin on local diodes
+  made the worst phase error larger (ss seed 2, code 63: 14.4 ps against 11.3 ps): the error does not
+  come mainly from the sources. Reverted; L1 stays open.
+
+## Logic and its bench
+
+- **Sampler stand-in read too early.** The p0 sampler read a cycle's decisions at the edge that loads
+  them, so phase 0 was a cycle behind. Fix: each sampler reads 1 ps after its edge.
+- **Decision slots not aligned to the word clock.** RX cycles arrived swapped in pairs; the periodic
+  training word hid it and PRBS showed about 25 % errors. Fix: slot 0 is the first reference edge after
+  each word edge.
+- **Model lag grew with the delay code.** A sample not yet available was filled with zeros and the model
+  fell a cycle behind, so pass windows broke into pieces 4 UI apart. Fix: a fixed 48-UI lead.
+- **First measurement after a pattern change came too early.** The far end's new pattern takes about 17
+  words to arrive, so code 0 failed and end-touching windows looked interior (ss arrival steps trained
+  about 29 codes from the true centre). Fix: the first sweep code and the first offset trial wait 32
+  words.
+- **Offset counts too short.** With 32 decisions a trial, trims landed up to 1.4 codes off. Fix: 64.
+- **Checker seeded on the old pattern.** Enabled 16 words after a pattern change, it seeded on the
+  training word. Fix: the checker is enabled at least 32 words after the change.
+- **Bench too slow.** Loop-based `always_comb` blocks re-ran at every sampler bit change (about 9 ms a
+  word). Fix: generate and assign (about 3 ms a word).
+
+## Model
+
+- **ISI tails read high.** The first CDF of the ISI distribution took each bin's mass at its centre, so
+  tails at 7 sigma read about 40 % high. Fix: the CDF at the bins' upper edges with log-linear
+  interpolation, within 3 % of the analytic value.
+- **FFT round-off made a false tail** of 1e-15 to 1e-13 near the 1e-12 target. Fix: bins below 1e-15 are
+  set to zero.
+- **Stream model too slow** for the logic bench (210 to 340 us a cycle). Fix: one matrix-vector product a
+  cycle on a contiguous history slice, precomputed per delay code (48 us).
