@@ -21,7 +21,7 @@ WORKERS = 2
 CMP_READ_S = 340e-12               # cmp read 140 ps after the clock edge of benches/tx_cal.sp
 TRAN_STOP_S = 350e-12
 TRAN_ATTEMPTS = (("4p", "trap"), ("1p", "trap"), ("1p", "gear"))
-OFFSET_SEARCH_OHM = (60.0, 95.0)   # Rref span for the offset search: the node moves about 60 mV
+OFFSET_SEARCH_OHM = (40.0, 120.0)  # Rref span for the offset search: brackets the reset code from ff (58 ohm) to ss (83 ohm)
 OFFSET_SEARCH_STEPS = 14
 FORCED_OFFSETS_V = (10e-3, -10e-3, 20e-3, -20e-3, 30e-3, -30e-3)
 
