@@ -381,3 +381,13 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   set to zero.
 - **Stream model too slow** for the logic bench (210 to 340 us a cycle). Fix: one matrix-vector product a
   cycle on a contiguous history slice, precomputed per delay code (48 us).
+- **Model eye reads high on SC2 and SC3 (row model_agreement, first attempt).** With the codes from the
+  logic's training on the fitted model, the model run noiseless on the lane's own 127-UI sequence gave
+  516.4 / 511.1 mV on SC2 / SC3 against the transistor lane's 409.8 / 412.4 mV at tt (26.0 %), and
+  426.9 against 345.7 mV at ss (23.5 %); SC0, SC1 and SC4 agree within 10 to 16 %
+  (`signoff sim signoff/lane.toml lane --corner tt|ss`). Cause, from the figures: the MIC fit takes each
+  gain from small steps at the input, while the avg MIC compresses at the full swing of SC2 and SC3
+  (the largest comparator outputs, plus or minus one outer level); the same runs place the trained
+  sampling instant 18.4 ps (tt) and 27.9 ps (ss) from the transistor eye's centre, which lowers the
+  transistor eye a little too. Not fixed yet: the next step is to fit the MIC gain at codeword swing and
+  the model's data latency against the lane.
