@@ -25,54 +25,44 @@ switched-load delay line and a divide-by-two quadrature generator.
 
 ## Results
 
-All figures below come from transistor netlists (schematic, estimated wire loads of 0.15 fF a net;
-no layout extracted), through the sign-off command's corner headers: `signoff sim signoff/lane.toml
-BENCH --corner C` (the same benches that `signoff run signoff/lane.toml` runs). The lane figures come
-from `signoff sim signoff/lane.toml lane --corner tt|ss|ff`, the three corners run side by side on
-this machine; the lane bench chose its delay code itself from short transistor runs at each corner (the
-logic's training is not built). Corners: tt 0.7 V 25 °C;
-ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Mismatch is not applied yet
-(every `delvtrand` is 0).
+Figures come from transistor netlists (schematic, wire loads of 0.30 fF on every local net as the
+layout stand-in; no layout is extracted) unless they say model or logic. Every lane figure uses the
+codes that the logic found on the fitted model at the same corner (driver calibration, offset
+calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
+0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Runs:
+`signoff sim signoff/lane.toml lane --corner C` and `... blocks --corner C`; the block figures and
+the register map are in the datasheet (`doc/datasheet.md`).
 
-| Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, five subchannels | 127 UI each after the start-up, one latency for all | 0 | 0 | 0 | 0 | transistors (lane) |
-| Bits compared | | 635 | 635 | 635 | ≥ 635 | transistors (lane) |
-| Codewords sent in the window | | 32 | 32 | 32 | 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst subchannel (SC4) | differential, noiseless, 127 UI | 245.6 mV | 194.6 mV | 281.7 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst subchannel (SC4) | | 0.766 UI | 0.766 UI | 0.688 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Delay code chosen by the lane bench | from its short runs at the corner | 48 | 29 | 29 | — | transistors (lane) |
-| Energy per delivered bit | all supplies, termination rail, forwarded clock, TX phases | 0.321 pJ | 0.249 pJ | 0.410 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
-| Power by supply: TX / RX / clock / vtt | over the compared window | 11.56 / 0.75 / 0.47 / 0.05 mW | 8.94 / 0.59 / 0.34 / 0.07 mW | 14.87 / 0.98 / 0.50 / 0.06 mW | — | transistors (lane) |
-| Lane simulation cost | CPU s per simulated UI, main run | 19.4 | 18.1 | 21.5 | 8 CPU-min a corner (architecture) | lane |
-| Receiver return loss, worst wire, DC–4 GHz | pad, termination, MIC gates | 17.41 dB | 15.42 dB | 17.05 dB | ≥ 14 dB | transistors (blocks) |
-| Delay-line range, code 0 to 63 | | 214.5 ps | 273.0 ps | 166.9 ps | ≥ 125 ps at ff | transistors (blocks) |
-| Delay-line largest step | | 5.34 ps | 6.78 ps | 3.99 ps | ≤ 8 ps at ss | transistors (blocks) |
-| Delay-line smallest step (monotonic) | | 2.39 ps | 3.19 ps | 1.24 ps | ≥ 0 | transistors (blocks) |
-| Driver impedance, untrimmed (code 32), four levels | | 74.9–77.5 Ω | 91.6–96.2 Ω | 61.9–64.0 Ω | reported | transistors (blocks) |
-| Driver impedance at codes 0 / 63 (trim span) | | 125.4 / 54.6 Ω | 155.2 / 66.4 Ω | 103.6 / 45.1 Ω | span ≥ 2.2× | transistors (blocks) |
-| Driver impedance after calibration | | not built (tx_cal) | | | 75 Ω ± 10 % | pending |
-| Inner levels after calibration | | not built (tx_cal) | | | ≤ 10 % at ss | pending |
-| Model margin at 1e-12, model agreement | | not built (statistical eye) | | | ≥ 0.3 UI; ≤ 20 % | pending |
+| Parameter | Condition | tt | ss | Limit | Source (bench) |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, five subchannels | 127 UI each, one latency for all | 0 | 0 | 0 | transistors (lane) |
+| Bits compared / codewords sent | | 635 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.9 mV | 188.2 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst (SC4) | | 0.750 UI | 0.695 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Codes from the logic: pu / pd, delay, trims | | 26 / 26, 36, 49–82 | 41 / 40, 16, 46–86 | | model and logic (lane) |
+| Trained sampling instant from the eye centre | | 18.4 ps | 27.9 ps | | transistors and model (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 26.0 % | 23.5 % | ≤ 20 % | model and transistors (lane), unmet |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.307 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Driver impedance after calibration | four levels | | 74.96–75.58 Ω | 75 Ω ± 10 % | transistors (blocks) |
+| Inner levels after calibration | largest error against ⅓ | | 0.24 % | ≤ 10 % at ss | transistors (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.713 UI | ≥ 0.3 UI at ss | model (blocks) |
+| Calibration plus training | reset to mission mode | 1,759 | 1,759 | ≤ 20,000 word clocks (stretch) | logic on the model |
+| Receiver return loss, worst wire | DC–4 GHz | | 15.38 dB | ≥ 14 dB | transistors (blocks) |
+| Delay-line range / largest step | | | 286.3 / 6.23 ps | ≥ 125 ps at ff / ≤ 8 ps at ss | transistors (blocks) |
+| Lane simulation cost | three segments of about 75 UI | 4.45 CPU s a bit | 3.94 CPU s a bit | | lane |
+| Logic bench | 12 cases, reset test | 0 failures, 0 unknown outputs | | 0 | logic (cocotb on Icarus) |
 
-Block figures from the design benches (same command, bench named; the datasheet rows of each block
-are in the header of its `spice/` file): MIC gain at least 1.57 (rx_mic_avg at ss) over input common
-modes vtt ± 100 mV, output common-mode shift at most 20.6 mV; sampler clock-to-q 34.7 / 46.6 / 28.2 ps at
-1 mV (tt/ss/ff), trim step at most 2.28 mV over ±117 mV or more; clock path phase error at most 0.68 ps
-at code 32 (ss); TX mux window skew 0.3 ps, slot order kept for data 40–200 ps after ck0 at every
-corner.
+The ff lane and the blocks bench at tt and ff are run by `signoff run` in CI; their figures are in its
+report (`build/signoff/lane/`). The model's eye reads high on SC2 and SC3 (the MIC fit takes
+small-signal gains), so row model_agreement is unmet and listed.
 
-`signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which CI
-prints; only SIGNOFF PASS is signed off. What stays open, in short: calibration (`tx_cal`) and so the calibrated driver impedance and inner
-levels, `lb_sw`, the logic, the statistical model (model margin and agreement), the OpenROAD flow,
-mismatch and the four planted faults are not built yet; the lane's eyes come from PRBS7 shifted 0..4 UI
-and do not yet hold the worst independent-data pattern; a lane corner costs about an hour of CPU (main
-run 46 to 55 CPU-minutes, plus the short timing run and five clock-path runs), some eight times the
-architecture's budget of 8 CPU-minutes.
+`signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which
+CI prints; only SIGNOFF PASS is signed off. Still open: the OpenROAD flow and its rows, `lb_sw`, the
+model's agreement with the lane, the clock path's phase error over mismatch seeds 2 to 5, the worst
+data pattern in the ss lane, the 1× wire-load table, and the circuit, model-row and layout faults.
 
-The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI (transistors;
-`signoff sim signoff/lane.toml lane --corner tt`, drawn by `python3 -m dahchord.plots eye RUN/main
-doc/plots/eye_tt.png`):
+The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI, from the
+first lane's tt run (1× wire loads, codes held at mid-scale, no mismatch; not redrawn for this version):
 
 ![tt eye at the sampler inputs](doc/plots/eye_tt.png)
 
@@ -89,8 +79,9 @@ which both commands below run first.
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`. Other targets:
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
-`make blocks` (the leaf-block row decks at tt), `make channel` (regenerates `channel/chan8.sp`),
-`make test` (pytest alone). One block bench at one corner:
+`make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
+`make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
+`make tx-cal`, `make crossed`, `make rx-seeds`, `make clk-seeds`, `make clk-powerup`. One block bench at one corner:
 `signoff sim signoff/lane.toml BENCH --corner tt|ss|ff` (benches are listed in `signoff/parts/`).
 
 ## Repository
@@ -101,10 +92,11 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make check`. O
 | `spice/hier/` | tx_wire, rx_front, clk_path and lane: hierarchy included by decks, not listed as cells |
 | `channel/` | `chan8.sp`, the RLGC ladder of the route, generated by `dahchord.channel` |
 | `benches/` | plain ngspice decks, one purpose each; `kitcells.txt` names the kit cells they use |
-| `dahchord/` | codebook, channel model, measurements, device tables, kit-cell copier; `benches/` holds the two command benches of the sign-off (`blocks`, `lane`) |
+| `rtl/` | the logic, one SystemVerilog module a file (`dahchord_top` and its parts) |
+| `dahchord/` | codebook, channel, pulse responses, statistical eye, stream model, fits, mismatch table, measurements, device tables; `benches/` holds the command benches (`blocks`, `lane`, `logic`, the groups' fit runs and the training entry) |
 | `signoff/` | `lane.toml` (benches and cells), `lane.limits.toml` (the locked rows, an equal copy), `parts/`, `pending` |
-| `tests/` | pytest: codebook, channel, measurements, tables, kit-cell copier, the lane and blocks benches' own measurements and start-up |
-| `doc/` | design failures, the design-review table, the second review's cases, plots |
+| `tests/` | pytest, the cocotb bench and reset test (`logic/`), `cases/`, `faults/` |
+| `doc/` | datasheet, design failures, the design-review table, plots |
 
 Figures in this project name the run that made them and say whether they come from the model or from
 transistor netlists (schematic, with estimated wire loads); no layout has been extracted.
