@@ -391,3 +391,9 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   sampling instant 18.4 ps (tt) and 27.9 ps (ss) from the transistor eye's centre, which lowers the
   transistor eye a little too. Not fixed yet: the next step is to fit the MIC gain at codeword swing and
   the model's data latency against the lane.
+- **Bench time-outs too short under CI's load.** In the first clean-clone `.ci/run` of this version all
+  six bench corners ran at once (up to 35 ngspice runs on 8 cores while the fits ran), and signoff
+  stopped the `blocks` bench at its 45-minute limit at every corner (50 to 57 of its 64 delay-line codes
+  done); the lane segments were on course for about 90 minutes. Fix: time-outs of 100 minutes for
+  `blocks` and 115 for `lane`. The CPU the two benches need (about 330 CPU-minutes a CI run, each corner's
+  fits and training run by both) is still to come down.
