@@ -267,7 +267,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += ["Xl " + " ".join(inputs + ports[18:] + q_names()) + " vddrx 0 sapart",
              ".control"] + list(alter_samplers) + ["op", "print all", ".endc", ".end"]
     # A sampler operating point that fails leaves the samplers to start from 0 V, as the rest of the
-    # lane does: their trim DACs then settle during the lead-in, which is said on stderr.
+    # lane does: their trim DACs then settle during each segment's lead-in, which is said on stderr.
     try:
         samplers = parse_op(run_deck(run_dir, "sa_op", "\n".join(deck) + "\n"))
         if "xl.xs0_0.gp" not in samplers:
