@@ -52,8 +52,10 @@ the register map are in the datasheet (`doc/datasheet.md`).
 | Lane simulation cost | three segments of about 75 UI | 4.45 CPU s a bit | 3.94 CPU s a bit | | lane |
 | Logic bench | 12 cases, reset test | 0 failures, 0 unknown outputs | | 0 | logic (cocotb on Icarus) |
 
-The ff lane and the blocks bench at tt and ff are run by `signoff run` in CI; their figures are in its
-report (`build/signoff/lane/`). The model's eye reads high on SC2 and SC3 (the MIC fit takes
+The blocks bench at ff (`signoff sim signoff/lane.toml blocks --corner ff`) met every row: driver
+73.84–74.46 Ω after calibration, inner levels 0.41 %, return loss 16.96 dB, delay-line range 174.9 ps,
+smallest step 0.88 ps, model margin 0.567 UI. The ff lane and the blocks bench at tt run only in
+`signoff run`; their figures are in its report (`build/signoff/lane/`). The model's eye reads high on SC2 and SC3 (the MIC fit takes
 small-signal gains), so row model_agreement is unmet and listed.
 
 `signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which
