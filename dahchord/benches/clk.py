@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import mismatch, measure
+from dahchord.benches import rx
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -346,34 +347,9 @@ def powerup_at(env, early=0, seed=1, csv_path=None, csv_comment=""):
 # PLAIN BENCHES AT A CORNER
 
 def run_plain(env, bench, tag, tstop_figure):
-    """A bench deck as written (its own .control block) at the corner: its printed figures."""
-    with open(os.path.join(ROOT, bench)) as f:
-        lines = f.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
-        if m:
-            inc = m.group(1)
-            if re.match(r"^spice/[^/]+\.sp$", inc):
-                continue
-            if inc.startswith("build/kitcells/"):
-                from dahchord import kitcells
-                kit = sorted(set(re.findall(r"\b\w+_ASAP7_75t_R\b", "\n".join(lines))))
-                path = os.path.join(env["SIGNOFF_DIR"], tag, "kitcells.sp")
-                os.makedirs(os.path.dirname(path), exist_ok=True)
-                kitcells.write_cells(path, kit)
-                line = f".include {path}"
-            else:
-                line = f".include {os.path.join(ROOT, inc)}"
-        body.append(line)
-    deck = [f"{os.path.basename(bench)} at corner {env['SIGNOFF_CORNER']}",
-            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
-    log = run_deck(os.path.join(env["SIGNOFF_DIR"], tag), "bench", "\n".join(deck) + "\n")
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", log, re.M):
-        figures[name] = float(value)
-    if tstop_figure not in figures:
-        raise SimulationError(f"{bench} at {env['SIGNOFF_CORNER']} printed no {tstop_figure}")
+    """A bench deck as written (its own .control block) at the corner: its printed figures, every one
+    a number."""
+    figures = rx.run_plain(env, bench, tag, tstop_figure)
     bad = [k for k, v in figures.items() if not np.isfinite(v)]
     if bad:
         raise SimulationError(f"{bench} at {env['SIGNOFF_CORNER']}: {bad[0]} is not a number")
