@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots tx-cal tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline crossed
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl crossed
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -80,5 +80,8 @@ clk-powerup: setup
 
 clk-delayline: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss,ff --out build/clk_dl
+
+clk-crossed-dl: setup
+	$(PY) -m dahchord.benches.clk delayline --corners ss_0c,ff_100c,ff_0v665_100c,ss_r085_c090,ff_r115_c110 --out build/clk_crossed_dl
 
 crossed: tx-corners rx-crossed clk-crossed

@@ -1,5 +1,5 @@
 """Known-answer tests of the blocks bench's own readers and measurements: return loss per wire, driver
-impedance per code and level, delay-line edges and the worse of rise and fall, SPICE numbers."""
+impedance per code and level, the delay line's code scan and the worse of rise and fall, SPICE numbers."""
 import shutil
 
 import numpy as np
@@ -50,22 +50,60 @@ def test_driver_impedance_missing_level_fails(tmp_path):
         blocks.read_z(str(p))
 
 
-def test_edge_delays_rise_and_fall_known():
-    t = np.arange(0, 1.25e-9, 0.5e-12)
-    period = 250e-12
+def scan_waves(codes, rise_ps, fall_ps, dt=0.25e-12):
+    """A scan's input (4 GHz square, rising at 40 ps + k 250 ps) and an output whose every edge comes
+    the given delay (by the code in force at the input edge) after its input edge."""
+    starts = blocks.code_switch_times(len(codes))
+    tstop = starts[-1] + blocks.DL_T_CODE_S
+    t = np.arange(0.0, tstop, dt)
+    period, vdd = 250e-12, 0.7
+    vi = np.where(((t - 40e-12) % period < period / 2) & (t >= 40e-12), vdd, 0.0)
+    edges = []
+    for k in range(int(tstop / period) + 1):
+        for t_in, table in ((40e-12 + k * period, rise_ps), (165e-12 + k * period, fall_ps)):
+            j = max(i for i, s0 in enumerate(starts) if s0 <= t_in)
+            edges.append((t_in + table[codes[j]] * 1e-12, table is rise_ps))
+    vo = np.zeros_like(t)
+    for t_out, high in sorted(edges):
+        vo[t >= t_out] = vdd if high else 0.0
+    return t, vi, vo, vdd
 
-    def square(delay):
-        ph = ((t - delay) % period) < period / 2
-        v = np.where(ph & (t >= delay), 0.7, 0.0)
-        return v
 
-    vi, vo = square(20e-12), square(20e-12)
-    vo = np.roll(vo, int(37e-12 / 0.5e-12))           # output 37 ps late on both edges
-    rise, fall = blocks.edge_delays(t, vi, vo, 0.35)
-    assert rise == pytest.approx(37e-12, abs=1e-12)
-    assert fall == pytest.approx(37e-12, abs=1e-12)
+def test_scan_delays_known_per_code():
+    codes = list(range(8))
+    rise = {c: 180.0 + 4.0 * c for c in codes}
+    fall = {c: 190.0 + 3.0 * c for c in codes}
+    t, vi, vo, vdd = scan_waves(codes, rise, fall)
+    d = blocks.scan_delays(t, vi, vo, vdd / 2, len(codes))
+    assert d["rise"] * 1e12 == pytest.approx([rise[c] for c in codes], abs=0.3)
+    assert d["fall"] * 1e12 == pytest.approx([fall[c] for c in codes], abs=0.3)
+
+
+def test_scan_delays_fails_on_swapped_wires():
+    codes = list(range(4))
+    t, vi, vo, vdd = scan_waves(codes, {c: 150.0 for c in codes}, {c: 150.0 for c in codes})
     with pytest.raises(SimulationError):
-        blocks.edge_delays(t, vo, vi, 0.35)           # swapped: output before input
+        blocks.scan_delays(t, vo, vi, vdd / 2, len(codes))
+
+
+def test_scan_delays_fails_when_an_edge_crosses_the_next_code():
+    codes = list(range(4))
+    slow = {c: 700.0 for c in codes}           # output edge past the next code's switch
+    t, vi, vo, vdd = scan_waves(codes, slow, slow)
+    with pytest.raises(SimulationError):
+        blocks.scan_delays(t, vi, vo, vdd / 2, len(codes))
+
+
+def test_scan_deck_code_sources_follow_the_codes():
+    body = ["Vdd vdd 0 {vdd}"] + [f"Vc{b} c{b} 0 {{vdd*0}}" for b in range(6)] + [".option rshunt=1e10",
+                                                                                ".tran 2p 1.25n"]
+    lines, tstop = blocks.ck_dly_scan_deck(body, [31, 32], "trap")
+    src = {l.split()[0]: l for l in lines if l.startswith("Vc")}
+    assert "pwl(0 {vdd} 1250.000p {vdd} 1260.000p 0)" in src["Vc0"]   # bit 0: 1 -> 0 at the switch
+    assert "pwl(0 0 1250.000p 0 1260.000p {vdd})" in src["Vc5"]       # bit 5: 0 -> 1
+    assert tstop == pytest.approx(1.25e-9 + 750e-12)
+    with pytest.raises(SimulationError):
+        blocks.ck_dly_scan_deck(body[:3], [0, 1], "trap")              # four code sources missing
 
 
 def test_delay_line_figures_take_the_worse_of_rise_and_fall():

@@ -214,3 +214,12 @@ def test_dnl_refuses_a_falling_line_and_nan():
         clk.delay_line_dnl(np.arange(64)[::-1] * 1e-12)
     with pytest.raises(ValueError):
         clk.delay_line_dnl([0, np.nan, 2e-12])
+
+
+def test_delay_line_misses_each_bar():
+    good = {"dl_range_ps": 174.9, "dl_step_max_ps": 6.2, "dl_step_min_ps": 0.9}
+    assert clk.delay_line_misses(good) == []
+    assert clk.delay_line_misses({**good, "dl_range_ps": 120.0}) == ["dl_range_ps 120.00 < 125"]
+    assert clk.delay_line_misses({**good, "dl_step_max_ps": 8.5}) == ["dl_step_max_ps 8.50 > 8"]
+    assert clk.delay_line_misses({**good, "dl_step_min_ps": -0.1}) == ["dl_step_min_ps -0.10 < 0"]
+    assert clk.delay_line_misses({"dl_range_ps": 130.0}) == ["dl_step_max_ps missing", "dl_step_min_ps missing"]

@@ -70,34 +70,124 @@ def run_bench(env, deck_path, outputs):
 
 INTEGRATION_METHODS = ("trap", "gear")
 DL_STEP = "1p"            # largest step: at the bench's 2 ps some codes stop ('timestep too small')
-DL_WORKERS = 2            # ngspice runs side by side for the delay line's 64 codes
+DL_PARTS = 2              # the 64 codes scanned in this many runs side by side (one ngspice thread each)
+DL_T_FIRST_S = 1.25e-9    # a scan's first code is held as long as a one-code run: its third edge is settled
+DL_T_CODE_S = 750e-12     # every further code is held three input periods
+DL_SETTLE_S = 100e-12     # an input edge launched this long after a code change sees the new code only
+DL_T_BIT_S = 10e-12       # code-bit edge
 
 
-def ck_dly_deck(body, code, method):
-    """benches/ck_dly.sp's circuit at one code: its .param code and .option lines replaced, its own
-    .control loop left out; the run writes v(i), v(o) for the delay measurement."""
-    out = []
+def code_switch_times(n_codes):
+    """Start of each code of a scan (s): the first at 0, held DL_T_FIRST_S, the rest DL_T_CODE_S each."""
+    return [0.0] + [DL_T_FIRST_S + (j - 1) * DL_T_CODE_S for j in range(1, n_codes)]
+
+
+def code_bit_pwl(codes, bit, vdd_expr="{vdd}"):
+    """PWL points of one code bit over a scan: 0 or vdd, each change a DL_T_BIT_S ramp at the switch."""
+    starts = code_switch_times(len(codes))
+    level = lambda c: vdd_expr if (c >> bit) & 1 else "0"
+    pts = [f"0 {level(codes[0])}"]
+    for t, prev, code in zip(starts[1:], codes, codes[1:]):
+        if (prev >> bit) & 1 != (code >> bit) & 1:
+            pts.append(f"{t * 1e12:.3f}p {level(prev)}")
+            pts.append(f"{(t + DL_T_BIT_S) * 1e12:.3f}p {level(code)}")
+    return " ".join(pts)
+
+
+def ck_dly_scan_deck(body, codes, method):
+    """benches/ck_dly.sp's circuit scanning `codes` in one run: its static code sources made PWL
+    (code_bit_pwl), its .option and .tran lines replaced, its own .control loop left out; the run
+    writes v(i), v(o)."""
+    out, n_code = [], 0
+    tstop = code_switch_times(len(codes))[-1] + DL_T_CODE_S
     for line in body:
         low = line.strip().lower()
         if low.startswith(".control"):
             break
-        if low.startswith(".param code"):
-            line = f".param code={code}"
+        m = re.match(r"^vc([0-5])\s+(c[0-5])\s+0\s", low)
+        if m:
+            bit = int(m.group(1))
+            line = f"Vc{bit} {m.group(2)} 0 pwl({code_bit_pwl(codes, bit)})"
+            n_code += 1
         elif low.startswith(".option"):
             line = ".option rshunt=1e10 method=gear maxord=2" if method == "gear" else ".option rshunt=1e10"
         elif low.startswith(".save"):
             continue
+        elif low.startswith(".tran"):
+            line = f".tran {DL_STEP} {tstop * 1e12:.3f}p"
         out.append(line)
-    if not any(l.startswith(".param code=") for l in out):
-        raise SimulationError("benches/ck_dly.sp has no '.param code' line")
-    tran = [i for i, l in enumerate(out) if l.strip().lower().startswith(".tran")]
-    if len(tran) != 1:
+    if n_code != 6:
+        raise SimulationError(f"benches/ck_dly.sp has {n_code} of the six code sources Vc0..Vc5")
+    if sum(1 for l in out if l.strip().lower().startswith(".tran")) != 1:
         raise SimulationError("benches/ck_dly.sp must hold one .tran line")
-    tstop = spice_number(out[tran[0]].split()[2])
-    out[tran[0]] = f".tran {DL_STEP} {out[tran[0]].split()[2]}"
-    out += [".control", "run", "wrdata ck_dly_code.txt v(i) v(o)",
+    out += [".control", "run", "wrdata ck_dly_scan.txt v(i) v(o)",
             "let tend = time[length(time)-1]", 'echo "tend = $&tend"', ".endc", ".end"]
     return out, tstop
+
+
+def scan_delays(t, vi, vo, vth, n_codes):
+    """Rise and fall delays (s) of each code of a scan: the first code at its third edge (as a one-code
+    run), every further code at the first input edge launched DL_SETTLE_S or more after its switch.
+    An input edge and the output edge of the same count pair up (the line passes every edge); a pair
+    whose output edge comes after the next code's switch, or no such edge, fails."""
+    starts = code_switch_times(n_codes) + [code_switch_times(n_codes)[-1] + DL_T_CODE_S]
+    from dahchord.benches.lane import rising_edges
+    out = {}
+    for name, sign in (("rise", 1), ("fall", -1)):
+        ei = rising_edges(t, sign * vi, sign * vth, 0.0)
+        eo = rising_edges(t, sign * vo, sign * vth, 0.0)
+        d = []
+        for j in range(n_codes):
+            if j == 0:
+                n = 2
+            else:
+                later = np.nonzero(ei >= starts[j] + DL_SETTLE_S)[0]
+                if not len(later):
+                    raise SimulationError(f"no input edge in the scan's code window {j}")
+                n = int(later[0])
+            if n >= len(ei) or n >= len(eo):
+                raise SimulationError(f"no output edge for input edge {n} of the scan (code window {j})")
+            if ei[n] >= starts[j + 1] or eo[n] >= starts[j + 1]:
+                raise SimulationError(f"the edge measured in code window {j} crosses the next code change")
+            if eo[n] <= ei[n]:
+                raise SimulationError(f"output edge before input edge in code window {j}")
+            d.append(float(eo[n] - ei[n]))
+        out[name] = np.array(d)
+    return out
+
+
+def run_ck_dly_scan(env, body, kit, codes, vdd, part):
+    """Rise and fall delays (s) of `codes` in one scan; a run that stops early is tried with the other method."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"scan{part}")
+    os.makedirs(run_dir, exist_ok=True)
+    kit_path = os.path.join(run_dir, "kitcells.sp")
+    if kit:
+        kitcells.write_cells(kit_path, kit)
+    last = None
+    for method in INTEGRATION_METHODS:
+        lines, tstop = ck_dly_scan_deck(body, codes, method)
+        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
+        deck = [f"ck_dly codes {codes[0]}..{codes[-1]} at corner {env['SIGNOFF_CORNER']} ({method})",
+                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+        try:
+            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
+        except SimulationError as exc:
+            last = exc
+            continue
+        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
+        return scan_delays(t, vi, vo, vdd / 2, len(codes))
+    raise SimulationError(f"delay line, codes {codes[0]}..{codes[-1]}: {last}")
+
+
+def run_ck_dly(env):
+    """Rise and fall delays (s) of the delay line at codes 0..63: the circuit of benches/ck_dly.sp
+    (its own .control loop, one run a code, is the design bench's), scanned in DL_PARTS runs."""
+    body, kit = bench_body("benches/ck_dly.sp", "build/kitcells/bench.sp")
+    vdd = float(env["SIGNOFF_VDD"])
+    parts = [list(range(p * N_CODES // DL_PARTS, (p + 1) * N_CODES // DL_PARTS)) for p in range(DL_PARTS)]
+    with ThreadPoolExecutor(max_workers=DL_PARTS) as pool:
+        res = list(pool.map(lambda a: run_ck_dly_scan(env, body, kit, a[1], vdd, a[0]), enumerate(parts)))
+    return {k: np.concatenate([r[k] for r in res]) for k in ("rise", "fall")}
 
 
 def spice_number(text):
@@ -107,56 +197,6 @@ def spice_number(text):
         raise ValueError(f"not a SPICE number: {text!r}")
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     return float(m.group(1)) * scale.get(m.group(2), 1.0)
-
-
-def edge_delays(t, vi, vo, vth, n_edge=3):
-    """Delay from the n-th rising (falling) crossing of vi through vth to that of vo (s):
-    (rise delay, fall delay). The third edge is the line's steady state."""
-    from dahchord.benches.lane import rising_edges
-    out = []
-    for sign in (1, -1):
-        ei = rising_edges(t, sign * vi, sign * vth, 0.0)
-        eo = rising_edges(t, sign * vo, sign * vth, 0.0)
-        if len(ei) < n_edge or len(eo) < n_edge:
-            raise SimulationError(f"fewer than {n_edge} edges at the delay line's input or output")
-        d = eo[n_edge - 1] - ei[n_edge - 1]
-        if d <= 0:
-            raise SimulationError("the delay line's output edge comes before its input edge")
-        out.append(float(d))
-    return tuple(out)
-
-
-def run_ck_dly_code(env, body, kit, code, vdd):
-    """Rise and fall delay (s) at one code; a run that stops early is tried with the other method."""
-    run_dir = os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"code{code:02d}")
-    os.makedirs(run_dir, exist_ok=True)
-    kit_path = os.path.join(run_dir, "kitcells.sp")
-    if kit:
-        kitcells.write_cells(kit_path, kit)
-    last = None
-    for method in INTEGRATION_METHODS:
-        lines, tstop = ck_dly_deck(body, code, method)
-        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
-        deck = [f"ck_dly code {code} at corner {env['SIGNOFF_CORNER']} ({method})",
-                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
-        try:
-            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_code.txt"], tstop=tstop)
-        except SimulationError as exc:
-            last = exc
-            continue
-        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_code.txt"), 2)
-        return edge_delays(t, vi, vo, vdd / 2)
-    raise SimulationError(f"delay line at code {code}: {last}")
-
-
-def run_ck_dly(env):
-    """Rise and fall delays (s) of the delay line at codes 0..63: the circuit of benches/ck_dly.sp,
-    one run a code (its own .control loop is the design bench's), delays measured here."""
-    body, kit = bench_body("benches/ck_dly.sp", "build/kitcells/bench.sp")
-    vdd = float(env["SIGNOFF_VDD"])
-    with ThreadPoolExecutor(max_workers=DL_WORKERS) as pool:
-        res = list(pool.map(lambda c: run_ck_dly_code(env, body, kit, c, vdd), range(N_CODES)))
-    return {"rise": np.array([r[0] for r in res]), "fall": np.array([r[1] for r in res])}
 
 
 def delay_line_figures(dl):
@@ -220,7 +260,11 @@ def row_decks(env):
     return {"rl": return_loss(env), "dl": delay_line_figures(run_ck_dly(env)), "z": driver_impedance(env)}
 
 
+NICE = 10                 # the lane's chain and segments are CI's longest path: blocks takes the idle cores
+
+
 def main():
+    os.nice(NICE)
     try:
         env = corner_env()
         seed = int(env.get("SIGNOFF_SEED") or 1)

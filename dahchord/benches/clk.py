@@ -23,7 +23,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 HALF_PERIOD_S = 125e-12            # 4 GHz half period: the nominal phase spacing
 CK_PERIOD_S = 250e-12              # 4 GHz forwarded clock
 P0_PERIOD_S = 500e-12              # 2 GHz sampler phases
-FIT_CODES = (0, 16, 32, 48, 63)    # codes simulated by fit_runs; the others are interpolated
+FIT_CODES = (0, 32, 63)            # codes simulated by fit_runs, side by side; the others are interpolated
 WORKERS = 2                        # ngspice runs side by side
 LEAF_CELLS = ["pad", "rx_term", "rx_bias", "ck_rx", "ck_dly", "ck_div"]
 MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -237,7 +237,7 @@ def clock_path_at(env, code, seed=1, t_from=3.0e-9):
 def fit_runs(env, seed=1):
     """Clock-path figures for the model: p0 delay per code (simulated at FIT_CODES and interpolated
     linearly in between), per-phase offsets and p0 duty (means over the simulated codes)."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=len(FIT_CODES)) as pool:
         res = list(pool.map(lambda c: clock_path_at(env, c, seed), FIT_CODES))
     delays = unwrap_delays(FIT_CODES, [r["t_p0_s"] for r in res])
     t_p0 = np.interp(np.arange(64), FIT_CODES, delays)
@@ -370,10 +370,8 @@ def delay_line_dnl(delays):
 
 
 def delay_line_rows(env):
-    """Range, steps and DNL of benches/ck_dly.sp at the corner, one run a code (the blocks bench's
-    runner), the worse of the rise and fall delays."""
+    """Range, steps and DNL of benches/ck_dly.sp at the corner, scanned as in the blocks bench, the worse of the rise and fall delays."""
     from dahchord.benches import blocks
-    blocks.DL_WORKERS = WORKERS
     dl = blocks.run_ck_dly(env)
     fig = blocks.delay_line_figures(dl)
     return {"dl_range_ps": fig["range"] * 1e12, "dl_step_max_ps": fig["step_max"] * 1e12,
@@ -391,6 +389,20 @@ CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 
 TEMP_ENDS = {"ss_100c": ("ss", 0.665, 100, 1.15, 1.10), "ss_0c": ("ss", 0.665, 0, 1.15, 1.10),
              "ff_0c": ("ff", 0.735, 0, 0.85, 0.90), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90)}
 PHASE_ERR_MAX_S = 4e-12
+DL_LIMITS = {"dl_range_ps": (125.0, None), "dl_step_max_ps": (None, 8.0), "dl_step_min_ps": (0.0, None)}
+
+
+def delay_line_misses(row):
+    """The delay-line figures of one corner that miss the locked rows' bars, as text."""
+    out = []
+    for key, (least, most) in DL_LIMITS.items():
+        if key not in row or not np.isfinite(row[key]):
+            out.append(f"{key} missing")
+        elif least is not None and row[key] < least:
+            out.append(f"{key} {row[key]:.2f} < {least:g}")
+        elif most is not None and row[key] > most:
+            out.append(f"{key} {row[key]:.2f} > {most:g}")
+    return out
 
 
 def env_named(out, name, spec, seed=1):
@@ -487,8 +499,10 @@ def main(argv=None):
             for name in a.corners.split(","):
                 spec = LOCKED.get(name) or CROSSED[name]
                 rows[name] = delay_line_rows(env_named(a.out, name, spec))
-                print(name, json.dumps(rows[name]), flush=True)
-            ok = True
+                misses = delay_line_misses(rows[name])
+                print(name, json.dumps(rows[name]), "MISSED " + ", ".join(misses) if misses else "met",
+                      flush=True)
+            ok = not any(delay_line_misses(r) for r in rows.values())
         elif a.what == "crossed":
             corners = a.corners.split(",") if a.corners else list(CROSSED)
             rows = sweep_crossed(a.out, corners, not a.no_delay_line)
