@@ -32,7 +32,9 @@ R_VTT_OHM = 0.5             # vtt regulator output, bump and plane, scaled by rf
 C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled by cfac
 # (method, largest step, trtol); a run that stops on 'timestep too small' is run again with the next.
 # The first is the cheapest setting that matched gear at 2 ps in the lane bench's --integration runs at tt.
-INTEGRATION = (("trap", 4e-12, 7), ("gear", 2e-12, 7), ("trap", 1e-12, 7))
+# At ff, segment 0 stopped at the divider's release (1.02 ns, node vtt) with trapezoidal 4 ps and ran on
+# at trapezoidal 2 ps.
+INTEGRATION = (("trap", 4e-12, 7), ("trap", 2e-12, 7), ("gear", 2e-12, 7), ("trap", 1e-12, 7))
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
         "spice/hier/lane.sp", "channel/chan8.sp"]

@@ -397,3 +397,26 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   done); the lane segments were on course for about 90 minutes. Fix: time-outs of 100 minutes for
   `blocks` and 115 for `lane`. The CPU the two benches need (about 330 CPU-minutes a CI run, each corner's
   fits and training run by both) is still to come down.
+- **Logic bench failed in CI's run, not alone.** CI's run of the previous version (4,747 s, exit 2) ended
+  in SIGNOFF FAIL: row `logic_bench` had no passing figure, so `fault-logic` could catch nothing. Run
+  alone, the same bench passes (0 failures, 13 cases, 222 CPU s in 225 s wall). In CI it shared 8 cores
+  with all six bench corners (over 35 ngspice runs), so its single process had about a fifth of a core,
+  which is about 19 minutes against its 20-minute time-out. The log CI keeps does not show the bench's own
+  line, so the time-out is inferred from those figures. Fix: the `blocks` bench runs at nice 10, so the
+  lane's chain and segments and the logic bench take the cores first, and the logic bench's time-out is
+  60 minutes.
+- **CPU of the blocks bench.** At tt the bench took 43.9 CPU-minutes in 13.5 minutes wall
+  (`signoff sim signoff/lane.toml blocks --corner tt`), of which the delay line's 64 one-code runs
+  took about 28 CPU-minutes and the clock-path fit at five codes (two at a time) set the chain's
+  6 minutes. Fixes: the delay line is scanned in two runs a corner, each code held three input periods
+  after the first (14.5 CPU-minutes, 7.6 minutes wall at tt), and the clock-path fit simulates codes 0,
+  32 and 63 side by side. The scan reads the range 1.9 ps longer than the one-code runs at tt
+  (227.24 against 225.34 ps) because the line's delay creeps by about 0.03 ps a code over a 24 ns scan;
+  the largest step reads 5.14 against 5.08 ps and the smallest 1.96 against 1.95 ps. Interpolating the
+  one-code runs' delays from codes 0, 32 and 63 is off by at most 1.59 ps at tt (1.55 ps from five codes).
+  A 2 ps largest step stopped the scan ('timestep too small' at node c3, 2.31 ns), as it stopped some
+  one-code runs before, so the step stays 1 ps.
+- **Lane at ff stopped with trapezoidal 4 ps.** Segment 0 at ff stopped at the divider's release (1.02 ns,
+  'timestep too small' at node vtt) and fell back to gear at 2 ps, the costliest setting. Fix: trapezoidal
+  at 2 ps is tried before gear; on the same deck it ran past the release (checked to 1.25 ns, then
+  stopped by hand).
