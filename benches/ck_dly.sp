@@ -5,7 +5,8 @@
 * Writes ck_dly.txt: one line per code, "code rise_delay_ps fall_delay_ps".
 * A code whose run failed keeps -1000 ps, so the steps and the range fail loudly instead of reusing an old value.
 * rshunt: the decoder's stack nodes float when both devices are off, and the kit's gate-leakage
-* model drives such a node far out of range in the operating point (see the failure notes).
+* model drives such a node far out of range in the operating point (see the failure notes). At ss 0 C
+* the operating point at code 0 needed 1 Gohm, not 10 Gohm.
 .include spice/rx_bias.sp
 .include spice/ck_dly.sp
 .include build/kitcells/bench.sp
@@ -29,7 +30,7 @@ Nln lo o 0 0 nmos_slvt l=20n nfin=4
 Nlbp lob ob vdd vdd pmos_slvt l=20n nfin=4
 Nlbn lob ob 0 0 nmos_slvt l=20n nfin=4
 .save v(i) v(o) v(ob) v(vdd) i(Vmeas)
-.option rshunt=1e10
+.option rshunt=1e9
 .tran 2p 1.25n
 .control
 set noaskquit

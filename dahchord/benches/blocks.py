@@ -75,6 +75,7 @@ DL_T_FIRST_S = 1.25e-9    # a scan's first code is held as long as a one-code ru
 DL_T_CODE_S = 750e-12     # every further code is held three input periods
 DL_SETTLE_S = 100e-12     # an input edge launched this long after a code change sees the new code only
 DL_T_BIT_S = 10e-12       # code-bit edge
+DL_RSHUNT = 1e9           # at ss 0 C the operating point at code 0 failed with 1e10 (node xbias.vref)
 
 
 def code_switch_times(n_codes):
@@ -110,7 +111,7 @@ def ck_dly_scan_deck(body, codes, method):
             line = f"Vc{bit} {m.group(2)} 0 pwl({code_bit_pwl(codes, bit)})"
             n_code += 1
         elif low.startswith(".option"):
-            line = ".option rshunt=1e10 method=gear maxord=2" if method == "gear" else ".option rshunt=1e10"
+            line = f".option rshunt={DL_RSHUNT:g}" + (" method=gear maxord=2" if method == "gear" else "")
         elif low.startswith(".save"):
             continue
         elif low.startswith(".tran"):
