@@ -48,7 +48,9 @@ Cl1 p90 0 {5*(0.7f+cwire)*cfac}
 Cl2 p180 0 {5*(0.7f+cwire)*cfac}
 Cl3 p270 0 {5*(0.7f+cwire)*cfac}
 
-.option rshunt=1e10 method=gear maxord=2
+* With mismatch seeds 3 to 5 the ff operating point at code 0 failed with a 10 Gohm shunt and
+* converged with 1 Gohm, as the delay line's did at ss 0 C.
+.option rshunt=1e9 method=gear maxord=2
 .save v(ckp) v(ckn) v(p0) v(p90) v(p180) v(p270)
 .tran 1p 6n
 
