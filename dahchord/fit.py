@@ -52,7 +52,8 @@ def cal_params(tx_fit, vdd_v):
 
 
 def mic_params(rx_fit):
-    """Five MICs: signed gain per input wire (V/V) at vtt, the pole (Hz), gain at vtt -100, 0, +100 mV."""
+    """Five MICs: signed gain per input wire (V/V) at vtt, the pole (Hz), gain at vtt -100, 0, +100 mV
+    and the soft limiter of its DC transfer along the codewords (lanemodel.compress)."""
     if "mic" not in rx_fit or len(rx_fit["mic"]) != 5:
         raise ValueError("fit run must hold five MIC entries")
     out = []
@@ -63,8 +64,12 @@ def mic_params(rx_fit):
         g = {name: float(value) for name, value in gain.items()}
         if not all(np.isfinite(list(g.values()))):
             raise ValueError(f"MIC {k}: gain holds NaN or inf")
+        if not isinstance(entry.get("compression"), dict):
+            raise ValueError(f"MIC {k}: no compression fit")
+        compression = {"ys_v": _scalar(entry["compression"], "ys_v", positive=True),
+                       "p": _scalar(entry["compression"], "p", positive=True)}
         out.append({"gain": g, "pole_hz": _scalar(entry, "pole_hz", positive=True),
-                    "gain_cm": list(_table(entry, "gain_cm", 3, positive=True))})
+                    "gain_cm": list(_table(entry, "gain_cm", 3, positive=True)), "compression": compression})
     return out
 
 

@@ -35,6 +35,7 @@ MIC_POLE_HZ = 20e9
 MIC_GAIN_CM = (0.93, 1.0, 1.03)         # relative gain at vtt - 100 mV, vtt, vtt + 100 mV
 T_APERTURE_S = 5e-12
 Z_TARGET_OHM = 75.0
+EXPAND_LIMIT_V = 10.0                   # stands for an input no finite output reaches
 
 
 # --- DRIVER LEVELS ---------------------------------------------------------------------------------
@@ -82,6 +83,36 @@ def nearest_code(table_a, table_b, z_ohm=Z_TARGET_OHM):
     """The code whose legs A || B come nearest z_ohm."""
     z = 1 / (1 / np.asarray(table_a) + 1 / np.asarray(table_b))
     return int(np.argmin(np.abs(z - z_ohm)))
+
+
+# --- MIC COMPRESSION -------------------------------------------------------------------------------
+
+def soft_limit(x, ys, p):
+    """Soft limiter of unit slope at 0 and limits +-ys: y = x / (1 + |x / ys|^p)^(1/p)."""
+    x = np.asarray(x, dtype=float)
+    return x / (1 + np.abs(x / ys) ** p) ** (1 / p)
+
+
+def compress(x, mic):
+    """A MIC's output (V) for its linear prediction x (V): the soft limiter of its fitted compression,
+    or x itself when the entry carries none (design values)."""
+    c = mic.get("compression")
+    if c is None:
+        return np.asarray(x, dtype=float)
+    return soft_limit(x, c["ys_v"], c["p"])
+
+
+def expand(y, mic):
+    """The linear prediction (V) whose output is y, the inverse of compress:
+    x = y / (1 - |y / ys|^p)^(1/p). Outputs at or beyond the limits give +-EXPAND_LIMIT_V."""
+    y = np.asarray(y, dtype=float)
+    c = mic.get("compression")
+    if c is None:
+        return y
+    r = np.abs(y / c["ys_v"]) ** c["p"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        x = y / (1 - np.minimum(r, 1.0)) ** (1 / c["p"])
+    return np.clip(np.where(r < 1, x, np.sign(y) * EXPAND_LIMIT_V), -EXPAND_LIMIT_V, EXPAND_LIMIT_V)
 
 
 # --- TX CALIBRATION COMPARATOR ---------------------------------------------------------------------
@@ -223,6 +254,13 @@ def check_params(params):
             _finite_array(list(entry["gain"].values()), None, "mic.gain")
             _finite_array(entry["pole_hz"], (), "mic.pole_hz")
             _finite_array(entry["gain_cm"], (3,), "mic.gain_cm")
+            if "compression" in entry:
+                c = _finite_array([entry["compression"]["ys_v"], entry["compression"]["p"]], (2,),
+                                  "mic.compression")
+                if np.any(c <= 0):
+                    raise ValueError("params: a MIC compression holds a limit or exponent <= 0")
+        if len({"compression" in entry for entry in params["mic"]}) > 1:
+            raise ValueError("params: either every MIC or none carries a compression")
     except (KeyError, TypeError, IndexError) as exc:
         raise ValueError(f"params: missing or garbled entry ({exc!r})") from None
     if params["pulse"]["dt_s"] <= 0 or params["ui_s"] <= 0:
@@ -263,8 +301,9 @@ class LinkModel:
 
     Sampler j of RX cycle m decides at
         T = (4 m + 2 divider_phase + j) UI + t_arrival + t_p0[code] + phase[j] + t_aperture + extra,
-    on v_k(T) = g_k(cm) sum_u sum_w l[u][w] h_v[k][w](T - u UI), with offset, trim and noise:
-        q = [v_k(T) + offset[i] + (trim[i] - 64) step[i] + n > 0],   i = 4 k + j.
+    on v_k(T) = g_k(cm) sum_u sum_w l[u][w] h_v[k][w](T - u UI), through the MIC's compression f_k
+    (compress), with offset, trim and noise:
+        q = [f_k(v_k(T)) + offset[i] + (trim[i] - 64) step[i] + n > 0],   i = 4 k + j.
     UI 0 is the first UI pushed, and the decision times take ckp to rise at the start of every even UI;
     the clock legs pushed set only the clock's crosstalk."""
 
@@ -289,6 +328,10 @@ class LinkModel:
         relative = np.array([np.asarray(entry["gain_cm"]) / entry["gain_cm"][1] for entry in params["mic"]])
         step = CM_POINTS_V[2] - CM_POINTS_V[1]
         self.cm_slope = ((1 - relative[:, 0]) / step, (relative[:, 2] - 1) / step)   # per V below, above vtt
+        self.compression = None
+        if "compression" in params["mic"][0]:
+            entries = [entry["compression"] for entry in params["mic"]]
+            self.compression = (np.array([c["ys_v"] for c in entries]), np.array([c["p"] for c in entries]))
         self.noise_v = float(params["noise_v_rms"]) if noise else 0.0
         self.rng = np.random.default_rng(seed)
         self.history = np.zeros((self.depth + 4096, 8))
@@ -359,6 +402,8 @@ class LinkModel:
         v = out[:20].reshape(4, 5)
         cm = np.clip(out[20:].reshape(4, 5), CM_POINTS_V[0], CM_POINTS_V[2])
         v = v * (1 + cm * np.where(cm < 0, self.cm_slope[0], self.cm_slope[1]))
+        if self.compression is not None:
+            v = soft_limit(v, *self.compression)
         x = v + self.offset + (np.asarray(trims, dtype=float).reshape(5, 4).T - TRIM_MID) * self.trim_step
         if self.noise_v:
             x = x + self.rng.normal(0.0, self.noise_v, x.shape)

@@ -183,12 +183,16 @@ def subchannel_eye(params, k, pu, pd, n_per_ui=N_PER_UI):
     flat = flat[:, np.abs(flat).max(axis=0) > 1e-7]
     v, cdf = isi_cdf(flat, params["noise_v_rms"])
     clock = np.stack([clock_crosstalk_v(params, k, times, parity) for parity in (0, 1)])
-    return dict(times_s=times, peak_s=peak, main_v=main, v=v, cdf=cdf, clock_v=clock)
+    return dict(k=k, times_s=times, peak_s=peak, main_v=main, v=v, cdf=cdf, clock_v=clock)
 
 
 def bathtub(params, eye, threshold_v):
-    """BER against sampling time (jitter included) at a threshold offset, the worse clock parity."""
-    ber = np.maximum(*[bit_error_rate(eye["main_v"], eye["v"], eye["cdf"], threshold_v + clk)
+    """BER against sampling time (jitter included) at a threshold offset, the worse clock parity.
+    The offset acts at the MIC output, so it is taken back through the MIC's compression f:
+    f(x) + y > 0 exactly when x > -f^-1(y)."""
+    mic = params["mic"][eye["k"]]
+    ber = np.maximum(*[bit_error_rate(eye["main_v"], eye["v"], eye["cdf"],
+                                      lanemodel.expand(threshold_v + clk, mic))
                        for clk in eye["clock_v"]])
     return with_jitter(eye["times_s"], ber, params["rj_s_rms"])
 
@@ -289,7 +293,8 @@ def centre_code(passing):
 
 def vertical_eye_v(params, codes, divider_phase=0, target=BER_TARGET, eyes=None):
     """Vertical opening (V) at 1e-12 at each sampler's trained sampling time (jitter left out): the
-    span of thresholds y with BER(y) <= target. Returns dict(worst_v, per_sampler (20,))."""
+    span of thresholds y at the MIC output with BER(y) <= target, each taken back through the MIC's
+    compression. Returns dict(worst_v, per_sampler (20,))."""
     eyes = eyes or subchannel_eyes(params, codes["pu"], codes["pd"])
     t_phase = sampling_times_s(params, codes["delay_code"], divider_phase)
     out = np.zeros(20)
@@ -304,7 +309,9 @@ def vertical_eye_v(params, codes, divider_phase=0, target=BER_TARGET, eyes=None)
 
             def cdf(x):
                 return np.exp(np.interp(x, eye["v"], log_cdf))
-            ber = np.maximum(*[0.5 * (cdf(-main - y - clk[n]) + cdf(-main + y + clk[n])) for clk in eye["clock_v"]])
+            mic = params["mic"][k]
+            ber = np.maximum(*[0.5 * (cdf(-main - lanemodel.expand(y + clk[n], mic))
+                                      + cdf(-main + lanemodel.expand(y + clk[n], mic))) for clk in eye["clock_v"]])
             good = y[ber <= target]
             out[4 * k + j] = good.max() - good.min() if good.size else 0.0
     return dict(worst_v=float(out.min()), per_sampler=out)
@@ -314,10 +321,11 @@ def vertical_eye_v(params, codes, divider_phase=0, target=BER_TARGET, eyes=None)
 
 def comparator_waveforms(params, bits, pu, pd):
     """Noiseless comparator outputs v_k(t) (V) over one period of the subchannel bits (n, 5) sent
-    periodically, with the driver's four levels at pu, pd, the clock pair toggling and each MIC's gain
-    against its input common mode, by circular convolution of the wire levels with the pulses:
+    periodically, with the driver's four levels at pu, pd, the clock pair toggling, each MIC's gain
+    against its input common mode and its compression f_k, by circular convolution of the wire
+    levels with the pulses:
 
-        v_k(t) = g_k(cm_k(t)) sum_w sum_u l_w[u] h_v[k][w](t - u UI),  t = 0 at UI 0's switching instant.
+        v_k(t) = f_k(g_k(cm_k(t)) sum_w sum_u l_w[u] h_v[k][w](t - u UI)),  t = 0 at UI 0's switching instant.
 
     Returns (t (16 n,), v (5, 16 n)) on the pulse grid."""
     bits = np.asarray(bits, dtype=int)
@@ -351,7 +359,7 @@ def comparator_waveforms(params, bits, pu, pd):
     cm = np.clip(cm, lanemodel.CM_POINTS_V[0], lanemodel.CM_POINTS_V[2])
     for k in range(5):
         g = np.asarray(params["mic"][k]["gain_cm"], dtype=float)
-        v[k] *= np.interp(cm[k], lanemodel.CM_POINTS_V, g / g[1])
+        v[k] = lanemodel.compress(v[k] * np.interp(cm[k], lanemodel.CM_POINTS_V, g / g[1]), params["mic"][k])
     return np.arange(period) * dt, v
 
 

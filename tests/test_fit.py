@@ -13,7 +13,8 @@ def fit_runs():
     driver = lanemodel.driver_table(152.0, 68.0)
     tx = dict(driver, edge_s=24e-12,
               cal={"rref_ohm": 75.0, "vref_v": 0.3325, "cmp_offset_v": 4e-3, "replica": "legs A and B"})
-    mic = [dict(entry, gain_cm=list(entry["gain_cm"])) for entry in lanemodel.nominal_mic("ss")]
+    mic = [dict(entry, gain_cm=list(entry["gain_cm"]), compression={"ys_v": 0.21, "p": 2.8, "rms_v": 4e-3})
+           for entry in lanemodel.nominal_mic("ss")]
     toggle = [64] * 20
     toggle[0], toggle[7] = 70, 50
     rx = {"mic": mic, "toggle_code": toggle, "trim_step_v": [1.9e-3] * 20, "t_aperture_s": 6e-12}
@@ -63,7 +64,8 @@ def test_missing_fit_entry_fails(group, key):
         fit.model_params(runs, ENV)
 
 
-@pytest.mark.parametrize("edit", ["short_table", "nan_step", "zero_step", "bad_wire", "bad_duty", "no_clk"])
+@pytest.mark.parametrize("edit", ["short_table", "nan_step", "zero_step", "bad_wire", "bad_duty", "no_clk",
+                                  "no_compression", "zero_limit", "nan_exponent"])
 def test_garbled_fit_fails(edit):
     runs = copy.deepcopy(fit_runs())
     if edit == "short_table":
@@ -76,6 +78,12 @@ def test_garbled_fit_fails(edit):
         runs["rx"]["mic"][1]["gain"] = {"w9": 2.0}
     elif edit == "bad_duty":
         runs["clk"]["duty"] = 1.5
+    elif edit == "no_compression":
+        del runs["rx"]["mic"][3]["compression"]
+    elif edit == "zero_limit":
+        runs["rx"]["mic"][2]["compression"]["ys_v"] = 0.0
+    elif edit == "nan_exponent":
+        runs["rx"]["mic"][4]["compression"]["p"] = float("nan")
     else:
         del runs["clk"]
     with pytest.raises(ValueError):
@@ -91,3 +99,8 @@ def test_corner_factors_from_signoff_variables():
     params = fit.model_params(fit_runs(), {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "0.665",
                                            "SIGNOFF_RFAC": "1.15", "SIGNOFF_CFAC": "1.1"})
     assert params["rfac"] == 1.15 and params["pulse"]["r_term_ohm"] == pytest.approx(57.5)
+
+
+def test_fit_carries_each_mic_compression(params):
+    for entry in params["mic"]:
+        assert entry["compression"] == {"ys_v": 0.21, "p": 2.8}

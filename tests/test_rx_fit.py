@@ -1,7 +1,10 @@
+import os
 import re
+
 import numpy as np
 import pytest
 
+from dahchord import codebook, lanemodel
 from dahchord.benches import rx
 from dahchord.benches.ngspice import SimulationError
 
@@ -241,3 +244,89 @@ def test_crossed_misses_flag_each_limit_both_ways():
     assert len(misses) == 6
     assert all(m.startswith("ff_100c ") for m in misses)
     assert rx.crossed_misses({"x": {"trim_step_max_mv": float("nan")}}) == ["x trim_step_max_mv nan"]
+
+
+# MIC COMPRESSION
+
+def limiter_points(ys, p):
+    x = np.linspace(-0.4, 0.4, 81)
+    return x, lanemodel.soft_limit(x, ys, p)
+
+
+def test_compression_fit_recovers_a_known_limiter():
+    x, y = limiter_points(0.21, 2.8)
+    c = rx.compression_fit(x, y)
+    assert c["ys_v"] == pytest.approx(0.21, rel=1e-3)
+    assert c["p"] == pytest.approx(2.8, rel=1e-3)
+    assert c["rms_v"] < 1e-6
+
+
+def test_compression_fit_tells_limits_a_factor_two_apart_in_either_order():
+    low = rx.compression_fit(*limiter_points(0.12, 3.0))["ys_v"]
+    high = rx.compression_fit(*limiter_points(0.24, 3.0))["ys_v"]
+    assert high / low == pytest.approx(2.0, rel=0.01)
+
+
+def test_compression_fit_fails_on_garbled_or_linear_points():
+    x, y = limiter_points(0.21, 2.8)
+    with pytest.raises(ValueError):
+        rx.compression_fit(x[:5], y[:5])
+    with pytest.raises(ValueError):
+        rx.compression_fit(x, np.where(x > 0.3, np.nan, y))
+    with pytest.raises(ValueError):
+        rx.compression_fit(x, y[:-1])
+    with pytest.raises(ValueError):
+        rx.compression_fit(x * 1e-3, x * 1e-3)
+
+
+def test_linear_output_takes_the_gain_and_its_common_mode_factor():
+    mic = {"gain": {"w0": 1.5, "w1": 1.5, "w2": -3.0}, "gain_cm": [1.6, 2.0, 1.8]}
+    pins = np.array([[0.04, 0.04, -0.04, 0, 0, 0],          # no common mode in the gain-weighted mean
+                     [0.15, 0.15, 0.0, 0, 0, 0]])           # 75 mV common mode: factor 1 - 0.75 * 0.1
+    x = rx.linear_output(mic, pins)
+    assert x[0] == pytest.approx(0.24)
+    assert x[1] == pytest.approx(0.45 * (1 - 0.75 * 0.1))
+
+
+def test_compression_points_remove_the_output_at_zero_input():
+    mic = {"gain": {"w0": 2.0, "w1": -2.0}, "gain_cm": [2.0, 2.0, 2.0]}
+    a = np.array([-1.0, 0.0, 1.0])
+    pins = np.outer(a, [0.05, -0.05, 0, 0, 0, 0])
+    outs = np.zeros((3, 5))
+    outs[:, 1] = 0.007 + np.array([-0.15, 0.0, 0.19])
+    x, y = rx.compression_points({"pin_v": pins, "out_v": outs, "amplitude": a}, 1, mic)
+    assert x == pytest.approx([-0.2, 0.0, 0.2])
+    assert y == pytest.approx([-0.15, 0.0, 0.19])
+    with pytest.raises(ValueError):
+        rx.compression_points({"pin_v": pins, "out_v": outs, "amplitude": a + 0.5}, 1, mic)
+
+
+def test_mic_dc_deck_drives_each_codeword_from_its_own_sweep(rx_env, tmp_path, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    deck = rx.mic_dc_deck(rx_env, 1, str(tmp_path / "dc"))
+    text = "\n".join(deck)
+    words = codebook.codebook()
+    for m in range(6):
+        line = next(l for l in deck if l.startswith(f"B{m} s{m} vtt_reg v = "))
+        weights = dict((int(n), float(c)) for c, n in re.findall(r"\(([-0-9.e]+)\)\*v\(a(\d+)\)", line))
+        assert len(weights) == rx.N_DIRECTIONS
+        assert weights[3] == pytest.approx(0.35 * words[3, m], rel=1e-5)
+    assert not any(re.match(r"^V\d ", l) for l in deck)
+    assert text.count("\ndc Va") == rx.N_DIRECTIONS
+    assert "Xs4_3 o4p o4n p3 " in text and "Rck3 p3 0 1" in text
+    # codewords 16..31 are the negatives of 0..15, so the swept pairs cover all 32
+    assert np.allclose(words[31 - np.arange(16)], -words[:16])
+
+
+def test_mic_dc_sweeps_fail_on_a_short_sweep(rx_env, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+
+    def fake_run(run_dir, name, text, outputs=(), **kw):
+        for i, out in enumerate(outputs):
+            a = np.linspace(-rx.SWEEP_MAX, rx.SWEEP_MAX if i < 15 else 0.5, rx.sweep_points() - (i == 15) * 10)
+            rows = np.column_stack([np.column_stack([a, a * 0.01]) for _ in range(11)])
+            np.savetxt(os.path.join(run_dir, out), rows)
+        return ""
+    monkeypatch.setattr(rx, "run_deck", fake_run)
+    with pytest.raises(SimulationError):
+        rx.mic_dc_sweeps(rx_env, 1)

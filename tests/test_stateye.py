@@ -256,3 +256,72 @@ def test_figures_command_needs_one_parameter_source(tmp_path):
         stateye.main(["--nominal", "ss", "--params", str(tmp_path / "params.json")])
     with pytest.raises(FileNotFoundError):
         stateye.main(["--params", str(tmp_path / "params.json")])
+
+
+# --- MIC COMPRESSION -------------------------------------------------------------------------------
+
+def compressed(p, ys=0.12, exponent=3.0):
+    p["mic"] = [dict(entry, compression={"ys_v": ys, "p": exponent}) for entry in p["mic"]]
+    return lanemodel.check_params(p)
+
+
+def test_compress_and_expand_are_inverses_and_limited():
+    mic = {"compression": {"ys_v": 0.2, "p": 2.5}}
+    x = np.array([-0.5, -0.1, 0.0, 0.01, 0.4])
+    y = lanemodel.compress(x, mic)
+    assert y[2] == 0.0 and np.all(np.abs(y) < 0.2)
+    assert y[3] == pytest.approx(0.01, rel=1e-3)                     # unit slope at zero
+    assert y[1] == pytest.approx(-0.1 / (1 + 0.5 ** 2.5) ** 0.4)
+    assert lanemodel.expand(y, mic) == pytest.approx(x, rel=1e-9)
+    assert list(lanemodel.expand([0.2, -0.25], mic)) == [lanemodel.EXPAND_LIMIT_V, -lanemodel.EXPAND_LIMIT_V]
+    assert list(lanemodel.compress(x, {})) == list(x)
+
+
+def test_compression_must_be_on_every_mic_and_positive():
+    p = compressed(rect_params())
+    del p["mic"][3]["compression"]
+    with pytest.raises(ValueError):
+        lanemodel.check_params(p)
+    with pytest.raises(ValueError):
+        compressed(rect_params(), ys=0.0)
+
+
+def test_deterministic_eye_of_compressed_rectangles():
+    p = compressed(rect_params(amplitude=0.3, post_cursor=0.03), ys=0.12, exponent=3.0)
+    eye = stateye.deterministic_eye(p, codebook.subchannel_bits(127), 10, 10)
+    inner = np.array([2 / 3, 2 / 3, 1, 1, 2 / 3]) * 0.27
+    assert np.allclose(eye["height_v"], 2 * lanemodel.soft_limit(inner, 0.12, 3.0), rtol=0.01)
+
+
+def test_compression_closes_the_vertical_eye_through_the_limiter():
+    main = 0.2 * (1 + 1e-3)
+    linear = stateye.vertical_eye_v(rect_params(), codes())["per_sampler"][0]
+    limited = stateye.vertical_eye_v(compressed(rect_params(), ys=0.1), codes())["per_sampler"][0]
+    assert linear == pytest.approx(2 * (main - Q_2E12 * 1e-3), abs=0.2e-3)
+    assert limited == pytest.approx(2 * lanemodel.soft_limit(main - Q_2E12 * 1e-3, 0.1, 3.0), abs=0.2e-3)
+
+
+def test_offset_beyond_the_output_limit_decides_every_bit():
+    # 60 mV of offset against a 300 mV rectangle: the linear eye is open, but outputs are held
+    # under 50 mV, so the compressed sampler sees the offset win every time
+    def margin(p):
+        p["sampler"]["offset_v"] = [0.06] * 20
+        return stateye.horizontal_margin_ui(p, codes(32))["worst_ui"]
+    assert margin(rect_params()) > 0.5
+    assert margin(compressed(rect_params(), ys=0.05)) == 0.0
+
+
+def test_stream_model_applies_the_compression():
+    def ones(p):
+        model = lanemodel.LinkModel(p, noise=False)
+        bits = codebook.subchannel_bits(4 * 40)
+        legs = np.array([[codebook.legs(level) for level in row] for row in codebook.codeword(bits)])
+        for u in range(bits.shape[0]):
+            clock = [u % 2 == 0, u % 2 == 1]
+            model.push_legs(list(legs[u, :, 0]) + clock, list(legs[u, :, 1]) + clock, 10, 10)
+        return np.mean([model.sample_cycle(32, [64] * 20) for _ in range(30)])
+    for name, entry in (("linear", None), ("limited", 0.05)):
+        p = rect_params() if entry is None else compressed(rect_params(), ys=entry)
+        p["sampler"]["offset_v"] = [0.06] * 20
+        share = ones(p)
+        assert share == 1.0 if name == "limited" else 0.2 < share < 0.8

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from dahchord import kitcells, mismatch
+from dahchord import codebook, kitcells, lanemodel, mismatch
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -337,7 +337,107 @@ def mic_fits(env, seed=1):
     for k in range(N_SUB):
         f, hm = read_wrdata(os.path.join(run_dir, f"mic_ac{k}.txt"), 1)
         mics[k]["pole_hz"] = pole_frequency(f, hm)
+    sweeps = mic_dc_sweeps(env, seed)
+    for k in range(N_SUB):
+        x, y = compression_points(sweeps, k, mics[k])
+        mics[k]["compression"] = compression_fit(x, y)
     return mics
+
+
+# MIC LARGE-SIGNAL TRANSFER
+
+N_DIRECTIONS = 16           # codewords 0..15; codeword 31 - i is the negative of codeword i
+SWEEP_MAX = 1.25            # codeword amplitude swept to +-1.25 outer levels at the source
+SWEEP_STEP = 0.05
+COMPRESSION_MIN = 0.05      # least gain loss at the sweep's ends for the limiter to be defined
+
+
+def mic_dc_deck(env, seed, run_dir):
+    """DC sweeps of the receive side along each codeword: every wire's 75 ohm source at
+    vdd/2 * a * codeword[w] about vtt, a from -SWEEP_MAX to SWEEP_MAX, one sweep a codeword pair.
+    The samplers are in place with their clocks low, as in the gain run, since their common-mode
+    taps load the MIC outputs (about 11 % at ss)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    words = codebook.codebook()[:N_DIRECTIONS]
+    lines = deck_head(env, "rx front-end MIC DC transfer") + front_lines(write_kit(run_dir), clocked=False)
+    lines = [l for l in lines if not re.match(r"^V\d ", l)]
+    lines += [f"Va{i} a{i} 0 dc 0" for i in range(N_DIRECTIONS)]
+    for m in range(len(WIRES)):
+        terms = " + ".join(f"({vdd / 2 * words[i, m]:.6g})*v(a{i})" for i in range(N_DIRECTIONS))
+        lines.append(f"B{m} s{m} vtt_reg v = {terms}")
+    ctl = [".control", "set noaskquit"] + mismatch_lines(env, seed)
+    probes = [f"v({w})-v(vtt)" for w in WIRES] + [f"v(o{k}p)-v(o{k}n)" for k in range(N_SUB)]
+    for i in range(N_DIRECTIONS):
+        ctl.append(f"dc Va{i} {-SWEEP_MAX:g} {SWEEP_MAX:g} {SWEEP_STEP:g}")
+        ctl += [f"let pr{p} = {expr}" for p, expr in enumerate(probes)]
+        ctl.append(f"wrdata mic_dc{i}.txt " + " ".join(f"pr{p}" for p in range(len(probes))))
+    ctl += [".endc", ".end"]
+    return lines + ctl
+
+
+def sweep_points():
+    return int(round(2 * SWEEP_MAX / SWEEP_STEP)) + 1
+
+
+def mic_dc_sweeps(env, seed=1):
+    """The DC sweeps of mic_dc_deck: pins about vtt (points, 6) and MIC outputs (points, 5), all
+    sweeps stacked. A sweep that stops short fails."""
+    from dahchord.measure import read_wrdata
+    run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_mic_dc")
+    outputs = [f"mic_dc{i}.txt" for i in range(N_DIRECTIONS)]
+    run_deck(run_dir, "mic_dc", "\n".join(mic_dc_deck(env, seed, run_dir)) + "\n", outputs=outputs)
+    pins, outs = [], []
+    for name in outputs:
+        a, *cols = read_wrdata(os.path.join(run_dir, name), len(WIRES) + N_SUB)
+        if a.size != sweep_points() or abs(a[-1] - SWEEP_MAX) > 1e-6:
+            raise SimulationError(f"{name}: the sweep holds {a.size} of {sweep_points()} points")
+        pins.append(np.array(cols[:len(WIRES)]).T)
+        outs.append(np.array(cols[len(WIRES):]).T)
+    return {"pin_v": np.concatenate(pins), "out_v": np.concatenate(outs), "amplitude": np.tile(a, len(outputs))}
+
+
+def linear_output(mic, pin_v):
+    """The model's linear prediction of a MIC's output (V) for pin voltages about vtt (points, 6):
+    x = g_rel(cm) sum_w G[w] v_w, cm the mean pin voltage of its inputs, g_rel its gain against
+    common mode relative to vtt (as the model takes it)."""
+    pin_v = np.atleast_2d(np.asarray(pin_v, float))
+    gains = np.array([mic["gain"].get(w, 0.0) for w in WIRES])
+    weights = np.abs(gains) / np.abs(gains).sum()
+    cm = np.clip(pin_v @ weights, CM_STEPS_V[0], CM_STEPS_V[-1])
+    g_cm = np.asarray(mic["gain_cm"], float)
+    return np.interp(cm, CM_STEPS_V, g_cm / g_cm[1]) * (pin_v @ gains)
+
+
+def compression_points(sweeps, k, mic):
+    """MIC k's linear prediction x and its output y less its output at zero input (V), over every
+    codeword sweep."""
+    pin_v, out_v = sweeps["pin_v"], sweeps["out_v"][:, k]
+    zero = np.abs(sweeps["amplitude"]) < 1e-9
+    if not zero.any():
+        raise ValueError("the sweeps hold no point at zero input")
+    return linear_output(mic, pin_v), out_v - float(np.mean(out_v[zero]))
+
+
+def compression_fit(x, y):
+    """The soft limiter (ys_v, p, as lanemodel.soft_limit) that fits the MIC outputs y against their linear predictions x
+    (V) in least squares, and its rms error (V). Points must reach into the compression."""
+    from scipy.optimize import least_squares
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.shape != y.shape or x.size < 8 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("compression_fit: garbled points")
+    reach = np.max(np.abs(x))
+    if reach <= 0:
+        raise ValueError("compression_fit: no input")
+    far = np.abs(x) > 0.9 * reach
+    if np.mean(y[far] / x[far]) > 1 - COMPRESSION_MIN:
+        raise ValueError("compression_fit: the points do not reach the compression")
+
+    def residual(q):
+        return lanemodel.soft_limit(x, q[0], q[1]) - y
+    fit = least_squares(residual, [0.7 * reach, 2.0], bounds=([0.05 * reach, 0.5], [20 * reach, 20.0]))
+    ys, p = (float(v) for v in fit.x)
+    return {"ys_v": ys, "p": p, "rms_v": float(np.sqrt(np.mean(fit.fun ** 2)))}
 
 
 # SAMPLER TOGGLE CODES
