@@ -311,8 +311,9 @@ def state_values(t, columns, n_states):
 
 def mic_fits(env, seed=1):
     """Per MIC: its gain against each input pin at vtt (signed, V/V), its gain along the unit
-    pattern at vtt - 100 mV, vtt, vtt + 100 mV (gain_cm, with the pins' common modes), and the
-    -3 dB frequency of its differential response (pole_hz)."""
+    pattern at vtt - 100 mV, vtt, vtt + 100 mV (gain_cm, with the pins' common modes), the
+    -3 dB frequency of its differential response (pole_hz), and the soft limiter of its DC transfer
+    along the codewords (compression: ys_v, p and the fit's rms_v)."""
     from dahchord.measure import read_wrdata
     run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_mic_fit")
     deck, t_stop = mic_fit_deck(env, seed, run_dir)
