@@ -356,8 +356,8 @@ COMPRESSION_MIN = 0.05      # least gain loss at the sweep's ends for the limite
 def mic_dc_deck(env, seed, run_dir):
     """DC sweeps of the receive side along each codeword: every wire's 75 ohm source at
     vdd/2 * a * codeword[w] about vtt, a from -SWEEP_MAX to SWEEP_MAX, one sweep a codeword pair.
-    The samplers are in place with their clocks low, as in the gain run, since their common-mode
-    taps load the MIC outputs (about 11 % at ss)."""
+    The samplers stay in place with their clocks low, as in the gain run, because their common-mode
+    taps load the MIC outputs."""
     vdd = float(env["SIGNOFF_VDD"])
     words = codebook.codebook()[:N_DIRECTIONS]
     lines = deck_head(env, "rx front-end MIC DC transfer") + front_lines(write_kit(run_dir), clocked=False)
@@ -399,8 +399,8 @@ def mic_dc_sweeps(env, seed=1):
 
 def linear_output(mic, pin_v):
     """The model's linear prediction of a MIC's output (V) for pin voltages about vtt (points, 6):
-    x = g_rel(cm) sum_w G[w] v_w, cm the mean pin voltage of its inputs, g_rel its gain against
-    common mode relative to vtt (as the model takes it)."""
+    x = g_rel(cm) sum_w G[w] v_w, cm the mean of its input pins weighted by |G[w]|, g_rel its gain
+    against common mode relative to vtt (as the model takes it)."""
     pin_v = np.atleast_2d(np.asarray(pin_v, float))
     gains = np.array([mic["gain"].get(w, 0.0) for w in WIRES])
     weights = np.abs(gains) / np.abs(gains).sum()
@@ -420,8 +420,9 @@ def compression_points(sweeps, k, mic):
 
 
 def compression_fit(x, y):
-    """The soft limiter (ys_v, p, as lanemodel.soft_limit) that fits the MIC outputs y against their linear predictions x
-    (V) in least squares, and its rms error (V). Points must reach into the compression."""
+    """The soft limiter (ys_v, p, as lanemodel.soft_limit) that fits the MIC outputs y against their
+    linear predictions x (V) in least squares, and its rms error (V). The points must reach into the
+    compression (COMPRESSION_MIN at their ends)."""
     from scipy.optimize import least_squares
     x = np.asarray(x, float)
     y = np.asarray(y, float)
