@@ -109,10 +109,13 @@ the rest is listed).
    * - R12
      - a 1e-12 statistical eye is smaller than a noiseless 127-UI transistor eye
      - medium
-     - agreement compares the model run noiseless on the lane's own sequence
+     - agreement compares the model run noiseless on the lane's own sequence; the MICs' compression at
+       codeword swing (which left the model 23.5 % high at ss) is fitted from DC codeword sweeps of
+       rx_front
      - ``lane`` prints ``model_eye_err_pct`` and the sequence length; ``tests/test_stateye.py`` on the
-       figure's definition
-     - closed
+       figure's definition, ``tests/test_rx_fit.py`` on the limiter fit; the ss lane's stored data
+       against the re-fitted model: 5.3 % (SC2)
+     - closed for the definition; the row is confirmed by the lane runs of ``signoff run``
    * - R13
      - a held divider stops p0, so synchronous RX resets never act
      - high

@@ -420,3 +420,19 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   'timestep too small' at node vtt) and fell back to gear at 2 ps, the costliest setting. Fix: trapezoidal
   at 2 ps is tried before gear; on the same deck it ran past the release (checked to 1.25 ns, then
   stopped by hand).
+- **Model eye reads high on every subchannel (row model_agreement, attempt 2).** On the ss lane run
+  (`signoff sim signoff/lane.toml lane --corner ss`, codes 41/40, delay 16, transistors) the far-end wire
+  w0 matches the model's channel within 0.6 % in gain, but each MIC output is a scaled copy of the model's
+  output: 0.89 on SC0/SC1, 0.77 on SC2/SC3 and 0.86 on SC4, flat from 0.2 to 4 GHz with no phase error.
+  The sampling instant does not enter the figure, because both eyes are taken at their best phase. A DC
+  sweep of rx_front with its samplers along the codewords (ss, seed 1, transistors) shows that the MICs
+  compress at the lane's swing: at the full codeword swing the output is 0.78 to 0.88 of the small-signal
+  gain on SC0/SC1, 0.56 to 0.81 on SC2/SC3 and 0.70 to 0.91 on SC4, which the 10 mV steps of the gain fit
+  cannot see. Fix: the receive fit adds DC sweeps of 16 codeword pairs to ±1.25 outer levels and fits a
+  soft limiter to each MIC against the model's linear output (ss: limit 170 to 256 mV, exponent 2.7 to
+  3.3); the model takes its comparator outputs, sampler thresholds and stream decisions through it. With
+  the MIC fit re-run at ss, training on the new model left the lane's codes unchanged, and the model read
+  221.0/228.4/364.2/361.7/197.8 mV against the transistors' 216.9/221.3/345.7/349.2/188.2 mV: 5.3 % (SC2)
+  instead of 23.5 %, computed on the stored lane data of that run. The model's ss margin stays 0.712 UI.
+  The one-curve limiter leaves the avg MIC's dependence on the codeword direction (fit rms 21 mV on
+  SC2/SC3 against 3 to 5 mV on the others), so the model still reads 2 to 5 % high.
