@@ -295,3 +295,20 @@ def test_samplers_without_an_operating_point_start_from_0_v(monkeypatch, tmp_pat
     assert not any("xl.xs" in l or "q0_0" in l for l in lines)
     assert ".ic v(xl.vbnck)=0.24" in lines
     assert "samplers start from 0 V" in capsys.readouterr().err
+
+
+def test_corner_integrations_start_ff_at_the_second_setting():
+    assert lane.corner_integrations("tt") == lane.INTEGRATION
+    assert lane.corner_integrations("ss") == lane.INTEGRATION
+    assert lane.corner_integrations("ff") == lane.INTEGRATION[1:]
+    assert lane.corner_integrations("ff")[0] == ("trap", 2e-12, 7)
+
+
+def test_stop_point_reads_the_node_and_time(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("Reference value :  1.0e-09\ndoAnalyses: TRAN:  Timestep too small; time = 1.0228e-09, "
+                   "timestep = 5e-24: trouble with node \"vtt\"\n")
+    assert lane.stop_point(str(log)) == "time 1.0228e-09 s, node vtt"
+    log.write_text("Reference value :  1.0e-09\n")
+    assert lane.stop_point(str(log)) == "no stop point in the log"
+    assert lane.stop_point(str(tmp_path / "missing.log")) == "no log kept"

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import time
 
@@ -35,6 +36,9 @@ C_VTT_F = 200e-12           # on-die decoupling beside the terminations, scaled 
 # At ff, segment 0 stopped at the divider's release (1.02 ns, node vtt) with trapezoidal 4 ps and ran on
 # at trapezoidal 2 ps.
 INTEGRATION = (("trap", 4e-12, 7), ("trap", 2e-12, 7), ("gear", 2e-12, 7), ("trap", 1e-12, 7))
+# At ff all three segments stopped at trapezoidal 4 ps (seg0 at the release, the others after 5 ns), so
+# that corner starts at the second setting instead of spending half a segment on the first.
+FIRST_INTEGRATION = {"ff": 1}
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
         "spice/hier/lane.sp", "channel/chan8.sp"]
@@ -339,6 +343,22 @@ def lane_deck(env, legs, codes, kit_path, ic_lines=(), alter=(), integration=INT
     return "\n".join(lines) + "\n", t_stop, vecs
 
 
+def corner_integrations(corner, integrations=INTEGRATION):
+    """The integration settings a corner tries, in order."""
+    return tuple(integrations[FIRST_INTEGRATION.get(corner, 0):])
+
+
+def stop_point(log_path):
+    """Where ngspice gave up, from its log: 'time T, node N', or 'no stop point in the log'."""
+    try:
+        with open(log_path, errors="replace") as f:
+            text = f.read()
+    except OSError:
+        return "no log kept"
+    m = re.search(r"time = ([-+0-9.eE]+), timestep = [^:]*: trouble with node \"([^\"]+)\"", text)
+    return f"time {m.group(1)} s, node {m.group(2)}" if m else "no stop point in the log"
+
+
 def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION):
     """Run the lane deck in its own folder; return (columns dict, {cpu_s, wall_s, integration})."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], tag)
@@ -356,8 +376,11 @@ def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION):
             # figures come only from a run that reached its stop time
             if attempt == len(integrations) - 1:
                 raise
-            print(f"lane: run {tag} with {integration} stopped ({exc}); trying {integrations[attempt + 1]}",
-                  file=sys.stderr)
+            kept = os.path.join(run_dir, f"lane.{integration[0]}{integration[1] * 1e12:g}ps.log")
+            if os.path.isfile(os.path.join(run_dir, "lane.log")):
+                shutil.copyfile(os.path.join(run_dir, "lane.log"), kept)
+            print(f"lane: run {tag} with {integration} stopped ({exc}; {stop_point(kept)}); "
+                  f"trying {integrations[attempt + 1]}", file=sys.stderr)
         finally:
             spent["cpu_s"] += usage.get("cpu_s", 0.0)
             spent["wall_s"] += usage.get("wall_s", 0.0)
@@ -654,7 +677,7 @@ def main(argv=None):
     p.add_argument("--integration", type=parse_integration, action="append",
                    help="method:largest_step:trtol, tried in order (default: INTEGRATION)")
     a = p.parse_args(argv)
-    integrations = tuple(a.integration) if a.integration else INTEGRATION
+    integrations = tuple(a.integration) if a.integration else None
     jobs = a.jobs or default_jobs(a.segments)
     start = time.monotonic()
     try:
@@ -673,6 +696,8 @@ def main(argv=None):
         if a.delay_code is not None:
             codes["delay_code"] = a.delay_code
         check_codes(codes)
+        integrations = integrations or corner_integrations(env["SIGNOFF_CORNER"])
+        print(f"lane: integration settings in order: {integrations}", file=sys.stderr)
         joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter)
         window = tx_schedule(N_LEAD_UI + N_COMPARE_UI)[0][N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI]
         agreement, agree_k, model_heights = model_agreement(params, codes, window, joined["eyes"])

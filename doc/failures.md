@@ -419,7 +419,10 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **Lane at ff stopped with trapezoidal 4 ps.** Segment 0 at ff stopped at the divider's release (1.02 ns,
   'timestep too small' at node vtt) and fell back to gear at 2 ps, the costliest setting. Fix: trapezoidal
   at 2 ps is tried before gear; on the same deck it ran past the release (checked to 1.25 ns, then
-  stopped by hand).
+  stopped by hand). The next ff lane run (`signoff sim signoff/lane.toml lane --corner ff`) stopped at
+  trapezoidal 4 ps in all three segments, seg1 and seg2 after 5 ns, so each spent about half a segment
+  before its second try. Fix: ff starts at trapezoidal 2 ps, and a stopped run's log is kept beside the
+  next (`lane.trap4ps.log`) with the time and node printed.
 - **Model eye reads high on every subchannel (row model_agreement, attempt 2).** On the ss lane run
   (`signoff sim signoff/lane.toml lane --corner ss`, codes 41/40, delay 16, transistors) the far-end wire
   w0 matches the model's channel within 0.6 % in gain, but each MIC output is a scaled copy of the model's
