@@ -17,7 +17,7 @@ import numpy as np
 
 from dahchord import mismatch, measure
 from dahchord.benches import rx
-from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 HALF_PERIOD_S = 125e-12            # 4 GHz half period: the nominal phase spacing
@@ -26,7 +26,6 @@ P0_PERIOD_S = 500e-12              # 2 GHz sampler phases
 FIT_CODES = (0, 32, 63)            # codes simulated by fit_runs, side by side; the others are interpolated
 WORKERS = 2                        # ngspice runs side by side
 LEAF_CELLS = ["pad", "rx_term", "rx_bias", "ck_rx", "ck_dly", "ck_div"]
-MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
 # MEASUREMENTS
@@ -111,26 +110,9 @@ def unwrap_delays(codes, delays, period=CK_PERIOD_S):
 # DECKS
 
 def corner_env_for(run_dir, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
-    """An env like signoff's for a corner the project chooses: a header with the kit's model card,
-    temperature and corner parameters, and a netlist that includes the leaf cells."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is not set")
-    card = os.path.join(pdk, "asap7", "models", "ngspice", MODEL_CARD[process])
-    if not os.path.isfile(card):
-        raise SimulationError(f"missing model card {card}")
-    run_dir = os.path.abspath(run_dir)
-    os.makedirs(run_dir, exist_ok=True)
-    header = os.path.join(run_dir, "header.sp")
-    with open(header, "w") as f:
-        f.write(f".include {card}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
-                f".param rfac={rfac}\n.param cfac={cfac}\n.param cwire={cwire}\n")
-    netlist = os.path.join(run_dir, "cells.sp")
-    with open(netlist, "w") as f:
-        f.write("".join(f".include {os.path.join(ROOT, 'spice', c + '.sp')}\n" for c in LEAF_CELLS))
-    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
-            "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
-            "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
+    """ngspice.corner_env_at with this group's cells."""
+    cells = [os.path.join(ROOT, "spice", c + ".sp") for c in LEAF_CELLS]
+    return corner_env_at(run_dir, cells, process, vdd, temp, rfac, cfac, cwire, seed, name)
 
 
 def bench_lines(path):

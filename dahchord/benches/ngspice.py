@@ -5,6 +5,7 @@ import subprocess
 import time
 
 NGSPICE_TIMEOUT_S = 3600
+MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
 class SimulationError(RuntimeError):
@@ -25,6 +26,29 @@ def corner_env():
             raise SimulationError(f"{name} names a missing file: {env[name]}")
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
     return env
+
+
+def corner_env_at(run_dir, cell_paths, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
+    """An env like signoff's for a corner the project chooses: a header with the kit's model card,
+    temperature and corner parameters, and a netlist that includes the given cell files."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    card = os.path.join(pdk, "asap7", "models", "ngspice", MODEL_CARD[process])
+    if not os.path.isfile(card):
+        raise SimulationError(f"missing model card {card}")
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    header = os.path.join(run_dir, "header.sp")
+    with open(header, "w") as f:
+        f.write(f".include {card}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
+                f".param rfac={rfac}\n.param cfac={cfac}\n.param cwire={cwire}\n")
+    netlist = os.path.join(run_dir, "cells.sp")
+    with open(netlist, "w") as f:
+        f.write("".join(f".include {path}\n" for path in cell_paths))
+    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
+            "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
+            "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
 
 
 def spiceinit_text():

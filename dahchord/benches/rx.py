@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import codebook, kitcells, lanemodel, mismatch
-from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 WIRES = ["w0", "w1", "w2", "w3", "w4", "w5"]
@@ -35,7 +35,6 @@ T_QR_S = 500e-12
 T_READ_S = 200e-12          # q read this long after its clock edge
 CLOCK_CELL = "BUFx4_ASAP7_75t_R"
 RX_CELLS = ["pad", "rx_term", "rx_bias", "rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa"]
-MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 WORKERS = 2                 # ngspice runs side by side in a sweep
 
 # Comparator k's input as weights on the wires, and the unit pattern that gives it 1 V with no
@@ -635,26 +634,9 @@ def crossed_misses(rows):
 
 
 def corner_env_for(run_dir, process, vdd, temp, rfac, cfac, cwire=0.30e-15, seed=1, name=None):
-    """An env like signoff's at a corner the project chooses: the kit's model card, temperature and
-    corner parameters in a header, and a netlist that includes the receive cells."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is not set")
-    card = os.path.join(pdk, "asap7", "models", "ngspice", MODEL_CARD[process])
-    if not os.path.isfile(card):
-        raise SimulationError(f"missing model card {card}")
-    run_dir = os.path.abspath(run_dir)
-    os.makedirs(run_dir, exist_ok=True)
-    header = os.path.join(run_dir, "header.sp")
-    with open(header, "w") as f:
-        f.write(f".include {card}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
-                f".param rfac={rfac}\n.param cfac={cfac}\n.param cwire={cwire}\n")
-    netlist = os.path.join(run_dir, "cells.sp")
-    with open(netlist, "w") as f:
-        f.write("".join(f".include {os.path.join(ROOT, 'spice', c + '.sp')}\n" for c in RX_CELLS))
-    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
-            "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
-            "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
+    """ngspice.corner_env_at with this group's cells."""
+    cells = [os.path.join(ROOT, "spice", c + ".sp") for c in RX_CELLS]
+    return corner_env_at(run_dir, cells, process, vdd, temp, rfac, cfac, cwire, seed, name)
 
 
 def run_plain(env, bench, tag, last_figure):

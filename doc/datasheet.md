@@ -57,6 +57,12 @@ With Rref = 150 Ω the pull-up search pins at code 0 and raises the flag at tt, 
 | Offset σ at the sampler input (MIC and sampler) | seeds 1–5, 100 offsets | | 22.2 | 26.2 | mV | `make rx-seeds` |
 | Trim range in σ / residual after trim | seeds 1–5 | | 4.8 / 1.90 | 4.5 / 2.13 | σ / mV | `make rx-seeds` |
 | Pin common mode in offset calibration (+⅓ on all wires) | vtt through 0.5 Ω | +48.3 | +49.7 | +46.0 | mV | rx fit runs |
+| MIC output limit, SC0 / SC1 / SC2 / SC3 / SC4 | soft limiter fitted to DC codeword sweeps, seed 1 | 227 / 226 / 271 / 269 / 210 | 209 / 210 / 252 / 256 / 170 | 253 / 251 / 292 / 290 / 226 | mV | rx fit runs (`rx_mic_dc`) |
+| MIC output at full codeword swing against the small-signal gain | SC0–SC1 / SC2–SC3 / SC4 | | 0.78–0.88 / 0.56–0.81 / 0.70–0.91 | | | rx fit runs (`rx_mic_dc`) |
+
+The MICs compress at the lane's full swing, most of all the avg MIC of SC2 and SC3, so the model takes
+each comparator output through a soft limiter y = x/(1 + |x/ys|^p)^(1/p), fitted at each corner from
+DC sweeps of the receive side along 16 codeword pairs to ±1.25 outer levels (p between 2.7 and 3.5).
 
 ## Clock path
 
@@ -72,7 +78,16 @@ have nonoverlapping feet so that the divider never runs as a ring.
 | p0 duty | | 46.2–46.7 | 48.1–48.3 | % | `make clk-seeds` |
 | rx_bias settling, vbn within 1 % | from supply-up | 15.1 | 7.9 | ns | `make clk-powerup` |
 | Periods from reset release to p0 at 500 ps | 0 and 100 °C | ≤ 1 | ≤ 1 | | `make clk-powerup` |
-| Delay-line range / largest step / DNL | | 286.3 / 6.23 / 0.37 | | ps / ps / LSB | `make clk-delayline` |
+| Delay-line range / largest step / DNL | one run a code | 286.3 / 6.23 / 0.37 | | ps / ps / LSB | `make clk-delayline` (before the scan) |
+| Delay-line range / largest / smallest step / DNL | ss 0 °C | 288.6 / 6.62 / 3.73 / 0.44 | | ps / ps / ps / LSB | `make clk-crossed-dl` |
+| Delay-line range / largest / smallest step / DNL | ff 100 °C | | 174.9 / 3.91 / 0.81 / 0.71 | ps / ps / ps / LSB | `make clk-crossed-dl` |
+| Delay-line range / largest / smallest step / DNL | ff 0.665 V 100 °C | | 181.3 / 3.82 / 1.15 / 0.60 | ps / ps / ps / LSB | `make clk-crossed-dl` |
+
+The blocks bench and the sweeps scan the delay line in two runs a corner (codes 0–31 and 32–63), each
+code held three input periods. At tt the scan reads 227.24 / 5.14 / 1.96 ps for range, largest and
+smallest step against 225.34 / 5.08 / 1.95 ps from one run a code, because the delay creeps by about
+0.03 ps a code over a 24 ns scan. The crossed corners met the locked bars of range, step and
+monotonicity.
 
 The phase error over seeds 2 to 5 misses the plan's 4 ps budget (design review L1); it grows with the
 delay code, and mismatch in the delay line alone gives 6.1 ps at ss, code 63, seed 1.
