@@ -125,3 +125,20 @@ def test_spice_numbers():
     assert blocks.spice_number("3meg") == pytest.approx(3e6)
     with pytest.raises(ValueError):
         blocks.spice_number("abc")
+
+
+def test_scan_parts_share_their_boundary_codes():
+    parts = blocks.scan_parts(64, 2)
+    assert parts[0] == list(range(0, 32)) and parts[1] == list(range(31, 64))
+    assert blocks.scan_parts(10, 3) == [[0, 1, 2, 3], [3, 4, 5, 6], [6, 7, 8, 9]]
+
+
+def test_stitch_scans_takes_the_boundary_step_within_one_run():
+    true = 100.0 + 4.0 * np.arange(8)
+    creep = 0.5 * np.arange(5)                       # a later scan starts afresh, 1 ps lower
+    first, second = true[:5] + creep, true[4:] + creep[:4]
+    d = blocks.stitch_scans([first, second])
+    assert len(d) == 8
+    assert np.diff(d) == pytest.approx([4.5] * 7)    # every step 4 + the creep, none short across runs
+    swapped = blocks.stitch_scans([second, first])   # order matters: the second starts at the first's end
+    assert swapped[0] == second[0] and len(swapped) == 8

@@ -180,15 +180,33 @@ def run_ck_dly_scan(env, body, kit, codes, vdd, part):
     raise SimulationError(f"delay line, codes {codes[0]}..{codes[-1]}: {last}")
 
 
+def scan_parts(n_codes=N_CODES, n_parts=DL_PARTS):
+    """Codes of each scan run: consecutive ranges, each after the first starting at the last code of the
+    one before, so that every step between adjacent codes is taken within one run."""
+    cuts = [p * (n_codes - 1) // n_parts for p in range(n_parts)] + [n_codes - 1]
+    return [list(range(a, b + 1)) for a, b in zip(cuts, cuts[1:])]
+
+
+def stitch_scans(parts):
+    """Delays at every code from overlapping scans (scan_parts): each later scan is shifted to agree
+    with the one before at their shared code. The delay creeps by a few tens of fs a code during a
+    scan and starts afresh in the next run, so a step across two runs would read short by the creep."""
+    out = np.asarray(parts[0], float)
+    for d in parts[1:]:
+        d = np.asarray(d, float)
+        out = np.concatenate([out, d[1:] - d[0] + out[-1]])
+    return out
+
+
 def run_ck_dly(env):
     """Rise and fall delays (s) of the delay line at codes 0..63: the circuit of benches/ck_dly.sp
     (its own .control loop, one run a code, is the design bench's), scanned in DL_PARTS runs."""
     body, kit = bench_body("benches/ck_dly.sp", "build/kitcells/bench.sp")
     vdd = float(env["SIGNOFF_VDD"])
-    parts = [list(range(p * N_CODES // DL_PARTS, (p + 1) * N_CODES // DL_PARTS)) for p in range(DL_PARTS)]
+    parts = scan_parts()
     with ThreadPoolExecutor(max_workers=DL_PARTS) as pool:
         res = list(pool.map(lambda a: run_ck_dly_scan(env, body, kit, a[1], vdd, a[0]), enumerate(parts)))
-    return {k: np.concatenate([r[k] for r in res]) for k in ("rise", "fall")}
+    return {k: stitch_scans([r[k] for r in res]) for k in ("rise", "fall")}
 
 
 def spice_number(text):
