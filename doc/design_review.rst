@@ -36,7 +36,8 @@ the rest is listed).
      - switched-load line with R-C tracking bias; training takes the longer end-touching run above a
        minimum
      - ``blocks`` at every corner (range at ff, step at ss, monotonic); logic bench ``end_window``;
-       ``make clk-delayline`` at ss gives DNL 0.37 LSB
+       ``make clk-delayline`` at ss gives DNL 0.37 LSB; ``make clk-crossed-dl`` meets the rows' bars at
+       the five crossed corners (DNL up to 0.88 LSB, smallest step 0.52 ps at ff with R and C high)
      - partly closed: rows met; DNL over the plan's 0.3 LSB and ff range 166.9 ps under the 200 ps
        target (pending ``dl-dnl``)
    * - R3
@@ -171,7 +172,9 @@ the rest is listed).
      - high
      - ``delvtrand`` on every timing device of ck_rx, ck_dly and ck_div; two redesigns of the line were
        tried and reverted (a pulse-train single chain, denser sources)
-     - ``make clk-seeds`` at ss and ff, codes 0, 32, 63: seed 1 at most 3.4 ps, seeds 2 to 5 up to 21 ps
+     - ``make clk-seeds`` at ss and ff, codes 0, 32, 63: seed 1 at most 3.4 ps, seeds 2 to 5 up to 21 ps;
+       the ff operating point that failed for seeds 3 to 5 converges with a 1 GΩ shunt (seed 3, code 0:
+       4.38 ps)
      - open (pending ``mismatch``)
    * - L2
      - from power-up the divider runs free; nothing holds it until the bias is up
@@ -216,8 +219,11 @@ the rest is listed).
    * - L8
      - the lane costs an hour a corner; CI took 79 minutes
      - high
-     - three segments run side by side; trapezoidal at 4 ps; codes from the model chain
-     - split against continuous at tt: same 635 decisions, eyes within 0.13 %; ``.ci/run`` timed
+     - three segments run side by side; trapezoidal at 4 ps (2 ps at ff, where 4 ps stopped every
+       segment); codes from the model chain; ``blocks`` at nice 10 so the lane goes first; the delay line
+       scanned in two runs a corner; the clock-path fit at three codes side by side
+     - split against continuous at tt: same 635 decisions, eyes within 0.13 %; ``.ci/run`` timed on a
+       clean clone (closing record)
      - closed
    * - P1
      - the split lane cannot reach 30 minutes; ``lane`` repeats ``blocks``

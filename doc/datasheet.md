@@ -82,12 +82,17 @@ have nonoverlapping feet so that the divider never runs as a ring.
 | Delay-line range / largest / smallest step / DNL | ss 0 °C | 288.6 / 6.62 / 3.73 / 0.44 | | ps / ps / ps / LSB | `make clk-crossed-dl` |
 | Delay-line range / largest / smallest step / DNL | ff 100 °C | | 174.9 / 3.91 / 0.81 / 0.71 | ps / ps / ps / LSB | `make clk-crossed-dl` |
 | Delay-line range / largest / smallest step / DNL | ff 0.665 V 100 °C | | 181.3 / 3.82 / 1.15 / 0.60 | ps / ps / ps / LSB | `make clk-crossed-dl` |
+| Delay-line range / largest / smallest step / DNL | R −15 %, C −10 % | 202.2 / 4.49 / 2.29 / 0.40 | | ps / ps / ps / LSB | `make clk-crossed-dl` |
+| Delay-line range / largest / smallest step / DNL | R +15 %, C +10 % | | 273.6 / 6.45 / 0.52 / 0.88 | ps / ps / ps / LSB | `make clk-crossed-dl` (stitched scan) |
 
 The blocks bench and the sweeps scan the delay line in two runs a corner (codes 0–31 and 32–63), each
 code held three input periods. At tt the scan reads 227.24 / 5.14 / 1.96 ps for range, largest and
 smallest step against 225.34 / 5.08 / 1.95 ps from one run a code, because the delay creeps by about
-0.03 ps a code over a 24 ns scan. The crossed corners met the locked bars of range, step and
-monotonicity.
+0.03 ps a code over a 24 ns scan. The two runs share code 31 and are stitched there, so that no step
+is taken across runs: unstitched, the step from code 31 to 32 read 0.02 ps at ff with R +15 % and
+C +10 % because the creep starts afresh in the second run. The crossed corners met the locked bars of
+range, step and monotonicity. At ss 0 °C the operating point at code 0 needs a 1 GΩ shunt on every node
+(10 GΩ failed), and `signoff run signoff/crossed.toml` keeps that case as a row.
 
 The phase error over seeds 2 to 5 misses the plan's 4 ps budget (design review L1); it grows with the
 delay code, and mismatch in the delay line alone gives 6.1 ps at ss, code 63, seed 1.
