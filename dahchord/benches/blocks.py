@@ -70,7 +70,7 @@ def run_bench(env, deck_path, outputs):
 
 INTEGRATION_METHODS = ("trap", "gear")
 DL_STEP = "1p"            # largest step: at the bench's 2 ps some codes stop ('timestep too small')
-DL_PARTS = 2              # the 64 codes scanned in this many runs side by side (one ngspice thread each)
+DL_PARTS = 4              # the 64 codes scanned in this many runs side by side (one ngspice thread each)
 DL_T_FIRST_S = 1.25e-9    # a scan's first code is held as long as a one-code run: its third edge is settled
 DL_T_CODE_S = 750e-12     # every further code is held three input periods
 DL_SETTLE_S = 100e-12     # an input edge launched this long after a code change sees the new code only

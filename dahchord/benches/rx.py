@@ -317,7 +317,10 @@ def mic_fits(env, seed=1):
     run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_mic_fit")
     deck, t_stop = mic_fit_deck(env, seed, run_dir)
     outputs = ["mic_states.txt"] + [f"mic_ac{k}.txt" for k in range(N_SUB)]
-    run_deck(run_dir, "mic_fit", "\n".join(deck) + "\n", outputs=outputs, tstop=t_stop)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        dc_job = pool.submit(mic_dc_sweeps, env, seed)
+        run_deck(run_dir, "mic_fit", "\n".join(deck) + "\n", outputs=outputs, tstop=t_stop)
+        sweeps = dc_job.result()
     t, *cols = read_wrdata(os.path.join(run_dir, "mic_states.txt"), len(WIRES) + N_SUB)
     states = mic_states()
     values = state_values(t, cols, len(states))
@@ -337,7 +340,6 @@ def mic_fits(env, seed=1):
     for k in range(N_SUB):
         f, hm = read_wrdata(os.path.join(run_dir, f"mic_ac{k}.txt"), 1)
         mics[k]["pole_hz"] = pole_frequency(f, hm)
-    sweeps = mic_dc_sweeps(env, seed)
     for k in range(N_SUB):
         x, y = compression_points(sweeps, k, mics[k])
         mics[k]["compression"] = compression_fit(x, y)

@@ -85,10 +85,10 @@ have nonoverlapping feet so that the divider never runs as a ring.
 | Delay-line range / largest / smallest step / DNL | R −15 %, C −10 % | 202.2 / 4.49 / 2.29 / 0.40 | | ps / ps / ps / LSB | `make clk-crossed-dl` |
 | Delay-line range / largest / smallest step / DNL | R +15 %, C +10 % | | 273.6 / 6.45 / 0.52 / 0.88 | ps / ps / ps / LSB | `make clk-crossed-dl` (stitched scan) |
 
-The blocks bench and the sweeps scan the delay line in two runs a corner (codes 0–31 and 32–63), each
-code held three input periods. At tt the scan reads 227.24 / 5.14 / 1.96 ps for range, largest and
+The blocks bench and the sweeps scan the delay line in runs side by side (two runs a corner for the
+figures here, four since), each code held three input periods. At tt the two-run scan reads 227.24 / 5.14 / 1.96 ps for range, largest and
 smallest step against 225.34 / 5.08 / 1.95 ps from one run a code, because the delay creeps by about
-0.03 ps a code over a 24 ns scan. The two runs share code 31 and are stitched there, so that no step
+0.03 ps a code over a 24 ns scan. Adjacent runs share a code and are stitched there, so that no step
 is taken across runs: unstitched, the step from code 31 to 32 read 0.02 ps at ff with R +15 % and
 C +10 % because the creep starts afresh in the second run. The crossed corners met the locked bars of
 range, step and monotonicity. At ss 0 °C the operating point at code 0 needs a 1 GΩ shunt on every node
