@@ -29,41 +29,38 @@ Figures come from transistor netlists (schematic, wire loads of 0.30 fF on every
 layout stand-in; no layout is extracted) unless they say model or logic. Every lane figure uses the
 codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
-0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. Runs:
-`signoff sim signoff/lane.toml lane --corner C` and `... blocks --corner C`; the block figures and
-the register map are in the datasheet (`doc/datasheet.md`).
+0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
+below come from one `signoff run signoff/lane.toml` in CI's clean-clone run of commit 134a0d6 (benches
+`lane`, `blocks` and `logic`); the block figures and the register map are in the datasheet
+(`doc/datasheet.md`).
 
-| Parameter | Condition | tt | ss | Limit | Source (bench) |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, five subchannels | 127 UI each, one latency for all | 0 | 0 | 0 | transistors (lane) |
-| Bits compared / codewords sent | | 635 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.9 mV | 188.2 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst (SC4) | | 0.750 UI | 0.695 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Codes from the logic: pu / pd, delay, trims | | 26 / 26, 36, 49–82 | 41 / 40, 16, 46–86 | | model and logic (lane) |
-| Trained sampling instant from the eye centre | | 18.4 ps | 27.9 ps | | transistors and model (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 26.0 % | 23.5 % | ≤ 20 % | model and transistors (lane), unmet |
-| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.307 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
-| Driver impedance after calibration | four levels | | 74.96–75.58 Ω | 75 Ω ± 10 % | transistors (blocks) |
-| Inner levels after calibration | largest error against ⅓ | | 0.24 % | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.713 UI | ≥ 0.3 UI at ss | model (blocks) |
-| Calibration plus training | reset to mission mode | 1,759 | 1,759 | ≤ 20,000 word clocks (stretch) | logic on the model |
-| Receiver return loss, worst wire | DC–4 GHz | | 15.38 dB | ≥ 14 dB | transistors (blocks) |
-| Delay-line range / largest step | | | 286.3 / 6.23 ps | ≥ 125 ps at ff / ≤ 8 ps at ss | transistors (blocks) |
-| Lane simulation cost | three segments of about 75 UI | 4.45 CPU s a bit | 3.94 CPU s a bit | | lane |
-| Logic bench | 12 cases, reset test | 0 failures, 0 unknown outputs | | 0 | logic (cocotb on Icarus) |
+| Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, five subchannels | 127 UI each, one latency for all | 0 | 0 | 0 | 0 | transistors (lane) |
+| Bits compared / codewords sent | | 635 / 32 | 635 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.9 mV | 188.2 mV | 246.6 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst (SC4) | | 0.750 UI | 0.695 UI | 0.750 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Codes from the logic: pu / pd, delay, trims | | 26 / 26, 36, 49–82 | 41 / 40, 16, 46–86 | 14 / 15, 15, 50–82 | | model and logic (lane) |
+| Trained sampling instant from the eye centre | | 18.4 ps | 27.9 ps | 7.4 ps | | transistors and model (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.08 % (SC2) | 5.33 % (SC2) | 4.04 % (SC4) | ≤ 20 % | model and transistors (lane) |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.307 pJ | 0.379 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.46 Ω | 75 Ω ± 10 % | transistors (blocks) |
+| Inner levels after calibration | largest error against ⅓ | 0.22 % | 0.24 % | 0.41 % | ≤ 10 % at ss | transistors (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | 0.716 UI | 0.707 UI | 0.570 UI | ≥ 0.3 UI at ss | model (blocks) |
+| Calibration plus training | reset to mission mode | 1,759 | 1,759 | 1,759 | ≤ 20,000 word clocks (stretch) | logic on the model |
+| Receiver return loss, worst wire | DC–4 GHz | 17.32 dB | 15.38 dB | 16.96 dB | ≥ 14 dB | transistors (blocks) |
+| Delay-line range / largest / smallest step | scanned, two runs | 228.0 / 5.14 / 1.96 ps | 289.2 / 6.27 / 3.38 ps | 177.0 / 3.93 / 0.90 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
+| Lane simulation cost | three segments of about 75 UI | 4.90 CPU s a bit | 4.40 CPU s a bit | 7.35 CPU s a bit | | lane (trapezoidal 4 ps; 2 ps at ff) |
+| Logic bench | 13 cases, reset test | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
 
-The blocks bench at ff (`signoff sim signoff/lane.toml blocks --corner ff`) met every row: driver
-73.84–74.46 Ω after calibration, inner levels 0.41 %, return loss 16.96 dB, delay-line range 174.9 ps,
-smallest step 0.88 ps, model margin 0.567 UI. The ff lane and the blocks bench at tt run only in
-`signoff run`; their figures are in its report (`build/signoff/lane/`). The model agreement in the table
-comes from the model before its MIC limiter; with the limiter fitted from DC codeword sweeps, the model
-reads 5.3 % (ss, SC2) and 4.0 % (ff, SC4) from the stored transistor eyes of those lane runs.
-
-`signoff run signoff/lane.toml` ends in **SIGNOFF OPEN**: all that fails is on `signoff/pending`, which
-CI prints; only SIGNOFF PASS is signed off. Still open: the OpenROAD flow and its rows, `lb_sw`, the
-clock path's phase error over mismatch seeds 2 to 5, the worst data pattern in the ss lane, the 1×
-wire-load table, and the circuit and layout faults. `signoff run signoff/crossed.toml` holds the crossed
-corner at which a block once stopped (the delay line at ss 0 °C).
+`signoff run signoff/lane.toml` ends in **SIGNOFF OPEN** (20 of 26 rows met, the six flow rows listed),
+with both faults caught: `fault-logic` (logic bench, 7 failures) and `fault-model-row` (model margin
+0.151 UI at ss). All that fails is on `signoff/pending`, which CI prints; only SIGNOFF PASS is signed
+off. Still open: the OpenROAD flow and its rows, `lb_sw`, the clock path's phase error over mismatch
+seeds 2 to 5, the worst data pattern in the ss lane, the 1× wire-load table, and the circuit and layout
+faults. `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the
+delay line at ss 0 °C). The lane's CPU seconds a bit were measured with every bench corner sharing 8
+cores; an earlier tt lane run alone took 4.45.
 
 The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI, from the
 first lane's tt run (1× wire loads, codes held at mid-scale, no mismatch; not redrawn for this version):

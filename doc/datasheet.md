@@ -132,3 +132,28 @@ Two dies with their own sequencers train in this order:
 2. Release A and hold it; step A through the same while B, held, sends +⅓.
 3. Step both through training, re-centring and mission mode.
 4. Select PRBS on both and enable the checkers at least 32 words later.
+
+## CI cost
+
+CI's clean-clone run of commit 134a0d6 (`bash .ci/run`, 8 cores, empty HOME) took 57.1 minutes of wall
+time and 398.7 CPU-minutes (user and system, from `time`). Every bench corner starts together about
+1.5 minutes in, after set-up, pytest (349 tests, 28 s) and `signoff run signoff/crossed.toml`; `blocks`
+runs at nice 10 so that the lane goes first. The faults run after the rows.
+
+| Bench | Corner | Wall (min) | CPU (min) | Note |
+|---|---|---|---|---|
+| lane | tt | 36.5 | 51.9 in segments | fits and training 10.5 min wall, then three segments |
+| lane | ss | 34.0 | 46.6 in segments | fits and training 10.3 min wall |
+| lane | ff | 46.7 | 77.8 in segments | fits and training 11.1 min wall; trapezoidal 2 ps |
+| blocks | tt | 46.4 | not printed | nice 10 |
+| blocks | ss | 45.8 | not printed | nice 10 |
+| blocks | ff | 46.9 | not printed | nice 10 |
+| logic | none | 11.0 | 5.5 | |
+| faults: fault-logic, fault-model-row | tt, ss | 8.7 together | not printed | logic bench; blocks at ss |
+
+The segment CPU figures were measured with every bench corner sharing the cores (up to 33 runnable
+processes on 8 cores); an earlier tt lane run alone took 4.45 CPU s a bit against 4.90 here. The blocks
+bench and the faults do not print their own CPU. Since that run the delay line is scanned in four runs
+instead of two and the MIC DC sweeps run beside the MIC gain run, which shortens each blocks corner's
+wall time (not yet measured in CI). A 2-core machine would need about 200 minutes for the same CPU, so
+`ci-two-cores` stays on the pending list.
