@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots tx-cal tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl crossed
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl crossed margins
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -85,3 +85,12 @@ clk-crossed-dl: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss_0c,ff_100c,ff_0v665_100c,ss_r085_c090,ff_r115_c110 --out build/clk_crossed_dl
 
 crossed: tx-corners rx-crossed clk-crossed
+
+# The wire-load margin table: both benches at 1x and at the locked 2x corners, from the same commit.
+margins: setup
+	signoff sim signoff/margins.toml blocks --corner tt_1x,ss_1x,ff_1x
+	signoff sim signoff/margins.toml lane --corner tt_1x,ss_1x,ff_1x
+	signoff sim signoff/lane.toml blocks --corner tt,ss,ff
+	signoff sim signoff/lane.toml lane --corner tt,ss,ff
+	$(PY) -m dahchord.margins --x1 'build/signoff/margins.sim.{bench}/spec' \
+	  --x2 'build/signoff/lane.sim.{bench}/spec' --out doc/margins.md
