@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots tx-cal tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl crossed margins
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -77,6 +77,9 @@ clk-crossed: setup
 
 clk-powerup: setup
 	$(PY) -m dahchord.benches.clk powerup --out build/clk_powerup --csv tests/cases/powerup_phases_ss.csv
+
+clk-drift: setup
+	$(PY) -m dahchord.benches.clk drift --codes ss:16,ff:15 --out build/clk_drift
 
 clk-delayline: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss,ff --out build/clk_dl

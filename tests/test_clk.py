@@ -223,3 +223,14 @@ def test_delay_line_misses_each_bar():
     assert clk.delay_line_misses({**good, "dl_step_max_ps": 8.5}) == ["dl_step_max_ps 8.50 > 8"]
     assert clk.delay_line_misses({**good, "dl_step_min_ps": -0.1}) == ["dl_step_min_ps -0.10 < 0"]
     assert clk.delay_line_misses({"dl_range_ps": 130.0}) == ["dl_step_max_ps missing", "dl_step_min_ps missing"]
+
+
+def test_sampling_drift_hot_minus_cold():
+    cold = {"t_p0_s": 100e-12, "phase_s": [0.0, 1e-12, -2e-12, 0.5e-12]}
+    hot = {"t_p0_s": 112e-12, "phase_s": [0.0, 4e-12, -1e-12, 0.5e-12]}
+    d = clk.sampling_drift(cold, hot)
+    assert d["p0_drift_s"] == pytest.approx(12e-12)
+    assert d["phase_drift_max_s"] == pytest.approx(3e-12)
+    back = clk.sampling_drift(hot, cold)
+    assert back["p0_drift_s"] == pytest.approx(-12e-12)
+    assert back["phase_drift_max_s"] == pytest.approx(3e-12)

@@ -433,6 +433,32 @@ def sweep_crossed(out, corners, with_delay_line=True):
     return rows
 
 
+def sampling_drift(at_cold, at_hot):
+    """Drift of the sampling instant from 0 to 100 C at one code: p0's delay after the clock's zero
+    crossing, hot minus cold (s), and the worst change of any phase's offset from p0 (s)."""
+    d_p0 = at_hot["t_p0_s"] - at_cold["t_p0_s"]
+    d_phase = max(abs(h - c) for h, c in zip(at_hot["phase_s"], at_cold["phase_s"]))
+    return {"p0_drift_s": float(d_p0), "phase_drift_max_s": float(d_phase)}
+
+
+def sweep_drift(out, codes):
+    """The clock path at each process's trained code at 0 and 100 C (seed 1): the sampling instant's
+    drift over the swing. codes maps process to its trained delay code."""
+    jobs = [(proc, temp) for proc in codes for temp in ("0c", "100c")]
+
+    def one(job):
+        proc, temp = job
+        env = env_named(out, f"{proc}_{temp}", TEMP_ENDS[f"{proc}_{temp}"])
+        return job, clock_path_at(env, codes[proc], 1)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        res = dict(pool.map(one, jobs))
+    rows = {}
+    for proc, code in codes.items():
+        rows[proc] = {"code": code, **sampling_drift(res[(proc, "0c")], res[(proc, "100c")]),
+                      "t_p0_cold_s": res[(proc, "0c")]["t_p0_s"], "t_p0_hot_s": res[(proc, "100c")]["t_p0_s"]}
+    return rows
+
+
 def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
     """Power-up at both temperature ends: normal release at every corner, early release and a reset
     pulse at the first; the phase trace of csv_corner's normal run goes to csv_path."""
@@ -452,7 +478,7 @@ def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.clk")
-    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline"])
+    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline", "drift"])
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="")
     ap.add_argument("--seeds", default="1,2,3,4,5")
@@ -485,6 +511,13 @@ def main(argv=None):
                 print(name, json.dumps(rows[name]), "MISSED " + ", ".join(misses) if misses else "met",
                       flush=True)
             ok = not any(delay_line_misses(r) for r in rows.values())
+        elif a.what == "drift":
+            codes = dict((c.split(":")[0], int(c.split(":")[1])) for c in a.codes.split(","))
+            rows = sweep_drift(a.out, codes)
+            for proc, r in rows.items():
+                print(f"{proc} code {r['code']}: p0 moves {r['p0_drift_s'] * 1e12:+.2f} ps from 0 to 100 C, "
+                      f"phase offsets by at most {r['phase_drift_max_s'] * 1e12:.2f} ps")
+            ok = True
         elif a.what == "crossed":
             corners = a.corners.split(",") if a.corners else list(CROSSED)
             rows = sweep_crossed(a.out, corners, not a.no_delay_line)
