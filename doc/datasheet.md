@@ -94,6 +94,14 @@ C +10 % because the creep starts afresh in the second run. The crossed corners m
 range, step and monotonicity. At ss 0 °C the operating point at code 0 needs a 1 GΩ shunt on every node
 (10 GΩ failed), and `signoff run signoff/crossed.toml` keeps that case as a row.
 
+| p0 delay drift, 0 to 100 °C | trained code (ss 16, ff 15), seed 1 | +12.85 | +7.64 | ps | `make clk-drift` |
+| Phase offset drift, 0 to 100 °C | same | 1.19 | 0.22 | ps | `make clk-drift` |
+
+The sampling instant moves by at most 12.9 ps (0.10 UI) over the whole temperature range at the trained
+code, against a model margin at ss of 0.707 UI (about ±44 ps around the trained point), so the link needs
+no retraining for temperature; the driver impedance drift over the same swing (+2.0 to +2.7 % at ss) is
+taken out by the background calibration's one-LSB steps (tx_drift).
+
 The phase error over seeds 2 to 5 misses the plan's 4 ps budget (design review L1); it grows with the
 delay code, and mismatch in the delay line alone gives 6.1 ps at ss, code 63, seed 1.
 
