@@ -84,18 +84,17 @@ have nonoverlapping feet so that the divider never runs as a ring.
 | Delay-line range / largest / smallest step / DNL | ff 0.665 V 100 °C | | 181.3 / 3.82 / 1.15 / 0.60 | ps / ps / ps / LSB | `make clk-crossed-dl` |
 | Delay-line range / largest / smallest step / DNL | R −15 %, C −10 % | 202.2 / 4.49 / 2.29 / 0.40 | | ps / ps / ps / LSB | `make clk-crossed-dl` |
 | Delay-line range / largest / smallest step / DNL | R +15 %, C +10 % | | 273.6 / 6.45 / 0.52 / 0.88 | ps / ps / ps / LSB | `make clk-crossed-dl` (stitched scan) |
+| p0 delay drift, 0 to 100 °C | trained code (ss 16, ff 15), seed 1 | +12.85 | +7.64 | ps | `make clk-drift` |
+| Phase offset drift, 0 to 100 °C | same | 1.19 | 0.22 | ps | `make clk-drift` |
 
 The blocks bench and the sweeps scan the delay line in runs side by side (two runs a corner for the
-figures here, four since), each code held three input periods. At tt the two-run scan reads 227.24 / 5.14 / 1.96 ps for range, largest and
-smallest step against 225.34 / 5.08 / 1.95 ps from one run a code, because the delay creeps by about
+figures here, four since), each code held three input periods. At tt the two-run scan reads
+227.24 / 5.14 / 1.96 ps for range, largest and smallest step against 225.34 / 5.08 / 1.95 ps from one run a code, because the delay creeps by about
 0.03 ps a code over a 24 ns scan. Adjacent runs share a code and are stitched there, so that no step
 is taken across runs: unstitched, the step from code 31 to 32 read 0.02 ps at ff with R +15 % and
 C +10 % because the creep starts afresh in the second run. The crossed corners met the locked bars of
 range, step and monotonicity. At ss 0 °C the operating point at code 0 needs a 1 GΩ shunt on every node
 (10 GΩ failed), and `signoff run signoff/crossed.toml` keeps that case as a row.
-
-| p0 delay drift, 0 to 100 °C | trained code (ss 16, ff 15), seed 1 | +12.85 | +7.64 | ps | `make clk-drift` |
-| Phase offset drift, 0 to 100 °C | same | 1.19 | 0.22 | ps | `make clk-drift` |
 
 The sampling instant moves by at most 12.9 ps (0.10 UI) over the whole temperature range at the trained
 code, against a model margin at ss of 0.707 UI (about ±44 ps around the trained point), so the link needs
