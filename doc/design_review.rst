@@ -88,10 +88,12 @@ the rest is listed).
      - CI over its time limit if the lane runs serially
      - medium
      - the lane's window in three segments run side by side; codes from the model chain instead of lane
-       runs
-     - ``.ci/run`` on a clean clone (wall time in the closing record of each landing)
-     - partly closed: under 60 minutes on 8 cores; about 280 CPU-minutes, over a 2-core machine's 120
-       minutes (pending ``ci-two-cores``)
+       runs; the circuit faults aimed at one-corner ``blocks`` rows (``fault-model-row`` at model_margin,
+       ``fault-circuit`` at inner_levels, both at ss); the 1x wire-load comparison is ``make margins``
+     - ``.ci/run`` on a clean clone (wall time in the closing record of each landing; the datasheet's CI
+       cost table)
+     - partly closed: 57.1 minutes on 8 cores and 398.7 CPU-minutes (clean clone of 134a0d6), over a
+       2-core machine's 120 minutes (pending ``ci-two-cores``)
    * - R10
      - switch-only trim cannot remove the resistor spread
      - high
