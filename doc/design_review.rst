@@ -175,8 +175,8 @@ the rest is listed).
      - ``delvtrand`` on every timing device of ck_rx, ck_dly and ck_div; two redesigns of the line were
        tried and reverted (a pulse-train single chain, denser sources)
      - ``make clk-seeds`` at ss and ff, codes 0, 32, 63: seed 1 at most 3.4 ps, seeds 2 to 5 up to 21 ps;
-       the ff operating point that failed for seeds 3 to 5 converges with a 1 GΩ shunt (seed 3, code 0:
-       4.38 ps)
+       with the 1 GΩ shunt every run converges (the ff operating point had failed for seeds 3 to 5), and
+       seeds 2 to 5 give 0.97 to 20.96 ps at ss and 0.97 to 17.08 ps at ff
      - open (pending ``mismatch``)
    * - L2
      - from power-up the divider runs free; nothing holds it until the bias is up

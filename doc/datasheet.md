@@ -74,7 +74,7 @@ have nonoverlapping feet so that the divider never runs as a ring.
 |---|---|---|---|---|---|
 | ck_rx duty error | ±10 mV offset, ±30 mV common mode | 0.30 | 0.38 | % | ck_rx |
 | Worst phase error, four phases | seed 1, codes 0 / 32 / 63 | 3.37 / 2.02 / 2.54 | 1.63 / 0.68 / 2.98 | ps | `make clk-seeds` |
-| Worst phase error | seeds 2–5, code 63 | 7.7 to 21.0 | 9.6 to 17.1 | ps | `make clk-seeds` |
+| Worst phase error | seeds 2–5, codes 0 / 32 / 63 | 0.97–4.98 / 2.84–6.43 / 7.71–20.96 | 2.26–5.54 / 0.97–7.96 / 5.98–17.08 | ps | `make clk-seeds` (1 GΩ shunt) |
 | p0 duty | | 46.2–46.7 | 48.1–48.3 | % | `make clk-seeds` |
 | rx_bias settling, vbn within 1 % | from supply-up | 15.1 | 7.9 | ns | `make clk-powerup` |
 | Periods from reset release to p0 at 500 ps | 0 and 100 °C | ≤ 1 | ≤ 1 | | `make clk-powerup` |
