@@ -439,3 +439,11 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   instead of 23.5 %, computed on the stored lane data of that run. The model's ss margin stays 0.712 UI.
   The one-curve limiter leaves the avg MIC's dependence on the codeword direction (fit rms 21 mV on
   SC2/SC3 against 3 to 5 mV on the others), so the model still reads 2 to 5 % high.
+- **Lane at tt with 1x wire loads stopped late at trapezoidal 4 ps.** In `make margins`
+  (`signoff sim signoff/margins.toml lane --corner tt_1x`) segment 1 stopped at 9.05 ns of 9.75 ns
+  ('timestep too small' at node ck0, the transmit clock's kit-cell net) and ran again from the start at
+  trapezoidal 2 ps; its figures came from that run (0 errors, eye 229.9 mV / 0.750 UI). At the locked
+  corners tt and ss the 4 ps setting has held in every run so far, but a late stop there would cost CI
+  a whole segment at 2 ps. Not fixed: the stop is a convergence failure at a kit-cell edge, which
+  trapezoidal damping (xmu 0.3) moved earlier (0.86 ns, same net) on the ff deck; it is recorded here
+  so that a CI run that takes one segment longer is understood.
