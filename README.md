@@ -54,11 +54,12 @@ below come from one `signoff run signoff/lane.toml` in CI's clean-clone run of c
 | Logic bench | 13 cases, reset test | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
 
 `signoff run signoff/lane.toml` ends in **SIGNOFF OPEN** (20 of 26 rows met, the six flow rows listed),
-with both faults caught: `fault-logic` (logic bench, 7 failures) and `fault-model-row` (model margin
-0.151 UI at ss). All that fails is on `signoff/pending`, which CI prints; only SIGNOFF PASS is signed
-off. Still open: the OpenROAD flow and its rows, `lb_sw`, the clock path's phase error over mismatch
-seeds 2 to 5, the worst data pattern in the ss lane, the 1× wire-load table, and the circuit and layout
-faults. `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the
+with both faults of that run caught: `fault-logic` (logic bench, 7 failures) and `fault-model-row`
+(model margin 0.151 UI at ss); `fault-circuit` (inner levels at ss) came after it. All that fails is on
+`signoff/pending`, which CI prints; only SIGNOFF PASS is signed off. Still open: the OpenROAD flow and
+its rows, `lb_sw`, the clock path's phase error over mismatch seeds 2 to 5, the worst data pattern in
+the ss lane, and the layout fault. How every margin moves when wire loads double is in
+`doc/margins.md` (`make margins`). `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the
 delay line at ss 0 °C). The lane's CPU seconds a bit were measured with every bench corner sharing 8
 cores; an earlier tt lane run alone took 4.45.
 
@@ -82,7 +83,8 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make check`. O
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
 `make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
 `make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
-`make tx-cal`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`, `make clk-powerup`. One block bench at one corner:
+`make tx-cal`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`, `make clk-powerup`,
+`make clk-drift` and `make margins` (the wire-load table, about 600 CPU-minutes). One block bench at one corner:
 `signoff sim signoff/lane.toml BENCH --corner tt|ss|ff` (benches are listed in `signoff/parts/`).
 
 ## Repository
