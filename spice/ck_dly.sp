@@ -135,308 +135,273 @@ Cdp vbp vdd {100f*cfac}                                        $ decap: same for
 
 * CHAIN A, I TO O
 * 20 current-starved inverters; a step is C*(vdd/2)/I with I = V/R, so it follows R*C, not the drive.
-Nahp1 ap1 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0                  $ header: 24 fins at 3 uA/fin on vbp, gm/ID about 20 (slvt table), 0.1 V Vdsat
-Naip1 a1 i ap1 vdd pmos_slvt l=20n nfin=6 delvtrand=0                      $ input switch, wider than the header so the header limits
-Nain1 a1 i an1 vss nmos_slvt l=20n nfin=6 delvtrand=0                      $ input switch, wider than the footer so the footer limits
-Nahn1 an1 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0                  $ footer: 24 fins at 3 uA/fin on ibd, about 74 uA at tt
-Nahp2 ap2 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip2 a2 a1 ap2 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain2 a2 a1 an2 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn2 an2 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+* Each stage's header and footer also feed chain B's stage: the rising edge of i through chain A and
+* the rising edge of ib through chain B pass the same source devices, so source mismatch shifts o and
+* ob alike and the divider's phase split stays at half the input period. The two stages switch in
+* opposite directions at the same instant, so a shared source still carries one edge at a time.
+Nhp1 hp1 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0                  $ header: 24 fins at 3 uA/fin on vbp, gm/ID about 20 (slvt table), 0.1 V Vdsat
+Naip1 a1 i hp1 vdd pmos_slvt l=20n nfin=6 delvtrand=0                      $ input switch, wider than the header so the header limits
+Nain1 a1 i hn1 vss nmos_slvt l=20n nfin=6 delvtrand=0                      $ input switch, wider than the footer so the footer limits
+Nhn1 hn1 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0                  $ footer: 24 fins at 3 uA/fin on ibd, about 74 uA at tt
+Nhp2 hp2 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip2 a2 a1 hp2 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain2 a2 a1 hn2 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn2 hn2 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas2_0 a2 t1 ac2_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T1: 4 units
 Nasp2_0 a2 tb1 ac2_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0                $ transmission-gate PMOS half: the load follows both rails
 Nad2_0 ac2_0 tb1 vss vss nmos_slvt l=20n nfin=1 delvtrand=0                $ holds an off load at vss (no floating node)
 Ca2_0 ac2_0 vss {4*0.65f*cfac}                                 $ load, T1: 4 units of 0.65 fF*cfac
-Nahp3 ap3 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip3 a3 a2 ap3 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain3 a3 a2 an3 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn3 an3 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp3 hp3 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip3 a3 a2 hp3 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain3 a3 a2 hn3 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn3 hn3 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas3_0 a3 t2 ac3_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T2: 4 units
 Nasp3_0 a3 tb2 ac3_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad3_0 ac3_0 tb2 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca3_0 ac3_0 vss {4*0.65f*cfac}                                 $ load, T2: 4 units
-Nahp4 ap4 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip4 a4 a3 ap4 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain4 a4 a3 an4 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn4 an4 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp4 hp4 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip4 a4 a3 hp4 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain4 a4 a3 hn4 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn4 hn4 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas4_0 a4 t3 ac4_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T3: 4 units
 Nasp4_0 a4 tb3 ac4_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad4_0 ac4_0 tb3 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca4_0 ac4_0 vss {4*0.65f*cfac}                                 $ load, T3: 4 units
-Nahp5 ap5 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip5 a5 a4 ap5 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain5 a5 a4 an5 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn5 an5 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp5 hp5 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip5 a5 a4 hp5 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain5 a5 a4 hn5 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn5 hn5 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas5_0 a5 h1 ac5_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T4: 4 units
 Nasp5_0 a5 h1b ac5_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad5_0 ac5_0 h1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca5_0 ac5_0 vss {4*0.65f*cfac}                                 $ load, T4: 4 units
-Nahp6 ap6 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip6 a6 a5 ap6 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain6 a6 a5 an6 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn6 an6 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp6 hp6 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip6 a6 a5 hp6 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain6 a6 a5 hn6 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn6 hn6 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas6_0 a6 t5 ac6_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T5: 4 units
 Nasp6_0 a6 tb5 ac6_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad6_0 ac6_0 tb5 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca6_0 ac6_0 vss {4*0.65f*cfac}                                 $ load, T5: 4 units
-Nahp7 ap7 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip7 a7 a6 ap7 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain7 a7 a6 an7 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn7 an7 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp7 hp7 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip7 a7 a6 hp7 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain7 a7 a6 hn7 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn7 hn7 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas7_0 a7 t6 ac7_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T6: 4 units
 Nasp7_0 a7 tb6 ac7_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad7_0 ac7_0 tb6 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca7_0 ac7_0 vss {4*0.65f*cfac}                                 $ load, T6: 4 units
-Nahp8 ap8 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip8 a8 a7 ap8 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain8 a8 a7 an8 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn8 an8 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp8 hp8 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip8 a8 a7 hp8 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain8 a8 a7 hn8 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn8 hn8 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas8_0 a8 t7 ac8_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T7: 4 units
 Nasp8_0 a8 tb7 ac8_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad8_0 ac8_0 tb7 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca8_0 ac8_0 vss {4*0.65f*cfac}                                 $ load, T7: 4 units
-Nahp9 ap9 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip9 a9 a8 ap9 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain9 a9 a8 an9 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn9 an9 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp9 hp9 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip9 a9 a8 hp9 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain9 a9 a8 hn9 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn9 hn9 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas9_0 a9 h2 ac9_0 vss nmos_slvt l=20n nfin=4 delvtrand=0                  $ load switch, T8: 4 units
 Nasp9_0 a9 h2b ac9_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad9_0 ac9_0 h2b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca9_0 ac9_0 vss {4*0.65f*cfac}                                 $ load, T8: 4 units
-Nahp10 ap10 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip10 a10 a9 ap10 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain10 a10 a9 an10 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn10 an10 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp10 hp10 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip10 a10 a9 hp10 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain10 a10 a9 hn10 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn10 hn10 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas10_0 a10 t9 ac10_0 vss nmos_slvt l=20n nfin=4 delvtrand=0               $ load switch, T9: 4 units
 Nasp10_0 a10 tb9 ac10_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad10_0 ac10_0 tb9 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca10_0 ac10_0 vss {4*0.65f*cfac}                               $ load, T9: 4 units
-Nahp11 ap11 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip11 a11 a10 ap11 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain11 a11 a10 an11 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn11 an11 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp11 hp11 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip11 a11 a10 hp11 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain11 a11 a10 hn11 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn11 hn11 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas11_0 a11 t10 ac11_0 vss nmos_slvt l=20n nfin=4 delvtrand=0              $ load switch, T10: 4 units
 Nasp11_0 a11 tb10 ac11_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad11_0 ac11_0 tb10 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca11_0 ac11_0 vss {4*0.65f*cfac}                               $ load, T10: 4 units
-Nahp12 ap12 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip12 a12 a11 ap12 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain12 a12 a11 an12 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn12 an12 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp12 hp12 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip12 a12 a11 hp12 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain12 a12 a11 hn12 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn12 hn12 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas12_0 a12 t11 ac12_0 vss nmos_slvt l=20n nfin=4 delvtrand=0              $ load switch, T11: 4 units
 Nasp12_0 a12 tb11 ac12_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad12_0 ac12_0 tb11 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca12_0 ac12_0 vss {4*0.65f*cfac}                               $ load, T11: 4 units
-Nahp13 ap13 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip13 a13 a12 ap13 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain13 a13 a12 an13 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn13 an13 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp13 hp13 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip13 a13 a12 hp13 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain13 a13 a12 hn13 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn13 hn13 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas13_0 a13 h3 ac13_0 vss nmos_slvt l=20n nfin=4 delvtrand=0               $ load switch, T12: 4 units
 Nasp13_0 a13 h3b ac13_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad13_0 ac13_0 h3b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca13_0 ac13_0 vss {4*0.65f*cfac}                               $ load, T12: 4 units
-Nahp14 ap14 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip14 a14 a13 ap14 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain14 a14 a13 an14 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn14 an14 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp14 hp14 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip14 a14 a13 hp14 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain14 a14 a13 hn14 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn14 hn14 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas14_0 a14 t13 ac14_0 vss nmos_slvt l=20n nfin=4 delvtrand=0              $ load switch, T13: 4 units
 Nasp14_0 a14 tb13 ac14_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad14_0 ac14_0 tb13 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca14_0 ac14_0 vss {4*0.65f*cfac}                               $ load, T13: 4 units
-Nahp15 ap15 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip15 a15 a14 ap15 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain15 a15 a14 an15 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn15 an15 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp15 hp15 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip15 a15 a14 hp15 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain15 a15 a14 hn15 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn15 hn15 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas15_0 a15 t14 ac15_0 vss nmos_slvt l=20n nfin=4 delvtrand=0              $ load switch, T14: 4 units
 Nasp15_0 a15 tb14 ac15_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad15_0 ac15_0 tb14 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca15_0 ac15_0 vss {4*0.65f*cfac}                               $ load, T14: 4 units
-Nahp16 ap16 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip16 a16 a15 ap16 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain16 a16 a15 an16 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn16 an16 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp16 hp16 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip16 a16 a15 hp16 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain16 a16 a15 hn16 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn16 hn16 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas16_0 a16 t15 ac16_0 vss nmos_slvt l=20n nfin=4 delvtrand=0              $ load switch, T15: 4 units
 Nasp16_0 a16 tb15 ac16_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nad16_0 ac16_0 tb15 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca16_0 ac16_0 vss {4*0.65f*cfac}                               $ load, T15: 4 units
-Nahp17 ap17 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip17 a17 a16 ap17 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain17 a17 a16 an17 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn17 an17 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp17 hp17 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip17 a17 a16 hp17 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain17 a17 a16 hn17 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn17 hn17 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas17_0 a17 t1x ac17_0 vss nmos_slvt l=20n nfin=2 delvtrand=0              $ load switch, c1: 2.1 units
 Nasp17_0 a17 c1b ac17_0 vdd pmos_slvt l=20n nfin=2 delvtrand=0
 Nad17_0 ac17_0 c1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca17_0 ac17_0 vss {2.1*0.65f*cfac}                             $ load, c1: 2.1 units
-Nahp18 ap18 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip18 a18 a17 ap18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain18 a18 a17 an18 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn18 an18 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp18 hp18 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip18 a18 a17 hp18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain18 a18 a17 hn18 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn18 hn18 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Nas18_0 a18 t0 ac18_0 vss nmos_slvt l=20n nfin=1 delvtrand=0               $ load switch, c0: 1.2 units
 Nasp18_0 a18 c0b ac18_0 vdd pmos_slvt l=20n nfin=1 delvtrand=0
 Nad18_0 ac18_0 c0b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Ca18_0 ac18_0 vss {1.2*0.65f*cfac}                             $ load, c0: 1.2 units
-Nahp19 ap19 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip19 a19 a18 ap19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain19 a19 a18 an19 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn19 an19 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
-Nahp20 ap20 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Naip20 a20 a19 ap20 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nain20 a20 a19 an20 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nahn20 an20 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp19 hp19 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip19 a19 a18 hp19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain19 a19 a18 hn19 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn19 hn19 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nhp20 hp20 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
+Naip20 a20 a19 hp20 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nain20 a20 a19 hn20 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nhn20 hn20 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
 Naob1p ay a20 vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0                   $ output buffer, full-current: squares the starved ramp
 Naob1n ay a20 vss vss nmos_slvt l=20n nfin=2 delvtrand=0
 Naob2p o ay vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0                     $ output driver: 8 clock-device fins of ck_div
 Naob2n o ay vss vss nmos_slvt l=20n nfin=4 delvtrand=0
 
 * CHAIN B, IB TO OB
-Nbhp1 bp1 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip1 b1 ib bp1 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin1 b1 ib bn1 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn1 bn1 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
-Nbhp2 bp2 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip2 b2 b1 bp2 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin2 b2 b1 bn2 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn2 bn2 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+* Switches and loads only; the sources are chain A's.
+Nbip1 b1 ib hp1 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin1 b1 ib hn1 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nbip2 b2 b1 hp2 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin2 b2 b1 hn2 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs2_0 b2 t1 bc2_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp2_0 b2 tb1 bc2_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd2_0 bc2_0 tb1 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb2_0 bc2_0 vss {4*0.65f*cfac}
-Nbhp3 bp3 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip3 b3 b2 bp3 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin3 b3 b2 bn3 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn3 bn3 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip3 b3 b2 hp3 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin3 b3 b2 hn3 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs3_0 b3 t2 bc3_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp3_0 b3 tb2 bc3_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd3_0 bc3_0 tb2 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb3_0 bc3_0 vss {4*0.65f*cfac}
-Nbhp4 bp4 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip4 b4 b3 bp4 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin4 b4 b3 bn4 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn4 bn4 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip4 b4 b3 hp4 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin4 b4 b3 hn4 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs4_0 b4 t3 bc4_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp4_0 b4 tb3 bc4_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd4_0 bc4_0 tb3 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb4_0 bc4_0 vss {4*0.65f*cfac}
-Nbhp5 bp5 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip5 b5 b4 bp5 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin5 b5 b4 bn5 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn5 bn5 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip5 b5 b4 hp5 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin5 b5 b4 hn5 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs5_0 b5 h1 bc5_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp5_0 b5 h1b bc5_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd5_0 bc5_0 h1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb5_0 bc5_0 vss {4*0.65f*cfac}
-Nbhp6 bp6 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip6 b6 b5 bp6 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin6 b6 b5 bn6 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn6 bn6 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip6 b6 b5 hp6 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin6 b6 b5 hn6 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs6_0 b6 t5 bc6_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp6_0 b6 tb5 bc6_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd6_0 bc6_0 tb5 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb6_0 bc6_0 vss {4*0.65f*cfac}
-Nbhp7 bp7 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip7 b7 b6 bp7 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin7 b7 b6 bn7 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn7 bn7 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip7 b7 b6 hp7 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin7 b7 b6 hn7 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs7_0 b7 t6 bc7_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp7_0 b7 tb6 bc7_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd7_0 bc7_0 tb6 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb7_0 bc7_0 vss {4*0.65f*cfac}
-Nbhp8 bp8 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip8 b8 b7 bp8 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin8 b8 b7 bn8 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn8 bn8 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip8 b8 b7 hp8 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin8 b8 b7 hn8 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs8_0 b8 t7 bc8_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp8_0 b8 tb7 bc8_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd8_0 bc8_0 tb7 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb8_0 bc8_0 vss {4*0.65f*cfac}
-Nbhp9 bp9 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip9 b9 b8 bp9 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin9 b9 b8 bn9 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn9 bn9 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip9 b9 b8 hp9 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin9 b9 b8 hn9 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs9_0 b9 h2 bc9_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp9_0 b9 h2b bc9_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd9_0 bc9_0 h2b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb9_0 bc9_0 vss {4*0.65f*cfac}
-Nbhp10 bp10 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip10 b10 b9 bp10 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin10 b10 b9 bn10 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn10 bn10 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip10 b10 b9 hp10 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin10 b10 b9 hn10 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs10_0 b10 t9 bc10_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp10_0 b10 tb9 bc10_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd10_0 bc10_0 tb9 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb10_0 bc10_0 vss {4*0.65f*cfac}
-Nbhp11 bp11 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip11 b11 b10 bp11 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin11 b11 b10 bn11 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn11 bn11 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip11 b11 b10 hp11 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin11 b11 b10 hn11 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs11_0 b11 t10 bc11_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp11_0 b11 tb10 bc11_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd11_0 bc11_0 tb10 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb11_0 bc11_0 vss {4*0.65f*cfac}
-Nbhp12 bp12 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip12 b12 b11 bp12 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin12 b12 b11 bn12 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn12 bn12 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip12 b12 b11 hp12 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin12 b12 b11 hn12 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs12_0 b12 t11 bc12_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp12_0 b12 tb11 bc12_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd12_0 bc12_0 tb11 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb12_0 bc12_0 vss {4*0.65f*cfac}
-Nbhp13 bp13 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip13 b13 b12 bp13 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin13 b13 b12 bn13 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn13 bn13 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip13 b13 b12 hp13 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin13 b13 b12 hn13 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs13_0 b13 h3 bc13_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp13_0 b13 h3b bc13_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd13_0 bc13_0 h3b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb13_0 bc13_0 vss {4*0.65f*cfac}
-Nbhp14 bp14 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip14 b14 b13 bp14 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin14 b14 b13 bn14 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn14 bn14 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip14 b14 b13 hp14 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin14 b14 b13 hn14 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs14_0 b14 t13 bc14_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp14_0 b14 tb13 bc14_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd14_0 bc14_0 tb13 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb14_0 bc14_0 vss {4*0.65f*cfac}
-Nbhp15 bp15 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip15 b15 b14 bp15 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin15 b15 b14 bn15 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn15 bn15 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip15 b15 b14 hp15 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin15 b15 b14 hn15 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs15_0 b15 t14 bc15_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp15_0 b15 tb14 bc15_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd15_0 bc15_0 tb14 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb15_0 bc15_0 vss {4*0.65f*cfac}
-Nbhp16 bp16 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip16 b16 b15 bp16 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin16 b16 b15 bn16 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn16 bn16 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip16 b16 b15 hp16 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin16 b16 b15 hn16 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs16_0 b16 t15 bc16_0 vss nmos_slvt l=20n nfin=4 delvtrand=0
 Nbsp16_0 b16 tb15 bc16_0 vdd pmos_slvt l=20n nfin=4 delvtrand=0
 Nbd16_0 bc16_0 tb15 vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb16_0 bc16_0 vss {4*0.65f*cfac}
-Nbhp17 bp17 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip17 b17 b16 bp17 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin17 b17 b16 bn17 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn17 bn17 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip17 b17 b16 hp17 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin17 b17 b16 hn17 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs17_0 b17 t1x bc17_0 vss nmos_slvt l=20n nfin=2 delvtrand=0
 Nbsp17_0 b17 c1b bc17_0 vdd pmos_slvt l=20n nfin=2 delvtrand=0
 Nbd17_0 bc17_0 c1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb17_0 bc17_0 vss {2.1*0.65f*cfac}
-Nbhp18 bp18 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip18 b18 b17 bp18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin18 b18 b17 bn18 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn18 bn18 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip18 b18 b17 hp18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin18 b18 b17 hn18 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs18_0 b18 t0 bc18_0 vss nmos_slvt l=20n nfin=1 delvtrand=0
 Nbsp18_0 b18 c0b bc18_0 vdd pmos_slvt l=20n nfin=1 delvtrand=0
 Nbd18_0 bc18_0 c0b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
 Cb18_0 bc18_0 vss {1.2*0.65f*cfac}
-Nbhp19 bp19 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip19 b19 b18 bp19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin19 b19 b18 bn19 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn19 bn19 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
-Nbhp20 bp20 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
-Nbip20 b20 b19 bp20 vdd pmos_slvt l=20n nfin=6 delvtrand=0
-Nbin20 b20 b19 bn20 vss nmos_slvt l=20n nfin=6 delvtrand=0
-Nbhn20 bn20 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
+Nbip19 b19 b18 hp19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin19 b19 b18 hn19 vss nmos_slvt l=20n nfin=6 delvtrand=0
+Nbip20 b20 b19 hp20 vdd pmos_slvt l=20n nfin=6 delvtrand=0
+Nbin20 b20 b19 hn20 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbob1p by b20 vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0
 Nbob1n by b20 vss vss nmos_slvt l=20n nfin=2 delvtrand=0
 Nbob2p ob by vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
@@ -506,161 +471,121 @@ Cw_gt15_s gt15_s vss {cwire*cfac}
 Cw_t15 t15 vss {cwire*cfac}
 Cw_vbp vbp vss {cwire*cfac}
 Cw_a1 a1 vss {cwire*cfac}
-Cw_ap1 ap1 vss {cwire*cfac}
-Cw_an1 an1 vss {cwire*cfac}
+Cw_ap1 hp1 vss {cwire*cfac}
+Cw_an1 hn1 vss {cwire*cfac}
 Cw_a2 a2 vss {cwire*cfac}
-Cw_ap2 ap2 vss {cwire*cfac}
-Cw_an2 an2 vss {cwire*cfac}
+Cw_ap2 hp2 vss {cwire*cfac}
+Cw_an2 hn2 vss {cwire*cfac}
 Cw_ac2_0 ac2_0 vss {cwire*cfac}
 Cw_a3 a3 vss {cwire*cfac}
-Cw_ap3 ap3 vss {cwire*cfac}
-Cw_an3 an3 vss {cwire*cfac}
+Cw_ap3 hp3 vss {cwire*cfac}
+Cw_an3 hn3 vss {cwire*cfac}
 Cw_ac3_0 ac3_0 vss {cwire*cfac}
 Cw_a4 a4 vss {cwire*cfac}
-Cw_ap4 ap4 vss {cwire*cfac}
-Cw_an4 an4 vss {cwire*cfac}
+Cw_ap4 hp4 vss {cwire*cfac}
+Cw_an4 hn4 vss {cwire*cfac}
 Cw_ac4_0 ac4_0 vss {cwire*cfac}
 Cw_a5 a5 vss {cwire*cfac}
-Cw_ap5 ap5 vss {cwire*cfac}
-Cw_an5 an5 vss {cwire*cfac}
+Cw_ap5 hp5 vss {cwire*cfac}
+Cw_an5 hn5 vss {cwire*cfac}
 Cw_ac5_0 ac5_0 vss {cwire*cfac}
 Cw_a6 a6 vss {cwire*cfac}
-Cw_ap6 ap6 vss {cwire*cfac}
-Cw_an6 an6 vss {cwire*cfac}
+Cw_ap6 hp6 vss {cwire*cfac}
+Cw_an6 hn6 vss {cwire*cfac}
 Cw_ac6_0 ac6_0 vss {cwire*cfac}
 Cw_a7 a7 vss {cwire*cfac}
-Cw_ap7 ap7 vss {cwire*cfac}
-Cw_an7 an7 vss {cwire*cfac}
+Cw_ap7 hp7 vss {cwire*cfac}
+Cw_an7 hn7 vss {cwire*cfac}
 Cw_ac7_0 ac7_0 vss {cwire*cfac}
 Cw_a8 a8 vss {cwire*cfac}
-Cw_ap8 ap8 vss {cwire*cfac}
-Cw_an8 an8 vss {cwire*cfac}
+Cw_ap8 hp8 vss {cwire*cfac}
+Cw_an8 hn8 vss {cwire*cfac}
 Cw_ac8_0 ac8_0 vss {cwire*cfac}
 Cw_a9 a9 vss {cwire*cfac}
-Cw_ap9 ap9 vss {cwire*cfac}
-Cw_an9 an9 vss {cwire*cfac}
+Cw_ap9 hp9 vss {cwire*cfac}
+Cw_an9 hn9 vss {cwire*cfac}
 Cw_ac9_0 ac9_0 vss {cwire*cfac}
 Cw_a10 a10 vss {cwire*cfac}
-Cw_ap10 ap10 vss {cwire*cfac}
-Cw_an10 an10 vss {cwire*cfac}
+Cw_ap10 hp10 vss {cwire*cfac}
+Cw_an10 hn10 vss {cwire*cfac}
 Cw_ac10_0 ac10_0 vss {cwire*cfac}
 Cw_a11 a11 vss {cwire*cfac}
-Cw_ap11 ap11 vss {cwire*cfac}
-Cw_an11 an11 vss {cwire*cfac}
+Cw_ap11 hp11 vss {cwire*cfac}
+Cw_an11 hn11 vss {cwire*cfac}
 Cw_ac11_0 ac11_0 vss {cwire*cfac}
 Cw_a12 a12 vss {cwire*cfac}
-Cw_ap12 ap12 vss {cwire*cfac}
-Cw_an12 an12 vss {cwire*cfac}
+Cw_ap12 hp12 vss {cwire*cfac}
+Cw_an12 hn12 vss {cwire*cfac}
 Cw_ac12_0 ac12_0 vss {cwire*cfac}
 Cw_a13 a13 vss {cwire*cfac}
-Cw_ap13 ap13 vss {cwire*cfac}
-Cw_an13 an13 vss {cwire*cfac}
+Cw_ap13 hp13 vss {cwire*cfac}
+Cw_an13 hn13 vss {cwire*cfac}
 Cw_ac13_0 ac13_0 vss {cwire*cfac}
 Cw_a14 a14 vss {cwire*cfac}
-Cw_ap14 ap14 vss {cwire*cfac}
-Cw_an14 an14 vss {cwire*cfac}
+Cw_ap14 hp14 vss {cwire*cfac}
+Cw_an14 hn14 vss {cwire*cfac}
 Cw_ac14_0 ac14_0 vss {cwire*cfac}
 Cw_a15 a15 vss {cwire*cfac}
-Cw_ap15 ap15 vss {cwire*cfac}
-Cw_an15 an15 vss {cwire*cfac}
+Cw_ap15 hp15 vss {cwire*cfac}
+Cw_an15 hn15 vss {cwire*cfac}
 Cw_ac15_0 ac15_0 vss {cwire*cfac}
 Cw_a16 a16 vss {cwire*cfac}
-Cw_ap16 ap16 vss {cwire*cfac}
-Cw_an16 an16 vss {cwire*cfac}
+Cw_ap16 hp16 vss {cwire*cfac}
+Cw_an16 hn16 vss {cwire*cfac}
 Cw_ac16_0 ac16_0 vss {cwire*cfac}
 Cw_a17 a17 vss {cwire*cfac}
-Cw_ap17 ap17 vss {cwire*cfac}
-Cw_an17 an17 vss {cwire*cfac}
+Cw_ap17 hp17 vss {cwire*cfac}
+Cw_an17 hn17 vss {cwire*cfac}
 Cw_ac17_0 ac17_0 vss {cwire*cfac}
 Cw_a18 a18 vss {cwire*cfac}
-Cw_ap18 ap18 vss {cwire*cfac}
-Cw_an18 an18 vss {cwire*cfac}
+Cw_ap18 hp18 vss {cwire*cfac}
+Cw_an18 hn18 vss {cwire*cfac}
 Cw_ac18_0 ac18_0 vss {cwire*cfac}
 Cw_a19 a19 vss {cwire*cfac}
-Cw_ap19 ap19 vss {cwire*cfac}
-Cw_an19 an19 vss {cwire*cfac}
+Cw_ap19 hp19 vss {cwire*cfac}
+Cw_an19 hn19 vss {cwire*cfac}
 Cw_a20 a20 vss {cwire*cfac}
-Cw_ap20 ap20 vss {cwire*cfac}
-Cw_an20 an20 vss {cwire*cfac}
+Cw_ap20 hp20 vss {cwire*cfac}
+Cw_an20 hn20 vss {cwire*cfac}
 Cw_ay ay vss {cwire*cfac}
 Cw_o o vss {cwire*cfac}
 Cw_b1 b1 vss {cwire*cfac}
-Cw_bp1 bp1 vss {cwire*cfac}
-Cw_bn1 bn1 vss {cwire*cfac}
 Cw_b2 b2 vss {cwire*cfac}
-Cw_bp2 bp2 vss {cwire*cfac}
-Cw_bn2 bn2 vss {cwire*cfac}
 Cw_bc2_0 bc2_0 vss {cwire*cfac}
 Cw_b3 b3 vss {cwire*cfac}
-Cw_bp3 bp3 vss {cwire*cfac}
-Cw_bn3 bn3 vss {cwire*cfac}
 Cw_bc3_0 bc3_0 vss {cwire*cfac}
 Cw_b4 b4 vss {cwire*cfac}
-Cw_bp4 bp4 vss {cwire*cfac}
-Cw_bn4 bn4 vss {cwire*cfac}
 Cw_bc4_0 bc4_0 vss {cwire*cfac}
 Cw_b5 b5 vss {cwire*cfac}
-Cw_bp5 bp5 vss {cwire*cfac}
-Cw_bn5 bn5 vss {cwire*cfac}
 Cw_bc5_0 bc5_0 vss {cwire*cfac}
 Cw_b6 b6 vss {cwire*cfac}
-Cw_bp6 bp6 vss {cwire*cfac}
-Cw_bn6 bn6 vss {cwire*cfac}
 Cw_bc6_0 bc6_0 vss {cwire*cfac}
 Cw_b7 b7 vss {cwire*cfac}
-Cw_bp7 bp7 vss {cwire*cfac}
-Cw_bn7 bn7 vss {cwire*cfac}
 Cw_bc7_0 bc7_0 vss {cwire*cfac}
 Cw_b8 b8 vss {cwire*cfac}
-Cw_bp8 bp8 vss {cwire*cfac}
-Cw_bn8 bn8 vss {cwire*cfac}
 Cw_bc8_0 bc8_0 vss {cwire*cfac}
 Cw_b9 b9 vss {cwire*cfac}
-Cw_bp9 bp9 vss {cwire*cfac}
-Cw_bn9 bn9 vss {cwire*cfac}
 Cw_bc9_0 bc9_0 vss {cwire*cfac}
 Cw_b10 b10 vss {cwire*cfac}
-Cw_bp10 bp10 vss {cwire*cfac}
-Cw_bn10 bn10 vss {cwire*cfac}
 Cw_bc10_0 bc10_0 vss {cwire*cfac}
 Cw_b11 b11 vss {cwire*cfac}
-Cw_bp11 bp11 vss {cwire*cfac}
-Cw_bn11 bn11 vss {cwire*cfac}
 Cw_bc11_0 bc11_0 vss {cwire*cfac}
 Cw_b12 b12 vss {cwire*cfac}
-Cw_bp12 bp12 vss {cwire*cfac}
-Cw_bn12 bn12 vss {cwire*cfac}
 Cw_bc12_0 bc12_0 vss {cwire*cfac}
 Cw_b13 b13 vss {cwire*cfac}
-Cw_bp13 bp13 vss {cwire*cfac}
-Cw_bn13 bn13 vss {cwire*cfac}
 Cw_bc13_0 bc13_0 vss {cwire*cfac}
 Cw_b14 b14 vss {cwire*cfac}
-Cw_bp14 bp14 vss {cwire*cfac}
-Cw_bn14 bn14 vss {cwire*cfac}
 Cw_bc14_0 bc14_0 vss {cwire*cfac}
 Cw_b15 b15 vss {cwire*cfac}
-Cw_bp15 bp15 vss {cwire*cfac}
-Cw_bn15 bn15 vss {cwire*cfac}
 Cw_bc15_0 bc15_0 vss {cwire*cfac}
 Cw_b16 b16 vss {cwire*cfac}
-Cw_bp16 bp16 vss {cwire*cfac}
-Cw_bn16 bn16 vss {cwire*cfac}
 Cw_bc16_0 bc16_0 vss {cwire*cfac}
 Cw_b17 b17 vss {cwire*cfac}
-Cw_bp17 bp17 vss {cwire*cfac}
-Cw_bn17 bn17 vss {cwire*cfac}
 Cw_bc17_0 bc17_0 vss {cwire*cfac}
 Cw_b18 b18 vss {cwire*cfac}
-Cw_bp18 bp18 vss {cwire*cfac}
-Cw_bn18 bn18 vss {cwire*cfac}
 Cw_bc18_0 bc18_0 vss {cwire*cfac}
 Cw_b19 b19 vss {cwire*cfac}
-Cw_bp19 bp19 vss {cwire*cfac}
-Cw_bn19 bn19 vss {cwire*cfac}
 Cw_b20 b20 vss {cwire*cfac}
-Cw_bp20 bp20 vss {cwire*cfac}
-Cw_bn20 bn20 vss {cwire*cfac}
 Cw_by by vss {cwire*cfac}
 Cw_ob ob vss {cwire*cfac}
 .ends ck_dly
