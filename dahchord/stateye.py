@@ -363,11 +363,15 @@ def comparator_waveforms(params, bits, pu, pd):
     return np.arange(period) * dt, v
 
 
-def deterministic_eye(params, bits, pu, pd):
+def deterministic_eye(params, bits, pu, pd, n_eye=None):
     """Noiseless eye height (V) and width (UI) of each subchannel on the periodic sequence bits (n, 5),
-    measured as the transistor lane's eye is (dahchord.measure.eye_opening), each UI's window opening
-    half a UI before its main cursor's peak. Returns dict(height_v (5,), width_ui (5,))."""
+    measured as the transistor lane's eye is (dahchord.measure.eye_opening) over its first n_eye UIs
+    (default all), each UI's window opening half a UI before its main cursor's peak. Returns
+    dict(height_v (5,), width_ui (5,))."""
     bits = np.asarray(bits, dtype=int)
+    n_eye = bits.shape[0] if n_eye is None else n_eye
+    if not isinstance(n_eye, (int, np.integer)) or not 0 < n_eye <= bits.shape[0]:
+        raise ValueError(f"an eye over {n_eye!r} UIs of a {bits.shape[0]}-UI sequence")
     t, v = comparator_waveforms(params, bits, pu, pd)
     ui = params["ui_s"]
     span = bits.shape[0] * ui
@@ -375,7 +379,7 @@ def deterministic_eye(params, bits, pu, pd):
     for k in range(5):
         t0 = (peak_time_s(params, k) - ui / 2) % span
         eye = measure.eye_opening(np.concatenate([t, t + span]), np.concatenate([v[k], v[k]]), t0, ui,
-                                  bits[:, k])
+                                  bits[:n_eye, k])
         heights[k], widths[k] = eye["height_v"], eye["width_ui"]
     return dict(height_v=heights, width_ui=widths)
 

@@ -1,3 +1,6 @@
+import json
+import os
+
 import numpy as np
 import pytest
 
@@ -312,3 +315,301 @@ def test_stop_point_reads_the_node_and_time(tmp_path):
     log.write_text("Reference value :  1.0e-09\n")
     assert lane.stop_point(str(log)) == "no stop point in the log"
     assert lane.stop_point(str(tmp_path / "missing.log")) == "no log kept"
+
+
+# WORST PATTERN IN THE STREAM
+
+AT = lane.N_LEAD_UI + lane.N_COMPARE_UI                # 151, the UI after the PRBS window
+
+
+def numbered_pattern(n=60):
+    """Rows carrying their own index in five bits (mod 32), so that a shifted row shows."""
+    return np.array([[(r >> b) & 1 for b in range(5)] for r in range(n)])
+
+
+def test_stream_without_a_pattern_is_the_prbs():
+    assert np.array_equal(lane.stream_bits(300), codebook.subchannel_bits(300))
+
+
+def test_stream_holds_the_pattern_after_the_window_and_resumes_the_prbs():
+    pattern = numbered_pattern()
+    prbs = codebook.subchannel_bits(300)
+    bits = lane.stream_bits(300, pattern)
+    assert bits.shape == (300, 5)
+    assert np.array_equal(bits[:AT], prbs[:AT])
+    assert np.array_equal(bits[AT:AT + 60], pattern)
+    assert np.array_equal(bits[AT + 60:], prbs[AT:240])
+    assert np.array_equal(lane.stream_bits(100, pattern[:4], at=0)[:5], np.vstack([pattern[:4], prbs[:1]]))
+
+
+@pytest.mark.parametrize("pattern, at", [
+    (np.zeros((12, 4), dtype=int), AT),              # four subchannels
+    (np.zeros((0, 5), dtype=int), AT),               # empty
+    (np.full((12, 5), 2), AT),                       # not bits
+    (np.full((12, 5), np.nan), AT),                  # garbled
+    (np.zeros(5, dtype=int), AT),                    # one row, not two-dimensional
+    (np.zeros((12, 5), dtype=int), 289),             # runs past the stream's end
+    (np.zeros((12, 5), dtype=int), -1),
+])
+def test_stream_refuses_a_garbled_or_misplaced_pattern(pattern, at):
+    with pytest.raises(ValueError):
+        lane.stream_bits(300, pattern, at=at)
+
+
+def test_tx_schedule_sends_the_pattern_rows():
+    pattern = numbered_pattern()
+    bits, levels, legs = lane.tx_schedule(300, pattern)
+    assert levels.shape == (300, 6) and legs.shape == (300, 6, 2)
+    assert np.allclose(levels[AT:AT + 60], codebook.codeword(pattern))
+    assert np.allclose(levels[:AT], codebook.codeword(codebook.subchannel_bits(AT)))
+
+
+def test_segment_plan_gives_the_pattern_a_segment_of_its_own():
+    assert lane.segment_plan(3, n_pattern=60) == [
+        {"start": 0, "first": 24, "n": 64, "n_sent": 96},
+        {"start": 64, "first": 88, "n": 63, "n_sent": 96},
+        {"start": 124, "first": 151, "n": 60, "n_sent": 96}]
+    assert lane.segment_plan(3, n_pattern=0) == lane.segment_plan(3)
+
+
+@pytest.mark.parametrize("n_segments", [1, 2, 3, 4])
+def test_segment_plan_with_the_pattern_covers_prbs_and_pattern_once(n_segments):
+    plan = lane.segment_plan(n_segments, n_pattern=60)
+    covered = []
+    for p in plan:
+        assert p["start"] % 4 == 0 and p["n_sent"] % 4 == 0
+        assert p["first"] - p["start"] >= lane.N_LEAD_UI
+        assert p["start"] + p["n_sent"] >= p["first"] + p["n"] + lane.N_TAIL_UI
+        covered += list(range(p["first"], p["first"] + p["n"]))
+    assert covered == list(range(lane.N_LEAD_UI, AT + 60))
+    if n_segments > 1:
+        assert (plan[-1]["first"], plan[-1]["n"]) == (AT, 60)
+
+
+@pytest.mark.parametrize("n_segments, n_pattern", [(0, 60), (1, -1), (128, 0)])
+def test_segment_plan_refuses_impossible_splits(n_segments, n_pattern):
+    with pytest.raises(ValueError):
+        lane.segment_plan(n_segments, n_pattern=n_pattern)
+
+
+def test_each_decided_pattern_row_is_compared_once_in_its_own_slot():
+    pattern = numbered_pattern()
+    decided = [4, 10, 16, 22, 28, 34, 40, 46, 52, 58]        # as stateye.worst_sequence places them
+    plan = lane.segment_plan(3, n_pattern=60)
+    n_stream = max(p["start"] + p["n_sent"] for p in plan)
+    bits = lane.stream_bits(n_stream, pattern)
+    for row in decided:
+        u = AT + row
+        holders = [p for p in plan if p["first"] <= u < p["first"] + p["n"]]
+        assert len(holders) == 1 and holders[0] is plan[2]
+        p = holders[0]
+        sent = bits[p["start"]:p["start"] + p["n_sent"]]
+        assert np.array_equal(sent[u - p["start"]], pattern[row])
+        assert (u - p["start"]) % 4 == u % 4
+
+
+def test_model_sequence_is_the_compared_uis_then_a_prbs_period():
+    pattern = numbered_pattern()
+    n_stream = AT + 60 + 127
+    bits = lane.stream_bits(n_stream, pattern)
+    seq = lane.model_sequence(bits, 127 + 60)
+    assert seq.shape == (127 + 60 + 127, 5)
+    assert np.array_equal(seq[:127], codebook.subchannel_bits(AT)[lane.N_LEAD_UI:])
+    assert np.array_equal(seq[127:187], pattern)
+    assert np.array_equal(seq[187:], bits[AT + 60:])
+    # read as a ring, the first compared UI follows the lead-in the lane sent before it
+    assert np.array_equal(seq[-lane.N_LEAD_UI:], bits[:lane.N_LEAD_UI])
+
+
+def test_model_sequence_without_a_pattern_is_two_prbs_periods():
+    bits = lane.stream_bits(lane.N_LEAD_UI + 2 * 127)
+    seq = lane.model_sequence(bits, 127)
+    assert seq.shape == (254, 5)
+    assert np.array_equal(seq[:127], seq[127:])
+
+
+def test_model_sequence_refuses_a_short_or_miscounted_stream():
+    pattern = numbered_pattern()
+    bits = lane.stream_bits(AT + 60 + 127, pattern)
+    with pytest.raises(ValueError):
+        lane.model_sequence(bits[:-1], 187)              # one UI short
+    with pytest.raises(ValueError):
+        lane.model_sequence(bits, 127)                   # the pattern left out of the count
+    late = lane.stream_bits(AT + 60 + 127, pattern, at=AT + 100)
+    with pytest.raises(ValueError):
+        lane.model_sequence(late, 127)                   # the pattern inside the period the model wraps
+
+
+def test_clipped_eyes_take_only_the_uis_asked_for():
+    data, sent, _ = synthetic_run(110)
+    results = [dict(r, plan={"start": 0}) for r in split_results(data, sent, [30, 52, 75, 100])]
+    good = lane.join_segments(results)
+    lag = good["lag_s"]
+    clipped = lane.clipped_eyes(results, lag, 30, 60)
+    t0 = lane.T_START_S + 30 * UI + lag - UI / 2
+    for k in range(5):
+        v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
+        direct = measure.eye_opening(data["time"], v, t0, UI, sent[30:60, k], n_phase=lane.N_EYE_PHASES)
+        assert clipped[k]["height_v"] == pytest.approx(direct["height_v"], abs=1e-9)
+        assert clipped[k]["width_ui"] == direct["width_ui"]
+
+    # a UI closed by 40 mV at 80 shows in the eye over 75..99 and not in the one over 30..74
+    clean = lane.clipped_eyes(results, lag, 30, 75)
+    centre = lane.T_START_S + 80 * UI + lag
+    sel = np.abs(data["time"] - centre) < UI / 2
+    sign = 1 if sent[80, 0] else -1
+    data["v(xl.o0p)"] = data["v(xl.o0p)"] - sign * 0.02 * sel
+    data["v(xl.o0n)"] = data["v(xl.o0n)"] + sign * 0.02 * sel
+    before = lane.clipped_eyes(results, lag, 30, 75)
+    after = lane.clipped_eyes(results, lag, 75, 100)
+    assert [e["height_v"] for e in before] == [e["height_v"] for e in clean]
+    assert after[0]["height_v"] == pytest.approx(good["eyes"][0]["height_v"] - 0.04, abs=2e-3)
+
+
+def test_clipped_eyes_place_each_segment_by_its_start():
+    a_data, a_sent, _ = synthetic_run(80)
+    b_data, b_sent, _ = synthetic_run(80, start=40)
+    a = split_results(a_data, a_sent, [30, 60])[0] | {"plan": {"start": 0}}
+    b = split_results(b_data, b_sent, [30, 60])[0] | {"plan": {"start": 40}}    # stream UIs 70..99
+    lag = lane.common_lag([a["judged"], b["judged"]])
+    both = lane.clipped_eyes([a, b], lag, 50, 80)
+    for k in range(5):
+        parts = []
+        for data, sent, first, n in ((a_data, a_sent, 50, 10), (b_data, b_sent, 30, 10)):
+            v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
+            t0 = lane.T_START_S + first * UI + lag - UI / 2
+            parts.append((lane.eye_samples(data["time"], v, t0, n), sent[first:first + n, k]))
+        assert both[k]["height_v"] == pytest.approx(lane.eye_union(parts)["height_v"], abs=1e-12)
+    assert np.array_equal(b_sent, codebook.subchannel_bits(120)[40:])
+    with pytest.raises(ValueError):
+        lane.clipped_eyes([a, b], lag, 60, 70)           # neither segment compares these UIs
+
+
+# SEED SWEEP
+
+ROWS_CASE = os.path.join(os.path.dirname(__file__), "cases", "lane_limits_rows.toml")
+
+
+def test_lane_rows_at_a_corner(tmp_path):
+    assert lane.lane_rows("ss", ROWS_CASE) == [("prbs", "prbs_errors", None, 0), ("eye_v", "eye_v_mv", 50, None),
+                                               ("model_agreement", "model_eye_err_pct", None, 20)]
+    assert [r[0] for r in lane.lane_rows("tt", ROWS_CASE)] == ["prbs", "prbs_bits_tt", "model_agreement"]
+    blocks_only = tmp_path / "limits.toml"
+    blocks_only.write_text('[[spec]]\nname = "m"\nfigure = "blocks.model_hmargin_ui"\nmin = 0.3\n')
+    with pytest.raises(ValueError):
+        lane.lane_rows("ss", str(blocks_only))
+    with pytest.raises(ValueError):
+        lane.lane_rows("ss", os.path.join(os.path.dirname(__file__), "cases", "kit_tiny.sp"))   # not TOML
+
+
+def test_locked_corner_reads_the_limits_file():
+    ss = lane.locked_corner("ss", ROWS_CASE)
+    assert (ss["process"], ss["vdd"], ss["temp"], ss["params"]["rfac"]) == ("ss", 0.665, 100, 1.15)
+    with pytest.raises(ValueError):
+        lane.locked_corner("ff", ROWS_CASE)
+
+
+def test_row_misses_on_either_side_and_for_a_missing_figure():
+    rows = lane.lane_rows("ss", ROWS_CASE)
+    met = {"prbs_errors": 0, "eye_v_mv": 50.0, "model_eye_err_pct": 20.0}
+    assert lane.row_misses(met, rows) == []
+    assert lane.row_misses(met | {"eye_v_mv": 49.9}, rows) == ["eye_v: eye_v_mv 49.9 < 50"]
+    assert lane.row_misses(met | {"model_eye_err_pct": 20.1}, rows) == ["model_agreement: model_eye_err_pct 20.1 > 20"]
+    assert lane.row_misses(met | {"prbs_errors": 1}, rows) == ["prbs: prbs_errors 1 > 0"]
+    assert lane.row_misses({"eye_v_mv": 60.0}, rows) == ["prbs: no prbs_errors", "model_agreement: no model_eye_err_pct"]
+
+
+def test_parse_figures_reads_the_bench_lines_and_refuses_a_garbled_value():
+    assert lane.parse_figures("prbs_errors = 0\neye_v_mv = 87.25\nlane: a note\n") == {"prbs_errors": 0.0,
+                                                                                        "eye_v_mv": 87.25}
+    with pytest.raises(ValueError):
+        lane.parse_figures("eye_v_mv = 87.2.5\n")
+
+
+def fake_kit(monkeypatch, tmp_path):
+    card = tmp_path / "pdk" / "asap7" / "models" / "ngspice" / "7nm_SS.pm"
+    card.parent.mkdir(parents=True)
+    card.write_text("* model card stand-in\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return card
+
+
+def test_seed_environment_is_the_corner_signoff_gives_the_lane(monkeypatch, tmp_path):
+    card = fake_kit(monkeypatch, tmp_path)
+    env = lane.seed_environment(str(tmp_path / "out"), "ss", 3)
+    assert env["SIGNOFF_DIR"] == str(tmp_path / "out" / "seed3")
+    assert (env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]) == ("ss", "0.665", "100")
+    assert (env["SIGNOFF_RFAC"], env["SIGNOFF_CFAC"], env["SIGNOFF_CWIRE"], env["SIGNOFF_SEED"]) == ("1.15", "1.1",
+                                                                                                   "3e-16", "")
+    header = open(env["SIGNOFF_HEADER"]).read().splitlines()
+    assert header == [f".include {card}", ".option seed=1", ".temp 100", ".param vdd=0.665", ".param rfac=1.15",
+                      ".param cfac=1.1", ".param cwire=3e-16"]
+
+    # the included cells give the mismatch table that the cells' own text gives (signoff's netlist)
+    with open(env["SIGNOFF_NETLIST"]) as f:
+        included = [line.split()[1] for line in f if line.startswith(".include")]
+    assert len(included) == 14 and included[0].endswith("spice/tx_mux4.sp")
+    flat = tmp_path / "cells.spice"
+    flat.write_text("\n".join(open(p).read() for p in included))
+    by_include = lane.alter_lane(env, 3)
+    assert by_include and by_include == lane.alter_lane(dict(env, SIGNOFF_NETLIST=str(flat)), 3)
+    assert by_include != lane.alter_lane(env, 1)
+
+
+def test_sweep_records_every_seed_and_fails_on_a_miss(monkeypatch, tmp_path):
+    fake_kit(monkeypatch, tmp_path)
+    met = "prbs_errors = 0\nprbs_bits = 935\ncodewords = 32\neye_v_mv = 80.0\neye_h_ui = 0.7\nmodel_eye_err_pct = 5\n"
+    calls = []
+
+    def fake_run(cmd, cwd, env, stdout, stderr):
+        seed = int(cmd[cmd.index("--seed") + 1])
+        calls.append((seed, env["SIGNOFF_DIR"], cmd[-1]))
+        stdout.write(met if seed == 2 else "prbs_errors = 3\n")
+        return type("Done", (), {"returncode": 0 if seed == 2 else 1})()
+    monkeypatch.setattr(lane.subprocess, "run", fake_run)
+    out = tmp_path / "sweep"
+    assert lane.sweep_seeds("ss", [2, 3], str(out), ["--jobs=3"]) == 1
+    assert calls == [(2, str(out / "seed2"), "--jobs=3"), (3, str(out / "seed3"), "--jobs=3")]
+    summary = json.load(open(out / "summary.json"))
+    assert [e["seed"] for e in summary["seeds"]] == [2, 3]
+    assert summary["seeds"][0]["misses"] == []
+    assert summary["seeds"][1]["misses"][0].startswith("bench exited 1")
+    assert "prbs: prbs_errors 3 > 0" in summary["seeds"][1]["misses"]
+    text = (out / "summary.md").read_text().splitlines()
+    assert text[0].startswith("Generated by `python3 -m dahchord.benches.lane --sweep-seeds 2,3 --corner ss")
+    assert text[4].startswith("| 2 | 0 | 935 | 80 | 0.7 |") and text[4].endswith("| met |")
+
+
+def test_seed_option_refuses_zero():
+    with pytest.raises(SystemExit):
+        lane.main(["--seed", "0"])
+
+
+def test_operating_point_runs_again_without_klu_when_klu_fails(monkeypatch, tmp_path):
+    calls = []
+
+    def run(run_dir, name, text, **kw):
+        calls.append((name, text))
+        if ".options klu " in text:
+            raise SimulationError("ngspice deck exited 1")
+        return "v(xl.ibd) = 2.5e-01\nv(xl.vbnck) = 3.1e-01\n"
+    monkeypatch.setattr(lane, "run_deck", run)
+    deck = ["title", ".options klu rshunt=1e9", "R1 a 0 1", ".control", "op", ".endc", ".end"]
+    values = lane.operating_point(str(tmp_path), "rx_op", deck)
+    assert values == {"xl.ibd": 0.25, "xl.vbnck": 0.31}
+    assert [c[0] for c in calls] == ["rx_op", "rx_op_sparse"]
+    assert ".options rshunt=1e9" in calls[1][1] and "klu" not in calls[1][1]
+
+
+def test_operating_point_keeps_klu_when_it_converges_and_fails_when_both_fail(monkeypatch, tmp_path):
+    deck = ["title", ".options klu rshunt=1e9", ".end"]
+    monkeypatch.setattr(lane, "run_deck", lambda d, n, t, **kw: "v(a) = 1.0\n")
+    assert lane.operating_point(str(tmp_path), "rx_op", deck) == {"a": 1.0}
+
+    def always_fail(*a, **kw):
+        raise SimulationError("ngspice deck exited 1")
+    monkeypatch.setattr(lane, "run_deck", always_fail)
+    with pytest.raises(SimulationError):
+        lane.operating_point(str(tmp_path), "rx_op", deck)
+    with pytest.raises(SimulationError):
+        lane.operating_point(str(tmp_path), "rx_op", ["title", ".options rshunt=1e9", ".end"])

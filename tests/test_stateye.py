@@ -155,6 +155,35 @@ def test_deterministic_eye_of_rectangles():
     assert np.all(eye["width_ui"] > 0.95)
 
 
+def test_deterministic_eye_over_the_first_rows_leaves_the_rest_out():
+    # every column 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1: the first ten rows hold no 0 -> 1 step, the
+    # sequence does (row 13), so the eye is 2 main over the first ten and 2 (main - post) over all
+    p = rect_params(amplitude=0.3, post_cursor=0.03)
+    column = np.array([1] * 5 + [0] * 8 + [1] * 3)
+    bits = np.repeat(column[:, None], 5, axis=1)
+    main = np.array([2 / 3, 2 / 3, 1, 1, 2 / 3]) * 0.3
+    post = np.array([2 / 3, 2 / 3, 1, 1, 2 / 3]) * 0.03
+    first = stateye.deterministic_eye(p, bits, 10, 10, n_eye=10)
+    whole = stateye.deterministic_eye(p, bits, 10, 10)
+    assert np.allclose(first["height_v"], 2 * main, rtol=0.01)
+    assert np.allclose(whole["height_v"], 2 * (main - post), rtol=0.01)
+
+
+def test_deterministic_eye_over_one_of_two_periods_is_the_periodic_eye():
+    p = rect_params(amplitude=0.3, post_cursor=0.03)
+    window = codebook.subchannel_bits(127)
+    once = stateye.deterministic_eye(p, window, 10, 10)
+    twice = stateye.deterministic_eye(p, np.concatenate([window, window]), 10, 10, n_eye=127)
+    assert np.allclose(once["height_v"], twice["height_v"], atol=1e-9)
+    assert np.array_equal(once["width_ui"], twice["width_ui"])
+
+
+@pytest.mark.parametrize("n_eye", [0, 128, 12.0, -1])
+def test_deterministic_eye_refuses_rows_it_does_not_have(n_eye):
+    with pytest.raises(ValueError):
+        stateye.deterministic_eye(rect_params(), codebook.subchannel_bits(127), 10, 10, n_eye=n_eye)
+
+
 def test_agreement_figure_definition():
     model = [0.10, 0.20, 0.30, 0.40, 0.50]
     transistor = [0.10, 0.25, 0.30, 0.40, 0.40]

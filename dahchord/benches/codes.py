@@ -50,7 +50,7 @@ def trained_codes(env, seed=1):
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     os.makedirs(folder, exist_ok=True)
     fits = block_fits(env, seed)
-    params = fit.model_params(fits, env)
+    params = fit.model_params(fits, env, seed)
     params_path = os.path.join(folder, "params.json")
     lanemodel.save_params(params, params_path)
     codes = train(params_path, os.path.join(folder, "codes.json"), os.path.join(folder, "trace.csv"))

@@ -4,8 +4,10 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dahchord import codebook, kitcells, measure, mismatch, stateye
 from dahchord.benches import codes as chain
 from dahchord.kitcells import joined_lines
-from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 UI_S = 125e-12              # 8 GBd
 T_QR_S = 4 * UI_S           # quarter-rate period, 2 GHz
@@ -39,6 +41,10 @@ INTEGRATION = (("trap", 4e-12, 7), ("trap", 2e-12, 7), ("gear", 2e-12, 7), ("tra
 # At ff all three segments stopped at trapezoidal 4 ps (seg0 at the release, the others after 5 ns), so
 # that corner starts at the second setting instead of spending half a segment on the first.
 FIRST_INTEGRATION = {"ff": 1}
+# Each subchannel's worst short pattern from the model goes after the PRBS window at ss alone, the
+# corner with the least margin, and at its 1x wire-load twin so that the margin table compares like
+# with like: it adds 60 compared UI and a quarter to each segment's length.
+PATTERN_CORNERS = ("ss", "ss_1x")
 N_WIRES = 6
 HIER = ["spice/hier/tx_wire.sp", "spice/hier/rx_front.sp", "spice/hier/clk_path.sp",
         "spice/hier/lane.sp", "channel/chan8.sp"]
@@ -96,9 +102,25 @@ def code_ports(codes, high_tx, high_rx, high_ck):
 
 # TRANSMIT STREAM
 
-def tx_schedule(n_ui):
+def stream_bits(n_ui, pattern=None, at=N_LEAD_UI + N_COMPARE_UI):
+    """Subchannel bits (n_ui, 5) of the sent stream: the PRBS of every subchannel, with the rows of
+    pattern (m, 5) from UI `at` on and the PRBS taken up again after them where it left off."""
+    prbs = codebook.subchannel_bits(n_ui)
+    if pattern is None:
+        return prbs
+    pattern = np.asarray(pattern)
+    if pattern.ndim != 2 or pattern.shape[0] == 0 or pattern.shape[1] != 5:
+        raise ValueError(f"a pattern of shape {pattern.shape}, not (m, 5)")
+    if not np.all((pattern == 0) | (pattern == 1)):
+        raise ValueError("the pattern must hold bits 0 and 1 only")
+    if not 0 <= at <= n_ui - pattern.shape[0]:
+        raise ValueError(f"a {pattern.shape[0]}-UI pattern at UI {at} of a {n_ui}-UI stream")
+    return np.concatenate([prbs[:at], pattern.astype(int), prbs[at:n_ui - pattern.shape[0]]])
+
+
+def tx_schedule(n_ui, pattern=None):
     """Subchannel bits (n_ui, 5), wire levels (n_ui, 6) and leg bits (n_ui, 6, 2) of the sent stream."""
-    bits = codebook.subchannel_bits(n_ui)
+    bits = stream_bits(n_ui, pattern)
     levels = np.array([codebook.codeword(b) for b in bits])
     legs = np.array([[codebook.legs(l) for l in row] for row in levels], dtype=int)
     return bits, levels, legs
@@ -145,13 +167,24 @@ def vtt_source(node="vtt"):
 
 # SEGMENTS
 
-def segment_plan(n_segments, n_compare=N_COMPARE_UI, n_lead=N_LEAD_UI, n_tail=N_TAIL_UI):
+def segment_plan(n_segments, n_compare=N_COMPARE_UI, n_lead=N_LEAD_UI, n_tail=N_TAIL_UI, n_pattern=0):
     """Each segment's sent and compared UIs, as UIs of one stream: the compared window is UI n_lead
-    to n_lead + n_compare - 1. A segment sends from `start`, a multiple of 4 so that every UI keeps
-    its quarter-rate slot, at least n_lead UI before its first compared UI, and n_tail UI past its last."""
-    if n_segments < 1 or n_segments > n_compare:
+    to n_lead + n_compare + n_pattern - 1, the pattern's UIs last. A segment sends from `start`, a
+    multiple of 4 so that every UI keeps its quarter-rate slot, at least n_lead UI before its first
+    compared UI, and n_tail UI past its last."""
+    if n_pattern < 0:
+        raise ValueError(f"a pattern of {n_pattern} UI")
+    n_prbs = n_segments - 1 if n_pattern and n_segments > 1 else n_segments
+    if n_prbs < 1 or n_prbs > n_compare:
         raise ValueError(f"{n_segments} segments for {n_compare} UI")
-    cuts = [n_lead + round(i * n_compare / n_segments) for i in range(n_segments + 1)]
+    cuts = [n_lead + round(i * n_compare / n_prbs) for i in range(n_prbs + 1)]
+
+    # The pattern takes a segment of its own and the PRBS is split over the others. At three segments
+    # each sends 96 UI: a pattern segment beside three PRBS ones would be as long and add 24 UI of lead-in.
+    if n_pattern and n_segments > 1:
+        cuts.append(cuts[-1] + n_pattern)
+    else:
+        cuts[-1] += n_pattern
     plan = []
     for first, end in zip(cuts, cuts[1:]):
         start = 4 * ((first - n_lead) // 4)
@@ -209,11 +242,16 @@ def sampler_part_netlist():
 
 
 def netlist_text(env, extra=()):
-    """The text of $SIGNOFF_NETLIST and the hierarchy files, for the mismatch table."""
+    """The text of $SIGNOFF_NETLIST, of the files it includes, and of the hierarchy files, for the
+    mismatch table."""
     parts = []
     for path in [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, h) for h in HIER[:-1]]:
         with open(path) as f:
-            parts.append(f.read())
+            body = f.read()
+        for name in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", body, re.M | re.I):
+            with open(os.path.join(os.path.dirname(path), name)) as f:
+                parts.append(f.read())
+        parts.append(body)
     return "\n".join(parts + list(extra)) + "\n"
 
 
@@ -241,6 +279,20 @@ def clock_path_hints(path, vdd):
     return ".nodeset " + " ".join(f"v({path}.{n})={vdd * h:.6g}" for n, h in high.items())
 
 
+def operating_point(run_dir, name, deck):
+    """Node voltages of an operating-point deck whose options line names klu. If KLU fails, the deck
+    runs again with the default sparse solver: at ss, mismatch seed 3, the RX side's operating point
+    failed under KLU and converged in 10 s without it."""
+    text = "\n".join(deck) + "\n"
+    if ".options klu " not in text:
+        raise SimulationError(f"{name}: the deck has no '.options klu' line")
+    try:
+        return parse_op(run_deck(run_dir, name, text))
+    except SimulationError as exc:
+        print(f"lane: {name} failed under KLU ({exc}); run again with the sparse solver", file=sys.stderr)
+    return parse_op(run_deck(run_dir, name + "_sparse", text.replace(".options klu ", ".options ", 1)))
+
+
 def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()):
     """.ic lines that start the lane's receive side, clock path and samplers at their operating point.
 
@@ -260,7 +312,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += ["Vicp vckp vtt 0.1", "Vicn vckn vtt -0.1",
              "Xl vddck " + " ".join(ports[:6]) + " vddrx vddck vtt 0 vckp vckn rxpart"]
     deck += [clock_path_hints("xl.xck", float(env["SIGNOFF_VDD"])), ".control"] + list(alter_front) + ["op", "print all", ".endc", ".end"]
-    front = parse_op(run_deck(run_dir, "rx_op", "\n".join(deck) + "\n"))
+    front = operating_point(run_dir, "rx_op", deck)
     for need in ("xl.vbnck", "xl.ibd", "xl.o0p", "xl.xck.ck", "xl.p0"):
         if need not in front:
             raise SimulationError(f"the RX operating point gave no value for {need}")
@@ -275,7 +327,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     # A sampler operating point that fails leaves the samplers to start from 0 V, as the rest of the
     # lane does: their trim DACs then settle during each segment's lead-in, which is said on stderr.
     try:
-        samplers = parse_op(run_deck(run_dir, "sa_op", "\n".join(deck) + "\n"))
+        samplers = operating_point(run_dir, "sa_op", deck)
         if "xl.xs0_0.gp" not in samplers:
             raise SimulationError("the samplers' operating point gave no value for xl.xs0_0.gp")
     except SimulationError as exc:
@@ -304,7 +356,7 @@ def lane_vectors():
     return vecs
 
 
-def lane_deck(env, legs, codes, kit_path, ic_lines=(), alter=(), integration=INTEGRATION[0]):
+def lane_deck(env, legs, codes, kit_path, ic_lines=(), alter=(), integration=INTEGRATION[0], seed=MISMATCH_SEED):
     """The whole lane deck at the corner of env for the given leg bits (n_ui, 6, 2) and codes."""
     method, t_max, trtol = integration
     n_ui = legs.shape[0]
@@ -332,7 +384,7 @@ def lane_deck(env, legs, codes, kit_path, ic_lines=(), alter=(), integration=INT
         for j in range(4):
             lines.append(f"Xld{k}_{j} 0 vddq q{k}_{j} qld{k}_{j} INVx1_ASAP7_75t_R")
     vecs = lane_vectors()
-    lines += [".control", f'echo "mismatch seed {MISMATCH_SEED}, {len(alter)} devices"'] + list(alter)
+    lines += [".control", f'echo "mismatch seed {seed}, {len(alter)} devices"'] + list(alter)
     lines += ["save " + " ".join(vecs),
               f"tran {t_max:.3e} {t_stop:.5e} 0 {t_max:.3e} uic",
               "rusage all",
@@ -359,7 +411,7 @@ def stop_point(log_path):
     return f"time {m.group(1)} s, node {m.group(2)}" if m else "no stop point in the log"
 
 
-def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION):
+def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION, seed=MISMATCH_SEED):
     """Run the lane deck in its own folder; return (columns dict, {cpu_s, wall_s, integration})."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], tag)
     kit_path = os.path.join(run_dir, "kitcells.sp")
@@ -367,7 +419,7 @@ def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION):
     kitcells.write_cells(kit_path, KIT_CELLS)
     spent = {"cpu_s": 0.0, "wall_s": 0.0}
     for attempt, integration in enumerate(integrations):
-        deck, t_stop, vecs = lane_deck(env, legs, codes, kit_path, ic_lines, alter, integration)
+        deck, t_stop, vecs = lane_deck(env, legs, codes, kit_path, ic_lines, alter, integration, seed)
         usage = {}
         try:
             run_deck(run_dir, "lane", deck, outputs=["lane.txt"], tstop=t_stop, usage=usage)
@@ -518,6 +570,26 @@ def join_segments(results):
     return {"errors": errors, "bits": bits, "eyes": eyes, "lag_s": lag}
 
 
+def clipped_eyes(results, lag, lo, hi):
+    """The five eyes over stream UIs lo .. hi - 1 alone, from the parts of the segments' compared
+    windows that fall there (each result carries its plan, whose start places it in the stream)."""
+    eyes = []
+    for k in range(5):
+        parts = []
+        for r in results:
+            start, j = r["plan"]["start"], r["judged"]
+            first, end = max(j["first"], lo - start), min(j["first"] + j["n"], hi - start)
+            if end <= first:
+                continue
+            v = r["data"][f"v(xl.o{k}p)"] - r["data"][f"v(xl.o{k}n)"]
+            t0 = T_START_S + first * UI_S + lag - UI_S / 2
+            parts.append((eye_samples(r["data"]["time"], v, t0, end - first), r["sent"][first:end, k]))
+        if not parts:
+            raise ValueError(f"no segment compares any of UIs {lo}..{hi - 1}")
+        eyes.append(eye_union(parts))
+    return eyes
+
+
 def cpu_per_bit(cpu_s, bits):
     if not bits > 0 or not cpu_s >= 0 or not math.isfinite(cpu_s):
         raise ValueError(f"CPU {cpu_s!r} s over {bits!r} bits")
@@ -585,11 +657,11 @@ def centre_offset(data, sent_bits, vdd, n_window=16):
 
 
 
-def lane_codes(env):
+def lane_codes(env, seed=MISMATCH_SEED):
     """Codes for the lane at the corner of env, from the chain that the blocks bench runs too: the
-    block fits at mismatch seed 1, the fitted model, and the logic's calibration and training on it.
+    block fits at the mismatch seed, the fitted model, and the logic's calibration and training on it.
     Returns (codes, params)."""
-    codes, params, _ = chain.trained_codes(env, MISMATCH_SEED)
+    codes, params, _ = chain.trained_codes(env, seed)
     codes = {"pu": int(codes["pu"]), "pd": int(codes["pd"]), "delay_code": int(codes["delay_code"]),
              "trims": [int(t) for t in codes["trims"]], "slip": codes.get("slip")}
     print(f"lane: codes from the logic's training on the fitted model: driver {codes['pu']}/{codes['pd']}, "
@@ -597,47 +669,67 @@ def lane_codes(env):
     return codes, params
 
 
-def model_agreement(params, codes, sent_window, eyes):
+def model_sequence(bits, n_compared, n_lead=N_LEAD_UI, period=codebook.PRBS7_PERIOD):
+    """The sequence that the model runs periodically for the lane's compared UIs, whose eye is taken
+    over its first n_compared rows: those UIs, then the PRBS period sent after them. That period
+    ends on the UIs sent before the first compared one, so every compared UI has the lane's own
+    neighbours on both sides; a stream for which this does not hold is refused (ValueError)."""
+    bits = np.asarray(bits)
+    end = n_lead + n_compared + period
+    if n_compared < 1 or bits.ndim != 2 or bits.shape[0] < end:
+        raise ValueError(f"a stream of {bits.shape[0] if bits.ndim else 0} UI holds no {n_compared} compared "
+                         f"UIs after {n_lead} and a PRBS period after them")
+    sequence = bits[n_lead:end]
+    if not np.array_equal(sequence[-n_lead:], bits[:n_lead]):
+        raise ValueError("the period after the compared UIs does not repeat the lead-in before them")
+    return sequence
+
+
+def model_agreement(params, codes, sequence, n_compared, eyes):
     """The model run noiseless on the lane's own compared sequence against the transistor eyes (R12):
     (worst error %, its subchannel, model heights (V))."""
-    model = stateye.deterministic_eye(params, sent_window, codes["pu"], codes["pd"])
+    model = stateye.deterministic_eye(params, sequence, codes["pu"], codes["pd"], n_compared)
     worst, k = stateye.agreement_pct(model["height_v"], [e["height_v"] for e in eyes])
     return worst, k, model["height_v"]
 
 
 # MISMATCH
 
-def alter_lane(env):
-    return mismatch.alter_lines(MISMATCH_SEED, netlist_text(env), "lane", "xl")
+def alter_lane(env, seed=MISMATCH_SEED):
+    return mismatch.alter_lines(seed, netlist_text(env), "lane", "xl")
 
 
-def alter_rx(env, lane_alter):
+def alter_rx(env, lane_alter, seed=MISMATCH_SEED):
     """The lane's own offsets for the devices that the two RX operating points hold."""
     if not lane_alter:
         return [], []
     front = netlist_text(env, ["\n".join(rx_part_netlist())])
     samplers = netlist_text(env, ["\n".join(sampler_part_netlist())])
-    return (mismatch.alter_lines(MISMATCH_SEED, front, "rxpart", "xl"),
-            mismatch.alter_lines(MISMATCH_SEED, samplers, "sapart", "xl"))
+    return (mismatch.alter_lines(seed, front, "rxpart", "xl"),
+            mismatch.alter_lines(seed, samplers, "sapart", "xl"))
 
 
 # BENCH
 
-def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(), tag="seg"):
-    """Run the segments side by side; return (joined figures, per-segment records)."""
-    plan = segment_plan(n_segments)
-    n_stream = max(p["start"] + p["n_sent"] for p in plan)
-    bits, _, legs = tx_schedule(n_stream)
+def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(), tag="seg", pattern=None,
+                 seed=MISMATCH_SEED):
+    """Run the segments side by side; return (joined figures, per-segment records). The joined
+    figures hold the stream's bits, long enough for model_sequence."""
+    n_pattern = 0 if pattern is None else len(pattern)
+    plan = segment_plan(n_segments, n_pattern=n_pattern)
+    n_stream = max([p["start"] + p["n_sent"] for p in plan]
+                   + [N_LEAD_UI + N_COMPARE_UI + n_pattern + codebook.PRBS7_PERIOD])
+    bits, _, legs = tx_schedule(n_stream, pattern)
     op_dir = os.path.join(env["SIGNOFF_DIR"], f"{tag}_op")
     os.makedirs(op_dir, exist_ok=True)
-    ic_lines = rx_initial_conditions(env, op_dir, codes, *alter_rx(env, alter))
+    ic_lines = rx_initial_conditions(env, op_dir, codes, *alter_rx(env, alter, seed))
     vdd = float(env["SIGNOFF_VDD"])
 
     def one(i):
         p = plan[i]
         sent = bits[p["start"]:p["start"] + p["n_sent"]]
         data, use = run_lane(env, legs[p["start"]:p["start"] + p["n_sent"]], codes, f"{tag}{i}",
-                             ic_lines, alter, integrations)
+                             ic_lines, alter, integrations, seed)
         edge_t, rx = sampled_bits(data, vdd)
         judged = judge_window(sent, edge_t, rx, p["first"] - p["start"], p["n"])
         return {"data": data, "sent": sent, "judged": judged, "use": use, "edge_t": edge_t, "plan": p}
@@ -645,7 +737,10 @@ def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, range(len(plan))))
     joined = join_segments(results)
+    joined["prbs_eyes"] = clipped_eyes(results, joined["lag_s"], N_LEAD_UI, N_LEAD_UI + N_COMPARE_UI)
     joined["codewords"] = codebook.codewords_used(bits[N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI])
+    joined["stream"] = bits
+    joined["n_compared"] = N_COMPARE_UI + n_pattern
     energy = {s: 0.0 for s in SUPPLIES}
     duration = 0.0
     for i, r in enumerate(results):
@@ -669,6 +764,148 @@ def parse_integration(text):
     return (method, float(t_max), float(trtol))
 
 
+def parse_seed(text):
+    seed = int(text)
+    if seed < 1:
+        raise argparse.ArgumentTypeError(f"mismatch seed {seed} is not 1 or more")
+    return seed
+
+
+def parse_seeds(text):
+    return [parse_seed(x) for x in text.split(",")]
+
+
+# SEED SWEEP
+
+LIMITS_FILE = "signoff/lane.limits.toml"
+CONFIG_FILE = "signoff/lane.toml"
+BENCH_FILE = "signoff/parts/lane.toml"
+SUMMARY_FIGURES = ("prbs_errors", "prbs_bits", "eye_v_mv", "eye_h_ui", "eye_v_prbs_mv", "eye_h_prbs_ui",
+                   "pattern_ui", "delay_code", "model_eye_err_pct", "bench_wall_s")
+
+
+def read_toml(path):
+    with open(os.path.join(ROOT, path), "rb") as f:
+        return tomllib.load(f)
+
+
+def locked_corner(name, path=LIMITS_FILE):
+    """The corner of that name in the limits file: dict(process, vdd, temp, params)."""
+    for corner in read_toml(path).get("corner", []):
+        if corner.get("name") == name:
+            return corner
+    raise ValueError(f"{path} has no corner {name}")
+
+
+def lane_rows(corner, path=LIMITS_FILE):
+    """The rows on the lane bench's figures that hold at a corner: [(row, figure, min, max)], None
+    where a side is open. A row without a corner list holds at every corner."""
+    rows = []
+    for spec in read_toml(path).get("spec", []):
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if bench == "lane" and corner in spec.get("corners", [corner]):
+            rows.append((spec["name"], figure, spec.get("min"), spec.get("max")))
+    if not rows:
+        raise ValueError(f"{path} holds no lane row at corner {corner}")
+    return rows
+
+
+def parse_figures(text):
+    """{name: value} from the bench's 'name = value' lines; a value that is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise ValueError(f"figure {m.group(1)} = {m.group(2)!r} is not a number") from None
+    return figures
+
+
+def row_misses(figures, rows):
+    """The rows that figures miss, as text; a figure that was not printed misses its row."""
+    misses = []
+    for name, figure, least, most in rows:
+        value = figures.get(figure)
+        if value is None:
+            misses.append(f"{name}: no {figure}")
+        elif least is not None and value < least:
+            misses.append(f"{name}: {figure} {value:g} < {least:g}")
+        elif most is not None and value > most:
+            misses.append(f"{name}: {figure} {value:g} > {most:g}")
+    return misses
+
+
+def seed_environment(out, corner, seed):
+    """The variables that signoff sets for the lane bench at a locked corner, with a header and a
+    netlist of the bench's cells of the same content, in out/seed<N>."""
+    spec = locked_corner(corner)
+    bench = next((b for b in read_toml(BENCH_FILE).get("bench", []) if b.get("name") == "lane"), None)
+    if bench is None:
+        raise ValueError(f"{BENCH_FILE} has no bench lane")
+    schematic = read_toml(CONFIG_FILE)["library"]["schematic"]
+    cells = [os.path.join(ROOT, schematic.format(cell=c)) for c in bench["cell"]]
+    params = spec["params"]
+    # ngspice's own seed stays at 1 as in signoff's header; the mismatch seed goes to the bench
+    env = corner_env_at(os.path.join(out, f"seed{seed}"), cells, spec["process"], spec["vdd"], spec["temp"],
+                        params["rfac"], params["cfac"], params["cwire"], seed=1, name=corner)
+    env.update({"SIGNOFF_SEED": "", "SIGNOFF_PROCESS": spec["process"], "SIGNOFF_TEMP": str(spec["temp"]),
+                "OPENBLAS_NUM_THREADS": "1"})
+    env.update({f"SIGNOFF_{k.upper()}": str(v) for k, v in params.items()})
+    return env
+
+
+def write_summary(out, corner, entries, command):
+    with open(os.path.join(out, "summary.json"), "w") as f:
+        json.dump({"generated_by": command, "corner": corner, "seeds": entries}, f, indent=1)
+    lines = [f"Generated by `{command}`: the lane at corner {corner}, one run a mismatch seed (transistors).", "",
+             "| seed | " + " | ".join(SUMMARY_FIGURES) + " | rows |",
+             "|---" * (len(SUMMARY_FIGURES) + 2) + "|"]
+    for e in entries:
+        cells = [f"{e['figures'][n]:g}" if n in e["figures"] else "-" for n in SUMMARY_FIGURES]
+        lines.append(f"| {e['seed']} | " + " | ".join(cells) + " | "
+                     + ("; ".join(e["misses"]) or "met") + " |")
+    with open(os.path.join(out, "summary.md"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def sweep_seeds(corner, seeds, out, bench_args=()):
+    """The lane bench at a locked corner once a mismatch seed, one after another, each in its own
+    folder under out with its results (the bench's output) and log; then the summary. Returns 0
+    when every seed ran and met every lane row of the corner, else 1."""
+    out = os.path.abspath(out)
+    os.makedirs(out, exist_ok=True)
+    rows = lane_rows(corner)
+    command = (f"python3 -m dahchord.benches.lane --sweep-seeds {','.join(map(str, seeds))} --corner {corner} "
+               f"--out {os.path.relpath(out, ROOT)}" + "".join(f" {a}" for a in bench_args))
+    entries = []
+    for seed in seeds:
+        env = seed_environment(out, corner, seed)
+        folder = env["SIGNOFF_DIR"]
+        cmd = [sys.executable, "-m", "dahchord.benches.lane", "--seed", str(seed), *bench_args]
+        print(f"lane: seed {seed} at {corner} in {folder}", file=sys.stderr, flush=True)
+        with open(os.path.join(folder, "results.txt"), "w") as stdout, \
+                open(os.path.join(folder, "lane.log"), "w") as stderr:
+            code = subprocess.run(cmd, cwd=ROOT, env=dict(os.environ, **env), stdout=stdout,
+                                  stderr=stderr).returncode
+        with open(os.path.join(folder, "results.txt")) as f:
+            text = f.read()
+        try:
+            figures = parse_figures(text)
+            misses = row_misses(figures, rows)
+        except ValueError as exc:
+            figures, misses = {}, [str(exc)]
+        if code != 0:
+            misses.insert(0, f"bench exited {code}, see seed{seed}/lane.log")
+        entries.append({"seed": seed, "exit": code, "figures": figures, "misses": misses})
+        write_summary(out, corner, entries, command)
+        print(f"lane: seed {seed}: " + ("; ".join(misses) or "every row met"), file=sys.stderr, flush=True)
+    return 0 if all(not e["misses"] for e in entries) else 1
+
+
+# BENCH
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m dahchord.benches.lane")
     p.add_argument("--segments", type=int, default=N_SEGMENTS)
@@ -676,7 +913,19 @@ def main(argv=None):
     p.add_argument("--delay-code", type=int, default=None, help="skip the delay-code search")
     p.add_argument("--integration", type=parse_integration, action="append",
                    help="method:largest_step:trtol, tried in order (default: INTEGRATION)")
+    p.add_argument("--seed", type=parse_seed, default=MISMATCH_SEED,
+                   help="mismatch seed of the fits, the training and the deck (default 1)")
+    p.add_argument("--sweep-seeds", type=parse_seeds, default=None,
+                   help="run the bench once for each of these seeds at --corner, outside signoff")
+    p.add_argument("--corner", default="ss", help="locked corner of the seed sweep (default ss)")
+    p.add_argument("--out", default="build/lane_seeds", help="folder of the seed sweep")
     a = p.parse_args(argv)
+    if a.sweep_seeds:
+        passed = [f"--segments={a.segments}"] + ([f"--jobs={a.jobs}"] if a.jobs else [])
+        try:
+            return sweep_seeds(a.corner, a.sweep_seeds, a.out, passed)
+        except (SimulationError, ValueError, KeyError, OSError) as exc:
+            fail(str(exc))
     integrations = tuple(a.integration) if a.integration else None
     jobs = a.jobs or default_jobs(a.segments)
     start = time.monotonic()
@@ -685,22 +934,29 @@ def main(argv=None):
         for h in HIER:
             if not os.path.isfile(os.path.join(ROOT, h)):
                 raise SimulationError(f"missing input file {h}")
-        alter = alter_lane(env)
+        alter = alter_lane(env, a.seed)
         if not alter:
             raise SimulationError("no device of the lane carries delvtrand: no mismatch to apply")
-        print(f"lane: mismatch seed {MISMATCH_SEED} on {len(alter)} devices", file=sys.stderr)
+        print(f"lane: mismatch seed {a.seed} on {len(alter)} devices", file=sys.stderr)
         search = {"cpu_s": 0.0, "wall_s": 0.0}
         t_search = time.monotonic()
-        codes, params = lane_codes(env)
+        codes, params = lane_codes(env, a.seed)
         search["wall_s"] = time.monotonic() - t_search
         if a.delay_code is not None:
             codes["delay_code"] = a.delay_code
         check_codes(codes)
+        pattern = None
+        if env["SIGNOFF_CORNER"] in PATTERN_CORNERS:
+            pattern, decided = stateye.worst_sequence(params, codes)
+            print(f"lane: worst pattern of {len(pattern)} UI after the PRBS window, decided UIs "
+                  + " ".join(str(N_LEAD_UI + N_COMPARE_UI + r) for r in decided), file=sys.stderr)
         integrations = integrations or corner_integrations(env["SIGNOFF_CORNER"])
         print(f"lane: integration settings in order: {integrations}", file=sys.stderr)
-        joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter)
-        window = tx_schedule(N_LEAD_UI + N_COMPARE_UI)[0][N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI]
-        agreement, agree_k, model_heights = model_agreement(params, codes, window, joined["eyes"])
+        joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter, pattern=pattern,
+                                       seed=a.seed)
+        sequence = model_sequence(joined["stream"], joined["n_compared"])
+        agreement, agree_k, model_heights = model_agreement(params, codes, sequence, joined["n_compared"],
+                                                            joined["eyes"])
         first = results[0]
         offset = centre_offset(first["data"], first["sent"], float(env["SIGNOFF_VDD"]))
         offset = (offset + UI_S / 2) % UI_S - UI_S / 2
@@ -709,17 +965,20 @@ def main(argv=None):
         per_bit = cpu_per_bit(lane_cpu, joined["bits"])
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         fail(str(exc))
-    eyes = joined["eyes"]
+    eyes, prbs_eyes = joined["eyes"], joined["prbs_eyes"]
     print(f"prbs_errors = {joined['errors']}")
     print(f"prbs_bits = {joined['bits']}")
     print(f"codewords = {joined['codewords']}")
     print(f"delay_code = {codes['delay_code']}")
-    print(f"mismatch_seed = {MISMATCH_SEED}")
+    print(f"mismatch_seed = {a.seed}")
+    print(f"pattern_ui = {joined['n_compared'] - N_COMPARE_UI}")
     for k, e in enumerate(eyes):
         print(f"eye_v_sc{k}_mv = {e['height_v'] * 1e3:.2f}")
         print(f"eye_h_sc{k}_ui = {e['width_ui']:.3f}")
     print(f"eye_v_mv = {min(e['height_v'] for e in eyes) * 1e3:.2f}")
     print(f"eye_h_ui = {min(e['width_ui'] for e in eyes):.3f}")
+    print(f"eye_v_prbs_mv = {min(e['height_v'] for e in prbs_eyes) * 1e3:.2f}")
+    print(f"eye_h_prbs_ui = {min(e['width_ui'] for e in prbs_eyes):.3f}")
     total = 0.0
     for s in SUPPLIES:
         print(f"p_{s}_mw = {joined['powers'][s] * 1e3:.3f}")
@@ -740,7 +999,7 @@ def main(argv=None):
         print(f"model_eye_v_sc{k}_mv = {model_heights[k] * 1e3:.2f}")
     print(f"model_eye_err_pct = {agreement:.2f}")
     print(f"model_eye_err_sc = {agree_k}")
-    print(f"model_sequence_ui = {len(window)}")
+    print(f"model_sequence_ui = {joined['n_compared']}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
     print(f"cpu_s_per_ui = {lane_cpu / lane_ui:.3f}")
     print(f"cpu_s_per_bit = {per_bit:.3f}")
