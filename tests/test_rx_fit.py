@@ -330,3 +330,54 @@ def test_mic_dc_sweeps_fail_on_a_short_sweep(rx_env, monkeypatch):
     monkeypatch.setattr(rx, "run_deck", fake_run)
     with pytest.raises(SimulationError):
         rx.mic_dc_sweeps(rx_env, 1)
+
+
+# SEED SWEEP
+
+def fake_seed_runs(monkeypatch, codes_by_seed, step_v=2e-3, fail_seed=None):
+    calls = []
+
+    def toggle_codes(env, seed):
+        if seed == fail_seed:
+            raise SimulationError("ngspice deck toggle exited 1")
+        cal = {"pin_cm_v": [0.048] * 6, "vtt_v": 0.35, "mic_out_cm_v": [0.40 + 0.01 * seed] * 5}
+        return codes_by_seed[seed], cal
+
+    def sampler_fit(env, vcm):
+        calls.append(vcm)
+        return step_v, 3e-12
+    monkeypatch.setattr(rx, "env_named", lambda out, name, spec, seed=1: {"SIGNOFF_CORNER": name})
+    monkeypatch.setattr(rx, "toggle_codes", toggle_codes)
+    monkeypatch.setattr(rx, "sampler_fit", sampler_fit)
+    return calls
+
+
+def test_sweep_seeds_turns_toggle_codes_into_offsets_in_seed_order(monkeypatch):
+    codes = {1: [74] * 20, 2: [54] * 20, 3: [64] * 19 + [0]}
+    calls = fake_seed_runs(monkeypatch, codes)
+    rows = rx.sweep_seeds("out", ["tt"], [3, 1, 2])
+    assert [r["seed"] for r in rows[:3]] == [3, 1, 2]
+    # a code 10 above mid means the sampler needed +20 mV of trim: its offset is -20 mV
+    assert rows[1]["offset_mv"][0] == pytest.approx(-20.0)
+    assert rows[2]["offset_mv"][0] == pytest.approx(+20.0)
+    summary = rows[3]
+    assert summary["summary"] and summary["saturated"] == 1
+    assert summary["trim_step_mv"] == pytest.approx(2.0)
+    assert summary["residual_max_v"] == pytest.approx(2e-3)
+    assert summary["range_sigma"] == pytest.approx(128e-3 / summary["sigma_v"])
+    assert calls == [pytest.approx(0.43)]
+
+
+def test_sweep_seeds_fails_when_a_seed_run_fails(monkeypatch):
+    fake_seed_runs(monkeypatch, {1: [64] * 20, 2: [64] * 20}, fail_seed=2)
+    with pytest.raises(SimulationError):
+        rx.sweep_seeds("out", ["tt"], [1, 2])
+
+
+def test_seeds_sweep_defaults_to_every_locked_corner(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(rx, "sweep_seeds", lambda out, corners, seeds: seen.append(corners) or [])
+    assert rx.main(["seeds", "--out", str(tmp_path)]) == 0
+    assert seen == [["tt", "ss", "ff"]]
+    assert set(rx.LOCKED) == {"tt", "ss", "ff"}
+    assert rx.LOCKED["tt"] == ("tt", 0.7, 25, 1.0, 1.0)

@@ -250,3 +250,152 @@ def test_background_steps_one_lsb_pull_up_first():
     assert tx.background_steps(39, 39, 41, 41) == [(40, 39), (41, 39), (41, 40), (41, 41)]
     assert tx.background_steps(41, 40, 39, 41) == [(40, 40), (39, 40), (39, 41)]
     assert tx.background_steps(20, 20, 20, 20) == []
+
+
+# SEED SWEEP
+
+def divider_thresholds(d, vdd, phase, k=93.0):
+    """Threshold codes of both chop polarities for an ideal replica x = (52 + code)/k and an offset d
+    on the positive input (chop 1 turns it over): pull-up node vdd*x/(1 + x), first code with
+    cmp = 1; pull-down node vdd/(1 + x), first code with cmp = 0."""
+    out = []
+    for v_os in (d, -d):
+        for c in range(65):
+            x = (52 + c) / k
+            if phase == "pu" and (c == 64 or vdd * x / (1 + x) + v_os > vdd / 2):
+                break
+            if phase == "pd" and (c == 64 or vdd / (1 + x) + v_os < vdd / 2):
+                break
+        out.append(c)
+    return out
+
+
+@pytest.mark.parametrize("phase", ["pu", "pd"])
+def test_chop_offset_recovers_a_known_offset_with_its_sign(phase):
+    vdd = 0.7
+    for d in (0.02, -0.02, 0.008, -0.008):
+        c0, c1 = divider_thresholds(d, vdd, phase)
+        assert tx.chop_offset(c0, c1, vdd, phase) == pytest.approx(d, abs=1.5e-3)
+    assert tx.chop_offset(40, 40, vdd, phase) == 0.0
+
+
+def test_chop_offset_phases_read_the_same_codes_with_opposite_signs():
+    assert tx.chop_offset(37, 43, 0.7, "pu") == pytest.approx(-tx.chop_offset(37, 43, 0.7, "pd"))
+    assert tx.chop_offset(37, 43, 0.7, "pu") > 0
+    assert tx.chop_offset(43, 37, 0.7, "pu") == pytest.approx(-tx.chop_offset(37, 43, 0.7, "pu"))
+
+
+def test_chop_offset_rejects_pinned_or_garbled_codes():
+    for c0, c1 in ((0, 30), (30, 64), (1, 30), (30.5, 30), (30, 65)):
+        with pytest.raises(ValueError):
+            tx.chop_offset(c0, c1, 0.7, "pu")
+    with pytest.raises(ValueError):
+        tx.chop_offset(30, 31, 0.7, "up")
+    with pytest.raises(ValueError):
+        tx.chop_offset(30, 31, 0.0, "pu")
+
+
+def seed_row(corner="tt", seed=1, offset=3.0, pu=26, pd=26, flag=0, z=(75.1, 75.3, 75.2, 75.0)):
+    row = {"corner": corner, "seed": seed, "cmp_offset_mv": offset, "pu": pu, "pd": pd, "flag": flag,
+           "pu_chop": [pu - 1, pu + 1], "pd_chop": [pd - 1, pd + 1], "inner_err_max_pct": 0.5}
+    row.update(dict(zip(tx.Z_LEVELS, z)))
+    return row
+
+
+def test_seed_misses_each_limit():
+    assert tx.seed_misses(seed_row()) == []
+    assert tx.seed_misses(seed_row(z=(72.75, 77.25, 75.0, 75.0))) == []
+    assert len(tx.seed_misses(seed_row(z=(75.0, 77.4, 75.0, 75.0)))) == 1
+    assert len(tx.seed_misses(seed_row(z=(72.6, 75.0, 75.0, 75.0)))) == 1
+    assert "flag" in tx.seed_misses(seed_row(flag=1))[0]
+    assert "pu code 3" in tx.seed_misses(seed_row(pu=3))[0]
+    assert "pd code 60" in tx.seed_misses(seed_row(pd=60))[0]
+    assert tx.seed_misses({"corner": "ss", "seed": 4, "failed": "timestep too small"}) == \
+        ["ss seed 4: run failed: timestep too small"]
+
+
+def test_seed_summary_known_set_in_either_order():
+    rows = [seed_row(seed=1, offset=6.0, pu=25, pd=27, z=(74.0, 75.0, 75.5, 76.0)),
+            seed_row(seed=2, offset=-8.0, pu=28, pd=24, z=(74.5, 77.0, 75.0, 73.0)),
+            {"corner": "tt", "seed": None, "cmp_offset_mv": 0.4}]
+    for order in (rows, rows[::-1]):
+        e = tx.seed_summary(order)["tt"]
+        assert e["z_min_ohm"] == 73.0 and e["z_max_ohm"] == 77.0
+        assert e["cmp_offset_min_mv"] == -8.0 and e["cmp_offset_max_mv"] == 6.0
+        assert e["cmp_offset_rms_mv"] == pytest.approx(np.sqrt(50.0))
+        assert e["cmp_offset_none_mv"] == 0.4
+        assert e["pu_range"] == [25, 28] and e["pd_range"] == [24, 27]
+        assert e["misses"] == [] and e["failed"] == 0
+        assert sorted(e["seeds"]) == [1, 2]
+
+
+def test_seed_summary_keeps_corners_apart_and_every_miss():
+    rows = [seed_row("ss", 1, z=(78.0, 75.0, 75.0, 75.0)), seed_row("ff", 1),
+            {"corner": "ss", "seed": 2, "failed": "ngspice ended"}]
+    summary = tx.seed_summary(rows)
+    assert list(summary) == ["ss", "ff"]
+    assert summary["ss"]["failed"] == 1 and len(summary["ss"]["misses"]) == 2
+    assert summary["ss"]["z_max_ohm"] == 78.0 and summary["ff"]["z_max_ohm"] == 75.3
+    assert summary["ff"]["misses"] == []
+    only_failed = tx.seed_summary([{"corner": "tt", "seed": 1, "failed": "x"}])["tt"]
+    assert "z_min_ohm" not in only_failed and len(only_failed["misses"]) == 1
+
+
+def test_seed_summary_fails_on_garbled_rows():
+    bad = [[seed_row(), seed_row()],
+           [dict(seed_row(), z_p13_ohm=float("nan"))],
+           [{k: v for k, v in seed_row().items() if k != "pd"}],
+           [{k: v for k, v in seed_row().items() if k != "corner"}],
+           [dict(seed_row(), cmp_offset_mv="3.0")],
+           [{"corner": "tt", "seed": None, "cmp_offset_mv": 1.0}],
+           ["garbled"],
+           []]
+    for rows in bad:
+        with pytest.raises(ValueError):
+            tx.seed_summary(rows)
+
+
+def test_seed_report_says_it_is_generated_and_lists_every_seed():
+    rows = [seed_row(seed=1), seed_row(seed=2, z=(78.0, 75.0, 75.0, 75.0)),
+            {"corner": "tt", "seed": 3, "failed": "ngspice ended"},
+            {"corner": "tt", "seed": None, "cmp_offset_mv": 0.4}]
+    text = tx.seed_report(rows, tx.seed_summary(rows), "`cmd`")
+    head = text.splitlines()[:4]
+    assert any(l.startswith("Generated by `make tx-seeds` (`cmd`)") for l in head)
+    assert "| tt | 1 | +3.00 |" in text and "| tt | 2 |" in text
+    assert "run failed: ngspice ended" in text and "p1 78.00 ohm outside" in text
+    assert "| tt | +0.40 | +3.00 to +3.00 |" in text
+
+
+def test_netlist_text_reads_included_cells(tmp_path):
+    from dahchord import mismatch
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".include {tx.ROOT}/spice/{c}.sp\n" for c in tx.CAL_CELLS))
+    env = {"SIGNOFF_NETLIST": str(netlist)}
+    lines = mismatch.alter_lines(2, tx.netlist_text(env), "tx_cal", "xdut", tx.CAL_KEY_PREFIX)
+    assert len(lines) == 6
+    nip = [l for l in lines if l.startswith("alter @n.xdut.nip[delvtrand]=")]
+    assert float(nip[0].split("=")[1]) == pytest.approx(mismatch.delvt(2, "xcal.nip"), rel=1e-5)
+    netlist.write_text(f".include {tmp_path}/none.sp\n")
+    with pytest.raises(SimulationError):
+        tx.netlist_text(env)
+
+
+def test_seed_env_writes_the_locked_corner_in_its_own_folder(tmp_path, monkeypatch):
+    pdk = tmp_path / "pdk"
+    card = pdk / "asap7" / "models" / "ngspice"
+    card.mkdir(parents=True)
+    (card / "7nm_FF.pm").write_text("* card\n")
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    env = tx.seed_env(str(tmp_path / "out"), "ff", 3)
+    assert env["SIGNOFF_DIR"].endswith("ff/s3") and env["SIGNOFF_VDD"] == "0.735"
+    header = open(env["SIGNOFF_HEADER"]).read()
+    assert ".temp 0\n" in header and ".param rfac=0.85\n" in header
+    assert tx.seed_env(str(tmp_path / "out"), "ff", None)["SIGNOFF_DIR"].endswith("ff/none")
+    with pytest.raises(ValueError):
+        tx.seed_env(str(tmp_path / "out"), "sf", 1)
+
+
+def test_seeds_command_fails_without_an_output_folder_or_with_an_unknown_corner(tmp_path):
+    assert tx.main(["seeds"]) == 1
+    assert tx.main(["seeds", "--corners", "tt,sf", "--out", str(tmp_path)]) == 1

@@ -677,15 +677,18 @@ def env_named(out, name, spec, seed=1):
 
 
 def sweep_seeds(out, corners, seeds):
-    """Toggle codes of the twenty samplers at each corner and seed, as offsets at the sampler input."""
+    """Toggle codes of the twenty samplers at each corner and seed, as offsets at the sampler input.
+    The seeds of a corner run WORKERS at a time; the trim step is taken at the first seed's MIC output
+    common mode."""
     rows = []
     for c in corners:
         env = env_named(out, c, LOCKED[c])
-        first_codes, first_cal = toggle_codes(env, seeds[0])
-        step, _ = sampler_fit(env, float(np.mean(first_cal["mic_out_cm_v"])))
-        offsets = []
-        for s in seeds:
-            codes, cal = (first_codes, first_cal) if s == seeds[0] else toggle_codes(env, s)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = list(pool.map(lambda s: toggle_codes(env, s), seeds))
+        step, _ = sampler_fit(env, float(np.mean(runs[0][1]["mic_out_cm_v"])))
+        offsets, saturated = [], 0
+        for s, (codes, cal) in zip(seeds, runs):
+            saturated += sum(code in (0, 2 ** TRIM_BITS) for code in codes)
             off = [-(code - TRIM_MID) * step for code in codes]
             offsets += off
             rows.append({"corner": c, "seed": s, "toggle_code": codes, "offset_mv": [1e3 * x for x in off],
@@ -693,10 +696,10 @@ def sweep_seeds(out, corners, seeds):
             print(f"{c} seed {s}: toggle codes {codes}, pin common mode "
                   + " ".join(f"{1e3 * x:+.1f}" for x in cal["pin_cm_v"]) + " mV", flush=True)
         fig = offset_figures(offsets, TRIM_MID * step, step)
-        rows.append({"corner": c, "summary": True, "trim_step_mv": 1e3 * step, **fig})
+        rows.append({"corner": c, "summary": True, "trim_step_mv": 1e3 * step, "saturated": saturated, **fig})
         print(f"{c}: sigma {1e3 * fig['sigma_v']:.2f} mV at the sampler input, trim range "
               f"{fig['range_sigma']:.2f} sigma, worst {fig['worst_sigma']:.2f} sigma, residual <= "
-              f"{1e3 * fig['residual_max_v']:.2f} mV", flush=True)
+              f"{1e3 * fig['residual_max_v']:.2f} mV, {saturated} samplers at a trim end", flush=True)
     return rows
 
 
@@ -737,7 +740,7 @@ def main(argv=None):
             raise SimulationError("--out is needed for a sweep")
         os.makedirs(a.out, exist_ok=True)
         if a.what == "seeds":
-            corners = a.corners.split(",") if a.corners else ["ss", "ff"]
+            corners = a.corners.split(",") if a.corners else ["tt", "ss", "ff"]
             rows = sweep_seeds(a.out, corners, [int(s) for s in a.seeds.split(",")])
             ok = True
         else:

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import kitcells, mismatch
-from dahchord.benches.ngspice import SimulationError, corner_env, run_deck, spiceinit_text
+from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck, spiceinit_text
 
 N_CODES = 64
 UNTRIMMED_CODE = 32
@@ -24,6 +25,7 @@ TRAN_ATTEMPTS = (("4p", "trap"), ("1p", "trap"), ("1p", "gear"))
 OFFSET_SEARCH_OHM = (40.0, 120.0)  # Rref span for the offset search: brackets the reset code from ff (58 ohm) to ss (83 ohm)
 OFFSET_SEARCH_STEPS = 14
 FORCED_OFFSETS_V = (10e-3, -10e-3, 20e-3, -20e-3, 30e-3, -30e-3)
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 
 # DECKS
@@ -88,6 +90,22 @@ def compose(env, deck_path, run_dir, params=None, keep_control=True, temp_c=None
     if temp_c is not None:
         head.append(f".temp {float(temp_c):g}")
     return "\n".join(head + body + [".end"]) + "\n"
+
+
+def netlist_text(env):
+    """The corner's netlist as text with the cell files it includes read in, for the subckt check
+    and the mismatch table's device walk (signoff writes the cells inline, corner_env_at includes
+    them)."""
+    with open(env["SIGNOFF_NETLIST"]) as f:
+        body = f.read()
+    text = []
+    for inc in re.findall(r"^\s*\.include\s+['\"]?([^'\"\s]+)", body, re.M | re.I):
+        inc = os.path.join(os.path.dirname(os.path.abspath(env["SIGNOFF_NETLIST"])), inc)
+        if not os.path.isfile(inc):
+            raise SimulationError(f"$SIGNOFF_NETLIST includes a missing file {inc}")
+        with open(inc) as f:
+            text.append(f.read())
+    return "\n".join(text + [body])
 
 
 def run_bench(env, deck_path, folder, params=None, temp_c=None):
@@ -250,8 +268,7 @@ class CalSession:
         self.temp_c = temp_c
         self.run_dir = os.path.join(env["SIGNOFF_DIR"], folder)
         text = compose(env, "benches/tx_cal.sp", self.run_dir, keep_control=False, temp_c=temp_c)
-        with open(env["SIGNOFF_NETLIST"]) as f:
-            netlist = f.read()
+        netlist = netlist_text(env)
         if not re.search(r"^\s*\.subckt\s+tx_cal\s", netlist, re.I | re.M):
             raise SimulationError("tx_cal is not in $SIGNOFF_NETLIST: the bench's cell list must name it")
         if forced_offset_v is None:
@@ -455,6 +472,231 @@ def fit_runs(env, seed=1):
     return out
 
 
+# SEED SWEEP
+
+LOCKED = {"tt": ("tt", 0.7, 25, 1.0, 1.0), "ss": ("ss", 0.665, 100, 1.15, 1.10),
+          "ff": ("ff", 0.735, 0, 0.85, 0.90)}
+CAL_CELLS = ["tx_slice", "tx_sst", "tx_cal"]
+Z_CAL_TOLERANCE = 0.03             # Z after calibration within 75 ohm +-3 % whatever the comparator offset (R11)
+CAL_CODES_ALLOWED = (4, 59)        # calibrated codes clear of the range ends (R10)
+Z_LEVELS = ("z_p1_ohm", "z_p13_ohm", "z_m13_ohm", "z_m1_ohm")
+SEED_FIGURES = ("cmp_offset_mv", "pu", "pd", "flag") + Z_LEVELS
+
+
+def chop_offset(code_chop0, code_chop1, vdd, phase):
+    """Comparator offset (V, on the positive input) that one chopped search saw, from its threshold
+    codes c0, c1. With s = sqrt((B + c0 - 1/2)/(B + c1 - 1/2)), B = 52, and h = vdd/2:
+
+        pull-up, node vdd*x/(1 + x):    d = h (1 - s)/(1 + s)
+        pull-down, node vdd/(1 + x):    d = h (s - 1)/(s + 1)
+
+    A code is about 1 mV of offset at these codes, so this checks the measured offset's sign and
+    size rather than replacing it."""
+    for c in (code_chop0, code_chop1):
+        if not (isinstance(c, (int, np.integer)) and 1 < c < N_CODES):
+            raise ValueError(f"threshold code {c} is pinned or not a code")
+    if phase not in ("pu", "pd") or not vdd > 0:
+        raise ValueError(f"chop_offset: phase {phase!r}, vdd {vdd}")
+    s = np.sqrt((BASE_LSB + code_chop0 - 0.5) / (BASE_LSB + code_chop1 - 0.5))
+    d = vdd / 2 * (1 - s) / (1 + s)
+    return float(d if phase == "pu" else -d)
+
+
+def seed_env(out, corner, seed):
+    """A corner environment of the tx_cal cells in the job's own folder."""
+    if corner not in LOCKED:
+        raise ValueError(f"unknown corner {corner}: one of {sorted(LOCKED)}")
+    process, vdd, temp, rfac, cfac = LOCKED[corner]
+    folder = os.path.join(out, corner, "none" if seed is None else f"s{seed}")
+    cells = [os.path.join(ROOT, "spice", c + ".sp") for c in CAL_CELLS]
+    return corner_env_at(folder, cells, process, vdd, temp, rfac, cfac, seed=seed or 1, name=corner)
+
+
+def seed_run(env, seed):
+    """At one seed: the comparator's offset (Rref search at the untrimmed code), the chopped search,
+    and the driver's impedance at every level on the codes it found."""
+    offset_v, _ = comparator_offset(env, seed, folder="tx_cal_offset")
+    cal = calibrate(env, seed=seed, folder="tx_cal")
+    levels = rows_at_codes(env, cal["pu"], cal["pd"], folder="tx_sst_codes")
+    row = {"corner": env["SIGNOFF_CORNER"], "seed": seed, "cmp_offset_mv": 1e3 * offset_v,
+           "pu": cal["pu"], "pd": cal["pd"], "flag": cal["flag"],
+           "pu_chop": cal["pu_chop"], "pd_chop": cal["pd_chop"],
+           "inner_err_max_pct": levels["inner_err_max_pct"]}
+    row.update({name: levels[name] for name in Z_LEVELS})
+    if not cal["flag"]:
+        vdd = float(env["SIGNOFF_VDD"])
+        row["chop_offset_pu_mv"] = 1e3 * chop_offset(*cal["pu_chop"], vdd, "pu")
+        row["chop_offset_pd_mv"] = 1e3 * chop_offset(*cal["pd_chop"], vdd, "pd")
+    return row
+
+
+def seed_misses(row):
+    """A seed row's misses as text: a failed run, a raised flag, a code near a range end, Z outside
+    75 ohm +-3 %."""
+    name = f"{row['corner']} seed {row['seed']}"
+    if "failed" in row:
+        return [f"{name}: run failed: {row['failed']}"]
+    out = []
+    if row["flag"]:
+        out.append(f"{name}: calibration flag raised")
+    low, high = CAL_CODES_ALLOWED
+    for side in ("pu", "pd"):
+        if not low <= row[side] <= high:
+            out.append(f"{name}: {side} code {row[side]} outside {low}..{high}")
+    z_low, z_high = RREF_OHM * (1 - Z_CAL_TOLERANCE), RREF_OHM * (1 + Z_CAL_TOLERANCE)
+    for level in Z_LEVELS:
+        if not z_low <= row[level] <= z_high:
+            out.append(f"{name}: {level[:-4]} {row[level]:.2f} ohm outside {z_low:.2f}..{z_high:.2f}")
+    return out
+
+
+def check_seed_rows(rows):
+    """Every row names its corner and seed once and holds finite figures, or says how its run failed."""
+    seen = set()
+    for row in rows:
+        if not isinstance(row, dict) or "corner" not in row or "seed" not in row:
+            raise ValueError(f"seed row without corner or seed: {row}")
+        key = (row["corner"], row["seed"])
+        if key in seen:
+            raise ValueError(f"{row['corner']} seed {row['seed']} appears twice")
+        seen.add(key)
+        if "failed" in row:
+            continue
+        names = ("cmp_offset_mv",) if row["seed"] is None else SEED_FIGURES
+        for name in names:
+            value = row.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise ValueError(f"{row['corner']} seed {row['seed']}: {name} is {value!r}")
+
+
+def seed_summary(rows):
+    """Each corner's figures over its seeds: Z after calibration (lowest and highest level over every
+    seed), the comparator offset's range and rms, the code ranges, and every miss. A corner whose
+    runs all failed has no ranges. The row with seed None is the comparator without mismatch."""
+    if not rows:
+        raise ValueError("no seed rows")
+    check_seed_rows(rows)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    summary = {}
+    for corner in corners:
+        mine = [r for r in rows if r["corner"] == corner and r["seed"] is not None]
+        if not mine:
+            raise ValueError(f"{corner}: no seed rows")
+        done = [r for r in mine if "failed" not in r]
+        misses = [m for r in mine for m in seed_misses(r)]
+        reference = [r for r in rows if r["corner"] == corner and r["seed"] is None]
+        entry = {"seeds": [r["seed"] for r in mine], "failed": len(mine) - len(done), "misses": misses}
+        if reference:
+            if "failed" in reference[0]:
+                misses.append(f"{corner} no mismatch: run failed: {reference[0]['failed']}")
+            else:
+                entry["cmp_offset_none_mv"] = reference[0]["cmp_offset_mv"]
+        if done:
+            offsets = np.array([r["cmp_offset_mv"] for r in done])
+            entry.update({
+                "z_min_ohm": min(min(r[k] for k in Z_LEVELS) for r in done),
+                "z_max_ohm": max(max(r[k] for k in Z_LEVELS) for r in done),
+                "cmp_offset_min_mv": float(offsets.min()), "cmp_offset_max_mv": float(offsets.max()),
+                "cmp_offset_rms_mv": float(np.sqrt(np.mean(offsets ** 2))),
+                "pu_range": [min(r["pu"] for r in done), max(r["pu"] for r in done)],
+                "pd_range": [min(r["pd"] for r in done), max(r["pd"] for r in done)],
+                "flags": sum(int(r["flag"]) for r in done)})
+        summary[corner] = entry
+    return summary
+
+
+def seed_line(row):
+    """One seed row as a line of the sweep's output."""
+    name = f"{row['corner']} seed {row['seed']}"
+    if "failed" in row:
+        return f"{name}: FAILED {row['failed']}"
+    if row["seed"] is None:
+        return f"{row['corner']} no mismatch: comparator offset {row['cmp_offset_mv']:+.2f} mV"
+    chop = (f" (chop codes {row['chop_offset_pu_mv']:+.1f} / {row['chop_offset_pd_mv']:+.1f})"
+            if "chop_offset_pu_mv" in row else "")
+    z = [row[k] for k in Z_LEVELS]
+    misses = seed_misses(row)
+    return (f"{name}: comparator offset {row['cmp_offset_mv']:+.2f} mV{chop}, pu {row['pu']} pd {row['pd']} "
+            f"flag {row['flag']}, Z {min(z):.2f}..{max(z):.2f} ohm, "
+            + ("MISSED " + "; ".join(misses) if misses else "met"))
+
+
+def summary_line(corner, entry):
+    if "z_min_ohm" not in entry:
+        return f"{corner}: every seed run failed"
+    return (f"{corner}: seeds {entry['seeds'][0]}..{entry['seeds'][-1]}, Z after calibration "
+            f"{entry['z_min_ohm']:.2f}..{entry['z_max_ohm']:.2f} ohm, comparator offset "
+            f"{entry['cmp_offset_min_mv']:+.2f}..{entry['cmp_offset_max_mv']:+.2f} mV "
+            f"(rms {entry['cmp_offset_rms_mv']:.2f}), pu {entry['pu_range'][0]}..{entry['pu_range'][1]}, "
+            f"pd {entry['pd_range'][0]}..{entry['pd_range'][1]}, flags {entry['flags']}, "
+            f"{len(entry['misses'])} misses")
+
+
+def seed_report(rows, summary, command):
+    """The sweep's summary as a markdown page."""
+    text = ["# tx_cal over mismatch seeds", "",
+            f"Generated by `make tx-seeds` ({command}); do not edit.", "",
+            "Transistor runs of tx_cal and tx_sst at the locked corners. The comparator offset is the "
+            "node voltage against vref where the chop-0 decision flips, Rref searched at the untrimmed "
+            "code. The chop-code offsets are derived from the two threshold codes of each search "
+            "(about 1 mV a code). Z is the driver's impedance at each level into 50 Ω to vdd/2 on the "
+            f"calibrated codes, held to {RREF_OHM:g} Ω ±{100 * Z_CAL_TOLERANCE:g} % with codes in "
+            f"{CAL_CODES_ALLOWED[0]}..{CAL_CODES_ALLOWED[1]} and no flag.", "",
+            "| Corner | Seed | Comparator offset (mV) | From chop codes, pu / pd (mV) | pu | pd | Flag "
+            "| Z +1 / +⅓ / −⅓ / −1 (Ω) | Result |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["seed"] is None:
+            continue
+        if "failed" in row:
+            text.append(f"| {row['corner']} | {row['seed']} | | | | | | | run failed: {row['failed']} |")
+            continue
+        chop = (f"{row['chop_offset_pu_mv']:+.1f} / {row['chop_offset_pd_mv']:+.1f}"
+                if "chop_offset_pu_mv" in row else "")
+        misses = seed_misses(row)
+        z = " / ".join(f"{row[k]:.2f}" for k in Z_LEVELS)
+        text.append(f"| {row['corner']} | {row['seed']} | {row['cmp_offset_mv']:+.2f} | {chop} | {row['pu']} "
+                    f"| {row['pd']} | {row['flag']} | {z} | "
+                    + ("; ".join(m.split(': ', 1)[1] for m in misses) if misses else "met") + " |")
+    text += ["", "| Corner | Offset, no mismatch (mV) | Offset over seeds (mV) | Offset rms (mV) | pu | pd "
+             "| Z after calibration (Ω) | Misses |", "|---|---|---|---|---|---|---|---|"]
+    for corner, e in summary.items():
+        none = f"{e['cmp_offset_none_mv']:+.2f}" if "cmp_offset_none_mv" in e else ""
+        if "z_min_ohm" not in e:
+            text.append(f"| {corner} | {none} | | | | | | every run failed |")
+            continue
+        text.append(f"| {corner} | {none} | {e['cmp_offset_min_mv']:+.2f} to {e['cmp_offset_max_mv']:+.2f} "
+                    f"| {e['cmp_offset_rms_mv']:.2f} | {e['pu_range'][0]}..{e['pu_range'][1]} "
+                    f"| {e['pd_range'][0]}..{e['pd_range'][1]} | {e['z_min_ohm']:.2f}..{e['z_max_ohm']:.2f} "
+                    f"| {len(e['misses'])} |")
+    return "\n".join(text) + "\n"
+
+
+def sweep_seeds(out, corners, seeds):
+    """seed_run at every corner and seed, and the comparator offset with no mismatch at each corner
+    (seed None), WORKERS jobs side by side. A failed run is kept as a row that says so."""
+    for corner in corners:
+        if corner not in LOCKED:
+            raise ValueError(f"unknown corner {corner}: one of {sorted(LOCKED)}")
+    jobs = [(c, s) for c in corners for s in seeds] + [(c, None) for c in corners]
+
+    def one(job):
+        corner, seed = job
+        try:
+            env = seed_env(out, corner, seed)
+            if seed is None:
+                offset_v, _ = comparator_offset(env, folder="tx_cal_offset", forced_offset_v=0.0)
+                row = {"corner": corner, "seed": None, "cmp_offset_mv": 1e3 * offset_v}
+            else:
+                row = seed_run(env, seed)
+        except (SimulationError, ValueError, OSError) as exc:
+            row = {"corner": corner, "seed": seed, "failed": str(exc)}
+        print(seed_line(row), flush=True)
+        return row
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, jobs))
+
+
 # COMMANDS
 
 def print_figures(figures):
@@ -569,19 +811,48 @@ def command_fit(env, args):
     print_figures(figures)
 
 
+def command_seeds(args):
+    """The seed sweep at the locked corners, outside signoff like the other recorded sweeps: 0 when
+    every seed meets its limits."""
+    if not args.out:
+        raise SimulationError("--out is needed for the seed sweep")
+    corners = args.corners.split(",")
+    seeds = [int(s) for s in args.seeds.split(",")]
+    os.makedirs(args.out, exist_ok=True)
+    rows = sweep_seeds(args.out, corners, seeds)
+    with open(os.path.join(args.out, "seeds.json"), "w") as f:
+        json.dump(rows, f, indent=1)
+    summary = seed_summary(rows)
+    for corner, entry in summary.items():
+        print(summary_line(corner, entry))
+        for miss in entry["misses"]:
+            print(f"MISSED {miss}")
+    if args.doc:
+        command = f"`python3 -m dahchord.benches.tx seeds --corners {args.corners} --seeds {args.seeds}`"
+        with open(args.doc, "w") as f:
+            f.write(seed_report(rows, summary, command))
+    return 0 if not any(e["misses"] for e in summary.values()) else 1
+
+
 COMMANDS = {"cal": command_cal, "offset": command_offset, "offsets": command_offsets, "rref150": command_rref150,
             "drift": command_drift, "rows": command_rows, "fit": command_fit}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dahchord.benches.tx")
-    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("command", choices=sorted(list(COMMANDS) + ["seeds"]))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--pu", type=int, default=UNTRIMMED_CODE)
     parser.add_argument("--pd", type=int, default=UNTRIMMED_CODE)
     parser.add_argument("--cold-c", type=float, default=0.0)
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--seeds", default="1,2,3,4,5")
+    parser.add_argument("--out", default="")
+    parser.add_argument("--doc", default="")
     args = parser.parse_args(argv)
     try:
+        if args.command == "seeds":
+            return command_seeds(args)
         env = corner_env()
         COMMANDS[args.command](env, args)
     except (SimulationError, ValueError, OSError) as exc:
