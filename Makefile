@@ -5,8 +5,8 @@ PY     := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
-        model-nominal model-plots tx-cal tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins
+        model-nominal model-plots tx-cal tx-seeds tx-corners rx-seeds rx-crossed \
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins margins-rx lane-seeds
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -60,11 +60,14 @@ tx-cal: setup
 	signoff sim signoff/lane.toml tx_cal_offsets --corner ss,ff
 	signoff sim signoff/lane.toml tx_drift --corner ss
 
+tx-seeds: setup
+	$(PY) -m dahchord.benches.tx seeds --corners tt,ss,ff --seeds 1,2,3,4,5 --out build/sweeps/tx_seeds --doc doc/seeds_tx.md
+
 tx-corners: setup
 	bash benches/tx_corners.sh
 
 rx-seeds: setup
-	$(PY) -m dahchord.benches.rx seeds --out build/sweeps/rx_seeds
+	$(PY) -m dahchord.benches.rx seeds --corners tt,ss,ff --out build/sweeps/rx_seeds
 
 rx-crossed: setup
 	$(PY) -m dahchord.benches.rx crossed --out build/sweeps/rx_crossed
@@ -79,7 +82,7 @@ clk-powerup: setup
 	$(PY) -m dahchord.benches.clk powerup --out build/clk_powerup --csv tests/cases/powerup_phases_ss.csv
 
 clk-drift: setup
-	$(PY) -m dahchord.benches.clk drift --codes ss:16,ff:15 --out build/clk_drift
+	$(PY) -m dahchord.benches.clk drift --codes ss:22,ff:19 --out build/clk_drift
 
 clk-delayline: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss,ff --out build/clk_dl
@@ -89,6 +92,10 @@ clk-crossed-dl: setup
 
 crossed: tx-corners rx-crossed clk-crossed
 
+# The ss lane at mismatch seeds 2 to 5 in turn, each with its own fits, training and worst pattern.
+lane-seeds: setup
+	$(PY) -m dahchord.benches.lane --sweep-seeds 2,3,4,5 --corner ss --out build/lane_seeds
+
 # The wire-load margin table: both benches at 1x and at the locked 2x corners, from the same commit.
 margins: setup
 	signoff sim signoff/margins.toml blocks --corner tt_1x,ss_1x,ff_1x
@@ -97,3 +104,13 @@ margins: setup
 	signoff sim signoff/lane.toml lane --corner tt,ss,ff
 	$(PY) -m dahchord.margins --x1 'build/signoff/margins.sim.{bench}/spec' \
 	  --x2 'build/signoff/lane.sim.{bench}/spec' --out doc/margins.md
+	$(MAKE) margins-rx
+
+# The receive blocks' part of the table: short deck benches, run again by itself in a few minutes.
+margins-rx: setup
+	signoff sim signoff/margins.toml rx_mic_ab rx_mic_avg rx_mic_mean rx_sa_trim --corner tt_1x,ss_1x,ff_1x \
+	  --out build/signoff/margins.rx
+	signoff sim signoff/lane.toml rx_mic_ab rx_mic_avg rx_mic_mean rx_sa_trim --corner tt,ss,ff \
+	  --out build/signoff/lane.rx
+	$(PY) -m dahchord.margins --set rx --x1 build/signoff/margins.rx/spec --x2 build/signoff/lane.rx/spec \
+	  --out doc/margins_rx.md

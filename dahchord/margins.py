@@ -17,7 +17,18 @@ FIGURES = [
     ("blocks", "dl_range_ps", "delay-line range (ps)", 125.0, "min"),
     ("blocks", "dl_step_max_ps", "delay-line largest step (ps)", 8.0, "max"),
     ("blocks", "clk_phase_err_max_ps", "clock-path phase error, seed 1 (ps)", 4.0, "max"),
+    ("rx_mic_ab", "ab_gain_scan_min_db", "MIC ab gain over vtt +-100 mV, lowest (dB)", 3.52, "min"),
+    ("rx_mic_avg", "avg_gain_scan_min_db", "MIC avg gain over vtt +-100 mV, lowest (dB)", 3.52, "min"),
+    ("rx_mic_mean", "mean_gain_scan_min_db", "MIC mean gain over vtt +-100 mV, lowest (dB)", 3.52, "min"),
+    ("rx_mic_ab", "ab_ocm_dev_max_mv", "MIC ab output common-mode shift (mV)", 30.0, "max"),
+    ("rx_mic_avg", "avg_ocm_dev_max_mv", "MIC avg output common-mode shift (mV)", 30.0, "max"),
+    ("rx_mic_mean", "mean_ocm_dev_max_mv", "MIC mean output common-mode shift (mV)", 30.0, "max"),
+    ("rx_sa_trim", ("trim_range_pos_mv", "trim_range_neg_mv"), "sampler trim range, shorter side (mV)", 100.0,
+     "min"),
 ]
+# The benches of each table: the lane's command benches, and the receive blocks' deck benches.
+BENCH_SETS = {"lane": ("blocks", "lane"), "rx": ("rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa_trim")}
+COMMAND_BENCHES = ("blocks", "lane")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -52,14 +63,32 @@ def table_rows(x1, x2, corners):
     """Rows (label, corner, 1x, 2x, change, share left at 2x) for every figure at every corner;
     x1 and x2 map (bench, corner) to the figures read from that bench's log."""
     rows = []
+    benches = {bench for bench, _ in x1}
     for bench, name, label, limit, kind in FIGURES:
+        if bench not in benches:
+            continue
         for corner in corners:
-            a = x1[(bench, corner)].get(name)
-            b = x2[(bench, corner)].get(name)
+            a = worst(x1[(bench, corner)], name, kind)
+            b = worst(x2[(bench, corner)], name, kind)
             if a is None or b is None:
                 raise ValueError(f"{bench} at {corner} printed no {name} at {'1x' if a is None else '2x'}")
             rows.append((label, corner, a, b, b - a, margin_left(b, limit, kind)))
     return rows
+
+
+def worst(figures, name, kind):
+    """The figure of that name, or the worst of a tuple of names against a least ('min') or most
+    ('max') limit; None if any is missing."""
+    names = (name,) if isinstance(name, str) else name
+    values = [figures.get(n) for n in names]
+    if any(v is None for v in values):
+        return None
+    return min(values) if kind == "min" else max(values)
+
+
+def log_path(folder, bench, corner):
+    """A bench's log in a signoff run folder: command.log for a command bench, run.log for a deck."""
+    return os.path.join(folder, bench, corner, "command.log" if bench in COMMAND_BENCHES else "run.log")
 
 
 def write_table(rows, path, command):
@@ -77,19 +106,19 @@ def main(argv=None):
     ap.add_argument("--x1", required=True, help="run folder of the 1x benches, {bench} for the bench's name")
     ap.add_argument("--x2", required=True, help="run folder of the 2x benches, {bench} for the bench's name")
     ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--set", default="lane", choices=sorted(BENCH_SETS))
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     corners = a.corners.split(",")
+    benches = BENCH_SETS[a.set]
     try:
-        x1 = {(b, c): read_figures(os.path.join(a.x1.format(bench=b), b, f"{c}_1x", "command.log"))
-              for b in ("blocks", "lane") for c in corners}
-        x2 = {(b, c): read_figures(os.path.join(a.x2.format(bench=b), b, c, "command.log"))
-              for b in ("blocks", "lane") for c in corners}
+        x1 = {(b, c): read_figures(log_path(a.x1.format(bench=b), b, f"{c}_1x")) for b in benches for c in corners}
+        x2 = {(b, c): read_figures(log_path(a.x2.format(bench=b), b, c)) for b in benches for c in corners}
         rows = table_rows(x1, x2, corners)
     except ValueError as exc:
         print(f"margins: FAILED: {exc}", file=sys.stderr)
         return 1
-    write_table(rows, a.out, f"--x1 {a.x1} --x2 {a.x2} --corners {a.corners}")
+    write_table(rows, a.out, f"--set {a.set} --x1 {a.x1} --x2 {a.x2} --corners {a.corners}")
     return 0
 
 
