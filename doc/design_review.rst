@@ -36,10 +36,11 @@ the rest is listed).
      - switched-load line with R-C tracking bias; training takes the longer end-touching run above a
        minimum
      - ``blocks`` at every corner (range at ff, step at ss, monotonic); logic bench ``end_window``;
-       ``make clk-delayline`` at ss gives DNL 0.37 LSB; ``make clk-crossed-dl`` meets the rows' bars at
-       the five crossed corners (DNL up to 0.88 LSB, smallest step 0.52 ps at ff with R and C high)
-     - partly closed: rows met; DNL over the plan's 0.3 LSB and ff range 166.9 ps under the 200 ps
-       target (pending ``dl-dnl``)
+       ``make clk-delayline`` with the shared stage sources: DNL 0.31 LSB at ss and 1.09 LSB at ff (one
+       step, code 3 to 4), range 263.7 ps at ss and 162.1 ps at ff; ``signoff run signoff/crossed.toml``
+       keeps the ss 0 C range as a row
+     - partly closed: rows met; DNL over the plan's 0.3 LSB and ff range under the 200 ps target
+       (pending ``dl-dnl``)
    * - R3
      - +-60 mV trim is 2.7 sigma; eye-edge centring finds no edge
      - high
@@ -76,7 +77,7 @@ the rest is listed).
      - ck_rx coupled into self-biased inverters; per-phase offsets in the model
      - ``ck_rx`` duty error at most 0.41 % at every locked and crossed corner; ``make clk-seeds``; model
        margin with +-4 ps phase offsets 0.652 UI against 0.716 UI (model, nominal ss)
-     - partly closed: the 4 ps path budget holds at seed 1 only (see L1)
+     - partly closed: the 4 ps path budget holds in 42 of 45 runs over seeds 1 to 5 (see L1)
    * - R8
      - MIC gain and output common mode follow the input common mode
      - high
@@ -107,7 +108,9 @@ the rest is listed).
      - ZQ replica: pull-up against Rref, then a calibrated pull-up copy against the pull-down; chopped
        comparator, two held-polarity searches averaged
      - ``make tx-cal``: forced offsets of +-10, +-20, +-30 mV at ss and ff give 73.8 to 76.2 ohm with no
-       flag; Rref 150 ohm flags at tt, ss and ff; logic bench ``impossible_calibration``
+       flag; ``make tx-seeds``: seeds 1 to 5 at tt, ss and ff (comparator offsets -5.7 to +15.9 mV) give
+       73.8 to 76.2 ohm with no flag; Rref 150 ohm flags at tt, ss and ff; logic bench
+       ``impossible_calibration``
      - closed
    * - R12
      - a 1e-12 statistical eye is smaller than a noiseless 127-UI transistor eye
@@ -166,18 +169,24 @@ the rest is listed).
    * - case 6
      - PRBS shifts of one UI let crosstalk and ISI share bits
      - medium
-     - the worst short pattern from the pulse responses, appended to the ss lane deck
-     - ``dahchord.stateye.worst_sequence`` (model: -3.3 % on the ss SC0 eye); not yet in the lane deck
-     - open (pending ``review2-case6``)
+     - each subchannel's worst short pattern from the fitted pulse responses (60 UI), appended to the
+       ss lane deck after the PRBS window and counted in both eye figures and the model agreement
+     - ``lane`` at ss: eyes 181.6 mV and 0.688 UI with the pattern against 188.4 mV and 0.695 UI over
+       the PRBS window alone (seed 1, before the shared-source delay line); ``make lane-seeds`` at
+       seeds 2 to 5
+     - closed; each pattern is built for its subchannel's least-margin phase, while in the lane the
+       decided UIs fall on p90 and p270, so SC0's and SC1's patterns are not quite the worst for the
+       phase that samples them (pending ``pattern-phase``)
    * - L1
      - ck_dly's chains share no device and carry no mismatch; the phase split reaches 9 to 22 ps
      - high
-     - ``delvtrand`` on every timing device of ck_rx, ck_dly and ck_div; two redesigns of the line were
-       tried and reverted (a pulse-train single chain, denser sources)
-     - ``make clk-seeds`` at ss and ff, codes 0, 32, 63: seed 1 at most 3.4 ps, seeds 2 to 5 up to 21 ps;
-       with the 1 GΩ shunt every run converges (the ff operating point had failed for seeds 3 to 5), and
-       seeds 2 to 5 give 0.97 to 20.96 ps at ss and 0.97 to 17.08 ps at ff
-     - open (pending ``mismatch``)
+     - ``delvtrand`` on every timing device of ck_rx, ck_dly and ck_div; each stage's header and footer
+       shared by the two chains, so that source mismatch moves o and ob alike (third redesign; a
+       pulse-train single chain and denser sources were tried and reverted)
+     - ``make clk-seeds`` at tt, ss and ff, seeds 1 to 5, codes 0, 32, 63: 42 of 45 runs within 4 ps;
+       worst 3.48 ps at tt, 5.43 ps at ss (seeds 2 and 3, codes 32 and 63), 2.76 ps at ff, against
+       20.96 and 17.08 ps at ss and ff before the sharing
+     - partly closed (pending ``mismatch``: three ss runs at 4.84 to 5.43 ps)
    * - L2
      - from power-up the divider runs free; nothing holds it until the bias is up
      - high
@@ -202,8 +211,8 @@ the rest is listed).
      - the sampler's trim pair reads 1.43 times at the input; offset sigma 25.5 to 27.8 mV
      - medium
      - 6-fin trim pair at a larger DAC weight; latch pairs carry ``delvtrand``
-     - ``make rx-seeds`` at ss and ff: sigma 22.2 and 26.2 mV, trim range 4.8 and 4.5 sigma, residual
-       one step
+     - ``make rx-seeds`` at tt, ss and ff: sigma 24.7, 22.2 and 26.2 mV, smallest trim range 4.6, 4.8
+       and 4.5 sigma, residual one step
      - closed
    * - L6
      - the offset-calibration pattern sinks 6 times the level current into an ideal vtt

@@ -83,8 +83,10 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make check`. O
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
 `make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
 `make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
-`make tx-cal`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`, `make clk-powerup`,
-`make clk-drift` and `make margins` (the wire-load table, about 600 CPU-minutes). One block bench at one corner:
+`make tx-cal`, `make tx-seeds`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`,
+`make clk-powerup`, `make clk-drift`, `make lane-seeds` (the ss lane at mismatch seeds 2 to 5),
+`make margins-rx` (the receive blocks' wire-load table, a few minutes) and `make margins` (the whole
+wire-load table, about 600 CPU-minutes). One block bench at one corner:
 `signoff sim signoff/lane.toml BENCH --corner tt|ss|ff` (benches are listed in `signoff/parts/`).
 
 ## Repository

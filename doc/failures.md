@@ -61,6 +61,10 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   ck_rx's keepers, the divider latches and the SR latches with too little conductance to ground for
   Newton to converge. Fix: `rshunt=1e9` (0.7 nA a node at vdd), the value the lane deck itself uses;
   both points then converge (scratch runs of the failing decks at ff and ss).
+- **Receive-side operating point at ss, mismatch seed 3, under KLU** (`make lane-seeds`). gmin and
+  source stepping failed with singular-matrix warnings inside ck_dly and ck_rx; the same deck with the
+  default sparse solver converged in 10 s, with or without node hints along the delay line. Fix: each
+  operating-point deck of the lane runs under KLU first and, if that fails, once more without it.
 - **Clock start-up past the search window at ss with doubled wire loads.** At code 63 the first good p0
   edge came 1.6 ns after reset, with glitches before it. Fix: sampling edges are read from 2.2 ns, and
   each segment's compared window starts at about 3.9 ns.
@@ -352,6 +356,16 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **Denser chain sources (L1, second attempt).** Headers and footers at 9 to 12 uA/fin on local diodes
   made the worst phase error larger (ss seed 2, code 63: 14.4 ps against 11.3 ps): the error does not
   come mainly from the sources. Reverted; L1 stays open.
+- **Shared stage sources (L1, third attempt).** Each stage's header and footer now feed both chains.
+  The rising edge of i through chain A and the rising edge of ib through chain B pass the same source
+  devices, so their mismatch moves o and ob alike, and the divider (which opens each latch on the later
+  of its two clock edges) keeps the half-period split. The worst phase error over seeds 1 to 5 at codes
+  0, 32 and 63 fell from 20.96 to 5.43 ps at ss and from 17.08 to 2.76 ps at ff, and 42 of 45 runs at
+  tt, ss and ff are within 4 ps (`make clk-seeds`). What is left comes from the input switches: with
+  mismatch on them alone, ss seed 3 code 63 gives 4.77 ps, because each switch's threshold offset meets
+  a slow starved ramp at every stage. The shared nodes also cost range (ff 178.5 to 162.1 ps) and the ff
+  DNL rose to 1.09 LSB, from one step at code 3 to 4 (`python3 -m dahchord.benches.clk delayline`).
+  Kept; the three misses stay listed.
 
 ## Logic and its bench
 
