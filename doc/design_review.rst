@@ -93,7 +93,7 @@ the rest is listed).
        ``fault-circuit`` at inner_levels, both at ss); the 1x wire-load comparison is ``make margins``
      - ``.ci/run`` on a clean clone (wall time in the closing record of each landing; the datasheet's CI
        cost table)
-     - partly closed: 57.1 minutes on 8 cores and 398.7 CPU-minutes (clean clone of 134a0d6), over a
+     - partly closed: 32.5 minutes on 8 cores and 236.7 CPU-minutes (clean clone of 31ab57f), at a
        2-core machine's 120 minutes (pending ``ci-two-cores``)
    * - R10
      - switch-only trim cannot remove the resistor spread
@@ -171,9 +171,9 @@ the rest is listed).
      - medium
      - each subchannel's worst short pattern from the fitted pulse responses (60 UI), appended to the
        ss lane deck after the PRBS window and counted in both eye figures and the model agreement
-     - ``lane`` at ss: eyes 181.6 mV and 0.688 UI with the pattern against 188.4 mV and 0.695 UI over
-       the PRBS window alone (seed 1, before the shared-source delay line); ``make lane-seeds`` at
-       seeds 2 to 5
+     - ``lane`` at ss in CI (seed 1): eyes 188.2 mV and 0.727 UI with the pattern against 188.6 mV and
+       0.734 UI over the PRBS window alone; ``make lane-seeds`` at seeds 2 to 5: 0 errors, 167.3 to
+       189.2 mV and 0.648 to 0.711 UI
      - closed; each pattern is built for its subchannel's least-margin phase, while in the lane the
        decided UIs fall on p90 and p270, so SC0's and SC1's patterns are not quite the worst for the
        phase that samples them (pending ``pattern-phase``)

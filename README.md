@@ -30,38 +30,39 @@ layout stand-in; no layout is extracted) unless they say model or logic. Every l
 codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
 0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
-below come from one `signoff run signoff/lane.toml` in CI's clean-clone run of commit 134a0d6 (benches
-`lane`, `blocks` and `logic`); the block figures and the register map are in the datasheet
-(`doc/datasheet.md`).
+below come from one `signoff run signoff/lane.toml` in CI's clean-clone run of commit 31ab57f (benches
+`lane`, `blocks` and `logic`); the block figures, the spread over mismatch seeds and the register map
+are in the datasheet (`doc/datasheet.md`).
 
 | Parameter | Condition | tt | ss | ff | Limit | Source (bench) |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, five subchannels | 127 UI each, one latency for all | 0 | 0 | 0 | 0 | transistors (lane) |
-| Bits compared / codewords sent | | 635 / 32 | 635 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.9 mV | 188.2 mV | 246.6 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst (SC4) | | 0.750 UI | 0.695 UI | 0.750 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Codes from the logic: pu / pd, delay, trims | | 26 / 26, 36, 49–82 | 41 / 40, 16, 46–86 | 14 / 15, 15, 50–82 | | model and logic (lane) |
-| Trained sampling instant from the eye centre | | 18.4 ps | 27.9 ps | 7.4 ps | | transistors and model (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.08 % (SC2) | 5.33 % (SC2) | 4.04 % (SC4) | ≤ 20 % | model and transistors (lane) |
-| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.307 pJ | 0.379 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| PRBS7 bit errors, five subchannels | 127 UI each, one latency for all; at ss 60 UI of worst pattern more | 0 | 0 | 0 | 0 | transistors (lane) |
+| Bits compared / codewords sent | | 635 / 32 | 935 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 226.1 mV | 188.2 mV | 246.7 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst | | 0.742 UI | 0.727 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Eyes over the PRBS window alone | without the worst pattern | | 188.6 mV, 0.734 UI | | | transistors (lane) |
+| Codes from the logic: pu / pd, delay, trims | | 26 / 26, 43, 49–82 | 41 / 40, 22, 47–85 | 14 / 15, 19, 51–81 | | model and logic (lane) |
+| Trained sampling instant from the eye centre | | 17.0 ps | 21.3 ps | 16.2 ps | | transistors and model (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.09 % (SC2) | 6.23 % (SC2) | 4.08 % (SC4) | ≤ 20 % | model and transistors (lane) |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.303 pJ | 0.379 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
 | Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.46 Ω | 75 Ω ± 10 % | transistors (blocks) |
 | Inner levels after calibration | largest error against ⅓ | 0.22 % | 0.24 % | 0.41 % | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | 0.716 UI | 0.707 UI | 0.570 UI | ≥ 0.3 UI at ss | model (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | 0.713 UI | 0.709 UI | 0.724 UI | ≥ 0.3 UI at ss | model (blocks) |
+| Clock-path phase error, four phases | seed 1, codes 0, 32, 63 | 2.27 ps | 2.63 ps | 1.87 ps | ≤ 4 ps (plan) | transistors (blocks) |
 | Calibration plus training | reset to mission mode | 1,759 | 1,759 | 1,759 | ≤ 20,000 word clocks (stretch) | logic on the model |
 | Receiver return loss, worst wire | DC–4 GHz | 17.32 dB | 15.38 dB | 16.96 dB | ≥ 14 dB | transistors (blocks) |
-| Delay-line range / largest / smallest step | scanned, two runs | 228.0 / 5.14 / 1.96 ps | 289.2 / 6.27 / 3.38 ps | 177.0 / 3.93 / 0.90 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
-| Lane simulation cost | three segments of about 75 UI | 4.90 CPU s a bit | 4.40 CPU s a bit | 7.35 CPU s a bit | | lane (trapezoidal 4 ps; 2 ps at ff) |
+| Delay-line range / largest / smallest step | scanned, four runs | 209.9 / 5.15 / 2.49 ps | 263.7 / 5.48 / 3.19 ps | 162.1 / 5.43 / 1.17 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
+| Lane simulation cost | three segments | 2.90 CPU s a bit | 2.09 CPU s a bit | 4.28 CPU s a bit | | lane (trapezoidal 4 ps; 2 ps at ff) |
 | Logic bench | 13 cases, reset test | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
 
 `signoff run signoff/lane.toml` ends in **SIGNOFF OPEN** (20 of 26 rows met, the six flow rows listed),
-with both faults of that run caught: `fault-logic` (logic bench, 7 failures) and `fault-model-row`
-(model margin 0.151 UI at ss); `fault-circuit` (inner levels at ss) came after it. All that fails is on
-`signoff/pending`, which CI prints; only SIGNOFF PASS is signed off. Still open: the OpenROAD flow and
-its rows, `lb_sw`, the clock path's phase error over mismatch seeds 2 to 5, the worst data pattern in
-the ss lane, and the layout fault. How every margin moves when wire loads double is in
-`doc/margins.md` (`make margins`). `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the
-delay line at ss 0 °C). The lane's CPU seconds a bit were measured with every bench corner sharing 8
-cores; an earlier tt lane run alone took 4.45.
+with all three faults caught: `fault-logic` (logic bench, 7 failures), `fault-model-row` (model margin
+0.252 UI at ss) and `fault-circuit` (inner levels 27.9 % at ss). All that fails is on `signoff/pending`,
+which CI prints; only SIGNOFF PASS is signed off. Still open: the OpenROAD flow and its rows, `lb_sw`,
+the layout fault, the clock path's phase error in three of 45 mismatch runs, and the datasheet's
+sections on modes and on running the model alone. How every margin moves when wire loads double is in
+`doc/margins.md` and `doc/margins_rx.md` (`make margins`). `signoff run signoff/crossed.toml` holds the
+crossed corner at which a block once stopped (the delay line at ss 0 °C).
 
 The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI, from the
 first lane's tt run (1× wire loads, codes held at mid-scale, no mismatch; not redrawn for this version):

@@ -126,9 +126,10 @@ The lane's results at seed 1 are in the README. At ss the lane appends each subc
 pattern to the sent stream after the 127-UI PRBS window: for each subchannel in turn a decided 1 and a
 decided 0, each with every other symbol of the four UIs before and the one after set against it, as the
 fitted pulse responses at the trained codes give it (60 UI in all). Both eye figures and the model
-agreement count those UIs. In the run before the delay line's sources were shared (seed 1, `signoff sim
-signoff/lane.toml lane --corner ss`) the pattern lowered the eyes from 188.4 to 181.6 mV and from 0.695
-to 0.688 UI. The model predicted 4.3 mV of that 6.9 mV.
+agreement count those UIs. In CI's run of 31ab57f (seed 1) the pattern lowers the ss eyes from 188.6
+to 188.2 mV and from 0.734 to 0.727 UI. In a run before the delay line's sources were shared (seed 1,
+`signoff sim signoff/lane.toml lane --corner ss`) it lowered them from 188.4 to 181.6 mV and from 0.695
+to 0.688 UI, of which the model predicted 4.3 mV.
 
 `make lane-seeds` runs the ss lane at mismatch seeds 2 to 5, each with its own block fits, training,
 worst pattern and deck (transistors). Seed 3 ran in a second invocation after its first stopped at the
@@ -233,25 +234,20 @@ loss, MIC gain and common-mode shift) do not move. Under a fifth of the limit le
 
 ## CI cost
 
-CI's clean-clone run of commit 134a0d6 (`bash .ci/run`, 8 cores, empty HOME) took 57.1 minutes of wall
-time and 398.7 CPU-minutes (user and system, from `time`). Every bench corner starts together about
-1.5 minutes in, after set-up, pytest (349 tests, 28 s) and `signoff run signoff/crossed.toml`; `blocks`
-runs at nice 10 so that the lane goes first. The faults run after the rows.
+CI's clean-clone run of commit 31ab57f (`bash .ci/run`, 8 cores, empty HOME) took 32.5 minutes of wall
+time and 236.7 CPU-minutes (user and system, from `time`). Every bench corner starts together about 1.1
+minutes in, after set-up, pytest (411 tests, 20 s) and `signoff run signoff/crossed.toml` (17 s);
+`blocks` runs at nice 10 so that the lane goes first. The faults run after the rows.
 
 | Bench | Corner | Wall (min) | CPU (min) | Note |
 |---|---|---|---|---|
-| lane | tt | 36.5 | 51.9 in segments | fits and training 10.5 min wall, then three segments |
-| lane | ss | 34.0 | 46.6 in segments | fits and training 10.3 min wall |
-| lane | ff | 46.7 | 77.8 in segments | fits and training 11.1 min wall; trapezoidal 2 ps |
-| blocks | tt | 46.4 | not printed | nice 10 |
-| blocks | ss | 45.8 | not printed | nice 10 |
-| blocks | ff | 46.9 | not printed | nice 10 |
-| logic | none | 11.0 | 5.5 | |
-| faults: fault-logic, fault-model-row | tt, ss | 8.7 together | not printed | logic bench; blocks at ss |
+| lane | tt | 21.3 | 30.7 in segments | fits and training 5.5 min wall, then three segments of 76 UI |
+| lane | ss | 23.1 | 32.6 in segments | fits and training 5.3 min wall; three segments of 96 UI with the worst pattern |
+| lane | ff | 27.0 | 45.3 in segments | fits and training 5.7 min wall; trapezoidal 2 ps |
+| blocks | tt, ss, ff | about 25 each | not printed | nice 10; from the command logs' times |
+| logic | none | 5.2 | 2.3 | |
+| faults: fault-logic, fault-model-row, fault-circuit | tt, ss | 4.5 together | not printed | logic bench; blocks at ss twice |
 
-The segment CPU figures were measured with every bench corner sharing the cores (up to 33 runnable
-processes on 8 cores); an earlier tt lane run alone took 4.45 CPU s a bit against 4.90 here. The blocks
-bench and the faults do not print their own CPU. Since that run the delay line is scanned in four runs
-instead of two and the MIC DC sweeps run beside the MIC gain run, which shortens each blocks corner's
-wall time (not yet measured in CI). A 2-core machine would need about 200 minutes for the same CPU, so
-`ci-two-cores` stays on the pending list.
+The segment CPU figures were measured with every bench corner sharing the cores. The blocks bench and
+the faults do not print their own CPU. A 2-core machine would need about 120 minutes for the same CPU,
+at the limit, so `ci-two-cores` stays on the pending list.
