@@ -86,7 +86,9 @@ Rns0 q0 q1 {rdac*rfac}
 * GATE CENTRING
 * The trim gates must sit near the input common mode, or the trim strength follows the common
 * mode. The pull-ups centre the DACs at 0.67 vdd, the MIC output common mode at every corner, and
-* the tap to the inputs' common mode takes the remaining 0.64 of the weight.
+* the tap to the inputs' common mode takes the remaining 0.64 of the weight. At doubled wire loads the
+* 0.36 DAC weight sits midway between the two bars it sets, the range at ss (106.7 mV against 100) and
+* the step at ff (2.32 mV against 2.5), so it is left where it is.
 Rup gp  vdd {1.94*rdac*rfac}                                          $ gp = 0.67 vdd + 0.66 (vdac - vdd/2), Thevenin 330 k
 Run gn  vdd {1.94*rdac*rfac}
 Rvp gp  cm  {0.37*rdac*rfac}                                          $ weight 330/(330+185) = 0.64 to cm, 0.36 to the DAC

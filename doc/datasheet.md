@@ -187,50 +187,50 @@ ASAP7 draws no analog block, so every row is signed off at twice the estimated w
 every local net). Two generated tables set each margin at 1x beside 2x at every corner, with the share of
 its limit left at 2x:
 
-- `doc/margins.md` (`make margins`) holds the lane's and the blocks bench's figures. Its 1x runs and the
-  2x blocks runs were made at commit c5d3d19 (`signoff sim signoff/margins.toml blocks|lane --corner
-  tt_1x,ss_1x,ff_1x` and `signoff sim signoff/lane.toml blocks --corner tt,ss,ff`), the 2x lane figures
-  in CI's clean-clone run of 134a0d6. Both predate the shared-source delay line and the worst pattern in
-  the ss lane, and `make margins` has not been run again since (about 600 CPU-minutes).
-- `doc/margins_rx.md` (`make margins-rx`, this version) holds the MICs' gain and output common-mode
-  shift over vtt ± 100 mV and the sampler's trim range.
+- `doc/margins.md` (`make margins`) holds the lane's and the blocks bench's figures: 1x from `signoff sim
+  signoff/margins.toml blocks|lane --corner tt_1x,ss_1x,ff_1x` on this version's netlists, 2x from CI's
+  clean-clone run of 31ab57f, whose netlists and benches are the same.
+- `doc/margins_rx.md` (`make margins-rx`) holds the MICs' gain and output common-mode shift over
+  vtt ± 100 mV and the sampler's trim range.
 
-The clock path's phase error was measured again at both loads after the delay line changed (seed 1,
-`python3 -m dahchord.benches.clk seeds` and the same bench at cwire = 0.15 fF). The table below takes
-each margin at its worst corner.
+The table below takes each margin at its worst corner.
 
-| Margin | Corner | 1x | 2x | Change | Limit | Run |
+| Margin | Corner | 1x | 2x | Change | Limit | Table |
 |---|---|---|---|---|---|---|
-| Vertical eye, worst subchannel | ss | 194.2 mV | 188.2 mV | −6.0 mV | ≥ 50 mV | `doc/margins.md` |
-| Horizontal eye, worst subchannel | ss | 0.727 UI | 0.695 UI | −0.032 UI | ≥ 0.55 UI | `doc/margins.md` |
-| Model margin at 1e-12 | ss | 0.748 UI | 0.707 UI | −0.041 UI | ≥ 0.3 UI | `doc/margins.md` |
-| Model against transistor eye | ss | 2.24 % | 5.33 % | +3.09 % | ≤ 20 % | `doc/margins.md` |
+| Vertical eye, worst subchannel | ss | 190.8 mV | 188.2 mV | −2.7 mV | ≥ 50 mV | `doc/margins.md` |
+| Horizontal eye, worst subchannel | ss | 0.734 UI | 0.727 UI | −0.007 UI | ≥ 0.55 UI | `doc/margins.md` |
+| Model margin at 1e-12 | ss | 0.732 UI | 0.709 UI | −0.023 UI | ≥ 0.3 UI | `doc/margins.md` |
+| Model against transistor eye | ss | 2.85 % | 6.23 % | +3.38 % | ≤ 20 % | `doc/margins.md` |
 | Return loss, worst wire | ss | 15.38 dB | 15.38 dB | 0 | ≥ 14 dB | `doc/margins.md` |
 | Driver impedance after calibration | ff | 73.84–74.45 Ω | 73.84–74.45 Ω | 0 | 75 Ω ± 10 % | `doc/margins.md` |
 | Inner levels after calibration, largest error | ff | 0.41 % | 0.41 % | 0 | ≤ 10 % | `doc/margins.md` |
-| Delay-line range | ff | 170.1 ps | 178.5 ps | +8.3 ps | ≥ 125 ps | `doc/margins.md` |
-| Delay-line largest step | ss | 6.79 ps | 6.31 ps | −0.48 ps | ≤ 8 ps | `doc/margins.md` |
-| Clock-path phase error, seed 1, shared sources | ss | 2.24 ps | 2.63 ps | +0.39 ps | ≤ 4 ps (plan) | clk seeds, this version |
+| Delay-line range | ff | 155.9 ps | 162.1 ps | +6.2 ps | ≥ 125 ps | `doc/margins.md` |
+| Delay-line largest step | ss | 5.79 ps | 5.48 ps | −0.31 ps | ≤ 8 ps | `doc/margins.md` |
+| Clock-path phase error, seed 1 | ss | 2.24 ps | 2.63 ps | +0.39 ps | ≤ 4 ps (plan) | `doc/margins.md` |
 | Sampler trim range, shorter side | ss | 108.0 mV | 106.7 mV | −1.3 mV | ≥ 100 mV | `doc/margins_rx.md` |
-| Sampler trim range in σ (σ of seeds 1–5) | ss | 4.9 σ | 4.8 σ | −0.1 σ | | `doc/margins_rx.md`, `make rx-seeds` |
+| Sampler trim range in σ (σ of seeds 1–5 at 2x) | ss | 4.9 σ | 4.8 σ | −0.1 σ | | `doc/margins_rx.md`, `make rx-seeds` |
 | MIC gain over vtt ± 100 mV, lowest (ab, mean) | ss | 4.60 dB | 4.60 dB | 0 | ≥ 3.52 dB (1.5) | `doc/margins_rx.md` |
 | MIC output common-mode shift, largest (avg) | tt | 14.4 mV | 14.4 mV | 0 | ≤ 30 mV | `doc/margins_rx.md` |
 | Energy per bit | ff | 0.376 pJ | 0.379 pJ | +0.003 pJ | ≤ 0.8 pJ | `doc/margins.md` |
 
-Doubling the wire load costs at most 6.0 mV of vertical eye and 0.032 UI of horizontal eye (ss), 0.133
-UI of model margin (ff) and 2.2 mV of trim range (ff). The DC figures (impedance, inner levels, return
-loss, MIC gain and common-mode shift) do not move. Under a fifth of the limit left at 2x:
+Doubling the wire load costs at most 5.1 mV of vertical eye (tt), 0.008 UI of horizontal eye, 0.023 UI
+of model margin (ss) and 2.2 mV of trim range (ff). The DC figures (impedance, inner levels, return
+loss, MIC gain and common-mode shift) do not move. The largest delay-line step at ff is 7.88 ps at 1x
+against 5.43 ps at 2x (the falling step from code 3 to 4, see Clock path). Under a fifth of the limit
+left at 2x:
 
-- Clock-path phase error at ss (3.31 ps, 17 % left, before the sharing). The delay line's stage sources
-  are now shared by its two chains, which leaves 2.63 ps at 2x (34 % left) and keeps most seeds inside
-  the budget (see Clock path).
 - Return loss at ss (15.38 against 14 dB). The pad's 200 fF alone gives 15.8 dB at ss, so the receive
   side's own 29 fF costs 0.4 dB and nothing on it can buy back more than that.
 - Calibrated impedance against the band's edges (8 to 11 %). Calibration centres it on 75 Ω, the middle
   of the band (73.8 to 76.2 Ω over seeds 1 to 5), so there is nothing to re-centre.
-- Sampler trim range (7 % at ss, 18 % at ff). The trim weight is held between this bar and the 2.5 mV
-  step bar (2.10 to 2.32 mV, 7 to 16 % left), which the same weight sets, so a heavier trim only moves
-  the shortfall from one bar to the other. Not re-centred.
+- Sampler trim range (7 % at ss, 18 % at ff). The same DAC weight sets this bar and the 2.5 mV step
+  bar, and the step has 7 % left at ff (2.32 mV). A weight of at least 0.937 and at most 1.078 times
+  the present one meets both, so the present weight is already centred between them; the reason
+  stands beside the weight in `rx_sa`'s netlist. More room needs less spread of the trim gain over the
+  corners, not another weight.
+
+The clock path's phase error at ss was under a fifth of its budget at 2x before the delay line's stage
+sources were shared (3.31 ps); it now leaves 34 % (2.63 ps).
 
 ## CI cost
 
