@@ -104,7 +104,7 @@ The blocks bench and the sweeps scan the delay line in four runs side by side, e
 periods. Adjacent runs share a code and are stitched there, so that no step is taken across runs: the
 delay creeps by about 0.03 ps a code over a scan and starts afresh in the next run. At ss 0 °C the
 operating point at code 0 needs a 1 GΩ shunt on every node (10 GΩ failed), and `signoff run
-signoff/crossed.toml` keeps that case as a row. The largest DNL at each corner comes from the falling
+signoff/crossed.toml` keeps that case as a row. At ff and at ss 0 °C the largest step is the falling
 step from code 3 to 4, where the first 4-unit segment turns on and c0 and c1 turn off: 5.43 ps at ff,
 where every other step lies between 1.2 and 3.4 ps, and 7.67 ps at ss 0 °C, 0.33 ps under the 8 ps bar
 that the locked row sets at ss.
