@@ -105,16 +105,16 @@ def test_judge_window_fails_for_unsent_or_unsampled_uis():
 # SEGMENTS
 
 @pytest.mark.parametrize("n_segments", [1, 2, 3, 4])
-def test_segment_plan_covers_the_window_once_with_its_lead_in(n_segments):
+def test_segment_plan_covers_the_window_once_with_its_run_in(n_segments):
     plan = lane.segment_plan(n_segments)
     covered = []
     for p in plan:
         assert p["start"] % 4 == 0
-        assert p["first"] - p["start"] >= lane.N_LEAD_UI
+        assert p["first"] - p["start"] >= lane.N_RUNIN_UI
         assert p["start"] + p["n_sent"] >= p["first"] + p["n"] + lane.N_TAIL_UI
         assert p["n_sent"] % 4 == 0
         covered += list(range(p["first"], p["first"] + p["n"]))
-    assert covered == list(range(lane.N_LEAD_UI, lane.N_LEAD_UI + lane.N_COMPARE_UI))
+    assert covered == list(range(lane.N_RUNIN_UI, lane.N_RUNIN_UI + lane.N_COMPARE_UI))
 
 
 def test_segment_plan_rejects_no_segment():
@@ -319,7 +319,7 @@ def test_stop_point_reads_the_node_and_time(tmp_path):
 
 # WORST PATTERN IN THE STREAM
 
-AT = lane.N_LEAD_UI + lane.N_COMPARE_UI                # 151, the UI after the PRBS window
+AT = lane.N_RUNIN_UI + lane.N_COMPARE_UI                # 151, the UI after the PRBS window
 
 
 def numbered_pattern(n=60):
@@ -378,10 +378,10 @@ def test_segment_plan_with_the_pattern_covers_prbs_and_pattern_once(n_segments):
     covered = []
     for p in plan:
         assert p["start"] % 4 == 0 and p["n_sent"] % 4 == 0
-        assert p["first"] - p["start"] >= lane.N_LEAD_UI
+        assert p["first"] - p["start"] >= lane.N_RUNIN_UI
         assert p["start"] + p["n_sent"] >= p["first"] + p["n"] + lane.N_TAIL_UI
         covered += list(range(p["first"], p["first"] + p["n"]))
-    assert covered == list(range(lane.N_LEAD_UI, AT + 60))
+    assert covered == list(range(lane.N_RUNIN_UI, AT + 60))
     if n_segments > 1:
         assert (plan[-1]["first"], plan[-1]["n"]) == (AT, 60)
 
@@ -414,15 +414,15 @@ def test_model_sequence_is_the_compared_uis_then_a_prbs_period():
     bits = lane.stream_bits(n_stream, pattern)
     seq = lane.model_sequence(bits, 127 + 60)
     assert seq.shape == (127 + 60 + 127, 5)
-    assert np.array_equal(seq[:127], codebook.subchannel_bits(AT)[lane.N_LEAD_UI:])
+    assert np.array_equal(seq[:127], codebook.subchannel_bits(AT)[lane.N_RUNIN_UI:])
     assert np.array_equal(seq[127:187], pattern)
     assert np.array_equal(seq[187:], bits[AT + 60:])
-    # read as a ring, the first compared UI follows the lead-in the lane sent before it
-    assert np.array_equal(seq[-lane.N_LEAD_UI:], bits[:lane.N_LEAD_UI])
+    # read as a ring, the first compared UI follows the run-in the lane sent before it
+    assert np.array_equal(seq[-lane.N_RUNIN_UI:], bits[:lane.N_RUNIN_UI])
 
 
 def test_model_sequence_without_a_pattern_is_two_prbs_periods():
-    bits = lane.stream_bits(lane.N_LEAD_UI + 2 * 127)
+    bits = lane.stream_bits(lane.N_RUNIN_UI + 2 * 127)
     seq = lane.model_sequence(bits, 127)
     assert seq.shape == (254, 5)
     assert np.array_equal(seq[:127], seq[127:])

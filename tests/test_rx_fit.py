@@ -211,12 +211,7 @@ def test_toggle_deck_places_the_lane_samplers_at_the_calibration_pattern(rx_env,
     assert t_stop > max(rx.read_times())
 
 
-def test_corner_env_for_writes_the_chosen_corner(tmp_path, monkeypatch):
-    pdk = tmp_path / "pdk"
-    card = pdk / "asap7" / "models" / "ngspice"
-    card.mkdir(parents=True)
-    (card / "7nm_SS.pm").write_text("* card\n")
-    monkeypatch.setenv("PDK_ROOT", str(pdk))
+def test_corner_env_for_writes_the_chosen_corner(tmp_path, fake_pdk):
     env = rx.corner_env_for(tmp_path / "ss_0c", "ss", 0.665, 0, 1.15, 1.10, name="ss_0c")
     header = open(env["SIGNOFF_HEADER"]).read()
     assert ".temp 0\n" in header and ".param rfac=1.15\n" in header and ".param cfac=1.1\n" in header

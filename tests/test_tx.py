@@ -381,12 +381,7 @@ def test_netlist_text_reads_included_cells(tmp_path):
         tx.netlist_text(env)
 
 
-def test_seed_env_writes_the_locked_corner_in_its_own_folder(tmp_path, monkeypatch):
-    pdk = tmp_path / "pdk"
-    card = pdk / "asap7" / "models" / "ngspice"
-    card.mkdir(parents=True)
-    (card / "7nm_FF.pm").write_text("* card\n")
-    monkeypatch.setenv("PDK_ROOT", str(pdk))
+def test_seed_env_writes_the_locked_corner_in_its_own_folder(tmp_path, fake_pdk):
     env = tx.seed_env(str(tmp_path / "out"), "ff", 3)
     assert env["SIGNOFF_DIR"].endswith("ff/s3") and env["SIGNOFF_VDD"] == "0.735"
     header = open(env["SIGNOFF_HEADER"]).read()

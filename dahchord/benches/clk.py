@@ -17,6 +17,7 @@ import numpy as np
 
 from dahchord import mismatch, measure
 from dahchord.benches import rx
+from dahchord.benches import ngspice
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -159,16 +160,7 @@ def tran_stop(lines):
 
 def netlist_text(env):
     """The leaf cells and the clock-path hierarchy as text, for the mismatch table's device walk."""
-    text = []
-    for path in [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/clk_path.sp")]:
-        with open(path) as f:
-            body = f.read()
-        for inc in re.findall(r"^\s*\.include\s+(\S+)", body, re.M | re.I):
-            if os.path.isfile(inc) and inc.endswith(".sp"):
-                with open(inc) as g:
-                    text.append(g.read())
-        text.append(body)
-    return "\n".join(text)
+    return ngspice.netlist_text(env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/clk_path.sp"))
 
 
 def mismatch_lines(env, seed):
@@ -363,11 +355,8 @@ def delay_line_rows(env):
 
 # SWEEPS
 
-LOCKED = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
-          "tt": ("tt", 0.7, 25, 1.0, 1.0)}
-CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90),
-           "ff_0v665_100c": ("ff", 0.665, 100, 0.85, 0.90),
-           "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
+LOCKED = ngspice.LOCKED_CORNERS
+CROSSED = ngspice.CROSSED_CORNERS
 TEMP_ENDS = {"ss_100c": ("ss", 0.665, 100, 1.15, 1.10), "ss_0c": ("ss", 0.665, 0, 1.15, 1.10),
              "ff_0c": ("ff", 0.735, 0, 0.85, 0.90), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90)}
 PHASE_ERR_MAX_S = 4e-12

@@ -15,13 +15,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dahchord import codebook, kitcells, measure, mismatch, stateye
 from dahchord.benches import codes as chain
 from dahchord.kitcells import joined_lines
+from dahchord.benches import ngspice
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 UI_S = 125e-12              # 8 GBd
 T_QR_S = 4 * UI_S           # quarter-rate period, 2 GHz
 N_COMPARE_UI = 127          # one PRBS7 period a subchannel
 N_SEGMENTS = 3
-N_LEAD_UI = 24              # channel and pipeline memory, clock-path start-up
+N_RUNIN_UI = 24              # channel and pipeline memory, clock-path start-up
 N_TAIL_UI = 8               # launch to sampler read of the last compared UI
 T_LAUNCH_S = 100e-12        # data launched this long after ck0's rising edge
 T_EDGE_S = 20e-12
@@ -102,7 +103,7 @@ def code_ports(codes, high_tx, high_rx, high_ck):
 
 # TRANSMIT STREAM
 
-def stream_bits(n_ui, pattern=None, at=N_LEAD_UI + N_COMPARE_UI):
+def stream_bits(n_ui, pattern=None, at=N_RUNIN_UI + N_COMPARE_UI):
     """Subchannel bits (n_ui, 5) of the sent stream: the PRBS of every subchannel, with the rows of
     pattern (m, 5) from UI `at` on and the PRBS taken up again after them where it left off."""
     prbs = codebook.subchannel_bits(n_ui)
@@ -167,27 +168,27 @@ def vtt_source(node="vtt"):
 
 # SEGMENTS
 
-def segment_plan(n_segments, n_compare=N_COMPARE_UI, n_lead=N_LEAD_UI, n_tail=N_TAIL_UI, n_pattern=0):
-    """Each segment's sent and compared UIs, as UIs of one stream: the compared window is UI n_lead
-    to n_lead + n_compare + n_pattern - 1, the pattern's UIs last. A segment sends from `start`, a
-    multiple of 4 so that every UI keeps its quarter-rate slot, at least n_lead UI before its first
+def segment_plan(n_segments, n_compare=N_COMPARE_UI, n_runin=N_RUNIN_UI, n_tail=N_TAIL_UI, n_pattern=0):
+    """Each segment's sent and compared UIs, as UIs of one stream: the compared window is UI n_runin
+    to n_runin + n_compare + n_pattern - 1, the pattern's UIs last. A segment sends from `start`, a
+    multiple of 4 so that every UI keeps its quarter-rate slot, at least n_runin UI before its first
     compared UI, and n_tail UI past its last."""
     if n_pattern < 0:
         raise ValueError(f"a pattern of {n_pattern} UI")
     n_prbs = n_segments - 1 if n_pattern and n_segments > 1 else n_segments
     if n_prbs < 1 or n_prbs > n_compare:
         raise ValueError(f"{n_segments} segments for {n_compare} UI")
-    cuts = [n_lead + round(i * n_compare / n_prbs) for i in range(n_prbs + 1)]
+    cuts = [n_runin + round(i * n_compare / n_prbs) for i in range(n_prbs + 1)]
 
     # The pattern takes a segment of its own and the PRBS is split over the others. At three segments
-    # each sends 96 UI: a pattern segment beside three PRBS ones would be as long and add 24 UI of lead-in.
+    # each sends 96 UI: a pattern segment beside three PRBS ones would be as long and add 24 UI of run-in.
     if n_pattern and n_segments > 1:
         cuts.append(cuts[-1] + n_pattern)
     else:
         cuts[-1] += n_pattern
     plan = []
     for first, end in zip(cuts, cuts[1:]):
-        start = 4 * ((first - n_lead) // 4)
+        start = 4 * ((first - n_runin) // 4)
         n_sent = 4 * math.ceil((end + n_tail - start) / 4)
         plan.append({"start": start, "first": first, "n": end - first, "n_sent": n_sent})
     return plan
@@ -244,15 +245,7 @@ def sampler_part_netlist():
 def netlist_text(env, extra=()):
     """The text of $SIGNOFF_NETLIST, of the files it includes, and of the hierarchy files, for the
     mismatch table."""
-    parts = []
-    for path in [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, h) for h in HIER[:-1]]:
-        with open(path) as f:
-            body = f.read()
-        for name in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", body, re.M | re.I):
-            with open(os.path.join(os.path.dirname(path), name)) as f:
-                parts.append(f.read())
-        parts.append(body)
-    return "\n".join(parts + list(extra)) + "\n"
+    return ngspice.netlist_text(env["SIGNOFF_NETLIST"], *[os.path.join(ROOT, h) for h in HIER[:-1]], extra=extra)
 
 
 def parse_op(log):
@@ -325,7 +318,7 @@ def rx_initial_conditions(env, run_dir, codes, alter_front=(), alter_samplers=()
     deck += ["Xl " + " ".join(inputs + ports[18:] + q_names()) + " vddrx 0 sapart",
              ".control"] + list(alter_samplers) + ["op", "print all", ".endc", ".end"]
     # A sampler operating point that fails leaves the samplers to start from 0 V, as the rest of the
-    # lane does: their trim DACs then settle during each segment's lead-in, which is said on stderr.
+    # lane does: their trim DACs then settle during each segment's run-in, which is said on stderr.
     try:
         samplers = operating_point(run_dir, "sa_op", deck)
         if "xl.xs0_0.gp" not in samplers:
@@ -669,19 +662,19 @@ def lane_codes(env, seed=MISMATCH_SEED):
     return codes, params
 
 
-def model_sequence(bits, n_compared, n_lead=N_LEAD_UI, period=codebook.PRBS7_PERIOD):
+def model_sequence(bits, n_compared, n_runin=N_RUNIN_UI, period=codebook.PRBS7_PERIOD):
     """The sequence that the model runs periodically for the lane's compared UIs, whose eye is taken
     over its first n_compared rows: those UIs, then the PRBS period sent after them. That period
     ends on the UIs sent before the first compared one, so every compared UI has the lane's own
     neighbours on both sides; a stream for which this does not hold is refused (ValueError)."""
     bits = np.asarray(bits)
-    end = n_lead + n_compared + period
+    end = n_runin + n_compared + period
     if n_compared < 1 or bits.ndim != 2 or bits.shape[0] < end:
         raise ValueError(f"a stream of {bits.shape[0] if bits.ndim else 0} UI holds no {n_compared} compared "
-                         f"UIs after {n_lead} and a PRBS period after them")
-    sequence = bits[n_lead:end]
-    if not np.array_equal(sequence[-n_lead:], bits[:n_lead]):
-        raise ValueError("the period after the compared UIs does not repeat the lead-in before them")
+                         f"UIs after {n_runin} and a PRBS period after them")
+    sequence = bits[n_runin:end]
+    if not np.array_equal(sequence[-n_runin:], bits[:n_runin]):
+        raise ValueError("the period after the compared UIs does not repeat the run-in before them")
     return sequence
 
 
@@ -718,7 +711,7 @@ def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(
     n_pattern = 0 if pattern is None else len(pattern)
     plan = segment_plan(n_segments, n_pattern=n_pattern)
     n_stream = max([p["start"] + p["n_sent"] for p in plan]
-                   + [N_LEAD_UI + N_COMPARE_UI + n_pattern + codebook.PRBS7_PERIOD])
+                   + [N_RUNIN_UI + N_COMPARE_UI + n_pattern + codebook.PRBS7_PERIOD])
     bits, _, legs = tx_schedule(n_stream, pattern)
     op_dir = os.path.join(env["SIGNOFF_DIR"], f"{tag}_op")
     os.makedirs(op_dir, exist_ok=True)
@@ -737,8 +730,8 @@ def run_segments(env, codes, n_segments, jobs, integrations=INTEGRATION, alter=(
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, range(len(plan))))
     joined = join_segments(results)
-    joined["prbs_eyes"] = clipped_eyes(results, joined["lag_s"], N_LEAD_UI, N_LEAD_UI + N_COMPARE_UI)
-    joined["codewords"] = codebook.codewords_used(bits[N_LEAD_UI:N_LEAD_UI + N_COMPARE_UI])
+    joined["prbs_eyes"] = clipped_eyes(results, joined["lag_s"], N_RUNIN_UI, N_RUNIN_UI + N_COMPARE_UI)
+    joined["codewords"] = codebook.codewords_used(bits[N_RUNIN_UI:N_RUNIN_UI + N_COMPARE_UI])
     joined["stream"] = bits
     joined["n_compared"] = N_COMPARE_UI + n_pattern
     energy = {s: 0.0 for s in SUPPLIES}
@@ -949,7 +942,7 @@ def main(argv=None):
         if env["SIGNOFF_CORNER"] in PATTERN_CORNERS:
             pattern, decided = stateye.worst_sequence(params, codes)
             print(f"lane: worst pattern of {len(pattern)} UI after the PRBS window, decided UIs "
-                  + " ".join(str(N_LEAD_UI + N_COMPARE_UI + r) for r in decided), file=sys.stderr)
+                  + " ".join(str(N_RUNIN_UI + N_COMPARE_UI + r) for r in decided), file=sys.stderr)
         integrations = integrations or corner_integrations(env["SIGNOFF_CORNER"])
         print(f"lane: integration settings in order: {integrations}", file=sys.stderr)
         joined, results = run_segments(env, codes, a.segments, jobs, integrations, alter, pattern=pattern,

@@ -6,6 +6,12 @@ import time
 
 NGSPICE_TIMEOUT_S = 3600
 MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+# (process, vdd, temp, rfac, cfac) of the locked corners and of the crossings the sweeps add
+LOCKED_CORNERS = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
+                  "tt": ("tt", 0.7, 25, 1.0, 1.0)}
+CROSSED_CORNERS = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90),
+                   "ff_0v665_100c": ("ff", 0.665, 100, 0.85, 0.90),
+                   "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
 
 
 class SimulationError(RuntimeError):
@@ -49,6 +55,24 @@ def corner_env_at(run_dir, cell_paths, process, vdd, temp, rfac, cfac, cwire=0.3
     return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run_dir,
             "SIGNOFF_CORNER": name or f"{process}_{vdd}V_{temp}C_r{rfac}_c{cfac}",
             "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": str(seed)}
+
+
+def netlist_text(*paths, extra=()):
+    """The text of netlist files, each after the files it includes (read from its own folder), with
+    extra text last, for the mismatch table's device walk and the subckt checks. An include that
+    names no file fails."""
+    parts = []
+    for path in paths:
+        with open(path) as f:
+            body = f.read()
+        for name in re.findall(r"^\s*\.include\s+['\"]?([^'\"\s]+)", body, re.M | re.I):
+            inc = os.path.join(os.path.dirname(os.path.abspath(path)), name)
+            if not os.path.isfile(inc):
+                raise SimulationError(f"{path} includes a missing file {inc}")
+            with open(inc) as f:
+                parts.append(f.read())
+        parts.append(body)
+    return "\n".join(parts + list(extra)) + "\n"
 
 
 def spiceinit_text():

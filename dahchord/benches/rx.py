@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import codebook, kitcells, lanemodel, mismatch
+from dahchord.benches import ngspice
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -167,16 +168,7 @@ def read_figures(log, names):
 
 def netlist_text(env):
     """The corner's leaf cells and rx_front as text, for the mismatch table's device walk."""
-    text = []
-    for path in [env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/rx_front.sp")]:
-        with open(path) as f:
-            body = f.read()
-        for inc in re.findall(r"^\s*\.include\s+(\S+)", body, re.M | re.I):
-            if os.path.isfile(inc):
-                with open(inc) as g:
-                    text.append(g.read())
-        text.append(body)
-    return "\n".join(text)
+    return ngspice.netlist_text(env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/rx_front.sp"))
 
 
 def mismatch_lines(env, seed):
@@ -596,11 +588,8 @@ def fit_runs(env, seed=1):
 
 # SWEEPS
 
-LOCKED = {"ss": ("ss", 0.665, 100, 1.15, 1.10), "ff": ("ff", 0.735, 0, 0.85, 0.90),
-          "tt": ("tt", 0.7, 25, 1.0, 1.0)}
-CROSSED = {"ss_0c": ("ss", 0.665, 0, 1.15, 1.10), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90),
-           "ff_0v665_100c": ("ff", 0.665, 100, 0.85, 0.90),
-           "ss_r085_c090": ("ss", 0.665, 100, 0.85, 0.90), "ff_r115_c110": ("ff", 0.735, 0, 1.15, 1.10)}
+LOCKED = ngspice.LOCKED_CORNERS
+CROSSED = ngspice.CROSSED_CORNERS
 CROSSED_BENCHES = [("benches/rx_mic_ab.sp", "ab_tran_end_ps"), ("benches/rx_mic_avg.sp", "avg_tran_end_ps"),
                    ("benches/rx_mic_mean.sp", "mean_tran_end_ps"), ("benches/rx_sa_trim.sp", "trim_trials"),
                    ("benches/rx_rl.sp", "rl_min_db"), ("benches/rx_sa.sp", "sequence_ok"),

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import kitcells, mismatch
+from dahchord.benches import ngspice
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck, spiceinit_text
 
 N_CODES = 64
@@ -93,19 +94,9 @@ def compose(env, deck_path, run_dir, params=None, keep_control=True, temp_c=None
 
 
 def netlist_text(env):
-    """The corner's netlist as text with the cell files it includes read in, for the subckt check
-    and the mismatch table's device walk (signoff writes the cells inline, corner_env_at includes
-    them)."""
-    with open(env["SIGNOFF_NETLIST"]) as f:
-        body = f.read()
-    text = []
-    for inc in re.findall(r"^\s*\.include\s+['\"]?([^'\"\s]+)", body, re.M | re.I):
-        inc = os.path.join(os.path.dirname(os.path.abspath(env["SIGNOFF_NETLIST"])), inc)
-        if not os.path.isfile(inc):
-            raise SimulationError(f"$SIGNOFF_NETLIST includes a missing file {inc}")
-        with open(inc) as f:
-            text.append(f.read())
-    return "\n".join(text + [body])
+    """The corner's netlist with the cell files it includes (signoff writes the cells inline,
+    corner_env_at includes them)."""
+    return ngspice.netlist_text(env["SIGNOFF_NETLIST"])
 
 
 def run_bench(env, deck_path, folder, params=None, temp_c=None):
@@ -474,8 +465,7 @@ def fit_runs(env, seed=1):
 
 # SEED SWEEP
 
-LOCKED = {"tt": ("tt", 0.7, 25, 1.0, 1.0), "ss": ("ss", 0.665, 100, 1.15, 1.10),
-          "ff": ("ff", 0.735, 0, 0.85, 0.90)}
+LOCKED = ngspice.LOCKED_CORNERS
 CAL_CELLS = ["tx_slice", "tx_sst", "tx_cal"]
 Z_CAL_TOLERANCE = 0.03             # Z after calibration within 75 ohm +-3 % whatever the comparator offset (R11)
 CAL_CODES_ALLOWED = (4, 59)        # calibrated codes clear of the range ends (R10)
