@@ -93,8 +93,8 @@ the rest is listed).
        ``fault-circuit`` at inner_levels, both at ss); the 1x wire-load comparison is ``make margins``
      - ``.ci/run`` on a clean clone (wall time in the closing record of each landing; the datasheet's CI
        cost table)
-     - partly closed: 32.5 minutes on 8 cores and 236.7 CPU-minutes (clean clone of 31ab57f), at a
-       2-core machine's 120 minutes (pending ``ci-two-cores``)
+     - partly closed: 29.6 minutes on 8 cores and 212.0 CPU-minutes (clean clone of 0601e60); not run
+       on 2 cores, where the CPU alone takes at least 106 of the 120 minutes (pending ``ci-two-cores``)
    * - R10
      - switch-only trim cannot remove the resistor spread
      - high

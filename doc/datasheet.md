@@ -249,5 +249,8 @@ minutes in, after set-up, pytest (411 tests, 20 s) and `signoff run signoff/cros
 | faults: fault-logic, fault-model-row, fault-circuit | tt, ss | 4.5 together | not printed | logic bench; blocks at ss twice |
 
 The segment CPU figures were measured with every bench corner sharing the cores. The blocks bench and
-the faults do not print their own CPU. A 2-core machine would need about 120 minutes for the same CPU,
-at the limit, so `ci-two-cores` stays on the pending list.
+the faults do not print their own CPU. A later clean-clone run of 0601e60, whose netlists and benches
+are the same, took 29.6 minutes and 212.0 CPU-minutes with the same figures. CI has not been run on 2
+cores. The CPU alone would take at least 106 minutes there, and with every bench corner sharing two
+cores a lane segment could pass ngspice's 60-minute time-out a run, so `ci-two-cores` stays on the
+pending list.
