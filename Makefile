@@ -6,7 +6,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots tx-cal tx-seeds tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins margins-rx lane-seeds
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins margins-rx lane-seeds \
+        flow loopback
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -39,6 +40,13 @@ blocks: setup
 
 logic: setup
 	signoff sim signoff/lane.toml logic
+
+# Near-end loopback at tt: CONTROL bit 0 through the RTL, then the die's own TX into its RX on transistors.
+loopback: setup
+	$(PY) -m dahchord.benches.loopback --out build/loopback
+
+flow: setup
+	signoff sim signoff/lane.toml flow
 
 test: setup
 	$(PY) -m pytest -q tests

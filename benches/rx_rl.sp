@@ -5,6 +5,7 @@ rx_rl bench: input impedance and return loss of the six receive wires, DC to 4 G
 .include spice/rx_mic_ab.sp
 .include spice/rx_mic_avg.sp
 .include spice/rx_mic_mean.sp
+.include spice/lb_sw.sp
 .include spice/hier/rx_front.sp
 
 * rx_rl.txt (wrdata, one scale column, names on the first line): frequency, then Re and Im of
@@ -33,7 +34,22 @@ Xp2 w2 vdd 0 pad
 Xp3 w3 vdd 0 pad
 Xp4 w4 vdd 0 pad
 Xp5 w5 vdd 0 pad
-Xrf w0 w1 w2 w3 w4 w5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd vdd 0 rx_front
+* the die's own TX pads behind the loopback switches, held off: pad and the driver's 75 ohm to vdd/2
+Vh vh 0 {vdd/2}
+Xpl0 l0 vdd 0 pad
+Xpl1 l1 vdd 0 pad
+Xpl2 l2 vdd 0 pad
+Xpl3 l3 vdd 0 pad
+Xpl4 l4 vdd 0 pad
+Xpl5 l5 vdd 0 pad
+Rdl0 l0 vh 75
+Rdl1 l1 vh 75
+Rdl2 l2 vh 75
+Rdl3 l3 vh 75
+Rdl4 l4 vh 75
+Rdl5 l5 vh 75
+Xrf w0 w1 w2 w3 w4 w5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd
++ l0 l1 l2 l3 l4 l5 0 vdd vdd 0 rx_front
 * MIC outputs loaded by four samplers' input pairs each (8 nmos_slvt fins a side, ~0.45 fF): an
 * output's load only reaches the wire through the input devices' Cgd
 Co0p o0p 0 {1.8f*cfac}

@@ -32,6 +32,7 @@ Per-unit-length matrices (SI: ohm/m, H/m, S/m, F/m), Maxwell form:
     python3 -m dahchord.channel --report          figures at 4 GHz, as name_unit = value
     python3 -m dahchord.channel --plot            doc/plots/channel_loss.png
     python3 -m dahchord.channel --ladder          channel/chan8.sp (ngspice RLGC ladder)
+    python3 -m dahchord.channel --touchstone      build/route.s16p (16-port S, DC to 64 GHz)
 
 Figures (model, `python3 -m dahchord.channel --report`): h = 8.63 um, e_eff = 2.754; k_s = 0.0224
 ohm/m/sqrt(Hz) (1.7 x a smooth copper strip's R_s / w, the rest ground return, edge crowding and
@@ -471,6 +472,109 @@ def write_ladder(path, n_sections=32, n_skin=4, n_diel=3, loss_every=4, command=
     return count
 
 
+# --- Touchstone -------------------------------------------------------------------------------------
+
+TOUCHSTONE_STEP_HZ = 62.5e6      # the pulse model's FFT bins (dahchord.pulse), so no point is interpolated
+TOUCHSTONE_F_MAX_HZ = 64e9
+ENDS = ("near", "far")
+
+
+def dc_admittance(length=LENGTH):
+    """16-port Y (S) of the route at DC: every wire its series resistance R_DC length, uncoupled."""
+    g = np.eye(N_LINES) / (R_DC * length)
+    return np.block([[g, -g], [-g, g]])
+
+
+def route_network(f, length=LENGTH):
+    """The route (or the same lines at another length, m) as a 16-port skrf.Network in 50 ohm at
+    frequencies f (Hz), f = 0 allowed (the DC network of dc_admittance). Ports 0..7 near end, 8..15
+    far end, in route order."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    if np.any(f < 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must be non-negative and rising")
+    y = np.empty((f.size, 2 * N_LINES, 2 * N_LINES), dtype=complex)
+    y[f == 0] = dc_admittance(length)
+    if np.any(f > 0):
+        y[f > 0] = admittance_parameters(f[f > 0], length=length)
+    ntw = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=skrf.network.y2s(y, Z_PORT),
+                       z0=Z_PORT, name="chan8")
+    ntw.port_names = [f"{wire}:{end}" for end in ENDS for wire in WIRES]
+    return ntw
+
+
+def write_touchstone(path, step_hz=TOUCHSTONE_STEP_HZ, f_max_hz=TOUCHSTONE_F_MAX_HZ, length=LENGTH,
+                     command=None):
+    """Write the route as a 16-port Touchstone file (S, real and imaginary, 50 ohm, full precision) from
+    DC to f_max_hz in steps of step_hz. Returns the number of frequency points."""
+    n = int(round(f_max_hz / step_hz))
+    ntw = route_network(np.arange(n + 1) * step_hz, length)
+    cmd = command or f"python3 -m dahchord.channel --touchstone {path}"
+    ntw.comments = "\n".join([
+        " chan8: GENERATED FILE, do not edit. Made by: " + cmd,
+        f" The route of dahchord.channel at {length * 1e3:g} mm, eight coupled microstrips. Ports 1..8 are",
+        " the near (TX) end and 9..16 the far (RX) end, each in route order w0 w1 w2 ckp ckn w3 w4 w5. The",
+        " DC point is the series resistance of every wire, uncoupled. Pads are not included."])
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    ntw.write_touchstone(path, skrf_comment=False, form="ri")
+    return n + 1
+
+
+def port_order(text):
+    """Route port (0..15) of each port of a Touchstone file, from a comma-separated list of 16 labels
+    WIRE:END in the file's port order, e.g. "w0:near,w0:far,w1:near,..." (END near or far). ValueError
+    unless every route port is named exactly once."""
+    labels = [item.strip() for item in text.split(",") if item.strip()]
+    if len(labels) != 2 * N_LINES:
+        raise ValueError(f"--ports needs {2 * N_LINES} labels WIRE:END, got {len(labels)}")
+    order = []
+    for label in labels:
+        wire, _, end = label.partition(":")
+        if wire not in WIRES or end not in ENDS:
+            raise ValueError(f"port label {label!r} is not WIRE:END with WIRE in {' '.join(WIRES)}"
+                             " and END near or far")
+        order.append(ENDS.index(end) * N_LINES + WIRES.index(wire))
+    if len(set(order)) != len(order):
+        raise ValueError("--ports names a route port twice")
+    return order
+
+
+def read_touchstone(path, ports=None):
+    """A 16-port Touchstone file as an skrf.Network renormalised to 50 ohm, its ports put in route
+    order (0..7 near end, 8..15 far end). ports: the route port of each file port (port_order), None
+    for the route's own order. FileNotFoundError for a missing file, ValueError for one that does not
+    parse, has another port count, holds frequencies or values that are not usable, or whose ports do
+    not fit the route's order."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"{path}: no such file")
+    try:
+        ntw = skrf.Network(path)
+    except Exception as exc:
+        raise ValueError(f"{path}: not a readable Touchstone file ({type(exc).__name__}: {exc})") from None
+    if ntw.nports != 2 * N_LINES:
+        raise ValueError(f"{path}: {ntw.nports} ports; the route needs {2 * N_LINES} (8 wires, both ends)")
+    f = ntw.frequency.f
+    if f.size < 2 or np.any(f < 0) or np.any(np.diff(f) <= 0):
+        raise ValueError(f"{path}: frequencies must be at least two, non-negative and rising")
+    if not np.all(np.isfinite(ntw.s)) or not np.all(np.isfinite(ntw.z0)) or np.any(ntw.z0.real <= 0):
+        raise ValueError(f"{path}: S parameters or reference impedances are not finite and positive")
+    ntw.renormalize(Z_PORT)
+    if ports is not None:
+        inverse = np.argsort(np.asarray(ports))
+        s = ntw.s[:, inverse][:, :, inverse]
+        ntw = skrf.Network(frequency=ntw.frequency, s=s, z0=Z_PORT, name=ntw.name)
+
+    # Port order check: at the lowest point each near port must pass most to its own far port, which
+    # catches a file whose ports are paired or otherwise ordered unlike the route.
+    low = np.abs(ntw.s[0])
+    np.fill_diagonal(low, 0.0)
+    for i in range(N_LINES):
+        if int(np.argmax(low[:, i])) != N_LINES + i:
+            raise ValueError(f"{path}: at {f[0] / 1e6:g} MHz the near port of {WIRES[i]} passes most to port"
+                             f" {int(np.argmax(low[:, i])) + 1} of the route order, not to its far end; give"
+                             " the file's port order with --ports")
+    return ntw
+
+
 # --- Report and plot ---------------------------------------------------------------------------------
 
 def report_figures():
@@ -535,9 +639,14 @@ def main(argv=None):
                    help="write the ngspice ladder (default channel/chan8.sp)")
     p.add_argument("--sections", type=int, default=32, help="ladder sections (default 32)")
     p.add_argument("--loss-every", type=int, default=4, help="lump the loss networks every N sections (default 4)")
+    p.add_argument("--touchstone", nargs="?", const="build/route.s16p",
+                   help="write the route as a 16-port Touchstone file from DC to 64 GHz in 62.5 MHz steps,"
+                        " ports 1..8 near end and 9..16 far end in route order (default build/route.s16p)")
+    p.add_argument("--length-mm", type=float, default=LENGTH * 1e3,
+                   help="length of the lines in the Touchstone file (default 24, the route)")
     a = p.parse_args(argv)
-    if not (a.report or a.plot or a.ladder):
-        p.error("nothing to do: --report, --plot or --ladder")
+    if not (a.report or a.plot or a.ladder or a.touchstone):
+        p.error("nothing to do: --report, --plot, --ladder or --touchstone")
     if a.report:
         for name, value in report_figures().items():
             print(f"{name} = {value:.6g}")
@@ -550,6 +659,11 @@ def main(argv=None):
                          command=f"python3 -m dahchord.channel --ladder channel/chan8.sp --sections {a.sections}"
                                  f" --loss-every {a.loss_every}")
         print(f"ladder_elements = {n}")
+    if a.touchstone:
+        cmd = f"python3 -m dahchord.channel --touchstone {a.touchstone}"
+        if a.length_mm != LENGTH * 1e3:
+            cmd += f" --length-mm {a.length_mm:g}"
+        print(f"touchstone_points = {write_touchstone(a.touchstone, length=a.length_mm * 1e-3, command=cmd)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
+import copy
+
 import numpy as np
 
-from dahchord import codebook, lanemodel, measure
+from dahchord import codebook, lanemodel, measure, pulse
 
 BER_TARGET = 1e-12
 N_PER_UI = 128                  # time points a UI on the eye's grid
@@ -461,19 +463,75 @@ def nominal_codes(params, divider_phase=0):
     return {"pu": pu, "pd": pd, "delay_code": None if code is None else int(code), "trims": trims}
 
 
+def on_route(params, route):
+    """A copy of params whose pulses and clock arrival are made again on route (pulse.Route), with the
+    driver's source impedance and edge, the supply, the MICs and the corner's rfac and cfac it holds."""
+    try:
+        z_source = float(params["pulse"]["z_source_ohm"])
+        edge = float(params["driver"]["edge_s"])
+        amplitude = float(params["vdd_v"]) / 2
+        rfac, cfac = float(params["rfac"]), float(params["cfac"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"params: cannot make pulses on another route ({exc!r})") from None
+    out = copy.deepcopy(params)
+    h_v, h_cm = pulse.subchannel_pulses(z_source, edge, amplitude, params["mic"], cfac=cfac, rfac=rfac,
+                                        ui_s=params["ui_s"], route=route)
+    out["pulse"].update(dt_s=pulse.DT_S, t0_s=-pulse.N_PRE * pulse.DT_S, r_term_ohm=pulse.R_TERM_OHM * rfac,
+                        h_v=h_v.tolist(), h_cm_v=h_cm.tolist())
+    out["clock"]["t_arrival_s"] = pulse.clock_arrival_s(z_source, edge, amplitude, cfac=cfac, rfac=rfac,
+                                                        ui_s=params["ui_s"], route=route)
+    return lanemodel.check_params(out)
+
+
+DESCRIPTION = "The lane model's figures at 1e-12, estimates with the noise and jitter of the parameters."
+
+TOUCHSTONE_HELP = f"""a 16-port Touchstone file to use in place of the project's 24 mm route. Its S
+parameters are renormalised to 50 ohm, interpolated onto the model's FFT bins (62.5 MHz to 64 GHz) and
+turned into Y. It must start at or below 62.5 MHz (a DC point is best; without one S(0) is the real part
+of the lowest point), reach {pulse.TOUCHSTONE_END_MIN_HZ / 1e9:g} GHz, and step finely enough that no through
+path turns by more than {pulse.TOUCHSTONE_TURN_MAX_RAD:g} rad between points. Above its last point the route
+passes nothing, and a note on stderr says so. The pulses and the clock's arrival are made again on it
+from the driver, MICs, rfac and cfac of the parameters; every other parameter is kept."""
+
+PORTS_HELP = """the file's 16 ports in file order as WIRE:END labels, comma separated, WIRE one of
+w0 w1 w2 ckp ckn w3 w4 w5 and END near (TX) or far (RX); e.g. w0:near,w0:far,w1:near,w1:far,... for a
+file that pairs the ends. Default: ports 1..8 the near end and 9..16 the far end, each in the order
+w0 w1 w2 ckp ckn w3 w4 w5 (the order python3 -m dahchord.channel --touchstone writes)."""
+
+
 def main(argv=None):
     import argparse
     import json
     import os
-    parser = argparse.ArgumentParser(prog="python3 -m dahchord.stateye")
+    import sys
+    from dahchord import channel
+    parser = argparse.ArgumentParser(prog="python3 -m dahchord.stateye", description=DESCRIPTION)
     parser.add_argument("--params", help="params.json (fitted); or --nominal CORNER")
     parser.add_argument("--codes", help="codes.json; without it the model's own centre code is used")
     parser.add_argument("--nominal", choices=sorted(lanemodel.CORNERS), help="design parameters of a corner")
     parser.add_argument("--out", help="folder to write params.json and codes.json to")
+    parser.add_argument("--touchstone", metavar="FILE.s16p", help=TOUCHSTONE_HELP)
+    parser.add_argument("--ports", help=PORTS_HELP)
     args = parser.parse_args(argv)
     if bool(args.params) == bool(args.nominal):
         parser.error("give exactly one of --params and --nominal")
+    if args.ports and not args.touchstone:
+        parser.error("--ports goes with --touchstone")
+    route = None
+    if args.touchstone:
+        try:
+            ports = channel.port_order(args.ports) if args.ports else None
+            route = pulse.touchstone_route(args.touchstone, ports)
+        except (OSError, ValueError) as exc:
+            raise SystemExit(f"stateye: {exc}") from None
+        for note in route.notes:
+            print(f"stateye: {args.touchstone}: {note}", file=sys.stderr)
     params = lanemodel.load_params(args.params) if args.params else lanemodel.nominal_params(args.nominal)
+    if route is not None:
+        try:
+            params = on_route(params, route)
+        except ValueError as exc:
+            raise SystemExit(f"stateye: {args.touchstone}: {exc}") from None
     if args.codes:
         with open(args.codes) as f:
             codes = json.load(f)

@@ -35,21 +35,17 @@ module rx_retime (
   end
 
   // FIRST CAPTURE ON THE OPPOSITE PHASE
-  always_ff @(posedge p180_i or negedge rst_p0_no)
-    if (!rst_p0_no) first_p180_q <= '0; else first_p180_q <= on_phase[0];
-  always_ff @(posedge p270_i or negedge rst_p0_no)
-    if (!rst_p0_no) first_p270_q <= '0; else first_p270_q <= on_phase[1];
-  always_ff @(posedge p0_i or negedge rst_p0_no)
-    if (!rst_p0_no) first_p0_q <= '0; else first_p0_q <= on_phase[2];
-  always_ff @(posedge p90_i or negedge rst_p0_no)
-    if (!rst_p0_no) first_p90_q <= '0; else first_p90_q <= on_phase[3];
+  // The captures hold sampler data only and have no reset: a reset released on p0 would reach the
+  // p90 flops 125 ps later, too soon for their recovery time.
+  always_ff @(posedge p180_i) first_p180_q <= on_phase[0];
+  always_ff @(posedge p270_i) first_p270_q <= on_phase[1];
+  always_ff @(posedge p0_i)   first_p0_q   <= on_phase[2];
+  always_ff @(posedge p90_i)  first_p90_q  <= on_phase[3];
 
   // HAND-OFFS OF 250 PS OR MORE
   // p180 -> p0 (250 ps), p270 -> p90 (250 ps), then p90 -> p0 (375 ps) for phases 1 and 3.
-  always_ff @(posedge p90_i or negedge rst_p0_no)
-    if (!rst_p0_no) second_p90_q <= '0; else second_p90_q <= first_p270_q;
-  always_ff @(posedge p0_i or negedge rst_p0_no)
-    if (!rst_p0_no) second_p0_q <= '0; else second_p0_q <= first_p180_q;
+  always_ff @(posedge p90_i) second_p90_q <= first_p270_q;
+  always_ff @(posedge p0_i)  second_p0_q  <= first_p180_q;
 
   // ONE CYCLE IN THE P0 DOMAIN
   always_ff @(posedge p0_i or negedge rst_p0_no) begin

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module seq #(
-  parameter int unsigned BiasWords       = 16,     // 32 ns; rx_bias settles in 16 ns at ss
+  parameter int unsigned BiasWords       = 16,     // twice rx_bias's settling time at ss
   parameter int unsigned RxResetWords    = 8,      // 32 p0 periods after ck_div leaves reset
   parameter int unsigned FifoWords       = 3,
   parameter int unsigned StepTimeout     = 4096,
@@ -43,7 +43,7 @@ module seq #(
   state_e      state_q, pending_q;
   logic [1:0]  pwr_sync_q;
   logic [15:0] words_q;
-  logic [15:0] limit;
+  logic [15:0] supply_words_q;      // words in Bias without the supply
   logic        timed_out;
   logic        advance;
   logic        relock_q;
@@ -56,14 +56,23 @@ module seq #(
     else         pwr_sync_q <= {pwr_sync_q[0], rx_pwr_ok_i};
   end
 
+  // TIME-OUTS
+  // The supply count is kept, not cleared, when the supply drops out again, so a chattering supply
+  // also ends in Fail.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)              supply_words_q <= '0;
+    else if (state_q != Bias) supply_words_q <= '0;
+    else if (!pwr_sync_q[1])  supply_words_q <= supply_words_q + 16'd1;
+  end
+
   always_comb begin
     case (state_q)
-      Bias:    limit = 16'(SupplyTimeout);
-      Train:   limit = train_timeout_i;
-      default: limit = 16'(StepTimeout);
+      Bias:                  timed_out = (supply_words_q >= 16'(SupplyTimeout));
+      Cal, Offset, Recentre: timed_out = (words_q >= 16'(StepTimeout));
+      Train:                 timed_out = (words_q >= train_timeout_i);
+      default:               timed_out = 1'b0;
     endcase
   end
-  assign timed_out = (words_q >= limit) && (state_q >= Cal) && (state_q <= Recentre);
 
   // NEXT STATE
   always_comb begin

@@ -79,6 +79,10 @@ module train #(
   logic [5:0]   close_start [16];
   logic [6:0]   close_length [16];
   logic         close_at_end [16];
+  logic         in_valid [31], at_end_valid [31];   // comparison trees, node n over 2n+1 and 2n+2
+  logic [5:0]   in_start [31], at_end_start [31];   // leaves 15..30 are slips 0..15
+  logic [6:0]   in_length [31], at_end_length [31];
+  logic [3:0]   in_slip [31], at_end_slip [31];
   logic [5:0]   interior_start_d, end_start_d;
   logic [6:0]   interior_length_d, end_length_d;
   logic [3:0]   interior_slip_d, end_slip_d;
@@ -112,34 +116,73 @@ module train #(
   end
 
   // RUNS THAT CLOSE AT THIS CODE
+  // The longest run that closes at this code, the lowest slip on a tie, comes from a tree of
+  // comparisons; a chain over sixteen slips does not settle in one word clock.
   always_comb begin
-    interior_start_d  = interior_start_q;
-    interior_length_d = interior_length_q;
-    interior_slip_d   = interior_slip_q;
-    end_start_d       = end_start_q;
-    end_length_d      = end_length_q;
-    end_slip_d        = end_slip_q;
-    first_pass_valid  = 1'b0;
-    first_pass_slip   = '0;
     for (int s = 0; s < 16; s++) begin
       close_at_end[s] = (code_q == last_code) && pass_q[s];
       closes[s]       = close_at_end[s] || (!pass_q[s] && run_length_q[s] != 7'd0);
       close_start[s]  = (run_length_q[s] == 7'd0) ? code_q : run_start_q[s];
       close_length[s] = run_length_q[s] + 7'(close_at_end[s]);
-      if (closes[s]) begin
-        if (!close_at_end[s] && close_start[s] != first_code) begin
-          if (close_length[s] > interior_length_d) begin
-            interior_start_d  = close_start[s];
-            interior_length_d = close_length[s];
-            interior_slip_d   = 4'(s);
-          end
-        end else if (close_length[s] > end_length_d) begin
-          end_start_d  = close_start[s];
-          end_length_d = close_length[s];
-          end_slip_d   = 4'(s);
-        end
+
+      in_valid[15 + s]      = closes[s] && !close_at_end[s] && close_start[s] != first_code;
+      at_end_valid[15 + s]  = closes[s] && (close_at_end[s] || close_start[s] == first_code);
+      in_start[15 + s]      = close_start[s];
+      at_end_start[15 + s]  = close_start[s];
+      in_length[15 + s]     = close_length[s];
+      at_end_length[15 + s] = close_length[s];
+      in_slip[15 + s]       = 4'(s);
+      at_end_slip[15 + s]   = 4'(s);
+    end
+
+    // The right child holds the higher slips, so it wins only when strictly longer.
+    for (int n = 14; n >= 0; n--) begin
+      if (in_valid[2 * n + 2] && (!in_valid[2 * n + 1] || in_length[2 * n + 2] > in_length[2 * n + 1])) begin
+        in_valid[n]  = 1'b1;
+        in_start[n]  = in_start[2 * n + 2];
+        in_length[n] = in_length[2 * n + 2];
+        in_slip[n]   = in_slip[2 * n + 2];
+      end else begin
+        in_valid[n]  = in_valid[2 * n + 1];
+        in_start[n]  = in_start[2 * n + 1];
+        in_length[n] = in_length[2 * n + 1];
+        in_slip[n]   = in_slip[2 * n + 1];
       end
-      if (pass_q[s] && !first_pass_valid) begin
+      if (at_end_valid[2 * n + 2]
+          && (!at_end_valid[2 * n + 1] || at_end_length[2 * n + 2] > at_end_length[2 * n + 1])) begin
+        at_end_valid[n]  = 1'b1;
+        at_end_start[n]  = at_end_start[2 * n + 2];
+        at_end_length[n] = at_end_length[2 * n + 2];
+        at_end_slip[n]   = at_end_slip[2 * n + 2];
+      end else begin
+        at_end_valid[n]  = at_end_valid[2 * n + 1];
+        at_end_start[n]  = at_end_start[2 * n + 1];
+        at_end_length[n] = at_end_length[2 * n + 1];
+        at_end_slip[n]   = at_end_slip[2 * n + 1];
+      end
+    end
+
+    interior_start_d  = interior_start_q;
+    interior_length_d = interior_length_q;
+    interior_slip_d   = interior_slip_q;
+    if (in_valid[0] && in_length[0] > interior_length_q) begin
+      interior_start_d  = in_start[0];
+      interior_length_d = in_length[0];
+      interior_slip_d   = in_slip[0];
+    end
+    end_start_d  = end_start_q;
+    end_length_d = end_length_q;
+    end_slip_d   = end_slip_q;
+    if (at_end_valid[0] && at_end_length[0] > end_length_q) begin
+      end_start_d  = at_end_start[0];
+      end_length_d = at_end_length[0];
+      end_slip_d   = at_end_slip[0];
+    end
+
+    first_pass_valid = 1'b0;
+    first_pass_slip  = '0;
+    for (int s = 15; s >= 0; s--) begin
+      if (pass_q[s]) begin
         first_pass_valid = 1'b1;
         first_pass_slip  = 4'(s);
       end

@@ -107,6 +107,21 @@ def test_ladder_file_is_up_to_date(tmp_path):
     assert {ln[0] for ln in body} <= set("RLCK")
 
 
+def test_touchstone_file_holds_the_route_with_its_dc_point(tmp_path):
+    # at DC every wire is its series resistance R between 50 ohm ports: S21 = 100 / (100 + R)
+    path = tmp_path / "route.s16p"
+    ch.write_touchstone(str(path), step_hz=1e9, f_max_hz=4e9, length=2 * ch.LENGTH)
+    text = path.read_text()
+    assert text.startswith("! chan8: GENERATED FILE")
+    ntw = ch.read_touchstone(str(path))
+    assert list(ntw.f) == [0.0, 1e9, 2e9, 3e9, 4e9]
+    r = ch.R_DC * 2 * ch.LENGTH
+    far = ntw.s[0, ch.N_LINES:, :ch.N_LINES]
+    assert np.allclose(far, np.eye(ch.N_LINES) * 100 / (100 + r), rtol=0, atol=1e-12)
+    assert not np.allclose(ntw.s[1:], ch.network(ntw.f[1:]).s, rtol=0, atol=1e-3)
+    assert np.allclose(ntw.s[1:], ch.route_network(ntw.f[1:], 2 * ch.LENGTH).s, rtol=0, atol=1e-12)
+
+
 def _terminations(tag, driven):
     """Netlist lines: instance tag of chan8 with port a<driven> behind 50 ohm from source node s<tag>,
     every other port in 50 ohm."""

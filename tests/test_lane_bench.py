@@ -548,7 +548,7 @@ def test_seed_environment_is_the_corner_signoff_gives_the_lane(monkeypatch, tmp_
     # the included cells give the mismatch table that the cells' own text gives (signoff's netlist)
     with open(env["SIGNOFF_NETLIST"]) as f:
         included = [line.split()[1] for line in f if line.startswith(".include")]
-    assert len(included) == 14 and included[0].endswith("spice/tx_mux4.sp")
+    assert len(included) == 15 and included[0].endswith("spice/tx_mux4.sp")
     flat = tmp_path / "cells.spice"
     flat.write_text("\n".join(open(p).read() for p in included))
     by_include = lane.alter_lane(env, 3)

@@ -84,3 +84,20 @@ def test_clock_arrival_follows_the_route_and_the_pads():
     t_heavy = pulse.clock_arrival_s(75.0, 20e-12, 0.35, cfac=2.0)
     assert channel.modal_delays_s()[0] < t_nominal < channel.modal_delays_s()[-1] + 40e-12
     assert t_heavy > t_nominal + 2e-12
+
+
+def test_route_in_place_of_the_builtin_one():
+    # the built-in route handed in as a Route gives the built-in transfer, its DC point by nodal analysis
+    route = pulse.Route(dc=channel.dc_admittance(), ac=pulse.route_admittance())
+    builtin = pulse.far_end_transfer(75.0, pulse.C_PAD_F, pulse.R_TERM_OHM)
+    assert np.allclose(pulse.far_end_transfer(75.0, pulse.C_PAD_F, pulse.R_TERM_OHM, route=route), builtin,
+                       rtol=1e-12, atol=1e-15)
+
+
+def test_dc_point_follows_the_route_resistance():
+    # 75 ohm source, 50 ohm load: at DC the far end sees R_t / (Z_s + R L + R_t) on its own wire only
+    for length in (channel.LENGTH, 2 * channel.LENGTH):
+        route = pulse.Route(dc=channel.dc_admittance(length), ac=pulse.route_admittance())
+        h = pulse.far_end_transfer(75.0, pulse.C_PAD_F, 50.0, route=route)[0]
+        want = 50.0 / (75.0 + channel.R_DC * length + 50.0)
+        assert np.allclose(h, want * np.eye(channel.N_LINES), rtol=1e-12, atol=1e-15)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from dahchord import kitcells, measure, stateye
 from dahchord.benches import codes as chain
-from dahchord.benches import tx
+from dahchord.benches import rx, tx
 from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
 
 F_RL_MAX_HZ = 4e9

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from dahchord import codebook, kitcells, measure, mismatch, stateye
 from dahchord.benches import codes as chain
+from dahchord.benches import rx
 from dahchord.kitcells import joined_lines
 from dahchord.benches import ngspice
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck
@@ -200,7 +201,7 @@ def default_jobs(n_segments):
 
 # RECEIVE SIDE OPERATING POINT
 
-RX_INSTANCES = ("xpr", "xrf", "xtc", "xck")
+RX_INSTANCES = ("xpr", "xrf", "xtc", "xck", "xpl", "rdl")
 SAMPLER_INSTANCES = ("xs",)
 
 
@@ -214,7 +215,7 @@ def q_names():
 
 def lane_instances(prefixes):
     lines = [l for l in joined_lines(os.path.join(ROOT, "spice/hier/lane.sp"))
-             if l.split() and l[:1] in "Xx" and l.split()[0].lower().startswith(prefixes)]
+             if l.split() and l[:1] in "XxRr" and l.split()[0].lower().startswith(prefixes)]
     if not lines:
         raise SimulationError(f"spice/hier/lane.sp: no instances {', '.join(prefixes)}")
     return lines
@@ -222,9 +223,9 @@ def lane_instances(prefixes):
 
 def rx_part_netlist():
     """The lane's receive side but the samplers (pads, rx_front, the clock terminations, the clock
-    path) as a subckt whose nets and instances carry the lane's own names. The data wires are held
-    at vtt and the clock wires at a static differential level (vckp, vckn), so the clock path sits
-    in a defined state."""
+    path, the stand-ins of the die's own TX pads) as a subckt whose nets and instances carry the
+    lane's own names. The data wires are held at vtt and the clock wires at a static differential
+    level (vckp, vckn), so the clock path sits in a defined state."""
     body = lane_instances(RX_INSTANCES)
     for need in ("xck ", "xrf "):
         if not any(l.lower().startswith(need) for l in body):

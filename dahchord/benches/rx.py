@@ -35,7 +35,7 @@ T_PHASE_S = 125e-12
 T_QR_S = 500e-12
 T_READ_S = 200e-12          # q read this long after its clock edge
 CLOCK_CELL = "BUFx4_ASAP7_75t_R"
-RX_CELLS = ["pad", "rx_term", "rx_bias", "rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa"]
+RX_CELLS = ["pad", "rx_term", "rx_bias", "rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa", "lb_sw"]
 WORKERS = 2                 # ngspice runs side by side in a sweep
 
 # Comparator k's input as weights on the wires, and the unit pattern that gives it 1 V with no
@@ -202,10 +202,12 @@ def front_lines(kit_path, clocked):
     clock pins are held low (precharge: the input gates load the MIC outputs)."""
     lines = [f".include {os.path.join(ROOT, 'spice/hier/rx_front.sp')}", f".include {kit_path}",
              "Vdd vdd 0 {vdd}", "Vtt vtt_reg 0 {vdd/2}", f"Rtt vtt_reg vtt {{{R_VTT_OHM}*rfac}}",
-             f"Ctt vtt 0 {{{C_VTT_F}*cfac}}"]
+             f"Ctt vtt 0 {{{C_VTT_F}*cfac}}", "Vh vh 0 {vdd/2}"]
     for k, w in enumerate(WIRES):
         lines += [f"V{k} s{k} vtt_reg dc 0", f"Rd{k} s{k} {w} {R_DRIVER_OHM}", f"Xp{k} {w} vdd 0 pad"]
-    lines.append("Xrf w0 w1 w2 w3 w4 w5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd vdd 0 rx_front")
+        lines += local_tx_lines(k)
+    lines.append("Xrf w0 w1 w2 w3 w4 w5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd "
+                 + " ".join(f"l{k}" for k in range(len(WIRES))) + " 0 vdd vdd 0 rx_front")
     lines += ["Cw_vbnck vbnck 0 {cwire*cfac}", "Cw_ibd ibd 0 {cwire*cfac}"]
     for j in range(N_PHASE):
         if clocked:
@@ -228,6 +230,12 @@ def front_lines(kit_path, clocked):
 def deck_head(env, title):
     return [f"{title} at corner {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}"]
+
+
+def local_tx_lines(k):
+    """Stand-in for the die's own TX pad of wire k behind its loopback switch: the pad cell and the
+    driver's 75 ohm to vdd/2 (node vh)."""
+    return [f"Xpl{k} l{k} vdd 0 pad", f"Rdl{k} l{k} vh {R_DRIVER_OHM}"]
 
 
 def write_kit(run_dir, cells=(CLOCK_CELL,)):

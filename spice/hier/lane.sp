@@ -61,10 +61,25 @@ Xpr4 rw4 vddrx vss pad
 Xpr5 rw5 vddrx vss pad
 Xprp rckp vddck vss pad
 Xprn rckn vddck vss pad
-Xrf rw0 rw1 rw2 rw3 rw4 rw5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd vddrx vss rx_front
+Xrf rw0 rw1 rw2 rw3 rw4 rw5 vtt o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbnck ibd
++ ltx0 ltx1 ltx2 ltx3 ltx4 ltx5 vss vddrx vddrx vss rx_front
 Xtcp rckp vtt vddck vss rx_term
 Xtcn rckn vtt vddck vss rx_term
 Xck rckp rckn vbnck ibd rst c0 c1 c2 c3 c4 c5 p0 p90 p180 p270 vddck vss clk_path
+* The receiving die's own TX pads sit behind its loopback switches, which are off. Each is a pad and
+* the driver's 75 ohm to vdd/2, without transmit data.
+Xpl0 ltx0 vddrx vss pad
+Xpl1 ltx1 vddrx vss pad
+Xpl2 ltx2 vddrx vss pad
+Xpl3 ltx3 vddrx vss pad
+Xpl4 ltx4 vddrx vss pad
+Xpl5 ltx5 vddrx vss pad
+Rdl0 ltx0 vtt 75
+Rdl1 ltx1 vtt 75
+Rdl2 ltx2 vtt 75
+Rdl3 ltx3 vtt 75
+Rdl4 ltx4 vtt 75
+Rdl5 ltx5 vtt 75
 
 * SAMPLERS
 Xs0_0 o0p o0n p0   t0_0_0 t0_0_1 t0_0_2 t0_0_3 t0_0_4 t0_0_5 t0_0_6 q0_0 qb0_0 vddrx vss rx_sa

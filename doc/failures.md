@@ -386,6 +386,35 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **Bench too slow.** Loop-based `always_comb` blocks re-ran at every sampler bit change (about 9 ms a
   word). Fix: generate and assign (about 3 ms a word).
 
+- **The sequencer had no supply time-out.** Bias waited for `rx_pwr_ok_i` with no limit (its time-out
+  counted only from Cal to Re-centre), so a receive supply that never came up raised no flag. It was
+  found by reading `seq` against the training table. Fix: a count of its own of the words spent in Bias
+  without the synchronised supply-good, failing at 65,535 with failing state Bias; the existing word
+  count and the training time are unchanged (`tests/test_rtl_seq.py`, Icarus, `seq` alone).
+
+## Logic flow (OpenROAD)
+
+- **A relative work folder put the flow into ORFS's own folder.** ORFS runs `make -C $FLOW_HOME`, so
+  `WORK_HOME=build/flow` resolved under `$FLOW_HOME`. Fix: the bench passes absolute paths only.
+- **`set_max_delay -datapath_only` stopped the SDC** (STA-0563): OpenSTA does not know the option. Fix:
+  the crossings use `-ignore_clock_latency`, with `set_false_path -hold` between the clock groups.
+- **The floorplan's timing repair chased a 5 ns miss.** Before placement the reset from `rst_ni` to 3,815
+  flops is one unbuffered net, and its recovery check read -4.5 ns; the floorplan's repair worked on it
+  for minutes without gain. Fix: `REMOVE_ABC_BUFFERS = 1` skips that repair, and placement buffers the
+  net.
+- **The RX word clock lost its pin after placement.** Reading the SDC again after the tree found no net
+  `rx_word_clk` (STA-0374): the placer's repair had cloned the divider flop and renamed the net. Keeping
+  the flop and its inverter untouched (`set_dont_touch`) then stopped the placer from buffering the RX
+  reset, which reaches the flop (RSZ-3006). Fix: the SDC makes the clock from the net at the first
+  reading, on the synthesised netlist, and keeps the clock that already exists at a later reading; the
+  flow's own SDCs carry the inverter's pin on, and the routed timing reads the flow's routed SDC.
+- **Hold repair after the tree stopped on the kit's half adder** (ODB-1200: the half adder's SN has a
+  timing arc from an output pin), while it chased -171 ps hold misses at the core inputs, whose budgets
+  counted from the port while the registers saw the tree's latency. Fix: adders map to plain gates
+  (`ADDER_MAP_FILE` empty), and the core inputs' budgets count from the word clock's mean arrival at
+  the registers (`at_mean_arrival` of the sign-off command's SDC helper), with the SDC read again after
+  the tree and before the repair.
+
 ## Model
 
 - **ISI tails read high.** The first CDF of the ISI distribution took each bin's mass at its centre, so
