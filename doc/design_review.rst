@@ -62,14 +62,16 @@ the rest is listed).
      - high
      - ``rx_retime`` captures each sampler on its opposite phase first; every hand-off at least 250 ps
      - logic bench with sampler clock-to-q drawn from 20 to 130 ps (``rx_sa`` measures 30.5 to 53.3 ps
-       at 1 mV); the flow's slack rows are not built
-     - partly closed (pending ``flow``)
+       at 1 mV); the flow's SDC gives each sampler output 130 ps (max) and 24 ps (min) against its own
+       phase, and the routed slacks hold (``flow`` in the release run: setup 39.0 ps slow, hold 7.7 ps)
+     - closed
    * - R6
      - TX mux captures race the RTL launch on ck0
      - high
      - ``tx_mux4`` captures on ck180 and re-latches later slots
      - ``tx_wire_r6`` at tt/ss/ff: slot order kept for data 40 to 200 ps after ck0, worst margin 24.5 ps
-       (ss)
+       (ss); the SDC holds the routed logic's launch-to-valid to 200 ps (setup slack 39.0 ps at the
+       slow library, with the clock trees of SLVT buffers)
      - closed
    * - R7
      - divide-by-two turns duty error into quadrature error
@@ -93,8 +95,9 @@ the rest is listed).
        ``fault-circuit`` at inner_levels, both at ss); the 1x wire-load comparison is ``make margins``
      - ``.ci/run`` on a clean clone (wall time in the closing record of each landing; the datasheet's CI
        cost table)
-     - partly closed: 29.6 minutes on 8 cores and 212.0 CPU-minutes (clean clone of 0601e60); not run
-       on 2 cores, where the CPU alone takes at least 106 of the 120 minutes (pending ``ci-two-cores``)
+     - partly closed: the release run with the routed flow took 55.6 minutes on 8 cores and 410
+       CPU-minutes (the flow alone 175); not run on 2 cores, where the CPU alone takes more than 200 of
+       the 120 minutes (pending ``ci-two-cores``)
    * - R10
      - switch-only trim cannot remove the resistor spread
      - high
@@ -252,9 +255,14 @@ the rest is listed).
    * - P3
      - the retimer's hand-offs are too short and the SDC leaves three phases unclocked
      - high
-     - hand-offs of at least 250 ps in ``rx_retime``; the SDC's four phases are the flow's
-     - logic bench; the flow is not built
-     - partly closed (pending ``flow``)
+     - hand-offs of at least 250 ps in ``rx_retime``; ``flow/dahchord_top.sdc`` defines p0, p90, p180
+       and p270 (125 ps apart, one source latency) and the RX word clock generated from p0; the flow
+       fails on any unclocked register pin or unconstrained endpoint; the phase captures carry no reset,
+       since a release on p0 reaches a p90 flop 125 ps later
+     - logic bench; ``flow`` in the release run: 0 unclocked pins and 0 unconstrained endpoints at each
+       corner, all four slacks met; ``fault-layout`` (sampler outputs against p0 alone) caught by
+       ``flow --constraints`` at -35.5 ps
+     - closed
    * - P4
      - calibration at power-up temperature drifts; recalibration takes the link down
      - medium

@@ -9,7 +9,10 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 DESIGN = "dahchord_top"
-FLOW_CORES = 8                   # routing threads: the lane decks finish first and leave the machine to it
+# Placement and global routing share the machine with the lane decks, where more threads only spin;
+# detailed routing comes after the decks and takes the machine.
+PLACE_CORES = 4
+FLOW_CORES = 8
 
 # Library corners of the kit: slow for setup and hold, fast for setup and hold, typical for power.
 # The flow maps to RVT cells and swaps in SLVT ones where timing needs them (ASAP7_USE_VT).
@@ -129,10 +132,12 @@ def run_logged(command, log_path, env, cwd):
 def run_orfs(work, cores, target="route"):
     """ORFS up to the routed layout (its odb and SDC), or to the synthesised netlist (its odb and
     the project's SDC)."""
-    env = dict(os.environ, DAHCHORD_ROOT=ROOT, NUM_CORES=str(cores))
-    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT}/flow/config.mk",
-               f"WORK_HOME={work}", target]
-    run_logged(command, os.path.join(work, "orfs.log"), env, ROOT)
+    steps = [("grt", PLACE_CORES), ("route", cores)] if target == "route" else [(target, PLACE_CORES)]
+    for step, threads in steps:
+        env = dict(os.environ, DAHCHORD_ROOT=ROOT, NUM_CORES=str(threads))
+        command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT}/flow/config.mk",
+                   f"WORK_HOME={work}", step]
+        run_logged(command, os.path.join(work, f"orfs_{step}.log"), env, ROOT)
     results = os.path.join(work, "results", "asap7", DESIGN, "base")
     if target == "route":
         odb, sdc = os.path.join(results, "5_route.odb"), os.path.join(results, "5_route.sdc")

@@ -414,6 +414,26 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   (`ADDER_MAP_FILE` empty), and the core inputs' budgets count from the word clock's mean arrival at
   the registers (`at_mean_arrival` of the sign-off command's SDC helper), with the SDC read again after
   the tree and before the repair.
+- **The tree builder stopped (signal 11) once adders were plain gates.** ORFS's
+  `repair_clock_inverters` cloned the inverter that the RX word clock is defined on, next to the FIFO's
+  flops. Fix: `flow/pre_cts.tcl` leaves that step out; no other clock passes an inverter.
+- **The training logic missed setup by 1.9 ns.** The choice of the longest passing run was a chain over
+  sixteen slips (about 80 gates, 4.1 ns at the slow library against a 2 ns word clock). Fix: a tree of
+  comparisons with the same tie rule (lowest slip); the logic bench gives the same codes and the same
+  1,759 word clocks.
+- **The RX reset's release missed recovery by 72 ps.** Released on p0, it reached the p90 capture flops
+  125 ps later. Fix: the phase captures in `rx_retime` hold sampler data only and have no reset.
+- **1,872 hold buffers on the FIFO.** The timer checked raw_o (p0) into the FIFO (RX word clock) as if
+  it could change on every p0 edge, while it changes two p0 cycles before the word clock rises. Fix: a
+  hold multicycle of two p0 cycles from p0 to the RX word clock, with its reason in the SDC.
+- **The TX nibbles missed their 200 ps by 15 ps at the slow library** (0.63 V): 132 ps of ck0 tree,
+  111 ps of clock-to-q, an inverter and the port buffer. Fix: the clock trees are built of SLVT
+  buffers and repair may swap in SLVT cells (setup slack 39.0 ps in the release run). A synchronous
+  reset on the launch flops was tried first and dropped: the nibbles were unknown until the first ck0
+  edge, and the logic bench's first case read them.
+- **A routed hold miss of 3.7 ps at the slow library.** The flow repaired hold without the derate that
+  the routed timing applies. Fix: the 5 % derate is part of the SDC, so the flow repairs with it, and
+  the routed timing reads it back from the timer.
 
 ## Model
 
