@@ -405,39 +405,47 @@ def stop_point(log_path):
     return f"time {m.group(1)} s, node {m.group(2)}" if m else "no stop point in the log"
 
 
+def run_until_done(run_dir, name, make_deck, integrations, label):
+    """Run a transient deck with each integration setting in turn until one reaches its stop time;
+    make_deck(integration) gives (deck, t_stop, vecs). Figures come only from a run that reached its
+    stop time. Returns (columns dict, {cpu_s, wall_s, integration})."""
+    spent = {"cpu_s": 0.0, "wall_s": 0.0}
+    for attempt, integration in enumerate(integrations):
+        deck, t_stop, vecs = make_deck(integration)
+        usage = {}
+        try:
+            run_deck(run_dir, name, deck, outputs=[f"{name}.txt"], tstop=t_stop, usage=usage)
+            break
+        except SimulationError as exc:
+            if attempt == len(integrations) - 1:
+                raise
+            kept = os.path.join(run_dir, f"{name}.{integration[0]}{integration[1] * 1e12:g}ps.log")
+            if os.path.isfile(os.path.join(run_dir, f"{name}.log")):
+                shutil.copyfile(os.path.join(run_dir, f"{name}.log"), kept)
+            print(f"{label} with {integration} stopped ({exc}; {stop_point(kept)}); "
+                  f"trying {integrations[attempt + 1]}", file=sys.stderr)
+        finally:
+            spent["cpu_s"] += usage.get("cpu_s", 0.0)
+            spent["wall_s"] += usage.get("wall_s", 0.0)
+    spent["integration"] = integration
+    t, *cols = measure.read_wrdata(os.path.join(run_dir, f"{name}.txt"), len(vecs))
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise SimulationError(f"{label} data end at {t[-1]:.4g} s before {t_stop:.4g} s")
+    data = {"time": t}
+    data.update(zip(vecs, cols))
+    return data, spent
+
+
 def run_lane(env, legs, codes, tag, ic_lines, alter, integrations=INTEGRATION, seed=MISMATCH_SEED):
     """Run the lane deck in its own folder; return (columns dict, {cpu_s, wall_s, integration})."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], tag)
     kit_path = os.path.join(run_dir, "kitcells.sp")
     os.makedirs(run_dir, exist_ok=True)
     kitcells.write_cells(kit_path, KIT_CELLS)
-    spent = {"cpu_s": 0.0, "wall_s": 0.0}
-    for attempt, integration in enumerate(integrations):
-        deck, t_stop, vecs = lane_deck(env, legs, codes, kit_path, ic_lines, alter, integration, seed)
-        usage = {}
-        try:
-            run_deck(run_dir, "lane", deck, outputs=["lane.txt"], tstop=t_stop, usage=usage)
-            break
-        except SimulationError as exc:
-            # figures come only from a run that reached its stop time
-            if attempt == len(integrations) - 1:
-                raise
-            kept = os.path.join(run_dir, f"lane.{integration[0]}{integration[1] * 1e12:g}ps.log")
-            if os.path.isfile(os.path.join(run_dir, "lane.log")):
-                shutil.copyfile(os.path.join(run_dir, "lane.log"), kept)
-            print(f"lane: run {tag} with {integration} stopped ({exc}; {stop_point(kept)}); "
-                  f"trying {integrations[attempt + 1]}", file=sys.stderr)
-        finally:
-            spent["cpu_s"] += usage.get("cpu_s", 0.0)
-            spent["wall_s"] += usage.get("wall_s", 0.0)
-    spent["integration"] = integration
-    t, *cols = measure.read_wrdata(os.path.join(run_dir, "lane.txt"), len(vecs))
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise SimulationError(f"lane run {tag} data end at {t[-1]:.4g} s before {t_stop:.4g} s")
-    data = {"time": t}
-    for name, col in zip(vecs, cols):
-        data[name] = col
-    return data, spent
+    return run_until_done(
+        run_dir, "lane",
+        lambda integration: lane_deck(env, legs, codes, kit_path, ic_lines, alter, integration, seed),
+        integrations, f"lane: run {tag}")
 
 
 # BITS AND EYES

@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -198,30 +197,10 @@ def run_loopback(env, enable):
     body, _ = bench_body(os.path.join(ROOT, DECK), kit_path)
     check_start(body)
     bits, _, legs = lane.tx_schedule(n_sent())
-    spent = {"cpu_s": 0.0, "wall_s": 0.0}
-    settings = lane.corner_integrations(env["SIGNOFF_CORNER"])
-    for attempt, integration in enumerate(settings):
-        deck, t_stop, vecs = loopback_deck(env, body, legs, enable, integration, kit_path)
-        usage = {}
-        try:
-            run_deck(run_dir, "loopback", deck, outputs=["loopback.txt"], tstop=t_stop, usage=usage)
-            break
-        except SimulationError as exc:
-            if attempt == len(settings) - 1:
-                raise
-            kept = os.path.join(run_dir, f"loopback.{integration[0]}{integration[1] * 1e12:g}ps.log")
-            if os.path.isfile(os.path.join(run_dir, "loopback.log")):
-                shutil.copyfile(os.path.join(run_dir, "loopback.log"), kept)
-            print(f"loopback: run with {integration} stopped ({exc}); trying {settings[attempt + 1]}", file=sys.stderr)
-        finally:
-            spent["cpu_s"] += usage.get("cpu_s", 0.0)
-            spent["wall_s"] += usage.get("wall_s", 0.0)
-    spent["integration"] = integration
-    t, *cols = measure.read_wrdata(os.path.join(run_dir, "loopback.txt"), len(vecs))
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise SimulationError(f"loopback data end at {t[-1]:.4g} s before {t_stop:.4g} s")
-    data = {"time": t}
-    data.update(zip(vecs, cols))
+    data, spent = lane.run_until_done(
+        run_dir, "loopback",
+        lambda integration: loopback_deck(env, body, legs, enable, integration, kit_path),
+        lane.corner_integrations(env["SIGNOFF_CORNER"]), "loopback: run")
     return data, bits, spent
 
 
