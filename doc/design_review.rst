@@ -4,7 +4,8 @@ Design review: findings and where they stand
 Review found faults in the plan, in the first lane and in the signed-off lane: fourteen findings on
 the architecture (R1 to R14), six cases from a second reading of the plan, eight findings on the first
 transistor lane (L1 to L8), five on the revised plan (P1 to P5), nine on the signed-off lane (A1 to A4,
-B1 to B5) and five on the plan of the 16 GBd version (N1 to N5). This table keeps, for each, the
+B1 to B5), five on the plan of the 16 GBd version (N1 to N5) and five on the revision of the logic (C1
+to C5). This table keeps, for each, the
 failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 status. Runs are named by command and corner; every figure comes from transistor netlists (schematic,
 doubled wire loads of 0.30 fF a net) unless it says model or logic.
@@ -313,9 +314,11 @@ part that is built is shown, the rest is listed).
      - two dies re-centred far apart in time: the first die reads the far die's training word and ends
        in Fail
      - high
-     - not yet repaired: a hold point inside re-centre, or a register-set start guard
-     - logic bench, two dies 2,000 word clocks apart
-     - open
+     - with hold set, Re-centre is entered in two steps: the first sends +⅓ and holds, the second
+       starts the search, so both dies send +⅓ before either measures
+     - logic bench ``two_dies_recentre`` (two dies at tt, 2,000 word clocks between every register
+       step): fails on the logic before the revision (die A in Fail, trim saturated), passes after
+     - closed
    * - B2
      - the trained sampling instant lies 16 to 31 ps from the transistor eye's centre; no row saw it
      - high
@@ -325,22 +328,71 @@ part that is built is shown, the rest is listed).
    * - B3
      - a window touching the delay line's end is centred on its visible part
      - medium
-     - not yet repaired: the end-touching run centred at half the interior width from its known edge
-     - logic bench, arrival swept in 1/16-UI steps at ff and ss
-     - open
+     - an end-touching run is centred half a window from its known edge; the window is the last
+       interior run trained on (kept across relocks), or TRAIN_CFG[13:8] (26 codes, the narrowest,
+       at ss) before one, and never narrower than the visible run. A fixed width alone cannot serve:
+       the full window is 26 codes at ss, 32 to 33 at tt and 44 at ff (noiseless model), and 40 moved
+       the nominal tt code from 48 to 52 (0.79 to 0.57 UI of model margin)
+     - logic bench ``arrival_margin_ff`` and ``arrival_margin_ss`` (arrival in 1/16-UI steps, trained
+       code's model margin within 0.05 UI of the best code's): 6 of 16 misses at each corner before the
+       revision (worst 0.253 UI at ff); ``arrival_phase_*`` and ``end_window`` judge the new rule
+     - see the logic bench's results
    * - B4
      - a relock during offset calibration reaches mission untrimmed; ``cal`` changes codes during
        training
      - high
-     - not yet repaired: relock only after driver and offset calibration; ``cal`` aborts on a relock
-     - logic bench, relock during Cal, Offset and Train
-     - open
+     - a relock goes through Cal when driver calibration had not finished and through Offset when
+       offset calibration had not; ``cal`` ends its search on a relock and keeps its codes
+     - logic bench ``relock_during_steps`` (relock 40 word clocks into Cal, 40 into Offset, 300 into
+       Train): before the revision Mission with trims up to 36 codes off and no flag; after, every run
+       trimmed and calibrated, ``cal`` idle within 8 word clocks of the relock
+     - closed
    * - B5
      - the statistical eye judges samples late in the UI against the previous UI
      - medium
      - not yet repaired: each sampler framed by the trained slip or the eye's centre
      - a model test whose eye opens more than 0.5 UI before its peak
      - open
+   * - C1
+     - two dies re-centred with B1's hold point and 2,000 word clocks between steps: the die stepped
+       into Mission first sends mission data into the other's re-centring, which ends in Fail
+     - high
+     - the two-die order steps a die into Mission only after both read re-centre done (datasheet,
+       Training)
+     - logic bench ``two_dies_recentre``: both in Mission, trims within one code of a single die's
+     - closed
+   * - C2
+     - two dies at ss stepped into Train 2,000 to 2,150 word clocks apart: the far die's training word
+       arrives in the middle of a sweep, which takes the rest of the window as an interior run (codes
+       35 to 40 against the centre 31)
+     - high
+     - Train is entered in two steps when held (the training word is sent before the sweep's code 0);
+       a sweep whose first passing code follows failing codes from code 0 starts again once
+     - logic bench ``two_dies_train_ss`` (spacings 2,000, 2,060, 2,100, 2,150): before the revision
+       codes 32, 35, 36, 38 against a centre of 31 (3 of 4 fail); after, within 2 codes
+     - closed
+   * - C3
+     - one sampler searched at a time with 40 samplers takes 9,024 word clocks a pass, and calibration
+       plus training would miss the 20,000-word row at 16 GBd
+     - medium
+     - the number of samplers searched at once is worked out from the sampler count (one at 20, two
+       at 40), and every time-out from the same parameters
+     - the logic bench prints ``reset_to_mission_word_clocks`` (8 GBd); the 16 GBd logic is not built
+     - partly closed (pending ``lane16``)
+   * - C4
+     - at about 5.8 CPU-minutes a thousand cells, 8,000 cells would cost about 47 CPU-minutes of routing
+     - medium
+     - cell budget 7,000; a first cut routed early to measure the flow's fixed share
+     - the flow's cells, CPU minutes and power in the datasheet (Logic flow)
+     - open (pending ``logic-cells``, ``flow-cpu``)
+   * - C5
+     - with one sampler or subchannel counted, an error on another sampler reads as zero
+     - high
+     - ERROR_WORDS counts every checked word with an error in any of its 80 bits beside the selected
+       count (ERRORS), and the bench's error-free checks read both
+     - logic bench ``unselected_error``: an error planted on sampler 13 with sampler 0 selected is
+       counted in ERROR_WORDS
+     - closed
    * - N1
      - at 16 GBd the model's timing error puts the samplers outside a 0.55 UI eye
      - high

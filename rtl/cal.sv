@@ -7,6 +7,7 @@ module cal #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        start_i,
+  input  logic        abort_i,          // relock or failure: the search ends, the codes stay
   input  logic        background_i,     // mission mode with recalibration enabled
   input  logic        search_now_i,     // register request for a background search, in mission mode
   input  logic [15:0] interval_i,       // word clocks between background searches
@@ -70,6 +71,13 @@ module cal #(
       cal_clk_o   <= 1'b0;
       done_o      <= 1'b0;
       pinned_o    <= 1'b0;
+    end else if (abort_i) begin
+      done_o    <= 1'b0;
+      cal_clk_o <= 1'b0;
+      startup_q <= 1'b0;
+      timer_q   <= '0;
+      search_q  <= 2'd0;
+      state_q   <= Idle;
     end else begin
       done_o    <= 1'b0;
       cal_clk_o <= 1'b0;

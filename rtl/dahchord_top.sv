@@ -42,15 +42,36 @@ module dahchord_top (
 );
 
   localparam int unsigned CountWidth = 24;
+  localparam int unsigned Samplers   = 20;
+
+  // DURATIONS AND TIME-OUTS IN WORD CLOCKS
+  // A pass of the offset search is nine trials a group of samplers (each a word to write the trim,
+  // then settling, counting and a step) and a word to store the result; the driver calibration is
+  // four six-bit searches. Each time-out is twice its state's duration; Train's, a register, resets
+  // to eight sweeps, since a sweep restarts while the far end is not yet sending the training word.
+  localparam int unsigned CalSettleWords    = 8;
+  localparam int unsigned OffsetStartWords  = 32;
+  localparam int unsigned OffsetSettleWords = 8;
+  localparam int unsigned OffsetCountWords  = 16;
+  localparam int unsigned Groups            = Samplers / ((Samplers + 19) / 20);
+  localparam int unsigned SweepStartWords   = 32;
+  localparam int unsigned SweepSettleWords  = 8;
+  localparam int unsigned SweepCheckWords   = 4;
+  localparam int unsigned CalWords          = 1 + 4 * 6 * (CalSettleWords + 7);
+  localparam int unsigned SweepWords        = SweepStartWords - SweepSettleWords + 1
+                                            + 64 * (SweepSettleWords + SweepCheckWords + 1);
+  localparam int unsigned OffsetWords       = OffsetStartWords - OffsetSettleWords
+                                            + Groups * (9 * (OffsetSettleWords + OffsetCountWords + 2) + 1);
   localparam logic [79:0]  TrainingWord = 80'hcb0af800774fe5a3517c;
-  localparam logic [191:0] ZeroDiff     = {16{6'b000000, 6'b111111}};
 
   // REGISTER FIELDS
   logic        loopback, hold, step, relock, recal_now, recal_en;
   logic        chk_enable, chk_prbs31, pattern_force;
   logic [2:0]  tx_source;
   logic        drv_override, code_override, leg_override;
-  logic [5:0]  drv_pu, drv_pd, override_code, leg_a, leg_b, min_run;
+  logic [5:0]  drv_pu, drv_pd, override_code, leg_a, leg_b, min_run, window;
+  logic        err_by_subchannel, err_clear;
+  logic [5:0]  err_select;
   logic [15:0] train_timeout, recal_interval, recal_step;
 
   // SEQUENCER
@@ -72,7 +93,9 @@ module dahchord_top (
   logic [2:0]   source;
   logic [2:0]   source_q;
   logic [79:0]  prbs_word, tx_bits;
-  logic [191:0] encoded, legs_q;
+  logic [191:0] encoded;
+  logic         legs_held;
+  logic [11:0]  held_legs;
   logic         rst_p0_n, rx_word_clk;
   logic [79:0]  raw, fifo_word;
   logic         fifo_valid, fifo_error;
@@ -82,9 +105,13 @@ module dahchord_top (
   logic [15:0]  match;
   logic         chk_locked;
   logic [31:0]  chk_words;
-  logic [20*CountWidth-1:0] errors;
+  logic [CountWidth-1:0] errors, error_words;
 
-  regs #(.CountWidth(CountWidth)) u_regs (
+  regs #(
+    .CountWidth   (CountWidth),
+    .Samplers     (Samplers),
+    .TrainTimeout (8 * SweepWords)
+  ) u_regs (
     .clk_i            (clk_word_i),
     .rst_ni           (rst_ni),
     .addr_i           (reg_addr_i),
@@ -110,9 +137,13 @@ module dahchord_top (
     .leg_a_o          (leg_a),
     .leg_b_o          (leg_b),
     .min_run_o        (min_run),
+    .window_o         (window),
     .train_timeout_o  (train_timeout),
     .recal_interval_o (recal_interval),
     .recal_step_o     (recal_step),
+    .err_by_subchannel_o (err_by_subchannel),
+    .err_select_o     (err_select),
+    .err_clear_o      (err_clear),
     .status_i         ({9'd0, train_busy, cal_busy, chk_locked, fail_state, fifo_error, no_lock,
                         no_window,
                         |saturated, cal_pinned, seq_timeout, seq_failed, done_flags, state}),
@@ -120,10 +151,14 @@ module dahchord_top (
     .saturated_i      (saturated),
     .chk_words_i      (chk_words),
     .errors_i         (errors),
+    .error_words_i    (error_words),
     .trims_i          (trim_o)
   );
 
-  seq u_seq (
+  seq #(
+    .CalTimeout    (2 * CalWords),
+    .OffsetTimeout (2 * OffsetWords)
+  ) u_seq (
     .clk_i            (clk_word_i),
     .rst_ni           (rst_ni),
     .rx_pwr_ok_i      (rx_pwr_ok_i),
@@ -191,27 +226,27 @@ module dahchord_top (
     );
   end
 
-  always_ff @(posedge clk_word_i or negedge rst_ni) begin
-    if (!rst_ni)               legs_q <= ZeroDiff;
-    else if (leg_override)     legs_q <= {16{leg_b, leg_a}};
-    else if (source == 3'd4)   legs_q <= ZeroDiff;
-    else                       legs_q <= encoded;
-  end
+  // Constant legs, an override or +1/3, are put in by the gearbox in every UI of the word.
+  assign legs_held = leg_override || source == 3'd4;
+  assign held_legs = leg_override ? {leg_b, leg_a} : {6'b000000, 6'b111111};
 
   tx_gear u_tx_gear (
     .clk_word_i (clk_word_i),
     .rst_ni     (rst_ni),
-    .legs_i     (legs_q),
+    .legs_i     (encoded),
+    .held_i     (legs_held),
+    .held_legs_i (held_legs),
     .ck0_i      (ck0_i),
     .leg_a_o    (tx_leg_a_o),
     .leg_b_o    (tx_leg_b_o)
   );
 
   // DRIVER CALIBRATION
-  cal u_cal (
+  cal #(.SettleWords(CalSettleWords)) u_cal (
     .clk_i        (clk_word_i),
     .rst_ni       (rst_ni),
     .start_i      (cal_start),
+    .abort_i      (train_abort),
     .background_i (mission && recal_en),
     .search_now_i (recal_now),
     .interval_i   (recal_interval),
@@ -246,7 +281,7 @@ module dahchord_top (
     .raw_o       (raw)
   );
 
-  rx_fifo #(.Width(80)) u_rx_fifo (
+  rx_fifo #(.Width(80), .Depth(4)) u_rx_fifo (
     .wclk_i   (rx_word_clk),
     .wrst_ni  (rst_p0_n),
     .wdata_i  (raw),
@@ -269,7 +304,15 @@ module dahchord_top (
     .match_o      (match)
   );
 
-  train u_train (
+  train #(
+    .Samplers          (Samplers),
+    .OffsetStartWords  (OffsetStartWords),
+    .OffsetSettleWords (OffsetSettleWords),
+    .OffsetCountWords  (OffsetCountWords),
+    .SweepStartWords   (SweepStartWords),
+    .SweepSettleWords  (SweepSettleWords),
+    .SweepCheckWords   (SweepCheckWords)
+  ) u_train (
     .clk_i            (clk_word_i),
     .rst_ni           (rst_ni),
     .offset_start_i   (offset_start),
@@ -281,6 +324,7 @@ module dahchord_top (
     .match_valid_i    (aligned_valid),
     .match_i          (match),
     .min_run_i        (min_run),
+    .window_i         (window),
     .code_override_i  (code_override),
     .override_code_i  (override_code),
     .trim_o           (trim_o),
@@ -305,9 +349,13 @@ module dahchord_top (
     .valid_i      (aligned_valid),
     .word_i       (aligned_word),
     .phase_base_i (phase_base),
+    .by_subchannel_i (err_by_subchannel),
+    .select_i     (err_select[4:0]),
+    .clear_i      (err_clear),
     .locked_o     (chk_locked),
     .words_o      (chk_words),
-    .errors_o     (errors)
+    .errors_o     (errors),
+    .error_words_o (error_words)
   );
 
   // OUTPUTS

@@ -18,6 +18,8 @@ module rx_align (
 
   logic [79:0]  previous_q;
   logic [159:0] window;
+  logic [94:0]  by_cycles;       // the window from the slip's whole RX cycles, 19 UI
+  logic [79:0]  aligned;
   logic [15:0]  match;
 
   assign window = {raw_i, previous_q};
@@ -26,22 +28,39 @@ module rx_align (
     assign match[s] = (window[5 * s +: 80] == TrainingWord);
   end
 
+  // SLIP IN TWO STEPS
+  // Whole RX cycles of four UI first, then single UIs: two 4:1 selections a bit.
+  always_comb begin
+    case (slip_i[3:2])
+      2'd0:    by_cycles = window[94:0];
+      2'd1:    by_cycles = window[114:20];
+      2'd2:    by_cycles = window[134:40];
+      default: by_cycles = window[154:60];
+    endcase
+    case (slip_i[1:0])
+      2'd0:    aligned = by_cycles[79:0];
+      2'd1:    aligned = by_cycles[84:5];
+      2'd2:    aligned = by_cycles[89:10];
+      default: aligned = by_cycles[94:15];
+    endcase
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      previous_q   <= '0;
       valid_o      <= 1'b0;
-      word_o       <= '0;
       phase_base_o <= 2'd0;
-      match_o      <= '0;
     end else begin
       valid_o <= valid_i;
-      if (valid_i) begin
-        previous_q   <= raw_i;
-        word_o       <= window[5 * slip_i +: 80];
-        phase_base_o <= slip_i[1:0];
-        match_o      <= match;
-      end
+      if (valid_i) phase_base_o <= slip_i[1:0];
     end
+  end
+
+  // The data flops load on every word clock, without reset: the FIFO delivers a word on each one
+  // once it runs, and nothing reads them before valid_o.
+  always_ff @(posedge clk_i) begin
+    previous_q <= raw_i;
+    word_o     <= aligned;
+    match_o    <= match;
   end
 
 endmodule

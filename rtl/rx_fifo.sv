@@ -1,46 +1,52 @@
-// Eight-word FIFO from the mesochronous RX word clock to the core word clock, with Gray pointers.
+// Four-word FIFO from the mesochronous RX word clock to the core word clock, with Gray pointers.
 `timescale 1ps / 1ps
 
 module rx_fifo #(
-  parameter int unsigned Width = 80
+  parameter int unsigned Width = 80,
+  parameter int unsigned Depth = 4,
+  localparam int unsigned AddrBits = $clog2(Depth)
 ) (
   input  logic             wclk_i,
   input  logic             wrst_ni,
   input  logic [Width-1:0] wdata_i,
   input  logic             rclk_i,
   input  logic             rrst_ni,
-  output logic [Width-1:0] rdata_o,
+  output logic [Width-1:0] rdata_o,    // the word at the read pointer, taken while rvalid_o is set
   output logic             rvalid_o,
-  output logic             error_o     // sticky: read side found the FIFO empty or full
+  output logic             error_o     // sticky: read side found the FIFO empty or overfull
 );
 
-  localparam logic [3:0] StartLevel = 4'd3;
+  // Reading starts at the newest word the synchronised pointer shows, whatever the write side wrote
+  // before the read side left reset. A word is then taken two to three word clocks after it was
+  // written and overwritten four after, which leaves a word clock for the delay line's sweep (under
+  // 0.2 ns) and the two clocks' phase.
+  localparam logic [AddrBits:0] StartLevel = 1;
 
-  logic [Width-1:0] memory [8];
-  logic [3:0] wbin_q, wgray_q;
-  logic [3:0] rbin_q;
-  logic [3:0] wgray_sync1_q, wgray_sync2_q;
-  logic [3:0] wbin_sync;
-  logic [3:0] level;
-  logic       running_q;
+  logic [Width-1:0]  memory [Depth];
+  logic [AddrBits:0] wbin_q, wgray_q;
+  logic [AddrBits:0] rbin_q;
+  logic [AddrBits:0] wgray_sync1_q, wgray_sync2_q;
+  logic [AddrBits:0] wbin_sync;
+  logic [AddrBits:0] level;
+  logic              running_q;
 
-  function automatic logic [3:0] gray_to_bin(logic [3:0] gray);
-    logic [3:0] bin;
-    bin[3] = gray[3];
-    for (int i = 2; i >= 0; i--) bin[i] = bin[i + 1] ^ gray[i];
+  function automatic logic [AddrBits:0] gray_to_bin(logic [AddrBits:0] gray);
+    logic [AddrBits:0] bin;
+    bin[AddrBits] = gray[AddrBits];
+    for (int i = AddrBits - 1; i >= 0; i--) bin[i] = bin[i + 1] ^ gray[i];
     return bin;
   endfunction
 
   // WRITE SIDE
-  always_ff @(posedge wclk_i) memory[wbin_q[2:0]] <= wdata_i;
+  always_ff @(posedge wclk_i) memory[wbin_q[AddrBits-1:0]] <= wdata_i;
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
       wbin_q  <= '0;
       wgray_q <= '0;
     end else begin
-      wbin_q  <= wbin_q + 4'd1;
-      wgray_q <= (wbin_q + 4'd1) ^ ((wbin_q + 4'd1) >> 1);
+      wbin_q  <= wbin_q + 1'b1;
+      wgray_q <= (wbin_q + 1'b1) ^ ((wbin_q + 1'b1) >> 1);
     end
   end
 
@@ -59,22 +65,25 @@ module rx_fifo #(
   assign level     = wbin_sync - rbin_q;
 
   // READ SIDE
+  // The word is read straight from the memory, so the receiver's next stage registers it.
   always_ff @(posedge rclk_i or negedge rrst_ni) begin
     if (!rrst_ni) begin
       rbin_q    <= '0;
       running_q <= 1'b0;
-      rdata_o   <= '0;
-      rvalid_o  <= 1'b0;
       error_o   <= 1'b0;
     end else begin
-      if (!running_q && level >= StartLevel) running_q <= 1'b1;
+      if (!running_q && level >= StartLevel) begin
+        running_q <= 1'b1;
+        rbin_q    <= wbin_sync - StartLevel;
+      end
       if (running_q) begin
-        if (level == 4'd0 || level > 4'd8) error_o <= 1'b1;
-        rdata_o  <= memory[rbin_q[2:0]];
-        rbin_q   <= rbin_q + 4'd1;
-        rvalid_o <= 1'b1;
+        if (level == '0 || level > (AddrBits + 1)'(Depth - 1)) error_o <= 1'b1;
+        rbin_q <= rbin_q + 1'b1;
       end
     end
   end
+
+  assign rdata_o  = memory[rbin_q[AddrBits-1:0]];
+  assign rvalid_o = running_q;
 
 endmodule

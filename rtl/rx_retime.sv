@@ -48,24 +48,20 @@ module rx_retime (
   always_ff @(posedge p0_i)  second_p0_q  <= first_p180_q;
 
   // ONE CYCLE IN THE P0 DOMAIN
-  always_ff @(posedge p0_i or negedge rst_p0_no) begin
-    if (!rst_p0_no) cycle_q <= '0;
-    else            cycle_q <= {first_p90_q, first_p0_q, second_p90_q, second_p0_q};
-  end
+  always_ff @(posedge p0_i) cycle_q <= {first_p90_q, first_p0_q, second_p90_q, second_p0_q};
 
   // DESERIALISER AND WORD CLOCK
   // raw_o is loaded as count_q wraps and word_clk_o rises two p0 cycles later, in the middle of
   // the four cycles for which raw_o holds.
+  // The data flops have no reset: the FIFO holds its read side in reset until they are written.
   always_ff @(posedge p0_i or negedge rst_p0_no) begin
-    if (!rst_p0_no) begin
-      count_q   <= 2'd0;
-      collect_q <= '0;
-      raw_o     <= '0;
-    end else begin
-      count_q   <= count_q + 2'd1;
-      collect_q <= {cycle_q, collect_q[59:20]};
-      if (count_q == 2'd3) raw_o <= {cycle_q, collect_q};
-    end
+    if (!rst_p0_no) count_q <= 2'd0;
+    else            count_q <= count_q + 2'd1;
+  end
+
+  always_ff @(posedge p0_i) begin
+    collect_q <= {cycle_q, collect_q[59:20]};
+    if (count_q == 2'd3) raw_o <= {cycle_q, collect_q};
   end
   assign word_clk_o = count_q[1];
 

@@ -5,7 +5,8 @@ module seq #(
   parameter int unsigned BiasWords       = 16,     // twice rx_bias's settling time at ss
   parameter int unsigned RxResetWords    = 8,      // 32 p0 periods after ck_div leaves reset
   parameter int unsigned FifoWords       = 3,
-  parameter int unsigned StepTimeout     = 4096,
+  parameter int unsigned CalTimeout      = 1024,   // twice the four searches
+  parameter int unsigned OffsetTimeout   = 9216,   // twice a pass over every sampler
   parameter int unsigned SupplyTimeout   = 65535
 ) (
   input  logic        clk_i,
@@ -26,7 +27,7 @@ module seq #(
   output logic        offset_start_o,
   output logic        sweep_start_o,
   output logic        recentre_start_o,
-  output logic        train_abort_o,
+  output logic        train_abort_o,    // also ends a driver calibration search
   output logic        mission_o,
   output logic [3:0]  state_o,
   output logic [1:0]  tx_pattern_o,      // 0 zero-differential, 1 training word, 2 mission source
@@ -41,6 +42,7 @@ module seq #(
   } state_e;
 
   state_e      state_q, pending_q;
+  logic        armed_q;             // held inside Train or Re-centre, its pattern already sent
   logic [1:0]  pwr_sync_q;
   logic [15:0] words_q;
   logic [15:0] supply_words_q;      // words in Bias without the supply
@@ -68,7 +70,8 @@ module seq #(
   always_comb begin
     case (state_q)
       Bias:                  timed_out = (supply_words_q >= 16'(SupplyTimeout));
-      Cal, Offset, Recentre: timed_out = (words_q >= 16'(StepTimeout));
+      Cal:                   timed_out = (words_q >= 16'(CalTimeout));
+      Offset, Recentre:      timed_out = (words_q >= 16'(OffsetTimeout));
       Train:                 timed_out = (words_q >= train_timeout_i);
       default:               timed_out = 1'b0;
     endcase
@@ -80,12 +83,13 @@ module seq #(
     failing = 1'b0;
     target  = state_q;
     case (state_q)
-      // A relock keeps the driver codes and sampler trims: it goes straight to the delay sweep and
-      // from there to mission mode.
+      // A relock keeps the driver codes and sampler trims once their calibrations have finished, and
+      // goes straight to the delay sweep and from there to mission mode; else it goes through them.
       Release: if (words_q == 16'(RxResetWords + FifoWords)) begin
         advance = 1'b1;
-        if (relock_q) target = Train;
-        else          target = Cal;
+        if (!relock_q || !done_o[0]) target = Cal;
+        else if (!done_o[1])          target = Offset;
+        else                          target = Train;
       end
       Cal: if (cal_done_i) begin
         failing = cal_pinned_i;
@@ -120,6 +124,7 @@ module seq #(
     if (!rst_ni) begin
       state_q          <= Bias;
       pending_q        <= Bias;
+      armed_q          <= 1'b0;
       words_q          <= '0;
       ck_div_rst_o     <= 1'b1;
       rx_rst_no        <= 1'b0;
@@ -137,6 +142,7 @@ module seq #(
     end else if (relock_i && state_q != Bias && state_q != Release) begin
       state_q       <= Bias;
       words_q       <= '0;
+      armed_q       <= 1'b0;
       relock_q      <= 1'b1;
       ck_div_rst_o  <= 1'b1;
       rx_rst_no     <= 1'b0;
@@ -181,6 +187,7 @@ module seq #(
         state_q       <= Fail;
       end else if (advance) begin
         words_q <= '0;
+        if (state_q == Release && target != Train) relock_q <= 1'b0;
         case (state_q)
           Cal:      done_o[0] <= 1'b1;
           Offset:   done_o[1] <= 1'b1;
@@ -188,10 +195,15 @@ module seq #(
           Recentre: done_o[3] <= 1'b1;
           default: ;
         endcase
-        if (hold_i && state_q != Hold) begin
+        // Held, a die enters Train and Re-centre in two steps: the first sends that state's pattern
+        // and holds again, so the far die is sending its own before this one starts measuring.
+        if (hold_i && (state_q != Hold
+                       || (!armed_q && (pending_q == Train || pending_q == Recentre)))) begin
+          armed_q   <= (state_q == Hold);
           pending_q <= target;
           state_q   <= Hold;
         end else begin
+          armed_q          <= 1'b0;
           state_q          <= target;
           cal_start_o      <= (target == Cal);
           offset_start_o   <= (target == Offset);
@@ -206,9 +218,11 @@ module seq #(
   // TRANSMIT PATTERN
   // A held end keeps the pattern of the step it has finished, so the far end can finish that step.
   always_comb begin
-    if (state_q == Mission)                                               tx_pattern_o = 2'd2;
-    else if (state_q == Train || (state_q == Hold && pending_q == Recentre)) tx_pattern_o = 2'd1;
-    else                                                                  tx_pattern_o = 2'd0;
+    if (state_q == Mission)                                      tx_pattern_o = 2'd2;
+    else if (state_q == Train)                                   tx_pattern_o = 2'd1;
+    else if (state_q == Hold && pending_q == Train && armed_q)    tx_pattern_o = 2'd1;
+    else if (state_q == Hold && pending_q == Recentre && !armed_q) tx_pattern_o = 2'd1;
+    else                                                         tx_pattern_o = 2'd0;
   end
 
   assign mission_o = (state_q == Mission);

@@ -1,192 +1,232 @@
-// Receiver training: sampler offsets at the zero-differential pattern, then the delay sweep.
+// Receiver training: sampler offsets one group at a time at the zero-differential pattern, then the delay sweep.
 `timescale 1ps / 1ps
 
 module train #(
-  parameter int unsigned OffsetStartWords  = 32,    // first trial: far end's pattern in flight
+  parameter int unsigned Samplers          = 20,
+  parameter int unsigned Group             = (Samplers + 19) / 20,   // samplers searched at once
+  parameter int unsigned OffsetStartWords  = 32,    // first trial of a pass: far end's pattern in flight
   parameter int unsigned OffsetSettleWords = 8,
   parameter int unsigned OffsetCountWords  = 16,
   parameter int unsigned SweepStartWords   = 32,    // first code: far end's pattern in flight
   parameter int unsigned SweepSettleWords  = 8,
-  parameter int unsigned SweepCheckWords   = 4
+  parameter int unsigned SweepCheckWords   = 4,
+  localparam int unsigned Phases           = Samplers / 5,
+  localparam int unsigned Ui               = 4 * Phases,             // UI a word, four decisions a sampler
+  localparam int unsigned Slips            = Ui,
+  localparam int unsigned SlipBits         = $clog2(Slips),
+  localparam int unsigned Groups           = Samplers / Group,
+  localparam int unsigned GroupBits        = (Groups > 1) ? $clog2(Groups) : 1,
+  localparam int unsigned SamplerBits      = $clog2(Samplers)
 ) (
-  input  logic         clk_i,
-  input  logic         rst_ni,
-  input  logic         offset_start_i,
-  input  logic         recentre_start_i,
-  input  logic         sweep_start_i,
-  input  logic         abort_i,
-  input  logic         raw_valid_i,
-  input  logic [79:0]  raw_i,
-  input  logic         match_valid_i,
-  input  logic [15:0]  match_i,
-  input  logic [5:0]   min_run_i,         // narrowest end-touching run that is accepted
-  input  logic         code_override_i,   // sweep override_code_i alone, take its first slip
-  input  logic [5:0]   override_code_i,
-  output logic [139:0] trim_o,            // sampler i at [7i +: 7]
-  output logic [5:0]   delay_code_o,
-  output logic [3:0]   slip_o,
-  output logic         busy_o,
-  output logic         done_o,            // pulse: offset, re-centre or sweep ended without a flag
-  output logic         failed_o,          // pulse: a trim saturated, or a sweep found nothing
-  output logic [19:0]  saturated_o,       // samplers whose decision is the same at trims 0 and 127
-  output logic         no_window_o,       // last sweep: word lock somewhere, but no run wide enough
-  output logic         no_lock_o,         // last sweep: no slip matched at any code
-  output logic         trace_valid_o,     // pulse after each code of a sweep
-  output logic [5:0]   trace_code_o,
-  output logic [15:0]  trace_pass_o
+  input  logic                  clk_i,
+  input  logic                  rst_ni,
+  input  logic                  offset_start_i,
+  input  logic                  recentre_start_i,
+  input  logic                  sweep_start_i,
+  input  logic                  abort_i,
+  input  logic                  raw_valid_i,
+  input  logic [5*Ui-1:0]       raw_i,
+  input  logic                  match_valid_i,
+  input  logic [Slips-1:0]      match_i,
+  input  logic [5:0]            min_run_i,         // narrowest end-touching run that is accepted
+  input  logic [5:0]            window_i,          // narrowest window in codes, for end-touching runs
+  input  logic                  code_override_i,   // sweep override_code_i alone, take its first slip
+  input  logic [5:0]            override_code_i,
+  output logic [7*Samplers-1:0] trim_o,            // sampler i at [7i +: 7]
+  output logic [5:0]            delay_code_o,
+  output logic [SlipBits-1:0]   slip_o,
+  output logic                  busy_o,
+  output logic                  done_o,            // pulse: offset, re-centre or sweep ended without a flag
+  output logic                  failed_o,          // pulse: a trim saturated, or a sweep found nothing
+  output logic [Samplers-1:0]   saturated_o,       // samplers whose decision is the same at trims 0 and 127
+  output logic                  no_window_o,       // last sweep: word lock somewhere, but no run wide enough
+  output logic                  no_lock_o,         // last sweep: no slip matched at any code
+  output logic                  trace_valid_o,     // pulse after each code of a sweep
+  output logic [5:0]            trace_code_o,
+  output logic [Slips-1:0]      trace_pass_o
 );
 
   localparam int unsigned Half = 2 * OffsetCountWords;   // half the 4 * OffsetCountWords decisions
 
   typedef enum logic [3:0] {
-    Idle, OffsetSettle, OffsetCount, OffsetStep, OffsetResult,
+    Idle, OffsetSettle, OffsetCount, OffsetStep, OffsetNext,
     SweepSettle, SweepCheck, SweepUpdate, SweepDecide
   } state_e;
   typedef enum logic [1:0] {AtZero, AtFull, Bisect} offset_step_e;
 
-  state_e       state_q;
-  offset_step_e step_q;
-  logic         recentre_q;
-  logic [7:0]   words_q;
-  logic [2:0]   halvings_q;
+  state_e                 state_q;
+  offset_step_e           step_q;
+  logic                   recentre_q;
+  logic                   first_trial_q;
+  logic                   applied_q;        // this trial's trim is written
+  logic [7:0]             words_q;
+  logic [2:0]             halvings_q;
+  logic [GroupBits-1:0]   index_q;          // group of samplers under search
 
-  logic [6:0]   trim_q [20];
-  logic [6:0]   lo_q [20];
-  logic [6:0]   hi_q [20];
-  logic [6:0]   ones_q [20];
-  logic [6:0]   ones_lo_q [20];
-  logic [6:0]   ones_hi_q [20];
-  logic         zero_q [20];           // majority decision at trim 0
-  logic [6:0]   trial [20];
-  logic [2:0]   word_ones [20];
-  logic         majority [20];
-  logic [6:0]   toggle [20];
-  logic [6:0]   distance_lo [20];
-  logic [6:0]   distance_hi [20];
-  logic         offset_trial;
+  // SEARCH STATE, ONE SET A SAMPLER OF THE GROUP
+  logic [6:0]   trim_q [Samplers];
+  logic [6:0]   lo_q [Group];
+  logic [6:0]   hi_q [Group];
+  logic [6:0]   ones_q [Group];
+  logic [6:0]   ones_lo_q [Group];
+  logic [6:0]   ones_hi_q [Group];
+  logic         zero_q [Group];             // majority decision at trim 0
+  logic         lane_saturated_q [Group];
+  logic [6:0]   trial [Group];
+  logic [2:0]   word_ones [Group];
+  logic         majority [Group];
+  logic [6:0]   toggle [Group];
+  logic [6:0]   distance_lo [Group];
+  logic [6:0]   distance_hi [Group];
+  logic [6:0]   before_q [Group];         // the trim when the group's search started
+  logic [6:0]   current [Group];
+  logic [6:0]   result [Group];
+  logic         group_saturated;          // every sampler of the group: the search ends early
+  logic         lanes_saturated;
 
-  logic [5:0]   code_q;
-  logic [5:0]   first_code, last_code;
-  logic [15:0]  pass_q;
-  logic         any_pass_q;
-  logic [5:0]   run_start_q [16];
-  logic [6:0]   run_length_q [16];
-  logic [5:0]   interior_start_q, end_start_q;
-  logic [6:0]   interior_length_q, end_length_q;
-  logic [3:0]   interior_slip_q, end_slip_q;
+  // SWEEP STATE: THE RUN IN PROGRESS AND THE BEST OF EACH KIND
+  logic [5:0]          code_q;
+  logic [5:0]          first_code, last_code;
+  logic [Slips-1:0]    pass_q;
+  logic                any_pass_q;
+  logic                seen_q;              // the training word has passed at some code of this Train
+  logic [5:0]          run_start_q;
+  logic [6:0]          run_length_q;
+  logic [SlipBits-1:0] run_slip_q;
+  logic [5:0]          interior_start_q, end_start_q;
+  logic [6:0]          interior_length_q, end_length_q;
+  logic [SlipBits-1:0] interior_slip_q, end_slip_q;
 
-  logic         closes [16];
-  logic [5:0]   close_start [16];
-  logic [6:0]   close_length [16];
-  logic         close_at_end [16];
-  logic         in_valid [31], at_end_valid [31];   // comparison trees, node n over 2n+1 and 2n+2
-  logic [5:0]   in_start [31], at_end_start [31];   // leaves 15..30 are slips 0..15
-  logic [6:0]   in_length [31], at_end_length [31];
-  logic [3:0]   in_slip [31], at_end_slip [31];
-  logic [5:0]   interior_start_d, end_start_d;
-  logic [6:0]   interior_length_d, end_length_d;
-  logic [3:0]   interior_slip_d, end_slip_d;
-  logic         first_pass_valid;
-  logic [3:0]   first_pass_slip;
+  logic                passes;
+  logic [SlipBits-1:0] pass_slip;
+  logic                continues;
+  logic                closing, closing_at_start;
+  logic [5:0]          next_start;
+  logic [6:0]          next_length;
+  logic                next_at_end;
+  logic [5:0]          interior_start_d, end_start_d;
+  logic [6:0]          interior_length_d, end_length_d;
+  logic [SlipBits-1:0] interior_slip_d, end_slip_d;
+  logic [6:0]          width_q;             // the last interior run trained on, 0 before one
+  logic [6:0]          width;
+  logic [6:0]          reach;               // from the known edge to the window's centre
+  logic [7:0]          upper;
+  logic [5:0]          end_centre;
 
   assign first_code = code_override_i ? override_code_i : 6'd0;
   assign last_code  = code_override_i ? override_code_i : 6'd63;
 
   // OFFSET MEASUREMENT
-  for (genvar i = 0; i < 20; i++) begin : g_sampler
-    assign trial[i]    = (step_q == AtZero) ? 7'd0 :
-                         (step_q == AtFull) ? 7'd127 : 7'((8'(lo_q[i]) + 8'(hi_q[i])) >> 1);
-    assign majority[i] = (ones_q[i] > 7'(Half));
+  // Sampler s = Phases * k + j decides subchannel k in UIs j, j + Phases, ... of the word.
+  for (genvar g = 0; g < Group; g++) begin : g_lane
+    logic [SamplerBits-1:0] sampler;
+    logic [3:0]             decisions;
+
+    assign sampler = SamplerBits'(int'(index_q) * Group + g);
+    for (genvar m = 0; m < 4; m++) begin : g_decision
+      logic [Samplers-1:0] by_sampler;
+      for (genvar s = 0; s < Samplers; s++) begin : g_sampler
+        assign by_sampler[s] = raw_i[5 * (Phases * m + s % Phases) + s / Phases];
+      end
+      assign decisions[m] = by_sampler[sampler];
+    end
+    assign word_ones[g] = 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]);
+
+    assign trial[g]    = (step_q == AtZero) ? 7'd0 :
+                         (step_q == AtFull) ? 7'd127 : 7'((8'(lo_q[g]) + 8'(hi_q[g])) >> 1);
+    assign majority[g] = (ones_q[g] > 7'(Half));
 
     // The final trim is whichever end of the last interval came nearer to half ones.
-    assign distance_lo[i] = (ones_lo_q[i] > 7'(Half)) ? ones_lo_q[i] - 7'(Half)
-                                                      : 7'(Half) - ones_lo_q[i];
-    assign distance_hi[i] = (ones_hi_q[i] > 7'(Half)) ? ones_hi_q[i] - 7'(Half)
-                                                      : 7'(Half) - ones_hi_q[i];
-    assign toggle[i]      = (distance_lo[i] <= distance_hi[i]) ? lo_q[i] : hi_q[i];
+    assign distance_lo[g] = (ones_lo_q[g] > 7'(Half)) ? ones_lo_q[g] - 7'(Half)
+                                                      : 7'(Half) - ones_lo_q[g];
+    assign distance_hi[g] = (ones_hi_q[g] > 7'(Half)) ? ones_hi_q[g] - 7'(Half)
+                                                      : 7'(Half) - ones_hi_q[g];
+    assign toggle[g]      = (distance_lo[g] <= distance_hi[g]) ? lo_q[g] : hi_q[g];
 
-    assign trim_o[7 * i +: 7] = offset_trial ? trial[i] : trim_q[i];
+    assign current[g] = trim_q[sampler];
+    assign result[g]  = lane_saturated_q[g] ? before_q[g]
+                      : recentre_q          ? 7'((8'(before_q[g]) + 8'(toggle[g]) + 8'd1) >> 1)
+                                            : toggle[g];
   end
 
-  for (genvar k = 0; k < 5; k++) begin : g_subchannel
-    for (genvar j = 0; j < 4; j++) begin : g_phase
-      assign word_ones[4 * k + j] = 3'(raw_i[5 * j + k]) + 3'(raw_i[5 * (4 + j) + k])
-                                  + 3'(raw_i[5 * (8 + j) + k]) + 3'(raw_i[5 * (12 + j) + k]);
-    end
-  end
-
-  // RUNS THAT CLOSE AT THIS CODE
-  // The longest run that closes at this code, the lowest slip on a tie, comes from a tree of
-  // comparisons; a chain over sixteen slips does not settle in one word clock.
   always_comb begin
-    for (int s = 0; s < 16; s++) begin
-      close_at_end[s] = (code_q == last_code) && pass_q[s];
-      closes[s]       = close_at_end[s] || (!pass_q[s] && run_length_q[s] != 7'd0);
-      close_start[s]  = (run_length_q[s] == 7'd0) ? code_q : run_start_q[s];
-      close_length[s] = run_length_q[s] + 7'(close_at_end[s]);
-
-      in_valid[15 + s]      = closes[s] && !close_at_end[s] && close_start[s] != first_code;
-      at_end_valid[15 + s]  = closes[s] && (close_at_end[s] || close_start[s] == first_code);
-      in_start[15 + s]      = close_start[s];
-      at_end_start[15 + s]  = close_start[s];
-      in_length[15 + s]     = close_length[s];
-      at_end_length[15 + s] = close_length[s];
-      in_slip[15 + s]       = 4'(s);
-      at_end_slip[15 + s]   = 4'(s);
+    group_saturated = 1'b1;
+    lanes_saturated = 1'b0;
+    for (int g = 0; g < Group; g++) begin
+      if (majority[g] != zero_q[g]) group_saturated = 1'b0;
+      if (lane_saturated_q[g]) lanes_saturated = 1'b1;
     end
+  end
 
-    // The right child holds the higher slips, so it wins only when strictly longer.
-    for (int n = 14; n >= 0; n--) begin
-      if (in_valid[2 * n + 2] && (!in_valid[2 * n + 1] || in_length[2 * n + 2] > in_length[2 * n + 1])) begin
-        in_valid[n]  = 1'b1;
-        in_start[n]  = in_start[2 * n + 2];
-        in_length[n] = in_length[2 * n + 2];
-        in_slip[n]   = in_slip[2 * n + 2];
-      end else begin
-        in_valid[n]  = in_valid[2 * n + 1];
-        in_start[n]  = in_start[2 * n + 1];
-        in_length[n] = in_length[2 * n + 1];
-        in_slip[n]   = in_slip[2 * n + 1];
-      end
-      if (at_end_valid[2 * n + 2]
-          && (!at_end_valid[2 * n + 1] || at_end_length[2 * n + 2] > at_end_length[2 * n + 1])) begin
-        at_end_valid[n]  = 1'b1;
-        at_end_start[n]  = at_end_start[2 * n + 2];
-        at_end_length[n] = at_end_length[2 * n + 2];
-        at_end_slip[n]   = at_end_slip[2 * n + 2];
-      end else begin
-        at_end_valid[n]  = at_end_valid[2 * n + 1];
-        at_end_start[n]  = at_end_start[2 * n + 1];
-        at_end_length[n] = at_end_length[2 * n + 1];
-        at_end_slip[n]   = at_end_slip[2 * n + 1];
-      end
+  // Each trial is written into the sampler's own trim, so the trim DACs are driven from the trims
+  // alone; the trim before the search is kept for re-centring and for a saturated sampler.
+  for (genvar i = 0; i < Samplers; i++) begin : g_trim
+    logic write;
+    assign write = (index_q == GroupBits'(i / Group))
+                && ((state_q == OffsetSettle && !applied_q) || state_q == OffsetNext);
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni)    trim_q[i] <= 7'd64;
+      else if (write) trim_q[i] <= (state_q == OffsetNext) ? result[i % Group] : trial[i % Group];
     end
+    assign trim_o[7 * i +: 7] = trim_q[i];
+  end
+
+  // RUNS OF PASSING CODES
+  // A code passes at one slip at most, since every other rotation of the training word differs from
+  // it, so one run in progress is kept; it closes when its slip stops passing or the range ends.
+  always_comb begin
+    passes    = (pass_q != '0);
+    pass_slip = '0;
+    for (int s = Slips - 1; s >= 0; s--)
+      if (pass_q[s]) pass_slip = SlipBits'(s);
+
+    continues        = passes && run_length_q != '0 && pass_slip == run_slip_q;
+    closing          = run_length_q != '0 && !continues;
+    closing_at_start = (run_start_q == first_code);
+    next_start       = continues ? run_start_q : code_q;
+    next_length      = continues ? run_length_q + 7'd1 : 7'(passes);
+    next_at_end      = passes && code_q == last_code;
 
     interior_start_d  = interior_start_q;
     interior_length_d = interior_length_q;
     interior_slip_d   = interior_slip_q;
-    if (in_valid[0] && in_length[0] > interior_length_q) begin
-      interior_start_d  = in_start[0];
-      interior_length_d = in_length[0];
-      interior_slip_d   = in_slip[0];
+    end_start_d       = end_start_q;
+    end_length_d      = end_length_q;
+    end_slip_d        = end_slip_q;
+    if (closing && !closing_at_start && run_length_q > interior_length_q) begin
+      interior_start_d  = run_start_q;
+      interior_length_d = run_length_q;
+      interior_slip_d   = run_slip_q;
     end
-    end_start_d  = end_start_q;
-    end_length_d = end_length_q;
-    end_slip_d   = end_slip_q;
-    if (at_end_valid[0] && at_end_length[0] > end_length_q) begin
-      end_start_d  = at_end_start[0];
-      end_length_d = at_end_length[0];
-      end_slip_d   = at_end_slip[0];
+    if (closing && closing_at_start && run_length_q > end_length_q) begin
+      end_start_d  = run_start_q;
+      end_length_d = run_length_q;
+      end_slip_d   = run_slip_q;
     end
+    if (next_at_end && next_length > end_length_d) begin
+      end_start_d  = next_start;
+      end_length_d = next_length;
+      end_slip_d   = pass_slip;
+    end
+  end
 
-    first_pass_valid = 1'b0;
-    first_pass_slip  = '0;
-    for (int s = 15; s >= 0; s--) begin
-      if (pass_q[s]) begin
-        first_pass_valid = 1'b1;
-        first_pass_slip  = 4'(s);
-      end
-    end
+  // An end-touching run is centred half a window from its one known edge. The window is the last
+  // interior run trained on, or TRAIN_CFG's narrowest window before one, and never narrower than the
+  // visible run; with the visible run's own width this is the centre of the visible run.
+  always_comb begin
+    width = (width_q != '0) ? width_q : 7'(window_i);
+    if (width < end_length_q) width = end_length_q;
+    reach = (width - 7'd1) >> 1;
+    upper = 8'(end_start_q) + 8'(reach);
+    if (end_length_q == 7'd64)
+      end_centre = end_start_q + 6'((end_length_q - 7'd1) >> 1);
+    else if (end_start_q == first_code)
+      end_centre = (end_length_q - 7'd1 > width - 7'd1 - reach)
+                 ? 6'(7'(end_start_q) + end_length_q - 7'd1 - (width - 7'd1 - reach)) : end_start_q;
+    else if (upper > 8'(last_code))
+      end_centre = last_code;
+    else
+      end_centre = 6'(upper);
   end
 
   // SEQUENCE
@@ -195,11 +235,15 @@ module train #(
       state_q           <= Idle;
       step_q            <= AtZero;
       recentre_q        <= 1'b0;
+      first_trial_q     <= 1'b0;
+      applied_q         <= 1'b0;
       words_q           <= '0;
       halvings_q        <= '0;
+      index_q           <= '0;
       code_q            <= '0;
       pass_q            <= '0;
       any_pass_q        <= 1'b0;
+      seen_q            <= 1'b0;
       delay_code_o      <= '0;
       slip_o            <= '0;
       done_o            <= 1'b0;
@@ -207,24 +251,25 @@ module train #(
       saturated_o       <= '0;
       no_window_o       <= 1'b0;
       no_lock_o         <= 1'b0;
+      run_start_q       <= '0;
+      run_length_q      <= '0;
+      run_slip_q        <= '0;
       interior_start_q  <= '0;
       interior_length_q <= '0;
       interior_slip_q   <= '0;
       end_start_q       <= '0;
       end_length_q      <= '0;
       end_slip_q        <= '0;
-      for (int i = 0; i < 20; i++) begin
-        trim_q[i]    <= 7'd64;
-        lo_q[i]      <= '0;
-        hi_q[i]      <= '0;
-        ones_q[i]    <= '0;
-        ones_lo_q[i] <= '0;
-        ones_hi_q[i] <= '0;
-        zero_q[i]    <= 1'b0;
-      end
-      for (int s = 0; s < 16; s++) begin
-        run_start_q[s]  <= '0;
-        run_length_q[s] <= '0;
+      width_q           <= '0;
+      for (int g = 0; g < Group; g++) begin
+        before_q[g]         <= 7'd64;
+        lo_q[g]             <= '0;
+        hi_q[g]             <= '0;
+        ones_q[g]           <= '0;
+        ones_lo_q[g]        <= '0;
+        ones_hi_q[g]        <= '0;
+        zero_q[g]           <= 1'b0;
+        lane_saturated_q[g] <= 1'b0;
       end
     end else begin
       done_o   <= 1'b0;
@@ -236,88 +281,98 @@ module train #(
           Idle: begin
             words_q <= '0;
             if (offset_start_i || recentre_start_i) begin
-              recentre_q  <= recentre_start_i;
-              step_q      <= AtZero;
-              saturated_o <= '0;
-              state_q     <= OffsetSettle;
+              recentre_q    <= recentre_start_i;
+              step_q        <= AtZero;
+              first_trial_q <= 1'b1;
+              applied_q     <= 1'b0;
+              index_q       <= '0;
+              saturated_o   <= '0;
+              state_q       <= OffsetSettle;
             end else if (sweep_start_i) begin
               no_window_o       <= 1'b0;
               no_lock_o         <= 1'b0;
+              seen_q            <= 1'b0;
               code_q            <= first_code;
               delay_code_o      <= first_code;
               any_pass_q        <= 1'b0;
+              run_length_q      <= '0;
               interior_length_q <= '0;
               end_length_q      <= '0;
-              for (int s = 0; s < 16; s++) run_length_q[s] <= '0;
               state_q           <= SweepSettle;
             end
           end
 
-          // OFFSET CALIBRATION
-          OffsetSettle: if (raw_valid_i) begin
-            words_q <= words_q + 8'd1;
-            if (words_q == ((step_q == AtZero) ? 8'(OffsetStartWords - 1)
-                                               : 8'(OffsetSettleWords - 1))) begin
-              words_q <= '0;
-              for (int i = 0; i < 20; i++) ones_q[i] <= '0;
-              state_q <= OffsetCount;
+          // OFFSET CALIBRATION, ONE GROUP AT A TIME
+          // The trial's trim is written in the first word clock, and the settling counted after it.
+          OffsetSettle: begin
+            applied_q <= 1'b1;
+            if (!applied_q && step_q == AtZero)
+              for (int g = 0; g < Group; g++) before_q[g] <= current[g];
+            if (applied_q && raw_valid_i) begin
+              words_q <= words_q + 8'd1;
+              if (words_q == (first_trial_q ? 8'(OffsetStartWords - 1) : 8'(OffsetSettleWords - 1))) begin
+                words_q       <= '0;
+                first_trial_q <= 1'b0;
+                for (int g = 0; g < Group; g++) ones_q[g] <= '0;
+                state_q       <= OffsetCount;
+              end
             end
           end
           OffsetCount: if (raw_valid_i) begin
             words_q <= words_q + 8'd1;
-            for (int i = 0; i < 20; i++) ones_q[i] <= ones_q[i] + 7'(word_ones[i]);
+            for (int g = 0; g < Group; g++) ones_q[g] <= ones_q[g] + 7'(word_ones[g]);
             if (words_q == 8'(OffsetCountWords - 1)) state_q <= OffsetStep;
           end
           OffsetStep: begin
-            words_q <= '0;
-            state_q <= OffsetSettle;
+            words_q   <= '0;
+            applied_q <= 1'b0;
+            state_q   <= OffsetSettle;
             case (step_q)
               AtZero: begin
-                for (int i = 0; i < 20; i++) begin
-                  zero_q[i]    <= majority[i];
-                  ones_lo_q[i] <= ones_q[i];
-                  lo_q[i]      <= 7'd0;
+                for (int g = 0; g < Group; g++) begin
+                  zero_q[g]    <= majority[g];
+                  ones_lo_q[g] <= ones_q[g];
+                  lo_q[g]      <= 7'd0;
                 end
                 step_q <= AtFull;
               end
               AtFull: begin
-                for (int i = 0; i < 20; i++) begin
-                  saturated_o[i] <= (majority[i] == zero_q[i]);
-                  ones_hi_q[i]   <= ones_q[i];
-                  hi_q[i]        <= 7'd127;
+                for (int g = 0; g < Group; g++) begin
+                  lane_saturated_q[g] <= (majority[g] == zero_q[g]);
+                  ones_hi_q[g]        <= ones_q[g];
+                  hi_q[g]             <= 7'd127;
                 end
                 halvings_q <= '0;
                 step_q     <= Bisect;
+                if (group_saturated) state_q <= OffsetNext;
               end
               default: begin
-                for (int i = 0; i < 20; i++) begin
-                  if (majority[i] == zero_q[i]) begin
-                    lo_q[i]      <= trial[i];
-                    ones_lo_q[i] <= ones_q[i];
+                for (int g = 0; g < Group; g++) begin
+                  if (majority[g] == zero_q[g]) begin
+                    lo_q[g]      <= trial[g];
+                    ones_lo_q[g] <= ones_q[g];
                   end else begin
-                    hi_q[i]      <= trial[i];
-                    ones_hi_q[i] <= ones_q[i];
+                    hi_q[g]      <= trial[g];
+                    ones_hi_q[g] <= ones_q[g];
                   end
                 end
                 halvings_q <= halvings_q + 3'd1;
-                if (halvings_q == 3'd6) state_q <= OffsetResult;
+                if (halvings_q == 3'd6) state_q <= OffsetNext;
               end
             endcase
-            if (step_q == AtFull) begin
-              for (int i = 0; i < 20; i++)
-                if (majority[i] == zero_q[i]) state_q <= OffsetResult;
-            end
           end
-          OffsetResult: begin
-            state_q <= Idle;
-            step_q  <= AtZero;
-            if (saturated_o != '0) begin
-              failed_o <= 1'b1;
+          OffsetNext: begin
+            step_q    <= AtZero;
+            applied_q <= 1'b0;
+            for (int g = 0; g < Group; g++)
+              if (lane_saturated_q[g]) saturated_o[int'(index_q) * Group + g] <= 1'b1;
+            if (index_q == GroupBits'(Groups - 1)) begin
+              state_q <= Idle;
+              if (saturated_o != '0 || lanes_saturated) failed_o <= 1'b1;
+              else                                      done_o   <= 1'b1;
             end else begin
-              done_o <= 1'b1;
-              for (int i = 0; i < 20; i++)
-                trim_q[i] <= recentre_q ? 7'((8'(trim_q[i]) + 8'(toggle[i]) + 8'd1) >> 1)
-                                        : toggle[i];
+              index_q <= index_q + 1'b1;
+              state_q <= OffsetSettle;
             end
           end
 
@@ -337,39 +392,49 @@ module train #(
             if (words_q == 8'(SweepCheckWords - 1)) state_q <= SweepUpdate;
           end
           SweepUpdate: begin
-            words_q           <= '0;
-            any_pass_q        <= any_pass_q || (pass_q != '0);
-            interior_start_q  <= interior_start_d;
-            interior_length_q <= interior_length_d;
-            interior_slip_q   <= interior_slip_d;
-            end_start_q       <= end_start_d;
-            end_length_q      <= end_length_d;
-            end_slip_q        <= end_slip_d;
-            for (int s = 0; s < 16; s++) begin
-              if (pass_q[s]) begin
-                if (run_length_q[s] == 7'd0) run_start_q[s] <= code_q;
-                run_length_q[s] <= run_length_q[s] + 7'd1;
-              end else begin
-                run_length_q[s] <= '0;
-              end
-            end
-            if (code_override_i && first_pass_valid) begin
-              slip_o      <= first_pass_slip;
-              done_o      <= 1'b1;
-              no_window_o <= 1'b0;
-              no_lock_o   <= 1'b0;
-              state_q     <= Idle;
-            end else if (code_q == last_code) begin
-              state_q <= SweepDecide;
+            words_q <= '0;
+            if (passes && !seen_q && code_q != first_code) begin
+              // The first pass of this Train after failing codes from the first: the training word
+              // may have arrived in the middle of the sweep, so the sweep starts again.
+              seen_q            <= 1'b1;
+              code_q            <= first_code;
+              delay_code_o      <= first_code;
+              any_pass_q        <= 1'b0;
+              run_length_q      <= '0;
+              interior_length_q <= '0;
+              end_length_q      <= '0;
+              state_q           <= SweepSettle;
             end else begin
-              code_q       <= code_q + 6'd1;
-              delay_code_o <= code_q + 6'd1;
-              state_q      <= SweepSettle;
+              seen_q            <= seen_q || passes;
+              any_pass_q        <= any_pass_q || passes;
+              run_start_q       <= next_start;
+              run_length_q      <= next_length;
+              run_slip_q        <= passes ? pass_slip : run_slip_q;
+              interior_start_q  <= interior_start_d;
+              interior_length_q <= interior_length_d;
+              interior_slip_q   <= interior_slip_d;
+              end_start_q       <= end_start_d;
+              end_length_q      <= end_length_d;
+              end_slip_q        <= end_slip_d;
+              if (code_override_i && passes) begin
+                slip_o      <= pass_slip;
+                done_o      <= 1'b1;
+                no_window_o <= 1'b0;
+                no_lock_o   <= 1'b0;
+                state_q     <= Idle;
+              end else if (code_q == last_code) begin
+                state_q <= SweepDecide;
+              end else begin
+                code_q       <= code_q + 6'd1;
+                delay_code_o <= code_q + 6'd1;
+                state_q      <= SweepSettle;
+              end
             end
           end
           SweepDecide: begin
             if (!code_override_i && interior_length_q != '0) begin
               delay_code_o <= interior_start_q + 6'((interior_length_q - 7'd1) >> 1);
+              width_q      <= interior_length_q;
               slip_o       <= interior_slip_q;
               done_o       <= 1'b1;
               no_window_o  <= 1'b0;
@@ -377,7 +442,7 @@ module train #(
               state_q      <= Idle;
             end else if (!code_override_i && end_length_q != '0
                          && end_length_q >= 7'(min_run_i)) begin
-              delay_code_o <= end_start_q + 6'((end_length_q - 7'd1) >> 1);
+              delay_code_o <= end_centre;
               slip_o       <= end_slip_q;
               done_o       <= 1'b1;
               no_window_o  <= 1'b0;
@@ -392,9 +457,9 @@ module train #(
               code_q            <= first_code;
               delay_code_o      <= first_code;
               any_pass_q        <= 1'b0;
+              run_length_q      <= '0;
               interior_length_q <= '0;
               end_length_q      <= '0;
-              for (int s = 0; s < 16; s++) run_length_q[s] <= '0;
               state_q           <= SweepSettle;
             end
           end
@@ -408,8 +473,5 @@ module train #(
   assign trace_valid_o = (state_q == SweepUpdate);
   assign trace_code_o  = code_q;
   assign trace_pass_o  = pass_q;
-
-  assign offset_trial = (state_q == OffsetSettle) || (state_q == OffsetCount)
-                     || (state_q == OffsetStep);
 
 endmodule

@@ -102,8 +102,9 @@ def corner(setup_s, hold_s, unclocked=0, unconstrained=0, derate=5.0, power=None
 def test_report_lines_in_ns_and_mw():
     corners = {"slow": corner(-1.5e-10, 2.0e-11), "fast": corner(3.0e-10, -4.0e-12),
                "typical": corner(1e-10, 1e-11, power=2.5e-3)}
-    lines, failed = flow.report(corners, 0)
+    lines, failed = flow.report(corners, 0, 6789)
     assert not failed
+    assert "synth_cells = 6789" in lines
     assert "setup_slack_slow_ns = -0.1500" in lines
     assert "hold_slack_slow_ns = 0.0200" in lines
     assert "setup_slack_fast_ns = 0.3000" in lines
@@ -116,7 +117,43 @@ def test_report_fails_on_unclocked_or_unconstrained():
     for bad in ({"unclocked": 3}, {"unconstrained": 1}):
         corners = {"slow": corner(1e-10, 1e-11, **bad), "fast": corner(1e-10, 1e-11),
                    "typical": corner(1e-10, 1e-11, power=1e-3)}
-        assert flow.report(corners, 0)[1]
+        assert flow.report(corners, 0, 1000)[1]
+
+
+# SYNTHESIS CELLS
+
+STAT = """
+16. Printing statistics.
+
+=== dahchord_top ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+    12497        - wires
+       30        - ports
+    11385 1.52E+03 cells
+      862   75.408   AND2x2_ASAP7_75t_R
+   Chip area for module '\\dahchord_top': 1520.1
+"""
+
+
+def test_synth_cells_read_from_the_top_section():
+    assert flow.read_synth_cells(STAT) == 11385
+
+
+def test_synth_cells_not_taken_from_another_module():
+    other = STAT.replace("=== dahchord_top ===", "=== regs ===")
+    with pytest.raises(flow.FlowError):
+        flow.read_synth_cells(other)
+    both = "=== regs ===\n     99 12.0 cells\n" + STAT
+    assert flow.read_synth_cells(both) == 11385
+
+
+@pytest.mark.parametrize("text", ["", "=== dahchord_top ===\n  12497 - wires\n", "garbled 11385 cells"])
+def test_synth_cells_missing_or_garbled_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.read_synth_cells(text)
 
 
 # COST

@@ -45,6 +45,39 @@ def test_window_rule_lists_near_ties_longest_first():
     assert logic.window_rule(table(first, second), 4, tie_codes=0) == [(43, 21, 1)]
 
 
+def test_end_run_centred_on_the_window_from_its_known_edge():
+    # Codes 0..19 touching the bottom end: the window's upper edge is code 19.
+    assert logic.run_centre(0, 20, 30) == 4
+    # Codes 44..63 touching the top end: the window's lower edge is code 44.
+    assert logic.run_centre(44, 20, 30) == 58
+    # The same window centred from the other side moves the other way, by the same amount.
+    assert logic.run_centre(0, 20, 30) - logic.run_centre(0, 20) == -(logic.run_centre(44, 20, 30)
+                                                                      - logic.run_centre(44, 20))
+
+
+def test_end_run_window_never_narrower_than_the_run():
+    assert logic.run_centre(0, 31, 26) == logic.run_centre(0, 31) == 15
+    assert logic.run_centre(33, 31, 26) == logic.run_centre(33, 31) == 48
+    assert logic.run_centre(33, 31, 0) == 48
+    assert logic.run_centre(0, 64, 40) == 31
+
+
+def test_end_run_centre_clamped_to_the_run():
+    assert logic.run_centre(0, 13, 60) == 0
+    assert logic.run_centre(51, 13, 60) == 63
+
+
+def test_window_rule_centres_end_runs_on_the_window_and_interior_runs_on_themselves():
+    assert logic.window_rule(table("1" * 20), 12, window_width=30) == [(4, 20, 0)]
+    assert logic.window_rule(table("1" * 20, "0" * 30 + "1" * 8), 4, window_width=30) == [(33, 8, 1)]
+
+
+def test_case_groups_hold_every_case_once():
+    grouped = [case for _, cases in logic.CASE_GROUPS for case in cases]
+    assert sorted(grouped) == sorted(logic.ONE_DIE_CASES + logic.TWO_DIE_CASES + logic.ENCODER_CASES)
+    assert len(grouped) == len(set(grouped))
+
+
 def test_window_rule_nothing_passes():
     assert logic.window_rule(table("0"), 1) == []
 

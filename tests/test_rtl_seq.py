@@ -95,14 +95,15 @@ def test_relock_from_fail_restarts_the_supply_count(supply_timeout):
     assert case(figures, "relock_down") == failed_in_bias(supply_timeout)
 
 
-# The flags of the earlier failure hold through a relock, and a relock goes on to Train.
+# The flags of the earlier failure hold through a relock, and a relock goes on to Cal, since the
+# driver calibration never ran.
 @pytest.mark.parametrize("supply_timeout", TIMEOUTS)
 def test_relock_with_the_supply_up_releases_the_divider(supply_timeout):
     figures = simulate(supply_timeout)
     assert figures["relock_up_entry_state"] == BIAS
     assert case(figures, "relock_up") == {
         "fail_word": NEVER, "release_word": BIAS_WORDS + 1, "failed": 1, "timeout": 1,
-        "fail_state": BIAS, "state": TRAIN}
+        "fail_state": BIAS, "state": CAL}
 
 
 # Up for 10 words, too short for the bias wait, then down: the words with the supply up are not

@@ -12,10 +12,10 @@ from dahchord.cost import Meter
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 DESIGN = "dahchord_top"
-# Placement and global routing share the machine with the lane decks, where more threads only spin;
-# detailed routing comes after the decks and takes the machine.
+# The whole flow shares the machine with the lane decks, where more threads only spin: on 8 threads
+# beside them the released logic's detailed routing took 221 CPU-minutes instead of 136.
 PLACE_CORES = 4
-FLOW_CORES = 8
+FLOW_CORES = 4
 
 # Library corners of the kit: slow for setup and hold, fast for setup and hold, typical for power.
 # The flow maps to RVT cells and swaps in SLVT ones where timing needs them (ASAP7_USE_VT).
@@ -105,6 +105,19 @@ def read_total_power_w(report_text):
     raise FlowError("report_power has no Total line")
 
 
+def read_synth_cells(stat_text):
+    """The cell count of the top module in Yosys's stat report after the flow's synthesis: the first
+    line that gives a count, an area and 'cells', below the top's '=== dahchord_top ===' heading."""
+    heading = f"=== {DESIGN} ==="
+    if heading not in stat_text:
+        raise FlowError(f"synthesis report has no {heading} section")
+    for line in stat_text.split(heading, 1)[1].splitlines():
+        m = re.fullmatch(r"\s*(\d+)\s+\S+\s+cells\s*", line)
+        if m:
+            return int(m.group(1))
+    raise FlowError("synthesis report gives no cell count")
+
+
 # ---------------------------------------------------------------------------------------------------
 # FLOW
 # ---------------------------------------------------------------------------------------------------
@@ -177,6 +190,14 @@ def run_sta(work, odb, sdc, corner, power, routed=True):
     return figures
 
 
+def synth_cells(work):
+    path = os.path.join(work, "reports", "asap7", DESIGN, "base", "synth_stat.txt")
+    if not os.path.isfile(path):
+        raise FlowError(f"the flow wrote no synthesis report {path}")
+    with open(path) as f:
+        return read_synth_cells(f.read())
+
+
 def route_violations(work):
     reports = os.path.join(work, "reports", "asap7", DESIGN, "base")
     path = os.path.join(reports, "5_route_drc.rpt")
@@ -200,9 +221,9 @@ def cost_lines(cpu_s, wall_s):
     return [f"flow_cpu_min = {cpu_s / 60:.1f}", f"flow_wall_min = {wall_s / 60:.1f}"]
 
 
-def report(corners, violations):
+def report(corners, violations, cells):
     """The bench's figure lines from each corner's readings, and whether check_setup found anything."""
-    lines, failed = [], False
+    lines, failed = [f"synth_cells = {cells}"], False
     for corner, figures in corners.items():
         checks = figures["checks"]
         lines.append(f"unclocked_pins_{corner} = {checks['unclocked']}")
@@ -268,11 +289,12 @@ def main(argv=None):
         odb, sdc = run_orfs(work, args.cores)
         corners = {c: run_sta(work, odb, sdc, c, power=(c == "typical")) for c in ("slow", "fast", "typical")}
         violations = route_violations(work)
+        cells = synth_cells(work)
     except FlowError as err:
         print(f"flow: {err}", file=sys.stderr)
         return 1
 
-    lines, failed = report(corners, violations)
+    lines, failed = report(corners, violations, cells)
     print("\n".join(lines))
     for corner, figures in corners.items():
         if any(figures["checks"].values()):

@@ -1,5 +1,6 @@
 import argparse
 import copy
+import json
 import os
 import re
 import shutil
@@ -7,10 +8,11 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from dahchord import codebook, lanemodel
+from dahchord import codebook, lanemodel, stateye
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "rx_align", "cal",
@@ -18,9 +20,21 @@ RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "
 LOGIC_TESTS = os.path.join(ROOT, "tests", "logic")
 ONE_DIE_CASES = ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
                  "arrival_phase_ss", "arrival_phase_ff", "end_window", "divider_and_latency",
-                 "background_recalibration"]
-TWO_DIE_CASES = ["two_dies"]
+                 "background_recalibration", "arrival_margin_ff", "arrival_margin_ss", "relock_during_steps",
+                 "unselected_error"]
+TWO_DIE_CASES = ["two_dies", "two_dies_recentre", "two_dies_train_ss"]
 ENCODER_CASES = ["encoder_codebook"]
+# The cases run in groups of about five CPU-minutes or less, one simulation each, side by side.
+CASE_GROUPS = (
+    ("tb_one", ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
+                "divider_and_latency", "background_recalibration"]),
+    ("tb_one", ["relock_during_steps", "unselected_error", "end_window"]),
+    ("tb_one", ["arrival_phase_ss", "arrival_phase_ff"]),
+    ("tb_one", ["arrival_margin_ff", "arrival_margin_ss"]),
+    ("tb_two", ["two_dies", "two_dies_recentre"]),
+    ("tb_two", ["two_dies_train_ss"]),
+    ("cnrz5_enc", ENCODER_CASES),
+)
 POWERUP_CASES = ("powerup_phases_ss.csv", "powerup_phases_model.csv")
 PHASE_COLUMNS = ("time_s", "p0", "p90", "p180", "p270")
 
@@ -56,11 +70,16 @@ def runs(passing):
     return out
 
 
-def window_rule(pass_table, min_run, tie_codes=0):
+def window_rule(pass_table, min_run, tie_codes=0, window_width=None):
     """The training rule on a table pass_table[latency][code]: the centre of the longest run that
     touches neither end, else of the longest end-touching run of at least min_run codes. Returns
     [(centre, length, latency)], longest first: the chosen run and every other run of its kind
-    within tie_codes of its length, which a noisy sweep may choose as well."""
+    within tie_codes of its length, which a noisy sweep may choose as well.
+
+    With window_width (the last interior run trained on, else TRAIN_CFG[13:8]) an end-touching run is
+    taken as the visible part of a window of that many codes, or of its own length where that is
+    longer: its centre is that window's, counted from the run's inner edge and clamped to the run.
+    Without it, or at 0, the centre is the visible part's own."""
     interior, ends = [], []
     for latency, row in pass_table.items():
         for start, length in runs(row):
@@ -71,18 +90,32 @@ def window_rule(pass_table, min_run, tie_codes=0):
             longest = max(g[0] for g in group)
             chosen = sorted((g for g in group if g[0] >= max(longest - tie_codes, floor)),
                             key=lambda g: -g[0])
-            return [(start + (length - 1) // 2, length, latency) for length, start, latency in chosen]
+            return [(run_centre(start, length, window_width if group is ends else None), length, latency)
+                    for length, start, latency in chosen]
     return []
 
 
-def true_centre(params, extra_delay_s, divider_phase=0, n_ui=320, min_run=12, tie_codes=2):
+def run_centre(start, length, window_width=None):
+    """Centre code of a run (the lower middle for an even count). A run touching code 0 or code 63
+    is taken as the visible part of a window of window_width codes, or of its own length where that
+    is longer, whose inner edge is the run's; the centre is that window's, clamped to the run."""
+    last = start + length - 1
+    if not window_width or (start == 0 and last == 63):
+        return start + (length - 1) // 2
+    width = max(window_width, length)
+    if start == 0:
+        return max(last - width // 2, start)
+    return min(start + (width - 1) // 2, last)
+
+
+def pass_table(params, extra_delay_s, divider_phase=0, n_ui=320):
     """Noiseless PRBS7 through the model at every delay code, with each sampler's offset trimmed to
     the nearest code: a code passes at latency L when every decision of sampler j in RX cycle m
-    equals the bit sent in UI 4m + j - L. Returns window_rule's list of (centre, length, latency)."""
+    equals the bit sent in UI 4m + j - L. Returns {latency: [passed at code 0..63]}."""
     bits = codebook.subchannel_bits(n_ui)
     legs = [[codebook.legs(level) for level in codebook.codeword(row)] for row in bits]
     clock_a = np.array([1, 0, 1, 0])
-    pass_table = {}
+    table = {}
     first = 16
     base = lanemodel.LinkModel(params, noise=False, extra_delay_s=extra_delay_s, divider_phase=divider_phase)
     for u in range(n_ui):
@@ -108,8 +141,24 @@ def true_centre(params, extra_delay_s, divider_phase=0, n_ui=320, min_run=12, ti
             if use.sum() < 160:
                 continue
             ok = bool(np.all(received[use] == bits[sent[use]]))
-            pass_table.setdefault(latency, [False] * 64)[code] = ok
-    return window_rule(pass_table, min_run, tie_codes)
+            table.setdefault(latency, [False] * 64)[code] = ok
+    return table
+
+
+def true_centre(params, extra_delay_s, divider_phase=0, n_ui=320, min_run=12, tie_codes=2, window_width=None):
+    """window_rule's list of (centre, length, latency) on the noiseless pass_table."""
+    return window_rule(pass_table(params, extra_delay_s, divider_phase, n_ui), min_run, tie_codes, window_width)
+
+
+def code_margins(params, codes, extra_delay_s, divider_phase=0, eyes=None):
+    """The model's horizontal margin at 1e-12 (UI, worst sampler) at each of the 64 delay codes, with
+    the driver codes and trims of codes and the clock's arrival moved by extra_delay_s, as the Link
+    moves it (stateye.horizontal_margin_ui)."""
+    shifted = copy.deepcopy(params)
+    shifted["clock"]["t_arrival_s"] += extra_delay_s
+    eyes = eyes or stateye.subchannel_eyes(params, codes["pu"], codes["pd"])
+    return np.array([stateye.horizontal_margin_ui(shifted, dict(codes, delay_code=code), divider_phase,
+                                                  eyes=eyes)["worst_ui"] for code in range(64)])
 
 
 def toggle_boundaries(params, delay_code=0, n_ui=160):
@@ -280,24 +329,26 @@ def run_reset_test(work, case, rtl_dir=None):
     return int(values[0]), log
 
 
-def run_cocotb(work, top, sources, cases, extra_env=None, module=None):
-    """Build and run one cocotb top; returns {case: passed} from cocotb's results file."""
+def run_cocotb(work, top, sources, cases, extra_env=None, module=None, tag=None):
+    """Build and run one cocotb top in a build folder of its own (named by tag, default the top);
+    returns {case: passed} from cocotb's results file."""
     from cocotb_tools.runner import get_runner
-    build_dir = os.path.join(work, f"build_{top}")
+    tag = tag or top
+    build_dir = os.path.join(work, f"build_{tag}")
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=top, build_dir=build_dir, build_args=["-g2012"],
-                 timescale=("1ps", "1ps"), always=True, log_file=os.path.join(work, f"{top}_build.log"))
+                 timescale=("1ps", "1ps"), always=True, log_file=os.path.join(work, f"{tag}_build.log"))
     env = {"PYTHONPATH": ROOT + os.pathsep + LOGIC_TESTS + os.pathsep + os.environ.get("PYTHONPATH", ""),
            "LOGIC_RESULTS_DIR": work}
     env.update(extra_env or {})
-    results = os.path.join(work, f"results_{top}.xml")
+    results = os.path.join(work, f"results_{tag}.xml")
     if os.path.exists(results):
         os.remove(results)
     if module is None:
         module = "encoder_cases" if top == "cnrz5_enc" else "logic_cases"
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=LOGIC_TESTS,
                 testcase=cases, extra_env=env, results_xml=results, seed=1,
-                log_file=os.path.join(work, f"{top}_run.log"))
+                log_file=os.path.join(work, f"{tag}_run.log"))
     return read_results(results, cases)
 
 
@@ -317,13 +368,19 @@ def read_results(path, cases):
     return {c: outcome[c] for c in cases}
 
 
-def case_note(work, case):
+def case_figures(work, case):
+    """The figures a case left, {} if none."""
     path = os.path.join(work, f"case_{case}.json")
     if not os.path.isfile(path):
-        return ""
-    import json
+        return {}
     with open(path) as f:
-        figures = json.load(f)
+        return json.load(f)
+
+
+def case_note(work, case):
+    figures = case_figures(work, case)
+    if not figures:
+        return ""
     keep = {k: v for k, v in figures.items() if not isinstance(v, (list, dict)) or k in ("prbs7", "prbs31")}
     return " " + json.dumps(keep, separators=(",", ":"))
 
@@ -335,6 +392,8 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="run only these cases (and no reset test unless named 'reset')")
     parser.add_argument("--rtl", help="RTL folder (default rtl/)")
     parser.add_argument("--write-powerup-model", metavar="CSV")
+    parser.add_argument("--jobs", type=int, default=len(CASE_GROUPS),
+                        help="case groups run side by side (default: all)")
     args = parser.parse_args(argv)
 
     if args.write_powerup_model:
@@ -351,13 +410,19 @@ def main(argv=None):
     try:
         sources = rtl_sources(args.rtl)
         bench_sources = [os.path.join(LOGIC_TESTS, n + ".sv") for n in ("tb_clocks", "tb_die")]
-        for top, cases in (("tb_one", ONE_DIE_CASES), ("tb_two", TWO_DIE_CASES),
-                           ("cnrz5_enc", ENCODER_CASES)):
+        runs = []
+        for number, (top, cases) in enumerate(CASE_GROUPS):
             chosen = [c for c in cases if wanted is None or c in wanted]
-            if not chosen:
-                continue
-            extra = [] if top == "cnrz5_enc" else bench_sources + [os.path.join(LOGIC_TESTS, top + ".sv")]
-            results.update(run_cocotb(work, top, sources + extra, chosen))
+            if chosen:
+                extra = [] if top == "cnrz5_enc" else bench_sources + [os.path.join(LOGIC_TESTS, top + ".sv")]
+                runs.append((top, sources + extra, chosen, f"{top}_{number}"))
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = [pool.submit(run_cocotb, work, top, group_sources, chosen, tag=tag)
+                       for top, group_sources, chosen, tag in runs]
+            outcomes = [future.result() for future in futures]
+        order = [c for _, cases in CASE_GROUPS for c in cases]
+        merged = {case: passed for outcome in outcomes for case, passed in outcome.items()}
+        results.update({case: merged[case] for case in order if case in merged})
         reset_unknowns = None
         notes = {}
         if wanted is None or "reset" in wanted:
@@ -380,6 +445,9 @@ def main(argv=None):
     print(f"cpu_s = {cpu:.0f}")
     print(f"failures = {sum(not p for p in results.values())}")
     print(f"cases = {len(results)}")
+    mission = case_figures(work, "mission_prbs")
+    if "mission_prbs" in results and "train_word_clocks" in mission:
+        print(f"reset_to_mission_word_clocks = {mission['train_word_clocks']}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
     return 0

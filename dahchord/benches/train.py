@@ -47,6 +47,9 @@ def main(argv=None):
     parser.add_argument("--trace", help="CSV of pass/fail per delay code and slip")
     parser.add_argument("--plot", help="PNG of the trace (needs --trace)")
     parser.add_argument("--seed", type=int, default=1, help="noise seed of the model")
+    parser.add_argument("--noiseless", action="store_true", help="the model without its noise and jitter")
+    parser.add_argument("--window", type=int, help="TRAIN_CFG[13:8], the window width in codes for an "
+                                                   "end-touching run (default: the reset value)")
     parser.add_argument("--work", help="build and run folder (default: beside --out)")
     args = parser.parse_args(argv)
 
@@ -64,6 +67,13 @@ def main(argv=None):
            "TRAIN_SEED": str(args.seed)}
     if args.trace:
         env["TRAIN_TRACE"] = os.path.abspath(args.trace)
+    if args.noiseless:
+        env["TRAIN_NOISELESS"] = "1"
+    if args.window is not None:
+        if not 0 <= args.window < 64:
+            print(f"train: --window {args.window} is not a 6-bit code count", file=sys.stderr)
+            return 2
+        env["TRAIN_WINDOW"] = str(args.window)
     try:
         sources = logic.rtl_sources() + [os.path.join(logic.LOGIC_TESTS, n + ".sv")
                                          for n in ("tb_clocks", "tb_die", "tb_one")]

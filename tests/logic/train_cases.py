@@ -14,7 +14,10 @@ FLAG_NAMES = ("timeout", "cal_pinned", "trim_saturated", "no_window", "no_lock",
 async def train_entry(dut):
     """Calibration and training of one die on the model of TRAIN_PARAMS; codes to TRAIN_OUT."""
     params = lanemodel.load_params(os.environ["TRAIN_PARAMS"])
-    die, link, loop = bench.one_die(dut, params, seed=int(os.environ.get("TRAIN_SEED", "1")))
+    model_args = {"seed": int(os.environ.get("TRAIN_SEED", "1"))}
+    if os.environ.get("TRAIN_NOISELESS") == "1":
+        model_args["noise"] = False
+    die, link, loop = bench.one_die(dut, params, **model_args)
     trace = []
     sweep = [0]
     unit = dut.die_a.u_dut.u_train
@@ -27,7 +30,15 @@ async def train_entry(dut):
             trace.append((sweep[0], code, int(unit.trace_pass_o.value)))
     loop.hooks.append(watch)
 
-    status, words = await bench.train_to_mission(die, loop, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")))
+    window = os.environ.get("TRAIN_WINDOW")
+    if window is None:
+        status, words = await bench.train_to_mission(die, loop, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")))
+    else:
+        await die.reset()
+        await die.write(bench.TRAIN_CONFIG, (8192 << 16) | (int(window) << 8) | 12)
+        start = loop.words
+        status, _ = await bench.wait_for(die, loop, bench.settled, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")))
+        words = loop.words - start
     codes = await die.codes()
     flags = [name for name in FLAG_NAMES if status[name]]
     if status["state"] != bench.MISSION and not flags:

@@ -170,9 +170,12 @@ carry the threshold offsets of matched devices from `dahchord.mismatch`.
 The link runs at 8 GBd, its only rate (CONTROL bit 9 reads 1). In mission mode (state 6) the transmitter
 sends the source selected in CONTROL[7:5], and the receiver delivers one aligned 80-bit word
 on `rx_word_o` at every core word clock, with `rx_valid_o` high. `rx_valid_o` is low in every other state.
-The received words cross from the RX word clock (p0 divided by four) into the core word clock through an
-eight-word FIFO with Gray pointers, which starts reading at a level of three. A read that finds the FIFO
-empty or overfull sets the FIFO error flag, which holds until the FIFO is reset by a relock or `rst_ni`.
+The received words cross from the RX word clock (p0 divided by four) into the core word clock through a
+four-word FIFO with Gray pointers. Its read side starts at the newest word that the synchronised write
+pointer shows, so each word is read two to three word clocks after it was written and overwritten four
+word clocks after, which leaves one word clock for the delay line's sweep (under 0.2 ns of p0) and the
+two clocks' phase. A read at a synchronised level of zero or above three sets the FIFO error flag, which
+holds until the FIFO is reset by a relock or `rst_ni`.
 
 The sources are:
 
@@ -192,9 +195,12 @@ so the clock runs whenever the TX phases do, also while the logic is in reset.
 
 The PRBS checker (CONTROL bit 3, PRBS31 with bit 4) runs in mission mode only. It seeds itself from the
 received SC0 bits (one word for PRBS7, three for PRBS31) and then predicts all five subchannels, so the
-far end must send the same order. STATUS bit 20 shows it locked, CHECKED_WORDS counts the words compared
-and ERRORS holds a 24-bit saturating count for each sampler. The counts clear when the checker seeds
-again, after it has been disabled, its order has changed or mission mode has been left. We enable the
+far end must send the same order. STATUS bit 20 shows it locked and CHECKED_WORDS counts the words
+compared. Two 24-bit saturating counters hold the errors: ERROR_WORDS counts the words with an error in
+any of their 80 bits, so no compared bit goes uncounted, and ERRORS counts the errors of the sampler or
+subchannel that ERR_SELECT names, for a closer look at one of them. The counts clear when the checker
+seeds again, after it has been disabled, its order has changed or mission mode has been left, and
+ERRORS also when ERR_SELECT is written. We enable the
 checker at least 32 words after changing the source, so that it seeds from the new pattern.
 
 With CONTROL bit 2 set (its reset value), `cal` recalibrates the driver in the background. In mission
@@ -243,31 +249,47 @@ After RX supply-up the sequencer holds `ck_div` in reset with the delay code at 
 clocks), about twice `rx_bias`'s settling time at ss (Clock path). It then releases `ck_div`, releases
 the RX-domain reset 16 ns later (32 p0 periods) through two flops on p0, and the FIFO's read side
 three word clocks after that. Calibration, offset calibration, the delay sweep and the re-centring of
-the trims follow. Each time-out counts word clocks (2 ns) from the state's entry, except the supply time-out of Bias,
-which counts only the words without RX supply (65,535, 131 µs). Cal, Offset and Re-centre have a fixed
-4096 (8.2 µs, a parameter of `seq`), and Train takes TRAIN_CFG[31:16]. The Bias time-out is checked
-by `tests/test_rtl_seq.py` (Icarus, `seq` alone, with the limit set to 40 and 61 words).
+the trims follow. Each time-out counts word clocks (2 ns) from the state's entry, except the supply
+time-out of Bias, which counts only the words without RX supply (65,535, 131 µs). The time-outs of Cal,
+Offset and Re-centre are twice the state's own duration, worked out in `dahchord_top` from the same
+parameters that set the searches, and Train takes TRAIN_CFG[31:16], which resets to eight sweeps. The
+Bias time-out is checked by `tests/test_rtl_seq.py` (Icarus, `seq` alone, with the limit set to 40 and
+61 words).
 
 | State (STATUS[3:0]) | What it does | Exit | Time-out (word clocks) | Flag |
 |---|---|---|---|---|
 | 0 Bias | holds `ck_div`, the RX domain and the FIFO in reset, delay code 0 | 18 word clocks after the first word clock that samples `rx_pwr_ok_i` high (16 plus the two synchroniser flops), to Release | 65,535 without the synchronised supply-good, counted over the whole stay and kept when the supply drops out | failed and time-out, failing state 0, `ck_div` held in reset |
-| 1 Release | releases `ck_div`, then the RX reset after 8 word clocks and the FIFO after 3 more | after 11 word clocks, to Cal (to Train after a relock) | none | |
-| 2 Cal | four 6-bit `tx_cal` searches: pull-up against Rref at chop 0 and 1, then pull-down against the pull-up copy at chop 0 and 1, each pair averaged and applied | searches done, to Offset | 4096 | cal pinned (a search settled on code 0 or 63) |
-| 3 Offset | with +⅓ sent and received, finds each sampler's 50 % point: trims 0 and 127, then seven halvings, each trial 8 words to settle (32 for the first) and 16 words (64 decisions) counted | done, to Train | 4096 | trim saturated (same decision at trims 0 and 127) |
-| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip | a usable run found, to Re-centre (to Mission after a relock) | TRAIN_CFG[31:16], 8192 at reset | no window or no lock, from the last sweep |
-| 5 Re-centre | with +⅓ sent and received at the trained code, measures each 50 % point again and moves each trim to the mean of the old trim and the new point, rounded up | done, to Mission | 4096 | trim saturated |
+| 1 Release | releases `ck_div`, then the RX reset after 8 word clocks and the FIFO after 3 more | after 11 word clocks, to Cal (after a relock, to the first calibration not yet done, else to Train) | none | |
+| 2 Cal | four 6-bit `tx_cal` searches: pull-up against Rref at chop 0 and 1, then pull-down against the pull-up copy at chop 0 and 1, each pair averaged and applied; 361 word clocks | searches done, to Offset | 722 | cal pinned (a search settled on code 0 or 63) |
+| 3 Offset | with +⅓ sent and received, finds each sampler's 50 % point, one sampler after another: trims 0 and 127, then seven halvings, each trial a word clock to write the trim, 8 words to settle (32 for the pass's first) and 16 words (64 decisions) counted, then a step; 235 word clocks a sampler, 4,724 for the 20 | done, to Train | 9,448 | trim saturated (same decision at trims 0 and 127) |
+| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip; 857 word clocks a sweep | a usable run found, to Re-centre (to Mission after a relock) | TRAIN_CFG[31:16], 6,856 at reset | no window or no lock, from the last sweep |
+| 5 Re-centre | with +⅓ sent and received at the trained code, measures each 50 % point again and moves each trim to the mean of the old trim and the new point, rounded up, one sampler after another | done, to Mission | 9,448 | trim saturated |
 | 6 Mission | mission mode | relock | none | FIFO error, cal pinned (background search) |
 | 7 Fail | training aborted, +⅓ sent | `rst_ni` or relock | none | |
-| 8 Held | entered in place of the next state while CONTROL bit 1 is set, keeping the pattern of the step just finished | STEP bit 0, to the next state | none (not counted) | |
+| 8 Held | entered in place of the next state while CONTROL bit 1 is set, keeping the pattern of the step just finished; Train and Re-centre are entered in two steps, the first sending their own pattern and holding again | STEP bit 0, to the next state | none (not counted) | |
 
-A slip passes at a code when all four checked words at that slip equal the training word. The sweep
-takes the centre (the lower middle for an even count) of the longest run of passing codes at one slip
-that touches neither code 0 nor code 63. Failing that, it takes the centre of the longest run that
-touches an end, if the run is at least TRAIN_CFG[5:0] codes long (12 at reset). When neither
-exists it raises no window (word lock somewhere, but no run wide enough) or no lock (no slip matched at
-any code) and sweeps again, since the far transmitter may not be sending the training word yet. Only
-the time-out ends the Train state. With CODE_OVR enabled the sweep visits that code alone and takes its
-first passing slip.
+The offset search has one datapath, which serves the samplers in turn; each sampler keeps only its
+trim. The search writes each trial into the sampler's own trim and keeps the trim it started from,
+which the re-centre average uses and which a saturated sampler gets back. A saturated sampler ends its
+search after the trials at 0 and 127, the pass goes on to the next, and the pass fails at its end with
+every saturated sampler named in SATURATED. The number of samplers searched at once is worked out from
+the sampler count, so that a pass stays near 4,700 word clocks (one at a time here, two at a time with 40
+samplers).
+
+A slip passes at a code when all four checked words at that slip equal the training word, and no two
+slips can pass at one code, since every other rotation of the training word differs from it in at least
+40 of its 80 bits. The sweep therefore follows one run of passing codes at a time and keeps the longest
+run that touches neither code 0 nor code 63 and the longest that touches an end. It takes the centre
+(the lower middle for an even count) of the longest interior run. Failing that, it takes an
+end-touching run if it is at least TRAIN_CFG[5:0] codes long (12 at reset) and places the code half a
+window, TRAIN_CFG[13:8] codes (40 at reset), from the run's one known edge, inside the run; the window's
+other edge lies beyond the delay line's range, so the visible run's own centre would sit too near the
+known edge. When neither exists it raises no window (word lock somewhere, but no run wide enough) or no
+lock (no slip matched at any code) and sweeps again, since the far transmitter may not be sending the
+training word yet. Only the time-out ends the Train state. A sweep whose first passing code follows
+failing codes from code 0 starts again from code 0 once, because the training word may have arrived in
+the middle of it. With CODE_OVR enabled the sweep visits that code alone and takes its first passing
+slip.
 
 A failure moves the sequencer to Fail, sets STATUS bit 9 (failed) and records the failing state in bits
 19:16. Bit 10 (time-out) is set as well when the state timed out. The cause flags are cal pinned (bit
@@ -279,27 +301,60 @@ times out in Train with no lock, Rref = 150 Ω fails Cal with cal pinned, and a 
 7 fails Offset with that sampler alone in SATURATED.
 
 A relock (STEP bit 1), accepted in every state but Bias and Release, puts `ck_div`, the RX domain and
-the FIFO back into reset and goes through Bias and Release to Train and from there straight to Mission.
-It keeps the driver codes and the trims and clears the train, re-centre and mission done flags. A relock
-from Fail therefore also skips a failed Cal or Offset, and after a supply time-out it skips Cal and
-Offset, which never ran. A failed link is restarted with `rst_ni`.
+the FIFO back into reset, ends a driver calibration search in progress (`cal` keeps the codes it
+applied last) and goes through Bias and Release. From there it goes through Cal when driver calibration
+had not finished, through Offset when offset calibration had not, and on through Train and Re-centre as
+after reset; when both had finished it goes to Train and from there straight to Mission. It keeps the
+driver codes and the trims and clears the train, re-centre and mission done flags. A failed link is
+restarted with `rst_ni`.
 
-Calibration plus training, from reset to mission mode, takes 1,759 word clocks at tt, ss and ff against
-the stretch target of 20,000 (logic on the model, the `blocks` bench in CI's clean-clone run of 31ab57f).
+Calibration plus training, from reset to mission mode, takes about 10,700 word clocks (21 µs): 361 for
+Cal, 4,724 each for Offset and Re-centre and 857 for one sweep, against the stretch target of 20,000.
+The `train_time` row gives the figure of each corner.
 
-Two dies with their own sequencers train in this order:
+The revised logic (one offset-search datapath, the sweep following one run at a time, a four-word
+FIFO) trains the same codes as the released one. The table compares them on the nominal model of each
+corner with sampler offsets of 22 mV rms (normal, seed 3), noiseless, with the released end-run rule
+(`python3 -m dahchord.benches.train --noiseless --window 0`, logic on the model). The released logic
+is shown at its own 8-word settle and at 12, the revised one at 8.
+
+| Corner | Logic, settle | pu, pd | Delay code, slip | Trims unlike the revised logic's |
+|---|---|---|---|---|
+| tt | released, 8 | 26, 26 | 48, 10 | 1 of 20, by one code |
+| tt | released, 12 | 26, 26 | 48, 10 | none |
+| tt | revised, 8 | 26, 26 | 48, 10 | |
+| ss | released, 8 | 44, 44 | 31, 10 | 4 of 20, by one code |
+| ss | released, 12 | 44, 44 | 31, 10 | none |
+| ss | revised, 8 | 44, 44 | 31, 10 | |
+| ff | released, 8 | 12, 12 | 30, 11 | 3 of 20, by one code |
+| ff | released, 12 (sweep too) | 12, 12 | 29, 11 | none |
+| ff | revised, 8 | 12, 12 | 29, 11 | |
+
+At its own settle the released logic counted one word from the previous trial or code, because its
+FIFO put about eight word clocks between a change and the first decision taken with it; the revised
+logic's pipeline is three words shorter (Design failures, Logic and its bench). With the model's noise and the reset
+configuration the revised logic trains codes 48, 31 and 29 at tt, ss and ff on the same parameters,
+with every trim within one code of the noiseless ones.
+
+Two dies with their own sequencers train in this order, with CONTROL bit 1 (hold) set on both:
 
 1. Release B and hold it, then step B through calibration and offset calibration while A, in reset,
    sends +⅓.
 2. Release A and hold it, then step A through the same while B, held, sends +⅓.
-3. Step both through training, re-centring and mission mode.
-4. Select PRBS on both and enable the checkers at least 32 words later.
+3. Step A into Train and B into Train: each now sends the training word and holds. Then step A and B
+   again to start their sweeps.
+4. When both are held after Train, step A into Re-centre and B into Re-centre: each now sends +⅓ and
+   holds. Then step A and B again to start their searches.
+5. When both read re-centre done (STATUS bit 7) and Held, step both into mission mode.
+6. Select PRBS on both and enable the checkers at least 32 words later.
 
-A die in reset still forwards its clock, so B's receiver runs in step 1. Hold (CONTROL bit 1) takes
-effect when a state ends, and Bias ends on its own count, so the bit must be written before Release
-ends, about 30 word clocks after `rx_pwr_ok_i` rises, or the die goes on into Cal. The logic bench's
-two-die case runs this order on the model at tt with the resets 2,000 word clocks apart and checks
-PRBS7 free of errors on both dies over at least 1,900 words.
+The two-step entries let the far die switch its pattern before a die starts measuring, so the steps may
+come thousands of word clocks apart, as register software needs: a die that started re-centring or
+sweeping while the other still sent the previous pattern would measure that pattern. Step 5 waits for
+both dies, because a die in mission mode sends mission data into the other's re-centring. A die in reset
+still forwards its clock, so B's receiver runs in step 1. Hold takes effect when a state ends, and Bias
+ends on its own count, so the bit must be written before Release ends, about 30 word clocks after
+`rx_pwr_ok_i` rises, or the die goes on into Cal.
 
 ## Register map
 
@@ -313,13 +368,15 @@ and addresses not listed read 0 and ignore writes.
 | 2 | DRV_OVR | read, write | 0 | bit 0 enable, 13:8 pu, 21:16 pd, in place of the calibrated codes |
 | 3 | CODE_OVR | read, write | 0 | bit 0 enable, 13:8 delay code, which the next sweep visits alone |
 | 4 | LEG_OVR | read, write | 0 | bit 0 enable, 13:8 leg A of w0..w5 (bit 8 + d for wd), 21:16 leg B |
-| 5 | TRAIN_CFG | read, write | 0x2000_000C | 5:0 shortest end-touching run accepted, in codes (12), 31:16 Train time-out in word clocks (8192) |
+| 5 | TRAIN_CFG | read, write | 0x1AC8_280C | 5:0 shortest end-touching run accepted, in codes (12), 13:8 window width in codes that centres an end-touching run (40), 31:16 Train time-out in word clocks (6,856, eight sweeps) |
 | 6 | RECAL_CFG | read, write | 0x0040_4000 | 15:0 word clocks between background searches (16384), 31:16 one-LSB step every value + 1 word clocks (64) |
 | 7 | STATUS | read | | 3:0 state (0 Bias, 1 Release, 2 Cal, 3 Offset, 4 Train, 5 Re-centre, 6 Mission, 7 Fail, 8 Held), 4 to 8 done (cal, offset, train, re-centre, mission), 9 failed, 10 time-out, 11 cal pinned, 12 trim saturated, 13 no window, 14 no lock, 15 FIFO error, 19:16 failing state, 20 checker locked, 21 cal busy, 22 train busy |
 | 8 | CODES | read | 0x0000_2020 | 5:0 pu, 13:8 pd (the codes applied, overrides included), 21:16 trained delay code, 27:24 slip |
 | 9 | SATURATED | read | | 19:0 saturated samplers, one bit a sampler |
 | 10 | CHECKED_WORDS | read | | 31:0 words compared since the checker seeded |
-| 16–35 | ERRORS | read | | 23:0 errors of sampler i at address 16 + i, saturating |
+| 11 | ERR_SELECT | read, write | 0 | 5:0 index, 8 by subchannel: the errors of sampler `index` (4k + j), or of every sampler of subchannel `index`, are counted in ERRORS; a write clears ERRORS |
+| 12 | ERRORS | read | | 23:0 errors of the selection since the checker seeded or ERR_SELECT was written, saturating |
+| 13 | ERROR_WORDS | read | | 23:0 checked words with an error in any of their 80 bits since the checker seeded, saturating |
 | 48–67 | TRIMS | read | 64 | 6:0 trim of sampler i at address 48 + i |
 
 ## Transmitter

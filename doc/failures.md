@@ -392,6 +392,27 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   without the synchronised supply-good, failing at 65,535 with failing state Bias; the existing word
   count and the training time are unchanged (`tests/test_rtl_seq.py`, Icarus, `seq` alone).
 
+- **The offset search counted a word from the previous trial.** Comparing the revised logic's trims
+  with the released logic's on the same noiseless models (nominal tt, ss and ff with 22 mV rms sampler
+  offsets, `python3 -m dahchord.benches.train --noiseless --window 0`), eight trims in 60 were one code
+  lower and the ff delay code one lower (29 against 30). With the released logic's settle raised to 12
+  words (the offset search at tt and ss, the offset search and the sweep at ff), it gave the same 20
+  trims, driver codes, delay code and slip as the revised logic at its own 8, at every corner. Cause: the released logic's FIFO (read from a
+  level of three, registered read) put about eight word clocks between a trim or code change and the
+  first decision taken with it, so its 8-word settle let one stale word into each count and into the
+  ff window's edges. Fix: none needed in the revised logic, whose four-word FIFO reads two to three
+  words behind; the 8-word settle is kept.
+- **A four-word FIFO overran as soon as it started.** The first revision read from entry 0 when the
+  synchronised level reached one, but the write side had been running for three words before the read
+  side left reset, so the level read four and the FIFO error flag rose in every training run. Fix: the
+  read side starts at the newest word that the synchronised pointer shows.
+- **One fixed window width could not centre end-touching runs at every corner.** With TRAIN_CFG[13:8]
+  at 40 the nominal tt arrival, which shows only end-touching runs, trained code 52 (model margin 0.57
+  UI) instead of 48 (0.79 UI), and at 44 code 54 (0.45 UI); ff needs 42 or more. The full window is 26
+  codes at ss, 32 to 33 at tt and 44 at ff. Fix: the logic keeps the width of the last interior run it
+  trained on and uses that, TRAIN_CFG[13:8] (26, the narrowest) before one, and never less than the
+  visible run, which gives the visible run's own centre where nothing wider is known.
+
 ## Logic flow (OpenROAD)
 
 - **A relative work folder put the flow into ORFS's own folder.** ORFS runs `make -C $FLOW_HOME`, so
@@ -434,6 +455,22 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **A routed hold miss of 3.7 ps at the slow library.** The flow repaired hold without the derate that
   the routed timing applies. Fix: the 5 % derate is part of the SDC, so the flow repairs with it, and
   the routed timing reads it back from the timer.
+
+- **The logic at 7,000 cells was not reached.** The revision was measured after each step with the
+  flow's own synthesis (ORFS `synth`, the SS libraries) against the released 29,994 cells:
+  - attempt 1, the search state held once, two error counters, the register read path, a four-word
+    FIFO and the single-run sweep: 12,819 cells, of them 1,917 flops, 932 inverters (the kit's flop
+    with an asynchronous reset has only an inverted output) and 1,022 buffers from the mapper;
+  - attempt 2, one word register fewer on each side (the transmit legs taken into the ck0 domain
+    straight from the encoders, the FIFO read without its own register), no reset on data flops that
+    are written before they are read, and the trims written in place: 11,385 cells;
+  - attempt 3, the slip as two 4:1 selections (whole RX cycles, then UIs) instead of a shifter by five
+    bit positions, which Yosys had built seven stages deep (`rx_align` from 2,100 to 1,187 cells in a
+    generic mapping, shown equal by `equiv_induct`), the transmit quarters shifted out and constant
+    legs put in after the gearbox: 10,383 cells.
+  What is left is mostly storage that the function needs (140 trim bits, four FIFO words, the
+  deserialiser and the TX gearbox, 1,665 flops in all), their inverters, the mapper's 700 buffers and
+  the 16 training-word compares. The budget stays on `signoff/pending` as `logic-cells`.
 
 ## Model
 
@@ -580,6 +617,25 @@ comparison.
   24.0 ps (ss). With one segment the figure is read on the last 16 PRBS UIs (at ss the old rule would
   have read it on the worst pattern, 24.98 ps): 17.77 ps at tt, 23.24 at ss and 14.26 at ff against
   17.2, 21.3 and 16.2. The row it feeds (`model_timing`) is pending on the model's latencies.
+- **Starting the transmit side from an operating point did not lift the largest step.** The TX wires
+  and their phase and data buffers were started at an operating point of their own (the sources at
+  their values at time 0, the pads at the channel's initial levels; source stepping alone finds it in
+  2 s), and the TX supplies were constant from time 0. At trapezoidal 4 ps (tt, the same trained codes,
+  decks run alone on one core each) the deck took 26,474 Newton iterations and 6,110 time points
+  against 26,643 and 6,124, and no eye moved by more than 0.15 mV; run alone, the baseline deck costs
+  1.63 CPU s a bit (39 ms an iteration, against about 57 ms in CI's run of 0ae8d17). Trapezoidal 8 ps
+  and 6 ps still stopped on the first ck90 edge, at 0.415 ns (vtt) and 0.404 ns (ck0), and with the TX
+  clocks held until 1.25 ns, 8 ps stopped at the first data launch (0.862 ns). The eight TX wires alone
+  into 50 ohm loads stop in the same way (8 ps at 0.79 ns, 6 ps at 0.68 ns), and their muxes alone stop
+  at 8 ps and run at 6 ps. Each stop is one failed Newton solve after which every shorter step fails
+  too, and itl4, abstol, vntol, rshunt and gear do not change it. Cause: the step is held by the TX
+  muxes and drivers at their clock and data edges, not by the power-up. Trapezoidal 5 ps runs the
+  segment with either start but saves only 6.6 % of the iterations, while SC2's eye falls by 1.9 %,
+  model agreement moves from 5.50 to 7.57 % and the sampling offset from 17.77 to 16.41 ps. Not
+  adopted. The deck's time is 91 % device evaluation at 4.4 iterations a point, and only 1,187 of its
+  5,999 accepted points go beyond what 19.25 ns needs at 4 ps. The next attempt is the data launch
+  moved onto ck90's edge, which removes the data corners' breakpoints (about 270 points), with the lane
+  decks kept clear of the router so that an iteration costs about 39 ms.
 - **One lane segment a corner made CI longer.** The clean-clone `.ci/run` of 0ae8d17 took 80.3 minutes
   and 547.7 CPU-minutes against the release's 57.8 and 425: the three one-segment lane decks ran for
   35 to 44 minutes and overlapped the detailed router, whose eight threads then took 221 CPU-minutes
