@@ -335,8 +335,9 @@ part that is built is shown, the rest is listed).
        the nominal tt code from 48 to 52 (0.79 to 0.57 UI of model margin)
      - logic bench ``arrival_margin_ff`` and ``arrival_margin_ss`` (arrival in 1/16-UI steps, trained
        code's model margin within 0.05 UI of the best code's): 6 of 16 misses at each corner before the
-       revision (worst 0.253 UI at ff); ``arrival_phase_*`` and ``end_window`` judge the new rule
-     - see the logic bench's results
+       revision (worst 0.253 UI at ff), none after (worst 0.019 UI at ff, 0.027 at ss);
+       ``arrival_phase_*`` and ``end_window`` judge the new rule
+     - closed
    * - B4
      - a relock during offset calibration reaches mission untrimmed; ``cal`` changes codes during
        training

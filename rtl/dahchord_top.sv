@@ -58,7 +58,7 @@ module dahchord_top (
   localparam int unsigned SweepSettleWords  = 8;
   localparam int unsigned SweepCheckWords   = 4;
   localparam int unsigned CalWords          = 1 + 4 * 6 * (CalSettleWords + 7);
-  localparam int unsigned SweepWords        = SweepStartWords - SweepSettleWords + 1
+  localparam int unsigned SweepWords        = SweepStartWords - SweepSettleWords + 2
                                             + 64 * (SweepSettleWords + SweepCheckWords + 1);
   localparam int unsigned OffsetWords       = OffsetStartWords - OffsetSettleWords
                                             + Groups * (9 * (OffsetSettleWords + OffsetCountWords + 2) + 1);

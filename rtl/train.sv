@@ -50,7 +50,7 @@ module train #(
 
   typedef enum logic [3:0] {
     Idle, OffsetSettle, OffsetCount, OffsetStep, OffsetNext,
-    SweepSettle, SweepCheck, SweepUpdate, SweepDecide
+    SweepStart, SweepSettle, SweepCheck, SweepUpdate, SweepDecide
   } state_e;
   typedef enum logic [1:0] {AtZero, AtFull, Bisect} offset_step_e;
 
@@ -289,16 +289,10 @@ module train #(
               saturated_o   <= '0;
               state_q       <= OffsetSettle;
             end else if (sweep_start_i) begin
-              no_window_o       <= 1'b0;
-              no_lock_o         <= 1'b0;
-              seen_q            <= 1'b0;
-              code_q            <= first_code;
-              delay_code_o      <= first_code;
-              any_pass_q        <= 1'b0;
-              run_length_q      <= '0;
-              interior_length_q <= '0;
-              end_length_q      <= '0;
-              state_q           <= SweepSettle;
+              no_window_o <= 1'b0;
+              no_lock_o   <= 1'b0;
+              seen_q      <= 1'b0;
+              state_q     <= SweepStart;
             end
           end
 
@@ -377,6 +371,15 @@ module train #(
           end
 
           // DELAY SWEEP WITH WORD LOCK AT EVERY CODE
+          SweepStart: begin
+            code_q            <= first_code;
+            delay_code_o      <= first_code;
+            any_pass_q        <= 1'b0;
+            run_length_q      <= '0;
+            interior_length_q <= '0;
+            end_length_q      <= '0;
+            state_q           <= SweepSettle;
+          end
           SweepSettle: if (match_valid_i) begin
             words_q <= words_q + 8'd1;
             if (words_q == ((code_q == first_code) ? 8'(SweepStartWords - 1)
@@ -396,14 +399,8 @@ module train #(
             if (passes && !seen_q && code_q != first_code) begin
               // The first pass of this Train after failing codes from the first: the training word
               // may have arrived in the middle of the sweep, so the sweep starts again.
-              seen_q            <= 1'b1;
-              code_q            <= first_code;
-              delay_code_o      <= first_code;
-              any_pass_q        <= 1'b0;
-              run_length_q      <= '0;
-              interior_length_q <= '0;
-              end_length_q      <= '0;
-              state_q           <= SweepSettle;
+              seen_q  <= 1'b1;
+              state_q <= SweepStart;
             end else begin
               seen_q            <= seen_q || passes;
               any_pass_q        <= any_pass_q || passes;
@@ -451,16 +448,10 @@ module train #(
             end else begin
               // Nothing usable: flag the cause and sweep again until the sequencer times out, since
               // the far transmitter may not be sending the training word yet.
-              no_window_o       <= any_pass_q;
-              no_lock_o         <= !any_pass_q;
-              failed_o          <= 1'b1;
-              code_q            <= first_code;
-              delay_code_o      <= first_code;
-              any_pass_q        <= 1'b0;
-              run_length_q      <= '0;
-              interior_length_q <= '0;
-              end_length_q      <= '0;
-              state_q           <= SweepSettle;
+              no_window_o <= any_pass_q;
+              no_lock_o   <= !any_pass_q;
+              failed_o    <= 1'b1;
+              state_q     <= SweepStart;
             end
           end
           default: state_q <= Idle;

@@ -3,6 +3,8 @@ import json
 import os
 import sys
 
+import numpy as np
+
 from dahchord import lanemodel
 from dahchord.benches import logic
 
@@ -42,25 +44,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Driver calibration and receiver training by the RTL on the lane model of a parameter "
                     "file. Exits 1 on a fail flag or no mission mode, 2 when the run cannot complete.")
-    parser.add_argument("--params", required=True)
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--params", help="model parameter file")
+    source.add_argument("--nominal", choices=("tt", "ss", "ff"), help="the corner's nominal model instead")
+    parser.add_argument("--offset-rms-mv", type=float, default=0.0,
+                        help="with --nominal: sampler offsets drawn normal with this rms (mV)")
+    parser.add_argument("--offset-seed", type=int, default=3, help="with --nominal: seed of the offsets")
+    parser.add_argument("--rtl", help="RTL folder (default rtl/)")
     parser.add_argument("--out", required=True)
     parser.add_argument("--trace", help="CSV of pass/fail per delay code and slip")
     parser.add_argument("--plot", help="PNG of the trace (needs --trace)")
     parser.add_argument("--seed", type=int, default=1, help="noise seed of the model")
-    parser.add_argument("--noiseless", action="store_true", help="the model without its noise and jitter")
+    parser.add_argument("--noiseless", action="store_true", help="the model without its noise")
     parser.add_argument("--window", type=int, help="TRAIN_CFG[13:8], the window width in codes for an "
                                                    "end-touching run (default: the reset value)")
     parser.add_argument("--work", help="build and run folder (default: beside --out)")
     args = parser.parse_args(argv)
 
+    out = os.path.abspath(args.out)
+    work = os.path.abspath(args.work or os.path.join(os.path.dirname(out), "train_logic"))
+    os.makedirs(work, exist_ok=True)
+    if args.nominal:
+        params = lanemodel.nominal_params(args.nominal)
+        params["sampler"]["offset_v"] = (np.random.default_rng(args.offset_seed).normal(
+            0.0, args.offset_rms_mv * 1e-3, len(params["sampler"]["offset_v"]))).tolist()
+        args.params = os.path.join(work, "params.json")
+        lanemodel.save_params(params, args.params)
     try:
         lanemodel.load_params(args.params)
     except (OSError, ValueError) as exc:
         print(f"train: {exc}", file=sys.stderr)
         return 2
-    out = os.path.abspath(args.out)
-    work = os.path.abspath(args.work or os.path.join(os.path.dirname(out), "train_logic"))
-    os.makedirs(work, exist_ok=True)
     if os.path.exists(out):
         os.remove(out)
     env = {"TRAIN_PARAMS": os.path.abspath(args.params), "TRAIN_OUT": out,
@@ -75,7 +89,7 @@ def main(argv=None):
             return 2
         env["TRAIN_WINDOW"] = str(args.window)
     try:
-        sources = logic.rtl_sources() + [os.path.join(logic.LOGIC_TESTS, n + ".sv")
+        sources = logic.rtl_sources(args.rtl) + [os.path.join(logic.LOGIC_TESTS, n + ".sv")
                                          for n in ("tb_clocks", "tb_die", "tb_one")]
         logic.run_cocotb(work, "tb_one", sources, ["train_entry"], extra_env=env, module="train_cases")
     except logic.BenchError as exc:

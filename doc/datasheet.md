@@ -262,7 +262,7 @@ Bias time-out is checked by `tests/test_rtl_seq.py` (Icarus, `seq` alone, with t
 | 1 Release | releases `ck_div`, then the RX reset after 8 word clocks and the FIFO after 3 more | after 11 word clocks, to Cal (after a relock, to the first calibration not yet done, else to Train) | none | |
 | 2 Cal | four 6-bit `tx_cal` searches: pull-up against Rref at chop 0 and 1, then pull-down against the pull-up copy at chop 0 and 1, each pair averaged and applied; 361 word clocks | searches done, to Offset | 722 | cal pinned (a search settled on code 0 or 63) |
 | 3 Offset | with +⅓ sent and received, finds each sampler's 50 % point, one sampler after another: trims 0 and 127, then seven halvings, each trial a word clock to write the trim, 8 words to settle (32 for the pass's first) and 16 words (64 decisions) counted, then a step; 235 word clocks a sampler, 4,724 for the 20 | done, to Train | 9,448 | trim saturated (same decision at trims 0 and 127) |
-| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip; 857 word clocks a sweep | a usable run found, to Re-centre (to Mission after a relock) | TRAIN_CFG[31:16], 6,856 at reset | no window or no lock, from the last sweep |
+| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip; 858 word clocks a sweep | a usable run found, to Re-centre (to Mission after a relock) | TRAIN_CFG[31:16], 6,864 at reset | no window or no lock, from the last sweep |
 | 5 Re-centre | with +⅓ sent and received at the trained code, measures each 50 % point again and moves each trim to the mean of the old trim and the new point, rounded up, one sampler after another | done, to Mission | 9,448 | trim saturated |
 | 6 Mission | mission mode | relock | none | FIFO error, cal pinned (background search) |
 | 7 Fail | training aborted, +⅓ sent | `rst_ni` or relock | none | |
@@ -282,9 +282,12 @@ slips can pass at one code, since every other rotation of the training word diff
 run that touches neither code 0 nor code 63 and the longest that touches an end. It takes the centre
 (the lower middle for an even count) of the longest interior run. Failing that, it takes an
 end-touching run if it is at least TRAIN_CFG[5:0] codes long (12 at reset) and places the code half a
-window, TRAIN_CFG[13:8] codes (40 at reset), from the run's one known edge, inside the run; the window's
-other edge lies beyond the delay line's range, so the visible run's own centre would sit too near the
-known edge. When neither exists it raises no window (word lock somewhere, but no run wide enough) or no
+window from the run's one known edge, inside the run, because the window's other edge lies beyond the
+delay line's range and the visible run's own centre would sit too near the known edge. The window is
+the last interior run that the logic trained on, which it keeps across relocks, or before one
+TRAIN_CFG[13:8] (26 codes at reset, the narrowest window, at ss), and never less than the visible run.
+On the noiseless model the full window is 26 codes at ss, 32 to 33 at tt and 44 at ff, so no single
+width serves every corner. When neither exists it raises no window (word lock somewhere, but no run wide enough) or no
 lock (no slip matched at any code) and sweeps again, since the far transmitter may not be sending the
 training word yet. Only the time-out ends the Train state. A sweep whose first passing code follows
 failing codes from code 0 starts again from code 0 once, because the training word may have arrived in
@@ -309,14 +312,15 @@ driver codes and the trims and clears the train, re-centre and mission done flag
 restarted with `rst_ni`.
 
 Calibration plus training, from reset to mission mode, takes about 10,700 word clocks (21 µs): 361 for
-Cal, 4,724 each for Offset and Re-centre and 857 for one sweep, against the stretch target of 20,000.
+Cal, 4,724 each for Offset and Re-centre and 858 for one sweep, against the stretch target of 20,000.
 The `train_time` row gives the figure of each corner.
 
 The revised logic (one offset-search datapath, the sweep following one run at a time, a four-word
 FIFO) trains the same codes as the released one. The table compares them on the nominal model of each
-corner with sampler offsets of 22 mV rms (normal, seed 3), noiseless, with the released end-run rule
-(`python3 -m dahchord.benches.train --noiseless --window 0`, logic on the model). The released logic
-is shown at its own 8-word settle and at 12, the revised one at 8.
+corner with sampler offsets of 22 mV rms, noiseless, with the released end-run rule (`python3 -m
+dahchord.benches.train --nominal CORNER --offset-rms-mv 22 --noiseless --window 0`, logic on the model;
+the released logic's RTL folder of commit 0eb6c98 given with `--rtl`). The released logic is shown at
+its own 8-word settle and at 12, the revised one at 8.
 
 | Corner | Logic, settle | pu, pd | Delay code, slip | Trims unlike the revised logic's |
 |---|---|---|---|---|
@@ -368,7 +372,7 @@ and addresses not listed read 0 and ignore writes.
 | 2 | DRV_OVR | read, write | 0 | bit 0 enable, 13:8 pu, 21:16 pd, in place of the calibrated codes |
 | 3 | CODE_OVR | read, write | 0 | bit 0 enable, 13:8 delay code, which the next sweep visits alone |
 | 4 | LEG_OVR | read, write | 0 | bit 0 enable, 13:8 leg A of w0..w5 (bit 8 + d for wd), 21:16 leg B |
-| 5 | TRAIN_CFG | read, write | 0x1AC8_280C | 5:0 shortest end-touching run accepted, in codes (12), 13:8 window width in codes that centres an end-touching run (40), 31:16 Train time-out in word clocks (6,856, eight sweeps) |
+| 5 | TRAIN_CFG | read, write | 0x1AD0_1A0C | 5:0 shortest end-touching run accepted, in codes (12), 13:8 narrowest window in codes, which centres an end-touching run until an interior run has been trained on (26), 31:16 Train time-out in word clocks (6,864, eight sweeps) |
 | 6 | RECAL_CFG | read, write | 0x0040_4000 | 15:0 word clocks between background searches (16384), 31:16 one-LSB step every value + 1 word clocks (64) |
 | 7 | STATUS | read | | 3:0 state (0 Bias, 1 Release, 2 Cal, 3 Offset, 4 Train, 5 Re-centre, 6 Mission, 7 Fail, 8 Held), 4 to 8 done (cal, offset, train, re-centre, mission), 9 failed, 10 time-out, 11 cal pinned, 12 trim saturated, 13 no window, 14 no lock, 15 FIFO error, 19:16 failing state, 20 checker locked, 21 cal busy, 22 train busy |
 | 8 | CODES | read | 0x0000_2020 | 5:0 pu, 13:8 pd (the codes applied, overrides included), 21:16 trained delay code, 27:24 slip |
@@ -707,30 +711,7 @@ every process it waited for), every command bench prints its own as its last fig
 gathers the bench runs of a sign-off into one table, which CI prints. `.ci/run` ends with the whole
 run's wall time and CPU minutes.
 
-### Before: the release
-
-The release run (`signoff run signoff/lane.toml --release` on commit 94d3631, 8 cores, in the working
-copy) took 55.6 minutes of wall time and 410 CPU-minutes; the clean-clone `.ci/run` of 4fc1e23 took
-57.8 minutes and 425 CPU-minutes. A clean-clone run of 6edb4e6 on another machine of this kind took
-98.3 minutes and 725 CPU-minutes with the same figures, the flow alone 85.8 minutes of wall time.
-Every bench starts together; `blocks` runs at nice 10 so that the lane goes first, and the faults run
-after the rows.
-
-| Bench | Corner | Wall (min) | CPU (min) | Note |
-|---|---|---|---|---|
-| lane | tt | 26 | 30.9 in segments | fits and training, then three segments side by side |
-| lane | ss | 26 | 32.8 in segments | three segments of 96 UI with the worst pattern |
-| lane | ff | 31 | 43.7 in segments | trapezoidal 2 ps |
-| blocks | tt, ss, ff | 36 each | 34.7, 28.5, 33.2 | CPU from later runs of the unchanged bench, one corner at a time on a loaded machine; the fits and training about 16 to 20 of it |
-| logic | none | 4 | 2 | |
-| flow | none | 50 | 175 from the flow's logs | up to global routing 29 min under load, detailed routing 21 min and 136 CPU-minutes |
-| faults: fault-logic, fault-layout, fault-model-row, fault-circuit | tt, ss | 5.5 together | about 60, estimated from `blocks` at ss | logic bench, synthesis, `blocks` at ss twice |
-| pytest, loopback | | 1, 12.7 | 1, 4.4 | loopback beside the lane's sign-off |
-
-The fits and the logic's training run six times (`blocks` and `lane` at three corners, since benches
-share no results) and twice more for the circuit faults, which each run `blocks` at ss.
-
-### This version
+### Before: the clean-clone run of 0ae8d17
 
 The clean-clone `.ci/run` of commit 0ae8d17 (8 cores, an empty HOME, `../shared` beside the clone)
 gave the figures below, each from the bench's own counters (`bench_cpu_s`, `bench_wall_s`, the
