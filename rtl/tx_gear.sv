@@ -56,8 +56,8 @@ module tx_gear (
   assign load = toggle_sync_q[2] ^ toggle_sync_q[1];
 
   // QUARTER SELECT
-  // Quarter 0 leaves at the load and the others from the held word. The held word is not shifted,
-  // since 144 flops toggling on every ck0 edge cost about 1 mW at typical.
+  // Quarter 0 leaves at the load and the others from the held word, which is not shifted so that its
+  // 144 flops do not toggle on every ck0 edge.
   always_comb begin
     if (load && held_i)                   quarter_legs = {4{held_legs_i}};
     else if (load)                        quarter_legs = legs_i[47:0];
