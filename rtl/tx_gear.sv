@@ -23,7 +23,7 @@ module tx_gear (
   logic         rst_ck0_n;
   logic [1:0]   rst_sync_q;
   logic [2:0]   toggle_sync_q;
-  logic [143:0] hold_q;          // quarters 1 to 3; quarter 0 leaves at the load
+  logic [143:0] hold_q;          // quarters still to send, the next in the lowest 48 bits
   logic [1:0]   quarter_q;
   logic         loaded_q;
   logic         held_q;
@@ -56,16 +56,13 @@ module tx_gear (
   assign load = toggle_sync_q[2] ^ toggle_sync_q[1];
 
   // QUARTER SELECT
-  // Quarter 0 leaves at the load and the others from the held word, which is not shifted so that its
-  // 144 flops do not toggle on every ck0 edge.
+  // Quarter 0 leaves at the load and the others are shifted down one a ck0 cycle.
   always_comb begin
     if (load && held_i)                   quarter_legs = {4{held_legs_i}};
     else if (load)                        quarter_legs = legs_i[47:0];
     else if (!loaded_q || quarter_q == 0) quarter_legs = ZERO_DIFF[47:0];
     else if (held_q)                      quarter_legs = {4{held_legs_q}};
-    else if (quarter_q == 2'd1)           quarter_legs = hold_q[47:0];
-    else if (quarter_q == 2'd2)           quarter_legs = hold_q[95:48];
-    else                                  quarter_legs = hold_q[143:96];
+    else                                  quarter_legs = hold_q[47:0];
   end
 
   for (genvar d = 0; d < 6; d++) begin : g_driver
@@ -77,10 +74,8 @@ module tx_gear (
 
   // LAUNCH ON CK0
   always_ff @(posedge ck0_i) begin
-    if (load) begin
-      hold_q      <= legs_i[191:48];
-      held_legs_q <= held_legs_i;
-    end
+    hold_q <= load ? legs_i[191:48] : {ZERO_DIFF[47:0], hold_q[143:48]};
+    if (load) held_legs_q <= held_legs_i;
   end
 
   always_ff @(posedge ck0_i or negedge rst_ck0_n) begin

@@ -280,10 +280,12 @@ def main(argv=None):
         shutil.rmtree(work)
     os.makedirs(work)
 
-    if args.constraints:
-        return check_constraints(work, args.cores)
-
     meter = Meter()
+    if args.constraints:
+        status = check_constraints(work, args.cores)
+        print("\n".join(meter.lines()))
+        return status
+
     cpu_start, wall_start = children_cpu_s(), time.monotonic()
     try:
         odb, sdc = run_orfs(work, args.cores)

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from dahchord import codebook, lanemodel, stateye
+from dahchord.cost import Meter
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "rx_align", "cal",
@@ -405,6 +406,7 @@ def main(argv=None):
         shutil.rmtree(work)
     os.makedirs(work)
     wanted = set(args.only) if args.only else None
+    meter = Meter()
     start = time.process_time()
     results = {}
     try:
@@ -450,6 +452,7 @@ def main(argv=None):
         print(f"reset_to_mission_word_clocks = {mission['train_word_clocks']}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
+    print("\n".join(meter.lines()))
     return 0
 
 

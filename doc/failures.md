@@ -472,6 +472,18 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   deserialiser and the TX gearbox, 1,665 flops in all), their inverters, the mapper's 700 buffers and
   the 16 training-word compares. The budget stays on `signoff/pending` as `logic-cells`.
 
+- **The logic's power stayed over 4 mW.** OpenSTA's estimate at the typical library (the flow bench's
+  `logic_power_mw`, data inputs at an activity of 0.5) fell from 6.75 mW (released) to 3.77 mW at the
+  first cut of the revision (12,819 cells), then rose to 4.75 mW at 10,383 cells: the sequential
+  group's internal power went from 1.53 to 2.20 mW with fewer flops (1,917 to 1,665), because the
+  data flops that lost their asynchronous reset map to the kit's DFFHQx4 (842 of them, against 350),
+  whose internal power is higher than the DFFASRHQNx1's that they replaced, and the combinational
+  group from 0.26 to 0.79 mW with the registers that now load on every word clock. Holding the TX
+  gearbox's word instead of shifting it, tried next, gave 4.97 mW and 10,637 cells (clean-clone CI
+  run of 390545d), so the shifted word was kept. Mapping the data flops to the x1 flop with an
+  inverted output would add an inverter to each of about 840 flops against the cell budget. The
+  budget stays on `signoff/pending` as `logic-power`.
+
 ## Model
 
 - **ISI tails read high.** The first CDF of the ISI distribution took each bin's mass at its centre, so
