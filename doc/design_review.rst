@@ -378,13 +378,16 @@ part that is built is shown, the rest is listed).
      - medium
      - the number of samplers searched at once is worked out from the sampler count (one at 20, two
        at 40), and every time-out from the same parameters
-     - the logic bench prints ``reset_to_mission_word_clocks`` (8 GBd); the 16 GBd logic is not built
+     - the logic bench prints ``reset_to_mission_word_clocks``: 10,705 at 8 GBd; the 16 GBd logic is
+       not built
      - partly closed (pending ``lane16``)
    * - C4
      - at about 5.8 CPU-minutes a thousand cells, 8,000 cells would cost about 47 CPU-minutes of routing
      - medium
      - cell budget 7,000; a first cut routed early to measure the flow's fixed share
-     - the flow's cells, CPU minutes and power in the datasheet (Logic flow)
+     - the first cut, 12,819 cells, routed in 89.6 CPU-minutes (about 26 fixed and 5 a thousand
+       cells); the revised logic, 10,518 cells, in 83.3 on 4 threads beside the lane decks (clean-clone
+       CI run of 1f6b05e); datasheet, Logic flow
      - open (pending ``logic-cells``, ``flow-cpu``)
    * - C5
      - with one sampler or subchannel counted, an error on another sampler reads as zero

@@ -30,7 +30,7 @@ layout stand-in; no analog layout is extracted) unless they say model or logic. 
 the codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
 0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
-below come from the clean-clone `.ci/run` of commit 0ae8d17 (`signoff run signoff/lane.toml`, benches
+below come from the clean-clone `.ci/run` of commit 1f6b05e (`signoff run signoff/lane.toml`, benches
 `lane`, `blocks`, `logic` and `flow`); the datasheet (`doc/datasheet.md`) has every row at each corner, the block
 figures, the spread over mismatch seeds, the register map and the model's use on another channel.
 
@@ -38,34 +38,43 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, five subchannels | 127 UI each, one latency for all; at ss 60 UI of worst pattern more | 0 | 0 | 0 | 0 | transistors (lane) |
 | Bits compared / codewords sent | | 635 / 32 | 935 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.7 mV | 187.5 mV | 245.7 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst | | 0.742 UI | 0.727 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.50 % | 6.18 % | 3.70 % | ≤ 20 % | model and transistors (lane) |
-| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.303 pJ | 0.379 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.8 mV | 186.1 mV | 245.7 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst | | 0.742 UI | 0.688 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.44 % | 5.48 % | 3.70 % | ≤ 20 % | model and transistors (lane) |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.304 pJ | 0.380 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
 | Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.45 Ω | 75 Ω ± 10 % | transistors (blocks) |
 | Inner levels after calibration | largest error against ⅓ | | 0.24 % | | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.709 UI | | ≥ 0.3 UI at ss | model (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.710 UI | | ≥ 0.3 UI at ss | model (blocks) |
 | Receiver return loss, worst wire | DC–4 GHz, `lb_sw` off on every pin | 16.97 dB | 15.13 dB | 16.69 dB | ≥ 14 dB | transistors (blocks) |
 | Delay-line range / largest / smallest step | | – / – / 2.49 ps | – / 5.48 / 3.19 ps | 162.1 / – / 1.17 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
-| Calibration plus training | reset to mission mode | 1,759 | 1,759 | 1,759 | ≤ 20,000 word clocks (stretch) | logic on the model (blocks) |
-| Logic bench | 13 cases, reset test | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
-| Logic, routed: setup / hold slack, slow library | 5 % derate, read back | 39.0 / 7.7 ps | | | ≥ 0 | logic (flow) |
-| Logic, routed: setup / hold slack, fast library | 5 % derate | 99.2 / 8.2 ps | | | ≥ 0 | logic (flow) |
-| Logic, routed: detailed-route violations, power | power at the typical library | 0, 6.75 mW | | | 0 | logic (flow) |
+| Calibration plus training | reset to mission mode | 10,705 | 10,705 | 10,705 | ≤ 20,000 word clocks (stretch) | logic on the model (blocks) |
+| Logic bench | 17 cases, two reset tests | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
+| Logic, routed: setup / hold slack, slow library | 5 % derate, read back | 32.7 / 20.5 ps | | | ≥ 0 | logic (flow) |
+| Logic, routed: setup / hold slack, fast library | 5 % derate | 96.7 / 15.0 ps | | | ≥ 0 | logic (flow) |
+| Logic, routed: detailed-route violations, power | power at the typical library | 0, 4.80 mW | | | 0 | logic (flow) |
+| Logic size | cells after the flow's synthesis | 10,518 | | | | logic (flow) |
 | Near-end loopback, PRBS7 through `lb_sw` | 160 bits, `make loopback` | 0 errors | | | | transistors (loopback) |
 
 **Verdict of this version: SIGNOFF OPEN.** Every row is met except `model_timing`, which the lock
 gained after the release (the trained sampling instant within ±8 ps of the transistor eye's centre):
-it reads 17.8 ps at tt, 23.2 ps at ss and 14.3 ps at ff, and stands on `signoff/pending` until the
+it reads 20.1 ps at tt, 28.7 ps at ss and 14.3 ps at ff, and stands on `signoff/pending` until the
 model's data and clock latencies are fitted. The four faults (`fault-logic`, `fault-layout`,
 `fault-model-row`, `fault-circuit`) are caught. The release before it, commit 94d3631, ended in
 SIGNOFF PASS with `--release` (26 of 26 rows). Only SIGNOFF PASS is signed off.
 `make check` runs `signoff run` without `--release`. Besides `model_timing`, `signoff/pending`, which CI
-prints, lists the 16 GBd version (not built), the review findings not yet repaired (A1 to A4, B1, B3 to
-B5 in `doc/design_review.rst`), the CI cost targets not yet met, and budgets of the design plan: the
-clock path's phase error in three of 45 mismatch runs, the delay line's DNL and the worst data
-pattern's phase. How every margin moves
-when wire loads double is in `doc/margins.md` and `doc/margins_rx.md` (`make margins`).
+prints, lists the 16 GBd version (not built), the review findings not yet repaired (A1 to A4 and B5 in
+`doc/design_review.rst`), the CI cost targets and the logic's cell and power budgets not yet met, and
+budgets of the design plan: the clock path's phase error in three of 45 mismatch runs, the delay
+line's DNL and the worst data pattern's phase.
+
+The logic (`rtl/`) holds the offset search's state once and serves the twenty samplers in turn, counts
+errors on a selected sampler or subchannel beside a count of words with any error, and crosses into the
+core clock through a four-word FIFO: 10,518 cells after the flow's synthesis, a third of the release's
+29,994. Its sequencer lets two dies step through training with register writes thousands of word
+clocks apart (datasheet, Training).
+
+How every margin moves when wire loads double is in `doc/margins.md` and `doc/margins_rx.md` (`make
+margins`).
 `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the delay
 line at ss 0 °C).
 
@@ -88,10 +97,11 @@ which both commands below run first.
     make check     # the tests: pytest, `signoff run` on signoff/crossed.toml and signoff/lane.toml, the pending list
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`; it prints each step's
-wall time and CPU minutes, the cost of each bench run and the whole run's (datasheet, CI cost). Other targets:
+wall time and CPU minutes, the cost of each bench run and the whole run's (datasheet, CI cost). The
+clean-clone run of 1f6b05e took 44.9 minutes and 308.3 CPU-minutes on 8 cores. Other targets:
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
 `make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
-`make flow` (the logic through OpenROAD to the routed layout and its timing, about 40 minutes alone),
+`make flow` (the logic through OpenROAD to the routed layout and its timing, about 30 minutes on 4 threads),
 `make loopback` (the near-end loopback bench at tt),
 `make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
 `make tx-cal`, `make tx-seeds`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`,

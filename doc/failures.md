@@ -467,7 +467,8 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   - attempt 3, the slip as two 4:1 selections (whole RX cycles, then UIs) instead of a shifter by five
     bit positions, which Yosys had built seven stages deep (`rx_align` from 2,100 to 1,187 cells in a
     generic mapping, shown equal by `equiv_induct`), the transmit quarters shifted out and constant
-    legs put in after the gearbox: 10,383 cells.
+    legs put in after the gearbox: 10,383 cells, and 10,518 in the clean-clone CI run of 1f6b05e,
+    after the sweep's restart moved into a state of its own.
   What is left is mostly storage that the function needs (140 trim bits, four FIFO words, the
   deserialiser and the TX gearbox, 1,665 flops in all), their inverters, the mapper's 700 buffers and
   the 16 training-word compares. The budget stays on `signoff/pending` as `logic-cells`.
@@ -480,7 +481,7 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   whose internal power is higher than the DFFASRHQNx1's that they replaced, and the combinational
   group from 0.26 to 0.79 mW with the registers that now load on every word clock. Holding the TX
   gearbox's word instead of shifting it, tried next, gave 4.97 mW and 10,637 cells (clean-clone CI
-  run of 390545d), so the shifted word was kept. Mapping the data flops to the x1 flop with an
+  run of 390545d), so the shifted word was kept (4.80 mW in the clean-clone CI run of 1f6b05e). Mapping the data flops to the x1 flop with an
   inverted output would add an inverter to each of about 840 flops against the cell budget. The
   budget stays on `signoff/pending` as `logic-power`.
 
@@ -659,3 +660,12 @@ comparison.
   signoff/lane.toml lane --corner tt`, beside the faults of that CI run) gave 0 errors, 227.2 mV and
   0.742 UI, model agreement 5.61 % and 15.26 ps of sampling offset, in 14.4 minutes of wall time
   instead of 34.9, for 3.12 CPU s a bit instead of 2.39 (segments 1,980 CPU-s instead of 1,520).
+- **The sign-off at 150 CPU-minutes and 30 minutes was not reached.** With the logic at a third of its
+  cells and the flow on 4 threads, the clean-clone `.ci/run` of 1f6b05e took 44.9 minutes and 308.3
+  CPU-minutes (80.3 and 547.7 for 0ae8d17). What is left: the lane decks 100 CPU-minutes (1.96, 1.48 and
+  2.13 CPU s a bit), `blocks` 55, the flow 83 at 10,518 cells, the faults 41 (two of them `blocks` at
+  ss) and the logic bench 20. The fits and training run eight times (`blocks` and `lane` at three
+  corners and the two circuit faults, about 8 to 10 CPU-minutes each) because benches share no results.
+  The lane decks set the wall time (37.8 minutes at ff) with the faults after them. The targets stay on
+  `signoff/pending`; the pinned 2-core run was not made, since at 308.3 CPU-minutes it needs at least
+  154 minutes.
