@@ -5,8 +5,8 @@ module seq #(
   parameter int unsigned BiasWords       = 16,     // twice rx_bias's settling time at ss
   parameter int unsigned RxResetWords    = 8,      // 32 p0 periods after ck_div leaves reset
   parameter int unsigned FifoWords       = 3,
-  parameter int unsigned CalTimeout      = 1024,   // twice the four searches
-  parameter int unsigned OffsetTimeout   = 9216,   // twice a pass over every sampler
+  parameter int unsigned CalTimeout      = 1024,   // dahchord_top gives twice each duration
+  parameter int unsigned OffsetTimeout   = 9216,
   parameter int unsigned SupplyTimeout   = 65535
 ) (
   input  logic        clk_i,
