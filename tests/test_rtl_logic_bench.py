@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -74,7 +75,11 @@ def test_window_rule_centres_end_runs_on_the_window_and_interior_runs_on_themsel
 
 def test_case_groups_hold_every_case_once():
     grouped = [case for _, cases in logic.CASE_GROUPS for case in cases]
-    assert sorted(grouped) == sorted(logic.ONE_DIE_CASES + logic.TWO_DIE_CASES + logic.ENCODER_CASES)
+    defined = []
+    for name in ("logic_cases.py", "encoder_cases.py"):
+        with open(os.path.join(logic.LOGIC_TESTS, name)) as f:
+            defined += re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", f.read())
+    assert sorted(grouped) == sorted(defined)
     assert len(grouped) == len(set(grouped))
 
 

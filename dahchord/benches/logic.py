@@ -19,13 +19,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RTL = ["cnrz5_enc", "tx_gear", "prbs_gen", "prbs_chk", "rx_retime", "rx_fifo", "rx_align", "cal",
        "train", "seq", "regs", "dahchord_top"]
 LOGIC_TESTS = os.path.join(ROOT, "tests", "logic")
-ONE_DIE_CASES = ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
-                 "arrival_phase_ss", "arrival_phase_ff", "end_window", "divider_and_latency",
-                 "background_recalibration", "arrival_margin_ff", "arrival_margin_ss", "relock_during_steps",
-                 "unselected_error"]
-TWO_DIE_CASES = ["two_dies", "two_dies_recentre", "two_dies_train_ss"]
-ENCODER_CASES = ["encoder_codebook"]
-# The cases run in groups of about five CPU-minutes or less, one simulation each, side by side.
+# The cases, in groups of about five CPU-minutes or less, one simulation each, run side by side.
 CASE_GROUPS = (
     ("tb_one", ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
                 "divider_and_latency", "background_recalibration"]),
@@ -34,7 +28,7 @@ CASE_GROUPS = (
     ("tb_one", ["arrival_margin_ff", "arrival_margin_ss"]),
     ("tb_two", ["two_dies", "two_dies_recentre"]),
     ("tb_two", ["two_dies_train_ss"]),
-    ("cnrz5_enc", ENCODER_CASES),
+    ("cnrz5_enc", ["encoder_codebook"]),
 )
 POWERUP_CASES = ("powerup_phases_ss.csv", "powerup_phases_model.csv")
 PHASE_COLUMNS = ("time_s", "p0", "p90", "p180", "p270")

@@ -100,11 +100,13 @@ class Die:
         assert not check or readback == value, f"ERR_SELECT reads {readback:#x} after {value:#x} was written"
         return readback
 
-    async def train_config(self, timeout=None, min_run=None):
-        """Change fields of TRAIN_CFG, keeping the others (the window width among them)."""
+    async def train_config(self, timeout=None, min_run=None, window=None):
+        """Change fields of TRAIN_CFG, keeping the others."""
         value = await self.read(TRAIN_CONFIG)
         if timeout is not None:
             value = (value & 0xFFFF) | (timeout << 16)
+        if window is not None:
+            value = (value & ~0x3F00) | (window << 8)
         if min_run is not None:
             value = (value & ~0x3F) | min_run
         await self.write(TRAIN_CONFIG, value)
@@ -253,8 +255,10 @@ def one_die(dut, params, **model_args):
     return die, link, bench
 
 
-async def train_to_mission(die, bench, limit_words=20_000):
+async def train_to_mission(die, bench, limit_words=20_000, window=None):
     await die.reset()
+    if window is not None:
+        await die.train_config(window=window)
     start = bench.words
     status, _ = await wait_for(die, bench, settled, limit_words, poll=1)
     return status, bench.words - start

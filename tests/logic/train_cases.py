@@ -31,14 +31,8 @@ async def train_entry(dut):
     loop.hooks.append(watch)
 
     window = os.environ.get("TRAIN_WINDOW")
-    if window is None:
-        status, words = await bench.train_to_mission(die, loop, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")))
-    else:
-        await die.reset()
-        await die.write(bench.TRAIN_CONFIG, (8192 << 16) | (int(window) << 8) | 12)
-        start = loop.words
-        status, _ = await bench.wait_for(die, loop, bench.settled, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")))
-        words = loop.words - start
+    status, words = await bench.train_to_mission(die, loop, int(os.environ.get("TRAIN_LIMIT_WORDS", "20000")),
+                                                 window=None if window is None else int(window))
     codes = await die.codes()
     flags = [name for name in FLAG_NAMES if status[name]]
     if status["state"] != bench.MISSION and not flags:
