@@ -1,7 +1,7 @@
 * ck_dly bench: delay from i to o at every code 0..63 (steady-state third edge), range, steps, DNL
 * i/ib from kit inverters (INVx2, real edges) at 4 GHz; ibd from rx_bias, the lane's own bias block;
-* load on o/ob: the gate of ck_div's clock devices
-* (an inverter of 4+4 fins each). Codes are static V sources of 0 or {vdd}, set per run by alterparam.
+* load on o/ob: a running ck_div, as in the clock path (14 fins on each input).
+* Codes are static V sources of 0 or {vdd}, set per run by alterparam.
 * Writes ck_dly.txt: one line per code, "code rise_delay_ps fall_delay_ps".
 * A code whose run failed keeps -1000 ps, so the steps and the range fail loudly instead of reusing an old value.
 * rshunt: the decoder's stack nodes float when both devices are off, and the kit's gate-leakage
@@ -9,6 +9,7 @@
 * the operating point at code 0 needed 1 Gohm, not 10 Gohm.
 .include spice/rx_bias.sp
 .include spice/ck_dly.sp
+.include spice/ck_div.sp
 .include build/kitcells/bench.sp
 .param code=0
 Vdd vdd 0 {vdd}
@@ -25,10 +26,8 @@ Xdi 0 vdd sb i INVx2_ASAP7_75t_R
 Xdib 0 vdd s ib INVx2_ASAP7_75t_R
 Xdl i ib ibd c0 c1 c2 c3 c4 c5 o ob vddl 0 ck_dly
 Vmeas vdd vddl 0
-Nlp lo o vdd vdd pmos_slvt l=20n nfin=4
-Nln lo o 0 0 nmos_slvt l=20n nfin=4
-Nlbp lob ob vdd vdd pmos_slvt l=20n nfin=4
-Nlbn lob ob 0 0 nmos_slvt l=20n nfin=4
+Vr rst 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)                  $ reset held through the operating point, so the latches start known
+Xdv o ob rst p0 p90 p180 p270 vdd 0 ck_div
 .save v(i) v(o) v(ob) v(vdd) i(Vmeas)
 .option rshunt=1e9
 .tran 2p 1.25n

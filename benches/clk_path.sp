@@ -48,10 +48,25 @@ Cl1 p90 0 {5*(0.7f+cwire)*cfac}
 Cl2 p180 0 {5*(0.7f+cwire)*cfac}
 Cl3 p270 0 {5*(0.7f+cwire)*cfac}
 
+* LOGIC CLOCK ROOTS
+* As in the lane: one root buffer a phase, the routed wire from the logic's port to it (tt flow of the
+* CI run of ac5957f, 0.145 fF/um) and one local wire from ck_div to the port.
+Xr0 p0 vdd 0 ck_root
+Xr1 p90 vdd 0 ck_root
+Xr2 p180 vdd 0 ck_root
+Xr3 p270 vdd 0 ck_root
+Cr0 p0 0 {(3.49f+cwire)*cfac}
+Cr1 p90 0 {(0.52f+cwire)*cfac}
+Cr2 p180 0 {(1.04f+cwire)*cfac}
+Cr3 p270 0 {(0.37f+cwire)*cfac}
+Cd1 p90 0 {2.97f*cfac}                                 $ the lane's dummies that make up p0's longer route
+Cd2 p180 0 {2.45f*cfac}
+Cd3 p270 0 {3.12f*cfac}
+
 * With mismatch seeds 3 to 5 the ff operating point at code 0 failed with a 10 Gohm shunt and
 * converged with 1 Gohm, as the delay line's did at ss 0 C.
 .option rshunt=1e9 method=gear maxord=2
-.save v(ckp) v(ckn) v(p0) v(p90) v(p180) v(p270)
+.save v(vdd) v(ckp) v(ckn) v(p0) v(p90) v(p180) v(p270)
 .tran 1p 6n
 
 .control

@@ -47,6 +47,19 @@ Cl1 p90 0 {5*cwire*cfac}
 Cl2 p180 0 {5*cwire*cfac}
 Cl3 p270 0 {5*cwire*cfac}
 
+* LOGIC CLOCK ROOTS
+Xr0 p0 vdd 0 ck_root
+Xr1 p90 vdd 0 ck_root
+Xr2 p180 vdd 0 ck_root
+Xr3 p270 vdd 0 ck_root
+Cr0 p0 0 {(3.49f+cwire)*cfac}
+Cr1 p90 0 {(0.52f+cwire)*cfac}
+Cr2 p180 0 {(1.04f+cwire)*cfac}
+Cr3 p270 0 {(0.37f+cwire)*cfac}
+Cd1 p90 0 {2.97f*cfac}                                 $ the lane's dummies that make up p0's longer route
+Cd2 p180 0 {2.45f*cfac}
+Cd3 p270 0 {3.12f*cfac}
+
 .option rshunt=1e10 method=gear maxord=2
 .tran 2p 32n
 

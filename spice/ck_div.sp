@@ -39,22 +39,22 @@ Nr2 q2 vss vss vss nmos_slvt l=20n nfin=2 delvtrand=0                     $ dumm
 Nr2d q2b vss vss vss nmos_slvt l=20n nfin=2 delvtrand=0                   $ dummy of Nr1 (off): equal load on q2b
 
 * PHASE BUFFERS
-Nb0p m0 q1 vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0                     $ first buffer: 2 fins, light load on the latch node
-Nb0n m0 q1 vss vss nmos_slvt l=20n nfin=2 delvtrand=0
-No0p p0 m0 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0                     $ phase driver: 4 fins for 5 sampler clock pins plus wire
-No0n p0 m0 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
-Nb2p m2 q1b vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0
-Nb2n m2 q1b vss vss nmos_slvt l=20n nfin=2 delvtrand=0
-No2p p180 m2 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
-No2n p180 m2 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
-Nb1p m1 q2 vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0
-Nb1n m1 q2 vss vss nmos_slvt l=20n nfin=2 delvtrand=0
-No1p p90 m1 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
-No1n p90 m1 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
-Nb3p m3 q2b vdd vdd pmos_slvt l=20n nfin=2 delvtrand=0
-Nb3n m3 q2b vss vss nmos_slvt l=20n nfin=2 delvtrand=0
-No3p p270 m3 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
-No3n p270 m3 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
+Nb0p m0 q1 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0                     $ first buffer: 4 fins, a fanout of 4 into the phase driver
+Nb0n m0 q1 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
+No0p p0 m0 vdd vdd pmos_slvt l=20n nfin=8 delvtrand=0                     $ phase driver: 8 fins for 5 sampler clock pins, the logic's root and about 10 fF in all
+No0n p0 m0 vss vss nmos_slvt l=20n nfin=8 delvtrand=0
+Nb2p m2 q1b vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
+Nb2n m2 q1b vss vss nmos_slvt l=20n nfin=4 delvtrand=0
+No2p p180 m2 vdd vdd pmos_slvt l=20n nfin=8 delvtrand=0
+No2n p180 m2 vss vss nmos_slvt l=20n nfin=8 delvtrand=0
+Nb1p m1 q2 vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
+Nb1n m1 q2 vss vss nmos_slvt l=20n nfin=4 delvtrand=0
+No1p p90 m1 vdd vdd pmos_slvt l=20n nfin=8 delvtrand=0
+No1n p90 m1 vss vss nmos_slvt l=20n nfin=8 delvtrand=0
+Nb3p m3 q2b vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0
+Nb3n m3 q2b vss vss nmos_slvt l=20n nfin=4 delvtrand=0
+No3p p270 m3 vdd vdd pmos_slvt l=20n nfin=8 delvtrand=0
+No3n p270 m3 vss vss nmos_slvt l=20n nfin=8 delvtrand=0
 Cw_q1 q1 vss {cwire*cfac}
 Cw_q1b q1b vss {cwire*cfac}
 Cw_q2 q2 vss {cwire*cfac}

@@ -267,18 +267,18 @@ Nhp17 hp17 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
 Naip17 a17 a16 hp17 vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nain17 a17 a16 hn17 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nhn17 hn17 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
-Nas17_0 a17 t1x ac17_0 vss nmos_slvt l=20n nfin=2 delvtrand=0              $ load switch, c1: 2.1 units
+Nas17_0 a17 t1x ac17_0 vss nmos_slvt l=20n nfin=2 delvtrand=0              $ load switch, c1: 2.4 units
 Nasp17_0 a17 c1b ac17_0 vdd pmos_slvt l=20n nfin=2 delvtrand=0
 Nad17_0 ac17_0 c1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
-Ca17_0 ac17_0 vss {2.1*0.65f*cfac}                             $ load, c1: 2.1 units
+Ca17_0 ac17_0 vss {2.4*0.65f*cfac}                             $ load, c1: 2.4 units; a stage-17 unit is worth 0.8 of a segment unit on the falling edge
 Nhp18 hp18 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
 Naip18 a18 a17 hp18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nain18 a18 a17 hn18 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nhn18 hn18 ibd vss vss nmos_slvt l=20n nfin=24 delvtrand=0
-Nas18_0 a18 t0 ac18_0 vss nmos_slvt l=20n nfin=1 delvtrand=0               $ load switch, c0: 1.2 units
+Nas18_0 a18 t0 ac18_0 vss nmos_slvt l=20n nfin=1 delvtrand=0               $ load switch, c0: 1.4 units
 Nasp18_0 a18 c0b ac18_0 vdd pmos_slvt l=20n nfin=1 delvtrand=0
 Nad18_0 ac18_0 c0b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
-Ca18_0 ac18_0 vss {1.2*0.65f*cfac}                             $ load, c0: 1.2 units
+Ca18_0 ac18_0 vss {1.4*0.65f*cfac}                             $ load, c0: 1.4 units; code 3 at 3/4 of the first segment, so the 3-to-4 step keeps margin at ss 0 C
 Nhp19 hp19 vbp vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
 Naip19 a19 a18 hp19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nain19 a19 a18 hn19 vss nmos_slvt l=20n nfin=6 delvtrand=0
@@ -391,13 +391,13 @@ Nbin17 b17 b16 hn17 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs17_0 b17 t1x bc17_0 vss nmos_slvt l=20n nfin=2 delvtrand=0
 Nbsp17_0 b17 c1b bc17_0 vdd pmos_slvt l=20n nfin=2 delvtrand=0
 Nbd17_0 bc17_0 c1b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
-Cb17_0 bc17_0 vss {2.1*0.65f*cfac}
+Cb17_0 bc17_0 vss {2.4*0.65f*cfac}
 Nbip18 b18 b17 hp18 vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nbin18 b18 b17 hn18 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbs18_0 b18 t0 bc18_0 vss nmos_slvt l=20n nfin=1 delvtrand=0
 Nbsp18_0 b18 c0b bc18_0 vdd pmos_slvt l=20n nfin=1 delvtrand=0
 Nbd18_0 bc18_0 c0b vss vss nmos_slvt l=20n nfin=1 delvtrand=0
-Cb18_0 bc18_0 vss {1.2*0.65f*cfac}
+Cb18_0 bc18_0 vss {1.4*0.65f*cfac}
 Nbip19 b19 b18 hp19 vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nbin19 b19 b18 hn19 vss nmos_slvt l=20n nfin=6 delvtrand=0
 Nbip20 b20 b19 hp20 vdd pmos_slvt l=20n nfin=6 delvtrand=0

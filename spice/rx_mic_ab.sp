@@ -9,7 +9,7 @@ Rsb s2 s {500*rfac}
 * TAIL
 * The tail is 24 fins rather than 40 so that the pair runs at a lower current density and the
 * degeneration drops less: the tail node then stays 30 to 40 mV higher at vtt - 100 mV cold.
-Nt s vbn vss vss nmos_slvt l=20n nfin=24                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
+Nt s vbn vss vss nmos_slvt l=20n nfin=24 delvtrand=0                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
 
 * LOADS
 Rua vdd on {3.76k*rfac}                                      $ Thevenin 3.16k to 0.84 vdd: output common mode 0.47 V tt

@@ -9,7 +9,7 @@ Rsa s1 s {500*rfac}                                          $ gm*R 0.5..0.7
 Rsb s2 s {500*rfac}
 
 * TAIL
-Nt s vbn vss vss nmos_slvt l=20n nfin=24                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
+Nt s vbn vss vss nmos_slvt l=20n nfin=24 delvtrand=0                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
 
 * LOADS
 * The loads are 30 % above rx_mic_ab's because a full outer-level input (c at +-1) compresses the

@@ -11,7 +11,7 @@ Rsa s1 s {500*rfac}                                          $ gm*R 0.5..0.7, as
 Rsb s2 s {500*rfac}
 
 * TAIL
-Nt s vbn vss vss nmos_slvt l=20n nfin=24                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
+Nt s vbn vss vss nmos_slvt l=20n nfin=24 delvtrand=0                     $ 3.1 uA/fin from vbn: 74 uA tt, gm/ID 18, Vdsat 0.10 V
 
 * LOADS
 Rua vdd on {3.76k*rfac}                                      $ as rx_mic_ab: output common mode 0.47 V tt

@@ -225,6 +225,57 @@ def test_delay_line_misses_each_bar():
     assert clk.delay_line_misses({"dl_range_ps": 130.0}) == ["dl_step_max_ps missing", "dl_step_min_ps missing"]
 
 
+def test_delay_line_figures_name_the_largest_step():
+    rise = np.arange(64) * 4e-12
+    fall = np.arange(64) * 4e-12
+    fall[4:] += 3e-12                    # the step from code 3 to 4 is 7 ps on the falling edge
+    fall[63] -= 5e-12                    # and the falling range the shorter
+    r = clk.delay_line_figures({"rise": rise, "fall": fall}, seed=2)
+    assert r["seed"] == 2
+    assert r["dl_step_max_ps"] == pytest.approx(7.0)
+    assert (r["dl_step_max_code"], r["dl_step_max_edge"]) == (4, "fall")
+    assert r["dl_range_ps"] == pytest.approx(250.0)
+    assert r["dl_step_min_ps"] == pytest.approx(-1.0)
+
+
+def cell_env(tmp_path):
+    root = clk.ROOT
+    cells = tmp_path / "cells.sp"
+    cells.write_text("".join(f".include {root}/spice/{c}.sp\n" for c in clk.LEAF_CELLS))
+    return {"SIGNOFF_NETLIST": str(cells)}
+
+
+BIAS_MIRRORS = ["npa", "npb", "npr", "npn", "nnd", "npi", "nni", "nna", "nnb"]
+
+
+def test_bias_draws_reach_the_delay_line_deck(tmp_path):
+    lines = clk.delay_line_alter(cell_env(tmp_path), 3)
+    for dev in BIAS_MIRRORS:
+        hit = [l for l in lines if l.startswith(f"alter @n.xbias.{dev}[delvtrand]=")]
+        assert len(hit) == 1, dev
+        assert float(hit[0].split("=")[1]) == pytest.approx(clk.mismatch.delvt(3, f"xrf.xbias.{dev}"), rel=1e-5)
+    assert any(l.startswith("alter @n.xdl.nhn1[delvtrand]=") for l in lines)
+    assert any(l.startswith("alter @n.xdv.nc1a[delvtrand]=") for l in lines)
+    assert clk.delay_line_alter(cell_env(tmp_path), None) == []
+
+
+def test_bias_draws_reach_the_clock_path_deck(tmp_path):
+    lines = clk.mismatch_lines(cell_env(tmp_path), 3)
+    for dev in BIAS_MIRRORS:
+        hit = [l for l in lines if l.startswith(f"alter @n.xbias.{dev}[delvtrand]=")]
+        assert len(hit) == 1, dev
+        assert float(hit[0].split("=")[1]) == pytest.approx(clk.mismatch.delvt(3, f"xrf.xbias.{dev}"), rel=1e-5)
+
+
+def test_early_edges_move_both_clock_sources_and_nothing_else():
+    body = ["Vs s 0 pulse(0 {vdd} 20p 25p 25p 100p 250p)", "Vsb sb 0 pulse({vdd} 0 20p 25p 25p 100p 250p)",
+            "Vc0 c0 0 0"]
+    assert clk.early_edges(body) == ["Vs s 0 pulse(0 {vdd} 0 25p 25p 100p 250p)",
+                                     "Vsb sb 0 pulse({vdd} 0 0 25p 25p 100p 250p)", "Vc0 c0 0 0"]
+    with pytest.raises(SimulationError):
+        clk.early_edges(body[1:])
+
+
 def test_sampling_drift_hot_minus_cold():
     cold = {"t_p0_s": 100e-12, "phase_s": [0.0, 1e-12, -2e-12, 0.5e-12]}
     hot = {"t_p0_s": 112e-12, "phase_s": [0.0, 4e-12, -1e-12, 0.5e-12]}
@@ -234,3 +285,96 @@ def test_sampling_drift_hot_minus_cold():
     back = clk.sampling_drift(hot, cold)
     assert back["p0_drift_s"] == pytest.approx(-12e-12)
     assert back["phase_drift_max_s"] == pytest.approx(3e-12)
+
+
+# CODE JUMP
+
+T_JUMP = 4.0e-9
+LEAD = 180e-12                           # jump-run p0 behind the reference before the jump
+
+
+def pulses(t, rises, high=250e-12):
+    """0/VDD pulses with 10 ps linear edges rising at each time in rises, high for the given time or
+    half the gap to the next rise, whichever is shorter."""
+    edge = 10e-12
+    gaps = np.r_[np.diff(rises), np.inf]
+    v = np.zeros_like(t)
+    for r, gap in zip(rises, gaps):
+        h = min(high, gap / 2)
+        v += np.clip((t - r) / edge + 0.5, 0, 1) - np.clip((t - r - h) / edge + 0.5, 0, 1)
+    return VDD * v
+
+
+def jump_pair(shift, n=20, t_stop=10e-9):
+    """Reference p0 rising at 100 ps + k * 500 ps; the jump run LEAD later, and shift later from the
+    first edge that can fall after T_JUMP on, so shift 250 ps is one clock pulse lost and 500 ps one
+    p0 pulse."""
+    t = np.arange(0, t_stop, DT)
+    ref = 100e-12 + 500e-12 * np.arange(n)
+    k_jump = int(np.nonzero(ref + min(LEAD, shift) > T_JUMP)[0][0])
+    run = np.r_[ref[:k_jump] + LEAD, ref[k_jump:] + shift]
+    return t, pulses(t, run[run < t_stop - 300e-12]), pulses(t, ref)
+
+
+def test_pulse_widths_of_a_known_train():
+    t = np.arange(0, 2e-9, DT)
+    w = clk.pulse_widths(t, pulses(t, [200e-12, 700e-12], high=150e-12), VDD / 2, 0, 1.2e-9)
+    assert w == pytest.approx([150e-12, 350e-12, 150e-12], abs=0.05e-12)
+
+
+def test_clean_jump_keeps_the_reference_phase():
+    t, p0, ref = jump_pair(0.0)
+    r = clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
+    assert r["event"] == "none"
+    assert r["lead_before_s"] == pytest.approx(LEAD, abs=0.05e-12)
+    assert r["lead_after_s"] == pytest.approx(0, abs=0.05e-12)
+    assert r["move_ui"] == pytest.approx(0, abs=1e-3)
+    assert r["phase_move_ui"] == pytest.approx(0, abs=1e-3)
+    assert r["edges_counted"] == r["edges_expected"] > 5
+    assert r["period_min_s"] == pytest.approx(500e-12 - LEAD, abs=0.05e-12)
+    assert r["period_max_s"] == pytest.approx(500e-12, abs=0.05e-12)
+    assert r["pulse_min_s"] == pytest.approx((500e-12 - LEAD) / 2, abs=0.05e-12)
+
+
+def test_lost_clock_pulse_moves_p0_two_ui_late():
+    t, p0, ref = jump_pair(250e-12)
+    r = clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
+    assert r["event"] == "swallowed"
+    assert r["move_ui"] == pytest.approx(2, abs=1e-3)
+    assert r["phase_move_ui"] == pytest.approx(2, abs=1e-3)
+    assert r["edges_counted"] == r["edges_expected"] - 1
+    assert r["period_max_s"] == pytest.approx(750e-12 - LEAD, abs=0.05e-12)
+
+
+def test_gained_clock_pulse_has_the_other_sign():
+    t, p0, ref = jump_pair(-250e-12)
+    r = clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
+    assert r["event"] == "doubled"
+    assert r["move_ui"] == pytest.approx(-2, abs=1e-3)
+    assert r["edges_counted"] == r["edges_expected"]
+    assert r["period_min_s"] == pytest.approx(250e-12 - LEAD, abs=0.05e-12)
+
+
+def test_swallowed_p0_pulse_is_counted_though_the_phase_returns():
+    t, p0, ref = jump_pair(500e-12)
+    r = clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
+    assert r["event"] == "swallowed"
+    assert r["move_ui"] == pytest.approx(4, abs=1e-3)
+    assert r["phase_move_ui"] == pytest.approx(0, abs=1e-3)
+    assert r["edges_counted"] == r["edges_expected"] - 1
+    assert r["period_max_s"] == pytest.approx(1000e-12 - LEAD, abs=0.05e-12)
+
+
+def test_jump_figures_refuse_garbled_or_empty_p0():
+    t, p0, ref = jump_pair(0.0)
+    with pytest.raises(ValueError):
+        clk.jump_figures(t, np.zeros_like(t), t, ref, VDD / 2, T_JUMP, T_JUMP)
+    with pytest.raises(ValueError):
+        clk.jump_figures(t, np.r_[p0[:-1], np.nan], t, ref, VDD / 2, T_JUMP, T_JUMP)
+    with pytest.raises(ValueError):
+        clk.jump_figures(t, p0, t, pulses(t, 100e-12 + 510e-12 * np.arange(19)), VDD / 2, T_JUMP, T_JUMP)
+    t, p0, ref = jump_pair(125e-12)               # settles half a clock period off
+    with pytest.raises(ValueError):
+        clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
+    with pytest.raises(ValueError):               # nothing left to compare after the settling time
+        clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP + 4e-9)

@@ -55,3 +55,15 @@ def test_key_prefix_draws_the_lane_offsets_under_another_instance():
     assert [l.split("=")[1] for l in block] != [l.split("=")[1] for l in plain]
     expected = [mismatch.delvt(1, "xrf." + p) for p in mismatch.matched_devices(NETLIST, "front")]
     assert [float(l.split("=")[1]) for l in block] == pytest.approx(expected, rel=1e-5)
+
+
+def test_every_bias_device_and_mic_tail_carries_a_draw():
+    import os
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "spice", "rx_bias.sp")) as f:
+        bias = f.read()
+    devices = [l.split()[0].lower() for l in bias.splitlines() if l.startswith(("N", "n"))]
+    assert sorted(mismatch.matched_devices(bias, "rx_bias")) == sorted(devices)
+    for mic in ("rx_mic_ab", "rx_mic_avg", "rx_mic_mean"):
+        with open(os.path.join(root, "spice", mic + ".sp")) as f:
+            assert "nt" in mismatch.matched_devices(f.read(), mic)

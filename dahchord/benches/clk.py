@@ -346,14 +346,125 @@ def delay_line_dnl(delays):
     return float(np.max(np.abs(np.diff(d) / lsb - 1)))
 
 
-def delay_line_rows(env):
-    """Range, steps and DNL of benches/ck_dly.sp at the corner, scanned as in the blocks bench, the worse of the rise and fall delays."""
+DL_INSTANCES = (("rx_bias", "xbias", "xrf.xbias."), ("ck_dly", "xdl", "xck.xdl."), ("ck_div", "xdv", "xck.xdv."))
+DL_DRAWS = {"bias": DL_INSTANCES[:1], "all": DL_INSTANCES}
+
+
+def delay_line_alter(env, seed, draws="all"):
+    """alter lines for benches/ck_dly.sp at this seed, drawn with the lane's keys: rx_bias only
+    (draws 'bias') or rx_bias, ck_dly and ck_div ('all'); an instance without a drawn device is an
+    error."""
+    if seed is None:
+        return []
+    text = netlist_text(env)
+    lines = []
+    for cell, inst, key in DL_DRAWS[draws]:
+        drawn = mismatch.alter_lines(seed, text, cell, inst, key_prefix=key)
+        if not drawn:
+            raise SimulationError(f"no device of {cell} carries delvtrand")
+        lines += drawn
+    return lines
+
+
+def delay_line_scan_part(env, body, kit, codes, part, seed, alter):
+    """Rise and fall delays (s) of `codes` in one scan run with the seed's offsets (blocks bench's
+    scan deck, each integration method in turn)."""
+    from dahchord import kitcells
     from dahchord.benches import blocks
-    dl = blocks.run_ck_dly(env)
-    fig = blocks.delay_line_figures(dl)
-    return {"dl_range_ps": fig["range"] * 1e12, "dl_step_max_ps": fig["step_max"] * 1e12,
-            "dl_step_min_ps": fig["step_min"] * 1e12,
+    tag = ("ck_dly" if seed is None else f"ck_dly_s{seed}") + ("_ends" if codes == [0, 63] else "")
+    run_dir = os.path.join(env["SIGNOFF_DIR"], tag, f"scan{part}")
+    os.makedirs(run_dir, exist_ok=True)
+    kit_path = os.path.join(run_dir, "kitcells.sp")
+    if kit:
+        kitcells.write_cells(kit_path, kit)
+    last = None
+    # With mismatch the ss 0 C operating point can fail under source stepping alone (node xbias.vref);
+    # ngspice's own gmin stepping then finds it, so each method is tried with both.
+    tries = [(m, op) for m in blocks.INTEGRATION_METHODS for op in (blocks.DL_OP_OPTIONS, "")]
+    for method, op in tries:
+        lines, tstop = blocks.ck_dly_scan_deck(body, codes, method)
+        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
+        lines = [l.replace(blocks.DL_OP_OPTIONS, op) if l.startswith(".option") else l for l in lines]
+        at = lines.index(".control") + 1
+        lines[at:at] = alter
+        deck = [f"ck_dly codes {codes[0]}..{codes[-1]} seed {seed} at corner {env['SIGNOFF_CORNER']} ({method}, {op or 'gmin stepping'})",
+                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+        try:
+            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
+        except SimulationError as exc:
+            last = exc
+            continue
+        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
+        return blocks.scan_delays(t, vi, vo, float(env["SIGNOFF_VDD"]) / 2, len(codes))
+    raise SimulationError(f"delay line, seed {seed}, codes {codes[0]}..{codes[-1]}: {last}")
+
+
+def delay_line_figures(dl, seed=None):
+    """Range, steps and DNL of stitched rise and fall delays, the worse of the two, with the code
+    and edge of the largest step."""
+    steps = {edge: np.diff(dl[edge]) for edge in ("rise", "fall")}
+    edge = max(steps, key=lambda e: steps[e].max())
+    return {"seed": seed,
+            "dl_range_ps": min(dl[e][-1] - dl[e][0] for e in steps) * 1e12,
+            "dl_step_max_ps": float(steps[edge].max()) * 1e12,
+            "dl_step_max_code": int(np.argmax(steps[edge])) + 1, "dl_step_max_edge": edge,
+            "dl_step_min_ps": min(float(steps[e].min()) for e in steps) * 1e12,
             "dl_dnl_max_lsb": max(delay_line_dnl(dl["rise"]), delay_line_dnl(dl["fall"]))}
+
+
+DL_EARLY_EDGES = {"Vs s 0 pulse(0 {vdd} 20p ": "Vs s 0 pulse(0 {vdd} 0 ",
+                  "Vsb sb 0 pulse({vdd} 0 20p ": "Vsb sb 0 pulse({vdd} 0 0 "}
+
+
+def early_edges(body):
+    """The bench's clock sources 20 ps earlier. The scan times each code on the first edge 100 ps or
+    more after the code switch, within 750 ps: with i rising 45 ps after the switch that is the edge at
+    295 ps, and a rising delay over about 455 ps (ss 0 C, code 63, with bias draws that lower the
+    current) is lost. At 25 ps it is the edge at 275 ps, so up to about 475 ps fits; the falling edge
+    at 150 ps then reads code 4 at ss 0 C 0.27 ps short, the decoder not quite settled."""
+    out = list(body)
+    for old, new in DL_EARLY_EDGES.items():
+        hits = [i for i, l in enumerate(out) if l.startswith(old)]
+        if len(hits) != 1:
+            raise SimulationError(f"benches/ck_dly.sp has no single line starting {old!r}")
+        out[hits[0]] = new + out[hits[0]][len(old):]
+    return out
+
+
+def delay_line_runs(jobs, ends=False, draws="all"):
+    """Delay-line figures of benches/ck_dly.sp for each (env, seed) job (seed None: no mismatch),
+    every scan part of every job run side by side in WORKERS threads, with the clock edges of
+    early_edges. With ends, one run a job scans codes 0 and 63 only, for the range."""
+    from dahchord.benches import blocks
+    body, kit = blocks.bench_body(os.path.join(ROOT, "benches/ck_dly.sp"), "kitcells.sp")
+    body = early_edges(body)
+    parts = [[0, 63]] if ends else blocks.scan_parts()
+    alters = [delay_line_alter(env, seed, draws) for env, seed in jobs]
+    tasks = [(j, p) for j in range(len(jobs)) for p in range(len(parts))]
+
+    def one(task):
+        j, p = task
+        env, seed = jobs[j]
+        return delay_line_scan_part(env, body, kit, parts[p], p, seed, alters[j])
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        res = list(pool.map(one, tasks))
+    out = []
+    for j, (env, seed) in enumerate(jobs):
+        scans = res[j * len(parts):(j + 1) * len(parts)]
+        dl = {e: blocks.stitch_scans([r[e] for r in scans]) for e in ("rise", "fall")}
+        if ends:
+            out.append({"seed": seed, "dl_range_ps": min(dl[e][-1] - dl[e][0] for e in dl) * 1e12})
+            continue
+        out.append({**delay_line_figures(dl, seed),
+                    "rise_ps": [round(x * 1e12, 3) for x in dl["rise"]],
+                    "fall_ps": [round(x * 1e12, 3) for x in dl["fall"]]})
+    return out
+
+
+def delay_line_rows(env, seed=None):
+    """Range, steps and DNL of benches/ck_dly.sp at the corner and seed, scanned as in the blocks
+    bench."""
+    return delay_line_runs([(env, seed)])[0]
 
 
 # SWEEPS
@@ -366,10 +477,11 @@ PHASE_ERR_MAX_S = 4e-12
 DL_LIMITS = {"dl_range_ps": (125.0, None), "dl_step_max_ps": (None, 8.0), "dl_step_min_ps": (0.0, None)}
 
 
-def delay_line_misses(row):
+def delay_line_misses(row, keys=tuple(DL_LIMITS)):
     """The delay-line figures of one corner that miss the locked rows' bars, as text."""
     out = []
-    for key, (least, most) in DL_LIMITS.items():
+    for key in keys:
+        least, most = DL_LIMITS[key]
         if key not in row or not np.isfinite(row[key]):
             out.append(f"{key} missing")
         elif least is not None and row[key] < least:
@@ -470,14 +582,18 @@ def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.clk")
-    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline", "drift"])
+    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline", "drift", "jump"])
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="")
     ap.add_argument("--seeds", default="1,2,3,4,5")
     ap.add_argument("--codes", default="0,32,63")
     ap.add_argument("--no-delay-line", action="store_true")
+    ap.add_argument("--ends", action="store_true")
+    ap.add_argument("--draws", choices=sorted(DL_DRAWS), default="bias")
     ap.add_argument("--csv", default="")
     ap.add_argument("--workers", type=int, default=WORKERS)
+    ap.add_argument("--step", type=int, default=64)
+    ap.add_argument("--shifts", default=",".join(f"{x:g}" for x in JUMP_SHIFTS_PS))
     a = ap.parse_args(argv)
     globals()["WORKERS"] = a.workers
     os.makedirs(a.out, exist_ok=True)
@@ -495,14 +611,20 @@ def main(argv=None):
                       + f", p0 duty {100 * r['duty']:.2f} %" + ("" if r["met"] else "  MISSED"))
             ok = all(r["met"] for r in rows)
         elif a.what == "delayline":
-            rows = {}
-            for name in a.corners.split(","):
-                spec = LOCKED.get(name) or CROSSED[name]
-                rows[name] = delay_line_rows(env_named(a.out, name, spec))
-                misses = delay_line_misses(rows[name])
-                print(name, json.dumps(rows[name]), "MISSED " + ", ".join(misses) if misses else "met",
+            names = a.corners.split(",")
+            seeds = [None if s == "none" else int(s) for s in a.seeds.split(",")]
+            envs = {name: env_named(a.out, name, LOCKED.get(name) or CROSSED[name]) for name in names}
+            jobs = [(name, seed) for name in names for seed in seeds]
+            figures = delay_line_runs([(envs[name], seed) for name, seed in jobs], a.ends, a.draws)
+            keys = ["dl_range_ps"] if a.ends else list(DL_LIMITS)
+            rows = {name: [] for name in names}
+            for (name, seed), r in zip(jobs, figures):
+                rows[name].append(r)
+                misses = delay_line_misses(r, keys)
+                shown = {k: v for k, v in r.items() if k not in ("rise_ps", "fall_ps")}
+                print(name, f"seed {seed}", json.dumps(shown), "MISSED " + ", ".join(misses) if misses else "met",
                       flush=True)
-            ok = not any(delay_line_misses(r) for r in rows.values())
+            ok = not any(delay_line_misses(r, keys) for runs in rows.values() for r in runs)
         elif a.what == "drift":
             codes = dict((c.split(":")[0], int(c.split(":")[1])) for c in a.codes.split(","))
             rows = sweep_drift(a.out, codes)
@@ -510,6 +632,25 @@ def main(argv=None):
                 print(f"{proc} code {r['code']}: p0 moves {r['p0_drift_s'] * 1e12:+.2f} ps from 0 to 100 C, "
                       f"phase offsets by at most {r['phase_drift_max_s'] * 1e12:.2f} ps")
             ok = True
+        elif a.what == "jump":
+            corners = a.corners.split(",") if a.corners else list(JUMP_TARGETS)
+            targets = dict(JUMP_TARGETS)
+            if ":" in a.codes:
+                targets.update((c.split(":")[0], int(c.split(":")[1])) for c in a.codes.split(","))
+            shifts = [float(x) * 1e-12 for x in a.shifts.split(",")]
+            rows = sweep_jump(a.out, corners, targets, a.step, shifts)
+            for name, runs in rows.items():
+                for r in runs:
+                    print(f"{name} code {r['code_from']} to {r['code_to']}, {r['step']} a word clock, at "
+                          f"{r['t_jump_s'] * 1e9:.4g} ns: p0 edges after the jump {r['edges_counted']} of "
+                          f"{r['edges_expected']}, periods {r['period_min_s'] * 1e12:.1f} to "
+                          f"{r['period_max_s'] * 1e12:.1f} ps, shortest pulse {r['pulse_min_s'] * 1e12:.1f} ps, "
+                          f"{r['event'] if r['event'] != 'none' else 'no pulse swallowed or doubled'}, "
+                          f"p0 phase against the held run {r['phase_move_ui']:+.3f} UI "
+                          f"(lead {r['lead_before_s'] * 1e12:+.1f} ps before, {r['lead_after_s'] * 1e12:+.2f} ps after), "
+                          f"phase error after {r['phase_err_after_s'] * 1e12:.2f} ps, shortest dk pulse "
+                          f"{r['dk_pulse_min_s'] * 1e12:.1f} ps", flush=True)
+            ok = all(r["event"] == "none" for runs in rows.values() for r in runs)
         elif a.what == "crossed":
             corners = a.corners.split(",") if a.corners else list(CROSSED)
             rows = sweep_crossed(a.out, corners, not a.no_delay_line)
@@ -528,6 +669,168 @@ def main(argv=None):
     with open(os.path.join(a.out, f"{a.what}.json"), "w") as f:
         json.dump(rows, f, indent=1)
     return 0 if ok else 1
+
+
+# CODE JUMP
+
+JUMP_TARGETS = {"ss": 21, "ff": 19}    # trained codes of the last CI run
+JUMP_FROM = 63
+T_JUMP_S = 4e-9
+JUMP_SHIFTS_PS = (0, 62.5, 125, 187.5, 250, 312.5, 375, 437.5)   # jump instants over one p0 period
+WORD_S = 2e-9
+JUMP_SETTLE_S = 3e-9                   # from the last code step to the first compared p0 edge
+JUMP_TAIL_S = 3e-9                     # compared stretch after the settling time
+JUMP_TOL_S = 2e-12
+JUMP_VECTORS = ["v(ckp)-v(ckn)", "v(p0)", "v(p90)", "v(p180)", "v(p270)", "v(rst)", "v(xck.dk)"]
+
+
+def pulse_widths(t, v, vth, t_from, t_to):
+    """High and low times (s) of v between t_from and t_to, each from one crossing to the next."""
+    edges = sorted([(x, 1) for x in crossings(t, v, vth, t_from)] +
+                   [(x, -1) for x in crossings(t, v, vth, t_from, -1)])
+    edges = [e for e in edges if e[0] <= t_to]
+    return np.diff([e[0] for e in edges])
+
+
+def jump_figures(t, p0, t_ref, p0_ref, vth, t_jump, t_last_step, t_check=2e-9,
+                 settle=JUMP_SETTLE_S, tol=JUMP_TOL_S):
+    """p0 of a run whose delay code moves from t_jump to t_last_step, against a reference run held at
+    the final code from the start. ck_div starts on the same clock edge in both runs, so their p0
+    rising edges pair by index. Returns
+      lead_before_s    jump-run p0 edge minus the reference's, steady, before the jump
+      lead_after_s     the same, settle after the last step
+      move_ui          lead_after in UI of 125 ps: 0 none, +2 one clock pulse lost, +4 one p0 pulse lost
+      phase_move_ui    p0 phase modulo 500 ps against the reference's, in UI, in [-1, 3)
+      edges_counted    jump-run p0 edges after t_jump up to 125 ps after the reference's last but one
+      edges_expected   the reference's edges of the same indices
+      period_min_s, period_max_s, pulse_min_s
+                       jump-run p0 periods and shortest high or low time from 1 ns before t_jump to
+                       settle after the last step
+      event            'none', 'swallowed' or 'doubled'
+    A reference p0 off 500 ps, a lead that is not steady before the jump or after settling, a lead
+    that settles onto no whole clock period, or too few edges is an error."""
+    e = crossings(t, p0, vth)
+    r = crossings(t_ref, p0_ref, vth)
+    t_settled = t_last_step + settle
+    if len(r) < 2 or r[-2] < t_settled or len(e) < 2:
+        raise ValueError("too few p0 edges after the settling time")
+    steady = r[r >= t_check]
+    if len(steady) < 4 or np.max(np.abs(np.diff(steady) - P0_PERIOD_S)) > tol:
+        raise ValueError("the reference p0 does not run steadily at 500 ps")
+    n = min(len(e), len(r))
+    before = [k for k in range(n) if r[k] >= t_check and e[k] <= t_jump]
+    after = [k for k in range(n) if r[k] >= t_settled]
+    if len(before) < 3 or len(after) < 3:
+        raise ValueError(f"{len(before)} p0 edges before the jump and {len(after)} after settling, "
+                         "not three each")
+    lead_before = e[before] - r[before]
+    lead_after = e[after] - r[after]
+    for name, lead in (("before the jump", lead_before), ("after the jump", lead_after)):
+        if np.ptp(lead) > 2 * tol:
+            raise ValueError(f"p0 against the reference moves by {np.ptp(lead) * 1e12:.2f} ps {name}")
+    lead = float(np.mean(lead_after))
+    clock_periods = int(np.round(lead / CK_PERIOD_S))
+    if abs(lead - clock_periods * CK_PERIOD_S) > 20e-12:
+        raise ValueError(f"p0 settles {lead * 1e12:.1f} ps from the reference, no whole clock period")
+
+    # EDGE COUNT
+    k0 = int(np.nonzero(e > t_jump)[0][0]) if np.any(e > t_jump) else len(e)
+    last = len(r) - 2
+    t_end = r[last] + HALF_PERIOD_S
+    counted = int(np.sum((e > t_jump) & (e <= t_end)))
+    expected = last - k0 + 1
+
+    # AROUND THE JUMP
+    near = e[(e >= t_jump - 1e-9) & (e <= t_settled + P0_PERIOD_S)]
+    if len(near) < 2:
+        raise ValueError("no p0 period around the jump")
+    periods = np.diff(near)
+    widths = pulse_widths(t, p0, vth, t_jump - 1e-9, t_settled)
+    if len(widths) < 2:
+        raise ValueError("no p0 pulse around the jump")
+    if clock_periods > 0 or counted < expected:
+        event = "swallowed"
+    elif clock_periods < 0 or counted > expected:
+        event = "doubled"
+    else:
+        event = "none"
+    phase = lead - P0_PERIOD_S * np.floor((lead + HALF_PERIOD_S) / P0_PERIOD_S)
+    return {"lead_before_s": float(np.mean(lead_before)), "lead_after_s": lead,
+            "move_ui": lead / HALF_PERIOD_S, "phase_move_ui": float(phase / HALF_PERIOD_S),
+            "edges_counted": counted, "edges_expected": expected,
+            "period_min_s": float(periods.min()), "period_max_s": float(periods.max()),
+            "pulse_min_s": float(widths.min()), "event": event}
+
+
+def jump_bench(env, tstop):
+    """benches/clk_jump.sp, or a copy in the corner's folder with a longer .tran for stepped codes."""
+    bench = "benches/clk_jump.sp"
+    with open(os.path.join(ROOT, bench)) as f:
+        lines = f.read().splitlines()
+    if tstop <= tran_stop(lines) * (1 + 1e-9):
+        return bench
+    lines = [f".tran 1p {tstop * 1e9:.6g}n" if l.strip().lower().startswith(".tran") else l for l in lines]
+    path = os.path.join(env["SIGNOFF_DIR"], f"clk_jump_{tstop * 1e12:.0f}p.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
+def jump_run(env, code_from, code_to, step, t_jump, tstop, seed):
+    """Waveforms of the jump bench (time, clock, phases, dk), after a check that ck_div leaves reset
+    before the first edge out of the delay line."""
+    tag = f"clk_jump_{code_from}to{code_to}_step{step}_at{t_jump * 1e12:.0f}p_s{seed}"
+    params = {"code_from": code_from, "code_to": code_to, "step": step, "tjump": f"{t_jump * 1e12:.1f}p"}
+    t, vck, *rest = run_bench(env, jump_bench(env, tstop), tag, params, seed, JUMP_VECTORS)
+    phases, rst, dk = rest[:4], rest[4], rest[5]
+    vth = float(env["SIGNOFF_VDD"]) / 2
+    release = crossings(t, rst, vth, direction=-1)
+    first_dk = np.r_[crossings(t, dk, vth), crossings(t, dk, vth, direction=-1)]
+    if len(release) != 1 or len(first_dk) == 0 or first_dk.min() <= release[0]:
+        raise SimulationError(f"{tag}: ck_div does not leave reset before the first delay-line edge")
+    return t, vck, phases, dk
+
+
+def code_jump_at(env, code_to, code_from=JUMP_FROM, step=64, shifts=(0.0,), seed=1):
+    """The jump from code_from to code_to (step codes a word clock) at T_JUMP_S plus each shift,
+    against a run held at code_to: jump_figures, and the phase figures once settled."""
+    if code_to == code_from:
+        raise SimulationError(f"a code jump from {code_from} to itself")
+    steps = -(-abs(code_to - code_from) // step)
+    t_last = T_JUMP_S + max(shifts) + (steps - 1) * WORD_S
+    tstop = t_last + JUMP_SETTLE_S + JUMP_TAIL_S
+    vth = float(env["SIGNOFF_VDD"]) / 2
+    jobs = [None] + list(shifts)
+
+    def one(shift):
+        if shift is None:
+            return jump_run(env, code_to, code_to, step, T_JUMP_S, tstop, seed)
+        return jump_run(env, code_from, code_to, step, T_JUMP_S + shift, tstop, seed)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(one, jobs))
+    t_ref, _, ph_ref, _ = runs[0]
+    out = []
+    for shift, (t, vck, ph, dk) in zip(shifts, runs[1:]):
+        t_jump = T_JUMP_S + shift
+        t_settled = t_jump + (steps - 1) * WORD_S + JUMP_SETTLE_S
+        try:
+            r = jump_figures(t, ph[0], t_ref, ph_ref[0], vth, t_jump, t_jump + (steps - 1) * WORD_S)
+            r["phase_err_after_s"] = phase_figures(t, vck, ph, vth, t_settled)["err_max_s"]
+            r["dk_pulse_min_s"] = float(pulse_widths(t, dk, vth, t_jump - 1e-9, t_settled).min())
+        except ValueError as exc:
+            raise SimulationError(f"code jump {code_from} to {code_to} at {t_jump * 1e9:.4g} ns: {exc}") from exc
+        out.append({"code_from": code_from, "code_to": code_to, "step": step, "t_jump_s": t_jump,
+                    "seed": seed, **r})
+    return out
+
+
+def sweep_jump(out, corners, targets, step=64, shifts=(0.0,)):
+    """code_jump_at at each corner with its trained code, seed 1."""
+    rows = {}
+    for name in corners:
+        env = env_named(out, name, LOCKED[name])
+        rows[name] = code_jump_at(env, targets[name], step=step, shifts=shifts)
+    return rows
 
 
 if __name__ == "__main__":

@@ -103,6 +103,23 @@ Xs4_1 o4p o4n p90  t4_1_0 t4_1_1 t4_1_2 t4_1_3 t4_1_4 t4_1_5 t4_1_6 q4_1 qb4_1 v
 Xs4_2 o4p o4n p180 t4_2_0 t4_2_1 t4_2_2 t4_2_3 t4_2_4 t4_2_5 t4_2_6 q4_2 qb4_2 vddrx vss rx_sa
 Xs4_3 o4p o4n p270 t4_3_0 t4_3_1 t4_3_2 t4_3_3 t4_3_4 t4_3_5 t4_3_6 q4_3 qb4_3 vddrx vss rx_sa
 
+* LOGIC CLOCK ROOTS
+* Each phase also clocks the logic through one root buffer (ck_root). The route is the routed length
+* from the logic's phase port to its root in the tt flow of the CI run of ac5957f (p0 24.2 um,
+* p90 3.6 um, p180 7.2 um, p270 2.5 um) at the flow's clock-wire 0.145 fF/um; the wire from ck_div to
+* the port is the local wire load below (Cw_p0 to Cw_p270).
+Xr0 p0 vddck vss ck_root
+Xr1 p90 vddck vss ck_root
+Xr2 p180 vddck vss ck_root
+Xr3 p270 vddck vss ck_root
+Cr0 p0 vss {3.49f*cfac}
+Cr1 p90 vss {0.52f*cfac}
+Cr2 p180 vss {1.04f*cfac}
+Cr3 p270 vss {0.37f*cfac}
+Cd1 p90 vss {2.97f*cfac}                               $ dummy: makes up p0's longer route, so the four phases carry equal loads
+Cd2 p180 vss {2.45f*cfac}
+Cd3 p270 vss {3.12f*cfac}
+
 * WIRE LOADS
 Cw_tx0 tx0 vss {cwire*cfac}
 Cw_tx1 tx1 vss {cwire*cfac}
