@@ -2,16 +2,16 @@
 
 * INPUT CHAINS
 * Leg B runs at about half the size of leg A. A dummy inverter on b makes both mux outputs see 20 fins.
-Nn_i1a ia a vss vss nmos_slvt l=20n nfin=10                     $ p = n: balanced inverter (44.7 / 49.1 uA a fin at vdd, tables, tt)
-Np_i1a ia a vdd vdd pmos_slvt l=20n nfin=10                     $ drives 88 fins, FO 4.4
-Nn_i2a xa ia vss vss nmos_slvt l=20n nfin=44                    $ drives 450 fins of slice gates, FO 5.1
-Np_i2a xa ia vdd vdd pmos_slvt l=20n nfin=44
-Nn_i1b ib b vss vss nmos_slvt l=20n nfin=6                      $ FO 4.0
-Np_i1b ib b vdd vdd pmos_slvt l=20n nfin=6
+Nn_i1a ia a vss vss nmos_slvt l=20n nfin=10 delvtrand=0         $ p = n: balanced inverter (44.7 / 49.1 uA a fin at vdd, tables, tt)
+Np_i1a ia a vdd vdd pmos_slvt l=20n nfin=10 delvtrand=0         $ drives 88 fins, FO 4.4
+Nn_i2a xa ia vss vss nmos_slvt l=20n nfin=44 delvtrand=0        $ drives 450 fins of slice gates, FO 5.1
+Np_i2a xa ia vdd vdd pmos_slvt l=20n nfin=44 delvtrand=0
+Nn_i1b ib b vss vss nmos_slvt l=20n nfin=6 delvtrand=0          $ FO 4.0
+Np_i1b ib b vdd vdd pmos_slvt l=20n nfin=6 delvtrand=0
 Nn_db bd b vss vss nmos_slvt l=20n nfin=4                       $ dummy load, output unused
 Np_db bd b vdd vdd pmos_slvt l=20n nfin=4
-Nn_i2b xb ib vss vss nmos_slvt l=20n nfin=24                    $ drives 240 fins of slice gates, FO 5.0
-Np_i2b xb ib vdd vdd pmos_slvt l=20n nfin=24
+Nn_i2b xb ib vss vss nmos_slvt l=20n nfin=24 delvtrand=0        $ drives 240 fins of slice gates, FO 5.0
+Np_i2b xb ib vdd vdd pmos_slvt l=20n nfin=24 delvtrand=0
 
 * LEG A
 * G(code) = (52 + code) LSB, so the span G(63)/G(0) is 2.21 and a step at most 1/52 = 1.92 %.

@@ -372,8 +372,13 @@ def test_netlist_text_reads_included_cells(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text("".join(f".include {tx.ROOT}/spice/{c}.sp\n" for c in tx.CAL_CELLS))
     env = {"SIGNOFF_NETLIST": str(netlist)}
-    lines = mismatch.alter_lines(2, tx.netlist_text(env), "tx_cal", "xdut", tx.CAL_KEY_PREFIX)
-    assert len(lines) == 6
+    text = tx.netlist_text(env)
+    lines = mismatch.alter_lines(2, text, "tx_cal", "xdut", tx.CAL_KEY_PREFIX)
+    paths = mismatch.matched_devices(text, "tx_cal")
+    assert len(lines) == len(paths) and len([p for p in paths if "." not in p]) == 6
+    # the replica's slices draw only their gates, which leave its DC levels alone
+    gates = {"np_gx", "np_ge", "nn_gx", "nn_ge", "np_gf", "np_gy", "nn_gy", "nn_gf"}
+    assert all(p.split(".")[-1] in gates for p in paths if "." in p)
     nip = [l for l in lines if l.startswith("alter @n.xdut.nip[delvtrand]=")]
     assert float(nip[0].split("=")[1]) == pytest.approx(mismatch.delvt(2, "xcal.nip"), rel=1e-5)
     netlist.write_text(f".include {tmp_path}/none.sp\n")
@@ -404,3 +409,108 @@ def test_edge_control_measures_as_the_deck_does():
     assert any(l.startswith("tran 1p 2460p") for l in ctl)
     # the -1 level measured last must end before the shortened run does
     assert 2450e-12 < tx.EDGE_STOP_S < 6.85e-9
+
+
+# WIRE SEED SWEEP
+
+def wire_env(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".include {tx.ROOT}/spice/{c}.sp\n" for c in tx.WIRE_CELLS))
+    return {"SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_wire_benches_draw_the_lanes_wire_0_offsets(tmp_path):
+    from dahchord import mismatch
+    env = wire_env(tmp_path)
+    wire = tx.wire_alter_lines(env, "tx_wire_r6", 2)
+    mux = tx.wire_alter_lines(env, "tx_mux4", 2)
+    # two muxes of 126 devices (all but the four dummies) and the driver's 8 chain and 112 gate devices
+    assert len(mux) == 126 and len(wire) == 2 * 126 + 8 + 14 * 8
+    assert not any("_dk" in l for l in wire + mux)
+    assert not any(l.split("[")[0].endswith((".nsp", ".nsn", ".nn_pe", ".np_pe")) for l in wire)
+    value = mismatch.delvt(2, "xtw0.xma.nn_b0c")
+    assert f"alter @n.xw.xma.nn_b0c[delvtrand]={value:.6e}" in wire
+    assert f"alter @n.xdut.nn_b0c[delvtrand]={value:.6e}" in mux
+    assert f"alter @n.xw.xdrv.xabase.np_gx[delvtrand]={mismatch.delvt(2, 'xtw0.xdrv.xabase.np_gx'):.6e}" in wire
+    assert tx.wire_alter_lines(env, "tx_wire_r6", None) == []
+
+
+def test_lane_draws_every_wire_device_under_its_own_key():
+    from dahchord import mismatch
+    import glob
+    text = "\n".join(open(p).read() for p in sorted(glob.glob(f"{tx.ROOT}/spice/*.sp")
+                                                     + glob.glob(f"{tx.ROOT}/spice/hier/*.sp")))
+    lane = mismatch.matched_devices(text, "lane")
+    wires = ("xtw0", "xtw1", "xtw2", "xtw3", "xtw4", "xtw5", "xtwp", "xtwn")
+    for wire in wires:
+        assert sum(p.startswith(wire + ".") for p in lane) == 372
+
+
+def test_with_alters_draws_before_the_analysis_and_checks_them_last():
+    deck = "title\nV1 a 0 1\n.control\nset noaskquit\ntran 1p 1n\necho done\n.endc\n.end\n"
+    alters = ["alter @n.x.nm1[delvtrand]=1.000000e-03", "alter @n.x.nm2[delvtrand]=-2.000000e-03"]
+    lines = tx.with_alters(deck, alters).splitlines()
+    assert lines[lines.index(".control") + 1] == alters[0]
+    assert lines.index(alters[1]) < lines.index("tran 1p 1n") < lines.index("let dvt_err = 0")
+    assert "let dvt_err = max(dvt_err, abs(@n.x.nm2[delvtrand] - (-2.000000e-03)))" in lines
+    assert lines[-3] == 'echo "dvt_read_err = $&dvt_err"' and lines[-2] == ".endc"
+    assert tx.with_alters(deck, []) == deck
+    with pytest.raises(SimulationError):
+        tx.with_alters(deck.replace(".control\n", ""), alters)
+
+
+def test_check_alters_fails_a_draw_that_did_not_land():
+    alters = ["alter @n.x.nm1[delvtrand]=1.000000e-03"]
+    tx.check_alters("dvt_read_err = 0\n", alters)
+    tx.check_alters("", [])
+    with pytest.raises(SimulationError):
+        tx.check_alters("dvt_read_err = 0.001\n", alters)
+    with pytest.raises(SimulationError):
+        tx.check_alters("r6_errors = 0\n", alters)
+
+
+def wire_row(**changes):
+    row = {"corner": "ss", "seed": 2, "r6_errors": 0, "mux_order_errors": 0, "r6_margin_min_ps": 24.0,
+           "mux_capture_margin_ps": 60.0, "mux_setup_margin_ps": 80.0, "mux_hold_margin_ps": 20.0,
+           "mux_skew_ps": 0.5}
+    row.update(changes)
+    return row
+
+
+def test_wire_misses_name_each_broken_figure():
+    assert tx.wire_misses(wire_row()) == []
+    assert tx.wire_misses(wire_row(r6_errors=2))[0].startswith("ss seed 2: 2 levels out of order")
+    assert "r6_margin_min" in tx.wire_misses(wire_row(r6_margin_min_ps=0.0))[0]
+    assert "window skew 3.10 ps" in tx.wire_misses(wire_row(mux_skew_ps=3.1))[0]
+    assert tx.wire_misses(wire_row(mux_skew_ps=3.0)) == []
+    assert tx.wire_misses({"corner": "tt", "seed": None, "failed": "x"}) == ["tt no mismatch: run failed: x"]
+
+
+def test_wire_seeds_command_fails_without_an_output_folder_or_with_an_unknown_corner(tmp_path):
+    assert tx.main(["wire-seeds"]) == 1
+    assert tx.main(["wire-seeds", "--corners", "tt,sf", "--out", str(tmp_path)]) == 1
+
+
+def test_leg_edges_take_both_directions_in_order_after_the_start():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where((t > 0.3e-9) & (t < 0.6e-9), 0.7, 0.0)
+    v[(t > 0.8e-9)] = 0.7
+    edges = tx.leg_edges(t, v, 0.35, t_from=0.2e-9)
+    assert np.allclose(edges, [0.3005e-9, 0.5995e-9, 0.8005e-9], atol=1e-13)
+    assert len(tx.leg_edges(t, v, 0.35, t_from=0.5e-9)) == 2
+
+
+def test_edge_shifts_against_the_corners_run_without_mismatch():
+    ref = {"corner": "ss", "seed": None, "edges_a_ps": [100.0, 225.0, 350.0], "edges_b_ps": [110.0, 360.0]}
+    # leg a: edges 0 and 2 move 1 and 2 ps, edge 1 moves 0.5 ps; leg b: both edges 1 ps early
+    row = {"corner": "ss", "seed": 1, "edges_a_ps": [101.0, 225.5, 352.0], "edges_b_ps": [109.0, 359.0]}
+    lost = {"corner": "ss", "seed": 2, "edges_a_ps": [101.0, 351.0], "edges_b_ps": [110.0, 360.0]}
+    other = {"corner": "ff", "seed": 1, "edges_a_ps": [1.0], "edges_b_ps": [1.0]}
+    tx.edge_shifts([row, ref, lost, other])
+    assert row["leg_a_shift_mean_ps"] == pytest.approx(3.5 / 3) and row["leg_a_width_ps"] == pytest.approx(1.0)
+    assert row["leg_a_shift_spread_ps"] == pytest.approx(1.0)
+    assert row["leg_b_shift_mean_ps"] == pytest.approx(-1.0) and row["leg_b_width_ps"] == pytest.approx(0.0)
+    assert row["leg_b_shift_spread_ps"] == pytest.approx(0.0)
+    assert lost["edge_count_error"].startswith("leg a: 2 edges, 3")
+    assert "leg_a_shift_mean_ps" not in other and "edge_count_error" not in other
+    assert any("slice-gate leg a" in m for m in tx.wire_misses(wire_row(edge_count_error=lost["edge_count_error"])))

@@ -4,12 +4,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from dahchord import kitcells, mismatch
+from dahchord import kitcells, measure, mismatch
 from dahchord.benches import ngspice, rx
 from dahchord.benches.ngspice import SimulationError, corner_env, corner_env_at, run_deck, spiceinit_text
 
@@ -462,8 +463,8 @@ def driver_edge(env):
 def rows_at_codes(env, pu, pd, folder=None, temp_c=None):
     """Driver impedance at every level and the inner-level error at codes (pu, pd), into 50 ohm to
     vdd/2 (benches/tx_sst_codes.sp). One tx_sst stands for every wire: the eight drivers share one
-    netlist, the codes and the supply, and no device of theirs takes a mismatch offset, so their DC
-    levels and impedances are the same."""
+    netlist, the codes and the supply, and only their pre-drivers take mismatch offsets, which move
+    edges but not rail-to-rail gate levels, so their DC levels and impedances are the same."""
     for code in (pu, pd):
         if not (isinstance(code, (int, np.integer)) and 0 <= code < N_CODES):
             raise ValueError(f"driver code {code} is not an integer in 0..63")
@@ -520,13 +521,13 @@ def chop_offset(code_chop0, code_chop1, vdd, phase):
     return float(d if phase == "pu" else -d)
 
 
-def seed_env(out, corner, seed):
-    """A corner environment of the tx_cal cells in the job's own folder."""
+def seed_env(out, corner, seed, cells=CAL_CELLS):
+    """A corner environment of the given cells (default the tx_cal cells) in the job's own folder."""
     if corner not in LOCKED:
         raise ValueError(f"unknown corner {corner}: one of {sorted(LOCKED)}")
     process, vdd, temp, rfac, cfac = LOCKED[corner]
     folder = os.path.join(out, corner, "none" if seed is None else f"s{seed}")
-    cells = [os.path.join(ROOT, "spice", c + ".sp") for c in CAL_CELLS]
+    cells = [os.path.join(ROOT, "spice", c + ".sp") for c in cells]
     return corner_env_at(folder, cells, process, vdd, temp, rfac, cfac, seed=seed or 1, name=corner)
 
 
@@ -715,6 +716,234 @@ def sweep_seeds(out, corners, seeds):
         return list(pool.map(one, jobs))
 
 
+# WIRE SEED SWEEP
+
+WIRE_CELLS = ["tx_mux4", "tx_slice", "tx_sst", "pad"]
+# bench: (deck, subckt under the bench's instance, that instance, the lane's key prefix for it)
+# The benches take the lane's draws for wire 0 (xl.xtw0), so a seed here and in the lane agree.
+WIRE_BENCHES = {"tx_wire_r6": ("benches/tx_wire_r6.sp", "tx_wire", "xw", "xtw0."),
+                "tx_mux4": ("benches/tx_mux4.sp", "tx_mux4", "xdut", "xtw0.xma.")}
+R6_FIGURES = ("r6_latency_ps", "r6_errors", "r6_margin_min_ps",
+              "r6_hold_margin_d40_ps", "r6_setup_margin_d40_ps",
+              "r6_hold_margin_d100_ps", "r6_setup_margin_d100_ps",
+              "r6_hold_margin_d200_ps", "r6_setup_margin_d200_ps")
+MUX_FIGURES = ("mux_latency_ps", "mux_skew_ps", "mux_duty_ps", "mux_win0_ps", "mux_win1_ps", "mux_win2_ps",
+               "mux_win3_ps", "mux_capture_margin_ps", "mux_setup_margin_ps", "mux_hold_margin_ps",
+               "mux_order_errors")
+WINDOW_SKEW_MAX_PS = 3.0           # window skew budget of tx_mux4
+
+
+def wire_netlist_text(env):
+    """The corner's cells and the tx_wire hierarchy as text, for the mismatch table's device walk."""
+    return ngspice.netlist_text(env["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice/hier/tx_wire.sp"))
+
+
+def wire_alter_lines(env, bench, seed):
+    """alter lines for the bench's instance at this seed with the lane's keys; none for seed None."""
+    _, top, instance, key_prefix = WIRE_BENCHES[bench]
+    if seed is None:
+        return []
+    lines = mismatch.alter_lines(seed, wire_netlist_text(env), top, instance, key_prefix)
+    if not lines:
+        raise SimulationError(f"no device below {top} carries delvtrand")
+    return lines
+
+
+def with_alters(text, alters, tail=()):
+    """The deck with the alter lines at the start of its one .control block, then the tail lines
+    after its own, and last the largest difference between a device's delvtrand and its draw, so a
+    draw that did not land fails the run. The check is printed last because ngspice's notes can
+    split earlier output lines."""
+    lines = text.splitlines()
+    starts = [i for i, l in enumerate(lines) if l.strip().lower() == ".control"]
+    ends = [i for i, l in enumerate(lines) if l.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1:
+        raise SimulationError("the deck must hold one .control block")
+    if not alters and not tail:
+        return text
+    checks = ["let dvt_err = 0"] if alters else []
+    for line in alters:
+        target, value = line.split()[1].split("=")
+        checks.append(f"let dvt_err = max(dvt_err, abs({target} - ({value})))")
+    if alters:
+        checks.append('echo "dvt_read_err = $&dvt_err"')
+    at, end = starts[0] + 1, ends[0]
+    return "\n".join(lines[:at] + list(alters) + lines[at:end] + list(tail) + checks + lines[end:]) + "\n"
+
+
+LEG_VECTORS = ("v(xw.xdrv.xa)", "v(xw.xdrv.xb)")
+LEG_FROM_S = 0.4e-9                # past the start-up of the phases
+
+
+def leg_edges(t, v, level, t_from=LEG_FROM_S):
+    """Times (s) of every crossing of level after t_from, both directions, in order."""
+    t = np.asarray(t, float)
+    out = []
+    for direction in (1, -1):
+        x = direction * (np.asarray(v, float) - level)
+        idx = np.nonzero((x[:-1] <= 0) & (x[1:] > 0))[0]
+        out.append(t[idx] - x[idx] * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx]))
+    edges = np.sort(np.concatenate(out))
+    return edges[edges > t_from]
+
+
+def edge_shifts(rows):
+    """Each seed row's slice-gate edges against the no-mismatch row of its corner, for leg a and b:
+    the mean shift (the wire's own delay change), how far rising and falling edges move apart (a
+    pulse-width change), and the spread of what is left, largest less smallest (the part that changes
+    from slot to slot). A node's crossings alternate in direction, so the even and odd edges are the
+    two directions. A run whose edge count differs gains or loses an edge, and says so in
+    edge_count_error."""
+    reference = {r["corner"]: r for r in rows if r["seed"] is None and "failed" not in r}
+    for row in rows:
+        if row["seed"] is None or "failed" in row or row["corner"] not in reference:
+            continue
+        ref = reference[row["corner"]]
+        for leg in ("a", "b"):
+            mine, nominal = np.array(row[f"edges_{leg}_ps"]), np.array(ref[f"edges_{leg}_ps"])
+            if mine.shape != nominal.shape:
+                row["edge_count_error"] = f"leg {leg}: {len(mine)} edges, {len(nominal)} with no mismatch"
+                continue
+            shift = mine - nominal
+            even, odd = shift[0::2], shift[1::2]
+            rest = np.concatenate([even - even.mean(), odd - odd.mean()])
+            row[f"leg_{leg}_shift_mean_ps"] = float(shift.mean())
+            row[f"leg_{leg}_width_ps"] = float(abs(even.mean() - odd.mean()))
+            row[f"leg_{leg}_shift_spread_ps"] = float(rest.max() - rest.min())
+    return rows
+
+
+def check_alters(log, alters):
+    """Every altered device read back its drawn offset."""
+    if not alters:
+        return
+    err = echo_figures(log, ["dvt_read_err"])["dvt_read_err"]
+    if err > 1e-9:
+        raise SimulationError(f"a device's delvtrand is {err:.3e} V off its draw")
+
+
+def wire_bench_run(env, bench, seed):
+    """One bench at the corner with the seed's draws: its figures, the number of drawn devices, and
+    the run's CPU and wall seconds."""
+    deck, *_ = WIRE_BENCHES[bench]
+    run_dir = os.path.join(env["SIGNOFF_DIR"], bench)
+    alters = wire_alter_lines(env, bench, seed)
+    wire = bench == "tx_wire_r6"
+    tail = ["wrdata legs.txt " + " ".join(LEG_VECTORS)] if wire else []
+    text = with_alters(compose(env, deck, run_dir), alters, tail)
+    usage = {}
+    log = run_deck(run_dir, bench, text, outputs=["legs.txt"] if wire else [], usage=usage)
+    check_alters(log, alters)
+    figures = echo_figures(log, R6_FIGURES if wire else MUX_FIGURES)
+    if wire:
+        t, va, vb = measure.read_wrdata(os.path.join(run_dir, "legs.txt"), 2)
+        level = float(env["SIGNOFF_VDD"]) / 2
+        figures["edges_a_ps"] = [round(1e12 * x, 4) for x in leg_edges(t, va, level)]
+        figures["edges_b_ps"] = [round(1e12 * x, 4) for x in leg_edges(t, vb, level)]
+    figures.update({f"{bench}_devices": len(alters), f"{bench}_cpu_s": usage["cpu_s"],
+                    f"{bench}_wall_s": usage["wall_s"]})
+    return figures
+
+
+def wire_seed_run(out, corner, seed):
+    """tx_wire_r6 and tx_mux4 at one corner and seed (None: no mismatch), as one row."""
+    env = seed_env(out, corner, seed, WIRE_CELLS)
+    row = {"corner": corner, "seed": seed}
+    for bench in WIRE_BENCHES:
+        row.update(wire_bench_run(env, bench, seed))
+    return row
+
+
+def wire_misses(row):
+    """A wire row's misses as text: a failed run, a slot out of order at the pad or in the mux, a
+    launch, capture or branch margin at or under zero, window skew over its budget."""
+    name = f"{row['corner']} " + ("no mismatch" if row["seed"] is None else f"seed {row['seed']}")
+    if "failed" in row:
+        return [f"{name}: run failed: {row['failed']}"]
+    out = []
+    if row["r6_errors"] > 0:
+        out.append(f"{name}: {row['r6_errors']:g} levels out of order at the pad")
+    if row["mux_order_errors"] > 0:
+        out.append(f"{name}: {row['mux_order_errors']:g} mux slots out of order")
+    for key in ("r6_margin_min_ps", "mux_capture_margin_ps", "mux_setup_margin_ps", "mux_hold_margin_ps"):
+        if not row[key] > 0:
+            out.append(f"{name}: {key[:-3]} {row[key]:.2f} ps")
+    if row["mux_skew_ps"] > WINDOW_SKEW_MAX_PS:
+        out.append(f"{name}: window skew {row['mux_skew_ps']:.2f} ps over {WINDOW_SKEW_MAX_PS:g}")
+    if "edge_count_error" in row:
+        out.append(f"{name}: slice-gate {row['edge_count_error']}")
+    return out
+
+
+def wire_line(row):
+    """One wire row as a line of the sweep's output."""
+    name = f"{row['corner']} " + ("no mismatch" if row["seed"] is None else f"seed {row['seed']}")
+    if "failed" in row:
+        return f"{name}: FAILED {row['failed']}"
+    misses = wire_misses(row)
+    cpu = row["tx_wire_r6_cpu_s"] + row["tx_mux4_cpu_s"]
+    return (f"{name}: r6 margin {row['r6_margin_min_ps']:.2f} ps, {row['r6_errors']:g} errors, latency "
+            f"{row['r6_latency_ps']:.2f} ps; mux window skew {row['mux_skew_ps']:.2f} ps, latency "
+            f"{row['mux_latency_ps']:.2f} ps; {row['tx_wire_r6_devices']} + {row['tx_mux4_devices']} draws, "
+            f"{cpu:.0f} CPU s, " + ("MISSED " + "; ".join(misses) if misses else "met"))
+
+
+def wire_report(rows, command):
+    """The sweep's rows as a markdown page."""
+    text = ["# tx_wire_r6 and tx_mux4 over mismatch seeds", "",
+            f"Generated by `make tx-wire-seeds` ({command}); do not edit.", "",
+            "Transistor runs at the locked corners with the lane's draws for wire 0. The slot-order "
+            "margin is the least launch or capture margin of tx_wire_r6 with data 40, 100 and 200 ps "
+            "after ck0. The window skew is tx_mux4's largest window error from 125 ps "
+            f"(budget {WINDOW_SKEW_MAX_PS:g} ps). The edge shifts are those of each leg's slice-gate "
+            "input (xa, xb) from the run with no mismatch at the same corner: the mean (the wire's own "
+            "delay change), how far rising and falling edges move apart (pulse width), and the spread "
+            "of the rest over every edge (slot to slot).", "",
+            "| Corner | Seed | Slot-order margin (ps) | Order errors | Pad latency (ps) "
+            "| Edge shift A, mean / width / spread (ps) | Edge shift B, mean / width / spread (ps) "
+            "| Window skew (ps) | Windows (ps) | Mux latency (ps) | CPU s | Wall s | Result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        seed = "none" if row["seed"] is None else row["seed"]
+        if "failed" in row:
+            text.append(f"| {row['corner']} | {seed} | | | | | | | | | | | run failed: {row['failed']} |")
+            continue
+        windows = " / ".join(f"{row[f'mux_win{k}_ps']:.2f}" for k in range(4))
+        cpu = row["tx_wire_r6_cpu_s"] + row["tx_mux4_cpu_s"]
+        wall = row["tx_wire_r6_wall_s"] + row["tx_mux4_wall_s"]
+        misses = wire_misses(row)
+        text.append(f"| {row['corner']} | {seed} | {row['r6_margin_min_ps']:.2f} "
+                    f"| {row['r6_errors'] + row['mux_order_errors']:g} | {row['r6_latency_ps']:.2f} "
+                    + "".join(f"| {row[f'leg_{leg}_shift_mean_ps']:+.2f} / {row[f'leg_{leg}_width_ps']:.2f} / "
+                              f"{row[f'leg_{leg}_shift_spread_ps']:.2f} "
+                              if f"leg_{leg}_shift_mean_ps" in row else "| "
+                              for leg in ("a", "b"))
+                    + f"| {row['mux_skew_ps']:.2f} | {windows} | {row['mux_latency_ps']:.2f} | {cpu:.0f} "
+                    f"| {wall:.0f} | " + ("; ".join(m.split(': ', 1)[1] for m in misses) if misses else "met")
+                    + " |")
+    return "\n".join(text) + "\n"
+
+
+def sweep_wire_seeds(out, corners, seeds):
+    """wire_seed_run at every corner and seed and with no mismatch at each corner, WORKERS jobs side
+    by side. A failed run is kept as a row that says so."""
+    for corner in corners:
+        if corner not in LOCKED:
+            raise ValueError(f"unknown corner {corner}: one of {sorted(LOCKED)}")
+    jobs = [(c, s) for c in corners for s in [None] + list(seeds)]
+
+    def one(job):
+        corner, seed = job
+        try:
+            row = wire_seed_run(out, corner, seed)
+        except (SimulationError, ValueError, OSError) as exc:
+            row = {"corner": corner, "seed": seed, "failed": str(exc)}
+        print(wire_line(row), flush=True)
+        return row
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, jobs))
+
+
 # COMMANDS
 
 def print_figures(figures):
@@ -852,13 +1081,42 @@ def command_seeds(args):
     return 0 if not any(e["misses"] for e in summary.values()) else 1
 
 
+def command_wire_seeds(args):
+    """tx_wire_r6 and tx_mux4 over mismatch seeds at the locked corners: 0 when every row is met."""
+    if not args.out:
+        raise SimulationError("--out is needed for the seed sweep")
+    corners = args.corners.split(",")
+    seeds = [int(s) for s in args.seeds.split(",")]
+    os.makedirs(args.out, exist_ok=True)
+    start = time.monotonic()
+    rows = edge_shifts(sweep_wire_seeds(args.out, corners, seeds))
+    wall = time.monotonic() - start
+    for row in rows:
+        if "leg_a_shift_mean_ps" in row and "leg_b_shift_mean_ps" in row:
+            print(f"{row['corner']} seed {row['seed']}: slice-gate edges move "
+                  + ", ".join(f"{leg.upper()} {row[f'leg_{leg}_shift_mean_ps']:+.2f} ps (width "
+                              f"{row[f'leg_{leg}_width_ps']:.2f}, spread {row[f'leg_{leg}_shift_spread_ps']:.2f})"
+                              for leg in ("a", "b")))
+    with open(os.path.join(args.out, "wire_seeds.json"), "w") as f:
+        json.dump(rows, f, indent=1)
+    command = f"`python3 -m dahchord.benches.tx wire-seeds --corners {args.corners} --seeds {args.seeds}`"
+    with open(os.path.join(args.out, "wire_seeds.md"), "w") as f:
+        f.write(wire_report(rows, command))
+    cpu = sum(r.get(f"{b}_cpu_s", 0.0) for r in rows for b in WIRE_BENCHES)
+    print(f"wire seeds: {len(rows)} rows, {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU-min in ngspice")
+    misses = [m for r in rows for m in wire_misses(r)]
+    for miss in misses:
+        print(f"MISSED {miss}")
+    return 0 if not misses else 1
+
+
 COMMANDS = {"cal": command_cal, "offset": command_offset, "offsets": command_offsets, "rref150": command_rref150,
             "drift": command_drift, "rows": command_rows, "fit": command_fit}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dahchord.benches.tx")
-    parser.add_argument("command", choices=sorted(list(COMMANDS) + ["seeds"]))
+    parser.add_argument("command", choices=sorted(list(COMMANDS) + ["seeds", "wire-seeds"]))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--pu", type=int, default=UNTRIMMED_CODE)
     parser.add_argument("--pd", type=int, default=UNTRIMMED_CODE)
@@ -871,6 +1129,8 @@ def main(argv=None):
     try:
         if args.command == "seeds":
             return command_seeds(args)
+        if args.command == "wire-seeds":
+            return command_wire_seeds(args)
         env = corner_env()
         COMMANDS[args.command](env, args)
     except (SimulationError, ValueError, OSError) as exc:
