@@ -52,8 +52,8 @@ def cal_params(tx_fit, vdd_v):
 
 
 def mic_params(rx_fit):
-    """Five MICs: signed gain per input wire (V/V) at vtt, the pole (Hz), gain at vtt -100, 0, +100 mV
-    and the soft limiter of its DC transfer along the codewords (lanemodel.compress)."""
+    """Five MICs: signed gain per input wire (V/V) at vtt, the pole (Hz), the delay beyond the pole
+    (s), gain at vtt -100, 0, +100 mV and the soft limiter of its DC transfer along the codewords (lanemodel.compress)."""
     if "mic" not in rx_fit or len(rx_fit["mic"]) != 5:
         raise ValueError("fit run must hold five MIC entries")
     out = []
@@ -68,7 +68,10 @@ def mic_params(rx_fit):
             raise ValueError(f"MIC {k}: no compression fit")
         compression = {"ys_v": _scalar(entry["compression"], "ys_v", positive=True),
                        "p": _scalar(entry["compression"], "p", positive=True)}
-        out.append({"gain": g, "pole_hz": _scalar(entry, "pole_hz", positive=True),
+        delay = _scalar(entry, "delay_s")
+        if not 0 <= delay < lanemodel.UI_S:
+            raise ValueError(f"MIC {k}: delay {delay!r} s outside 0 .. one UI")
+        out.append({"gain": g, "pole_hz": _scalar(entry, "pole_hz", positive=True), "delay_s": delay,
                     "gain_cm": list(_table(entry, "gain_cm", 3, positive=True)), "compression": compression})
     return out
 

@@ -253,6 +253,8 @@ def check_params(params):
         for entry in params["mic"]:
             _finite_array(list(entry["gain"].values()), None, "mic.gain")
             _finite_array(entry["pole_hz"], (), "mic.pole_hz")
+            if "delay_s" in entry and not 0 <= _finite_array(entry["delay_s"], (), "mic.delay_s") < params["ui_s"]:
+                raise ValueError("params: a MIC delay outside 0 .. one UI")
             _finite_array(entry["gain_cm"], (3,), "mic.gain_cm")
             if "compression" in entry:
                 c = _finite_array([entry["compression"]["ys_v"], entry["compression"]["p"]], (2,),

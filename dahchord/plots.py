@@ -4,9 +4,10 @@
     python3 -m dahchord.plots bathtub MODEL_DIR OUT.png
     python3 -m dahchord.plots training MODEL_DIR OUT.png
 
-eye: RUN_DIR is a lane run's folder (lane.txt and eye.json, written by the lane bench's main run): the
-differential eye of each subchannel at the sampler inputs over the compared 127 UI, folded on the UI
-grid that the bench measured its eye on (two UI wide). bathtub and training: MODEL_DIR holds a model
+eye: RUN_DIR is the lane bench's folder at one corner (its seg0/lane.txt and seg0/eye.json, and the
+model/params.json its codes were trained on): the differential eye of each subchannel at the sampler
+inputs over the compared PRBS UIs, folded on the UI grid that the bench measured its eye on (two UI
+wide), with each phase's sampling instant (its mean rising edge plus the sampler's aperture). bathtub and training: MODEL_DIR holds a model
 run's params.json and codes.json (and trace.csv for training), as the blocks bench leaves them in its
 model folder or `python3 -m dahchord.stateye --nominal CORNER --out DIR` writes them.
 """
@@ -17,31 +18,42 @@ import sys
 import numpy as np
 
 from dahchord import measure
-from dahchord.benches.lane import PHASES, SUPPLIES
+from dahchord.benches import lane
 
 SC_NAMES = ["SC0 w0-w1", "SC1 w3-w4", "SC2 (w0+w1)/2-w2", "SC3 (w3+w4)/2-w5", "SC4 mean-mean"]
 
 
-def lane_vectors():
-    """The vectors the lane deck writes, in its order."""
-    vecs = [f"v(xl.o{k}{s})" for k in range(5) for s in "pn"]
-    vecs += [f"v(xl.{p})" for p in PHASES]
-    vecs += [f"v(q{k}_{j})" for k in range(5) for j in range(4)]
-    vecs += [f"i({s})" for s in SUPPLIES] + ["v(xl.rw0)", "v(xl.rckp)"]
-    return vecs
+def sampling_instants_ui(data, t0_s, ui_s, n_ui, t_aperture_s, vdd):
+    """Each phase's sampling instant on the eye's UI grid (UI after t0_s, in 0..1): the phase's rising
+    edges at vdd/2 between t0_s and n_ui UIs later, plus t_aperture_s, folded on the UI and averaged
+    on that circle. A phase without an edge in the window is an error."""
+    out = []
+    for name in lane.PHASES:
+        edges = lane.rising_edges(data["time"], data[f"v(xl.{name})"], vdd / 2, t0_s)
+        edges = edges[edges < t0_s + n_ui * ui_s]
+        if edges.size == 0:
+            raise ValueError(f"no {name} edge between {t0_s:.4g} s and {n_ui} UI later")
+        angle = 2 * np.pi * (edges + t_aperture_s - t0_s) / ui_s
+        out.append(float(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)) % 1.0)
+    return out
 
 
 def plot_eye(run_dir, out_png):
-    """Eye diagrams of the five subchannels at the sampler inputs (mV against UI)."""
+    """Eye diagrams of the five subchannels at the sampler inputs (mV against UI) with the sampling
+    instants of the four phases."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    with open(os.path.join(run_dir, "eye.json")) as f:
+    with open(os.path.join(run_dir, "seg0", "eye.json")) as f:
         meta = json.load(f)
-    vecs = lane_vectors()
-    t, *cols = measure.read_wrdata(os.path.join(run_dir, "lane.txt"), len(vecs))
-    data = dict(zip(vecs, cols))
-    ui, t0, n = meta["ui_s"], meta["t0_s"], meta["n_ui"]
+    with open(os.path.join(run_dir, "model", "params.json")) as f:
+        params = json.load(f)
+    vecs = lane.lane_vectors()
+    t, *cols = measure.read_wrdata(os.path.join(run_dir, "seg0", "lane.txt"), len(vecs))
+    data = dict(zip(vecs, cols), time=t)
+    ui, t0 = meta["ui_s"], meta["t0_s"]
+    n = min(meta["n_ui"], lane.N_COMPARE_UI)
+    instants = sampling_instants_ui(data, t0, ui, n, params["sampler"]["t_aperture_s"], params["vdd_v"])
     fig, axes = plt.subplots(1, 5, figsize=(13, 3.0), sharey=True)
     x = np.linspace(-0.5, 1.5, 161)
     for k, ax in enumerate(axes):
@@ -49,14 +61,21 @@ def plot_eye(run_dir, out_png):
         for u in range(1, n - 1):
             tt = t0 + (u + x) * ui
             ax.plot(x, 1e3 * measure.sample_at(t, v, tt), color="tab:blue", lw=0.4, alpha=0.5)
+        for j, at in enumerate(instants):
+            for shift in (0.0, 1.0):
+                if at + shift <= 1.5:
+                    ax.axvline(at + shift, color=f"C{j + 1}", lw=0.9,
+                               label=lane.PHASES[j] if k == 0 and shift == 0.0 else None)
         ax.set_title(SC_NAMES[k], fontsize=9)
         ax.set_xlabel("UI")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("differential at sampler inputs (mV)")
-    fig.suptitle(f"lane at {meta['corner']}, {n} UI (transistors; signoff sim signoff/lane.toml lane "
-                 f"--corner {meta['corner']})", fontsize=9)
+    axes[0].legend(fontsize=7, loc="lower left")
+    fig.suptitle(f"lane at {meta['corner']}, {n} PRBS UI, sampling instants of the trained codes (transistors; "
+                 f"signoff sim signoff/lane.toml lane --corner {meta['corner']})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out_png, dpi=80)
+    plt.close(fig)
 
 
 def read_trace(path):

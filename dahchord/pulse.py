@@ -153,6 +153,13 @@ def mic_pole(f_hz, pole_hz):
     return 1 / (1 + 1j * np.asarray(f_hz) / pole_hz)
 
 
+def mic_response(f_hz, entry):
+    """A comparator's normalised response: its pole and the delay beyond it,
+    exp(-j 2 pi f tau) / (1 + j f / f_p), tau = entry["delay_s"] (0 when absent)."""
+    f_hz = np.asarray(f_hz)
+    return mic_pole(f_hz, entry["pole_hz"]) * np.exp(-2j * np.pi * f_hz * entry.get("delay_s", 0.0))
+
+
 def to_time(spectrum, dt_s=DT_S, n_fft=N_FFT, n_pre=N_PRE, n_keep=N_KEEP):
     """Waveform samples x[n] at t = (n - n_pre) dt of a spectrum in V s over the rfft bins (last axis):
     x = irfft(X) / dt, rotated so the samples before t = 0 come first, n_keep of them kept."""
@@ -186,7 +193,7 @@ def subchannel_pulses(z_source_ohm, edge_s, amplitude_v, mic, cfac=1.0, rfac=1.0
         h_v[k][w](f)  = P_k(f) sum_d G[k][d] H[d][w](f) A P_src(f)          (V, differential)
         h_cm[k][w](f) = sum_d |G[k][d]| H[d][w](f) A P_src(f) / sum_d |G[k][d]|   (V, about vtt)
 
-    w in MODEL_WIRES order (w0..w5, ckp, ckn), P_k the comparator's pole. Returns (h_v, h_cm) as
+    w in MODEL_WIRES order (w0..w5, ckp, ckn), P_k the comparator's pole and delay. Returns (h_v, h_cm) as
     (5, 8, N_KEEP) arrays."""
     f = frequencies_hz()
     h = far_end_transfer(z_source_ohm, C_PAD_F * cfac, R_TERM_OHM * rfac, c_in_f * cfac, route)
@@ -194,7 +201,7 @@ def subchannel_pulses(z_source_ohm, edge_s, amplitude_v, mic, cfac=1.0, rfac=1.0
     data_rows = [WIRES.index(name) for name in DATA_WIRE_NAMES]
     far = h[:, data_rows, :][:, :, ROUTE_INDEX] * src[:, None, None]           # (f, d, w)
     g = mic_weights(mic)
-    poles = np.stack([mic_pole(f, entry["pole_hz"]) for entry in mic])         # (k, f)
+    poles = np.stack([mic_response(f, entry) for entry in mic])               # (k, f)
     diff = np.einsum("kd,fdw->kwf", g, far) * poles[:, None, :]
     weights = np.abs(g) / np.abs(g).sum(axis=1, keepdims=True)
     common = np.einsum("kd,fdw->kwf", weights, far)

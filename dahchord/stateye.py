@@ -6,9 +6,16 @@ from dahchord import codebook, lanemodel, measure, pulse
 
 BER_TARGET = 1e-12
 N_PER_UI = 128                  # time points a UI on the eye's grid
+N_CENTRE_PER_UI = 16            # time points a UI of the search for the eye's centre
 V_STEP = 0.1e-3                 # V, voltage bin of the ISI distribution
 N_JITTER_SIGMA = 6
 PMF_FLOOR = 1e-15
+WORD_UI = 16
+
+# At slip s of the logic's word alignment, sampler j of RX cycle m decides UI 4 m + j + SLIP_LEAD_UI - s
+# modulo a word. The lead is set by the logic bench, whose Link gives RX cycles zeros until 48 UI are
+# pushed and so puts RX cycle m at raw position 4 m + 44.
+SLIP_LEAD_UI = 12
 
 
 # --- PULSES AND CURSORS ----------------------------------------------------------------------------
@@ -162,22 +169,65 @@ def sampling_times_s(params, delay_code, divider_phase=0):
             + (np.arange(4) + 2 * divider_phase) * params["ui_s"])
 
 
-def decided_ui_time_s(t_sample_s, peak_s, ui_s):
-    """The sampling time measured from the switching instant of the UI it decides (s): the UI whose
-    main cursor peak (peak_s) lies nearest. Returns (t, UI index); t_sample_s may be an array."""
-    n = np.round((np.asarray(t_sample_s) - peak_s) / ui_s).astype(int)
-    return t_sample_s - n * ui_s, n
+def check_slip(slip):
+    """slip itself when it is None (no trained slip) or a whole number in 0..15, else ValueError."""
+    if slip is None:
+        return None
+    if isinstance(slip, (bool, np.bool_)) or not isinstance(slip, (int, np.integer)) or not 0 <= slip < WORD_UI:
+        raise ValueError(f"slip {slip!r} is not a whole number of UI in 0..{WORD_UI - 1}")
+    return int(slip)
+
+
+def decided_ui_time_s(t_sample_s, phase, centre_s, ui_s, slip=None):
+    """Sampling times of one phase (0..3; s after the switching instant of the first UI, as
+    sampling_times_s gives them) measured from the switching instant of the UI each decides. With a
+    trained slip that UI is the logic's, phase + SLIP_LEAD_UI - slip modulo a word, the word taken
+    whose frame puts the point nearest the eye's centre centre_s (s, in the decided UI's frame).
+    Without one it is the UI whose eye centre lies nearest. Returns (t, UI index); t_sample_s may be
+    an array."""
+    t = np.asarray(t_sample_s, dtype=float)
+    slip = check_slip(slip)
+    if slip is None:
+        n = np.round((t - centre_s) / ui_s).astype(int)
+    else:
+        if phase not in range(4):
+            raise ValueError(f"phase {phase!r} outside 0..3")
+        lead = phase + SLIP_LEAD_UI - slip
+        n = lead + WORD_UI * np.round((t - lead * ui_s - centre_s) / (WORD_UI * ui_s)).astype(int)
+    return t - n * ui_s, n
+
+
+def inside(eye, t):
+    """Whether times t (s, decided UI's frame) lie on the eye's time grid."""
+    return (np.asarray(t) >= eye["times_s"][0]) & (np.asarray(t) <= eye["times_s"][-1])
 
 
 # --- EYE -------------------------------------------------------------------------------------------
 
-def subchannel_eye(params, k, pu, pd, n_per_ui=N_PER_UI):
-    """The statistical eye of subchannel k over two UI about its main cursor's peak: times (s), the
-    main cursor m(t) (V), the ISI, crosstalk and noise CDF per time, and the clock's crosstalk per
-    UI parity."""
+def eye_centre_s(params, k, pu, pd, target=BER_TARGET):
+    """Centre (s) of subchannel k's statistical eye at zero threshold offset, jitter included: the
+    middle of the longest span with BER at most target, else the time of least BER. The search covers
+    the main cursor's span above half its largest value and one UI either side, on a coarse grid."""
     ui = params["ui_s"]
-    peak = peak_time_s(params, k)
-    times = peak + (np.arange(2 * n_per_ui + 1) / n_per_ui - 1) * ui
+    h = np.asarray(params["pulse"]["h_v"], dtype=float)[k, :6]
+    main = np.abs(codebook.CODE_MATRIX[:, k] @ h)
+    strong = params["pulse"]["t0_s"] + np.nonzero(main >= 0.5 * main.max())[0] * params["pulse"]["dt_s"]
+    step = ui / N_CENTRE_PER_UI
+    times = np.arange(strong[0] - ui, strong[-1] + ui + step / 2, step)
+    ber = bathtub(params, statistical_eye(params, k, times, pu, pd), 0.0)
+
+    # Longest passing span
+    good = np.concatenate([[False], ber <= target, [False]])
+    edges = np.flatnonzero(np.diff(good.astype(int)))
+    if edges.size == 0:
+        return float(times[int(np.argmin(ber))])
+    first, stop = max(zip(edges[::2], edges[1::2]), key=lambda run: run[1] - run[0])
+    return float(0.5 * (times[first] + times[stop - 1]))
+
+
+def statistical_eye(params, k, times, pu, pd):
+    """The main cursor m(t) (V) of subchannel k, the ISI, crosstalk and noise CDF per time, and the
+    clock's crosstalk per UI parity, at times (s after the decided UI's switching instant)."""
     c, lags = cursors(params, k, times, pu, pd)
     main = c[:, k, list(lags).index(0)].copy()
     c[:, k, list(lags).index(0)] = 0.0
@@ -185,7 +235,17 @@ def subchannel_eye(params, k, pu, pd, n_per_ui=N_PER_UI):
     flat = flat[:, np.abs(flat).max(axis=0) > 1e-7]
     v, cdf = isi_cdf(flat, params["noise_v_rms"])
     clock = np.stack([clock_crosstalk_v(params, k, times, parity) for parity in (0, 1)])
-    return dict(k=k, times_s=times, peak_s=peak, main_v=main, v=v, cdf=cdf, clock_v=clock)
+    return dict(k=k, times_s=times, main_v=main, v=v, cdf=cdf, clock_v=clock)
+
+
+def subchannel_eye(params, k, pu, pd, n_per_ui=N_PER_UI):
+    """The statistical eye of subchannel k over two UI about its centre (eye_centre_s): times (s),
+    the main cursor m(t) (V), the ISI, crosstalk and noise CDF per time, the clock's crosstalk per UI
+    parity, the centre and the main cursor's peak (s)."""
+    ui = params["ui_s"]
+    centre = eye_centre_s(params, k, pu, pd)
+    times = centre + (np.arange(2 * n_per_ui + 1) / n_per_ui - 1) * ui
+    return statistical_eye(params, k, times, pu, pd) | dict(centre_s=centre, peak_s=peak_time_s(params, k))
 
 
 def bathtub(params, eye, threshold_v):
@@ -234,10 +294,13 @@ def subchannel_eyes(params, pu, pd, n_per_ui=N_PER_UI):
 
 def horizontal_margin_ui(params, codes, divider_phase=0, eyes=None):
     """Horizontal margin at 1e-12 of every sampler at the trained codes: twice the shorter distance
-    from its sampling point to the edges of the 1e-12 contour at its own residual offset (UI).
+    from its sampling point to the edges of the 1e-12 contour at its own residual offset (UI). Each
+    sampler decides the UI of the trained slip (codes["slip"], found at this divider phase), or
+    without one the UI whose eye centre lies nearest; a point off the eye's grid has no margin.
     Returns dict(worst_ui, worst_sampler, per_sampler (20,), sample_ui (20,) the sampling point in
     the decided UI's frame, edges_ui (20, 2))."""
     ui = params["ui_s"]
+    slip = check_slip(codes.get("slip"))
     eyes = eyes or subchannel_eyes(params, codes["pu"], codes["pd"])
     t_phase = sampling_times_s(params, codes["delay_code"], divider_phase)
     residual = residual_offsets_v(params, codes["trims"])
@@ -247,20 +310,25 @@ def horizontal_margin_ui(params, codes, divider_phase=0, eyes=None):
     for k in range(5):
         for j in range(4):
             i = 4 * k + j
-            t, _ = decided_ui_time_s(t_phase[j], eyes[k]["peak_s"], ui)
+            t, _ = decided_ui_time_s(t_phase[j], j, eyes[k]["centre_s"], ui, slip)
+            point[i] = t / ui
+            if not inside(eyes[k], t):
+                edges[i] = (point[i], point[i])
+                continue
             tub = bathtub(params, eyes[k], residual[i])
             left, right = contour_edges_s(eyes[k]["times_s"], tub, t)
             margin[i] = 2 * min(t - left, right - t) / ui
-            point[i] = t / ui
             edges[i] = (left / ui, right / ui)
     worst = int(np.argmin(margin))
     return dict(worst_ui=float(margin[worst]), worst_sampler=worst, per_sampler=margin, sample_ui=point,
                 edges_ui=edges)
 
 
-def passing_codes(params, pu, pd, trims, divider_phase=0, target=BER_TARGET, eyes=None):
+def passing_codes(params, pu, pd, trims, divider_phase=0, target=BER_TARGET, eyes=None, slip=None):
     """For each delay code, whether every sampler's estimated BER at its sampling point (jitter
-    included) is at most target. Returns a boolean array (64,)."""
+    included) is at most target, each sampler framed as in horizontal_margin_ui: on the UI of slip,
+    or without one on the UI whose eye centre lies nearest. Returns a boolean array (64,)."""
+    slip = check_slip(slip)
     eyes = eyes or subchannel_eyes(params, pu, pd)
     residual = residual_offsets_v(params, trims)
     t_phase = np.array([sampling_times_s(params, code, divider_phase) for code in range(64)])   # (code, j)
@@ -268,8 +336,8 @@ def passing_codes(params, pu, pd, trims, divider_phase=0, target=BER_TARGET, eye
     for k in range(5):
         for j in range(4):
             tub = np.log10(np.maximum(bathtub(params, eyes[k], residual[4 * k + j]), 1e-300))
-            t, _ = decided_ui_time_s(t_phase[:, j], eyes[k]["peak_s"], params["ui_s"])
-            ok &= np.interp(t, eyes[k]["times_s"], tub) <= np.log10(target)
+            t, _ = decided_ui_time_s(t_phase[:, j], j, eyes[k]["centre_s"], params["ui_s"], slip)
+            ok &= inside(eyes[k], t) & (np.interp(t, eyes[k]["times_s"], tub) <= np.log10(target))
     return ok
 
 
@@ -296,7 +364,9 @@ def centre_code(passing):
 def vertical_eye_v(params, codes, divider_phase=0, target=BER_TARGET, eyes=None):
     """Vertical opening (V) at 1e-12 at each sampler's trained sampling time (jitter left out): the
     span of thresholds y at the MIC output with BER(y) <= target, each taken back through the MIC's
-    compression. Returns dict(worst_v, per_sampler (20,))."""
+    compression. Each sampler is framed as in horizontal_margin_ui, and a point off the eye's grid
+    has no opening. Returns dict(worst_v, per_sampler (20,))."""
+    slip = check_slip(codes.get("slip"))
     eyes = eyes or subchannel_eyes(params, codes["pu"], codes["pd"])
     t_phase = sampling_times_s(params, codes["delay_code"], divider_phase)
     out = np.zeros(20)
@@ -304,7 +374,9 @@ def vertical_eye_v(params, codes, divider_phase=0, target=BER_TARGET, eyes=None)
     for k in range(5):
         eye = eyes[k]
         for j in range(4):
-            t, _ = decided_ui_time_s(t_phase[j], eye["peak_s"], params["ui_s"])
+            t, _ = decided_ui_time_s(t_phase[j], j, eye["centre_s"], params["ui_s"], slip)
+            if not inside(eye, t):
+                continue
             n = int(np.argmin(np.abs(eye["times_s"] - t)))
             log_cdf = np.log(eye["cdf"][n])
             main = eye["main_v"][n]

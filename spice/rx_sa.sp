@@ -15,6 +15,15 @@ Nrcb  b   clk vdd vdd pmos_slvt l=20n nfin=2
 Nrxp  xp  clk vdd vdd pmos_slvt l=20n nfin=1                          $ precharges xp so no decision is remembered
 Nrxn  xn  clk vdd vdd pmos_slvt l=20n nfin=1
 
+* NEUTRALISATION
+* At the reset both x nodes start near vss, but the one under the output that fell rises first,
+* because it is also charged from the a or b precharge through its latch device. The step reaches
+* the shared MIC node through the input pair's Cgd, and the phase two UIs earlier resets on this
+* phase's rising edge, so the kick would read as an offset that follows the earlier decision. Each
+* x node also drives the opposite input through a dummy, so both inputs take the same charge.
+Nnp   xn  inp xn  vss nmos_slvt l=20n nfin=4                          $ D and S tied, half the pair's fins: equal overlap, and in triode the pair's drain half of the channel
+Nnn   xp  inn xp  vss nmos_slvt l=20n nfin=4
+
 * TRIM PAIR
 * The trim pair has 6 fins against the input pair's 8, so its own offset reads 0.72 times at the
 * input, and the DAC drives its gates with a weight of 0.36 to keep the range.

@@ -13,8 +13,8 @@ def fit_runs():
     driver = lanemodel.driver_table(152.0, 68.0)
     tx = dict(driver, edge_s=24e-12,
               cal={"rref_ohm": 75.0, "vref_v": 0.3325, "cmp_offset_v": 4e-3, "replica": "legs A and B"})
-    mic = [dict(entry, gain_cm=list(entry["gain_cm"]), compression={"ys_v": 0.21, "p": 2.8, "rms_v": 4e-3})
-           for entry in lanemodel.nominal_mic("ss")]
+    mic = [dict(entry, gain_cm=list(entry["gain_cm"]), compression={"ys_v": 0.21, "p": 2.8, "rms_v": 4e-3},
+                delay_s=11e-12 - k * 1e-12) for k, entry in enumerate(lanemodel.nominal_mic("ss"))]
     toggle = [64] * 20
     toggle[0], toggle[7] = 70, 50
     rx = {"mic": mic, "toggle_code": toggle, "trim_step_v": [1.9e-3] * 20, "t_aperture_s": 6e-12}
@@ -65,7 +65,8 @@ def test_missing_fit_entry_fails(group, key):
 
 
 @pytest.mark.parametrize("edit", ["short_table", "nan_step", "zero_step", "bad_wire", "bad_duty", "no_clk",
-                                  "no_compression", "zero_limit", "nan_exponent"])
+                                  "no_compression", "zero_limit", "nan_exponent", "no_delay", "negative_delay",
+                                  "delay_past_ui"])
 def test_garbled_fit_fails(edit):
     runs = copy.deepcopy(fit_runs())
     if edit == "short_table":
@@ -84,6 +85,12 @@ def test_garbled_fit_fails(edit):
         runs["rx"]["mic"][2]["compression"]["ys_v"] = 0.0
     elif edit == "nan_exponent":
         runs["rx"]["mic"][4]["compression"]["p"] = float("nan")
+    elif edit == "no_delay":
+        del runs["rx"]["mic"][0]["delay_s"]
+    elif edit == "negative_delay":
+        runs["rx"]["mic"][1]["delay_s"] = -1e-12
+    elif edit == "delay_past_ui":
+        runs["rx"]["mic"][2]["delay_s"] = 130e-12
     else:
         del runs["clk"]
     with pytest.raises(ValueError):
@@ -104,3 +111,19 @@ def test_corner_factors_from_signoff_variables():
 def test_fit_carries_each_mic_compression(params):
     for entry in params["mic"]:
         assert entry["compression"] == {"ys_v": 0.21, "p": 2.8}
+
+
+def test_fit_carries_each_mic_delay_into_its_pulse(params):
+    assert [entry["delay_s"] for entry in params["mic"]] == pytest.approx([11e-12, 10e-12, 9e-12, 8e-12, 7e-12])
+    runs = copy.deepcopy(fit_runs())
+    for entry in runs["rx"]["mic"]:
+        entry["delay_s"] = 0.0
+    early = fit.model_params(runs, ENV)
+    h_late = np.asarray(params["pulse"]["h_v"])
+    h_early = np.asarray(early["pulse"]["h_v"])
+    dt = params["pulse"]["dt_s"]
+    t = np.arange(h_late.shape[2]) * dt
+    shifted = np.interp(t - 11e-12, t, h_early[0, 0])
+    peak = np.abs(h_early[0, 0]).max()
+    assert np.abs(h_late[0, 0] - shifted)[20:].max() < 0.03 * peak
+    assert np.abs(h_late[0, 0] - h_early[0, 0]).max() > 0.1 * peak

@@ -13,10 +13,12 @@ VDD = 0.7
 DT = 1e-12
 
 
-def synthetic_run(n_ui, lag_s=0.6e-9, edge_offset=0.0, errors=(), amp=0.05, rise=30e-12, start=0):
+def synthetic_run(n_ui, lag_s=0.6e-9, edge_offset=0.0, errors=(), amp=0.05, rise=30e-12, start=0,
+                  eye_shift=(0.0,) * 5):
     """A lane run on a 1 ps grid for stream UIs start .. start + n_ui - 1. Sent UI u (local) has its
-    eye centre at T_START_S + u UI + lag_s at the sampler inputs, and the phase edge that decides it
-    comes edge_offset after that centre. Sampling event i is flipped where (i, k) is in errors."""
+    eye centre at T_START_S + u UI + lag_s at the sampler inputs (plus eye_shift[k] for subchannel k),
+    and the phase edge that decides it comes edge_offset after that centre. Sampling event i is
+    flipped where (i, k) is in errors."""
     sent = codebook.subchannel_bits(start + n_ui)[start:]
     t_eye0 = lane.T_START_S + lag_s - UI / 2
     t = np.arange(0, t_eye0 + (n_ui + 4) * UI, DT)
@@ -25,7 +27,7 @@ def synthetic_run(n_ui, lag_s=0.6e-9, edge_offset=0.0, errors=(), amp=0.05, rise
         s = 2 * sent[:, k] - 1
         v = np.zeros_like(t)
         for u in range(n_ui):
-            lo, hi = t_eye0 + u * UI, t_eye0 + (u + 1) * UI
+            lo, hi = t_eye0 + u * UI + eye_shift[k], t_eye0 + (u + 1) * UI + eye_shift[k]
             sel = (t >= lo) & (t < hi)
             prev = s[u - 1] if u > 0 else s[u]
             nxt = s[u + 1] if u + 1 < n_ui else s[u]
@@ -214,29 +216,48 @@ def test_cpu_per_bit():
 
 # DELAY CODE
 
-@pytest.mark.parametrize("offset_ps", [-40.0, 25.0])
-def test_centre_offset_measures_edge_to_eye_centre(offset_ps):
-    data, sent, _ = synthetic_run(40, edge_offset=offset_ps * 1e-12)
-    shift = lane.centre_offset(data, sent, VDD)
-    want = (-offset_ps * 1e-12) % UI
-    err = (shift - want + UI / 2) % UI - UI / 2
-    assert abs(err) < 4e-12
+@pytest.mark.parametrize("offset_ps, aperture_ps", [(-40.0, 0.0), (25.0, 0.0), (25.0, 6.0)])
+def test_centre_offset_measures_sampling_instant_to_eye_centre(offset_ps, aperture_ps):
+    data, sent, first = synthetic_run(40, edge_offset=offset_ps * 1e-12)
+    mean, per = lane.centre_offset(data, sent, VDD, first, 20, aperture_ps * 1e-12)
+    want = (-(offset_ps + aperture_ps) * 1e-12 + UI / 2) % UI - UI / 2
+    assert abs(mean - want) < 2e-12
+    assert all(abs(x - want) < 2e-12 for x in per)
 
 
-def test_centre_offset_reads_the_window_before_the_given_ui():
-    """A run whose UIs from 32 on are sampled 30 ps late: read before UI 30, the offset is that of the
-    early UIs, and read at the end it is 30 ps off."""
-    data, sent, _ = synthetic_run(60, edge_offset=-10e-12)
+@pytest.mark.parametrize("shifts_ps", [(-12.0, 0.0, 4.0, 8.0, 10.0), (10.0, 8.0, 4.0, 0.0, -12.0)])
+def test_centre_offset_gives_each_subchannel_and_their_mean(shifts_ps):
+    data, sent, first = synthetic_run(40, eye_shift=[x * 1e-12 for x in shifts_ps])
+    mean, per = lane.centre_offset(data, sent, VDD, first, 20)
+    assert [round(x * 1e12) for x in per] == pytest.approx(list(shifts_ps), abs=2)
+    assert mean == pytest.approx(np.mean(shifts_ps) * 1e-12, abs=1e-12)
+
+
+def test_centre_offset_reads_only_its_window():
+    """A run whose UIs from 32 on are sampled 30 ps late: read on UIs before 30, the offset is that of
+    the early UIs, and read on the last UIs it is 30 ps off."""
+    data, sent, first = synthetic_run(60, edge_offset=-10e-12)
     late, _, _ = synthetic_run(60, edge_offset=20e-12)
     t = data["time"]
     t_cut = lane.T_START_S + 0.6e-9 + 32 * UI - UI / 2
     for name in data:
         if name != "time" and not name.startswith("v(xl.o"):
             data[name] = np.where(t < t_cut, data[name], late[name])
-    early = lane.centre_offset(data, sent, VDD, end=30)
-    whole = lane.centre_offset(data, sent, VDD)
-    assert abs((early - 10e-12 + UI / 2) % UI - UI / 2) < 4e-12
-    assert abs((whole + 20e-12 + UI / 2) % UI - UI / 2) < 4e-12
+    early, _ = lane.centre_offset(data, sent, VDD, first, 30 - first)
+    end, _ = lane.centre_offset(data, sent, VDD, 36, 20)
+    assert abs(early - 10e-12) < 2e-12
+    assert abs(end + 20e-12) < 2e-12
+
+
+def test_centre_offset_fails_without_the_window_or_the_eye():
+    data, sent, first = synthetic_run(40)
+    with pytest.raises(lane.SimulationError):
+        lane.centre_offset(data, sent, VDD, first, 60)
+    shut = dict(data)
+    for k in range(5):
+        shut[f"v(xl.o{k}p)"] = shut[f"v(xl.o{k}n)"] = np.full_like(data["time"], 0.45)
+    with pytest.raises(lane.SimulationError):
+        lane.centre_offset(shut, sent, VDD, first, 20)
 
 
 # CODES

@@ -65,6 +65,17 @@ def test_mic_pole_is_3db_at_its_frequency():
     assert abs(pulse.mic_pole(np.array([0.0]), 20e9)[0]) == 1.0
 
 
+def test_mic_delay_shifts_the_subchannel_pulse():
+    mic = lanemodel.nominal_mic("tt")
+    late = [dict(entry, delay_s=2 * pulse.DT_S) for entry in mic]
+    h_v, _ = pulse.subchannel_pulses(75.0, 20e-12, 0.35, mic)
+    h_late, h_cm = pulse.subchannel_pulses(75.0, 20e-12, 0.35, late)
+    _, h_cm0 = pulse.subchannel_pulses(75.0, 20e-12, 0.35, mic)
+    assert np.allclose(h_late[:, :, 2:], h_v[:, :, :-2], atol=1e-4 * np.abs(h_v).max())
+    assert np.argmax(h_late[0, 0]) == np.argmax(h_v[0, 0]) + 2
+    assert np.allclose(h_cm, h_cm0)
+
+
 def test_subchannel_pulse_signs_and_gain():
     mic = lanemodel.nominal_mic("tt")
     h_v, h_cm = pulse.subchannel_pulses(75.0, 20e-12, 0.35, mic)

@@ -64,6 +64,32 @@ def test_pole_tells_two_poles_apart_in_either_order():
     assert high == pytest.approx(2 * low, rel=0.02)
 
 
+@pytest.mark.parametrize("delay_ps", [0.0, 6.0, 12.0])
+def test_excess_delay_of_a_delayed_pole(delay_ps):
+    f = np.logspace(8, 11, 121)
+    h = 2.0 * np.exp(-2j * np.pi * f * delay_ps * 1e-12) / (1 + 1j * f / 12e9)
+    assert rx.excess_delay(f, h, 12e9) == pytest.approx(delay_ps * 1e-12, abs=0.05e-12)
+
+
+def test_excess_delay_ignores_the_gain_sign_and_tells_delays_apart():
+    f = np.logspace(8, 11, 121)
+    short = rx.excess_delay(f, -np.exp(-2j * np.pi * f * 5e-12) / (1 + 1j * f / 12e9), 12e9)
+    long = rx.excess_delay(f, np.exp(-2j * np.pi * f * 10e-12) / (1 + 1j * f / 12e9), 12e9)
+    assert short == pytest.approx(5e-12, abs=0.05e-12)
+    assert long == pytest.approx(2 * short, rel=0.02)
+
+
+def test_excess_delay_fails_on_a_garbled_response_or_band():
+    f = np.logspace(8, 11, 121)
+    h = 1 / (1 + 1j * f / 12e9)
+    with pytest.raises(ValueError):
+        rx.excess_delay(f, np.full_like(h, np.nan), 12e9)
+    with pytest.raises(ValueError):
+        rx.excess_delay(f[:10], h[:10], 12e9)
+    with pytest.raises(ValueError):
+        rx.excess_delay(f, h, 0.0)
+
+
 def test_pole_fails_on_a_flat_or_garbled_response():
     f = np.logspace(8, 11, 121)
     with pytest.raises(ValueError):
@@ -447,3 +473,39 @@ def test_nodeset_lines_leave_out_nodes_under_ic(monkeypatch, tmp_path):
     lines = rx.nodeset_lines(str(tmp_path), deck, ["alter @r1[resistance]=2"])
     assert lines == [".nodeset v(vdd)=6.650000000e-01", "+ v(xdut.sig)=2.158598759e-01"]
     assert "tran" not in seen["text"] and "alter @r1[resistance]=2\nop\nprint all" in seen["text"]
+
+
+# SAMPLER DRIVE
+
+def test_sampler_deck_drives_through_the_mic_with_three_other_phases(rx_env, tmp_path, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    deck = rx.sampler_deck(rx_env, 0.47, str(tmp_path / "sa"))
+    text = "\n".join(deck)
+    assert "Rp sp inp {4090*rfac}" in text and "Rn sn inn {4090*rfac}" in text
+    for j in (1, 2, 3):
+        assert re.search(rf"^Xs{j} inp inn clk{j} ", text, re.M)
+    assert "alterparam prev = 0" in text and "alterparam prev = 1" in text
+    assert "node_gain" in text and "node_delay" in text
+
+
+def _sampler_log(**changes):
+    fig = {"node_gain": 0.86, "toggle_32": 0.070, "toggle_96": -0.070, "node_delay": 3e-12,
+           "t_split_0": 44e-12, "t_split_1": 48e-12, "t_clock": 45e-12}
+    fig.update(changes)
+    return "".join(f"{k} = {v:.6e}\n" for k, v in fig.items())
+
+
+def test_sampler_fit_refers_the_step_to_the_node_and_averages_the_splits(rx_env, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log())
+    step, t_aperture = rx.sampler_fit(rx_env, 0.47)
+    assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.070))
+    assert t_aperture == pytest.approx(46e-12 + 3e-12 - 45e-12)
+
+
+@pytest.mark.parametrize("changes", [{"t_split_1": 109.95e-12}, {"t_split_0": 10.05e-12}, {"node_gain": 0.2}])
+def test_sampler_fit_fails_on_a_pinned_search_or_a_lost_source(rx_env, monkeypatch, changes):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log(**changes))
+    with pytest.raises(SimulationError):
+        rx.sampler_fit(rx_env, 0.47)

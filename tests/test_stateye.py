@@ -10,14 +10,18 @@ T_CENTRE = 250e-12
 Q_2E12 = -scipy.special.ndtri(2e-12)          # 0.5 Phi(-Q) = 1e-12
 
 
-def rect_params(amplitude=0.3, post_cursor=0.0, noise=1e-3, rj=1e-12, ramp_ui=0.0):
+def rect_params(amplitude=0.3, post_cursor=0.0, noise=1e-3, rj=1e-12, ramp_ui=0.0, tilt=0.0, notch_ui=None):
     """Every comparator sees exactly its own subchannel: h_v[k][w] = C[k][w] p(t), with p a one-UI
     rectangle of the given amplitude centred on T_CENTRE (a slight peak at the centre, edges ramped
-    over ramp_ui inside the UI) and an optional flat post-cursor over the next UI, so cursor
-    c_kk = (C M)[k][k] p."""
+    over ramp_ui inside the UI, a rise by the fraction tilt from its leading to its trailing edge, a
+    zero 0.1 UI wide at notch_ui from the centre) and an optional flat post-cursor over the next UI,
+    so cursor c_kk = (C M)[k][k] p."""
     t = -UI + np.arange(8 * 128) * DT
     x = (t - T_CENTRE) / UI
     shape = np.clip((0.5 - np.abs(x)) / ramp_ui, 0.0, 1.0) if ramp_ui else 1.0
+    shape = shape * (1 + tilt * (x + 0.5))
+    if notch_ui is not None:
+        shape = shape * (np.abs(x - notch_ui) > 0.05)
     p = np.where(np.abs(x) < 0.5 - 1e-9, amplitude * shape * (1 + 1e-3 * (1 - 2 * np.abs(x))), 0.0)
     p += np.where((x >= 0.5 - 1e-9) & (x < 1.5 - 1e-9), post_cursor, 0.0)
     h = np.zeros((5, 8, t.size))
@@ -29,6 +33,7 @@ def rect_params(amplitude=0.3, post_cursor=0.0, noise=1e-3, rj=1e-12, ramp_ui=0.
         "pulse": {"dt_s": DT, "t0_s": -UI, "z_source_ohm": 75.0, "r_term_ohm": 50.0,
                   "h_v": h.tolist(), "h_cm_v": np.zeros_like(h).tolist()},
         "driver": driver,
+        "levels": {"pu": 10, "pd": 10},
         "mic": [{"gain": {"w0": 1.0}, "pole_hz": 20e9, "gain_cm": [1.0, 1.0, 1.0]}] * 5,
         "clock": {"t_arrival_s": 0.0, "t_p0_s": [T_CENTRE + (c - 32) * 1e-12 for c in range(64)],
                   "phase_s": [0.0] * 4, "duty": 0.5},
@@ -233,6 +238,94 @@ def test_passing_codes_follow_the_rectangle():
     ok = stateye.passing_codes(p, 10, 10, [64] * 20)
     assert ok[32 - 18] and ok[32 + 18] and not ok[32 - 20] and not ok[32 + 20]
     assert stateye.centre_code(ok) == 32
+
+
+# --- FRAMING OF THE SAMPLERS ----------------------------------------------------------------------
+
+def test_eye_opening_long_before_its_peak_is_judged_on_its_own_ui():
+    # The pulse rises by a quarter over its UI, so its peak is its last sample and the eye opens
+    # almost a UI before it. Code 27 samples 15 ps before the centre, 0.62 UI before the peak.
+    p = rect_params(tilt=0.25)
+    p["clock"]["t_p0_s"] = [T_CENTRE + (c - 32) * 3e-12 for c in range(64)]
+    eyes = stateye.subchannel_eyes(p, 10, 10)
+    early = stateye.horizontal_margin_ui(p, codes(27), eyes=eyes)
+    assert early["sample_ui"] == pytest.approx(np.full(20, (T_CENTRE - 15e-12) / UI))
+    assert early["worst_ui"] == pytest.approx(expected_margin_ui(15e-12), abs=0.01)
+    assert eyes[0]["peak_s"] - early["edges_ui"][0][0] * UI > 0.5 * UI
+
+    ok = stateye.passing_codes(p, 10, 10, [64] * 20, eyes=eyes)
+    assert ok[32 - 18] and ok[32 + 18] and not ok[32 - 20] and not ok[32 + 20]
+    assert stateye.centre_code(ok) == 32
+    assert stateye.nominal_codes(p)["delay_code"] == 32
+
+    # SC0 at x = -0.12 UI: main cursor 2/3 of 300 mV (1 + 0.25 0.38)
+    main = 0.2 * (1 + 0.25 * 0.38) * (1 + 1e-3 * 0.76)
+    opening = stateye.vertical_eye_v(p, codes(27), eyes=eyes)["per_sampler"][0]
+    assert opening == pytest.approx(2 * (main - Q_2E12 * 1e-3), abs=0.5e-3)
+
+
+@pytest.mark.parametrize("code", [22, 32, 42])
+def test_a_pure_delay_of_pulse_and_clock_leaves_the_margin(code):
+    # 16 samples of the pulse grid, 15.6 ps, added to the pulses and to the clock's arrival
+    p = rect_params(tilt=0.25)
+    late = rect_params(tilt=0.25)
+    late["pulse"]["h_v"] = np.roll(np.asarray(p["pulse"]["h_v"]), 16, axis=2).tolist()
+    late["clock"]["t_arrival_s"] = 16 * DT
+    m = stateye.horizontal_margin_ui(p, codes(code))
+    m_late = stateye.horizontal_margin_ui(late, codes(code))
+    assert m_late["per_sampler"] == pytest.approx(m["per_sampler"], abs=0.005)
+    assert m_late["sample_ui"] == pytest.approx(m["sample_ui"] + 16 * DT / UI, abs=1e-9)
+
+
+@pytest.mark.parametrize("notch, centre", [(0.15, (-0.5 + 0.1) / 2), (-0.15, (0.5 - 0.1) / 2)])
+def test_eye_centre_is_the_middle_of_the_longer_open_span(notch, centre):
+    p = rect_params(notch_ui=notch)
+    eye = stateye.subchannel_eye(p, 0, 10, 10)
+    assert eye["centre_s"] == pytest.approx(T_CENTRE + centre * UI, abs=0.04 * UI)
+
+
+@pytest.mark.parametrize("offset, shift", [(0.45, 0), (-0.45, 0), (0.55, 1), (-0.55, -1)])
+def test_without_a_slip_a_point_takes_the_ui_of_the_nearest_eye_centre(offset, shift):
+    centre = 1.8 * UI
+    t, n = stateye.decided_ui_time_s(5 * UI + centre + offset * UI, 2, centre, UI)
+    assert n == 5 + shift
+    assert t == pytest.approx(centre + (offset - shift) * UI)
+
+
+@pytest.mark.parametrize("slip, margin", [(12, expected_margin_ui(0.0)), (11, 0.0), (13, 0.0), (4, 0.0)])
+def test_trained_slip_frames_every_sampler(slip, margin):
+    # slip 12 is the frame in which sampler j of RX cycle 0 decides UI j, centred on T_CENTRE
+    p = rect_params()
+    m = stateye.horizontal_margin_ui(p, codes(32) | {"slip": slip})
+    assert m["worst_ui"] == pytest.approx(margin, abs=0.01)
+    assert (stateye.vertical_eye_v(p, codes(32) | {"slip": slip})["worst_v"] > 0.3) == bool(margin)
+    assert np.all(stateye.passing_codes(p, 10, 10, [64] * 20, slip=slip)) == bool(margin)
+
+
+def test_slip_frame_follows_the_stream_models_latency():
+    # With 5.25 UI of added arrival the stream model's sampler j of RX cycle m decides UI 4 m + j + 5
+    # at code 32, a quarter UI after its centre, which the logic reads at slip (12 - 5) mod 16 = 7.
+    from dahchord.benches import logic
+    p = rect_params()
+    p["clock"]["t_arrival_s"] = 5.25 * UI
+    table = logic.pass_table(p, 0.0, n_ui=200)
+    assert [lag for lag, row in table.items() if row[32]] == [-5]
+    at_slip = stateye.horizontal_margin_ui(p, codes(32) | {"slip": (stateye.SLIP_LEAD_UI - 5) % 16})
+    assert at_slip["sample_ui"] == pytest.approx(np.full(20, T_CENTRE / UI + 0.25))
+    assert at_slip["worst_ui"] == pytest.approx(expected_margin_ui(0.25 * UI), abs=0.01)
+    for slip in (6, 8, 15):
+        assert stateye.horizontal_margin_ui(p, codes(32) | {"slip": slip})["worst_ui"] == 0.0
+
+
+@pytest.mark.parametrize("slip", [16, -1, 3.5, "10", True, [10]])
+def test_garbled_slip_fails(slip):
+    p = rect_params()
+    with pytest.raises(ValueError):
+        stateye.horizontal_margin_ui(p, codes(32) | {"slip": slip})
+    with pytest.raises(ValueError):
+        stateye.vertical_eye_v(p, codes(32) | {"slip": slip})
+    with pytest.raises(ValueError):
+        stateye.passing_codes(p, 10, 10, [64] * 20, slip=slip)
 
 
 def test_nominal_slow_corner_margin():

@@ -692,36 +692,30 @@ def window_power(data, t_first, t_last, vdd):
 
 # DELAY CODE
 
-def centre_offset(data, sent_bits, vdd, n_window=16, end=None):
-    """Time from the sampling edges to the data eye centre at the sampler inputs (s, modulo a UI),
-    over the n_window UIs before UI `end` of the run (default: the last UIs before the tail).
+def centre_offset(data, sent_bits, vdd, first, n, t_aperture_s=0.0):
+    """Time from the sampling instants to the data eye's centre at the sampler inputs, over sent UIs
+    first .. first + n - 1: (mean, per subchannel), in s, each within half a UI either way.
 
-    The eye of each subchannel is folded on a UI grid that starts half a UI before the mean edge of
-    the window. Its best phase less one half, times the UI, is how far the centre lies after the
-    edges. The five subchannels' offsets are averaged on the circle of one UI."""
+    A sampling instant is a phase's rising edge plus the sampler's aperture t_aperture_s. The eye of
+    each subchannel is folded on a UI grid that starts half a UI before the mean instant, and its
+    centre is the middle of the open run about the tallest phase. The mean is taken on the circle of
+    one UI."""
     edge_t, rx = sampled_bits(data, vdd)
-    end = len(sent_bits) - N_TAIL_UI if end is None else end
-    for n in range(n_window, 11, -1):
-        first = end - n
-        try:
-            judged = judge_window(sent_bits, edge_t, rx, first, n)
-            break
-        except SimulationError:
-            if n == 12:
-                raise
+    judged = judge_window(sent_bits, edge_t, rx, first, n)
     t = data["time"]
-    t_grid0 = T_START_S + judged["first"] * UI_S + judged["lag_s"] - UI_S / 2
+    t_grid0 = T_START_S + first * UI_S + judged["lag_s"] + t_aperture_s - UI_S / 2
     bits_all = sent_bits[first:first + n]
     offs = []
     for k in range(5):
         v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
         bits = bits_all[:, k]
-        e = measure.eye_opening(t, v, t_grid0, UI_S, bits)
+        e = measure.eye_opening(t, v, t_grid0, UI_S, bits, n_phase=N_EYE_PHASES)
         if e["width_ui"] <= 0:
             raise SimulationError(f"subchannel {k}: no open eye at the sampler inputs in the timing run")
-        # re-anchor the grid so the tallest phase sits mid-UI, then take the centre of the open run
+
+        # re-anchor the grid on the tallest phase, then take the middle of the open run about it
         t_c = t_grid0 + (e["best_phase_ui"] - 0.5) * UI_S
-        e = measure.eye_opening(t, v, t_c, UI_S, bits)
+        e = measure.eye_opening(t, v, t_c, UI_S, bits, n_phase=N_EYE_PHASES)
         h = e["heights"] > 0
         n_ph = len(h)
         lo = hi = n_ph // 2
@@ -730,11 +724,9 @@ def centre_offset(data, sent_bits, vdd, n_window=16, end=None):
         while hi < n_ph - 1 and h[hi + 1]:
             hi += 1
         centre = t_c + ((lo + hi) / 2 / n_ph) * UI_S
-        offs.append(centre - (t_grid0 + UI_S / 2))
+        offs.append((centre - (t_grid0 + UI_S / 2) + UI_S / 2) % UI_S - UI_S / 2)
     ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(offs) / UI_S)))
-    return float(ang / (2 * np.pi) * UI_S) % UI_S
-
-
+    return float(ang / (2 * np.pi) * UI_S), offs
 
 
 def lane_codes(env, seed=MISMATCH_SEED):
@@ -1040,11 +1032,12 @@ def main(argv=None):
         agreement, agree_k, model_heights = model_agreement(params, codes, sequence, joined["n_compared"],
                                                             joined["eyes"])
         first = results[0]
-        # The offset is read on the last PRBS UIs of the first segment, never on the worst pattern.
+        # The offset is read on the first segment's PRBS UIs, never on the worst pattern.
         plan = first["plan"]
-        prbs_end = min(plan["first"] + plan["n"], N_RUNIN_UI + N_COMPARE_UI) - plan["start"]
-        offset = centre_offset(first["data"], first["sent"], float(env["SIGNOFF_VDD"]), end=prbs_end)
-        offset = (offset + UI_S / 2) % UI_S - UI_S / 2
+        prbs_end = min(plan["first"] + plan["n"], N_RUNIN_UI + N_COMPARE_UI)
+        offset, offsets = centre_offset(first["data"], first["sent"], float(env["SIGNOFF_VDD"]),
+                                        plan["first"] - plan["start"], prbs_end - plan["first"],
+                                        params["sampler"]["t_aperture_s"])
         lane_cpu = sum(r["use"]["cpu_s"] for r in results)
         lane_ui = sum(r["plan"]["n_sent"] for r in results)
         per_bit = cpu_per_bit(lane_cpu, joined["bits"])
@@ -1086,6 +1079,8 @@ def main(argv=None):
     print(f"model_eye_err_sc = {agree_k}")
     print(f"model_sequence_ui = {joined['n_compared']}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
+    for k, x in enumerate(offsets):
+        print(f"sampling_offset_sc{k}_ps = {x * 1e12:.2f}")
     print(f"cpu_s_per_ui = {lane_cpu / lane_ui:.3f}")
     print(f"cpu_s_per_bit = {per_bit:.3f}")
     print(f"codes_wall_s = {search['wall_s']:.1f}")

@@ -35,6 +35,7 @@ T_PHASE_S = 125e-12
 T_QR_S = 500e-12
 T_READ_S = 200e-12          # q read this long after its clock edge
 CLOCK_CELL = "BUFx4_ASAP7_75t_R"
+DELAY_BAND_HZ = (1e9, 6e9)  # MIC delay fitted where the eye's timing is set, up to 1.5 times Nyquist
 RX_CELLS = ["pad", "rx_term", "rx_bias", "rx_mic_ab", "rx_mic_avg", "rx_mic_mean", "rx_sa", "lb_sw"]
 WORKERS = 2                 # ngspice runs side by side in a sweep
 
@@ -96,6 +97,26 @@ def pole_frequency(f_hz, h):
     x0, x1 = np.log(f_hz[i - 1]), np.log(f_hz[i])
     y0, y1 = mag[i - 1], mag[i]
     return float(np.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def excess_delay(f_hz, h, pole_hz, band_hz=DELAY_BAND_HZ):
+    """Delay (s) of a response h(f) beyond its one-pole part 1/(1 + j f/pole_hz): the least-squares
+    tau in  -arg h(f) - atan(f/f_p) = 2 pi f tau  over the band, the phase unwrapped from its lowest
+    frequency and taken about the sign of h there. A band with fewer than three points fails."""
+    f_hz = np.asarray(f_hz, float)
+    h = np.asarray(h, complex)
+    if len(f_hz) != len(h) or not np.all(np.isfinite(h)) or not np.all(np.isfinite(f_hz)) or h[0] == 0:
+        raise ValueError("excess_delay: garbled response")
+    if not np.isfinite(pole_hz) or pole_hz <= 0:
+        raise ValueError(f"excess_delay: pole {pole_hz!r} Hz")
+    phase = np.unwrap(np.angle(h * np.sign(h[0].real or 1.0)))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    lag = -phase - np.arctan(f_hz / pole_hz)
+    band = (f_hz >= band_hz[0]) & (f_hz <= band_hz[1])
+    if band.sum() < 3:
+        raise ValueError(f"excess_delay: {band.sum()} points in {band_hz[0]:g}..{band_hz[1]:g} Hz")
+    w = 2 * np.pi * f_hz[band]
+    return float(np.sum(w * lag[band]) / np.sum(w * w))
 
 
 def sar_update(low, bit, q_at_trial):
@@ -361,7 +382,7 @@ def mic_fit_deck(env, seed, run_dir):
             ctl.append(f"alter v{m} ac = {pattern.get(w, 0.0):.6g}")
         ctl.append("ac dec 40 1e8 1e11")
         cin = " + ".join(f"({u:.6g})*v({w})" for w, u in COMPARATORS[k].items())
-        ctl += [f"let hm{k} = mag((v(o{k}p) - v(o{k}n))/({cin}))", f"wrdata mic_ac{k}.txt hm{k}"]
+        ctl += [f"let hm{k} = (v(o{k}p) - v(o{k}n))/({cin})", f"wrdata mic_ac{k}.txt hm{k}"]
     ctl += [".endc", ".end"]
     return lines + ctl, t_stop
 
@@ -410,8 +431,9 @@ def mic_fits(env, seed=1):
             if CM_STEPS_V[ci] == 0.0:
                 mics[k]["gain"] = {w: gains[w] for w in COMPARATORS[k]}
     for k in range(N_SUB):
-        f, hm = read_wrdata(os.path.join(run_dir, f"mic_ac{k}.txt"), 1)
+        f, hm = read_wrdata(os.path.join(run_dir, f"mic_ac{k}.txt"), 1, complex_data=True)
         mics[k]["pole_hz"] = pole_frequency(f, hm)
+        mics[k]["delay_s"] = excess_delay(f, hm, mics[k]["pole_hz"])
     for k in range(N_SUB):
         x, y = compression_points(sweeps, k, mics[k])
         mics[k]["compression"] = compression_fit(x, y)
@@ -617,22 +639,52 @@ def toggle_codes(env, seed=1):
 
 # SAMPLER TRIM STEP AND SAMPLING INSTANT
 
+R_MIC_OHM = 4.09e3          # rx_mic_avg output, Thevenin: the larger of the MICs', scaled by rfac
+SA_STEP_V = 0.02            # aperture step, each way, differential
+
+
+def neighbour_lines():
+    """The other three phases on the sampler's node at code 64, clocked as in the lane: phase 2 resets
+    on the DUT's rising edge, phase 3 evaluates and phase 1 rises 125 ps later. Phases 2 and 3 start
+    decided on prev by .ic, since from their metastable operating point the transient crawls until an
+    edge; with every clock held low (ckon = 0) the .ic lines follow the precharge."""
+    lines = ["Vck1 ckb1 0 pulse({vdd} {vdd*(1-ckon)} 155p 15p 15p 235p 500p)",
+             "Vck2 ckb2 0 pulse({vdd*(1-ckon)} {vdd} 30p 15p 15p 235p 500p)",
+             "Vck3 ckb3 0 pulse({vdd*(1-ckon)} {vdd} 155p 15p 15p 235p 500p)"]
+    for j in (1, 2, 3):
+        lines += [f"Xck{j} 0 vdd ckb{j} clk{j} INVx2_ASAP7_75t_R",
+                  f"Xs{j} inp inn clk{j} 0 0 0 0 0 0 vdd q{j} qb{j} vdd 0 rx_sa"]
+    lines.append(".ic v(q1)=0 v(qb1)={vdd}")
+    for j in (2, 3):
+        lines += [f".ic v(q{j})={{vdd*prev}} v(qb{j})={{vdd*(1-prev)}}",
+                  f".ic v(xs{j}.a)={{vdd*(1-ckon*prev)}} v(xs{j}.b)={{vdd*(1-ckon*(1-prev))}}"]
+    return lines
+
+
 def sampler_deck(env, vcm, run_dir):
-    """One rx_sa at the MIC outputs' common mode, driven through 500 ohm: the toggle input at codes 32
-    and 96 by bisection on the decision (the sign of a - b 45 ps after the clock edge), then the
-    sampling instant as the input step time that splits a -5 to +5 mV step's decision."""
+    """One rx_sa at the MIC outputs' common mode, driven as in the lane: through the MIC's output
+    resistance with the other three phases on the node. The toggle input at codes 32 and 96 by
+    bisection on the decision (the sign of a - b 45 ps after the clock edge) and the node's share of
+    the source at DC (node_gain), so the step is referred to the sampler input as the MIC fit's gains
+    are. Then the sampling instant: the step time that splits a -SA_STEP_V to +SA_STEP_V step's
+    decision, the mean over either earlier decision of phases 2 and 3, plus the time the node takes
+    to cross zero after that step with every clock held low, as in the MIC fit, whose pole holds the
+    node's lag."""
     kit = write_kit(run_dir, ["INVx2_ASAP7_75t_R"])
+    half = SA_STEP_V / 2
     lines = deck_head(env, "rx_sa trim step and sampling instant") + [
-        f".include {kit}", f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0",
-        "Vdd vdd 0 {vdd}", "Vckb ckb 0 pulse({vdd} 0 30p 15p 15p 235p 500p)",
+        f".include {kit}", f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0 ckon=1 prev=0",
+        "Vdd vdd 0 {vdd}", "Vckb ckb 0 pulse({vdd} {vdd*(1-ckon)} 30p 15p 15p 235p 500p)",
         f"Xck 0 vdd ckb clk INVx2_ASAP7_75t_R",
-        "Vp sp 0 pwl(0 {vcm+vid/2-step*0.005} {ts-5p} {vcm+vid/2-step*0.005} {ts+5p} {vcm+vid/2+step*0.005})",
-        "Vn sn 0 pwl(0 {vcm-vid/2+step*0.005} {ts-5p} {vcm-vid/2+step*0.005} {ts+5p} {vcm-vid/2-step*0.005})",
-        "Rp sp inp {500*rfac}", "Rn sn inn {500*rfac}"]
+        f"Vp sp 0 pwl(0 {{vcm+vid/2-step*{half}}} {{ts-5p}} {{vcm+vid/2-step*{half}}} {{ts+5p}} {{vcm+vid/2+step*{half}}})",
+        f"Vn sn 0 pwl(0 {{vcm-vid/2+step*{half}}} {{ts-5p}} {{vcm-vid/2+step*{half}}} {{ts+5p}} {{vcm-vid/2-step*{half}}})",
+        f"Rp sp inp {{{R_MIC_OHM:g}*rfac}}", f"Rn sn inn {{{R_MIC_OHM:g}*rfac}}",
+        "Cw_inp inp 0 {cwire*cfac}", "Cw_inn inn 0 {cwire*cfac}"]
     lines += code_bit_lines("x", "code")
     lines.append("Xsa inp inn clk " + " ".join(f"t_x_{b}" for b in range(TRIM_BITS)) + " q qb vdd 0 rx_sa")
     lines += ["Cw_q q 0 {cwire*cfac}", "Cw_qb qb 0 {cwire*cfac}"]
-    ctl = [".control", "set noaskquit", "save v(clk) v(xsa.a) v(xsa.b) v(vdd)"]
+    lines += neighbour_lines()
+    ctl = [".control", "set noaskquit", "save v(clk) v(xsa.a) v(xsa.b) v(vdd) v(inp) v(inn)"]
 
     def trial():
         return ["reset", "tran 0.25p 110p", "let vh = v(vdd)[0]/2", "let dab = v(xsa.a)-v(xsa.b)",
@@ -640,6 +692,9 @@ def sampler_deck(env, vcm, run_dir):
                 "meas tran dlate find dab at=tlate", "let qd = dlate lt 0", "let tckv = tck",
                 "set qv = $&qd", "set tcks = $&tckv", "destroy all"]
 
+    ctl += ["alterparam ckon = 0", "alterparam vid = 0.02", "reset", "op",
+            "let ng = (v(inp)-v(inn))/0.02", 'echo "node_gain = $&ng"', "destroy all",
+            "alterparam ckon = 1"]
     for code in (32, 96):
         ctl += [f"alterparam code = {code}", "set lo = -0.2", "set hi = 0.2", "set n = 0",
                 "while $n lt 14", "let x = ($lo + $hi)/2", "set xv = $&x", "alterparam vid = $xv"]
@@ -648,12 +703,16 @@ def sampler_deck(env, vcm, run_dir):
                 "let n = $n + 1", "set n = $&n", "end", "let tg = ($lo + $hi)/2",
                 f'echo "toggle_{code} = $&tg"']
     ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
-            "set lo = 10e-12", "set hi = 110e-12", "set n = 0", "while $n lt 10",
-            "let x = ($lo + $hi)/2", "set tv = $&x", "alterparam ts = $tv"]
-    ctl += trial()
-    ctl += ["if $qv gt 0", "set lo = $tv", "else", "set hi = $tv", "end", "let n = $n + 1",
-            "set n = $&n", "end", "let ta = ($lo + $hi)/2 - $tcks", 'echo "t_aperture = $&ta"',
-            ".endc", ".end"]
+            "alterparam ckon = 0", "alterparam ts = 60p", "reset", "tran 0.25p 110p",
+            "let vdi = v(inp)-v(inn)", "meas tran tx when vdi=0 td=50p cross=1", "let dn = tx - 60p",
+            "set dnode = $&dn", 'echo "node_delay = $&dn"', "destroy all", "alterparam ckon = 1"]
+    for prev in (0, 1):
+        ctl += [f"alterparam prev = {prev}", "set lo = 10e-12", "set hi = 110e-12", "set n = 0",
+                "while $n lt 10", "let x = ($lo + $hi)/2", "set tv = $&x", "alterparam ts = $tv"]
+        ctl += trial()
+        ctl += ["if $qv gt 0", "set lo = $tv", "else", "set hi = $tv", "end", "let n = $n + 1",
+                "set n = $&n", "end", "let ta = ($lo + $hi)/2", f'echo "t_split_{prev} = $&ta"']
+    ctl += ['echo "t_clock = $tcks"', ".endc", ".end"]
     return lines + ctl
 
 
@@ -661,13 +720,20 @@ def sampler_fit(env, vcm):
     run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_sa_fit")
     deck = sampler_deck(env, vcm, run_dir)
     log = run_deck(run_dir, "sa_fit", "\n".join(deck) + "\n")
-    fig = read_figures(log, ["toggle_32", "toggle_96", "t_aperture"])
-    step = trim_step(32, fig["toggle_32"], 96, fig["toggle_96"])
+    fig = read_figures(log, ["node_gain", "toggle_32", "toggle_96", "node_delay", "t_split_0", "t_split_1",
+                             "t_clock"])
+    if not 0.5 < fig["node_gain"] <= 1.0:
+        raise SimulationError(f"rx_sa node gain {fig['node_gain']:.3g}: the source does not reach the samplers")
+    step = fig["node_gain"] * trim_step(32, fig["toggle_32"], 96, fig["toggle_96"])
     if step <= 0:
         raise SimulationError(f"rx_sa trim step {step:.3g} V: a higher code must act as a positive input")
-    if not 0 < fig["t_aperture"] < 100e-12:
-        raise SimulationError(f"rx_sa sampling instant {fig['t_aperture']:.3g} s is outside the clock's first 100 ps")
-    return step, fig["t_aperture"]
+    splits = [fig["t_split_0"], fig["t_split_1"]]
+    if min(splits) < 10.5e-12 or max(splits) > 109.5e-12:
+        raise SimulationError(f"rx_sa step splits at {splits} s: a search ended at its window's end")
+    t_aperture = float(np.mean(splits)) + fig["node_delay"] - fig["t_clock"]
+    if not -50e-12 < t_aperture < 100e-12:
+        raise SimulationError(f"rx_sa sampling instant {t_aperture:.3g} s is outside -50 to 100 ps of the clock")
+    return step, t_aperture
 
 
 # FIT RUNS
