@@ -5,8 +5,8 @@ PY     := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
-        model-nominal model-plots tx-cal tx-seeds tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift crossed margins margins-rx lane-seeds \
+        model-nominal model-plots eye-plot tx-cal tx-seeds tx-wire-seeds tx-corners rx-seeds rx-crossed \
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift clk-jump crossed margins margins-rx lane-seeds \
         flow loopback
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
@@ -62,6 +62,12 @@ model-plots: setup
 	$(PY) -m dahchord.plots bathtub build/signoff/lane.sim.blocks/spec/blocks/ss/model doc/plots/bathtub_ss.png
 	$(PY) -m dahchord.plots training build/signoff/lane.sim.blocks/spec/blocks/ss/model doc/plots/training_ss.png
 
+# The ss eye with the trained sampling instants, from a lane run's folder (LANE_RUN=build/signoff/lane/spec/lane/ss
+# after `make check`).
+LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/ss
+eye-plot: setup
+	$(PY) -m dahchord.plots eye $(LANE_RUN) doc/plots/eye_ss.png
+
 # RECORDED SWEEPS (outside CI; results go to the datasheet)
 tx-cal: setup
 	signoff sim signoff/lane.toml tx_cal_search tx_cal_rref150 tx_cal_offset --corner tt,ss,ff -j 2
@@ -70,6 +76,10 @@ tx-cal: setup
 
 tx-seeds: setup
 	$(PY) -m dahchord.benches.tx seeds --corners tt,ss,ff --seeds 1,2,3,4,5 --out build/sweeps/tx_seeds --doc doc/seeds_tx.md
+
+# Slot order at the pad and the mux windows with the lane's wire-0 draws, seeds 1 to 5 and none.
+tx-wire-seeds: setup
+	$(PY) -m dahchord.benches.tx wire-seeds --corners tt,ss,ff --seeds 1,2,3,4,5 --out build/sweeps/tx_wire_seeds
 
 tx-corners: setup
 	bash benches/tx_corners.sh
@@ -97,6 +107,9 @@ clk-delayline: setup
 
 clk-crossed-dl: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss_0c,ff_100c,ff_0v665_100c,ss_r085_c090,ff_r115_c110 --out build/clk_crossed_dl
+
+clk-jump: setup
+	$(PY) -m dahchord.benches.clk jump --corners ss,ff --out build/clk_jump
 
 crossed: tx-corners rx-crossed clk-crossed
 

@@ -4,7 +4,7 @@ Design review: findings and where they stand
 Review found faults in the plan, in the first lane and in the signed-off lane: fourteen findings on
 the architecture (R1 to R14), six cases from a second reading of the plan, eight findings on the first
 transistor lane (L1 to L8), five on the revised plan (P1 to P5), nine on the signed-off lane (A1 to A4,
-B1 to B5), five on the plan of the 16 GBd version (N1 to N5) and five on the revision of the logic (C1
+B1 to B5, with S1 found by A3's repair and the code jump), five on the plan of the 16 GBd version (N1 to N5) and five on the revision of the logic (C1
 to C5). This table keeps, for each, the
 failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 status. Runs are named by command and corner; every figure comes from transistor netlists (schematic,
@@ -285,31 +285,60 @@ part that is built is shown, the rest is listed).
      - ``rx_bias`` mirrors and the MIC tails carry no mismatch; one seed's draws on them take the delay
        line's ss 0 C step to 9.15 ps
      - high
-     - not yet repaired: ``delvtrand`` on every bias mirror and MIC tail, mirrors nearer strong
-       inversion
-     - ``make clk-crossed-dl`` and ``make clk-seeds`` with the bias draws, seeds 1 to 5
-     - open
+     - ``delvtrand`` on every ``rx_bias`` device (Npa, Npb, Npr, Npn, Nnd, Npi, Nni, with Nna and Nnb as
+       before) and on the tail of each MIC, drawn with the lane's keys in the clock-path seeds and the
+       delay-line scans; c0 and c1 of ``ck_dly`` at 1.4 and 2.4 units, so the largest step keeps 1.2 ps
+       of margin at ss 0 C without mismatch. The mirrors stay at 3 uA a fin, because the stage footers
+       mirror the ibd diode at the same density (a ``ck_dly`` redesign)
+     - ``python3 -m dahchord.benches.clk delayline`` at ss 0 C with the bias draws, seeds 1 to 5: largest
+       step 6.32 to 7.26 ps (about 7.5 ps with the scan's early-edge bias); code ends at ff 100 C: range
+       at least 147.2 ps; ``clk seeds`` at ss and ff; ``tests/test_clk.py`` and
+       ``tests/test_mismatch.py`` (the bias draws reach the clock-path and delay-line decks)
+     - partly closed: the rows hold with the bias draws; a scan that also draws the delay line's own
+       devices does not (``dl-mismatch``)
    * - A2
      - the RX phases carry only the sampler clock pins, not the logic's clock pins and route
      - medium
-     - not yet repaired: each phase loaded with its clock-tree root and a route estimate, unequal as the
-       logic is
-     - ``make clk-seeds`` re-run
-     - open
+     - each phase loaded in the lane, the clock-path and the power-up benches with its clock-tree root
+       (``ck_root``, the BUFx8_ASAP7_75t_SL root buffer's fins) and the routed port-to-root wire of the
+       flow (p0 24.2 um, p90 3.6, p180 7.2, p270 2.5); dummy capacitors make the four loads equal;
+       ``ck_div``'s phase drivers 8 fins, first buffers 4
+     - ``signoff sim signoff/lane.toml clk_path --corner ss`` (0.39 ps without mismatch, 11.26 ps with
+       the loads left unequal); ``clk seeds`` at ss and ff, seeds 1 to 5, codes 0, 32, 63
+     - open: phase error misses 4 ps in 4 of 15 runs at ss (worst 5.92 ps), none at ff (worst 2.97 ps),
+       from the delay line's output skew (L1), listed under ``mismatch``
    * - A3
      - the sampler benches drive ``rx_sa`` from 500 ohm, six to eight times stiffer than the MICs
      - medium
-     - not yet repaired: benches driven from the MIC's output resistance with the other samplers on the
-       node
-     - ``rx_sa``, ``rx_sa_trim``, ``rx_sa_aperture`` re-run
-     - open
+     - ``rx_sa``, ``rx_sa_trim``, ``rx_sa_aperture``, ``rx_sa_cm`` and the model fit's sampler deck drive
+       ``rx_sa`` through 4.09 kohm with the other three phases clocked on the node; the trim step is
+       referred to the node, the sampling instant to the node's idle response, averaged over the
+       earlier phases' decisions. The drive showed S1
+     - ``rx_sa``, ``rx_sa_trim``, ``rx_sa_aperture`` at tt, ss, ff, ``rx_sa_cm`` at ss, ``sampler_runs``
+       at ss seed 1; ``tests/test_rx_fit.py`` (the sampler drive)
+     - closed
+   * - S1
+     - (found by A3's repair) the reset of the phase two UIs earlier kicks the shared node through the
+       input pair's Cgd as an offset that follows that phase's decision: toggle shift 2.63, 2.31, 2.95 mV
+       (tt, ss, ff), ±1 mV decisions follow the earlier data (``rx_sa`` ``sequence_ok`` 0)
+     - high
+     - a neutralised input pair in ``rx_sa``: a 4-fin dummy, drain tied to source, from each x node to
+       the opposite input (a plain capacitor matched to the overlap halved the kick only)
+     - ``rx_sa_trim`` at tt, ss, ff (offset from the earlier decision at most 0.05 mV), ``rx_sa``
+       (``sequence_ok`` 1 at tt, ss, ff), ``rx_sa_cm`` at ss (250 to 650 mV), ``rx_sa_aperture``; the
+       lane and blocks benches in CI with the new sampler
+     - closed
    * - A4
      - ``tx_mux4`` and ``tx_sst`` take no mismatch; the ``ck_dly`` bench load is not ``ck_div``
      - medium
-     - not yet repaired: ``delvtrand`` on the mux's clock and data devices; the delay-line bench loaded
-       by ``ck_div``
-     - ``tx_wire_r6`` over seeds 1 to 5; the delay-line scan re-run
-     - open
+     - ``delvtrand`` on 126 of the 130 devices of ``tx_mux4`` (all but the phase-balance dummies), on the
+       eight input-chain devices of ``tx_sst`` and the eight gate devices of ``tx_slice``, drawn by the
+       lane under each wire's own key (2,976 more draws); the delay-line bench and scans load o and ob
+       with a running ``ck_div``
+     - ``make tx-wire-seeds`` (tx_wire_r6 and tx_mux4 at tt, ss, ff, seeds 1 to 5 and none: worst
+       slot-order margin 23.91 ps at ss, window skew at most 0.71 ps); tx_mux4, tx_sst, tx_sst_z,
+       tx_wire_r6 at ss; the delay-line scans at ss, ff and ss 0 C; ``tests/test_tx.py``
+     - closed
    * - B1
      - two dies re-centred far apart in time: the first die reads the far die's training word and ends
        in Fail
@@ -322,9 +351,14 @@ part that is built is shown, the rest is listed).
    * - B2
      - the trained sampling instant lies 16 to 31 ps from the transistor eye's centre; no row saw it
      - high
-     - not yet repaired: the model's data and clock latencies fitted from block runs
-     - ``model_timing`` in the lane at tt, ss, ff (pending ``lane:spec:model_timing``)
-     - open
+     - each MIC's delay beyond its pole is fitted from the phase of its AC response (1 to 6 GHz; 10.6 to
+       11.9 ps at ss) and carried by its pulses; on the ss lane the pad data agreed with the model within
+       1 ps and p0 with the fitted clock path within 0.5 ps, so the comparators were the error. The
+       figure is read over the 127 PRBS UIs from each edge plus the fitted aperture, for each subchannel
+     - ``model_timing`` in the lane at tt, ss, ff; first run ``signoff sim signoff/lane.toml lane
+       --corner ss`` (this fit alone): code 24 instead of 21, 5.96 ps (3.91 to 8.30 ps over the
+       subchannels)
+     - closed (CI_B2_STATUS)
    * - B3
      - a window touching the delay line's end is centred on its visible part
      - medium
@@ -351,9 +385,27 @@ part that is built is shown, the rest is listed).
    * - B5
      - the statistical eye judges samples late in the UI against the previous UI
      - medium
-     - not yet repaired: each sampler framed by the trained slip or the eye's centre
-     - a model test whose eye opens more than 0.5 UI before its peak
-     - open
+     - each sampler is framed by the trained slip (sampler j of RX cycle m decides UI 4m + j + 12 − slip
+       modulo a word, the lead of 12 UI being the logic bench's), or without a slip by the UI whose eye
+       centre lies nearest, the centre taken on the subchannel's own statistical eye and never at its
+       peak; every model figure uses this framing. At the trained codes of the clean-clone CI run of
+       1f6b05e the margins are unchanged (0.725, 0.710, 0.724 UI), the passing windows regain their
+       first codes and the model's own centre code lands on the trained one; at nominal tt
+       ``nominal_codes`` picks code 48 (0.791 UI) instead of 14 (0.695 UI)
+     - ``tests/test_stateye.py``: an eye that opens 0.93 UI before its peak (fails on the old framing,
+       passes now), the slip frame against the stream model's pass table, the eye centre in both orders,
+       a pure delay leaving the margin, garbled slips
+     - closed
+   * - jump
+     - (from the same review) the training moves the delay code from 63 to its centre in one word clock,
+       up to 160 to 260 ps at once, which may swallow a pulse and move ``ck_div`` by two UI
+     - high
+     - none needed: the clock path loses no pulse at ss or ff at eight jump instants, nor across the full
+       range at ss, so the logic keeps its one-word-clock move
+     - ``make clk-jump`` (ss 63 to 21, ff 63 to 19, seed 1, 8 instants, against a run held at the code: 0
+       pulses lost or gained, p0 within 0.04 ps); ss 63 to 0 (262.1 ps, 0 lost); ``tests/test_clk.py``
+       (clean jump, lost and gained pulses, garbled input)
+     - closed
    * - C1
      - two dies re-centred with B1's hold point and 2,000 word clocks between steps: the die stepped
        into Mission first sends mission data into the other's re-centring, which ends in Fail

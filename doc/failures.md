@@ -208,6 +208,15 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **tx_cal transients stopped at ff** at some code states ('timestep too small' at the clock edge). Fix:
   the comparison is retried at 1 ps, then with gear.
 
+- **Mismatch draws: read-back lines split in the log.** In the first `make tx-wire-seeds` run one `echo`
+  a device after the `alter` lines came out broken by ngspice's operating-point notes on stderr, so the
+  read-back of one device was not found. Fix: the check is one figure, the largest difference between
+  a device's `delvtrand` and its draw, printed after the deck's own measurements.
+- **Leg skew by pairing edges of the same direction found none.** Legs A and B change together mostly in
+  opposite directions in the wire bench's patterns, so pairing an edge of one leg with the other's edge
+  of the same direction within 40 ps gave no pair. Fix: each leg's edges are compared with the same
+  edges of the run with no mismatch.
+
 ## Receive front end (rx_bias, MICs)
 
 - MIC as a pseudo-differential pair (sources at vss) with a mirrored common-mode replica: the output
@@ -302,6 +311,28 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
 - **Toggle-code run too slow.** The SR latches started at their metastable point and the run crawled to
   the first edge (356 s). Fix: `.ic` on q and qb and the first decision read (225 s).
 
+- **±1 mV decisions followed the earlier data (S1).** With `rx_sa` driven as the MICs drive it (4.09 kΩ,
+  the other three phases on the node) the code-64 toggle moved 2.3 to 3.0 mV with the earlier phase's
+  decision, `rx_sa` gave `sequence_ok` 0 at every corner and `rx_sa_cm` failed at 0.45 V at ss. Cause:
+  the phase two UIs earlier resets on this phase's edge, and its x node under the fallen output rises
+  first, being charged through its latch device as well; the step reaches the node through the input
+  pair's Cgd. Fix: a neutralised input pair (4-fin dummies, drain tied to source, from each x node to
+  the opposite input). The offset from the earlier decision fell to 0.05 mV, the bisection's resolution.
+- **Neutraliser as a plain capacitor.** A capacitor from each x node to the opposite input equal to the
+  input device's Cgd overlap (0.085 fF, ss) left half of the kick (1.29 mV against 2.58 mV). Cause: the
+  x nodes rise from vss, so the input devices start in triode and the kick mostly moves channel charge,
+  which a linear capacitor does not follow. Fix: the tied-drain dummy of half the fins (0.06 mV).
+- **Sampling instant against a 4.09 kΩ source, first cut.** The node's zero crossing, taken to refer the
+  split to the node, was read from t = 0 and found the release of the other phases' `.ic` values (a
+  crossing 43 ps before the step at ss). Cause: the `.ic` lines held phases 2 and 3 decided while their
+  clocks were held low, so the precharge pulled them back at the start. Fix: the `.ic` values follow the
+  precharge when the clocks are held low, and the crossing is taken from 50 ps on.
+- **Aperture search pinned at its window's end.** With the 500 Ω bench's ±5 mV steps and the earlier
+  phases decided 1, the split ran to the end of the 10 to 110 ps window (aperture 42.6 ps at ss). Cause:
+  the earlier phases' reset kick read as an offset of more than 1 mV at the node. Fix: steps four times
+  larger, the split averaged over both earlier decisions, and a `search_pinned` count in the bench (0 at
+  tt, ss, ff; a pinned search fails the fit).
+
 ## Clock path (ck_rx, ck_dly, ck_div)
 
 - ck_dly, NMOS-only load switches with a small switch (1 fin per 1 fF): the steps were sublinear and
@@ -366,6 +397,42 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   a slow starved ramp at every stage. The shared nodes also cost range (ff 178.5 to 162.1 ps) and the ff
   DNL rose to 1.09 LSB, from one step at code 3 to 4 (`python3 -m dahchord.benches.clk delayline`).
   Kept; the three misses stay listed.
+
+- **Unequal phase loads (A2, first attempt).** With each phase loaded by its clock-tree root and its
+  routed wire, p0 carried about 3 fF more than the others and came about 11 ps late at ss (`signoff sim
+  signoff/lane.toml clk_path --corner ss`, no mismatch: spacings 114.2, 127.2, 122.3 and 136.3 ps, phase
+  error 11.26 ps). Cause: the 4-fin phase drivers at ss move by about 3.6 ps per fF. Fix: dummy
+  capacitors make up p0's longer route on the other phases (0.39 ps).
+- **Balanced phase loads and mismatch (A2, second and third attempts).** With the loads equal but about
+  twice as large, ss seed 2 code 32 gave 5.35 ps (4.84 ps before the loads). Cause: the slower phase
+  edges add to the skew between the delay line's two outputs. Phase drivers of 8 fins and first buffers
+  of 4 gave 5.05 ps; over seeds 1 to 5 at ss 4 of 15 runs still miss, worst 5.92 ps (seed 3, code 63).
+  Kept; the misses stay listed.
+- **Delay-line step at ss 0 °C with the ck_div load (A1).** The scan loaded by `ck_div` gave a largest
+  step of 7.66 ps at ss 0 °C (falling, code 3 to 4), 0.34 ps under the bar, so any draw that lowers the
+  bias current breaks it. Cause: a unit of load on stage 17 or 18 is worth about 0.8 of a unit on stage 2
+  on the falling edge. Fix: c0 and c1 at 1.4 and 2.4 units (6.80 ps; 7.26 ps at seed 4 with the bias
+  draws).
+- **Delay-line scan with draws: operating point at ss 0 °C.** With seed 1's draws the scan's operating
+  point failed under source stepping alone ('timestep too small', node xbias.vref). Fix: the seed scans
+  try gmin stepping after source stepping, for each integration method.
+- **Delay-line scan timing window.** At ss 0 °C seed 4 the rising delay at code 63 (464 ps) came after the
+  code's 750 ps window, because the scan timed the edge 295 ps after the switch and could time at most
+  about 455 ps. Moving the bench's edges to 115 ps after the switch measured code 4 before the decoder had
+  settled (rising steps −1.48 and +10.32 ps at codes 4 and 5). Fix: for the seed scans only, i rises 25 ps
+  and falls 150 ps after the switch (code 4's falling delay then reads 0.27 ps short at ss 0 °C). A longer
+  code window in the blocks bench's scan is the real fix (listed).
+- **Delay line with its own mismatch drawn (open).** A scan drawing the delay line's own devices as well
+  (`python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 2 --draws all`, c0 and c1 at 1.2 and
+  2.1 units) gave steps up to 11.93 ps and a backward step of 3.64 ps over codes 0 to 31 and 47 to 63
+  (the run of codes 31 to 47 failed its operating point). Cause: per-stage draws on the load switches and
+  on each stage's header and footer. Not fixed (listed as `dl-mismatch`).
+- **The code-jump bench as a plain deck found no operating point.** `benches/clk_jump.sp` run in a scratch
+  wrapper with the corner's header and cells, no mismatch and the deck's own `.tran`, stopped with
+  "source stepping failed" at ss; `benches/clk_path.sp` fails the same way there, and through `signoff
+  sim` at tt and ff. Cause not established. Both decks converge when run through
+  `dahchord.benches.clk` (the seed's `alter` lines, then `tran` from the control block), which is how the
+  jump and the clock-path sweeps run.
 
 ## Logic and its bench
 
@@ -560,6 +627,36 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   a whole segment at 2 ps. Not fixed: the stop is a convergence failure at a kit-cell edge, which
   trapezoidal damping (xmu 0.3) moved earlier (0.86 ns, same net) on the ff deck; it is recorded here
   so that a CI run that takes one segment longer is understood.
+- **Statistical eye framed on the main cursor's peak (B5).** The statistical eye assigned each sampling
+  point to the UI whose main-cursor peak lay nearest. On the fitted and nominal models the eye opens
+  about 0.6 UI before the peak, so points early in the eye were judged against the previous UI:
+  `passing_codes` lost the first codes of every window and `nominal_codes` chose an off-centre code (14
+  instead of about 12 at nominal tt). Fix: each sampler is framed by the trained slip, or by the nearest
+  eye centre on the subchannel's own statistical eye when no slip is known.
+- **Eye-centre search blind to a closed span narrower than its grid.** A test pulse with a closed notch
+  0.04 UI wide placed the centre correctly with the notch on one side and missed it on the other,
+  because the search samples the eye at 16 points a UI. The search only chooses the UI, and a real eye
+  does not close over less than 1/16 UI, so the test's notch is 0.1 UI wide.
+- **Slip-frame test too short.** The test of the slip frame against the stream model's pass table first
+  found no passing latency: at 160 UI the pass table has fewer than the 160 compared decisions it needs
+  after UI 16. It runs 200 UI.
+- **Trained sampling instant ahead of the transistor eye (row model_timing, B2).** Training on the model
+  put the samplers 20.12, 28.71 and 14.26 ps before the transistor eye's centre at tt, ss and ff
+  (clean-clone CI run of 1f6b05e, read on 16 UIs from the clock edge). We split the error on the stored
+  ss lane of that run (transistors). The far-end wire w0 agrees with the model's channel within 1 ps once
+  both are aligned on the forwarded clock, and p0 follows the differential pad clock within 0.5 ps of the
+  fitted delay line. The comparator outputs came 9 to 12 ps later than the model's one-pole MIC. Its pole
+  matches the AC magnitude, but the phase of the MIC's AC response carries a further 10.6 to 11.9 ps at
+  ss between 1 and 6 GHz (8.2 to 9.0 at tt, 6.8 to 7.4 at ff), flat in frequency, so it is a delay.
+  Fix: the MIC fit writes the complex response and takes the delay beyond the pole by least squares on
+  its phase from 1 to 6 GHz, and each subchannel's pulse carries it. The figure is now read from each
+  edge plus the sampler's fitted aperture and over the whole 127-UI PRBS window, since the last 16 PRBS
+  UIs alone read 4 to 6 ps later than the whole window at every corner. On the stored runs the repaired
+  measurement reads 12.79, 20.02 and 7.91 ps with the old codes. With the fit, the ss lane
+  (`signoff sim signoff/lane.toml lane --corner ss`, this change alone) trained code 24 instead of 21
+  and read 5.96 ps (3.91 to 8.30 ps over the subchannels), with the eye at 189.4 mV and 0.727 UI and the
+  model within 6.8 %. What is left at ss is about 3 ps in the comparator outputs beyond the fitted delay
+  (0 to 6 ps over the subchannels) and the training's placement on the 4.1 ps code grid.
 
 ## CI cost
 
