@@ -655,8 +655,10 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   measurement reads 12.79, 20.02 and 7.91 ps with the old codes. With the fit, the ss lane
   (`signoff sim signoff/lane.toml lane --corner ss`, this change alone) trained code 24 instead of 21
   and read 5.96 ps (3.91 to 8.30 ps over the subchannels), with the eye at 189.4 mV and 0.727 UI and the
-  model within 6.8 %. What is left at ss is about 3 ps in the comparator outputs beyond the fitted delay
-  (0 to 6 ps over the subchannels) and the training's placement on the 4.1 ps code grid.
+  model within 6.8 %. What was left at ss was about 3 ps in the comparator outputs beyond the fitted
+  delay (0 to 6 ps over the subchannels) and the training's placement on the 4.1 ps code grid. With the
+  phase loads of the logic's clock roots added as well (before the sampler's neutraliser), the same
+  command trained code 23 and read 1.37 ps (−1.46 to 2.93 ps over the subchannels).
 
 ## CI cost
 
