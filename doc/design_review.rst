@@ -358,7 +358,8 @@ part that is built is shown, the rest is listed).
      - ``model_timing`` in the lane at tt, ss, ff; first run ``signoff sim signoff/lane.toml lane
        --corner ss`` (this fit alone): code 24 instead of 21, 5.96 ps (3.91 to 8.30 ps over the
        subchannels)
-     - closed (CI_B2_STATUS)
+     - closed: clean-clone CI run of 3a4634e, ``model_timing`` 3.16, 2.35, 6.64 ps at tt, ss, ff
+       (subchannels −4.39 to 8.30 ps); model margin at ss re-taken, 0.683 UI
    * - B3
      - a window touching the delay line's end is centred on its visible part
      - medium

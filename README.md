@@ -30,7 +30,7 @@ layout stand-in; no analog layout is extracted) unless they say model or logic. 
 the codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
 0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
-below come from the clean-clone `.ci/run` of commit 1f6b05e (`signoff run signoff/lane.toml`, benches
+below come from the clean-clone `.ci/run` of commit 3a4634e (`signoff run signoff/lane.toml`, benches
 `lane`, `blocks`, `logic` and `flow`); the datasheet (`doc/datasheet.md`) has every row at each corner, the block
 figures, the spread over mismatch seeds, the register map and the model's use on another channel.
 
@@ -38,15 +38,16 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, five subchannels | 127 UI each, one latency for all; at ss 60 UI of worst pattern more | 0 | 0 | 0 | 0 | transistors (lane) |
 | Bits compared / codewords sent | | 635 / 32 | 935 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 225.8 mV | 186.1 mV | 245.7 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst | | 0.742 UI | 0.688 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 5.44 % | 5.48 % | 3.70 % | ≤ 20 % | model and transistors (lane) |
-| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.338 pJ | 0.304 pJ | 0.380 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 208.0 mV | 176.2 mV | 226.6 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst | | 0.742 UI | 0.727 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 7.86 % | 8.33 % | 5.51 % | ≤ 20 % | model and transistors (lane) |
+| Trained sampling instant from the transistor eye's centre | mean of the subchannels (their range) | 3.16 ps (−4.39 to 6.35) | 2.35 ps (−1.46 to 3.91) | 6.64 ps (3.42 to 8.30) | ±8 ps | model and transistors (lane) |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.340 pJ | 0.304 pJ | 0.381 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
 | Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.45 Ω | 75 Ω ± 10 % | transistors (blocks) |
 | Inner levels after calibration | largest error against ⅓ | | 0.24 % | | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.710 UI | | ≥ 0.3 UI at ss | model (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.683 UI | | ≥ 0.3 UI at ss | model (blocks) |
 | Receiver return loss, worst wire | DC–4 GHz, `lb_sw` off on every pin | 16.97 dB | 15.13 dB | 16.69 dB | ≥ 14 dB | transistors (blocks) |
-| Delay-line range / largest / smallest step | | – / – / 2.49 ps | – / 5.48 / 3.19 ps | 162.1 / – / 1.17 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
+| Delay-line range / largest / smallest step | | – / – / 1.71 ps | – / 5.93 / 3.30 ps | 162.8 / – / 0.57 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
 | Calibration plus training | reset to mission mode | 10,705 | 10,705 | 10,705 | ≤ 20,000 word clocks (stretch) | logic on the model (blocks) |
 | Logic bench | 17 cases, two reset tests | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
 | Logic, routed: setup / hold slack, slow library | 5 % derate, read back | 32.7 / 20.5 ps | | | ≥ 0 | logic (flow) |
@@ -55,17 +56,17 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 | Logic size | cells after the flow's synthesis | 10,518 | | | | logic (flow) |
 | Near-end loopback, PRBS7 through `lb_sw` | 160 bits, `make loopback` | 0 errors | | | | transistors (loopback) |
 
-**Verdict of this version: SIGNOFF OPEN.** Every row is met except `model_timing`, which the lock
-gained after the release (the trained sampling instant within ±8 ps of the transistor eye's centre):
-it reads 20.1 ps at tt, 28.7 ps at ss and 14.3 ps at ff, and stands on `signoff/pending` until the
-model's data and clock latencies are fitted. The four faults (`fault-logic`, `fault-layout`,
-`fault-model-row`, `fault-circuit`) are caught. The release before it, commit 94d3631, ended in
-SIGNOFF PASS with `--release` (26 of 26 rows). Only SIGNOFF PASS is signed off.
-`make check` runs `signoff run` without `--release`. Besides `model_timing`, `signoff/pending`, which CI
-prints, lists the 16 GBd version (not built), the review findings not yet repaired (A1 to A4 and B5 in
-`doc/design_review.rst`), the CI cost targets and the logic's cell and power budgets not yet met, and
-budgets of the design plan: the clock path's phase error in three of 45 mismatch runs, the delay
-line's DNL and the worst data pattern's phase.
+**Verdict of this version: SIGNOFF PASS** (`signoff run signoff/lane.toml`, 27 of 27 rows, the four
+faults `fault-logic`, `fault-layout`, `fault-model-row` and `fault-circuit` caught), now including
+`model_timing`, which the lock gained after the release: the logic's training on the fitted model puts
+the samplers 3.16, 2.35 and 6.64 ps from the transistor eye's centre at tt, ss and ff, against ±8 ps
+(20.1, 28.7 and 14.3 ps before the comparators' delay was fitted). Only SIGNOFF PASS is signed off; the
+release before it, commit 94d3631, also ended in SIGNOFF PASS, with `--release`. `make check` runs
+`signoff run` without `--release`. `signoff/pending`, which CI prints, lists the 16 GBd version (not
+built), the CI cost targets (this run took 73.9 minutes and 509.6 CPU-minutes, far over them), the
+logic's cell and power budgets, and budgets of the design plan: the clock path's phase error in 4 of
+15 mismatch runs at ss, the delay line's DNL and its steps with its own devices drawn, and the worst data
+pattern's phase.
 
 The logic (`rtl/`) holds the offset search's state once and serves the twenty samplers in turn, counts
 errors on a selected sampler or subchannel beside a count of words with any error, and crosses into the
@@ -78,10 +79,12 @@ margins`).
 `signoff run signoff/crossed.toml` holds the crossed corner at which a block once stopped (the delay
 line at ss 0 °C).
 
-The tt eye at the sampler inputs, each subchannel's differential over the 127 compared UI, from the
-first lane's tt run (1× wire loads, codes held at mid-scale, no mismatch; not redrawn for this version):
+The ss eye at the sampler inputs (the binding corner), each subchannel's differential over the 127
+PRBS UIs, with each phase's trained sampling instant (its mean edge plus the sampler's fitted aperture),
+from the lane's run folder of the clean-clone CI run of 3a4634e (transistors, mismatch seed 1; `make
+eye-plot LANE_RUN=build/signoff/lane/spec/lane/ss` after `make check`):
 
-![tt eye at the sampler inputs](doc/plots/eye_tt.png)
+![ss eye at the sampler inputs with the sampling instants](doc/plots/eye_ss.png)
 
 ## Set up and run
 
@@ -98,13 +101,14 @@ which both commands below run first.
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`; it prints each step's
 wall time and CPU minutes, the cost of each bench run and the whole run's (datasheet, CI cost). The
-clean-clone run of 1f6b05e took 44.9 minutes and 308.3 CPU-minutes on 8 cores. Other targets:
+clean-clone run of 3a4634e took 73.9 minutes and 509.6 CPU-minutes on 8 cores (44.9 and 308.3 for
+1f6b05e). Other targets:
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
 `make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
 `make flow` (the logic through OpenROAD to the routed layout and its timing, about 30 minutes on 4 threads),
 `make loopback` (the near-end loopback bench at tt),
 `make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
-`make tx-cal`, `make tx-seeds`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`,
+`make tx-cal`, `make tx-seeds`, `make tx-wire-seeds`, `make clk-jump`, `make eye-plot`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`,
 `make clk-powerup`, `make clk-drift`, `make lane-seeds` (the ss lane at mismatch seeds 2 to 5),
 `make margins-rx` (the receive blocks' wire-load table, a few minutes) and `make margins` (the whole
 wire-load table, about 600 CPU-minutes). One block bench at one corner:

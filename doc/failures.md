@@ -768,3 +768,17 @@ comparison.
   The lane decks set the wall time (37.8 minutes at ff) with the faults after them. The targets stay on
   `signoff/pending`; the pinned 2-core run was not made, since at 308.3 CPU-minutes it needs at least
   154 minutes.
+- **The crossed-corner sign-off could not build the delay-line bench.** In the first clean-clone
+  `.ci/run` of this version (01eb998) `signoff run signoff/crossed.toml` ended in SIGNOFF FAIL after
+  4 seconds: its library held only `rx_bias` and `ck_dly`, and the delay-line bench now loads its
+  outputs with `ck_div` ("unknown subckt"). The run was stopped. Fix: `ck_div` is in that
+  configuration's library and bench cells (SIGNOFF PASS alone in 39 s; 272.25 ps range at ss 0 °C in
+  the clean-clone CI run of 3a4634e).
+- **CI cost rose by two thirds.** The clean-clone `.ci/run` of 3a4634e took 73.9 minutes and 509.6
+  CPU-minutes against 44.9 and 308.3 for 1f6b05e, with every row met. Cause: the model's sampler fit,
+  now driven through the MIC's output resistance with the other phases on the node, runs its toggle
+  search and fit deck one after the other (about 15 of the lane's 16 minutes of fits at ss), so each
+  corner's fits doubled to 16 to 18 CPU-minutes in both the lane and the blocks bench, the lane decks
+  started 9 minutes later, and every bench shared the cores longer (the unchanged logic bench went from
+  20.1 to 32.1 CPU-minutes, the flow from 83.3 to 132.4). Not fixed in this version; the sampler fit's
+  decks can run side by side and one fit can serve the lane and blocks benches of a corner.
