@@ -13,7 +13,7 @@ PMF_FLOOR = 1e-15
 WORD_UI = 16
 
 # At slip s of the logic's word alignment, sampler j of RX cycle m decides UI 4 m + j + SLIP_LEAD_UI - s
-# modulo a word. The lead is set by the logic bench, whose Link gives RX cycles zeros until 48 UI are
+# modulo a word. The 12-UI offset is set by the logic bench, whose Link gives RX cycles zeros until 48 UI are
 # pushed and so puts RX cycle m at raw position 4 m + 44.
 SLIP_LEAD_UI = 12
 

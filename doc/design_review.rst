@@ -387,7 +387,7 @@ part that is built is shown, the rest is listed).
      - the statistical eye judges samples late in the UI against the previous UI
      - medium
      - each sampler is framed by the trained slip (sampler j of RX cycle m decides UI 4m + j + 12 − slip
-       modulo a word, the lead of 12 UI being the logic bench's), or without a slip by the UI whose eye
+       modulo a word, the 12-UI offset being the logic bench's), or without a slip by the UI whose eye
        centre lies nearest, the centre taken on the subchannel's own statistical eye and never at its
        peak; every model figure uses this framing. At the trained codes of the clean-clone CI run of
        1f6b05e the margins are unchanged (0.725, 0.710, 0.724 UI), the passing windows regain their

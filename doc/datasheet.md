@@ -624,7 +624,7 @@ sampler aperture. These values are in the parameter file (`noise_v_rms`, `rj_s_r
 assumptions.
 
 Each sampler is judged against the UI the logic reads it as. With a trained slip, sampler j of RX cycle
-m decides UI 4m + j + 12 − slip modulo a word (the lead of 12 UI is the logic bench's). Without one, each
+m decides UI 4m + j + 12 − slip modulo a word (the 12-UI offset is the logic bench's). Without one, each
 sampler decides the UI whose eye centre lies nearest, the centre being the middle of the longest span at
 BER ≤ 1e-12 on the subchannel's own eye. On the fitted models the eyes are centred 0.19 to 0.25 UI before
 the main cursor's peak, so the peak does not mark the eye. On the nominal tt model `nominal_codes` picks
