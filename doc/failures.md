@@ -651,7 +651,7 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   Fix: the MIC fit writes the complex response and takes the delay beyond the pole by least squares on
   its phase from 1 to 6 GHz, and each subchannel's pulse carries it. The figure is now read from each
   edge plus the sampler's fitted aperture and over the whole 127-UI PRBS window, since the last 16 PRBS
-  UIs alone read 4 to 6 ps later than the whole window at every corner. On the stored runs the repaired
+  UIs alone read 3.4 to 5.7 ps later than the whole window (ff, tt, ss). On the stored runs the repaired
   measurement reads 12.79, 20.02 and 7.91 ps with the old codes. With the fit, the ss lane
   (`signoff sim signoff/lane.toml lane --corner ss`, this change alone) trained code 24 instead of 21
   and read 5.96 ps (3.91 to 8.30 ps over the subchannels), with the eye at 189.4 mV and 0.727 UI and the
