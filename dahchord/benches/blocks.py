@@ -163,27 +163,37 @@ def scan_delays(t, vi, vo, vth, n_codes):
     return out
 
 
-def run_ck_dly_scan(env, body, kit, codes, vdd, part):
-    """Rise and fall delays (s) of `codes` in one scan; a run that stops early is tried with the other method."""
-    run_dir = os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"scan{part}")
+def run_ck_dly_scan(env, body, kit, codes, vdd, part, run_dir=None, alter=(), op_options=(DL_OP_OPTIONS,),
+                    label=""):
+    """Rise and fall delays (s) of `codes` in one scan; a run that stops early is tried with the other
+    method, and with each operating-point option of op_options in turn. alter lines (a seed's draws) go
+    first in the control block."""
+    run_dir = run_dir or os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"scan{part}")
     os.makedirs(run_dir, exist_ok=True)
     kit_path = os.path.join(run_dir, "kitcells.sp")
     if kit:
         kitcells.write_cells(kit_path, kit)
     last = None
     for method in INTEGRATION_METHODS:
-        lines, tstop = ck_dly_scan_deck(body, codes, method)
-        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
-        deck = [f"ck_dly codes {codes[0]}..{codes[-1]} at corner {env['SIGNOFF_CORNER']} ({method})",
-                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
-        try:
-            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
-        except SimulationError as exc:
-            last = exc
-            continue
-        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
-        return scan_delays(t, vi, vo, vdd / 2, len(codes))
-    raise SimulationError(f"delay line, codes {codes[0]}..{codes[-1]}: {last}")
+        for op in op_options:
+            lines, tstop = ck_dly_scan_deck(body, codes, method)
+            lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
+            if op != DL_OP_OPTIONS:
+                lines = [l.replace(DL_OP_OPTIONS, op) if l.startswith(".option") else l for l in lines]
+            how = method if len(op_options) == 1 else f"{method}, {op or 'gmin stepping'}"
+            if alter:
+                at = lines.index(".control") + 1
+                lines[at:at] = list(alter)
+            deck = [f"ck_dly codes {codes[0]}..{codes[-1]}{label} at corner {env['SIGNOFF_CORNER']} ({how})",
+                    f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+            try:
+                run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
+            except SimulationError as exc:
+                last = exc
+                continue
+            t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
+            return scan_delays(t, vi, vo, vdd / 2, len(codes))
+    raise SimulationError(f"delay line{label}, codes {codes[0]}..{codes[-1]}: {last}")
 
 
 def scan_parts(n_codes=N_CODES, n_parts=DL_PARTS):

@@ -367,36 +367,14 @@ def delay_line_alter(env, seed, draws="all"):
 
 
 def delay_line_scan_part(env, body, kit, codes, part, seed, alter):
-    """Rise and fall delays (s) of `codes` in one scan run with the seed's offsets (blocks bench's
-    scan deck, each integration method in turn)."""
-    from dahchord import kitcells
+    """Rise and fall delays (s) of `codes` in one scan run with the seed's offsets (the blocks bench's
+    scan). With mismatch the ss 0 C operating point can fail under source stepping alone (node
+    xbias.vref); ngspice's own gmin stepping then finds it, so each method is tried with both."""
     from dahchord.benches import blocks
     tag = ("ck_dly" if seed is None else f"ck_dly_s{seed}") + ("_ends" if codes == [0, 63] else "")
-    run_dir = os.path.join(env["SIGNOFF_DIR"], tag, f"scan{part}")
-    os.makedirs(run_dir, exist_ok=True)
-    kit_path = os.path.join(run_dir, "kitcells.sp")
-    if kit:
-        kitcells.write_cells(kit_path, kit)
-    last = None
-    # With mismatch the ss 0 C operating point can fail under source stepping alone (node xbias.vref);
-    # ngspice's own gmin stepping then finds it, so each method is tried with both.
-    tries = [(m, op) for m in blocks.INTEGRATION_METHODS for op in (blocks.DL_OP_OPTIONS, "")]
-    for method, op in tries:
-        lines, tstop = blocks.ck_dly_scan_deck(body, codes, method)
-        lines = [f".include {kit_path}" if l.startswith(".include ") and "kitcells" in l else l for l in lines]
-        lines = [l.replace(blocks.DL_OP_OPTIONS, op) if l.startswith(".option") else l for l in lines]
-        at = lines.index(".control") + 1
-        lines[at:at] = alter
-        deck = [f"ck_dly codes {codes[0]}..{codes[-1]} seed {seed} at corner {env['SIGNOFF_CORNER']} ({method}, {op or 'gmin stepping'})",
-                f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
-        try:
-            run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
-        except SimulationError as exc:
-            last = exc
-            continue
-        t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
-        return blocks.scan_delays(t, vi, vo, float(env["SIGNOFF_VDD"]) / 2, len(codes))
-    raise SimulationError(f"delay line, seed {seed}, codes {codes[0]}..{codes[-1]}: {last}")
+    return blocks.run_ck_dly_scan(env, body, kit, codes, float(env["SIGNOFF_VDD"]), part,
+                                  run_dir=os.path.join(env["SIGNOFF_DIR"], tag, f"scan{part}"), alter=alter,
+                                  op_options=(blocks.DL_OP_OPTIONS, ""), label=f", seed {seed}")
 
 
 def delay_line_figures(dl, seed=None):
