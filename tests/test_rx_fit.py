@@ -256,6 +256,16 @@ def test_toggle_deck_places_the_lane_samplers_at_the_calibration_pattern(rx_env,
     assert t_stop > max(rx.read_times())
 
 
+def test_calibration_deck_is_the_toggle_deck_up_to_its_operating_point(rx_env, tmp_path, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    full, _, _ = rx.toggle_deck(rx_env, 1, str(tmp_path / "toggle"))
+    short, names, t_stop = rx.toggle_deck(rx_env, 1, str(tmp_path / "toggle"), op_only=True)
+    assert t_stop is None and len(names) == 20
+    assert short[-2:] == [".endc", ".end"] and full[:len(short) - 2] == short[:-2]
+    assert "op" in short and not any(l.startswith("tran") for l in short)
+    assert any(l.startswith('echo "cal_ocm_4') for l in short)
+
+
 def test_corner_env_for_writes_the_chosen_corner(tmp_path, fake_pdk):
     env = rx.corner_env_for(tmp_path / "ss_0c", "ss", 0.665, 0, 1.15, 1.10, name="ss_0c")
     header = open(env["SIGNOFF_HEADER"]).read()
@@ -479,13 +489,18 @@ def test_nodeset_lines_leave_out_nodes_under_ic(monkeypatch, tmp_path):
 
 def test_sampler_deck_drives_through_the_mic_with_three_other_phases(rx_env, tmp_path, monkeypatch):
     monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
-    deck = rx.sampler_deck(rx_env, 0.47, str(tmp_path / "sa"))
-    text = "\n".join(deck)
-    assert "Rp sp inp {4090*rfac}" in text and "Rn sn inn {4090*rfac}" in text
-    for j in (1, 2, 3):
-        assert re.search(rf"^Xs{j} inp inn clk{j} ", text, re.M)
-    assert "alterparam prev = 0" in text and "alterparam prev = 1" in text
-    assert "node_gain" in text and "node_delay" in text
+    texts = {part: "\n".join(rx.sampler_deck(rx_env, 0.47, str(tmp_path / part), part)) for part in rx.SA_PARTS}
+    for text in texts.values():
+        assert "Rp sp inp {4090*rfac}" in text and "Rn sn inn {4090*rfac}" in text
+        for j in (1, 2, 3):
+            assert re.search(rf"^Xs{j} inp inn clk{j} ", text, re.M)
+        assert 'echo "t_clock = $tcks"' in text
+    assert "alterparam prev = 0" in texts["split_0"] and "alterparam prev = 1" in texts["split_1"]
+    assert "node_gain" in texts["toggle_32"] and "node_gain" not in texts["toggle_96"]
+    assert "node_delay" in texts["split_0"] and "node_delay" not in texts["split_1"]
+    assert "alterparam code = 96" in texts["toggle_96"] and "alterparam code = 32" not in texts["toggle_96"]
+    with pytest.raises(ValueError):
+        rx.sampler_deck(rx_env, 0.47, str(tmp_path / "x"), "split_2")
 
 
 def _sampler_log(**changes):
@@ -501,6 +516,45 @@ def test_sampler_fit_refers_the_step_to_the_node_and_averages_the_splits(rx_env,
     step, t_aperture = rx.sampler_fit(rx_env, 0.47)
     assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.070))
     assert t_aperture == pytest.approx(46e-12 + 3e-12 - 45e-12)
+
+
+def test_sampler_fit_reads_each_figure_from_its_own_search(rx_env, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    own = {"toggle_32": {"toggle_32": 0.070, "node_gain": 0.86}, "toggle_96": {"toggle_96": -0.050},
+           "split_0": {"t_split_0": 40e-12, "node_delay": 3e-12, "t_clock": 45e-12},
+           "split_1": {"t_split_1": 60e-12}}
+
+    def run_deck(run_dir, name, text, *a, **k):
+        part = os.path.basename(run_dir).replace("rx_sa_fit_", "")
+        figures = {"node_gain": 0.1, "toggle_32": 9.0, "toggle_96": 9.0, "node_delay": 1.0, "t_split_0": 1.0,
+                   "t_split_1": 1.0, "t_clock": 1.0}
+        figures.update(own[part])
+        return "".join(f"{k} = {v:.6e}\n" for k, v in figures.items())
+    monkeypatch.setattr(rx, "run_deck", run_deck)
+    step, t_aperture = rx.sampler_fit(rx_env, 0.47)
+    assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.050))
+    assert t_aperture == pytest.approx(50e-12 + 3e-12 - 45e-12)
+
+
+def test_sampler_fit_fails_on_a_missing_figure(rx_env, monkeypatch):
+    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log().replace("t_split_1", "t_splot_1"))
+    with pytest.raises(SimulationError):
+        rx.sampler_fit(rx_env, 0.47)
+
+
+def test_sampler_runs_fail_when_the_search_starts_elsewhere(rx_env, monkeypatch):
+    cal = {"pin_cm_v": [0.0] * 6, "vtt_v": 0.35, "mic_out_cm_v": [0.43] * 5}
+    moved = dict(cal, mic_out_cm_v=[0.43, 0.43, 0.4301, 0.43, 0.43])
+    seen = []
+    monkeypatch.setattr(rx, "calibration_point", lambda env, seed: cal)
+    monkeypatch.setattr(rx, "sampler_fit", lambda env, vcm: (seen.append(vcm), (2e-3, 5e-12))[1])
+    monkeypatch.setattr(rx, "toggle_codes", lambda env, seed: ([64] * 20, cal))
+    assert rx.sampler_runs(rx_env, 1) == ([64] * 20, cal, 2e-3, 5e-12)
+    assert seen == [pytest.approx(0.43)]
+    monkeypatch.setattr(rx, "toggle_codes", lambda env, seed: ([64] * 20, moved))
+    with pytest.raises(SimulationError):
+        rx.sampler_runs(rx_env, 1)
 
 
 @pytest.mark.parametrize("changes", [{"t_split_1": 109.95e-12}, {"t_split_0": 10.05e-12}, {"node_gain": 0.2}])

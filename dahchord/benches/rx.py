@@ -545,12 +545,12 @@ def read_times():
     return [T_CLK0_S + j * T_PHASE_S + T_READ_S for j in range(N_PHASE)]
 
 
-def toggle_deck(env, seed, run_dir):
+def toggle_deck(env, seed, run_dir, op_only=False):
     """The offset-calibration pattern (+1/3 on all six wires: each source at 2/3 vdd behind 75 ohm)
     and a search of all twenty trims at once: a step sets each code by alterparam, restarts from the
     operating point (the trim DACs settled) and runs to each phase's first decision. The SR latches
     start from q = 0 by .ic, since their operating point is the metastable one and the transient would
-    crawl until the first edge."""
+    crawl until the first edge. With op_only the deck ends after the pattern's levels."""
     lines = deck_head(env, "rx front-end toggle codes") + front_lines(write_kit(run_dir), clocked=True)
     lines = [l.replace("vtt_reg dc 0", "vtt_reg dc {vdd/6}") if re.match(r"^V\d ", l) else l for l in lines]
     names = [f"{k}_{j}" for k in range(N_SUB) for j in range(N_PHASE)]
@@ -567,6 +567,8 @@ def toggle_deck(env, seed, run_dir):
     ctl += ["let y = v(vtt)", 'echo "cal_vtt = $&y"']
     for k in range(N_SUB):
         ctl += [f"let y = (v(o{k}p) + v(o{k}n))/2", f'echo "cal_ocm_{k} = $&y"']
+    if op_only:
+        return lines + ctl + [".endc", ".end"], names, None
     for n in names:
         ctl.append(f"set low{n} = 0")
     alters = mismatch_lines(env, seed)
@@ -616,13 +618,28 @@ def search_decisions(low, q_at_zero=None):
     return 0, 1 if low < 2 ** TRIM_BITS - 1 else 0
 
 
+def calibration_levels(log, vdd):
+    """The offset-calibration pattern's levels as a toggle deck prints them."""
+    fig = read_figures(log, [f"cal_pin_{w}" for w in WIRES] + ["cal_vtt"] + [f"cal_ocm_{k}" for k in range(N_SUB)])
+    return {"pin_cm_v": [fig[f"cal_pin_{w}"] - vdd / 2 for w in WIRES], "vtt_v": fig["cal_vtt"],
+            "mic_out_cm_v": [fig[f"cal_ocm_{k}"] for k in range(N_SUB)]}
+
+
+def calibration_point(env, seed=1):
+    """The calibration pattern's operating point alone, the toggle deck's first analysis, so that the
+    sampler fit need not wait for the search."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], f"rx_cal_op_s{seed}")
+    deck, _, _ = toggle_deck(env, seed, run_dir, op_only=True)
+    log = run_deck(run_dir, "cal_op", "\n".join(deck) + "\n")
+    return calibration_levels(log, float(env["SIGNOFF_VDD"]))
+
+
 def toggle_codes(env, seed=1):
     """Each sampler's toggle code at the offset-calibration pattern, and the pattern's levels."""
     run_dir = os.path.join(env["SIGNOFF_DIR"], f"rx_toggle_s{seed}")
     deck, names, t_stop = toggle_deck(env, seed, run_dir)
     log = run_deck(run_dir, "toggle", "\n".join(deck) + "\n")
-    fig = read_figures(log, [f"low_{n}" for n in names] + [f"cal_pin_{w}" for w in WIRES] + ["cal_vtt"]
-                       + [f"cal_ocm_{k}" for k in range(N_SUB)])
+    fig = read_figures(log, [f"low_{n}" for n in names])
     lows = [int(fig[f"low_{n}"]) for n in names]
     steps = TRIM_BITS + (1 if 0 in lows else 0)
     ends = [float(x) for x in re.findall(r"^tend\s*=\s*(\S+)", log, re.M)]
@@ -631,10 +648,7 @@ def toggle_codes(env, seed=1):
     at_zero = read_figures(log, [f"z_{n}" for n, low in zip(names, lows) if low == 0])
     codes = [toggle_code(low, *search_decisions(low, int(at_zero[f"z_{n}"]) if low == 0 else None))
              for n, low in zip(names, lows)]
-    vdd = float(env["SIGNOFF_VDD"])
-    cal = {"pin_cm_v": [fig[f"cal_pin_{w}"] - vdd / 2 for w in WIRES], "vtt_v": fig["cal_vtt"],
-           "mic_out_cm_v": [fig[f"cal_ocm_{k}"] for k in range(N_SUB)]}
-    return codes, cal
+    return codes, calibration_levels(log, float(env["SIGNOFF_VDD"]))
 
 
 # SAMPLER TRIM STEP AND SAMPLING INSTANT
@@ -661,18 +675,24 @@ def neighbour_lines():
     return lines
 
 
-def sampler_deck(env, vcm, run_dir):
+SA_PARTS = ("toggle_32", "toggle_96", "split_0", "split_1")
+
+
+def sampler_deck(env, vcm, run_dir, part):
     """One rx_sa at the MIC outputs' common mode, driven as in the lane: through the MIC's output
-    resistance with the other three phases on the node. The toggle input at codes 32 and 96 by
-    bisection on the decision (the sign of a - b 45 ps after the clock edge) and the node's share of
-    the source at DC (node_gain), so the step is referred to the sampler input as the MIC fit's gains
-    are. Then the sampling instant: the step time that splits a -SA_STEP_V to +SA_STEP_V step's
-    decision, the mean over either earlier decision of phases 2 and 3, plus the time the node takes
-    to cross zero after that step with every clock held low, as in the MIC fit, whose pole holds the
-    node's lag."""
+    resistance with the other three phases on the node. The fit is four searches, each a deck of its
+    own (part), run side by side. toggle_32 and toggle_96: the toggle input at that code by bisection
+    on the decision (the sign of a - b 45 ps after the clock edge); toggle_32 also gives the node's
+    share of the source at DC (node_gain), so the step is referred to the sampler input as the MIC
+    fit's gains are. split_0 and split_1: the sampling instant, the step time that splits a -SA_STEP_V
+    to +SA_STEP_V step's decision with phases 2 and 3 decided 0 or 1 before; split_0 also gives the
+    time the node takes to cross zero after that step with every clock held low, as in the MIC fit,
+    whose pole holds the node's lag."""
+    if part not in SA_PARTS:
+        raise ValueError(f"no sampler fit part {part}")
     kit = write_kit(run_dir, ["INVx2_ASAP7_75t_R"])
     half = SA_STEP_V / 2
-    lines = deck_head(env, "rx_sa trim step and sampling instant") + [
+    lines = deck_head(env, f"rx_sa trim step and sampling instant, {part}") + [
         f".include {kit}", f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0 ckon=1 prev=0",
         "Vdd vdd 0 {vdd}", "Vckb ckb 0 pulse({vdd} {vdd*(1-ckon)} 30p 15p 15p 235p 500p)",
         f"Xck 0 vdd ckb clk INVx2_ASAP7_75t_R",
@@ -692,22 +712,30 @@ def sampler_deck(env, vcm, run_dir):
                 "meas tran dlate find dab at=tlate", "let qd = dlate lt 0", "let tckv = tck",
                 "set qv = $&qd", "set tcks = $&tckv", "destroy all"]
 
-    ctl += ["alterparam ckon = 0", "alterparam vid = 0.02", "reset", "op",
-            "let ng = (v(inp)-v(inn))/0.02", 'echo "node_gain = $&ng"', "destroy all",
-            "alterparam ckon = 1"]
-    for code in (32, 96):
+    # NODE GAIN AND TOGGLE INPUT
+    if part == "toggle_32":
+        ctl += ["alterparam ckon = 0", "alterparam vid = 0.02", "reset", "op",
+                "let ng = (v(inp)-v(inn))/0.02", 'echo "node_gain = $&ng"', "destroy all",
+                "alterparam ckon = 1"]
+    if part.startswith("toggle_"):
+        code = int(part.split("_")[1])
         ctl += [f"alterparam code = {code}", "set lo = -0.2", "set hi = 0.2", "set n = 0",
                 "while $n lt 14", "let x = ($lo + $hi)/2", "set xv = $&x", "alterparam vid = $xv"]
         ctl += trial()
         ctl += ["if $qv gt 0", "set hi = $xv", "else", "set lo = $xv", "end",
                 "let n = $n + 1", "set n = $&n", "end", "let tg = ($lo + $hi)/2",
                 f'echo "toggle_{code} = $&tg"']
-    ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
-            "alterparam ckon = 0", "alterparam ts = 60p", "reset", "tran 0.25p 110p",
-            "let vdi = v(inp)-v(inn)", "meas tran tx when vdi=0 td=50p cross=1", "let dn = tx - 60p",
-            "set dnode = $&dn", 'echo "node_delay = $&dn"', "destroy all", "alterparam ckon = 1"]
-    for prev in (0, 1):
-        ctl += [f"alterparam prev = {prev}", "set lo = 10e-12", "set hi = 110e-12", "set n = 0",
+
+    # NODE DELAY AND SAMPLING INSTANT
+    if part == "split_0":
+        ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
+                "alterparam ckon = 0", "alterparam ts = 60p", "reset", "tran 0.25p 110p",
+                "let vdi = v(inp)-v(inn)", "meas tran tx when vdi=0 td=50p cross=1", "let dn = tx - 60p",
+                "set dnode = $&dn", 'echo "node_delay = $&dn"', "destroy all", "alterparam ckon = 1"]
+    if part.startswith("split_"):
+        prev = int(part.split("_")[1])
+        ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
+                f"alterparam prev = {prev}", "set lo = 10e-12", "set hi = 110e-12", "set n = 0",
                 "while $n lt 10", "let x = ($lo + $hi)/2", "set tv = $&x", "alterparam ts = $tv"]
         ctl += trial()
         ctl += ["if $qv gt 0", "set lo = $tv", "else", "set hi = $tv", "end", "let n = $n + 1",
@@ -717,11 +745,18 @@ def sampler_deck(env, vcm, run_dir):
 
 
 def sampler_fit(env, vcm):
-    run_dir = os.path.join(env["SIGNOFF_DIR"], "rx_sa_fit")
-    deck = sampler_deck(env, vcm, run_dir)
-    log = run_deck(run_dir, "sa_fit", "\n".join(deck) + "\n")
-    fig = read_figures(log, ["node_gain", "toggle_32", "toggle_96", "node_delay", "t_split_0", "t_split_1",
-                             "t_clock"])
+    """The trim step and the sampling instant from the four searches, run side by side."""
+    def one(part):
+        run_dir = os.path.join(env["SIGNOFF_DIR"], f"rx_sa_fit_{part}")
+        return run_deck(run_dir, "sa_fit", "\n".join(sampler_deck(env, vcm, run_dir, part)) + "\n")
+
+    with ThreadPoolExecutor(max_workers=len(SA_PARTS)) as pool:
+        logs = dict(zip(SA_PARTS, pool.map(one, SA_PARTS)))
+    fig = {}
+    fig.update(read_figures(logs["toggle_32"], ["node_gain", "toggle_32"]))
+    fig.update(read_figures(logs["toggle_96"], ["toggle_96"]))
+    fig.update(read_figures(logs["split_0"], ["node_delay", "t_split_0", "t_clock"]))
+    fig.update(read_figures(logs["split_1"], ["t_split_1"]))
     if not 0.5 < fig["node_gain"] <= 1.0:
         raise SimulationError(f"rx_sa node gain {fig['node_gain']:.3g}: the source does not reach the samplers")
     step = fig["node_gain"] * trim_step(32, fig["toggle_32"], 96, fig["toggle_96"])
@@ -739,8 +774,17 @@ def sampler_fit(env, vcm):
 # FIT RUNS
 
 def sampler_runs(env, seed):
-    codes, cal = toggle_codes(env, seed)
-    step, t_aperture = sampler_fit(env, float(np.mean(cal["mic_out_cm_v"])))
+    """The toggle search beside the sampler fit, which needs only the search's operating point."""
+    point = calibration_point(env, seed)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(toggle_codes, env, seed)
+        fitted = pool.submit(sampler_fit, env, float(np.mean(point["mic_out_cm_v"])))
+        codes, cal = search.result()
+        step, t_aperture = fitted.result()
+    drift = max(abs(a - b) for a, b in zip(point["mic_out_cm_v"], cal["mic_out_cm_v"]))
+    if drift > 1e-6:
+        raise SimulationError(f"the toggle search's operating point differs from its own first run by "
+                              f"{drift * 1e3:.3g} mV")
     return codes, cal, step, t_aperture
 
 

@@ -940,6 +940,14 @@ the flow from 83.3 to 132.4 at the same 10,518 cells. The verdict is SIGNOFF PAS
 
 ### Changes and targets
 
+- The chain now runs once a corner in a sign-off run: the lane and blocks benches at the same corner,
+  header, cells and seed meet in the run's `chain/` folder, the first to take its lock runs the fits,
+  model and training, and the other takes its result and model folder (its `chain_cpu_s` reads 0).
+  The blocks bench's row decks run niced, and its chain no longer is, since the lane may wait for it.
+  The sampler fit's four searches run as four decks side by side, and beside the toggle search, from
+  the calibration pattern's operating point taken in a short deck of its own (the search's own
+  operating point must agree within 1 uV). These changes were checked by the tests alone; no bench
+  and no whole `.ci/run` has run them yet, so the table above is still the last measured cost.
 - The logic is revised to a third of its cells (10,518 after the flow's synthesis against 29,994), and
   the flow runs on 4 threads instead of 8 for detailed routing, so that its threads do not wait on
   the decks' cores. The first cut (12,819 cells) routed early gave the flow's fixed share, about 26
