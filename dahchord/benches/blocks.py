@@ -319,25 +319,18 @@ def row_decks(env):
 NICE = 10                 # the lane's chain and segments are CI's longest path: blocks takes the idle cores
 
 
-def niced_row_decks(env):
-    # Linux keeps a nice value for each thread, and the decks started here inherit this one, so the
-    # chain, which the lane bench may be waiting for, keeps its priority.
-    os.nice(NICE)
-    return row_decks(env)
-
-
 def main():
     meter = Meter()
+    os.nice(NICE)
     try:
         env = corner_env()
         seed = int(env.get("SIGNOFF_SEED") or 1)
         # the chain (fits, model, training) and the row decks share no run folder: run them side by side
         with ThreadPoolExecutor(max_workers=2) as pool:
-            f_chain = pool.submit(chain.trained_codes, env, 1, True)
-            f_rows = pool.submit(niced_row_decks, env)
+            f_chain = pool.submit(chain.trained_codes, env, 1)
+            f_rows = pool.submit(row_decks, env)
             trained, params, fits = f_chain.result()
             rows = f_rows.result()
-        os.nice(NICE)
         driver = tx.rows_at_codes(env, trained["pu"], trained["pd"])
         model = stateye.figures(params, trained)
     except (SimulationError, ValueError, KeyError, OSError) as exc:

@@ -1,10 +1,6 @@
-import fcntl
-import hashlib
 import json
 import multiprocessing
 import os
-import pickle
-import shutil
 import subprocess
 import sys
 
@@ -64,65 +60,13 @@ def chain(env, seed=1):
     return codes, params, fits, cost.cpu_seconds() - start
 
 
-def own_chain(env, seed):
-    """The chain in a process of its own, so that its CPU is told apart from the runs its caller
+def trained_codes(env, seed=1):
+    """(codes, params, fits) of the chain at the corner, which prints its CPU as chain_cpu_s.
+
+    The chain runs in a process of its own, so that its CPU is told apart from the runs its caller
     makes beside it. The process is spawned rather than forked because the caller has threads."""
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
         codes, params, fits, cpu_s = pool.submit(chain, env, seed).result()
     print(f"chain_cpu_s = {cpu_s:.1f}", flush=True)
     return codes, params, fits
-
-
-def meeting_folder(env):
-    """The folder where the benches of one sign-off run meet, beside its spec/BENCH/CORNER folders,
-    or None for a run folder that signoff did not lay out. signoff empties it with the run."""
-    parts = os.path.abspath(env["SIGNOFF_DIR"]).split(os.sep)
-    if len(parts) < 5 or parts[-3] != "spec":
-        return None
-    return os.sep.join(parts[:-3] + ["chain"])
-
-
-def chain_key(env, seed):
-    """What the chain's result depends on within one run: the corner's header, the cells (comment
-    lines aside, since each bench's netlist names the bench), the corner and the mismatch seed."""
-    digest = hashlib.sha256()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        with open(env[name]) as f:
-            text = "".join(l for l in f if not l.lstrip().startswith("*"))
-        digest.update(text.encode() + b"\0")
-    digest.update(f"{env['SIGNOFF_CORNER']}|{env['SIGNOFF_VDD']}|{seed}".encode())
-    return digest.hexdigest()[:24]
-
-
-def trained_codes(env, seed=1, share=False):
-    """(codes, params, fits) of the chain at the corner, which prints its CPU as chain_cpu_s.
-
-    With share, the benches of one sign-off run at the same corner, header, cells and seed run the
-    chain once: the first to take the folder's lock runs it, and the others wait for it and take its
-    result and its model folder (0 CPU seconds of their own)."""
-    folder = meeting_folder(env) if share else None
-    if folder is None:
-        return own_chain(env, seed)
-    os.makedirs(folder, exist_ok=True)
-    key = chain_key(env, seed)
-    result_path = os.path.join(folder, key + ".pickle")
-    own_model = os.path.join(env["SIGNOFF_DIR"], "model")
-    with open(os.path.join(folder, key + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.isfile(result_path):
-            with open(result_path, "rb") as f:
-                done = pickle.load(f)
-            shutil.copytree(os.path.join(done["run_dir"], "model"), own_model, dirs_exist_ok=True)
-            with open(os.path.join(own_model, "chain.txt"), "w") as f:
-                f.write(f"The chain ran once for this corner in {done['run_dir']}; its fit folders are there.\n")
-            print(f"chain: fits, model and training taken from {done['run_dir']}", file=sys.stderr)
-            print("chain_cpu_s = 0.0", flush=True)
-            return done["codes"], done["params"], done["fits"]
-        codes, params, fits = own_chain(env, seed)
-        partial = result_path + ".part"
-        with open(partial, "wb") as f:
-            pickle.dump({"codes": codes, "params": params, "fits": fits,
-                         "run_dir": os.path.abspath(env["SIGNOFF_DIR"])}, f)
-        os.replace(partial, result_path)
-        return codes, params, fits

@@ -730,10 +730,10 @@ def centre_offset(data, sent_bits, vdd, first, n, t_aperture_s=0.0):
 
 
 def lane_codes(env, seed=MISMATCH_SEED):
-    """Codes for the lane at the corner of env, from the chain that the blocks bench runs too (once
-    for both in a sign-off run): the block fits at the mismatch seed, the fitted model, and the
-    logic's calibration and training on it. Returns (codes, params)."""
-    codes, params, _ = chain.trained_codes(env, seed, share=True)
+    """Codes for the lane at the corner of env, from the lane's own chain: the block fits at the
+    mismatch seed, the fitted model, and the logic's calibration and training on it. Returns
+    (codes, params)."""
+    codes, params, _ = chain.trained_codes(env, seed)
     codes = {"pu": int(codes["pu"]), "pd": int(codes["pd"]), "delay_code": int(codes["delay_code"]),
              "trims": [int(t) for t in codes["trims"]], "slip": codes.get("slip")}
     print(f"lane: codes from the logic's training on the fitted model: driver {codes['pu']}/{codes['pd']}, "
