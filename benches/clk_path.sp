@@ -70,6 +70,11 @@ Cd3 p270 0 {3.12f*cfac}
 .tran 1p 6n
 
 .control
+* Without mismatch ck_rx's inverters and keepers rest on their balanced point, and the operating point is
+* singular. A one-sigma threshold offset (7.07 mV) on side a's input inverter picks a side, as any draw
+* does; 1 and 3 mV still failed at tt or ff.
+alter @n.xck.xrx.nna[delvtrand] = 7.07m
+alter @n.xck.xrx.npa[delvtrand] = 7.07m
 run
 let hv = v(vdd)[0]/2
 meas tran tck when v(ckp)=v(ckn) rise=16
