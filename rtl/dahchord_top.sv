@@ -103,7 +103,7 @@ module dahchord_top (
   logic [79:0]  aligned_word;
   logic [1:0]   phase_base;
   logic [15:0]  match;
-  logic         chk_locked;
+  logic         chk_locked, chk_full;
   logic [31:0]  chk_words;
   logic [CountWidth-1:0] errors, error_words;
 
@@ -144,7 +144,7 @@ module dahchord_top (
     .err_by_subchannel_o (err_by_subchannel),
     .err_select_o     (err_select),
     .err_clear_o      (err_clear),
-    .status_i         ({9'd0, train_busy, cal_busy, chk_locked, fail_state, fifo_error, no_lock,
+    .status_i         ({8'd0, chk_full, train_busy, cal_busy, chk_locked, fail_state, fifo_error, no_lock,
                         no_window,
                         |saturated, cal_pinned, seq_timeout, seq_failed, done_flags, state}),
     .codes_i          ({4'd0, slip, 2'd0, delay_code, 2'd0, tx_pd_o, 2'd0, tx_pu_o}),
@@ -319,6 +319,7 @@ module dahchord_top (
     .recentre_start_i (recentre_start),
     .sweep_start_i    (sweep_start),
     .abort_i          (train_abort),
+    .code_reset_i     (ck_div_rst),
     .raw_valid_i      (fifo_valid),
     .raw_i            (fifo_word),
     .match_valid_i    (aligned_valid),
@@ -355,11 +356,13 @@ module dahchord_top (
     .locked_o     (chk_locked),
     .words_o      (chk_words),
     .errors_o     (errors),
-    .error_words_o (error_words)
+    .error_words_o (error_words),
+    .full_o       (chk_full)
   );
 
   // OUTPUTS
-  // The delay code is held at 0 while ck_div is in reset, so the divider starts on a quiet line.
+  // The delay code is held at 0 while ck_div is in reset, so the divider starts on a quiet line,
+  // and train keeps it there until the sweep, so the FIFO starts at the sweep's first phase.
   assign dly_code_o   = ck_div_rst ? 6'd0 : delay_code;
   assign ck_div_rst_o = ck_div_rst;
   assign lb_en_o      = loopback;

@@ -17,7 +17,8 @@ module prbs_chk #(
   output logic                  locked_o,
   output logic [31:0]           words_o,
   output logic [CountWidth-1:0] errors_o,       // errors on the selection
-  output logic [CountWidth-1:0] error_words_o   // words with an error in any bit
+  output logic [CountWidth-1:0] error_words_o,  // words with an error in any bit
+  output logic                  full_o          // the counts have stopped together
 );
 
   typedef enum logic [1:0] {Idle, Seed, Check} state_e;
@@ -35,6 +36,7 @@ module prbs_chk #(
   logic [1:0]            position;         // word position of the selected sampler's first UI
   logic [4:0]            increment;
   logic                  errored;
+  logic                  full;
 
   // PREDICTION
   assign sequence_bits[34:0] = history_q;
@@ -53,6 +55,10 @@ module prbs_chk #(
 
   assign mismatch = expected ^ word_i;
   assign errored  = |mismatch;
+
+  // The three counts stop together when one of them could not take another word, so an error rate
+  // read back is never taken over a wrapped or saturated count.
+  assign full = words_o == '1 || error_words_o == '1 || errors_o > {CountWidth{1'b1}} - 16;
 
   // ERRORS ON THE SELECTION
   // Word position p (UI 4m+p) was taken by phase (p + phase_base_i) mod 4.
@@ -102,9 +108,11 @@ module prbs_chk #(
           default: begin
             // The prediction, not the received word, is carried on, so an error is counted once.
             history_q <= sequence_bits[50:16];
-            words_o   <= words_o + 32'd1;
-            if (errors_o <= {CountWidth{1'b1}} - 16) errors_o <= errors_o + CountWidth'(increment);
-            if (errored && error_words_o != {CountWidth{1'b1}}) error_words_o <= error_words_o + 1'b1;
+            if (!full) begin
+              words_o       <= words_o + 32'd1;
+              errors_o      <= errors_o + CountWidth'(increment);
+              error_words_o <= error_words_o + CountWidth'(errored);
+            end
           end
         endcase
       end
@@ -113,5 +121,6 @@ module prbs_chk #(
   end
 
   assign locked_o = (state_q == Check);
+  assign full_o   = full;
 
 endmodule

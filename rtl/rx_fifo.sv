@@ -13,14 +13,14 @@ module rx_fifo #(
   input  logic             rrst_ni,
   output logic [Width-1:0] rdata_o,    // the word at the read pointer, taken while rvalid_o is set
   output logic             rvalid_o,
-  output logic             error_o     // sticky: read side found the FIFO empty or overfull
+  output logic             error_o     // sticky: a word overwritten or about to be
 );
 
-  // Reading starts at the newest word the synchronised pointer shows, whatever the write side wrote
-  // before the read side left reset. A word is then taken two to three word clocks after it was
-  // written and overwritten four after, which leaves a word clock for the delay line's sweep (under
-  // 0.2 ns) and the two clocks' phase.
-  localparam logic [AddrBits:0] StartLevel = 1;
+  // Reading starts at the synchronised write pointer. A word is then read two to three word clocks
+  // after its write and overwritten one to two after the read, so the write clock may move by a word
+  // clock either way. A synchronised level of 3 or more, where a negative level also wraps, flags a
+  // word overwritten or about to be. A level of 0 still leaves a word clock and is not flagged.
+  localparam logic [AddrBits:0] FlagLevel = 3;
 
   logic [Width-1:0]  memory [Depth];
   logic [AddrBits:0] wbin_q, wgray_q;
@@ -72,12 +72,12 @@ module rx_fifo #(
       running_q <= 1'b0;
       error_o   <= 1'b0;
     end else begin
-      if (!running_q && level >= StartLevel) begin
+      if (!running_q && level != '0) begin
         running_q <= 1'b1;
-        rbin_q    <= wbin_sync - StartLevel;
+        rbin_q    <= wbin_sync;
       end
       if (running_q) begin
-        if (level == '0 || level > (AddrBits + 1)'(Depth - 1)) error_o <= 1'b1;
+        if (level >= FlagLevel) error_o <= 1'b1;
         rbin_q <= rbin_q + 1'b1;
       end
     end

@@ -49,6 +49,7 @@ module seq #(
   logic        timed_out;
   logic        advance;
   logic        relock_q;
+  logic        centred_q;           // the trims have been re-centred since offset calibration
   logic        failing;
   state_e      target;
 
@@ -84,7 +85,8 @@ module seq #(
     target  = state_q;
     case (state_q)
       // A relock keeps the driver codes and sampler trims once their calibrations have finished, and
-      // goes straight to the delay sweep and from there to mission mode; else it goes through them.
+      // goes straight to the delay sweep, and from there to mission mode once the trims have been
+      // re-centred; else it goes through them.
       Release: if (words_q == 16'(RxResetWords + FifoWords)) begin
         advance = 1'b1;
         if (!relock_q || !done_o[0]) target = Cal;
@@ -104,8 +106,8 @@ module seq #(
       // A sweep that finds nothing starts again inside train, so only the time-out ends this state.
       Train: begin
         advance = train_done_i;
-        if (relock_q) target = Mission;
-        else          target = Recentre;
+        if (relock_q && centred_q) target = Mission;
+        else                       target = Recentre;
       end
       Recentre: begin
         failing = train_failed_i;
@@ -139,6 +141,7 @@ module seq #(
       failed_o         <= 1'b0;
       fail_state_o     <= '0;
       relock_q         <= 1'b0;
+      centred_q        <= 1'b0;
     end else if (relock_i && state_q != Bias && state_q != Release) begin
       state_q       <= Bias;
       words_q       <= '0;
@@ -188,11 +191,16 @@ module seq #(
       end else if (advance) begin
         words_q <= '0;
         if (state_q == Release && target != Train) relock_q <= 1'b0;
+        if (target == Recentre) relock_q <= 1'b0;
+        if (target == Offset) centred_q <= 1'b0;
         case (state_q)
           Cal:      done_o[0] <= 1'b1;
           Offset:   done_o[1] <= 1'b1;
           Train:    done_o[2] <= 1'b1;
-          Recentre: done_o[3] <= 1'b1;
+          Recentre: begin
+            done_o[3] <= 1'b1;
+            centred_q <= 1'b1;
+          end
           default: ;
         endcase
         // Held, a die enters Train and Re-centre in two steps: the first sends that state's pattern
@@ -217,12 +225,14 @@ module seq #(
 
   // TRANSMIT PATTERN
   // A held end keeps the pattern of the step it has finished, so the far end can finish that step.
+  // After a relock's sweep that step is Train, so the training word is sent until Mission.
   always_comb begin
-    if (state_q == Mission)                                      tx_pattern_o = 2'd2;
-    else if (state_q == Train)                                   tx_pattern_o = 2'd1;
-    else if (state_q == Hold && pending_q == Train && armed_q)    tx_pattern_o = 2'd1;
-    else if (state_q == Hold && pending_q == Recentre && !armed_q) tx_pattern_o = 2'd1;
-    else                                                         tx_pattern_o = 2'd0;
+    if (state_q == Mission)                                        tx_pattern_o = 2'd2;
+    else if (state_q == Train)                                     tx_pattern_o = 2'd1;
+    else if (state_q == Hold && pending_q == Train && armed_q)      tx_pattern_o = 2'd1;
+    else if (state_q == Hold && pending_q == Recentre && !armed_q)  tx_pattern_o = 2'd1;
+    else if (state_q == Hold && pending_q == Mission && relock_q)   tx_pattern_o = 2'd1;
+    else                                                           tx_pattern_o = 2'd0;
   end
 
   assign mission_o = (state_q == Mission);

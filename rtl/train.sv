@@ -24,6 +24,7 @@ module train #(
   input  logic                  recentre_start_i,
   input  logic                  sweep_start_i,
   input  logic                  abort_i,
+  input  logic                  code_reset_i,      // delay code to 0 until the next sweep
   input  logic                  raw_valid_i,
   input  logic [5*Ui-1:0]       raw_i,
   input  logic                  match_valid_i,
@@ -48,6 +49,11 @@ module train #(
 
   localparam int unsigned Half = 2 * OffsetCountWords;   // half the 4 * OffsetCountWords decisions
 
+  // A group that does not divide the sampler count would leave the last samplers unsearched.
+  if (Samplers % Group != 0) begin : g_group_check
+    $error("train: Group does not divide Samplers");
+  end
+
   typedef enum logic [3:0] {
     Idle, OffsetSettle, OffsetCount, OffsetStep, OffsetNext,
     SweepStart, SweepSettle, SweepCheck, SweepUpdate, SweepDecide
@@ -59,6 +65,7 @@ module train #(
   logic                   recentre_q;
   logic                   first_trial_q;
   logic                   applied_q;        // this trial's trim is written
+  logic                   restore;          // an abort puts the group's trims back
   logic [7:0]             words_q;
   logic [2:0]             halvings_q;
   logic [GroupBits-1:0]   index_q;          // group of samplers under search
@@ -159,14 +166,22 @@ module train #(
   end
 
   // Each trial is written into the sampler's own trim, so the trim DACs are driven from the trims
-  // alone; the trim before the search is kept for re-centring and for a saturated sampler.
+  // alone; the trim before the search is kept for re-centring, for a saturated sampler and for an
+  // abort. The group's first write is the only one before that trim is kept, so an abort there
+  // leaves the trims as they are.
+  assign restore = abort_i
+                && (state_q == OffsetCount || state_q == OffsetStep || state_q == OffsetNext
+                    || (state_q == OffsetSettle && (applied_q || step_q != AtZero)));
+
   for (genvar i = 0; i < Samplers; i++) begin : g_trim
+    logic mine;
     logic write;
-    assign write = (index_q == GroupBits'(i / Group))
-                && ((state_q == OffsetSettle && !applied_q) || state_q == OffsetNext);
+    assign mine  = (index_q == GroupBits'(i / Group));
+    assign write = mine && ((state_q == OffsetSettle && !applied_q) || state_q == OffsetNext);
     always_ff @(posedge clk_i or negedge rst_ni) begin
-      if (!rst_ni)    trim_q[i] <= 7'd64;
-      else if (write) trim_q[i] <= (state_q == OffsetNext) ? result[i % Group] : trial[i % Group];
+      if (!rst_ni)                trim_q[i] <= 7'd64;
+      else if (abort_i)           trim_q[i] <= (mine && restore) ? before_q[i % Group] : trim_q[i];
+      else if (write)             trim_q[i] <= (state_q == OffsetNext) ? result[i % Group] : trial[i % Group];
     end
     assign trim_o[7 * i +: 7] = trim_q[i];
   end
@@ -457,6 +472,7 @@ module train #(
           default: state_q <= Idle;
         endcase
       end
+      if (code_reset_i) delay_code_o <= '0;
     end
   end
 

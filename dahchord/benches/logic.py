@@ -23,10 +23,10 @@ LOGIC_TESTS = os.path.join(ROOT, "tests", "logic")
 CASE_GROUPS = (
     ("tb_one", ["mission_prbs", "closed_eye", "impossible_calibration", "trim_out_of_range",
                 "divider_and_latency", "background_recalibration"]),
-    ("tb_one", ["relock_during_steps", "unselected_error", "end_window"]),
+    ("tb_one", ["relock_during_steps", "unselected_error", "end_window", "count_saturation"]),
     ("tb_one", ["arrival_phase_ss", "arrival_phase_ff"]),
     ("tb_one", ["arrival_margin_ff", "arrival_margin_ss"]),
-    ("tb_two", ["two_dies", "two_dies_recentre"]),
+    ("tb_two", ["two_dies", "two_dies_recentre", "two_dies_relock"]),
     ("tb_two", ["two_dies_train_ss"]),
     ("cnrz5_enc", ["encoder_codebook"]),
 )

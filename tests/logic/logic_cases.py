@@ -19,7 +19,7 @@ LOOPBACK, HOLD, RECAL, CHECK, CHECK_PRBS31, PATTERN_FORCE = 1, 2, 4, 8, 16, 256
 TRAINING_WORD, PRBS7, PRBS31, CORE_DATA = 0, 1, 2, 3
 BY_SUBCHANNEL = 256                     # ERROR_SELECT bit 8
 
-CAL, OFFSET, TRAIN, RECENTRE, MISSION, FAIL, HELD = 2, 3, 4, 5, 6, 7, 8
+BIAS, CAL, OFFSET, TRAIN, RECENTRE, MISSION, FAIL, HELD = 0, 2, 3, 4, 5, 6, 7, 8
 DONE_BIT = {CAL: 0, OFFSET: 1, TRAIN: 2, RECENTRE: 3, MISSION: 4}
 FLAGS = ("timeout", "cal_pinned", "trim_saturated", "no_window", "no_lock")
 
@@ -42,7 +42,7 @@ def status_fields(value):
         "timeout": (value >> 10) & 1, "cal_pinned": (value >> 11) & 1, "trim_saturated": (value >> 12) & 1,
         "no_window": (value >> 13) & 1, "no_lock": (value >> 14) & 1, "fifo_error": (value >> 15) & 1,
         "fail_state": (value >> 16) & 0xF, "chk_locked": (value >> 20) & 1, "cal_busy": (value >> 21) & 1,
-        "train_busy": (value >> 22) & 1,
+        "train_busy": (value >> 22) & 1, "counts_full": (value >> 23) & 1,
     }
 
 
@@ -370,6 +370,23 @@ class TwoDieOrder:
             if state == through:
                 return
 
+        for name in ("a", "b"):
+            await self.step(name, MISSION)
+
+    async def relock(self):
+        """Both dies, held in mission mode, relocked in turn; each holds after Release, enters Train
+        in two steps and, once both are held after their sweeps, is stepped into Mission."""
+        for name in ("a", "b"):
+            await self.space()
+            await self.dies[name].write(STEP, 2)
+            self.last_step = self.bench.words
+            self.steps.append((self.last_step, name, "relock"))
+        for name in ("a", "b"):
+            await self.enter(name, TRAIN)
+        for name in ("a", "b"):
+            await self.start(name, TRAIN)
+        for name in ("a", "b"):
+            await self.held(name, TRAIN)
         for name in ("a", "b"):
             await self.step(name, MISSION)
 
@@ -816,10 +833,11 @@ async def arrival_margin_ss(dut):
 
 @cocotb.test()
 async def relock_during_steps(dut):
-    """A relock written 40 word clocks into Cal, 40 into Offset and 300 into Train, each in a run of
-    its own from reset: each run ends in mission mode with every trim within one code of its
-    bracketing pair and the driver codes of an undisturbed run, or in Fail with a flag. The relock
-    during Cal ends the driver search within a few word clocks."""
+    """A relock written 40 word clocks into Cal, 40 into Offset, 300 into the first Train and 40
+    into Re-centre, each in a run of its own from reset: each run ends in mission mode, through
+    Re-centre, with every trim within one code of its bracketing pair and the driver codes of an
+    undisturbed run, or in Fail with a flag. The relock during Cal ends the driver search within a
+    few word clocks."""
     started = time.process_time()
     params = lanemodel.nominal_params("tt")
     params["sampler"]["offset_v"] = np.random.default_rng(3).normal(0.0, 0.022, 20).tolist()
@@ -829,6 +847,13 @@ async def relock_during_steps(dut):
     async def run(seed, state=None, delay=0):
         bench = Bench(dut.clk_word, [Link(die, die, params, seed=seed)], [(die, params)])
         row = {}
+        visited = []                     # states from the relock's Bias on
+
+        def watch():
+            now = int(dut.die_a.u_dut.state.value)
+            if visited or now == BIAS:
+                visited.append(now)
+        bench.hooks.append(watch)
         try:
             await die.reset()
             if state is not None:
@@ -839,6 +864,7 @@ async def relock_during_steps(dut):
                 assert before["state"] == state and (state != CAL or before["cal_busy"]), \
                     f"not in state {state} or not searching at the relock: {before}"
                 await die.write(STEP, 2)
+                visited.clear()
                 if state == CAL:
                     row["cal_busy_words"] = None
                     for words in range(1, 9):
@@ -851,7 +877,7 @@ async def relock_during_steps(dut):
         finally:
             bench.stop()
         row.update(state=status["state"], flags=[f for f in FLAGS if status[f]], pu=codes["pu"], pd=codes["pd"],
-                   delay_code=codes["delay_code"])
+                   delay_code=codes["delay_code"], recentred=RECENTRE in visited)
         if status["state"] == MISSION:
             code = codes["delay_code"]
             if code not in boundaries:
@@ -861,10 +887,10 @@ async def relock_during_steps(dut):
 
     undisturbed = await run(70)
     rows = {}
-    for state, delay in ((CAL, 40), (OFFSET, 40), (TRAIN, 300)):
+    for state, delay in ((CAL, 40), (OFFSET, 40), (TRAIN, 300), (RECENTRE, 40)):
         rows[state] = await run(71 + state, state, delay)
         dut._log.info(f"relock {delay} words into state {state}: {rows[state]}")
-    names = {CAL: "cal", OFFSET: "offset", TRAIN: "train"}
+    names = {CAL: "cal", OFFSET: "offset", TRAIN: "train", RECENTRE: "recentre"}
     record("relock_during_steps", undisturbed=undisturbed, **{names[s]: r for s, r in rows.items()},
            cpu_s=round(time.process_time() - started))
 
@@ -874,6 +900,8 @@ async def relock_during_steps(dut):
         if row["state"] == MISSION:
             if row["largest_trim_error_codes"] > 1:
                 problems.append(f"{names[state]}: trims up to {row['largest_trim_error_codes']} codes outside")
+            if not row["recentred"]:
+                problems.append(f"{names[state]}: mission mode without Re-centre after the relock")
             if abs(row["pu"] - undisturbed["pu"]) > 1 or abs(row["pd"] - undisturbed["pd"]) > 1:
                 problems.append(f"{names[state]}: driver codes {row['pu']}, {row['pd']} against "
                                 f"{undisturbed['pu']}, {undisturbed['pd']} undisturbed")
@@ -924,3 +952,99 @@ async def unselected_error(dut):
     assert result["sampler_13"]["errors"] == 1, f"ERRORS on sampler 13: {result}"
     assert result["subchannel_3"]["errors"] == 1, f"ERRORS on subchannel 3: {result}"
     assert result["subchannel_3"]["error_words"] >= 3, f"ERROR_WORDS after three planted errors: {result}"
+
+
+@cocotb.test()
+async def two_dies_relock(dut):
+    """Two dies at tt in mission mode with hold set, relocked in the two-die order with 500 and then
+    2,000 word clocks between register steps: after each relock both reach mission mode with the
+    trained code within 2 of the true centre."""
+    started = time.process_time()
+    params = lanemodel.nominal_params("tt")
+    a = Die(dut.die_a, dut.clk_word)
+    b = Die(dut.die_b, dut.clk_word)
+    bench = Bench(dut.clk_word, [Link(a, b, params, seed=91), Link(b, a, params, seed=92)],
+                  [(a, params), (b, params)])
+    rows = []
+    try:
+        await TwoDieOrder(bench, a, b, spacing=0).run()
+        centres = true_centre(params, 0.0, window_width=await a.window_width())
+        assert centres, "the model gives no window at tt"
+        for spacing in (500, 2000):
+            order = TwoDieOrder(bench, a, b, spacing)
+            row = {"spacing": spacing}
+            try:
+                await order.relock()
+                for name, die in order.dies.items():
+                    status, _ = await wait_for(die, bench, settled, 4000)
+                    row[f"state_{name}"] = status["state"]
+                    row[f"code_{name}"] = (await die.codes())["delay_code"]
+                row["ok"] = all(row[f"state_{name}"] == MISSION
+                                and any(abs(row[f"code_{name}"] - c) <= 2 for c, _, _ in centres) for name in "ab")
+            except AssertionError as exc:
+                row.update(ok=False, error=str(exc))
+            rows.append(row)
+            dut._log.info(f"relock with {spacing} word clocks between steps: {row}")
+            if not row["ok"]:
+                break                    # a die left in Fail or mid-sweep cannot be relocked in order
+    finally:
+        bench.stop()
+        record("two_dies_relock", rows=rows, misses=sum(not r["ok"] for r in rows), word_clocks=bench.words,
+               cpu_s=round(time.process_time() - started))
+    assert len(rows) == 2 and all(r["ok"] for r in rows), f"true centres {centres}: {rows}"
+
+
+@cocotb.test()
+async def count_saturation(dut):
+    """PRBS7 checked in mission mode: with CHECKED_WORDS preset 40 below its top, it stops at the
+    top with ERRORS and ERROR_WORDS, and STATUS bit 23 is set. After the checker restarts, with
+    ERROR_WORDS preset 2 below its top and an error planted in six words, ERROR_WORDS stops at its
+    top and CHECKED_WORDS with it. The presets are written into the checker's counters by the bench."""
+    params = lanemodel.nominal_params("tt")
+    die, link, bench = one_die(dut, params, seed=9)
+    counters = dut.die_a.u_dut.u_prbs_chk
+    words_top, count_top = (1 << 32) - 1, (1 << 24) - 1
+    result = {}
+    try:
+        status, _ = await train_to_mission(die, bench)
+        assert status["state"] == MISSION, f"no mission mode: {status}"
+
+        async def checker_on():
+            await die.write(CONTROL, control(PRBS7, RECAL))
+            await die.select_errors(BY_SUBCHANNEL)
+            await bench.words_pass(32)
+            await die.write(CONTROL, control(PRBS7, RECAL | CHECK))
+            await bench.words_pass(16)
+
+        async def counts():
+            return {"checked_words": await die.read(CHECKED_WORDS), **(await die.errors()),
+                    "full": (await die.status())["counts_full"]}
+
+        await checker_on()
+        await FallingEdge(dut.clk_word)
+        counters.words_o.value = words_top - 40
+        await bench.words_pass(100)
+        result["words_near_top"] = await counts()
+        await bench.words_pass(20)
+        result["words_later"] = await counts()
+
+        await checker_on()
+        result["restarted"] = await counts()
+        await FallingEdge(dut.clk_word)
+        counters.error_words_o.value = count_top - 2
+        for _ in range(6):
+            link.flip = 1 << 13
+            await bench.words_pass(1)
+        await bench.words_pass(16)
+        result["errors_near_top"] = await counts()
+        await bench.words_pass(20)
+        result["errors_later"] = await counts()
+    finally:
+        bench.stop()
+        record("count_saturation", **result)
+
+    near, later = result["words_near_top"], result["words_later"]
+    assert near["checked_words"] == words_top and later == near and near["full"], f"{result}"
+    assert not result["restarted"]["full"] and result["restarted"]["checked_words"] < 100, f"{result}"
+    near, later = result["errors_near_top"], result["errors_later"]
+    assert near["error_words"] == count_top and later == near and near["full"], f"{result}"
