@@ -214,50 +214,214 @@ def test_cpu_per_bit():
             lane.cpu_per_bit(cpu, bits)
 
 
-# DELAY CODE
+# SAMPLING OFFSETS
 
-@pytest.mark.parametrize("offset_ps, aperture_ps", [(-40.0, 0.0), (25.0, 0.0), (25.0, 6.0)])
-def test_centre_offset_measures_sampling_instant_to_eye_centre(offset_ps, aperture_ps):
-    data, sent, first = synthetic_run(40, edge_offset=offset_ps * 1e-12)
-    mean, per = lane.centre_offset(data, sent, VDD, first, 20, aperture_ps * 1e-12)
-    want = (-(offset_ps + aperture_ps) * 1e-12 + UI / 2) % UI - UI / 2
-    assert abs(mean - want) < 2e-12
-    assert all(abs(x - want) < 2e-12 for x in per)
+def shaped_run(n_ui, lag_s=0.6e-9, edge_offset=0.0, peak_ui=0.0, half_width_ui=0.425, amp=0.05,
+               eye_shift=(0.0,) * 5, phase_skew=(0.0,) * 4, t_decide=None):
+    """A lane run on a 1 ps grid whose eyes have a known centre. UI u of subchannel k is centred at
+    T_START_S + u UI + lag_s + eye_shift[k]. A change of bit after a run crosses zero
+    (0.5 - half_width_ui) UI before the boundary and one after a single bit as much after it, so every
+    eye is open over exactly 2 half_width_ui about the centre, and each UI's level (0.6 to 1.0 amp)
+    peaks peak_ui after it. Phase j's edges come
+    edge_offset + phase_skew[j] after the centre. With t_decide, each sampler's latch nodes part at
+    its edge plus 30 ps - 5 ps ln|v| (v in V at the edge plus t_decide), as a StrongARM's
+    regeneration does."""
+    sent = codebook.subchannel_bits(n_ui)
+    t = np.arange(0, lane.T_START_S + lag_s + (n_ui + 4) * UI, DT)
+    data = {"time": t}
+    spread = 0.5 - half_width_ui
+    for k in range(5):
+        s = 2 * sent[:, k] - 1
+        v = np.zeros_like(t)
+        for u in range(n_ui):
+            centre = lane.T_START_S + u * UI + lag_s + eye_shift[k]
+            left, right = -0.5, 0.5
+            if u > 0 and s[u - 1] != s[u]:
+                left += spread if u > 1 and s[u - 2] != s[u - 1] else -spread
+            if u + 1 < n_ui and s[u + 1] != s[u]:
+                right += spread if u > 0 and s[u - 1] != s[u] else -spread
+            x = (t - centre) / UI
+            sel = (x >= left) & (x < right)
+            x = x[sel]
+            g = np.ones_like(x)
+            if left != -0.5:
+                g = np.where(x < peak_ui, (x - left) / (peak_ui - left), g)
+            if right != 0.5:
+                g = np.where(x > peak_ui, (right - x) / (right - peak_ui), g)
+            v[sel] = amp * (0.6 + 0.1 * ((7 * u + k) % 5)) * s[u] * g
+        data[f"v(xl.o{k}p)"] = 0.45 + v / 2
+        data[f"v(xl.o{k}n)"] = 0.45 - v / 2
+    first = int(np.ceil((lane.T_SETTLED_S - lane.T_START_S - lag_s) / UI)) + 2
+    for j in range(4):
+        data[f"v(xl.{lane.PHASES[j]})"] = np.zeros_like(t)
+        for k in range(5):
+            data[f"v(q{k}_{j})"] = np.zeros_like(t)
+            data[f"v(xl.xs{k}_{j}.a)"] = np.full_like(t, VDD)
+            data[f"v(xl.xs{k}_{j}.b)"] = np.full_like(t, VDD)
+    for m in range(first, n_ui - 1):
+        j = (m - first) % 4
+        te = lane.T_START_S + m * UI + lag_s + edge_offset + phase_skew[j] + DT / 2     # between grid points
+        data[f"v(xl.{lane.PHASES[j]})"][(t >= te) & (t < te + 2 * UI)] = VDD
+        for k in range(5):
+            q = data[f"v(q{k}_{j})"]
+            q[(t >= te + 60e-12) & (t < te + 4 * UI + 60e-12)] = sent[m, k] * VDD
+            if t_decide is not None:
+                vk = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
+                level = abs(measure.sample_at(t, vk, np.array([te + t_decide]))[0])
+                d = 30e-12 - 5e-12 * np.log(max(level, 1e-4))
+                b = data[f"v(xl.xs{k}_{j}.b)"]
+                near = (t > te) & (t < te + 2 * UI)
+                b[near] = VDD * (1 - np.clip(0.5 + (t[near] - te - d) / 2e-12, 0, 1))
+    return data, sent, first
+
+
+N_RUN = 160
+N_TIMED = 128
+
+
+def timed(data, sent, first, apertures_ps=(0.0,) * 5, n=N_TIMED):
+    return lane.sampling_offsets(data, sent, VDD, first, n, [a * 1e-12 for a in apertures_ps])
+
+
+@pytest.mark.parametrize("edge_offset_ps, aperture_ps", [(-10.0, 4.0), (20.0, 0.0), (-20.0, 0.0)])
+def test_each_sampler_is_timed_from_its_edge_plus_aperture_to_its_eye_centre(edge_offset_ps, aperture_ps):
+    data, sent, first = shaped_run(N_RUN, edge_offset=edge_offset_ps * 1e-12)
+    got = timed(data, sent, first, (aperture_ps,) * 5)
+    want = -(edge_offset_ps + aperture_ps)
+    assert np.allclose(got["sampler"] * 1e12, want, atol=1.0)
+    assert np.allclose(got["subchannel"] * 1e12, want, atol=1.0)
+    assert got["mean"] * 1e12 == pytest.approx(want, abs=1.0)
+
+
+def test_skewed_phases_are_timed_from_their_own_edges():
+    """p0 and p180 6 ps late, p90 and p270 6 ps early: one common lag reads every sampler 0 ps off."""
+    data, sent, first = shaped_run(N_RUN, phase_skew=(6e-12, -6e-12, 6e-12, -6e-12))
+    got = timed(data, sent, first)
+    assert np.ptp(got["phase_lag_s"]) * 1e12 == pytest.approx(12.0, abs=0.5)
+    assert np.allclose(got["sampler"][:, [0, 2]] * 1e12, -6.0, atol=1.0)
+    assert np.allclose(got["sampler"][:, [1, 3]] * 1e12, 6.0, atol=1.0)
+    worst, _ = lane.worst_offset(got["sampler"])
+    assert abs(worst) * 1e12 == pytest.approx(6.0, abs=1.0)
+
+
+@pytest.mark.parametrize("peak_ui", [0.15, 0.20, -0.15, -0.20])
+def test_an_asymmetric_eye_is_centred_on_its_open_run_not_its_peak(peak_ui):
+    """An eye 0.85 UI wide centred on the instant whose height peaks 0.15 or 0.20 UI late or early."""
+    data, sent, first = shaped_run(N_RUN, peak_ui=peak_ui)
+    got = timed(data, sent, first)
+    assert np.allclose(got["sampler"] * 1e12, 0.0, atol=1.0)
+    assert np.allclose(got["subchannel"] * 1e12, 0.0, atol=1.0)
 
 
 @pytest.mark.parametrize("shifts_ps", [(-12.0, 0.0, 4.0, 8.0, 10.0), (10.0, 8.0, 4.0, 0.0, -12.0)])
-def test_centre_offset_gives_each_subchannel_and_their_mean(shifts_ps):
-    data, sent, first = synthetic_run(40, eye_shift=[x * 1e-12 for x in shifts_ps])
-    mean, per = lane.centre_offset(data, sent, VDD, first, 20)
-    assert [round(x * 1e12) for x in per] == pytest.approx(list(shifts_ps), abs=2)
-    assert mean == pytest.approx(np.mean(shifts_ps) * 1e-12, abs=1e-12)
+def test_the_worst_sampler_is_the_largest_offset_with_its_sign(shifts_ps):
+    data, sent, first = shaped_run(N_RUN, eye_shift=[x * 1e-12 for x in shifts_ps])
+    got = timed(data, sent, first)
+    assert np.allclose(got["subchannel"] * 1e12, shifts_ps, atol=1.0)
+    assert got["mean"] * 1e12 == pytest.approx(np.mean(shifts_ps), abs=1.0)
+    worst, (k, _) = lane.worst_offset(got["sampler"])
+    assert worst * 1e12 == pytest.approx(-12.0, abs=1.0)
+    assert k == shifts_ps.index(-12.0)
 
 
-def test_centre_offset_reads_only_its_window():
-    """A run whose UIs from 32 on are sampled 30 ps late: read on UIs before 30, the offset is that of
-    the early UIs, and read on the last UIs it is 30 ps off."""
-    data, sent, first = synthetic_run(60, edge_offset=-10e-12)
-    late, _, _ = synthetic_run(60, edge_offset=20e-12)
-    t = data["time"]
-    t_cut = lane.T_START_S + 0.6e-9 + 32 * UI - UI / 2
-    for name in data:
-        if name != "time" and not name.startswith("v(xl.o"):
-            data[name] = np.where(t < t_cut, data[name], late[name])
-    early, _ = lane.centre_offset(data, sent, VDD, first, 30 - first)
-    end, _ = lane.centre_offset(data, sent, VDD, 36, 20)
-    assert abs(early - 10e-12) < 2e-12
-    assert abs(end + 20e-12) < 2e-12
+@pytest.mark.parametrize("offsets, want", [([[-7.0, 3.0], [5.0, 6.9]], (-7.0, (0, 0))),
+                                           ([[6.9, 5.0], [3.0, -7.0]], (-7.0, (1, 1))),
+                                           ([[1.0, -2.0], [8.5, 0.0]], (8.5, (1, 0)))])
+def test_worst_offset_in_either_order(offsets, want):
+    assert lane.worst_offset(offsets) == want
 
 
-def test_centre_offset_fails_without_the_window_or_the_eye():
-    data, sent, first = synthetic_run(40)
-    with pytest.raises(lane.SimulationError):
-        lane.centre_offset(data, sent, VDD, first, 60)
+def test_an_aperture_off_by_two_or_of_the_wrong_sign_moves_the_figure():
+    data, sent, first = shaped_run(N_RUN, edge_offset=-5e-12)
+    right = timed(data, sent, first, (5.0,) * 5)["sampler"] * 1e12
+    double = timed(data, sent, first, (10.0,) * 5)["sampler"] * 1e12
+    swapped = timed(data, sent, first, (-5.0,) * 5)["sampler"] * 1e12
+    assert np.allclose(right, 0.0, atol=1.0)
+    assert np.allclose(double, -5.0, atol=1.0)
+    assert np.allclose(swapped, 10.0, atol=1.0)
+
+
+def test_each_subchannel_takes_its_own_aperture():
+    data, sent, first = shaped_run(N_RUN)
+    got = timed(data, sent, first, (0.0, 0.0, 3.0, 3.0, 0.0))
+    assert np.allclose(got["sampler"][[0, 1, 4]] * 1e12, 0.0, atol=1.0)
+    assert np.allclose(got["sampler"][[2, 3]] * 1e12, -3.0, atol=1.0)
+
+
+def test_an_open_run_that_reaches_the_frame_end_fails():
+    data, sent, first = shaped_run(N_RUN, half_width_ui=0.499)
+    with pytest.raises(SimulationError):
+        timed(data, sent, first)
+    data, sent, first = shaped_run(N_RUN, edge_offset=-40e-12)     # the first pass clips the run
+    with pytest.raises(SimulationError):
+        timed(data, sent, first)
+    with pytest.raises(SimulationError):
+        lane.run_about_centre(np.array([1.0] * 15 + [-1.0]))
+    with pytest.raises(SimulationError):
+        lane.run_about_centre(np.array([-1.0] + [1.0] * 15))
+    with pytest.raises(SimulationError):
+        lane.run_about_centre(np.array([1.0] * 7 + [-1.0] * 3 + [1.0] * 6))
+
+
+@pytest.mark.parametrize("flags, middle", [([0, 1, 1, 1, 0, 0, 0, 0], 2.0), ([1, 1, 0, 0, 0, 0, 1, 1], 7.5),
+                                           ([1, 0, 1, 1, 1, 0, 0, 0], 3.0), ([0, 0, 0, 1, 0, 1, 1, 0], 5.5)])
+def test_the_first_pass_anchors_on_the_middle_of_the_longest_cyclic_open_run(flags, middle):
+    assert lane.open_run_middle(np.array(flags) - 0.5) == middle
+
+
+def test_an_eye_shut_or_open_everywhere_has_no_centre():
+    with pytest.raises(SimulationError):
+        lane.open_run_middle(-np.ones(8))
+    with pytest.raises(SimulationError):
+        lane.open_run_middle(np.ones(8))
+
+
+def test_sampling_offsets_fail_on_missing_or_garbled_input():
+    data, sent, first = shaped_run(N_RUN)
+    with pytest.raises(SimulationError):
+        timed(data, sent, first, n=N_RUN)                          # UIs never sent
+    with pytest.raises(ValueError):
+        lane.sampling_offsets(data, sent, VDD, first, N_TIMED, [0.0] * 4)
+    with pytest.raises(ValueError):
+        lane.sampling_offsets(data, sent, VDD, first, N_TIMED, [0.0] * 4 + [float("nan")])
+    garbled = dict(data)
+    garbled["v(xl.o3p)"] = np.where(data["time"] > 4e-9, np.nan, data["v(xl.o3p)"])
+    with pytest.raises(SimulationError):
+        timed(garbled, sent, first)
+    missing = {key: value for key, value in data.items() if key != "v(xl.o2n)"}
+    with pytest.raises(KeyError):
+        timed(missing, sent, first)
     shut = dict(data)
     for k in range(5):
         shut[f"v(xl.o{k}p)"] = shut[f"v(xl.o{k}n)"] = np.full_like(data["time"], 0.45)
-    with pytest.raises(lane.SimulationError):
-        lane.centre_offset(shut, sent, VDD, first, 20)
+    with pytest.raises(SimulationError):
+        timed(shut, sent, first)
+
+
+def test_a_phase_that_decides_nothing_in_the_window_fails():
+    data, sent, first = shaped_run(N_RUN)
+    edge_t, phases, rx = lane.sampler_events(data, VDD)
+    judged = lane.judge_window(sent, edge_t, rx, first, N_TIMED)
+    with pytest.raises(SimulationError):
+        lane.phase_lags(edge_t, np.where(phases == 3, 2, phases), judged)
+
+
+@pytest.mark.parametrize("t_decide_ps", [3.0, 9.0, -4.0])
+def test_the_decision_times_give_back_the_instant_they_were_made_at(t_decide_ps):
+    data, sent, first = shaped_run(N_RUN, t_decide=t_decide_ps * 1e-12)
+    instant, rms, n = lane.decision_instant(data, sent, VDD, first, N_TIMED)
+    assert instant * 1e12 == pytest.approx(t_decide_ps, abs=1.0)
+    assert n > 100 and rms < 1e-12
+
+
+def test_the_decision_instant_fails_when_a_sampler_never_decides():
+    data, sent, first = shaped_run(N_RUN, t_decide=3e-12)
+    data["v(xl.xs2_1.b)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(SimulationError):
+        lane.decision_instant(data, sent, VDD, first, N_TIMED)
+    del data["v(xl.xs2_1.b)"]
+    with pytest.raises(KeyError):
+        lane.decision_instant(data, sent, VDD, first, N_TIMED)
 
 
 # CODES
@@ -659,7 +823,7 @@ def test_seed_environment_is_the_corner_signoff_gives_the_lane(monkeypatch, tmp_
 def test_sweep_records_every_seed_and_fails_on_a_miss(monkeypatch, tmp_path):
     fake_kit(monkeypatch, tmp_path)
     met = ("prbs_errors = 0\nprbs_bits = 935\ncodewords = 32\neye_v_mv = 80.0\neye_h_ui = 0.7\nmodel_eye_err_pct = 5\n"
-           "sampling_offset_ps = 3.0\n")
+           "sampling_offset_ps = 3.0\nsampling_offset_worst_ps = -4.0\n")
     calls = []
 
     def fake_run(cmd, cwd, env, stdout, stderr):
@@ -714,3 +878,14 @@ def test_operating_point_keeps_klu_when_it_converges_and_fails_when_both_fail(mo
         lane.operating_point(str(tmp_path), "rx_op", deck)
     with pytest.raises(SimulationError):
         lane.operating_point(str(tmp_path), "rx_op", ["title", ".options rshunt=1e9", ".end"])
+
+
+def test_lane_codes_hand_on_each_subchannel_instant_of_the_fits(monkeypatch):
+    codes = {"pu": 30, "pd": 31, "delay_code": 12, "trims": [64] * 20, "slip": 3}
+    fits = {"rx": {"t_aperture_sc_s": [1e-12, 2e-12, 3e-12, 4e-12, 5e-12]}}
+    monkeypatch.setattr(lane.chain, "trained_codes", lambda env, seed: (codes, {"p": 1}, fits))
+    got, params, apertures = lane.lane_codes({}, 1)
+    assert apertures == fits["rx"]["t_aperture_sc_s"] and got["delay_code"] == 12
+    monkeypatch.setattr(lane.chain, "trained_codes", lambda env, seed: (codes, {"p": 1}, {"rx": {}}))
+    with pytest.raises(KeyError):
+        lane.lane_codes({}, 1)

@@ -487,58 +487,79 @@ def test_nodeset_lines_leave_out_nodes_under_ic(monkeypatch, tmp_path):
 
 # SAMPLER DRIVE
 
-def test_sampler_deck_drives_through_the_mic_with_three_other_phases(rx_env, tmp_path, monkeypatch):
-    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
+def test_sampler_deck_drives_through_each_mic_and_clocks_as_ck_div_does(rx_env, tmp_path):
     texts = {part: "\n".join(rx.sampler_deck(rx_env, 0.47, str(tmp_path / part), part)) for part in rx.SA_PARTS}
-    for text in texts.values():
-        assert "Rp sp inp {4090*rfac}" in text and "Rn sn inn {4090*rfac}" in text
+    for part, text in texts.items():
+        r = "3160" if part.endswith("_ab") else "4090"
+        assert f"Rp sp inp {{{r}*rfac}}" in text and f"Rn sn inn {{{r}*rfac}}" in text
         for j in (1, 2, 3):
             assert re.search(rf"^Xs{j} inp inn clk{j} ", text, re.M)
+        for name, out in (("0", "clk"), ("1", "clk1"), ("2", "clk2"), ("3", "clk3")):
+            assert re.search(rf"^Nop{name} {out} m{name} vdd vdd pmos_slvt l=20n nfin=8$", text, re.M)
+            assert re.search(rf"^Non{name} {out} m{name} 0 0 nmos_slvt l=20n nfin=8$", text, re.M)
+            assert re.search(rf"^Xr{name} {out} vdd 0 ck_root$", text, re.M)
+            assert f"Cr{name} {out} 0 {{3.49e-15*cfac}}" in text
+            assert len(re.findall(rf"^Xld{name}_\d ldp ldn {out} ", text, re.M)) == 4
+        assert "INVx2_ASAP7_75t_R" not in text
         assert 'echo "t_clock = $tcks"' in text
-    assert "alterparam prev = 0" in texts["split_0"] and "alterparam prev = 1" in texts["split_1"]
+    assert "alterparam prev = 0" in texts["split_0_ab"] and "alterparam prev = 1" in texts["split_1_avg"]
+    for part in ("split_0_ab", "split_1_ab", "split_0_avg", "split_1_avg"):
+        assert "meas tran tnode when vdi=0 td=$tdv cross=1" in texts[part] and "ckon = 0" not in texts[part]
     assert "node_gain" in texts["toggle_32"] and "node_gain" not in texts["toggle_96"]
-    assert "node_delay" in texts["split_0"] and "node_delay" not in texts["split_1"]
     assert "alterparam code = 96" in texts["toggle_96"] and "alterparam code = 32" not in texts["toggle_96"]
     with pytest.raises(ValueError):
-        rx.sampler_deck(rx_env, 0.47, str(tmp_path / "x"), "split_2")
+        rx.sampler_deck(rx_env, 0.47, str(tmp_path / "x"), "split_2_ab")
 
 
-def _sampler_log(**changes):
-    fig = {"node_gain": 0.86, "toggle_32": 0.070, "toggle_96": -0.070, "node_delay": 3e-12,
-           "t_split_0": 44e-12, "t_split_1": 48e-12, "t_clock": 45e-12}
-    fig.update(changes)
-    return "".join(f"{k} = {v:.6e}\n" for k, v in fig.items())
+SPLITS = {"ab": (44e-12, 48e-12), "avg": (45e-12, 51e-12)}      # t_node after either earlier decision
 
 
-def test_sampler_fit_refers_the_step_to_the_node_and_averages_the_splits(rx_env, monkeypatch):
-    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
-    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log())
-    step, t_aperture = rx.sampler_fit(rx_env, 0.47)
-    assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.070))
-    assert t_aperture == pytest.approx(46e-12 + 3e-12 - 45e-12)
+def _sampler_logs(changes=None):
+    changes = changes or {}
+    logs = {"toggle_32": {"node_gain": 0.86, "toggle_32": 0.070}, "toggle_96": {"toggle_96": -0.070}}
+    for mic, nodes in SPLITS.items():
+        for prev, node in enumerate(nodes):
+            logs[f"split_{prev}_{mic}"] = {"t_split": node - 5e-12, "t_node": node, "t_clock": 45e-12}
+    for part, figures in changes.items():
+        logs[part].update(figures)
+    return logs
 
 
-def test_sampler_fit_reads_each_figure_from_its_own_search(rx_env, monkeypatch):
-    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
-    own = {"toggle_32": {"toggle_32": 0.070, "node_gain": 0.86}, "toggle_96": {"toggle_96": -0.050},
-           "split_0": {"t_split_0": 40e-12, "node_delay": 3e-12, "t_clock": 45e-12},
-           "split_1": {"t_split_1": 60e-12}}
-
+def _run_from(logs, drop=()):
     def run_deck(run_dir, name, text, *a, **k):
         part = os.path.basename(run_dir).replace("rx_sa_fit_", "")
-        figures = {"node_gain": 0.1, "toggle_32": 9.0, "toggle_96": 9.0, "node_delay": 1.0, "t_split_0": 1.0,
-                   "t_split_1": 1.0, "t_clock": 1.0}
-        figures.update(own[part])
-        return "".join(f"{k} = {v:.6e}\n" for k, v in figures.items())
+        return "".join(f"{key} = {value:.6e}\n" for key, value in logs[part].items() if key not in drop)
+    return run_deck
+
+
+def test_sampler_fit_takes_each_subchannel_from_its_own_mic(rx_env, monkeypatch):
+    monkeypatch.setattr(rx, "run_deck", _run_from(_sampler_logs()))
+    step, apertures = rx.sampler_fit(rx_env, 0.47)
+    assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.070))
+    ab, avg = 46e-12 - 45e-12, 48e-12 - 45e-12
+    assert apertures == pytest.approx([ab, ab, avg, avg, ab])
+
+
+def test_sampler_fit_takes_the_node_crossing_not_the_split(rx_env, monkeypatch):
+    logs = _sampler_logs({"split_0_avg": {"t_split": 30e-12, "t_node": 45e-12},
+                          "split_1_avg": {"t_split": 40e-12, "t_node": 55e-12}})
+    monkeypatch.setattr(rx, "run_deck", _run_from(logs))
+    _, apertures = rx.sampler_fit(rx_env, 0.47)
+    assert apertures[2] == pytest.approx(50e-12 - 45e-12)
+
+
+@pytest.mark.parametrize("drop", ["t_node", "t_split", "t_clock", "node_gain"])
+def test_sampler_fit_fails_on_a_missing_figure(rx_env, monkeypatch, drop):
+    monkeypatch.setattr(rx, "run_deck", _run_from(_sampler_logs(), drop=(drop,)))
+    with pytest.raises(SimulationError):
+        rx.sampler_fit(rx_env, 0.47)
+
+
+def test_sampler_fit_fails_on_a_garbled_figure(rx_env, monkeypatch):
+    logs = _sampler_logs()
+    def run_deck(run_dir, name, text, *a, **k):
+        return _run_from(logs)(run_dir, name, text).replace("t_node = ", "t_node = x")
     monkeypatch.setattr(rx, "run_deck", run_deck)
-    step, t_aperture = rx.sampler_fit(rx_env, 0.47)
-    assert step == pytest.approx(0.86 * rx.trim_step(32, 0.070, 96, -0.050))
-    assert t_aperture == pytest.approx(50e-12 + 3e-12 - 45e-12)
-
-
-def test_sampler_fit_fails_on_a_missing_figure(rx_env, monkeypatch):
-    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
-    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log().replace("t_split_1", "t_splot_1"))
     with pytest.raises(SimulationError):
         rx.sampler_fit(rx_env, 0.47)
 
@@ -557,9 +578,21 @@ def test_sampler_runs_fail_when_the_search_starts_elsewhere(rx_env, monkeypatch)
         rx.sampler_runs(rx_env, 1)
 
 
-@pytest.mark.parametrize("changes", [{"t_split_1": 109.95e-12}, {"t_split_0": 10.05e-12}, {"node_gain": 0.2}])
-def test_sampler_fit_fails_on_a_pinned_search_or_a_lost_source(rx_env, monkeypatch, changes):
-    monkeypatch.setattr(rx.kitcells, "write_cells", lambda path, cells: None)
-    monkeypatch.setattr(rx, "run_deck", lambda *a, **k: _sampler_log(**changes))
+@pytest.mark.parametrize("changes", [{"split_1_ab": {"t_split": 109.95e-12, "t_node": 112e-12}},
+                                     {"split_0_avg": {"t_split": 10.05e-12, "t_node": 14e-12}},
+                                     {"toggle_32": {"node_gain": 0.2}},
+                                     {"split_0_ab": {"t_node": 37e-12}},
+                                     {"split_1_avg": {"t_node": 90e-12}}])
+def test_sampler_fit_fails_on_a_pinned_search_a_lost_source_or_a_stray_crossing(rx_env, monkeypatch, changes):
+    monkeypatch.setattr(rx, "run_deck", _run_from(_sampler_logs(changes)))
     with pytest.raises(SimulationError):
         rx.sampler_fit(rx_env, 0.47)
+
+
+def test_fit_runs_give_the_model_the_mean_instant_and_the_lane_each_subchannel(rx_env, monkeypatch):
+    apertures = [2.0e-12, 2.0e-12, 3.0e-12, 3.0e-12, 2.0e-12]
+    monkeypatch.setattr(rx, "mic_fits", lambda env, seed: ["mic"] * 5)
+    monkeypatch.setattr(rx, "sampler_runs", lambda env, seed: ([64] * 20, {"cal": 1}, 2e-3, apertures))
+    runs = rx.fit_runs(rx_env, 1)
+    assert runs["t_aperture_s"] == pytest.approx(2.4e-12)
+    assert runs["t_aperture_sc_s"] == apertures

@@ -421,6 +421,7 @@ def lane_vectors():
     vecs = [f"v(xl.o{k}{s})" for k in range(5) for s in "pn"]
     vecs += [f"v(xl.{p})" for p in PHASES]
     vecs += [f"v({q})" for q in q_names()]
+    vecs += [f"v(xl.xs{k}_{j}.{node})" for k in range(5) for j in range(4) for node in "ab"]
     vecs += [f"i({s})" for s in SUPPLIES] + ["v(xl.rw0)", "v(xl.rckp)"]
     return vecs
 
@@ -534,9 +535,10 @@ def rising_edges(t, v, vth, t_min):
     return times[times > t_min]
 
 
-def sampled_bits(data, vdd, t_min=T_SETTLED_S):
-    """Every sampler decision in order of its clock edge: (edge times (m,), bits (m, 5)); row i is
-    sampling event i for all five subchannels (the five samplers of one phase share its edge)."""
+def sampler_events(data, vdd, t_min=T_SETTLED_S):
+    """Every sampler decision in order of its clock edge: (edge times (m,), phase index (m,), bits
+    (m, 5)); row i is sampling event i for all five subchannels (the five samplers of one phase share
+    its edge)."""
     t = data["time"]
     events = []
     for j, ph in enumerate(PHASES):
@@ -546,11 +548,18 @@ def sampled_bits(data, vdd, t_min=T_SETTLED_S):
                 continue
             row = [int(measure.sample_at(t, data[f"v(q{k}_{j})"], np.array([tr]))[0] > vdd / 2)
                    for k in range(5)]
-            events.append((te, row))
+            events.append((te, j, row))
     if len(events) < 8:
         raise SimulationError("the RX clock path gave fewer than 8 sampling edges: no clock at the samplers")
     events.sort(key=lambda e: e[0])
-    return np.array([e[0] for e in events]), np.array([e[1] for e in events], dtype=int)
+    return (np.array([e[0] for e in events]), np.array([e[1] for e in events], dtype=int),
+            np.array([e[2] for e in events], dtype=int))
+
+
+def sampled_bits(data, vdd, t_min=T_SETTLED_S):
+    """sampler_events without the phase: (edge times (m,), bits (m, 5))."""
+    edge_t, _, bits = sampler_events(data, vdd, t_min)
+    return edge_t, bits
 
 
 def judge_window(sent_bits, edge_t, rx_bits, first, n):
@@ -692,53 +701,200 @@ def window_power(data, t_first, t_last, vdd):
 
 # DELAY CODE
 
-def centre_offset(data, sent_bits, vdd, first, n, t_aperture_s=0.0):
-    """Time from the sampling instants to the data eye's centre at the sampler inputs, over sent UIs
-    first .. first + n - 1: (mean, per subchannel), in s, each within half a UI either way.
+def phase_lags(edge_t, phases, judged):
+    """Each phase's own lag (4,) (s): the mean time from the nominal launch of each UI the phase
+    decides in the judged window to its edge. A phase with no event in the window fails."""
+    events = judged["events"]
+    lags = np.zeros(len(PHASES))
+    for j in range(len(PHASES)):
+        own = events[phases[events] == j]
+        if own.size == 0:
+            raise SimulationError(f"phase {PHASES[j]} decides no UI of the window")
+        lags[j] = np.mean(edge_t[own] - (T_START_S + (own + judged["shift"]) * UI_S))
+    return lags
 
-    A sampling instant is a phase's rising edge plus the sampler's aperture t_aperture_s. The eye of
-    each subchannel is folded on a UI grid that starts half a UI before the mean instant, and its
-    centre is the middle of the open run about the tallest phase. The mean is taken on the circle of
-    one UI."""
-    edge_t, rx = sampled_bits(data, vdd)
+
+def eye_heights(t, v, instants, bits, n_phase=N_EYE_PHASES):
+    """Eye opening (V) at n_phase offsets (i / n_phase - 1/2) UI from each UI's own instant: the least
+    v over UIs carrying 1 less the largest over UIs carrying 0."""
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    if bits.shape != instants.shape or bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"{bits.size} bits for {instants.size} instants, or bits that are not 0 or 1")
+    if bits.min() == bits.max():
+        raise ValueError("an eye needs UIs carrying 0 and 1")
+    offsets = (np.arange(n_phase) / n_phase - 0.5) * UI_S
+    times = instants[None, :] + offsets[:, None]
+    samples = measure.sample_at(t, v, times.ravel()).reshape(times.shape)
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the waveform is not finite at the eye's instants")
+    return samples[:, bits == 1].min(axis=1) - samples[:, bits == 0].max(axis=1)
+
+
+def open_run_middle(heights):
+    """Middle (a fractional index) of the longest cyclic run of open phases, read as a ring. An eye
+    with no open phase or open at every phase fails."""
+    open_ = np.asarray(heights) > 0
+    n = open_.size
+    if not open_.any():
+        raise SimulationError("no open eye")
+    if open_.all():
+        raise SimulationError("the eye is open over the whole UI: no edge to centre on")
+    start = int(np.argmin(open_))
+    ring = np.roll(open_, -start)
+    best, run_start, longest = 0, 0, 0
+    for i, flag in enumerate(ring):
+        if flag:
+            if i == 0 or not ring[i - 1]:
+                run_start = i
+            if i - run_start + 1 > longest:
+                longest, best = i - run_start + 1, run_start
+    return (start + best + (longest - 1) / 2) % n
+
+
+def run_about_centre(heights):
+    """First and last index of the open run through the middle index of heights; a closed middle or a
+    run that reaches either end of the frame fails."""
+    open_ = np.asarray(heights) > 0
+    n = open_.size
+    lo = hi = n // 2
+    if not open_[lo]:
+        raise SimulationError("the eye is closed at the middle of its frame")
+    while lo > 0 and open_[lo - 1]:
+        lo -= 1
+    while hi < n - 1 and open_[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == n - 1:
+        raise SimulationError("the open run reaches the end of its frame")
+    return lo, hi
+
+
+def eye_centre(t, v, instants, bits, n_phase=N_EYE_PHASES):
+    """Time (s) from the instants to the centre of the eye that the UIs at those instants form. A
+    first pass, one UI about the instants, gives the middle of its cyclic open run; the second pass
+    is framed on that middle, and the eye's centre is the middle of the open run through it."""
+    first = eye_heights(t, v, instants, bits, n_phase)
+    anchor = (open_run_middle(first) / n_phase - 0.5) * UI_S
+    lo, hi = run_about_centre(eye_heights(t, v, np.asarray(instants) + anchor, bits, n_phase))
+    return anchor + ((lo + hi) / 2 / n_phase - 0.5) * UI_S
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign, and its (subchannel, phase)."""
+    offsets = np.asarray(offsets, dtype=float)
+    k, j = np.unravel_index(int(np.argmax(np.abs(offsets))), offsets.shape)
+    return float(offsets[k, j]), (int(k), int(j))
+
+
+def sampling_offsets(data, sent_bits, vdd, first, n, apertures_s):
+    """Time from the sampling instants to the data eye's centre at the sampler inputs, over sent UIs
+    first .. first + n - 1, each in s.
+
+    Each sampler (subchannel k, phase j) is timed against its own eye: the UIs it decides, each at its
+    own phase's edge plus its subchannel's aperture apertures_s[k], the phase's lag taken from its own
+    edges. Each subchannel is also timed over all of its UIs against the mean instant (the common lag
+    plus its aperture), and their mean is taken on the circle of one UI. Returns dict(sampler (5, 4),
+    subchannel (5,), mean, phase_lag_s (4,), lag_s)."""
+    apertures_s = np.asarray(apertures_s, dtype=float)
+    if apertures_s.shape != (5,) or not np.all(np.isfinite(apertures_s)):
+        raise ValueError(f"five finite apertures are needed, got {apertures_s!r}")
+    edge_t, phases, rx = sampler_events(data, vdd)
     judged = judge_window(sent_bits, edge_t, rx, first, n)
+    lags = phase_lags(edge_t, phases, judged)
     t = data["time"]
-    t_grid0 = T_START_S + first * UI_S + judged["lag_s"] + t_aperture_s - UI_S / 2
-    bits_all = sent_bits[first:first + n]
-    offs = []
+    events = judged["events"]
+    uis = events + judged["shift"]
+    per_sampler = np.zeros((5, len(PHASES)))
+    per_subchannel = np.zeros(5)
     for k in range(5):
         v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
-        bits = bits_all[:, k]
-        e = measure.eye_opening(t, v, t_grid0, UI_S, bits, n_phase=N_EYE_PHASES)
-        if e["width_ui"] <= 0:
-            raise SimulationError(f"subchannel {k}: no open eye at the sampler inputs in the timing run")
+        try:
+            for j in range(len(PHASES)):
+                own = uis[phases[events] == j]
+                instants = T_START_S + own * UI_S + lags[j] + apertures_s[k]
+                per_sampler[k, j] = eye_centre(t, v, instants, sent_bits[own, k])
+            instants = T_START_S + uis * UI_S + judged["lag_s"] + apertures_s[k]
+            per_subchannel[k] = eye_centre(t, v, instants, sent_bits[uis, k])
+        except (SimulationError, ValueError) as exc:
+            raise SimulationError(f"subchannel {k}: {exc}") from None
+    angle = np.angle(np.mean(np.exp(2j * np.pi * per_subchannel / UI_S)))
+    return {"sampler": per_sampler, "subchannel": per_subchannel, "mean": float(angle / (2 * np.pi) * UI_S),
+            "phase_lag_s": lags, "lag_s": judged["lag_s"]}
 
-        # re-anchor the grid on the tallest phase, then take the middle of the open run about it
-        t_c = t_grid0 + (e["best_phase_ui"] - 0.5) * UI_S
-        e = measure.eye_opening(t, v, t_c, UI_S, bits, n_phase=N_EYE_PHASES)
-        h = e["heights"] > 0
-        n_ph = len(h)
-        lo = hi = n_ph // 2
-        while lo > 0 and h[lo - 1]:
-            lo -= 1
-        while hi < n_ph - 1 and h[hi + 1]:
-            hi += 1
-        centre = t_c + ((lo + hi) / 2 / n_ph) * UI_S
-        offs.append((centre - (t_grid0 + UI_S / 2) + UI_S / 2) % UI_S - UI_S / 2)
-    ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(offs) / UI_S)))
-    return float(ang / (2 * np.pi) * UI_S), offs
+
+def decision_times(data, edge_t, phases, events, k, vdd, t_limit=UI_S):
+    """Time (s) from each event's edge to the moment subchannel k's sampler of that phase has decided:
+    its latch nodes a and b first lie vdd/2 apart. An event whose sampler does not decide within
+    t_limit fails."""
+    t = data["time"]
+    out = np.zeros(len(events))
+    for i, e in enumerate(events):
+        j = phases[e]
+        a, b = data[f"v(xl.xs{k}_{j}.a)"], data[f"v(xl.xs{k}_{j}.b)"]
+        sel = np.nonzero((t >= edge_t[e]) & (t <= edge_t[e] + t_limit))[0]
+        gap = np.abs(a[sel] - b[sel])
+        apart = np.nonzero(gap > vdd / 2)[0]
+        if apart.size == 0 or apart[0] == 0:
+            raise SimulationError(f"sampler {k}_{j} did not decide within {t_limit * 1e12:.0f} ps of its edge "
+                                  f"at {edge_t[e] * 1e9:.4f} ns")
+        n = apart[0]
+        t0, t1 = t[sel[n - 1]], t[sel[n]]
+        out[i] = t0 + (vdd / 2 - gap[n - 1]) * (t1 - t0) / (gap[n] - gap[n - 1]) - edge_t[e]
+    return out
+
+
+def decision_instant(data, sent_bits, vdd, first, n, grid_s=np.arange(-20e-12, 40.01e-12, 0.25e-12)):
+    """The sampling instant (s after each phase's edge) that best explains the samplers' decision times
+    on the UIs next to a crossing: a StrongARM decides in a time that falls with the log of its input,
+    so at the right instant the decision times of every sampler follow ln|v(edge + instant)| on one
+    slope, each sampler with its own intercept. Returns (instant, residual rms (s), events used)."""
+    edge_t, phases, rx = sampler_events(data, vdd)
+    judged = judge_window(sent_bits, edge_t, rx, first, n)
+    events = judged["events"]
+    uis = events + judged["shift"]
+    t = data["time"]
+    groups, delays, times = [], [], []
+    for k in range(5):
+        bits = sent_bits[:, k]
+        near = (bits[uis] != bits[uis - 1]) | (bits[uis] != bits[np.minimum(uis + 1, len(bits) - 1)])
+        chosen = events[near]
+        if chosen.size == 0:
+            continue
+        v = data[f"v(xl.o{k}p)"] - data[f"v(xl.o{k}n)"]
+        delays.append(decision_times(data, edge_t, phases, chosen, k, vdd))
+        groups.append(4 * k + phases[chosen])
+        times.append(measure.sample_at(t, v, (edge_t[chosen][None, :] + np.asarray(grid_s)[:, None]).ravel())
+                     .reshape(len(grid_s), chosen.size))
+    if not groups:
+        raise SimulationError("no decided UI lies next to a crossing")
+    groups, delays, x = np.concatenate(groups), np.concatenate(delays), np.concatenate(times, axis=1)
+    labels, group = np.unique(groups, return_inverse=True)
+    design = np.zeros((groups.size, labels.size + 1))
+    design[np.arange(groups.size), group] = 1.0
+    residual = np.full(len(grid_s), np.inf)
+    for g in range(len(grid_s)):
+        design[:, -1] = np.log(np.maximum(np.abs(x[g]), 1e-4))
+        _, res, rank, _ = np.linalg.lstsq(design, delays, rcond=None)
+        if rank == design.shape[1] and res.size:
+            residual[g] = res[0]
+    if not np.isfinite(residual).any():
+        raise SimulationError("the decision times fit no instant")
+    best = int(np.argmin(residual))
+    if best in (0, len(grid_s) - 1):
+        raise SimulationError("the instant that explains the decisions lies at the end of its search")
+    return float(grid_s[best]), float(np.sqrt(residual[best] / groups.size)), int(groups.size)
 
 
 def lane_codes(env, seed=MISMATCH_SEED):
     """Codes for the lane at the corner of env, from the lane's own chain: the block fits at the
     mismatch seed, the fitted model, and the logic's calibration and training on it. Returns
-    (codes, params)."""
-    codes, params, _ = chain.trained_codes(env, seed)
+    (codes, params, each subchannel's fitted sampling instant (s))."""
+    codes, params, fits = chain.trained_codes(env, seed)
     codes = {"pu": int(codes["pu"]), "pd": int(codes["pd"]), "delay_code": int(codes["delay_code"]),
              "trims": [int(t) for t in codes["trims"]], "slip": codes.get("slip")}
     print(f"lane: codes from the logic's training on the fitted model: driver {codes['pu']}/{codes['pd']}, "
           f"delay {codes['delay_code']}, trims {min(codes['trims'])}..{max(codes['trims'])}", file=sys.stderr)
-    return codes, params
+    return codes, params, fits["rx"]["t_aperture_sc_s"]
 
 
 def model_sequence(bits, n_compared, n_runin=N_RUNIN_UI, period=codebook.PRBS7_PERIOD):
@@ -1013,7 +1169,7 @@ def main(argv=None):
         print(f"lane: mismatch seed {a.seed} on {len(alter)} devices", file=sys.stderr)
         search = {"cpu_s": 0.0, "wall_s": 0.0}
         t_search = time.monotonic()
-        codes, params = lane_codes(env, a.seed)
+        codes, params, apertures = lane_codes(env, a.seed)
         search["wall_s"] = time.monotonic() - t_search
         if a.delay_code is not None:
             codes["delay_code"] = a.delay_code
@@ -1035,9 +1191,11 @@ def main(argv=None):
         # The offset is read on the first segment's PRBS UIs, never on the worst pattern.
         plan = first["plan"]
         prbs_end = min(plan["first"] + plan["n"], N_RUNIN_UI + N_COMPARE_UI)
-        offset, offsets = centre_offset(first["data"], first["sent"], float(env["SIGNOFF_VDD"]),
-                                        plan["first"] - plan["start"], prbs_end - plan["first"],
-                                        params["sampler"]["t_aperture_s"])
+        window = (plan["first"] - plan["start"], prbs_end - plan["first"])
+        timing = sampling_offsets(first["data"], first["sent"], float(env["SIGNOFF_VDD"]), *window, apertures)
+        worst, worst_at = worst_offset(timing["sampler"])
+        instant, instant_rms, instant_n = decision_instant(first["data"], first["sent"],
+                                                           float(env["SIGNOFF_VDD"]), *window)
         lane_cpu = sum(r["use"]["cpu_s"] for r in results)
         lane_ui = sum(r["plan"]["n_sent"] for r in results)
         per_bit = cpu_per_bit(lane_cpu, joined["bits"])
@@ -1078,9 +1236,25 @@ def main(argv=None):
     print(f"model_eye_err_pct = {agreement:.2f}")
     print(f"model_eye_err_sc = {agree_k}")
     print(f"model_sequence_ui = {joined['n_compared']}")
-    print(f"sampling_offset_ps = {offset * 1e12:.2f}")
-    for k, x in enumerate(offsets):
+    print(f"sampling_offset_ps = {timing['mean'] * 1e12:.2f}")
+    for k, x in enumerate(timing["subchannel"]):
         print(f"sampling_offset_sc{k}_ps = {x * 1e12:.2f}")
+    for k in range(5):
+        for j in range(4):
+            print(f"sampling_offset_s{k}_{j}_ps = {timing['sampler'][k, j] * 1e12:.2f}")
+    print(f"sampling_offset_worst_ps = {worst * 1e12:.2f}")
+    print(f"sampling_offset_worst_sc = {worst_at[0]}")
+    print(f"sampling_offset_worst_phase = {worst_at[1]}")
+    for j, lag in enumerate(timing["phase_lag_s"]):
+        print(f"phase_lag_{PHASES[j]}_ps = {lag * 1e12:.2f}")
+    print(f"phase_lag_spread_ps = {np.ptp(timing['phase_lag_s']) * 1e12:.2f}")
+    for k, x in enumerate(apertures):
+        print(f"aperture_fit_sc{k}_ps = {x * 1e12:.2f}")
+    print(f"aperture_fit_ps = {np.mean(apertures) * 1e12:.2f}")
+    print(f"aperture_decisions_ps = {instant * 1e12:.2f}")
+    print(f"aperture_decisions_rms_ps = {instant_rms * 1e12:.2f}")
+    print(f"aperture_decisions_events = {instant_n}")
+    print(f"aperture_difference_ps = {(instant - np.mean(apertures)) * 1e12:.2f}")
     print(f"cpu_s_per_ui = {lane_cpu / lane_ui:.3f}")
     print(f"cpu_s_per_bit = {per_bit:.3f}")
     print(f"codes_wall_s = {search['wall_s']:.1f}")

@@ -653,8 +653,29 @@ def toggle_codes(env, seed=1):
 
 # SAMPLER TRIM STEP AND SAMPLING INSTANT
 
-R_MIC_OHM = 4.09e3          # rx_mic_avg output, Thevenin: the larger of the MICs', scaled by rfac
+# Thevenin output of each MIC (the pull-up and pull-down resistors), scaled by rfac. The sampler fit
+# drives rx_sa through the resistance of the MIC whose node it sits on.
+R_MIC_OHM = {"ab": 3.16e3, "avg": 4.09e3, "mean": 3.16e3}
+SUBCHANNEL_MIC = ("ab", "ab", "avg", "avg", "mean")
 SA_STEP_V = 0.02            # aperture step, each way, differential
+C_PHASE_ROUTE_F = 3.49e-15  # p0's route to the logic's clock root, the longest phase's (lane)
+
+
+def phase_driver_lines(name, source, out, pulse):
+    """One RX phase as ck_div drives it: the 4-fin first buffer into the 8-fin phase driver, loaded by
+    the four other subchannels' samplers of the phase, the logic's clock root and its route. The
+    source is the clock itself, pulse(...) as given."""
+    load = f"ld{name}"
+    lines = [f"Vs{name} {source} 0 {pulse}",
+             f"Nbp{name} m{name} {source} vdd vdd pmos_slvt l=20n nfin=4",
+             f"Nbn{name} m{name} {source} 0 0 nmos_slvt l=20n nfin=4",
+             f"Nop{name} {out} m{name} vdd vdd pmos_slvt l=20n nfin=8",
+             f"Non{name} {out} m{name} 0 0 nmos_slvt l=20n nfin=8",
+             f"Cw_m{name} m{name} 0 {{cwire*cfac}}", f"Cw_{out} {out} 0 {{cwire*cfac}}",
+             f"Xr{name} {out} vdd 0 ck_root", f"Cr{name} {out} 0 {{{C_PHASE_ROUTE_F:g}*cfac}}"]
+    for k in range(1, N_SUB):
+        lines.append(f"X{load}_{k} ldp ldn {out} 0 0 0 0 0 0 vdd q{load}_{k} qb{load}_{k} vdd 0 rx_sa")
+    return lines
 
 
 def neighbour_lines():
@@ -662,12 +683,12 @@ def neighbour_lines():
     on the DUT's rising edge, phase 3 evaluates and phase 1 rises 125 ps later. Phases 2 and 3 start
     decided on prev by .ic, since from their metastable operating point the transient crawls until an
     edge; with every clock held low (ckon = 0) the .ic lines follow the precharge."""
-    lines = ["Vck1 ckb1 0 pulse({vdd} {vdd*(1-ckon)} 155p 15p 15p 235p 500p)",
-             "Vck2 ckb2 0 pulse({vdd*(1-ckon)} {vdd} 30p 15p 15p 235p 500p)",
-             "Vck3 ckb3 0 pulse({vdd*(1-ckon)} {vdd} 155p 15p 15p 235p 500p)"]
+    lines = []
+    pulses = {1: "pulse(0 {vdd*ckon} 155p 15p 15p 235p 500p)", 2: "pulse({vdd*ckon} 0 30p 15p 15p 235p 500p)",
+              3: "pulse({vdd*ckon} 0 155p 15p 15p 235p 500p)"}
     for j in (1, 2, 3):
-        lines += [f"Xck{j} 0 vdd ckb{j} clk{j} INVx2_ASAP7_75t_R",
-                  f"Xs{j} inp inn clk{j} 0 0 0 0 0 0 vdd q{j} qb{j} vdd 0 rx_sa"]
+        lines += phase_driver_lines(str(j), f"cks{j}", f"clk{j}", pulses[j])
+        lines.append(f"Xs{j} inp inn clk{j} 0 0 0 0 0 0 vdd q{j} qb{j} vdd 0 rx_sa")
     lines.append(".ic v(q1)=0 v(qb1)={vdd}")
     for j in (2, 3):
         lines += [f".ic v(q{j})={{vdd*prev}} v(qb{j})={{vdd*(1-prev)}}",
@@ -675,30 +696,33 @@ def neighbour_lines():
     return lines
 
 
-SA_PARTS = ("toggle_32", "toggle_96", "split_0", "split_1")
+SA_PARTS = ("toggle_32", "toggle_96", "split_0_ab", "split_1_ab", "split_0_avg", "split_1_avg")
 
 
 def sampler_deck(env, vcm, run_dir, part):
     """One rx_sa at the MIC outputs' common mode, driven as in the lane: through the MIC's output
-    resistance with the other three phases on the node. The fit is four searches, each a deck of its
-    own (part), run side by side. toggle_32 and toggle_96: the toggle input at that code by bisection
-    on the decision (the sign of a - b 45 ps after the clock edge); toggle_32 also gives the node's
-    share of the source at DC (node_gain), so the step is referred to the sampler input as the MIC
-    fit's gains are. split_0 and split_1: the sampling instant, the step time that splits a -SA_STEP_V
-    to +SA_STEP_V step's decision with phases 2 and 3 decided 0 or 1 before; split_0 also gives the
-    time the node takes to cross zero after that step with every clock held low, as in the MIC fit,
-    whose pole holds the node's lag."""
+    resistance, clocked by ck_div's phase driver with the phase's load, with the other three phases
+    on the node. The fit is six searches, each a deck of its own (part), run side by side.
+    toggle_32 and toggle_96: the toggle input at that code by bisection on the decision (the sign of
+    a - b 45 ps after the clock edge), behind rx_mic_avg; toggle_32 also gives the node's share of the
+    source at DC (node_gain), so the step is referred to the sampler input as the MIC fit's gains are.
+    split_<prev>_<mic>: the sampling instant behind that MIC's resistance, the step time that splits
+    a -SA_STEP_V to +SA_STEP_V step's decision with phases 2 and 3 decided prev before, and the time
+    at which the node crosses zero in that same clocked run."""
     if part not in SA_PARTS:
         raise ValueError(f"no sampler fit part {part}")
-    kit = write_kit(run_dir, ["INVx2_ASAP7_75t_R"])
+    mic = part.split("_")[2] if part.startswith("split_") else "avg"
+    os.makedirs(run_dir, exist_ok=True)
     half = SA_STEP_V / 2
     lines = deck_head(env, f"rx_sa trim step and sampling instant, {part}") + [
-        f".include {kit}", f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0 ckon=1 prev=0",
-        "Vdd vdd 0 {vdd}", "Vckb ckb 0 pulse({vdd} {vdd*(1-ckon)} 30p 15p 15p 235p 500p)",
-        f"Xck 0 vdd ckb clk INVx2_ASAP7_75t_R",
+        f".include {os.path.join(ROOT, 'spice/hier/clk_path.sp')}",
+        f".param vcm={vcm:.6g} vid=0 code={TRIM_MID} ts=60p step=0 ckon=1 prev=0",
+        "Vdd vdd 0 {vdd}", f"Vld ldp 0 {vcm:.6g}", f"Vldn ldn 0 {vcm:.6g}"]
+    lines += phase_driver_lines("0", "cks0", "clk", "pulse(0 {vdd*ckon} 30p 15p 15p 235p 500p)")
+    lines += [
         f"Vp sp 0 pwl(0 {{vcm+vid/2-step*{half}}} {{ts-5p}} {{vcm+vid/2-step*{half}}} {{ts+5p}} {{vcm+vid/2+step*{half}}})",
         f"Vn sn 0 pwl(0 {{vcm-vid/2+step*{half}}} {{ts-5p}} {{vcm-vid/2+step*{half}}} {{ts+5p}} {{vcm-vid/2-step*{half}}})",
-        f"Rp sp inp {{{R_MIC_OHM:g}*rfac}}", f"Rn sn inn {{{R_MIC_OHM:g}*rfac}}",
+        f"Rp sp inp {{{R_MIC_OHM[mic]:g}*rfac}}", f"Rn sn inn {{{R_MIC_OHM[mic]:g}*rfac}}",
         "Cw_inp inp 0 {cwire*cfac}", "Cw_inn inn 0 {cwire*cfac}"]
     lines += code_bit_lines("x", "code")
     lines.append("Xsa inp inn clk " + " ".join(f"t_x_{b}" for b in range(TRIM_BITS)) + " q qb vdd 0 rx_sa")
@@ -710,7 +734,7 @@ def sampler_deck(env, vcm, run_dir, part):
         return ["reset", "tran 0.25p 110p", "let vh = v(vdd)[0]/2", "let dab = v(xsa.a)-v(xsa.b)",
                 "meas tran tck when v(clk)=vh rise=1", "let tlate = tck+45p",
                 "meas tran dlate find dab at=tlate", "let qd = dlate lt 0", "let tckv = tck",
-                "set qv = $&qd", "set tcks = $&tckv", "destroy all"]
+                "set qv = $&qd", "set tcks = $&tckv"]
 
     # NODE GAIN AND TOGGLE INPUT
     if part == "toggle_32":
@@ -721,31 +745,33 @@ def sampler_deck(env, vcm, run_dir, part):
         code = int(part.split("_")[1])
         ctl += [f"alterparam code = {code}", "set lo = -0.2", "set hi = 0.2", "set n = 0",
                 "while $n lt 14", "let x = ($lo + $hi)/2", "set xv = $&x", "alterparam vid = $xv"]
-        ctl += trial()
+        ctl += trial() + ["destroy all"]
         ctl += ["if $qv gt 0", "set hi = $xv", "else", "set lo = $xv", "end",
                 "let n = $n + 1", "set n = $&n", "end", "let tg = ($lo + $hi)/2",
                 f'echo "toggle_{code} = $&tg"']
 
-    # NODE DELAY AND SAMPLING INSTANT
-    if part == "split_0":
-        ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
-                "alterparam ckon = 0", "alterparam ts = 60p", "reset", "tran 0.25p 110p",
-                "let vdi = v(inp)-v(inn)", "meas tran tx when vdi=0 td=50p cross=1", "let dn = tx - 60p",
-                "set dnode = $&dn", 'echo "node_delay = $&dn"', "destroy all", "alterparam ckon = 1"]
+    # SAMPLING INSTANT AND THE NODE'S CROSSING
+    # The node is taken in the clocked run at the split, because the sampler's input capacitance
+    # changes once it decides and the neighbours kick the node.
     if part.startswith("split_"):
         prev = int(part.split("_")[1])
         ctl += [f"alterparam code = {TRIM_MID}", "alterparam vid = 0", "alterparam step = 1",
                 f"alterparam prev = {prev}", "set lo = 10e-12", "set hi = 110e-12", "set n = 0",
                 "while $n lt 10", "let x = ($lo + $hi)/2", "set tv = $&x", "alterparam ts = $tv"]
-        ctl += trial()
+        ctl += trial() + ["destroy all"]
         ctl += ["if $qv gt 0", "set lo = $tv", "else", "set hi = $tv", "end", "let n = $n + 1",
-                "set n = $&n", "end", "let ta = ($lo + $hi)/2", f'echo "t_split_{prev} = $&ta"']
+                "set n = $&n", "end", "let ta = ($lo + $hi)/2", 'echo "t_split = $&ta"',
+                "set tv = $&ta", "alterparam ts = $tv"]
+        ctl += trial()
+        ctl += ["let vdi = v(inp)-v(inn)", "let tdn = ta - 5p", "set tdv = $&tdn",
+                "meas tran tnode when vdi=0 td=$tdv cross=1", 'echo "t_node = $&tnode"', "destroy all"]
     ctl += ['echo "t_clock = $tcks"', ".endc", ".end"]
     return lines + ctl
 
 
 def sampler_fit(env, vcm):
-    """The trim step and the sampling instant from the four searches, run side by side."""
+    """The trim step and each subchannel's sampling instant (s after its clock pin's mid-swing edge)
+    from the six searches, run side by side: (step, [5 instants])."""
     def one(part):
         run_dir = os.path.join(env["SIGNOFF_DIR"], f"rx_sa_fit_{part}")
         return run_deck(run_dir, "sa_fit", "\n".join(sampler_deck(env, vcm, run_dir, part)) + "\n")
@@ -755,20 +781,29 @@ def sampler_fit(env, vcm):
     fig = {}
     fig.update(read_figures(logs["toggle_32"], ["node_gain", "toggle_32"]))
     fig.update(read_figures(logs["toggle_96"], ["toggle_96"]))
-    fig.update(read_figures(logs["split_0"], ["node_delay", "t_split_0", "t_clock"]))
-    fig.update(read_figures(logs["split_1"], ["t_split_1"]))
     if not 0.5 < fig["node_gain"] <= 1.0:
         raise SimulationError(f"rx_sa node gain {fig['node_gain']:.3g}: the source does not reach the samplers")
     step = fig["node_gain"] * trim_step(32, fig["toggle_32"], 96, fig["toggle_96"])
     if step <= 0:
         raise SimulationError(f"rx_sa trim step {step:.3g} V: a higher code must act as a positive input")
-    splits = [fig["t_split_0"], fig["t_split_1"]]
-    if min(splits) < 10.5e-12 or max(splits) > 109.5e-12:
-        raise SimulationError(f"rx_sa step splits at {splits} s: a search ended at its window's end")
-    t_aperture = float(np.mean(splits)) + fig["node_delay"] - fig["t_clock"]
-    if not -50e-12 < t_aperture < 100e-12:
-        raise SimulationError(f"rx_sa sampling instant {t_aperture:.3g} s is outside -50 to 100 ps of the clock")
-    return step, t_aperture
+    instants = {}
+    for mic in ("ab", "avg"):
+        runs = [read_figures(logs[f"split_{prev}_{mic}"], ["t_split", "t_node", "t_clock"]) for prev in (0, 1)]
+        splits = [r["t_split"] for r in runs]
+        if min(splits) < 10.5e-12 or max(splits) > 109.5e-12:
+            raise SimulationError(f"rx_sa step splits at {splits} s behind rx_mic_{mic}: a search ended at its "
+                                  "window's end")
+        for r in runs:
+            if not 0 <= r["t_node"] - r["t_split"] < 30e-12:
+                raise SimulationError(f"rx_sa node behind rx_mic_{mic} crosses zero {r['t_node']:.4g} s, not "
+                                      f"within 30 ps after its step at {r['t_split']:.4g} s")
+        t_aperture = float(np.mean([r["t_node"] - r["t_clock"] for r in runs]))
+        if not -50e-12 < t_aperture < 100e-12:
+            raise SimulationError(f"rx_sa sampling instant {t_aperture:.3g} s behind rx_mic_{mic} is outside "
+                                  "-50 to 100 ps of the clock")
+        instants[mic] = t_aperture
+    instants["mean"] = instants["ab"]
+    return step, [instants[mic] for mic in SUBCHANNEL_MIC]
 
 
 # FIT RUNS
@@ -798,7 +833,8 @@ def fit_runs(env, seed=1):
         mics = mic_job.result()
         codes, cal, step, t_aperture = sampler_job.result()
     return {"mic": mics, "toggle_code": codes, "trim_step_v": [step] * (N_SUB * N_PHASE),
-            "t_aperture_s": t_aperture, "offset_cal": cal, "seed": seed}
+            "t_aperture_s": float(np.mean(t_aperture)), "t_aperture_sc_s": list(t_aperture), "offset_cal": cal,
+            "seed": seed}
 
 
 # SWEEPS
