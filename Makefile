@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots eye-plot tx-cal tx-seeds tx-wire-seeds tx-corners rx-seeds rx-crossed \
-        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl clk-drift clk-jump crossed margins margins-rx lane-seeds \
+        clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl dl-mismatch clk-drift clk-jump crossed margins margins-rx lane-seeds \
         flow loopback
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
@@ -107,6 +107,10 @@ clk-delayline: setup
 
 clk-crossed-dl: setup
 	$(PY) -m dahchord.benches.clk delayline --corners ss_0c,ff_100c,ff_0v665_100c,ss_r085_c090,ff_r115_c110 --out build/clk_crossed_dl
+
+# The delay line with its own and its bias's draws, seeds 1 to 5 at ss 0 C, ss and ff 100 C, and A1's case.
+dl-mismatch: setup
+	$(PY) -m dahchord.benches.clk dl-mismatch --workers 3 --out build/dl_mismatch
 
 clk-jump: setup
 	$(PY) -m dahchord.benches.clk jump --corners ss,ff --out build/clk_jump

@@ -4,9 +4,10 @@
 * Codes are static V sources of 0 or {vdd}, set per run by alterparam.
 * Writes ck_dly.txt: one line per code, "code rise_delay_ps fall_delay_ps".
 * A code whose run failed keeps -1000 ps, so the steps and the range fail loudly instead of reusing an old value.
-* rshunt: the decoder's stack nodes float when both devices are off, and the kit's gate-leakage
-* model drives such a node far out of range in the operating point (see the failure notes). At ss 0 C
-* the operating point at code 0 needed 1 Gohm, not 10 Gohm.
+* rshunt: the decoder's stack nodes float when both devices are off, as do the loads and fine banks
+* behind open switches, and the kit's gate-leakage model drives such a node far out of range in the
+* operating point (see the failure notes). At ss 0 C the operating point at code 0 needed 1 Gohm, not
+* 10 Gohm.
 .include spice/rx_bias.sp
 .include spice/ck_dly.sp
 .include spice/ck_div.sp

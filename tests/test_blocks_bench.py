@@ -160,3 +160,95 @@ def test_z_part1_fails_on_a_deck_without_its_sections():
         blocks.z_part1_body([l for l in body if not l.startswith("* PART 2")])
     with pytest.raises(SimulationError):
         blocks.z_part1_body([l for l in body if not l.startswith("wrdata")])
+
+
+def test_scan_of_the_line_passes_the_draws_and_adds_up_its_cpu(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_scan(env, body, kit, codes, vdd, part, run_dir=None, alter=(), op_options=(), label="", usage=None):
+        calls.append((part, run_dir, tuple(alter), tuple(op_options), label))
+        usage["cpu_s"] = usage.get("cpu_s", 0.0) + 10.0 * (part + 1)
+        d = np.array([100e-12 + 4e-12 * c for c in codes]) + 1e-12 * part     # each run its own offset
+        return {"rise": d, "fall": d + 2e-12}
+    monkeypatch.setattr(blocks, "run_ck_dly_scan", fake_scan)
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path)}
+    draws = ["alter @n.xdl.nhn1[delvtrand]=1.0e-03"]
+    delays, cpu_s = blocks.run_ck_dly(env, draws, "ck_dly_mm", ", seed 1", ("a", "b"))
+    assert cpu_s == pytest.approx(10 + 20 + 30 + 40)
+    assert len(delays["rise"]) == 64
+    assert np.diff(delays["rise"]) == pytest.approx([4e-12] * 63)      # stitched across the runs
+    assert delays["fall"] - delays["rise"] == pytest.approx([2e-12] * 64)
+    assert sorted(c[0] for c in calls) == [0, 1, 2, 3]
+    assert {c[1] for c in calls} == {str(tmp_path / "ck_dly_mm" / f"scan{p}") for p in range(4)}
+    assert all(c[2] == tuple(draws) and c[3] == ("a", "b") and c[4] == ", seed 1" for c in calls)
+
+
+def test_a_failed_scan_part_fails_the_line(monkeypatch, tmp_path):
+    def fake_scan(env, body, kit, codes, vdd, part, run_dir=None, alter=(), op_options=(), label="", usage=None):
+        if part == 2:
+            raise SimulationError("no operating point")
+        return {"rise": np.zeros(len(codes)), "fall": np.zeros(len(codes))}
+    monkeypatch.setattr(blocks, "run_ck_dly_scan", fake_scan)
+    with pytest.raises(SimulationError):
+        blocks.run_ck_dly({"SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_a_scan_counts_the_cpu_of_every_run_it_tried(monkeypatch, tmp_path):
+    tries = []
+
+    def fake_deck(run_dir, name, text, outputs=(), tstop=None, usage=None):
+        tries.append(text.splitlines()[0])
+        usage["cpu_s"] = 7.0
+        raise SimulationError("timestep too small")
+    monkeypatch.setattr(blocks, "run_deck", fake_deck)
+    body, kit = blocks.bench_body("benches/ck_dly.sp", "kit.sp")
+    env = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp",
+           "SIGNOFF_DIR": str(tmp_path)}
+    usage = {}
+    with pytest.raises(SimulationError):
+        blocks.run_ck_dly_scan(env, body, [], [0, 1], 0.665, 0, str(tmp_path / "scan0"),
+                               op_options=(blocks.DL_OP_OPTIONS, ""), usage=usage)
+    assert len(tries) == 4                                   # two methods, two operating-point options
+    assert usage["cpu_s"] == pytest.approx(28.0)
+
+
+def test_both_scans_keep_their_own_figures(monkeypatch):
+    codes = np.arange(64)
+    even = 100e-12 + 4e-12 * codes
+    uneven = even.copy()
+    uneven[40:] += 3e-12                                     # step 39 to 40: 7 ps
+    uneven[50:] -= 1e-12                                     # step 49 to 50: 3 ps
+
+    def nominal(env):
+        return {"rise": even, "fall": even}, 11.0
+
+    def drawn(env):
+        return {"rise": even, "fall": uneven}, 13.0
+    for first, second in ((nominal, drawn), (drawn, nominal)):
+        monkeypatch.setattr(blocks, "run_ck_dly", first)
+        monkeypatch.setattr(blocks, "run_ck_dly_mismatch", second)
+        rows = blocks.delay_line_rows({})
+        a, b = (rows["dl"], rows["dl_mm"]) if first is nominal else (rows["dl_mm"], rows["dl"])
+        assert a["step_max"] == pytest.approx(4e-12) and a["cpu_s"] == 11.0
+        assert b["step_max"] == pytest.approx(7e-12) and b["step_min"] == pytest.approx(3e-12)
+        assert b["cpu_s"] == 13.0
+
+
+def test_mismatch_scan_draws_seed_1_on_the_line_and_its_bias(monkeypatch):
+    seen = {}
+
+    def fake_alter(env, seed, draws="all"):
+        seen["args"] = (seed, draws)
+        return ["alter @n.xdl.nhn1[delvtrand]=1e-3"]
+
+    def fake_run(env, alter=(), tag="ck_dly", label="", op_options=(), edit=None):
+        seen["run"] = (tuple(alter), tag, label, tuple(op_options))
+        seen["edit"] = edit
+        return {}, 0.0
+    from dahchord.benches import clk
+    monkeypatch.setattr(clk, "delay_line_alter", fake_alter)
+    monkeypatch.setattr(blocks, "run_ck_dly", fake_run)
+    blocks.run_ck_dly_mismatch({})
+    assert seen["args"] == (1, "all")
+    assert seen["run"] == (("alter @n.xdl.nhn1[delvtrand]=1e-3",), "ck_dly_mm", ", seed 1", (blocks.DL_OP_OPTIONS, ""))
+    assert seen["edit"] is clk.early_edges

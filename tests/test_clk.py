@@ -378,3 +378,43 @@ def test_jump_figures_refuse_garbled_or_empty_p0():
         clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP)
     with pytest.raises(ValueError):               # nothing left to compare after the settling time
         clk.jump_figures(t, p0, t, ref, VDD / 2, T_JUMP, T_JUMP + 4e-9)
+
+
+def test_all_draws_reach_every_delay_line_and_bias_device(tmp_path):
+    lines = clk.delay_line_alter(cell_env(tmp_path), 1, draws="all")
+    for cell, inst in (("ck_dly", "xdl"), ("rx_bias", "xbias")):
+        with open(f"{clk.ROOT}/spice/{cell}.sp") as f:
+            drawn = [l.split()[0].lower() for l in f if l.startswith("N") and "delvtrand" in l]
+        got = {l.split("[")[0].rsplit(".", 1)[1] for l in lines if l.startswith(f"alter @n.{inst}.")}
+        assert got == set(drawn) and len(drawn) > 5, cell
+    values = [float(l.split("=")[1]) for l in lines]
+    assert len(set(values)) == len(values)               # each device its own draw
+
+
+def test_mismatch_sweep_jobs_cover_the_corners_seeds_and_a1():
+    jobs = clk.DL_MISMATCH_JOBS
+    assert {(c, s) for c, s, d in jobs if d == "all"} == {(c, s) for c in ("ss_0c", "ss", "ff_100c")
+                                                          for s in range(1, 6)}
+    assert [j for j in jobs if j[2] != "all"] == [("ss_0c", 13, "bias")]
+    assert all(c in clk.LOCKED or c in clk.CROSSED for c, _, _ in jobs)
+
+
+def test_delay_line_runs_draw_each_job_its_own_way(monkeypatch):
+    drawn, scanned = [], []
+
+    def fake_alter(env, seed, draws="all"):
+        drawn.append((env["name"], seed, draws))
+        return [f"alter {env['name']} {seed} {draws}"]
+
+    def fake_part(env, body, kit, codes, part, seed, alter, draws=None):
+        scanned.append((env["name"], seed, draws, tuple(alter)))
+        d = np.array([100e-12 + (4e-12 if env["name"] == "a" else 3e-12) * c for c in codes])
+        return {"rise": d, "fall": d}
+    monkeypatch.setattr(clk, "delay_line_alter", fake_alter)
+    monkeypatch.setattr(clk, "delay_line_scan_part", fake_part)
+    rows = clk.delay_line_runs([({"name": "a"}, 2, "all"), ({"name": "b"}, 13)], draws="bias")
+    assert drawn == [("a", 2, "all"), ("b", 13, "bias")]
+    assert {(n, s, d) for n, s, d, _ in scanned} == {("a", 2, "all"), ("b", 13, None)}
+    assert all(a == (f"alter {n} {s} {'all' if n == 'a' else 'bias'}",) for n, s, d, a in scanned)
+    assert rows[0]["dl_step_max_ps"] == pytest.approx(4.0) and rows[1]["dl_step_max_ps"] == pytest.approx(3.0)
+    assert rows[0]["dl_range_ps"] == pytest.approx(252.0) and rows[1]["dl_dnl_max_lsb"] == pytest.approx(0.0)

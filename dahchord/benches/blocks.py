@@ -164,10 +164,10 @@ def scan_delays(t, vi, vo, vth, n_codes):
 
 
 def run_ck_dly_scan(env, body, kit, codes, vdd, part, run_dir=None, alter=(), op_options=(DL_OP_OPTIONS,),
-                    label=""):
+                    label="", usage=None):
     """Rise and fall delays (s) of `codes` in one scan; a run that stops early is tried with the other
     method, and with each operating-point option of op_options in turn. alter lines (a seed's draws) go
-    first in the control block."""
+    first in the control block. usage, if a dict, gains the CPU seconds of every run tried (cpu_s)."""
     run_dir = run_dir or os.path.join(env["SIGNOFF_DIR"], "ck_dly", f"scan{part}")
     os.makedirs(run_dir, exist_ok=True)
     kit_path = os.path.join(run_dir, "kitcells.sp")
@@ -186,11 +186,16 @@ def run_ck_dly_scan(env, body, kit, codes, vdd, part, run_dir=None, alter=(), op
                 lines[at:at] = list(alter)
             deck = [f"ck_dly codes {codes[0]}..{codes[-1]}{label} at corner {env['SIGNOFF_CORNER']} ({how})",
                     f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + lines
+            cost = {}
             try:
-                run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop)
+                run_deck(run_dir, "ck_dly", "\n".join(deck) + "\n", outputs=["ck_dly_scan.txt"], tstop=tstop,
+                         usage=cost)
             except SimulationError as exc:
                 last = exc
                 continue
+            finally:
+                if isinstance(usage, dict):
+                    usage["cpu_s"] = usage.get("cpu_s", 0.0) + cost.get("cpu_s", 0.0)
             t, vi, vo = measure.read_wrdata(os.path.join(run_dir, "ck_dly_scan.txt"), 2)
             return scan_delays(t, vi, vo, vdd / 2, len(codes))
     raise SimulationError(f"delay line{label}, codes {codes[0]}..{codes[-1]}: {last}")
@@ -214,15 +219,38 @@ def stitch_scans(parts):
     return out
 
 
-def run_ck_dly(env):
-    """Rise and fall delays (s) of the delay line at codes 0..63: the circuit of benches/ck_dly.sp
-    (its own .control loop, one run a code, is the design bench's), scanned in DL_PARTS runs."""
+def run_ck_dly(env, alter=(), tag="ck_dly", label="", op_options=(DL_OP_OPTIONS,), edit=None):
+    """Rise and fall delays (s) of the delay line at codes 0..63 and the scan's CPU seconds: the circuit
+    of benches/ck_dly.sp (its own .control loop, one run a code, is the design bench's), its lines passed
+    through edit if given, scanned in DL_PARTS runs side by side in run folders tag/scanN, with the alter
+    lines (a seed's draws) in each."""
     body, kit = bench_body("benches/ck_dly.sp", "build/kitcells/bench.sp")
+    if edit:
+        body = edit(body)
     vdd = float(env["SIGNOFF_VDD"])
     parts = scan_parts()
+    usage = [{} for _ in parts]
+
+    def one(p):
+        return run_ck_dly_scan(env, body, kit, parts[p], vdd, p, os.path.join(env["SIGNOFF_DIR"], tag, f"scan{p}"),
+                               alter, op_options, label, usage[p])
     with ThreadPoolExecutor(max_workers=DL_PARTS) as pool:
-        res = list(pool.map(lambda a: run_ck_dly_scan(env, body, kit, a[1], vdd, a[0]), enumerate(parts)))
-    return {k: stitch_scans([r[k] for r in res]) for k in ("rise", "fall")}
+        res = list(pool.map(one, range(len(parts))))
+    delays = {k: stitch_scans([r[k] for r in res]) for k in ("rise", "fall")}
+    return delays, sum(u.get("cpu_s", 0.0) for u in usage)
+
+
+DL_MISMATCH_SEED = 1
+
+
+def run_ck_dly_mismatch(env, seed=DL_MISMATCH_SEED):
+    """run_ck_dly with the seed's draws on every device of ck_dly, its rx_bias and its ck_div load (the
+    lane's keys), as the recorded seed scans run it: the operating point falls back on gmin stepping,
+    which the draws can need, and the clock edges come 20 ps earlier, since at ss seed 1 the rising delay
+    at code 63 (447 ps) is within 8 ps of what the code window can time with the bench's own edges."""
+    from dahchord.benches.clk import delay_line_alter, early_edges
+    return run_ck_dly(env, delay_line_alter(env, seed, draws="all"), "ck_dly_mm", f", seed {seed}",
+                      (DL_OP_OPTIONS, ""), early_edges)
 
 
 def spice_number(text):
@@ -311,9 +339,19 @@ def read_z(path):
     return z
 
 
+def delay_line_rows(env):
+    """The delay line scanned without draws and with DL_MISMATCH_SEED's: figures and CPU seconds of each."""
+    out = {}
+    for key, scan in (("dl", run_ck_dly), ("dl_mm", run_ck_dly_mismatch)):
+        delays, cpu_s = scan(env)
+        out[key] = {**delay_line_figures(delays), "cpu_s": cpu_s}
+    return out
+
+
 def row_decks(env):
-    """Return loss, the delay line's 64 codes and the driver impedance at codes 0, 32 and 63."""
-    return {"rl": return_loss(env), "dl": delay_line_figures(run_ck_dly(env)), "z": driver_impedance(env)}
+    """Return loss, the delay line's 64 codes twice (delay_line_rows) and the driver impedance at codes
+    0, 32 and 63."""
+    return {"rl": return_loss(env), **delay_line_rows(env), "z": driver_impedance(env)}
 
 
 NICE = 10                 # the lane's chain and segments are CI's longest path: blocks takes the idle cores
@@ -344,6 +382,13 @@ def main():
     print(f"dl_range_ps = {steps['range'] * 1e12:.2f}")
     print(f"dl_step_max_ps = {steps['step_max'] * 1e12:.3f}")
     print(f"dl_step_min_ps = {steps['step_min'] * 1e12:.3f}")
+    print(f"dl_scan_cpu_s = {steps['cpu_s']:.1f}")
+    mm = rows["dl_mm"]
+    print(f"dl_mismatch_seed = {DL_MISMATCH_SEED}")
+    print(f"dl_range_mm_ps = {mm['range'] * 1e12:.2f}")
+    print(f"dl_step_max_mm_ps = {mm['step_max'] * 1e12:.3f}")
+    print(f"dl_step_min_mm_ps = {mm['step_min'] * 1e12:.3f}")
+    print(f"dl_scan_mm_cpu_s = {mm['cpu_s']:.1f}")
     zu = [z[(UNTRIMMED_CODE, l)] for l in LEVELS]
     print(f"drv_z_untrimmed_min_ohm = {min(zu):.2f}")
     print(f"drv_z_untrimmed_max_ohm = {max(zu):.2f}")

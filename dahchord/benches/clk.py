@@ -366,12 +366,14 @@ def delay_line_alter(env, seed, draws="all"):
     return lines
 
 
-def delay_line_scan_part(env, body, kit, codes, part, seed, alter):
+def delay_line_scan_part(env, body, kit, codes, part, seed, alter, draws=None):
     """Rise and fall delays (s) of `codes` in one scan run with the seed's offsets (the blocks bench's
-    scan). With mismatch the ss 0 C operating point can fail under source stepping alone (node
-    xbias.vref); ngspice's own gmin stepping then finds it, so each method is tried with both."""
+    scan), in a run folder named by the seed and by draws if given. With mismatch the ss 0 C operating
+    point can fail under source stepping alone (node xbias.vref); ngspice's own gmin stepping then
+    finds it, so each method is tried with both."""
     from dahchord.benches import blocks
-    tag = ("ck_dly" if seed is None else f"ck_dly_s{seed}") + ("_ends" if codes == [0, 63] else "")
+    tag = ("ck_dly" if seed is None else f"ck_dly_s{seed}") + (f"_{draws}" if draws and seed is not None else "")
+    tag += "_ends" if codes == [0, 63] else ""
     return blocks.run_ck_dly_scan(env, body, kit, codes, float(env["SIGNOFF_VDD"]), part,
                                   run_dir=os.path.join(env["SIGNOFF_DIR"], tag, f"scan{part}"), alter=alter,
                                   op_options=(blocks.DL_OP_OPTIONS, ""), label=f", seed {seed}")
@@ -410,24 +412,27 @@ def early_edges(body):
 
 
 def delay_line_runs(jobs, ends=False, draws="all"):
-    """Delay-line figures of benches/ck_dly.sp for each (env, seed) job (seed None: no mismatch),
-    every scan part of every job run side by side in WORKERS threads, with the clock edges of
-    early_edges. With ends, one run a job scans codes 0 and 63 only, for the range."""
+    """Delay-line figures of benches/ck_dly.sp for each (env, seed) or (env, seed, draws) job (seed
+    None: no mismatch; draws as delay_line_alter, else the argument), every scan part of every job run
+    side by side in WORKERS threads, with the clock edges of early_edges. With ends, one run a job
+    scans codes 0 and 63 only, for the range."""
     from dahchord.benches import blocks
     body, kit = blocks.bench_body(os.path.join(ROOT, "benches/ck_dly.sp"), "kitcells.sp")
     body = early_edges(body)
     parts = [[0, 63]] if ends else blocks.scan_parts()
-    alters = [delay_line_alter(env, seed, draws) for env, seed in jobs]
+    jobs = [tuple(job) + (draws,) * (3 - len(job)) for job in jobs]
+    alters = [delay_line_alter(env, seed, how) for env, seed, how in jobs]
     tasks = [(j, p) for j in range(len(jobs)) for p in range(len(parts))]
 
     def one(task):
         j, p = task
-        env, seed = jobs[j]
-        return delay_line_scan_part(env, body, kit, parts[p], p, seed, alters[j])
+        env, seed, how = jobs[j]
+        tag = None if how == "bias" else how
+        return delay_line_scan_part(env, body, kit, parts[p], p, seed, alters[j], tag)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         res = list(pool.map(one, tasks))
     out = []
-    for j, (env, seed) in enumerate(jobs):
+    for j, (env, seed, how) in enumerate(jobs):
         scans = res[j * len(parts):(j + 1) * len(parts)]
         dl = {e: blocks.stitch_scans([r[e] for r in scans]) for e in ("rise", "fall")}
         if ends:
@@ -453,6 +458,11 @@ TEMP_ENDS = {"ss_100c": ("ss", 0.665, 100, 1.15, 1.10), "ss_0c": ("ss", 0.665, 0
              "ff_0c": ("ff", 0.735, 0, 0.85, 0.90), "ff_100c": ("ff", 0.735, 100, 0.85, 0.90)}
 PHASE_ERR_MAX_S = 4e-12
 DL_LIMITS = {"dl_range_ps": (125.0, None), "dl_step_max_ps": (None, 8.0), "dl_step_min_ps": (0.0, None)}
+DL_DNL_BUDGET_LSB = 0.3            # the plan's budget, not a locked row
+# The recorded mismatch sweep: the line's own and its bias's draws at seeds 1 to 5 at both temperature
+# ends of ss and at ff 100 C, and A1's case (ss 0 C, seed 13, bias draws only).
+DL_MISMATCH_JOBS = ([(c, s, "all") for c in ("ss_0c", "ss", "ff_100c") for s in (1, 2, 3, 4, 5)]
+                    + [("ss_0c", 13, "bias")])
 
 
 def delay_line_misses(row, keys=tuple(DL_LIMITS)):
@@ -560,7 +570,7 @@ def sweep_powerup(out, corners, csv_corner="ss_100c", csv_path=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m dahchord.benches.clk")
-    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline", "drift", "jump"])
+    ap.add_argument("what", choices=["seeds", "crossed", "powerup", "delayline", "dl-mismatch", "drift", "jump"])
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="")
     ap.add_argument("--seeds", default="1,2,3,4,5")
@@ -588,20 +598,26 @@ def main(argv=None):
                       f"{r['err_max_ps']:.2f} ps, spacings " + " ".join(f"{x:.2f}" for x in r["spacing_ps"])
                       + f", p0 duty {100 * r['duty']:.2f} %" + ("" if r["met"] else "  MISSED"))
             ok = all(r["met"] for r in rows)
-        elif a.what == "delayline":
-            names = a.corners.split(",")
-            seeds = [None if s == "none" else int(s) for s in a.seeds.split(",")]
+        elif a.what in ("delayline", "dl-mismatch"):
+            if a.what == "delayline":
+                seeds = [None if s == "none" else int(s) for s in a.seeds.split(",")]
+                jobs = [(name, seed, a.draws) for name in a.corners.split(",") for seed in seeds]
+            else:
+                jobs = list(DL_MISMATCH_JOBS)
+            names = list(dict.fromkeys(name for name, _, _ in jobs))
             envs = {name: env_named(a.out, name, LOCKED.get(name) or CROSSED[name]) for name in names}
-            jobs = [(name, seed) for name in names for seed in seeds]
-            figures = delay_line_runs([(envs[name], seed) for name, seed in jobs], a.ends, a.draws)
+            figures = delay_line_runs([(envs[name], seed, how) for name, seed, how in jobs], a.ends)
             keys = ["dl_range_ps"] if a.ends else list(DL_LIMITS)
             rows = {name: [] for name in names}
-            for (name, seed), r in zip(jobs, figures):
-                rows[name].append(r)
+            for (name, seed, how), r in zip(jobs, figures):
+                rows[name].append({**r, "draws": how if seed is not None else "none"})
                 misses = delay_line_misses(r, keys)
                 shown = {k: v for k, v in r.items() if k not in ("rise_ps", "fall_ps")}
-                print(name, f"seed {seed}", json.dumps(shown), "MISSED " + ", ".join(misses) if misses else "met",
-                      flush=True)
+                dnl = "" if a.ends else (f", DNL {r['dl_dnl_max_lsb']:.2f} LSB "
+                                         + ("within" if r["dl_dnl_max_lsb"] <= DL_DNL_BUDGET_LSB else "over")
+                                         + f" the {DL_DNL_BUDGET_LSB:g} LSB budget")
+                print(name, f"seed {seed}", f"draws {how if seed is not None else 'none'}", json.dumps(shown),
+                      ("MISSED " + ", ".join(misses) if misses else "met") + dnl, flush=True)
             ok = not any(delay_line_misses(r, keys) for runs in rows.values() for r in runs)
         elif a.what == "drift":
             codes = dict((c.split(":")[0], int(c.split(":")[1])) for c in a.codes.split(","))
