@@ -4,8 +4,9 @@ Design review: findings and where they stand
 Review found faults in the plan, in the first lane and in the signed-off lane: fourteen findings on
 the architecture (R1 to R14), six cases from a second reading of the plan, eight findings on the first
 transistor lane (L1 to L8), five on the revised plan (P1 to P5), nine on the signed-off lane (A1 to A4,
-B1 to B5, with S1 found by A3's repair and the code jump), five on the plan of the 16 GBd version (N1 to N5) and five on the revision of the logic (C1
-to C5). This table keeps, for each, the
+B1 to B5, with S1 found by A3's repair and the code jump), five on the plan of the 16 GBd version (N1 to N5),
+five on the revision of the logic (C1 to C5) and fifteen on the revised logic, the timing fit and the
+clock path as they landed (G1, D1 to D5, E1 to E4, F1 to F5). This table keeps, for each, the
 failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 status. Runs are named by command and corner; every figure comes from transistor netlists (schematic,
 doubled wire loads of 0.30 fF a net) unless it says model or logic.
@@ -482,3 +483,139 @@ part that is built is shown, the rest is listed).
      - equalisation in the version's own comparators (``rx_mic16_*``); the driver stays the 8 GBd one
      - ``drv16_z_*``, ``inner16_levels``, ``return_loss16``
      - open (pending ``lane16``)
+   * - G1
+     - the lane bench took its fits, model and training from the blocks bench's run at the same corner,
+       through a shared folder, a lock and a pickle, so its PRBS, eye and timing rows judged another
+       bench's codes and model
+     - high
+     - the folder, lock and pickle are removed; each bench runs its own chain in a process of its own
+     - every ``lane`` and ``blocks`` log of ``signoff run signoff/lane.toml`` prints its own
+       ``chain_cpu_s`` above zero, and no run has a ``chain/`` folder (clean-clone CI run, datasheet CI
+       cost)
+     - closed
+   * - D1
+     - two dies relocked with hold, steps 2,000 word clocks apart: the first to finish its sweep holds
+       and sends +⅓, so the other sweeps to its time-out and fails
+     - high
+     - a die held after a relock's sweep sends the training word until it is stepped into Mission
+     - logic bench ``two_dies_relock`` (tt, 500 and 2,000 word clocks apart): on the earlier logic the
+       2,000 case timed out into Fail; now both dies reach Mission at both spacings with every code
+       within two of the model's centre. The 500 case also met that bound on the earlier logic
+     - closed
+   * - D2
+     - a relock during Re-centre left sampler 0 at its trial trim and skipped Re-centre; a relock during
+       the first Train went straight to Mission
+     - high
+     - an abort writes the saved trims back; the relock shortcut from Train to Mission is taken only when
+       the trims have been re-centred since offset calibration
+     - logic bench ``relock_during_steps`` with rows in the first Train and in Re-centre: every trim within
+       one code of its bracketing pair, Re-centre passed through (failed on the earlier logic: a trim 41
+       codes out)
+     - closed
+   * - D3
+     - the FIFO started one word late, and a relock's 150 ps jump of the write clock lost four words with
+       no flag
+     - high
+     - the read pointer starts at the synchronised write pointer; a level of three or more (or a negative
+       one) sets the FIFO error flag; the delay code is held at 0 from a relock to the next sweep
+     - ``tests/test_rtl_fifo.py`` (Icarus, ``rx_fifo`` alone, start phases 1 to 1,999 ps, a 150 ps jump
+       and a 301 ps sweep): no word lost and no flag; a 2,150 ps jump is flagged; the earlier FIFO, as a
+       patch on a copy, loses words at the 149 start phases below 150 ps unflagged
+     - closed
+   * - D4
+     - only ``train`` and ``seq`` take the sampler count, and a search group that does not divide the
+       samplers leaves samplers unsearched
+     - medium
+     - an elaboration check in ``train`` that the group divides the sampler count; the 16 GBd parameters
+       through every module belong to the 16 GBd logic
+     - ``tests/test_rtl_params.py``: 20/3, 40/3 and 25/2 fail to elaborate in Icarus and in Yosys with
+       slang, 20/1, 20/2, 40/2 and 40/4 elaborate
+     - partly closed: the check is in; ``UI_PER_CYCLE`` through every module is pending (``lane16``)
+   * - D5
+     - CHECKED_WORDS wraps after 8.6 s while ERROR_WORDS saturates, so the error rate read back is wrong
+     - medium
+     - the three counts stop together when one is full, and STATUS bit 23 shows it
+     - logic bench ``count_saturation``: CHECKED_WORDS preset near its top stops at 2^32 − 1 with bit 23
+       set (wrapped on the earlier logic); with ERROR_WORDS full, CHECKED_WORDS stops too
+     - closed
+   * - E1
+     - ``model_timing`` held the mean of the subchannels, so one subchannel 8.30 ps off passed
+     - high
+     - the lane prints the twenty sampler offsets and the largest with its sign,
+       ``sampling_offset_worst_ps`` (row ``model_timing_worst``)
+     - ``model_timing_worst`` at tt, ss and ff (clean-clone CI run; datasheet, Sampling instant against
+       the transistor eye)
+     - partly closed: the row is printed at every corner; at ss the unary delay line gives −9.77 ps (pending ``lane:spec:model_timing_worst``)
+   * - E2
+     - one lag for all four phases hid a skew of p0/p180 against p90/p270
+     - high
+     - each phase timed from its own edges, each sampler against its own eye
+     - ``tests/test_lane_bench.py``: skewed phases (p0 and p180 late, p90 and p270 early) must not read 0;
+       the lane prints each phase's lag and their spread
+     - closed
+   * - E3
+     - the centre finder re-anchored on the tallest phase and clipped the open run at the frame's end:
+       an eye centred on the instant with a late height peak read 5.37 to 8.30 ps
+     - high
+     - the centre is the middle of the first pass's cyclic open run; a run that reaches the frame's end
+       fails the bench
+     - ``tests/test_lane_bench.py``: asymmetric eyes with the peak late and early read their true centre,
+       a run touching the frame's end fails
+     - closed
+   * - E4
+     - training and the figure share one aperture, fitted from a 4.09 kΩ source, with the clocks held low
+       and a kit inverter as the phase driver
+     - medium
+     - each subchannel's aperture fitted behind its own MIC's resistance, clocked through ``ck_div``'s
+       driver with the phase's load, the node crossing read in the clocked run; the lane prints the
+       instant that best explains its samplers' decision times beside the fit
+     - ``tests/test_rx_fit.py`` (an aperture off by 2x or with its sign swapped moves the figure);
+       ``lane`` at ff: fit 2.89 / 2.87 ps, cross-check 8.00 ps, but the cross-check's residual is flat
+       within 2 % from −4 to 10 ps in an open eye
+     - partly closed: the fit is in the lane's conditions; the 2 ps agreement is not shown, because the
+       decision times of an open eye do not pin the instant (pending ``aperture-check``)
+   * - F1
+     - the delay line's carries from code 4k − 1 to 4k swap loads between stages whose currents do not
+       match: ss 0 C at seed 2 stepped back 3.64 ps and stepped 11.93 ps
+     - high
+     - a unary code in rows of four units: each row a coarse load on its own stage and a bank of three
+       fine units switched onto that stage only while the row is partly filled, so no step takes load
+       from any stage
+     - ``tests/test_ck_dly_netlist.py`` (switch level, every code, with planted slips);
+       ``make dl-mismatch`` at ss 0 C, own and bias draws: seeds 1 to 3 forward at every code, largest
+       steps 6.69, 8.02 and 8.66 ps; seed 4 reads −2.10 to 11.51 ps over codes 0 to 47, not explained;
+       ss seeds 2 to 5 and ff 100 C not run
+     - partly closed: no backward step at seeds 1 to 3; steps over 8 ps at ss 0 C seeds 2 and 3 and
+       seed 4's scan are pending (``dl-mismatch``)
+   * - F2
+     - the sign-off's delay-line rows carried no draws
+     - high
+     - the blocks bench scans the line a second time with seed 1 on every device of ``ck_dly``, its
+       ``rx_bias`` and its ``ck_div`` load (rows ``dl_step_mismatch``, ``dl_monotonic_mismatch``); A1's
+       draw re-run
+     - ``blocks`` at tt, ss and ff (clean-clone CI run); A1's case (seed 13's bias draws, ss 0 C) steps
+       5.34 to 6.45 ps over codes 0 to 47, the codes above not read within the scan's window
+     - closed: both rows met at ss in ``signoff sim signoff/lane.toml blocks --corner ss`` (6.12 and 3.33 ps); tt and ff in the clean-clone CI run
+   * - F3
+     - the plain ``clk_path`` bench's operating point failed at tt and ff: without draws ``ck_rx``'s
+       inverters and keepers rest on their balanced point
+     - low
+     - a one-sigma offset (7.07 mV) on ``ck_rx``'s side-a input inverter in the bench. Starting the wires
+       1 mV apart does not help, because ``ck_rx`` is AC coupled, and 1 and 3 mV offsets still failed at
+       tt or ff
+     - ``signoff sim signoff/lane.toml clk_path --corner tt|ss|ff`` converges at all three: phase error
+       0.26 / 0.56 / 0.12 ps at code 32
+     - closed
+   * - F4
+     - the clock path's phase error with the logic's loads reaches 5.92 ps at ss seed 3, code 63, against
+       the 4 ps budget
+     - medium
+     - a per-phase skew trim, or weak resistive coupling between the two chains of the delay line
+     - not built: ``make clk-seeds`` was not re-run on the new delay line
+     - open (pending ``mismatch``)
+   * - F5
+     - the RX phases' route balance is three fixed capacitors from one routed flow of ac5957f
+     - medium
+     - the flow reports each RX phase's route length to its pins, and the lane's loads follow the report
+     - not built: the flow prints no route lengths yet
+     - open (pending ``phase-route``)

@@ -110,6 +110,25 @@ Every figure below comes from `the clean-clone .ci/run (signoff run signoff/lane
 
 <!-- end of results table -->
 
+The ss eye at the sampler inputs read 187.6 mV in the release and 176.2 mV at 3a4634e. We ran the ss
+lane (`signoff sim signoff/lane.toml lane --corner ss`, transistors, seed 1, the lane's own training)
+at the commits in between to find where the 11 mV went:
+
+| Commit | Change | ss eye, worst (SC4) | Source |
+|---|---|---|---|
+| 94d3631 | release | 187.6 mV | clean-clone CI run of the release |
+| 1f6b05e | one lane segment, revised logic | 186.1 mV | clean-clone CI run of 1f6b05e |
+| 47ae11f | draws on the bias mirrors and MIC tails, phase loads, delay-line units | 172.2 mV | ss lane at that commit |
+| 47ae11f | the same with the bias and MIC netlists of 1f6b05e (no draws on them) | 184.8 mV | ss lane at that commit, four netlists reverted |
+| 08b5d0c | draws on the TX mux, driver chains and slice gates | 173.1 mV | ss lane at that commit |
+| 3a4634e | samplers behind the MIC's output resistance, neutralised input pair | 176.2 mV | clean-clone CI run of 3a4634e |
+
+So 12.6 mV went to the draws that the bias mirrors and the MIC tails have carried since 47ae11f. At seed
+1 they lower SC4's tail current, and the MIC gain follows it. The clock-path loads and the delay-line
+units of the same commit cost 1.3 mV, and the TX draws gained 0.9 mV. The sampler drive of 4a2f210 won
+back 3.1 mV. The eye was not lost to a circuit change. It is the same design seen with a seed's draws
+that the earlier runs left out.
+
 ## Ports
 
 ### Logic
@@ -181,11 +200,14 @@ The link runs at 8 GBd, its only rate (CONTROL bit 9 reads 1). In mission mode (
 sends the source selected in CONTROL[7:5], and the receiver delivers one aligned 80-bit word
 on `rx_word_o` at every core word clock, with `rx_valid_o` high. `rx_valid_o` is low in every other state.
 The received words cross from the RX word clock (p0 divided by four) into the core word clock through a
-four-word FIFO with Gray pointers. Its read side starts at the newest word that the synchronised write
-pointer shows, so each word is read two to three word clocks after it was written and overwritten four
-word clocks after, which leaves one word clock for the delay line's sweep (under 0.2 ns of p0) and the
-two clocks' phase. A read at a synchronised level of zero or above three sets the FIFO error flag, which
-holds until the FIFO is reset by a relock or `rst_ni`.
+four-word FIFO with Gray pointers. Its read side starts at the synchronised write pointer, so each word
+is read two to three word clocks after it was written and overwritten one to two word clocks after the
+read, which leaves a word clock either way for the delay sweep and code changes (under 0.4 ns of p0)
+and the two clocks' phase. A synchronised level of three or more, or a negative one, sets the FIFO error
+flag, which holds until the FIFO is reset by a relock or `rst_ni`. `tests/test_rtl_fifo.py` (Icarus,
+`rx_fifo` alone) starts the FIFO at every write phase from 1 to 1,999 ps, moves the write clock 150 ps
+early or late, sweeps it 301 ps later in 64 steps and moves it 150 ps back: no word is lost and the flag
+stays low. A jump of 2,150 ps loses words at every start phase and flags each of them.
 
 The sources are:
 
@@ -206,9 +228,11 @@ so the clock runs whenever the TX phases do, also while the logic is in reset.
 The PRBS checker (CONTROL bit 3, PRBS31 with bit 4) runs in mission mode only. It seeds itself from the
 received SC0 bits (one word for PRBS7, three for PRBS31) and then predicts all five subchannels, so the
 far end must send the same order. STATUS bit 20 shows it locked and CHECKED_WORDS counts the words
-compared. Two 24-bit saturating counters hold the errors: ERROR_WORDS counts the words with an error in
+compared. Two 24-bit counters hold the errors: ERROR_WORDS counts the words with an error in
 any of their 80 bits, so no compared bit goes uncounted, and ERRORS counts the errors of the sampler or
-subchannel that ERR_SELECT names, for a closer look at one of them. The counts clear when the checker
+subchannel that ERR_SELECT names, for a closer look at one of them. When one of the three counts is
+full (CHECKED_WORDS after 8.6 s, or an error count), all three stop together and STATUS bit 23 is set,
+so the error rate read back is always taken over the same words. The counts clear when the checker
 seeds again, after it has been disabled, its order has changed or mission mode has been left, and
 ERRORS also when ERR_SELECT is written. We enable the
 checker at least 32 words after changing the source, so that it seeds from the new pattern.
@@ -272,11 +296,11 @@ Bias time-out is checked by `tests/test_rtl_seq.py` (Icarus, `seq` alone, with t
 | 1 Release | releases `ck_div`, then the RX reset after 8 word clocks and the FIFO after 3 more | after 11 word clocks, to Cal (after a relock, to the first calibration not yet done, else to Train) | none | |
 | 2 Cal | four 6-bit `tx_cal` searches: pull-up against Rref at chop 0 and 1, then pull-down against the pull-up copy at chop 0 and 1, each pair averaged and applied; 361 word clocks | searches done, to Offset | 722 | cal pinned (a search settled on code 0 or 63) |
 | 3 Offset | with +⅓ sent and received, finds each sampler's 50 % point, one sampler after another: trims 0 and 127, then seven halvings, each trial a word clock to write the trim, 8 words to settle (32 for the pass's first) and 16 words (64 decisions) counted, then a step; 235 word clocks a sampler, 4,724 for the 20 | done, to Train | 9,448 | trim saturated (same decision at trims 0 and 127) |
-| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip; 858 word clocks a sweep | a usable run found, to Re-centre (to Mission after a relock) | TRAIN_CFG[31:16], 6,864 at reset | no window or no lock, from the last sweep |
+| 4 Train | sends the training word and sweeps the delay code 0 to 63, each code 8 words to settle (32 for the first) and 4 words checked, with word lock at all 16 slips, then sets the code and slip; 858 word clocks a sweep | a usable run found, to Re-centre (to Mission after a relock once the trims have been re-centred) | TRAIN_CFG[31:16], 6,864 at reset | no window or no lock, from the last sweep |
 | 5 Re-centre | with +⅓ sent and received at the trained code, measures each 50 % point again and moves each trim to the mean of the old trim and the new point, rounded up, one sampler after another | done, to Mission | 9,448 | trim saturated |
 | 6 Mission | mission mode | relock | none | FIFO error, cal pinned (background search) |
 | 7 Fail | training aborted, +⅓ sent | `rst_ni` or relock | none | |
-| 8 Held | entered in place of the next state while CONTROL bit 1 is set, keeping the pattern of the step just finished; Train and Re-centre are entered in two steps, the first sending their own pattern and holding again | STEP bit 0, to the next state | none (not counted) | |
+| 8 Held | entered in place of the next state while CONTROL bit 1 is set, keeping the pattern of the step just finished (after a relock's sweep, the training word until the step into Mission); Train and Re-centre are entered in two steps, the first sending their own pattern and holding again | STEP bit 0, to the next state | none (not counted) | |
 
 The offset search has one datapath, which serves the samplers in turn; each sampler keeps only its
 trim. The search writes each trial into the sampler's own trim and keeps the trim it started from,
@@ -317,9 +341,13 @@ A relock (STEP bit 1), accepted in every state but Bias and Release, puts `ck_di
 the FIFO back into reset, ends a driver calibration search in progress (`cal` keeps the codes it
 applied last) and goes through Bias and Release. From there it goes through Cal when driver calibration
 had not finished, through Offset when offset calibration had not, and on through Train and Re-centre as
-after reset; when both had finished it goes to Train and from there straight to Mission. It keeps the
-driver codes and the trims and clears the train, re-centre and mission done flags. A failed link is
-restarted with `rst_ni`.
+after reset. When both had finished it goes to Train, and from there straight to Mission if the trims
+have been re-centred since offset calibration, else through Re-centre (a relock during the first Train
+or during Re-centre). A relock during an offset search or re-centring puts back the trims of the
+samplers under search as they were before it. It keeps the driver codes and the trims and clears the
+train, re-centre and mission done flags. The delay code is held at 0 from the relock until the next
+sweep, so the FIFO starts at the phase of the sweep's first code. A failed link is restarted with
+`rst_ni`.
 
 Calibration plus training, from reset to mission mode, takes about 10,700 word clocks (21 µs): 361 for
 Cal, 4,724 each for Offset and Re-centre and 858 for one sweep, against the stretch target of 20,000.
@@ -370,11 +398,20 @@ still forwards its clock, so B's receiver runs in step 1. Hold takes effect when
 ends on its own count, so the bit must be written before Release ends, about 30 word clocks after
 `rx_pwr_ok_i` rises, or the die goes on into Cal.
 
-The logic bench runs this order on the model: `two_dies` at tt with each step written as soon as the
+Two dies in mission mode are relocked with hold set on both:
+
+1. Relock A and B (STEP bit 1). Each holds after Release and sends +⅓.
+2. Step A into Train and B into Train, then step both again to start their sweeps, as in step 3 above.
+3. When both are held after Train, step both into mission mode. A die held after a relock's sweep
+   sends the training word, so the far die can finish its own sweep however late it started.
+
+The logic bench runs these orders on the model: `two_dies` at tt with each step written as soon as the
 die holds, `two_dies_recentre` at tt with at least 2,000 word clocks between any two register steps
 (both dies in mission mode, every trim within one code of its 50 % point, PRBS7 free of errors on both
-over 1,999 words or more), and `two_dies_train_ss` at ss with 2,000, 2,060, 2,100 and 2,150 word
-clocks between the steps into Train (each die's code within two of the noiseless model's centre).
+over 1,999 words or more), `two_dies_train_ss` at ss with 2,000, 2,060, 2,100 and 2,150 word
+clocks between the steps into Train (each die's code within two of the noiseless model's centre), and
+`two_dies_relock` at tt, which relocks the pair with 500 and then 2,000 word clocks between the steps
+(both dies in mission mode, each code within two of the noiseless model's centre).
 
 ## Register map
 
@@ -390,13 +427,13 @@ and addresses not listed read 0 and ignore writes.
 | 4 | LEG_OVR | read, write | 0 | bit 0 enable, 13:8 leg A of w0..w5 (bit 8 + d for wd), 21:16 leg B |
 | 5 | TRAIN_CFG | read, write | 0x1AD0_1A0C | 5:0 shortest end-touching run accepted, in codes (12), 13:8 narrowest window in codes, which centres an end-touching run until an interior run has been trained on (26), 31:16 Train time-out in word clocks (6,864, eight sweeps) |
 | 6 | RECAL_CFG | read, write | 0x0040_4000 | 15:0 word clocks between background searches (16384), 31:16 one-LSB step every value + 1 word clocks (64) |
-| 7 | STATUS | read | | 3:0 state (0 Bias, 1 Release, 2 Cal, 3 Offset, 4 Train, 5 Re-centre, 6 Mission, 7 Fail, 8 Held), 4 to 8 done (cal, offset, train, re-centre, mission), 9 failed, 10 time-out, 11 cal pinned, 12 trim saturated, 13 no window, 14 no lock, 15 FIFO error, 19:16 failing state, 20 checker locked, 21 cal busy, 22 train busy |
+| 7 | STATUS | read | | 3:0 state (0 Bias, 1 Release, 2 Cal, 3 Offset, 4 Train, 5 Re-centre, 6 Mission, 7 Fail, 8 Held), 4 to 8 done (cal, offset, train, re-centre, mission), 9 failed, 10 time-out, 11 cal pinned, 12 trim saturated, 13 no window, 14 no lock, 15 FIFO error, 19:16 failing state, 20 checker locked, 21 cal busy, 22 train busy, 23 counts full (CHECKED_WORDS, ERRORS and ERROR_WORDS stopped) |
 | 8 | CODES | read | 0x0000_2020 | 5:0 pu, 13:8 pd (the codes applied, overrides included), 21:16 trained delay code, 27:24 slip |
 | 9 | SATURATED | read | | 19:0 saturated samplers, one bit a sampler |
-| 10 | CHECKED_WORDS | read | | 31:0 words compared since the checker seeded |
+| 10 | CHECKED_WORDS | read | | 31:0 words compared since the checker seeded, stopping with the error counts when one of the three is full |
 | 11 | ERR_SELECT | read, write | 0 | 5:0 index, 8 by subchannel: the errors of sampler `index` (4k + j), or of every sampler of subchannel `index`, are counted in ERRORS; a write clears ERRORS |
-| 12 | ERRORS | read | | 23:0 errors of the selection since the checker seeded or ERR_SELECT was written, saturating |
-| 13 | ERROR_WORDS | read | | 23:0 checked words with an error in any of their 80 bits since the checker seeded, saturating |
+| 12 | ERRORS | read | | 23:0 errors of the selection since the checker seeded or ERR_SELECT was written, stopping with the other counts |
+| 13 | ERROR_WORDS | read | | 23:0 checked words with an error in any of their 80 bits since the checker seeded, stopping with the other counts |
 | 48–67 | TRIMS | read | 64 | 6:0 trim of sampler i at address 48 + i |
 
 ## Transmitter
@@ -465,7 +502,7 @@ minutes on two cores and 20.4 CPU-minutes. Its runs with no mismatch use the pro
 | Sampler clock-to-q at 1 / 10 / 100 mV | 4.09 kΩ source, the other three phases on the node | 39.5 / 34.7 / 31.1 | 54.3 / 47.2 / 41.9 | 31.2 / 27.5 / 24.7 | ps | rx_sa |
 | Sampler offset from the earlier phases' decision | code 64, at the node | ≤ 0.05 | ≤ 0.05 | ≤ 0.05 | mV | rx_sa_trim |
 | Sampler trim largest step / smallest range | MIC output common mode ± 30 mV, at the node | 2.07 / 106.1 | 1.94 / 103.2 | 2.11 / 108.5 | mV | rx_sa_trim |
-| Sampler sampling instant / aperture | referred to the MIC output node | 1.65 / 7.07 | 3.18 / 6.79 | 0.38 / 7.78 | ps | rx_sa_aperture |
+| Sampler sampling instant / aperture | 3.16 kΩ source, clocked by `ck_div`'s phase driver and load; instant to the node's crossing, aperture 10–90 % | not re-run | not re-run | 2.71 / 17.09 | ps | rx_sa_aperture |
 | Kickback at the sampler node, differential / common mode | four phases, ±1 mV edges | 0.26 / 23.1 | 0.20 / 26.1 | 0.30 / 31.0 | mV | rx_sa |
 | Sampler power / clock-pin charge | | 5.89 / 0.69 | 5.35 / 0.61 | 7.04 / 0.82 | µW / fF | rx_sa |
 | Sampler input capacitance, a side, in reset / decided | 1 GHz | 0.27 / 0.72 | 0.25 / 0.60 | 0.29 / 0.90 | fF | AC at the operating point |
@@ -484,11 +521,19 @@ The sampler benches drive `rx_sa` as the lane does. Each input sees the source t
 Thevenin output of `rx_mic_avg` (3.16 kΩ for `rx_mic_ab` and `rx_mic_mean`), and the other three
 samplers of the node are clocked on their own phases 125 ps apart. The four samplers' common-mode taps
 take 14 % of a differential source at DC (node gain 0.859 at ss), so the trim figures are referred to
-the node, as the MIC fit's gains are. The sampling instant is the step time that splits the decision
-of a −20 to +20 mV step, averaged over the two decisions the earlier phases may have taken, plus the
-time the node takes to cross zero after the same step with every clock held low. The model's MIC pole
-holds that lag, since the MIC fit runs with the samplers at precharge. The model's fit runs use the same
-drive (ss, seed 1: sampling instant 3.13 ps, trim step 1.918 mV a code). With the 500 Ω source of the
+the node, as the MIC fit's gains are. The sampling instant is taken from the clock pin's mid-swing edge
+to the moment the node crosses zero, in the clocked run whose −20 to +20 mV step splits the decision,
+averaged over the two decisions the earlier phases may have taken. The sampler's input capacitance
+rises from 0.27 to 0.72 fF once it decides (tt), so the node's lag is read in that run and not with the
+clocks held low. The instant is fitted behind each MIC's own resistance (3.16 kΩ for SC0, SC1 and SC4,
+4.09 kΩ for SC2 and SC3), and each phase is clocked as `ck_div` drives it: its 4-fin buffer and 8-fin
+driver, loaded by the other four samplers of the phase, the logic's clock root and 3.49 fF of route,
+about 10 fF in all. The model takes the mean of the five subchannels' instants, and the lane bench
+times each subchannel with its own. The model's fit runs use the same drive. Clocked from a kit INVx2
+into one sampler, with the node's lag taken with the clocks held low, the same deck read 1.65 / 7.07,
+3.18 / 6.79 and 0.38 / 7.78 ps at tt, ss and ff. The lane's slower phase edge more than doubles the
+aperture at ff (`signoff sim signoff/lane.toml rx_sa_aperture --corner ff`), and tt and ss have not been
+re-run with this drive. With the 500 Ω source of the
 earlier benches the instant read 3.30, 4.16 and 2.44 ps and the aperture 8.98, 9.38 and 8.59 ps.
 
 The phase two UIs earlier resets on each sampler's rising edge, since the four 2 GHz phases have 50 %
@@ -535,15 +580,19 @@ draw them with the lane's keys.
 | p0 duty | seeds 1–5 | not run | 45.4–45.8 | 47.5–47.7 | % | `make clk-seeds` |
 | rx_bias settling, vbn within 1 % | from supply-up, 100 °C / 0 °C | | 15.1 / 16.5 | 7.5 / 7.9 | ns | `make clk-powerup` |
 | Periods from reset release to p0 at 500 ps | 0 and 100 °C, and after a reset pulse | | 1 | 1 | | `make clk-powerup` |
-| Delay-line range / largest / smallest step / DNL | scanned, no mismatch | | 264.7 / 5.93 / 3.30 / 0.41 | 162.8 / 4.82 / 0.57 / 0.84 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none` |
-| Delay-line range | ss 0 °C, code ends only | | 272.3 | | ps | `signoff run signoff/crossed.toml` (clean-clone CI run of 3a4634e) |
-| Delay-line range / largest / smallest step / DNL | ss 0 °C, no mismatch | | 276.7 / 6.80 / 3.47 / 0.54 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds none` |
-| Delay-line largest step | ss 0 °C, bias draws, seeds 1 / 2 / 3 / 4 / 5 | | 6.32 / 7.04 / 6.83 / 7.26 / 6.34 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds N --draws bias` |
-| Delay-line range | bias draws, seeds 1–5, codes 0 and 63 | | 265.2–307.9 (ss 0 °C) | 147.2–165.0 (ff 100 °C) | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c,ff_100c --seeds 1,2,3,4,5 --ends --draws bias` |
-| Delay-line range / largest / smallest step / DNL | ff 100 °C | | | 152.6 / 2.84 / 1.56 / 0.36 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Delay-line range / largest / smallest step / DNL | ff 0.665 V 100 °C | | | 162.0 / 3.07 / 1.89 / 0.26 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Delay-line range / largest / smallest step / DNL | R −15 %, C −10 % | | 188.2 / 4.41 / 2.11 / 0.48 | | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Delay-line range / largest / smallest step / DNL | R +15 %, C +10 % | | | 240.5 / 6.03 / 1.41 / 0.63 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Delay-line range / largest / smallest step / DNL | scanned, no mismatch | | 272.8 / 5.21 / 4.02 / 0.20 | 169.4 / 3.39 / 2.06 / 0.26 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none,1 --draws all` |
+| Delay-line range / largest / smallest step / DNL | seed 1, every device of the line, its bias and its load | | 275.0 / 6.12 / 3.33 / 0.40 | 170.0 / 5.77 / 0.71 / 1.10 | ps / ps / ps / LSB | same run |
+| Delay-line range / largest / smallest step / DNL | ss 0 °C, own and bias draws, seeds 1 / 2 / 3 | | 287.3 / 6.69 / 2.42 / 0.48; 288.0 / 8.02 / 1.35 / 0.73; 287.6 / 8.66 / 1.62 / 0.90 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 1,2,3,4,5 --draws all` (the ss 0 °C jobs of `make dl-mismatch`) |
+| Delay-line steps, codes 0 to 47 | ss 0 °C, seed 13's bias draws (A1) | | 5.34 to 6.45 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 13 --draws bias` (A1's job of `make dl-mismatch`) |
+| Previous line (c0, c1 loads): range / largest / smallest step / DNL | scanned, no mismatch | | 264.7 / 5.93 / 3.30 / 0.41 | 162.8 / 4.82 / 0.57 / 0.84 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none` |
+| Previous line: range | ss 0 °C, code ends only | | 272.3 | | ps | `signoff run signoff/crossed.toml` (clean-clone CI run of 3a4634e) |
+| Previous line: range / largest / smallest step / DNL | ss 0 °C, no mismatch | | 276.7 / 6.80 / 3.47 / 0.54 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds none` |
+| Previous line: largest step | ss 0 °C, bias draws, seeds 1 / 2 / 3 / 4 / 5 | | 6.32 / 7.04 / 6.83 / 7.26 / 6.34 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds N --draws bias` |
+| Previous line: range | bias draws, seeds 1–5, codes 0 and 63 | | 265.2–307.9 (ss 0 °C) | 147.2–165.0 (ff 100 °C) | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c,ff_100c --seeds 1,2,3,4,5 --ends --draws bias` |
+| Previous line: range / largest / smallest step / DNL | ff 100 °C | | | 152.6 / 2.84 / 1.56 / 0.36 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Previous line: range / largest / smallest step / DNL | ff 0.665 V 100 °C | | | 162.0 / 3.07 / 1.89 / 0.26 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Previous line: range / largest / smallest step / DNL | R −15 %, C −10 % | | 188.2 / 4.41 / 2.11 / 0.48 | | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Previous line: range / largest / smallest step / DNL | R +15 %, C +10 % | | | 240.5 / 6.03 / 1.41 / 0.63 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
 | p0 delay drift, 0 to 100 °C | trained code (ss 22, ff 19), seed 1 | | +3.45 | +2.94 | ps | `make clk-drift` |
 | Phase offset drift, 0 to 100 °C | same | | 1.73 | 0.89 | ps | `make clk-drift` |
 
@@ -552,20 +601,39 @@ periods. Adjacent runs share a code and are stitched there, so that no step is t
 delay creeps by about 0.03 ps a code over a scan and starts afresh in the next run. At ss 0 °C the
 operating point at code 0 needs a 1 GΩ shunt on every node (10 GΩ failed), and `signoff run
 signoff/crossed.toml` keeps that case as a row. The delay-line bench and the scans load o and ob with a
-running `ck_div`.
+running `ck_div`. The blocks bench scans the line twice, without draws and with mismatch seed 1 on every
+device of `ck_dly`, its `rx_bias` and its `ck_div` load (rows `dl_step_mismatch` and
+`dl_monotonic_mismatch`; with the seed scans' clock edges, 20 ps earlier), and prints each scan's CPU (`dl_scan_cpu_s`, `dl_scan_mm_cpu_s`). A scan costs
+about 10.5 CPU-minutes at ss 0 °C (157 CPU-seconds a scan part in those runs).
 
-At ss 0 °C the largest step is the falling step from code 3 to 4, where the first 4-unit segment (stage
-2) turns on and c0 (stage 18) and c1 (stage 17) turn off. On the falling edge a unit on stage 17 or 18 is
-worth only about 0.8 of a unit on stage 2, so c0 and c1 have 1.4 and 2.4 units. With the `ck_div` load
-the step is 6.80 ps at ss 0 °C. The cost is a smaller step from code 4k − 1 to 4k at ff, down to 0.57 ps,
-and a larger step from code 61 to 62 at ss (5.93 ps). With the bias draws the delay line's current
-follows the seed: at ss 0 °C the range spans 265 to 315 ps over seeds 1 to 5 and the largest step
-reaches 7.26 ps at seed 4, and the ff 100 °C range is at least 147.2 ps. The seed scans run with the
-bench's clock edges 20 ps earlier, so that a rising delay near 464 ps (seed 4, code 63) still falls
-inside the scan's 750 ps code window. Those edges read code 4's falling delay 0.27 ps short, so seed 4's
-largest step is about 7.5 ps. A scan that also draws the delay line's own devices (`--draws all`, ss
-0 °C seed 2, earlier units) steps up to 11.93 ps and once backwards by 3.64 ps, which is listed on
-`signoff/pending` (`dl-mismatch`).
+The delay code is unary in rows of four units. Row s (1 to 16) sits on stage s + 1 of each chain as a
+coarse load, switched on when the row is full, and a bank of three fine units (0.4 fF each) on a bus that
+the bank switch puts on the stage only while the row is the partly filled one. Code 4S + f has rows 1 to S
+full and f fine units of row S + 1 on. A carry replaces the bank by the coarse load on the same stage and
+adds the next row's empty bank on the next stage, so no step takes load from any stage, which
+`tests/test_ck_dly_netlist.py` checks at switch level for every code. A draw on one stage's current then
+scales that stage's share of a step and cannot reverse a carry through loads on other stages, as it did
+in the previous line, where c1 and c0 had their own loads on stages 17 and 18 and each carry took about
+three units off two stages and put four on a third. The fine units act through the bank switch and are
+worth less per femtofarad than the coarse load, so the coarse load is 3.1 units and three unit wires
+rather than four units with their wires; with four, each carry stepped 1.4 to 1.7 fine steps. The
+decoder marks the partly filled row (T(s−1) and not Ts) and buffers the three fine columns, each of which
+gates 64 switch fins. The line has 668 devices against the previous 356.
+
+Without draws the line steps 4.02 to 5.21 ps at ss (DNL 0.20 LSB, previously 0.41) and 2.06 to 3.39 ps
+over a range of 169.4 ps at ff (DNL 0.26 LSB, previously 0.84). With seed 1 drawn on the line, its bias
+and its load, as the blocks bench's second scan draws it, the ss scan steps 3.33 to 6.12 ps, and the ff
+scan 0.71 to 5.77 ps (DNL 1.10 LSB, the smallest steps at the carries of a few rows).
+At ss 0 °C with the line's own and the bias draws (the ss 0 °C jobs of `make dl-mismatch`, run one corner
+at a time), seeds 1, 2 and 3 step forward at every code, by 2.42 to 6.69, 1.35 to 8.02 and 1.62 to 8.66
+ps (DNL 0.48, 0.73 and 0.90 LSB), where the previous line stepped back by 3.64 ps at seed 2. A slow stage
+still takes a step over 8 ps at seeds 2 and 3 (code 58 to 59 falling, code 35 to 36 rising). Seed 4 is
+the slowest draw (code 0 at 196 ps against 168 ps) and its scans read steps from −2.10 to 11.51 ps over
+codes 0 to 47, in pairs of a short and a long step that are not yet explained. Above code 47 seed 4, and
+seed 13's bias draws alone (A1's case, which stepped 9.15 ps on the previous line and now steps 5.34 to
+6.45 ps over codes 0 to 47), overran the scan's 750 ps code window, so those codes were not read. Seed 5
+reads 2.31 to 6.64 ps over codes 0 to 47. The rest of the sweep (ss seeds 2 to 5, ff 100 °C), the crossed
+corners, the blocks bench, `make clk-seeds` and `make clk-jump` were not run on this line.
 
 Phase error over mismatch misses the 4 ps budget in 4 of 15 runs at ss (seeds 1 to 5, codes 0, 32 and
 63): seed 2 at codes 32 and 63 (5.05, 5.78 ps) and seed 3 at codes 32 and 63 (4.14, 5.92 ps). At ff every
@@ -634,9 +702,8 @@ The timing of both paths comes from block runs at the corner. The clock's arriva
 channel, the delay line's delay from the clock-path runs at codes 0, 32 and 63 (interpolated), and the
 aperture from the sampler run. Each comparator's delay beyond its pole is the least-squares fit of its
 AC phase from 1 to 6 GHz, with the pole's own phase taken out (`mic[k].delay_s`). The lane bench reads
-the result as `sampling_offset_ps`, the time from each phase's edge plus the fitted aperture to the
-transistor eye's centre over the 127 PRBS UIs, for each subchannel and as their mean (row
-`model_timing`).
+the result against the transistor eye over the 127 PRBS UIs (rows `model_timing` and
+`model_timing_worst`, below).
 
 | Figure | Meaning |
 |---|---|
@@ -650,6 +717,47 @@ The model takes a `params.json` from the block fits at one corner (the `blocks` 
 model folder), or `--nominal CORNER` for design values, and optionally a `codes.json` with `pu`, `pd`,
 `delay_code` and `trims` from the logic's training. Without codes it uses its own: the driver codes nearest
 75 Ω, trims at each sampler's toggle point and the delay code at the centre of its passing window.
+
+### Sampling instant against the transistor eye
+
+Each of the 20 samplers is timed against its own eye. Its instant is its phase's rising edge plus its
+subchannel's fitted aperture, and the phase's lag is the mean over that phase's own edges. Its eye is
+taken over the UIs it decides, each at its own instant. The centre is found in two passes of one UI
+at 1/128 UI. The first pass, centred on the instants, gives the middle of the longest cyclic open run,
+and the second pass is centred on that middle. The eye's centre is then the middle of the open run
+through the frame's middle. A run that reaches either end of the second frame fails the bench, so an
+instant more than about 0.2 UI from the centre gives no figure rather than a clipped one. The lane
+prints the twenty offsets (`sampling_offset_s{k}_{j}_ps`) and the largest with its sign
+(`sampling_offset_worst_ps`, row `model_timing_worst`). Each subchannel is also timed over all of its
+UIs against the mean instant, and the mean of the five is the figure of `model_timing`.
+
+The lane also prints each phase's lag (`phase_lag_p0_ps` and so on), each subchannel's fitted aperture
+(`aperture_fit_sc{k}_ps`) and, as a cross-check, the instant that best explains the samplers' decision
+times. A StrongARM decides in a time that falls with the log of its input, so the check fits the time at
+which each sampler's latch nodes lie vdd/2 apart against ln|v| at its edge plus a trial instant, on the
+UIs next to a change of bit (one slope, an intercept for each sampler).
+
+| Figure | ff, before | ff, this version |
+|---|---|---|
+| `sampling_offset_ps` (`model_timing`) | 6.64 | −3.42 |
+| subchannels | 3.42 to 8.30 | −6.35 to 0.00 |
+| samplers, `sampling_offset_worst_ps` (`model_timing_worst`) | not printed | −7.81 (SC0, p0), range −7.81 to 0.98 |
+| phase lags, spread | one lag for all phases | 3.14 |
+| delay code | | 20 |
+| fitted aperture, SC0/SC1/SC4 and SC2/SC3 | one value | 2.89 / 2.87 |
+| instant from the decision times, difference from the fit | | 8.00, +5.12 |
+
+The figures are in ps and come from the model and transistors. "Before" is the clean-clone CI run of
+3a4634e (`signoff run signoff/lane.toml`; tt 3.16 and ss 2.35 ps, subchannels −4.39 to 6.35 and −1.46
+to 3.91 ps). Those runs had one lag for all four phases and re-anchored on the tallest phase. "This
+version" is `signoff sim signoff/lane.toml lane --corner ff` on commit 3e049e0 with this change (the
+lane bench, the sampler fit and `rx_sa_aperture`), mismatch seed 1, with 0 errors and an eye of 0.758 UI.
+Only ff has been run. tt and ss are still to be run, and ff meets ±8 ps by 0.19 ps.
+
+The cross-check does not confirm the aperture at ff. Its residual changes by less than 2 % for trial
+instants from −4 to 10 ps, because the eye is open 0.758 UI and no decision lies near a crossing, so the
+8.00 ps is not a measurement. The aperture rests on the fit (2.88 ps) and on `rx_sa_aperture` (2.71 ps
+behind 3.16 kΩ at ff).
 
 ### Running the model on another channel
 

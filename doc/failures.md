@@ -427,6 +427,22 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   2.1 units) gave steps up to 11.93 ps and a backward step of 3.64 ps over codes 0 to 31 and 47 to 63
   (the run of codes 31 to 47 failed its operating point). Cause: per-stage draws on the load switches and
   on each stage's header and footer. Not fixed (listed as `dl-mismatch`).
+- **Delay-line carries went backwards under mismatch (F1).** The top four code bits switched 4-unit loads
+  on stages 2 to 16, and c1 and c0 their own loads on stages 17 and 18, so a carry from code 4k − 1 to 4k
+  took about three units off two stages and put four on a third. Each load's delay follows its own
+  stage's current, which the draws move by about 14 %, so a carry step spread by about 0.65 LSB (ss 0 °C
+  seed 2: 11.93 ps and −3.64 ps), and without draws the ff DNL was 0.84 LSB. Fix: each row of four units
+  sits on one stage as a coarse load and a bank of three fine units, and the bank's switch puts it on the
+  stage only while its row is the partly filled one. A carry replaces the bank by the coarse load on the
+  same stage and adds the next row's empty bank on the next stage, so no step takes load from any stage
+  (`tests/test_ck_dly_netlist.py` checks every code at switch level). Two first cuts failed.
+  Bottom-plate switches with a row and a column switch in series let the column switch tie the floating
+  row node and its wire to the off units of every row, so the first fine step was 23 ps and the carry
+  −24 ps at ss 0 °C. A coarse load of four units with their wires stepped 1.4 to 1.7 fine steps at each
+  carry, because the fine units act through the bank switch; the coarse load is now 3.1 units and three
+  wires. With the line's own and the bias draws (the ss 0 °C jobs of `make dl-mismatch`) seeds 1 to 3 step
+  forward at every code, but a stage with a slow draw still takes a step over 8 ps at seeds 2 and 3 (8.02
+  and 8.66 ps), and the slowest draw, seed 4, reads one step of −2.10 ps (open, `dl-mismatch`).
 - **The code-jump bench as a plain deck found no operating point.** `benches/clk_jump.sp` run in a scratch
   wrapper with the corner's header and cells, no mismatch and the deck's own `.tran`, stopped with
   "source stepping failed" at ss; `benches/clk_path.sp` fails the same way there, and through `signoff
@@ -479,6 +495,11 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   codes at ss, 32 to 33 at tt and 44 at ff. Fix: the logic keeps the width of the last interior run it
   trained on and uses that, TRAIN_CFG[13:8] (26, the narrowest) before one, and never less than the
   visible run, which gives the visible run's own centre where nothing wider is known.
+- **The group check stopped on the tool's limit, not on its own message.** The elaboration check that
+  the search group divides the sampler count was first written with both values in its message. With
+  Group = 3 Icarus 13 stopped with "Elaboration tasks currently only support a single string
+  argument", so a bad parameter failed for a reason the check did not give. Fix: a plain message,
+  on which Icarus and yosys-slang both stop (`tests/test_rtl_params.py`).
 
 ## Logic flow (OpenROAD)
 
@@ -659,6 +680,43 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   delay (0 to 6 ps over the subchannels) and the training's placement on the 4.1 ps code grid. With the
   phase loads of the logic's clock roots added as well (before the sampler's neutraliser), the same
   command trained code 23 and read 1.37 ps (−1.46 to 2.93 ps over the subchannels).
+- **Trained instant 0.27 UI late with the unary delay line (row `model_timing_worst`, attempt 1).** The
+  lane at ff (`signoff sim signoff/lane.toml lane --corner ff`, transistors), run on a tree that also
+  carried the delay line's unary fine code (F1), trained code 13. Every sampler's instant then lay 28.3 to
+  37.1 ps after its own eye's centre, read on the stored run as the middle of each open run in a two-UI
+  frame. The eyes were 0.91 UI wide and there were 0 errors. The repaired centre finder stopped the bench,
+  as it must. Its first pass saw the open run clipped at the frame's start, and its second pass, framed
+  on that run's middle, touched the frame's start. The aperture was not the cause, since the fitted
+  instant (2.88 ps) moved the figure by less than 3 ps. The clock path was part of it. p0 came about
+  241 ps after the pad clock at code 13 against the model's 232.3 ps, which is interpolated from the
+  clock-path runs at codes 0, 32 and 63. The unary line's delay at those codes was 49, 32 and 15 ps
+  above the committed line's. The remaining 25 ps or so were not located. On the committed delay line the
+  same command trained code 20 and met the row (−7.81 ps, datasheet, Model). Not fixed: the model's
+  clock fit must be taken again once the unary line is in, and `model_timing_worst` re-run at every corner.
+- **The decision-time cross-check cannot place the aperture in an open eye.** The lane fits the time each
+  sampler takes to decide against ln|v| at a trial instant on the UIs next to a change of bit. Synthetic
+  runs give the planted instant back within 0.25 ps. On the ff lane (committed delay line) the residual
+  changes by less than 2 % for trial instants from −4 to 10 ps, and its minimum lies at 8.00 ps against
+  the fitted 2.88 ps. In the first ff run (instant late in the eye) it read 4.50 ps. Cause: the eye is
+  open 0.76 UI and every instant is within 8 ps of its centre, so no decision lies near a crossing, and
+  the input at the instant changes by only a few per cent over ±7 ps. Not fixed: the check needs
+  decisions made near a crossing, for example a few UIs of the training pattern with the delay code
+  stepped through the eye's edge, or a short lane segment at a code 0.4 UI off.
+- **Every sampler early at ss with the unary delay line (row `model_timing_worst`, attempts 2 and 3).**
+  Attempt 2 was the ff lane on the previous delay line with each phase and sampler timed on its own
+  (`signoff sim signoff/lane.toml lane --corner ff`, transistors and model): −7.81 ps, met by 0.19 ps.
+  Attempt 3 was the ss lane on the unary line with the same timing code (`signoff sim signoff/lane.toml
+  lane --corner ss`, commit aaf1b4d's tree): 0 errors, trained code 16, but the twenty offsets run from
+  −9.77 ps (SC1 on p0) to +0.98 ps around a mean of −4.49 ps, so the row misses. Without the common
+  4.49 ps the largest would be 5.3 ps. The model's interpolation of the line's delay from codes 0, 32
+  and 63 is not the cause, because the unary line's own scan at ss (blocks bench) is straight within
+  0.8 ps and within 0.22 ps at code 16. Two parts remain. The phase lags spread 3.89 ps, which the model's
+  one clock delay cannot follow, and the decision-time cross-check puts the instant 2.63 ps before the
+  fitted aperture (2.75 against 5.38 ps, 479 events, 0.13 ps rms), which, if right, moves every offset
+  by that much towards the centre. Not fixed: the row stays on the pending list with −9.77 ps at ss.
+  The next step is to fit the aperture against the decision times in a run with decisions near a
+  crossing, and to take each phase's own delay into the model (review F4's per-phase trim would
+  remove the spread in the circuit).
 
 ## CI cost
 
