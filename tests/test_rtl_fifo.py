@@ -1,10 +1,9 @@
 import functools
 import os
-import shutil
-import subprocess
-import tempfile
 
 import pytest
+
+import icarus_bench
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FIFO = os.path.join(ROOT, "rtl", "rx_fifo.sv")
@@ -19,18 +18,8 @@ LATE_START = (("rbin_q    <= wbin_sync;", "rbin_q    <= wbin_sync - 1'b1;"),
 
 
 def read_figures(text):
-    """{name: int} from the testbench's 'name = value' lines; ValueError unless it ran to the end."""
-    figures = {}
-    for line in text.splitlines():
-        if " = " not in line:
-            continue
-        name, value = (x.strip() for x in line.split(" = ", 1))
-        try:
-            figures[name] = int(value)
-        except ValueError:
-            raise ValueError(f"not a number: {line!r}") from None
-    if figures.get("cases_done") != 1:
-        raise ValueError("the testbench did not reach its end")
+    """icarus_bench.read_figures, and every case the testbench must print."""
+    figures = icarus_bench.read_figures(text)
     missing = [f"{side}_{kind}" for side in ("early", "late") for kind in KINDS
                if f"{side}_{kind}" not in figures]
     if missing or "phases" not in figures:
@@ -39,23 +28,8 @@ def read_figures(text):
 
 
 def simulate(fifo_text, jump_ps=150.0):
-    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        pytest.fail(f"not installed: {missing}")
-    with tempfile.TemporaryDirectory() as work:
-        source = os.path.join(work, "rx_fifo.sv")
-        with open(source, "w") as f:
-            f.write(fifo_text)
-        binary = os.path.join(work, "tb_rx_fifo.vvp")
-        build = subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_rx_fifo",
-                                f"-Ptb_rx_fifo.JumpPs={jump_ps}", source, BENCH],
-                               capture_output=True, text=True, cwd=work)
-        if build.returncode != 0:
-            pytest.fail(f"build failed:\n{build.stderr}")
-        run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=work, timeout=300)
-    log = run.stdout + run.stderr
-    if run.returncode != 0:
-        pytest.fail(f"run failed:\n{log}")
+    log = icarus_bench.run_bench("tb_rx_fifo", ["rx_fifo.sv", BENCH], [("JumpPs", jump_ps)],
+                           texts={"rx_fifo.sv": fifo_text}, timeout_s=300)
     return read_figures(log)
 
 

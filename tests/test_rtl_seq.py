@@ -1,10 +1,9 @@
 import functools
 import os
-import shutil
-import subprocess
-import tempfile
 
 import pytest
+
+import icarus_bench
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SOURCES = [os.path.join(ROOT, "rtl", "seq.sv"), os.path.join(ROOT, "tests", "logic", "tb_seq_supply.sv")]
@@ -15,40 +14,11 @@ BIAS, CAL, TRAIN, FAIL = 0, 2, 4, 7
 NEVER = -1
 
 
-def read_figures(text):
-    """{name: int} from the testbench's 'name = value' lines; ValueError unless it ran to the end."""
-    figures = {}
-    for line in text.splitlines():
-        if " = " not in line:
-            continue
-        name, value = (x.strip() for x in line.split(" = ", 1))
-        try:
-            figures[name] = int(value)
-        except ValueError:
-            raise ValueError(f"not a number: {line!r}") from None
-    if figures.get("cases_done") != 1:
-        raise ValueError("the testbench did not reach its end")
-    return figures
-
-
 @functools.lru_cache(maxsize=None)
 def simulate(supply_timeout):
-    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        pytest.fail(f"not installed: {missing}")
-    with tempfile.TemporaryDirectory() as work:
-        binary = os.path.join(work, "tb_seq_supply.vvp")
-        build = subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_seq_supply",
-                                f"-Ptb_seq_supply.SupplyTimeout={supply_timeout}",
-                                f"-Ptb_seq_supply.BiasWords={BIAS_WORDS}", *SOURCES],
-                               capture_output=True, text=True, cwd=work)
-        if build.returncode != 0:
-            pytest.fail(f"build failed:\n{build.stderr}")
-        run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=work, timeout=120)
-    log = run.stdout + run.stderr
-    if run.returncode != 0:
-        pytest.fail(f"run failed:\n{log}")
-    return read_figures(log)
+    log = icarus_bench.run_bench("tb_seq_supply", SOURCES,
+                           [("SupplyTimeout", supply_timeout), ("BiasWords", BIAS_WORDS)])
+    return icarus_bench.read_figures(log)
 
 
 def case(figures, name):
@@ -116,6 +86,7 @@ def test_supply_dropping_out_keeps_its_count(supply_timeout):
 
 
 def test_read_figures_garbled_or_truncated_fails():
+    read_figures = icarus_bench.read_figures
     assert read_figures("never_fail_word = 41\ncases_done = 1\n") == {"never_fail_word": 41, "cases_done": 1}
     with pytest.raises(ValueError):
         read_figures("never_fail_word = 41\n")
