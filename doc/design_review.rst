@@ -581,12 +581,14 @@ part that is built is shown, the rest is listed).
      - a unary code in rows of four units: each row a coarse load on its own stage and a bank of three
        fine units switched onto that stage only while the row is partly filled, so no step takes load
        from any stage
-     - ``tests/test_ck_dly_netlist.py`` (switch level, every code, with planted slips);
-       ``make dl-mismatch`` at ss 0 C, own and bias draws: seeds 1 to 3 forward at every code, largest
+     - ``tests/test_ck_dly_netlist.py`` on the unary line (switch level, every code, with planted slips;
+       the same check on the product's line is a listed miss); ``make dl-mismatch`` on the unary line at
+       ss 0 C, own and bias draws: seeds 1 to 3 forward at every code, largest
        steps 6.69, 8.02 and 8.66 ps; seed 4 reads −2.10 to 11.51 ps over codes 0 to 47, not explained;
        ss seeds 2 to 5 and ff 100 C not run
-     - partly closed: no backward step at seeds 1 to 3; steps over 8 ps at ss 0 C seeds 2 and 3 and
-       seed 4's scan are pending (``dl-mismatch``)
+     - open: the unary line (``tests/cases/ck_dly_unary.sp``) steps forward at seeds 1 to 3 but over 8 ps
+       at ss 0 C seeds 2 and 3, and in the clean-clone CI run of fd4fea2 its ff lane trained so far off
+       that the bench stopped, so the product keeps the binary line (pending ``dl-mismatch``)
    * - F2
      - the sign-off's delay-line rows carried no draws
      - high

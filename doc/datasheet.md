@@ -580,19 +580,19 @@ draw them with the lane's keys.
 | p0 duty | seeds 1–5 | not run | 45.4–45.8 | 47.5–47.7 | % | `make clk-seeds` |
 | rx_bias settling, vbn within 1 % | from supply-up, 100 °C / 0 °C | | 15.1 / 16.5 | 7.5 / 7.9 | ns | `make clk-powerup` |
 | Periods from reset release to p0 at 500 ps | 0 and 100 °C, and after a reset pulse | | 1 | 1 | | `make clk-powerup` |
-| Delay-line range / largest / smallest step / DNL | scanned, no mismatch | | 272.8 / 5.21 / 4.02 / 0.20 | 169.4 / 3.39 / 2.06 / 0.26 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none,1 --draws all` |
-| Delay-line range / largest / smallest step / DNL | seed 1, every device of the line, its bias and its load | | 275.0 / 6.12 / 3.33 / 0.40 | 170.0 / 5.77 / 0.71 / 1.10 | ps / ps / ps / LSB | same run |
-| Delay-line range / largest / smallest step / DNL | ss 0 °C, own and bias draws, seeds 1 / 2 / 3 | | 287.3 / 6.69 / 2.42 / 0.48; 288.0 / 8.02 / 1.35 / 0.73; 287.6 / 8.66 / 1.62 / 0.90 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 1,2,3,4,5 --draws all` (the ss 0 °C jobs of `make dl-mismatch`) |
-| Delay-line steps, codes 0 to 47 | ss 0 °C, seed 13's bias draws (A1) | | 5.34 to 6.45 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 13 --draws bias` (A1's job of `make dl-mismatch`) |
-| Previous line (c0, c1 loads): range / largest / smallest step / DNL | scanned, no mismatch | | 264.7 / 5.93 / 3.30 / 0.41 | 162.8 / 4.82 / 0.57 / 0.84 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none` |
-| Previous line: range | ss 0 °C, code ends only | | 272.3 | | ps | `signoff run signoff/crossed.toml` (clean-clone CI run of 3a4634e) |
-| Previous line: range / largest / smallest step / DNL | ss 0 °C, no mismatch | | 276.7 / 6.80 / 3.47 / 0.54 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds none` |
-| Previous line: largest step | ss 0 °C, bias draws, seeds 1 / 2 / 3 / 4 / 5 | | 6.32 / 7.04 / 6.83 / 7.26 / 6.34 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds N --draws bias` |
-| Previous line: range | bias draws, seeds 1–5, codes 0 and 63 | | 265.2–307.9 (ss 0 °C) | 147.2–165.0 (ff 100 °C) | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c,ff_100c --seeds 1,2,3,4,5 --ends --draws bias` |
-| Previous line: range / largest / smallest step / DNL | ff 100 °C | | | 152.6 / 2.84 / 1.56 / 0.36 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Previous line: range / largest / smallest step / DNL | ff 0.665 V 100 °C | | | 162.0 / 3.07 / 1.89 / 0.26 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Previous line: range / largest / smallest step / DNL | R −15 %, C −10 % | | 188.2 / 4.41 / 2.11 / 0.48 | | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
-| Previous line: range / largest / smallest step / DNL | R +15 %, C +10 % | | | 240.5 / 6.03 / 1.41 / 0.63 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Unary line: range / largest / smallest step / DNL | scanned, no mismatch | | 272.8 / 5.21 / 4.02 / 0.20 | 169.4 / 3.39 / 2.06 / 0.26 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none,1 --draws all` |
+| Unary line: range / largest / smallest step / DNL | seed 1, every device of the line, its bias and its load | | 275.0 / 6.12 / 3.33 / 0.40 | 170.0 / 5.77 / 0.71 / 1.10 | ps / ps / ps / LSB | same run |
+| Unary line: range / largest / smallest step / DNL | ss 0 °C, own and bias draws, seeds 1 / 2 / 3 | | 287.3 / 6.69 / 2.42 / 0.48; 288.0 / 8.02 / 1.35 / 0.73; 287.6 / 8.66 / 1.62 / 0.90 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 1,2,3,4,5 --draws all` (the ss 0 °C jobs of `make dl-mismatch`) |
+| Unary line: steps, codes 0 to 47 | ss 0 °C, seed 13's bias draws (A1) | | 5.34 to 6.45 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds 13 --draws bias` (A1's job of `make dl-mismatch`) |
+| Delay-line range / largest / smallest step / DNL | scanned, no mismatch | | 264.7 / 5.93 / 3.30 / 0.41 | 162.8 / 4.82 / 0.57 / 0.84 | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss,ff --seeds none` |
+| Delay-line range | ss 0 °C, code ends only | | 272.3 | | ps | `signoff run signoff/crossed.toml` (clean-clone CI run of 3a4634e) |
+| Delay-line range / largest / smallest step / DNL | ss 0 °C, no mismatch | | 276.7 / 6.80 / 3.47 / 0.54 | | ps / ps / ps / LSB | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds none` |
+| Delay-line largest step | ss 0 °C, bias draws, seeds 1 / 2 / 3 / 4 / 5 | | 6.32 / 7.04 / 6.83 / 7.26 / 6.34 | | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c --seeds N --draws bias` |
+| Delay-line range | bias draws, seeds 1–5, codes 0 and 63 | | 265.2–307.9 (ss 0 °C) | 147.2–165.0 (ff 100 °C) | ps | `python3 -m dahchord.benches.clk delayline --corners ss_0c,ff_100c --seeds 1,2,3,4,5 --ends --draws bias` |
+| Delay-line range / largest / smallest step / DNL | ff 100 °C | | | 152.6 / 2.84 / 1.56 / 0.36 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Delay-line range / largest / smallest step / DNL | ff 0.665 V 100 °C | | | 162.0 / 3.07 / 1.89 / 0.26 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Delay-line range / largest / smallest step / DNL | R −15 %, C −10 % | | 188.2 / 4.41 / 2.11 / 0.48 | | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
+| Delay-line range / largest / smallest step / DNL | R +15 %, C +10 % | | | 240.5 / 6.03 / 1.41 / 0.63 | ps / ps / ps / LSB | `make clk-crossed-dl` on the previous delay-line units and load, not re-scanned |
 | p0 delay drift, 0 to 100 °C | trained code (ss 22, ff 19), seed 1 | | +3.45 | +2.94 | ps | `make clk-drift` |
 | Phase offset drift, 0 to 100 °C | same | | 1.73 | 0.89 | ps | `make clk-drift` |
 
@@ -606,34 +606,47 @@ device of `ck_dly`, its `rx_bias` and its `ck_div` load (rows `dl_step_mismatch`
 `dl_monotonic_mismatch`; with the seed scans' clock edges, 20 ps earlier), and prints each scan's CPU (`dl_scan_cpu_s`, `dl_scan_mm_cpu_s`). A scan costs
 about 10.5 CPU-minutes at ss 0 °C (157 CPU-seconds a scan part in those runs).
 
-The delay code is unary in rows of four units. Row s (1 to 16) sits on stage s + 1 of each chain as a
-coarse load, switched on when the row is full, and a bank of three fine units (0.4 fF each) on a bus that
-the bank switch puts on the stage only while the row is the partly filled one. Code 4S + f has rows 1 to S
-full and f fine units of row S + 1 on. A carry replaces the bank by the coarse load on the same stage and
-adds the next row's empty bank on the next stage, so no step takes load from any stage, which
-`tests/test_ck_dly_netlist.py` checks at switch level for every code. A draw on one stage's current then
-scales that stage's share of a step and cannot reverse a carry through loads on other stages, as it did
-in the previous line, where c1 and c0 had their own loads on stages 17 and 18 and each carry took about
-three units off two stages and put four on a third. The fine units act through the bank switch and are
-worth less per femtofarad than the coarse load, so the coarse load is 3.1 units and three unit wires
-rather than four units with their wires; with four, each carry stepped 1.4 to 1.7 fine steps. The
-decoder marks the partly filled row (T(s−1) and not Ts) and buffers the three fine columns, each of which
-gates 64 switch fins. The line has 668 devices against the previous 356.
+At ss 0 °C the largest step is the falling step from code 3 to 4, where the first 4-unit segment (stage
+2) turns on and c0 (stage 18) and c1 (stage 17) turn off. On the falling edge a unit on stage 17 or 18 is
+worth only about 0.8 of a unit on stage 2, so c0 and c1 have 1.4 and 2.4 units. With the `ck_div` load
+the step is 6.80 ps at ss 0 °C. The cost is a smaller step from code 4k − 1 to 4k at ff, down to 0.57 ps,
+and a larger step from code 61 to 62 at ss (5.93 ps). With the bias draws the delay line's current
+follows the seed: at ss 0 °C the range spans 265 to 315 ps over seeds 1 to 5 and the largest step
+reaches 7.26 ps at seed 4, and the ff 100 °C range is at least 147.2 ps. The seed scans run with the
+bench's clock edges 20 ps earlier, so that a rising delay near 464 ps (seed 4, code 63) still falls
+inside the scan's 750 ps code window. Those edges read code 4's falling delay 0.27 ps short, so seed 4's
+largest step is about 7.5 ps. A scan that also draws the delay line's own devices (`--draws all`, ss
+0 °C seed 2) steps up to 11.93 ps and once backwards by 3.64 ps, which is listed on `signoff/pending`
+(`dl-mismatch`). Each carry from code 4k − 1 to 4k takes about three units off stages 17 and 18 and puts
+four on another stage, and each load's delay follows its own stage's current, so a carry spreads by
+about 0.65 LSB under the draws.
 
-Without draws the line steps 4.02 to 5.21 ps at ss (DNL 0.20 LSB, previously 0.41) and 2.06 to 3.39 ps
-over a range of 169.4 ps at ff (DNL 0.26 LSB, previously 0.84). With seed 1 drawn on the line, its bias
-and its load, as the blocks bench's second scan draws it, the ss scan steps 3.33 to 6.12 ps, and the ff
-scan 0.71 to 5.77 ps (DNL 1.10 LSB, the smallest steps at the carries of a few rows).
-At ss 0 °C with the line's own and the bias draws (the ss 0 °C jobs of `make dl-mismatch`, run one corner
-at a time), seeds 1, 2 and 3 step forward at every code, by 2.42 to 6.69, 1.35 to 8.02 and 1.62 to 8.66
-ps (DNL 0.48, 0.73 and 0.90 LSB), where the previous line stepped back by 3.64 ps at seed 2. A slow stage
-still takes a step over 8 ps at seeds 2 and 3 (code 58 to 59 falling, code 35 to 36 rising). Seed 4 is
-the slowest draw (code 0 at 196 ps against 168 ps) and its scans read steps from −2.10 to 11.51 ps over
-codes 0 to 47, in pairs of a short and a long step that are not yet explained. Above code 47 seed 4, and
-seed 13's bias draws alone (A1's case, which stepped 9.15 ps on the previous line and now steps 5.34 to
-6.45 ps over codes 0 to 47), overran the scan's 750 ps code window, so those codes were not read. Seed 5
-reads 2.31 to 6.64 ps over codes 0 to 47. The rest of the sweep (ss seeds 2 to 5, ff 100 °C), the crossed
-corners, the blocks bench, `make clk-seeds` and `make clk-jump` were not run on this line.
+### Unary delay line (built, not adopted)
+
+We built a line whose code is unary in rows of four units (`tests/cases/ck_dly_unary.sp`). Row s (1 to
+16) sits on stage s + 1 of each chain as a coarse load, switched on when the row is full, and a bank of
+three fine units (0.4 fF each) on a bus that the bank switch puts on the stage only while the row is
+the partly filled one. A carry replaces the bank by the coarse load on the same stage and adds the next
+row's empty bank on the next stage, so no step takes load from any stage
+(`tests/test_ck_dly_netlist.py` checks every code at switch level). The fine units act through the bank
+switch, so the coarse load is 3.1 units and three unit wires rather than four units. The line has 668
+devices against 356.
+
+Without draws it steps 4.02 to 5.21 ps at ss (DNL 0.20 LSB) and 2.06 to 3.39 ps over 169.4 ps at ff
+(DNL 0.26 LSB). With seed 1 on the line, its bias and its load it steps 3.33 to 6.12 ps at ss and 0.71
+to 5.77 ps at ff. At ss 0 °C with the line's own and the bias draws, seeds 1, 2 and 3 step forward at
+every code (largest 6.69, 8.02 and 8.66 ps), seed 4 reads −2.10 to 11.51 ps in short-long pairs over
+codes 0 to 47 (not explained), and seed 13's bias draws (A1) step 5.34 to 6.45 ps over codes 0 to 47
+(`python3 -m dahchord.benches.clk delayline`, transistors).
+
+It is not in the product. In the clean-clone CI run of fd4fea2 the lane with this line met every row at
+tt and ss but `model_timing_worst` at ss (−9.77 ps, the twenty samplers −9.77 to +0.98 ps around a mean
+of −4.49 ps), and at ff training put the samplers so far from the eye's centre that the open run reached
+the end of the timing frame and the bench stopped, so the PRBS rows at ff gave no value. An earlier ff
+run on a first cut of the line had trained code 13 with every sampler 28 to 37 ps after its eye's centre.
+The model takes the line's delay from the clock-path runs at codes 0, 32 and 63, and the line's own scan
+is straight within 0.8 ps at ss, so the cause lies in the clock path around the line at ff and was not
+found in this version.
 
 Phase error over mismatch misses the 4 ps budget in 4 of 15 runs at ss (seeds 1 to 5, codes 0, 32 and
 63): seed 2 at codes 32 and 63 (5.05, 5.78 ps) and seed 3 at codes 32 and 63 (4.14, 5.92 ps). At ff every

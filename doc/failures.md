@@ -443,6 +443,16 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   wires. With the line's own and the bias draws (the ss 0 °C jobs of `make dl-mismatch`) seeds 1 to 3 step
   forward at every code, but a stage with a slow draw still takes a step over 8 ps at seeds 2 and 3 (8.02
   and 8.66 ps), and the slowest draw, seed 4, reads one step of −2.10 ps (open, `dl-mismatch`).
+- **The unary delay line stopped the ff lane, so the product keeps the binary line.** In the clean-clone
+  CI run of fd4fea2 (`signoff run signoff/lane.toml`, transistors) the lane with the unary line met its
+  rows at tt and ss (but `model_timing_worst`, −9.77 ps at ss), and at ff training put the samplers so
+  far from the eye's centre that the open run reached the end of the timing frame and the bench stopped:
+  the ff PRBS, eye, agreement and timing rows gave no value and the sign-off failed. An earlier ff run on
+  a first cut had trained code 13 with the samplers 28 to 37 ps late. The line's own scan is straight,
+  so the cause lies in the clock path around it at ff (its delay at code 0 is about 49 ps longer, which
+  moves the trained codes down) and was not found. Fix for now: the binary line is back in
+  `spice/ck_dly.sp`, the unary one is kept as `tests/cases/ck_dly_unary.sp` with its switch-level tests,
+  and F1 stays open (`dl-mismatch`).
 - **The code-jump bench as a plain deck found no operating point.** `benches/clk_jump.sp` run in a scratch
   wrapper with the corner's header and cells, no mismatch and the deck's own `.tran`, stopped with
   "source stepping failed" at ss; `benches/clk_path.sp` fails the same way there, and through `signoff
