@@ -545,7 +545,8 @@ part that is built is shown, the rest is listed).
        ``sampling_offset_worst_ps`` (row ``model_timing_worst``)
      - ``model_timing_worst`` at tt, ss and ff (clean-clone CI run; datasheet, Sampling instant against
        the transistor eye)
-     - partly closed: the row is printed at every corner; at ss the unary delay line gives −9.77 ps (pending ``lane:spec:model_timing_worst``)
+     - open: the row is printed at every corner; in the clean-clone CI run of 20ce8cf it reads −8.30 ps
+       at tt and −8.79 ps at ss (missed) and −7.81 ps at ff (pending ``lane:spec:model_timing_worst``)
    * - E2
      - one lag for all four phases hid a skew of p0/p180 against p90/p270
      - high
@@ -595,9 +596,12 @@ part that is built is shown, the rest is listed).
      - the blocks bench scans the line a second time with seed 1 on every device of ``ck_dly``, its
        ``rx_bias`` and its ``ck_div`` load (rows ``dl_step_mismatch``, ``dl_monotonic_mismatch``); A1's
        draw re-run
-     - ``blocks`` at tt, ss and ff (clean-clone CI run); A1's case (seed 13's bias draws, ss 0 C) steps
+     - ``blocks`` at tt, ss and ff (clean-clone CI run); the unary line met both rows at every corner in
+       the CI run of fd4fea2; A1's case (seed 13's bias draws, ss 0 C) steps
        5.34 to 6.45 ps over codes 0 to 47, the codes above not read within the scan's window
-     - closed: both rows met at ss in ``signoff sim signoff/lane.toml blocks --corner ss`` (6.12 and 3.33 ps); tt and ff in the clean-clone CI run
+     - partly closed: both rows are in the sign-off; in the clean-clone CI run of 20ce8cf
+       ``dl_step_mismatch`` is met (7.25 ps at ss) and ``dl_monotonic_mismatch`` misses on the binary
+       line (−5.52, −0.91 and −7.43 ps at tt, ss and ff; pending ``lane:spec:dl_monotonic_mismatch``)
    * - F3
      - the plain ``clk_path`` bench's operating point failed at tt and ff: without draws ``ck_rx``'s
        inverters and keepers rest on their balanced point

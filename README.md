@@ -30,7 +30,7 @@ layout stand-in; no analog layout is extracted) unless they say model or logic. 
 the codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
 0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
-below come from the clean-clone `.ci/run` of commit 3a4634e (`signoff run signoff/lane.toml`, benches
+below come from the clean-clone `.ci/run` of commit 20ce8cf (`signoff run signoff/lane.toml`, benches
 `lane`, `blocks`, `logic` and `flow`); the datasheet (`doc/datasheet.md`) has every row at each corner, the block
 figures, the spread over mismatch seeds, the register map and the model's use on another channel.
 
@@ -39,38 +39,44 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 | PRBS7 bit errors, five subchannels | 127 UI each, one latency for all; at ss 60 UI of worst pattern more | 0 | 0 | 0 | 0 | transistors (lane) |
 | Bits compared / codewords sent | | 635 / 32 | 935 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
 | Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 208.0 mV | 176.2 mV | 226.6 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst | | 0.742 UI | 0.727 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 7.86 % | 8.33 % | 5.51 % | ≤ 20 % | model and transistors (lane) |
-| Trained sampling instant from the transistor eye's centre | mean of the subchannels (their range) | 3.16 ps (−4.39 to 6.35) | 2.35 ps (−1.46 to 3.91) | 6.64 ps (3.42 to 8.30) | ±8 ps | model and transistors (lane) |
+| Horizontal eye, worst | | 0.742 UI | 0.719 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 7.85 % | 8.34 % | 5.51 % | ≤ 20 % | model and transistors (lane) |
+| Trained sampling instant from the transistor eye's centre | mean of the subchannels (their range) | −3.52 ps (−6.84 to 0.00) | −3.32 ps (−6.84 to −0.49) | −3.42 ps (−6.35 to 0.00) | ±8 ps | model and transistors (lane) |
+| Trained sampling instant, worst of the twenty samplers | each phase and sampler timed on its own | −8.30 ps | −8.79 ps | −7.81 ps | ±8 ps (pending) | model and transistors (lane) |
 | Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.340 pJ | 0.304 pJ | 0.381 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
 | Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.45 Ω | 75 Ω ± 10 % | transistors (blocks) |
 | Inner levels after calibration | largest error against ⅓ | | 0.24 % | | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.683 UI | | ≥ 0.3 UI at ss | model (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.717 UI | | ≥ 0.3 UI at ss | model (blocks) |
 | Receiver return loss, worst wire | DC–4 GHz, `lb_sw` off on every pin | 16.97 dB | 15.13 dB | 16.69 dB | ≥ 14 dB | transistors (blocks) |
 | Delay-line range / largest / smallest step | | – / – / 1.71 ps | – / 5.93 / 3.30 ps | 162.8 / – / 0.57 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
+| Delay-line largest / smallest step, seed 1 on the line, its bias and its load | | – / −5.52 ps | 7.25 / −0.91 ps | – / −7.43 ps | ≤ 8 ps at ss / ≥ 0 (pending) | transistors (blocks) |
 | Calibration plus training | reset to mission mode | 10,705 | 10,705 | 10,705 | ≤ 20,000 word clocks (stretch) | logic on the model (blocks) |
-| Logic bench | 17 cases, two reset tests | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
-| Logic, routed: setup / hold slack, slow library | 5 % derate, read back | 32.7 / 20.5 ps | | | ≥ 0 | logic (flow) |
-| Logic, routed: setup / hold slack, fast library | 5 % derate | 96.7 / 15.0 ps | | | ≥ 0 | logic (flow) |
+| Logic bench | 21 cases, two reset tests | 0 failures, 0 unknown outputs | | | 0 | logic (cocotb on Icarus) |
+| Logic, routed: setup / hold slack, slow library | 5 % derate, read back | 33.9 / 22.3 ps | | | ≥ 0 | logic (flow) |
+| Logic, routed: setup / hold slack, fast library | 5 % derate | 97.3 / 16.8 ps | | | ≥ 0 | logic (flow) |
 | Logic, routed: detailed-route violations, power | power at the typical library | 0, 4.80 mW | | | 0 | logic (flow) |
-| Logic size | cells after the flow's synthesis | 10,518 | | | | logic (flow) |
+| Logic size | cells after the flow's synthesis | 10,596 | | | | logic (flow) |
 | Near-end loopback, PRBS7 through `lb_sw` | 160 bits, `make loopback` | 0 errors | | | | transistors (loopback) |
 
-**Verdict of this version: SIGNOFF PASS** (`signoff run signoff/lane.toml`, 27 of 27 rows, the four
-faults `fault-logic`, `fault-layout`, `fault-model-row` and `fault-circuit` caught), now including
-`model_timing`, which the lock gained after the release: the logic's training on the fitted model puts
-the samplers 3.16, 2.35 and 6.64 ps from the transistor eye's centre at tt, ss and ff, against ±8 ps
-(20.1, 28.7 and 14.3 ps before the comparators' delay was fitted). Only SIGNOFF PASS is signed off; the
-release before it, commit 94d3631, also ended in SIGNOFF PASS, with `--release`. `make check` runs
-`signoff run` without `--release`. `signoff/pending`, which CI prints, lists the 16 GBd version (not
-built), the CI cost targets (this run took 73.9 minutes and 509.6 CPU-minutes, far over them), the
-logic's cell and power budgets, and budgets of the design plan: the clock path's phase error in 4 of
-15 mismatch runs at ss, the delay line's DNL and its steps with its own devices drawn, and the worst data
-pattern's phase.
+**Verdict of this version: SIGNOFF OPEN, not signed off.** The clean-clone `.ci/run` of 20ce8cf ended
+in SIGNOFF FAIL, on one row that its pending list did not yet name. The lock gained three rows, and two
+of them are missed and listed on `signoff/pending`. `model_timing_worst` (each of the twenty samplers
+timed against its own eye, ±8 ps) reads −8.30, −8.79 and −7.81 ps at tt, ss and ff. The mean row
+`model_timing` is met at −3.52, −3.32 and −3.42 ps. `dl_monotonic_mismatch` (the delay line scanned
+with seed 1 on its own devices) reads −5.52, −0.91 and −7.43 ps, because the binary line's carries swap
+loads between stages. We built a unary line that meets it at every corner, but its ff lane trained too
+far off, so it is not in the product (datasheet, Clock path). `dl_step_mismatch` is met (7.25 ps at
+ss), the other 28 rows are met, and the four faults are caught. The lane and blocks benches now run
+their own fits, model and training. That run took 44.9 minutes and 343.0 CPU-minutes on 8 cores. The
+release, commit 94d3631, ended in SIGNOFF PASS with `--release`. Only SIGNOFF PASS is signed off. `make
+check` runs `signoff run` without `--release`. `signoff/pending`, which CI prints, also lists the 16 GBd
+version (not built), the CI cost targets, the logic's cell and power budgets, and design-plan budgets.
+These are the clock path's phase error over mismatch, the delay line's DNL and its steps with its own
+devices drawn, the phase loads' route, the aperture cross-check and the worst data pattern's phase.
 
 The logic (`rtl/`) holds the offset search's state once and serves the twenty samplers in turn, counts
 errors on a selected sampler or subchannel beside a count of words with any error, and crosses into the
-core clock through a four-word FIFO: 10,518 cells after the flow's synthesis, a third of the release's
+core clock through a four-word FIFO: 10,596 cells after the flow's synthesis, a third of the release's
 29,994. Its sequencer lets two dies step through training with register writes thousands of word
 clocks apart (datasheet, Training).
 
@@ -101,14 +107,14 @@ which both commands below run first.
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`; it prints each step's
 wall time and CPU minutes, the cost of each bench run and the whole run's (datasheet, CI cost). The
-clean-clone run of 3a4634e took 73.9 minutes and 509.6 CPU-minutes on 8 cores (44.9 and 308.3 for
-1f6b05e). Other targets:
+clean-clone run of 20ce8cf took 44.9 minutes and 343.0 CPU-minutes on 8 cores (73.9 and 509.6 for
+3a4634e). Other targets:
 `make tables` (the device gm/ID and delay tables the blocks are sized from, into `build/tables/`),
 `make blocks` (the block rows, fits, model and training at tt), `make logic` (the logic bench),
 `make flow` (the logic through OpenROAD to the routed layout and its timing, about 30 minutes on 4 threads),
 `make loopback` (the near-end loopback bench at tt),
 `make channel` (regenerates `channel/chan8.sp`), `make test` (pytest alone), and the recorded sweeps
-`make tx-cal`, `make tx-seeds`, `make tx-wire-seeds`, `make clk-jump`, `make eye-plot`, `make crossed`, `make clk-crossed-dl`, `make rx-seeds`, `make clk-seeds`,
+`make tx-cal`, `make tx-seeds`, `make tx-wire-seeds`, `make clk-jump`, `make eye-plot`, `make crossed`, `make clk-crossed-dl`, `make dl-mismatch` (the delay line with its own and its bias's draws at ss 0 °C, ss and ff 100 °C), `make rx-seeds`, `make clk-seeds`,
 `make clk-powerup`, `make clk-drift`, `make lane-seeds` (the ss lane at mismatch seeds 2 to 5),
 `make margins-rx` (the receive blocks' wire-load table, a few minutes) and `make margins` (the whole
 wire-load table, about 600 CPU-minutes). One block bench at one corner:

@@ -453,6 +453,11 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   moves the trained codes down) and was not found. Fix for now: the binary line is back in
   `spice/ck_dly.sp`, the unary one is kept as `tests/cases/ck_dly_unary.sp` with its switch-level tests,
   and F1 stays open (`dl-mismatch`).
+- **The binary delay line steps backwards with its own draws at seed 1 (row `dl_monotonic_mismatch`).**
+  In the clean-clone CI run of 20ce8cf the blocks bench's second scan reads smallest steps of −5.52 ps at
+  tt, −0.91 ps at ss and −7.43 ps at ff, at the carries from code 4k − 1 to 4k. The unary line met the row
+  at every corner (2.49, 3.33 and 0.71 ps in the CI run of fd4fea2) but could not be adopted (above), so
+  the row is pending with these figures.
 - **The code-jump bench as a plain deck found no operating point.** `benches/clk_jump.sp` run in a scratch
   wrapper with the corner's header and cells, no mismatch and the deck's own `.tran`, stopped with
   "source stepping failed" at ss; `benches/clk_path.sp` fails the same way there, and through `signoff
