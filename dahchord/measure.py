@@ -80,20 +80,27 @@ def eye_opening(t, v, t0, ui, bits, n_phase=64):
                 width_ui=_longest_cyclic_run(heights > 0) / n_phase, heights=heights)
 
 
-def _longest_cyclic_run(flags):
-    """Length of the longest run of True in flags, read as a ring."""
+def longest_cyclic_run(flags):
+    """(start, length) of the longest run of True in flags, read as a ring: the first such run after
+    the first False, (0, n) when every flag is True and (0, 0) when none is."""
     flags = np.asarray(flags, dtype=bool)
     if flags.all():
-        return flags.size
+        return 0, flags.size
     if not flags.any():
-        return 0
+        return 0, 0
     start = int(np.argmin(flags))                   # a False: unroll the ring from here
     ring = np.roll(flags, -start)
-    longest = run = 0
-    for f in ring:
+    best = longest = run = 0
+    for i, f in enumerate(ring):
         run = run + 1 if f else 0
-        longest = max(longest, run)
-    return longest
+        if run > longest:
+            longest, best = run, i - run + 1
+    return (start + best) % flags.size, longest
+
+
+def _longest_cyclic_run(flags):
+    """Length of the longest run of True in flags, read as a ring."""
+    return longest_cyclic_run(flags)[1]
 
 
 def common_lag(sent, received, lags):

@@ -740,16 +740,8 @@ def open_run_middle(heights):
         raise SimulationError("no open eye")
     if open_.all():
         raise SimulationError("the eye is open over the whole UI: no edge to centre on")
-    start = int(np.argmin(open_))
-    ring = np.roll(open_, -start)
-    best, run_start, longest = 0, 0, 0
-    for i, flag in enumerate(ring):
-        if flag:
-            if i == 0 or not ring[i - 1]:
-                run_start = i
-            if i - run_start + 1 > longest:
-                longest, best = i - run_start + 1, run_start
-    return (start + best + (longest - 1) / 2) % n
+    start, longest = measure.longest_cyclic_run(open_)
+    return (start + (longest - 1) / 2) % n
 
 
 def run_about_centre(heights):
