@@ -23,4 +23,11 @@ Cw_s2 s2 vss {cwire*cfac}
 Cw_s s vss {cwire*cfac}
 Cw_op op vss {cwire*cfac}
 Cw_on on vss {cwire*cfac}
+
+* DELAY MATCH
+* One delay code serves all twenty samplers, and in the lane the two-wire comparators' eyes centre
+* about 6 ps before the mean comparator's, so their outputs carry extra load to move the eyes later.
+* At 2.5 fF the training took every code a step later, and SC4 then sat late in its eye at ff.
+Cm_op op vss {1.5f*cfac}                                     $ 3.9 ps later at tt; costs 2 % of the eye height
+Cm_on on vss {1.5f*cfac}
 .ends rx_mic_ab

@@ -25,4 +25,9 @@ Cw_s2 s2 vss {cwire*cfac}
 Cw_s s vss {cwire*cfac}
 Cw_op op vss {cwire*cfac}
 Cw_on on vss {cwire*cfac}
+
+* DELAY MATCH
+* As in rx_mic_ab: these eyes centre about 2.5 ps before the mean comparator's in the lane.
+Cm_op op vss {0.5f*cfac}                                     $ about 1.5 ps later at tt; costs 1 % of the eye height
+Cm_on on vss {0.5f*cfac}
 .ends rx_mic_avg
