@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .PHONY: setup tables channel channel-check lane blocks logic test check \
         model-nominal model-plots eye-plot tx-cal tx-seeds tx-wire-seeds tx-corners rx-seeds rx-crossed \
         clk-seeds clk-crossed clk-powerup clk-delayline clk-crossed-dl dl-mismatch clk-drift clk-jump crossed margins margins-rx lane-seeds \
-        flow loopback
+        flow loopback model16
 
 setup: $(VENV)/.installed build/kitcells/bench.sp
 
@@ -67,6 +67,13 @@ model-plots: setup
 LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/ss
 eye-plot: setup
 	$(PY) -m dahchord.plots eye $(LANE_RUN) doc/plots/eye_ss.png
+
+# The 16 GBd model study at ss: its own block fits and 8 GBd model at mismatch seed 1, then the three MIC
+# cases and the equaliser grid at 62.5 ps.
+model16: setup
+	$(PY) -m dahchord.model16 fit --corner ss --seed 1 --out build/model16
+	$(PY) -m dahchord.model16 study --params build/model16/model/params.json --out build/model16 \
+	  --plot doc/plots/model16_eye_ss.png
 
 # RECORDED SWEEPS (outside CI; results go to the datasheet)
 tx-cal: setup

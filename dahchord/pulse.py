@@ -153,11 +153,30 @@ def mic_pole(f_hz, pole_hz):
     return 1 / (1 + 1j * np.asarray(f_hz) / pole_hz)
 
 
+def degeneration(f_hz, zero_hz, pole2_hz):
+    """Capacitive source degeneration of a comparator's pair, normalised to its undegenerated gain:
+
+        (f_z / f_p2) (1 + j f / f_z) / (1 + j f / f_p2),   f_p2 = f_z (1 + gm R_s / 2),
+
+    so the DC gain falls by the degeneration factor f_p2 / f_z and the gain returns above f_p2."""
+    if not (np.isfinite(zero_hz) and np.isfinite(pole2_hz) and 0 < zero_hz < pole2_hz):
+        raise ValueError(f"degeneration needs 0 < zero < pole2, got {zero_hz!r} and {pole2_hz!r} Hz")
+    f_hz = np.asarray(f_hz)
+    return (zero_hz / pole2_hz) * (1 + 1j * f_hz / zero_hz) / (1 + 1j * f_hz / pole2_hz)
+
+
 def mic_response(f_hz, entry):
     """A comparator's normalised response: its pole and the delay beyond it,
-    exp(-j 2 pi f tau) / (1 + j f / f_p), tau = entry["delay_s"] (0 when absent)."""
+    exp(-j 2 pi f tau) / (1 + j f / f_p), tau = entry["delay_s"] (0 when absent). An entry with
+    zero_hz and pole2_hz also carries its pair's capacitive degeneration (degeneration)."""
     f_hz = np.asarray(f_hz)
-    return mic_pole(f_hz, entry["pole_hz"]) * np.exp(-2j * np.pi * f_hz * entry.get("delay_s", 0.0))
+    response = mic_pole(f_hz, entry["pole_hz"]) * np.exp(-2j * np.pi * f_hz * entry.get("delay_s", 0.0))
+    equalised = ("zero_hz" in entry, "pole2_hz" in entry)
+    if any(equalised):
+        if not all(equalised):
+            raise ValueError("a MIC entry needs both zero_hz and pole2_hz, or neither")
+        response = response * degeneration(f_hz, float(entry["zero_hz"]), float(entry["pole2_hz"]))
+    return response
 
 
 def to_time(spectrum, dt_s=DT_S, n_fft=N_FFT, n_pre=N_PRE, n_keep=N_KEEP):
