@@ -462,8 +462,11 @@ part that is built is shown, the rest is listed).
      - high
      - design target 0.70 UI on the model with equalisation; ``ck_dly16`` may take 7 bits; slot skew 1
        ps or less
-     - the model's 16 GBd eye at ss; ``dl16_step``; clock path from the TX's own clock legs
-     - open (pending ``lane16``)
+     - the model's 16 GBd eye at ss (``make model16``, model, seed 1): with the chosen equaliser the
+       worst subchannel (SC4) has 0.755 UI and 96.6 mV at 1e-12 at the sampler inputs and 0.609 UI of
+       margin with RJ (datasheet, 16 GBd version: model study); ``dl16_step`` and the clock path from
+       the TX's own clock legs not run
+     - partly closed (0.70 UI target met on the model at ss; pending ``lane16``)
    * - N3
      - a TX divider held in reset stops the forwarded clock and moves the far die's word boundary
      - high
@@ -481,7 +484,10 @@ part that is built is shown, the rest is listed).
      - an equalising driver or MIC changes blocks shared with the 8 GBd lane
      - medium
      - equalisation in the version's own comparators (``rx_mic16_*``); the driver stays the 8 GBd one
-     - ``drv16_z_*``, ``inner16_levels``, ``return_loss16``
+     - the equaliser chosen on the model (``make model16``, ss): capacitive source degeneration in each
+       comparator, zero at 2.5 GHz and 5 dB of peaking, with the pair's gm kept so the input gates stay
+       the 8 GBd size and the driver unchanged (datasheet, 16 GBd version: model study);
+       ``drv16_z_*``, ``inner16_levels``, ``return_loss16`` not run
      - open (pending ``lane16``)
    * - G1
      - the lane bench took its fits, model and training from the blocks bench's run at the same corner,

@@ -539,6 +539,18 @@ aperture at ff (`signoff sim signoff/lane.toml rx_sa_aperture --corner ff`), and
 re-run with this drive. With the 500 Ω source of the
 earlier benches the instant read 3.30, 4.16 and 2.44 ps and the aperture 8.98, 9.38 and 8.59 ps.
 
+The ab and avg comparators' outputs carry 1.5 fF and 0.5 fF a side beyond their wire load. One delay
+code serves all twenty samplers, and the training centres the window common to them, which SC4's
+narrower eye bounds on both sides. Without the load the two-wire comparators' eyes centred 5.9 to
+6.8 ps before SC4's at every corner, and the averaging comparators' 2 to 3 ps, so their samplers sat
+late in their eyes (clean-clone CI run of 75adb7b, transistors). On the tt lane deck with that run's
+codes, 1.5 fF moves the ab eyes 3.9 ps later for 2 % of their height, and 0.5 fF the avg eyes about
+1.5 ps; SC4 is unchanged. More load lines the eyes up further, but at 2.5 fF and 1 fF the training took
+each corner's code a step later and SC4 sat late at ff (failure notes, Model, attempt 4). The
+model's delay beyond each MIC's pole stays the AC fit's. A fit on full-swing codewords puts the mean
+comparator 2 ps earlier, which the lane's waveforms confirm, but the model then misses SC4's eye on the
+ss worst pattern by 25 % (attempt 6), so it is not used.
+
 The phase two UIs earlier resets on each sampler's rising edge, since the four 2 GHz phases have 50 %
 duty. At that reset both of its x nodes start near vss, but the one under the output that fell rises
 first, because it is also charged from the a or b precharge through its latch device. Through the
@@ -1112,3 +1124,363 @@ the flow from 83.3 to 132.4 at the same 10,518 cells. The verdict is SIGNOFF PAS
 | routed flow: 40 CPU-minutes | 48.6 at 10,596 cells, 4 threads beside the lane decks | pending `flow-cpu` |
 | logic after the flow's synthesis: 7,000 cells | 10,596 | pending `logic-cells` |
 | logic power at the typical library: 4 mW | 4.80 mW | pending `logic-power` |
+
+## 16 GBd version: model study
+
+We ran the model at 16 GBd before any 16 GBd transistor, to see its eye at ss and to choose the receive
+equalisation. The model is the 8 GBd one at a UI of 62.5 ps. The block fits at ss (mismatch seed 1, in
+the lane bench's corner environment) give the driver's source impedance and edge, the supply, the MICs,
+rfac and cfac, and the pulses and the clock's arrival are made again at 62.5 ps from them. Noise (1 mV
+rms) and RJ (1 ps rms) stay as at 8 GBd. There is no 16 GBd delay line or training yet, so each
+subchannel is read at its own best instant, the middle of its 1e-12 contour with RJ at zero offset.
+
+The figures are taken at that instant:
+- the vertical eye and the width at 1e-12 at the sampler inputs, with RJ left out (the design target of
+  70 mV and 0.70 UI applies to these)
+- the horizontal margin at 1e-12 with RJ, at the worst residual offset after trim of the subchannel's
+  four fitted samplers
+
+Phase error, slot skew and the delay line's step are not in these figures. The 0.70 UI target leaves
+room for them.
+
+Every figure in this section comes from one run of `make model16` at ss (model) on the netlists of
+4fd5e57. Its fit step (`python3 -m dahchord.model16 fit --corner ss --seed 1 --out build/model16`) took
+21.1 CPU-minutes on two cores. Its study step (`python3 -m dahchord.model16 study --params
+build/model16/model/params.json --out build/model16 --plot doc/plots/model16_eye_ss.png`) took 1.2
+CPU-minutes and writes `build/model16/summary.md` with the whole equaliser grid.
+
+### Channel at 16 GBd
+
+| Figure | Value |
+|---|---|
+| insertion loss of the data wires at 4 GHz (50 Ω) | 3.00 dB |
+| insertion loss at 8 GHz | 4.38 dB |
+| largest adjacent far-end crosstalk at 8 GHz | −26.0 dB |
+| modal skew | 0.111 UI |
+| main-cursor peak at 62.5 ps against 125 ps (as-fitted MICs) | 0.80 to 0.83 |
+
+### MIC poles at eight samplers
+
+At 8 GBd each MIC output drives four samplers, and their gates are inside the fitted pole. The 16 GBd
+version puts eight on it. We took the output node's capacitance as 1 / (2π R f_p) from the fitted pole
+and the load resistance in the cell's netlist at ss (rfac 1.15), and added four sampler inputs of
+0.645 fF each. That is the input pair's 0.43 fF (the figure given in the sampler's netlist) and the
+neutralising dummy's 4 fins pro rata. The gate load is device capacitance, so cfac does not scale it. The
+new pole needs only the added time constant, 1 / f_p' = 1 / f_p + 2π R ΔC, so it holds even where part
+of the fitted bandwidth comes from another node.
+
+| MIC | Load (Ω) | Node (fF) | Pole as fitted (GHz) | Pole at eight samplers (GHz) |
+|---|---|---|---|---|
+| SC0 `rx_mic_ab` | 3628 | 3.21 | 13.67 | 7.58 |
+| SC1 `rx_mic_ab` | 3628 | 3.27 | 13.43 | 7.50 |
+| SC2 `rx_mic_avg` | 4699 | 3.50 | 9.67 | 5.57 |
+| SC3 `rx_mic_avg` | 4699 | 3.55 | 9.54 | 5.53 |
+| SC4 `rx_mic_mean` | 3628 | 3.10 | 14.17 | 7.73 |
+
+The poles fall by 42 to 46 %, not the 30 % first estimated, because the fitted nodes carry only 3.1 to
+3.6 fF.
+
+### Three cases
+
+| Model | Figure | SC0 | SC1 | SC2 | SC3 | SC4 |
+|---|---|---|---|---|---|---|
+| 8 GBd as fitted | vertical (mV) | 203.9 | 204.9 | 343.9 | 320.3 | 167.4 |
+| | width (UI) | 0.924 | 0.907 | 0.937 | 0.929 | 0.859 |
+| | margin (UI) | 0.839 | 0.820 | 0.843 | 0.835 | 0.778 |
+| (a) 16 GBd, poles as fitted | vertical (mV) | 147.3 | 147.6 | 244.8 | 221.5 | 117.6 |
+| | width (UI) | 0.832 | 0.797 | 0.846 | 0.829 | 0.707 |
+| | margin (UI) | 0.664 | 0.629 | 0.667 | 0.654 | 0.556 |
+| (b) 16 GBd, poles at eight samplers | vertical (mV) | 114.1 | 114.9 | 166.4 | 150.0 | 79.4 |
+| | width (UI) | 0.789 | 0.748 | 0.776 | 0.758 | 0.617 |
+| | margin (UI) | 0.633 | 0.597 | 0.608 | 0.588 | 0.476 |
+| (c) as (b), degenerated MICs | vertical (mV) | 114.2 | 114.4 | 181.8 | 165.0 | 96.6 |
+| | width (UI) | 0.859 | 0.821 | 0.875 | 0.863 | 0.755 |
+| | margin (UI) | 0.700 | 0.665 | 0.705 | 0.694 | 0.609 |
+
+With the fitted poles SC4 just meets the width target (0.707 UI). At eight samplers it drops to 0.617
+UI, so the version needs its equaliser. SC4 stays the worst subchannel in every case, as it is at
+8 GBd.
+
+### Chosen equalisation
+
+Each comparator takes capacitive source degeneration, which adds a zero f_z and a second pole
+f_p2 = f_z (1 + gm R_s / 2) to its response and lowers its DC gain by f_p2 / f_z. The gain above f_p2 is
+the fitted one. We searched f_z from 2 to 5 GHz in 0.5 GHz steps and the peaking f_p2 / f_z from 2 to
+8 dB in 1 dB steps, on the poles of case (b). Each point is scored as the worse of width / 0.70 UI and
+vertical / 70 mV over the five subchannels. Scores within 0.01 of the best (0.007 UI, 0.7 mV) are taken
+as equal, and of those the point with the least peaking, then the lowest zero, is chosen, because less
+peaking costs less DC gain and lifts less noise and crosstalk for the same eye. 33 of the 49 points meet
+both targets on every subchannel.
+
+| Equaliser | Value |
+|---|---|
+| zero f_z | 2.5 GHz |
+| second pole f_p2 | 4.45 GHz (peaking 5 dB, gm R_s = 1.56) |
+| DC gain | 5 dB below the fitted MIC's (SC0 1.84 to 1.04 V/V) |
+| −3 dB bandwidth against DC, eight samplers | 12.1 GHz (SC3) to 17.4 GHz (SC4) |
+| worst vertical eye at 1e-12 | 96.6 mV (SC4) |
+| worst width at 1e-12 | 0.755 UI (SC4) |
+| worst horizontal margin at 1e-12 | 0.609 UI (SC4) |
+
+The design target of 70 mV and 0.70 UI is met on the model at ss on every subchannel. Taking the
+budget's 10 ps (0.16 UI) of phase error, slot skew and step off the margin would leave about 0.45 UI
+against the 0.25 UI row, but that is arithmetic and not a run. The equaliser keeps the pair's gm and
+gives up DC gain, so in the model the input gates, and so the receive pin's capacitance, stay as at
+8 GBd. The `rx_mic16_*` leaves must show that on transistors, with their gain bars set for the lower DC
+gain.
+
+![16 GBd eyes with the chosen equaliser](plots/model16_eye_ss.png)
+
+`doc/plots/model16_eye_ss.png` (made by `make model16`, corner ss, model) shows each subchannel's 1e-12
+contour with RJ left out, and its bathtub with RJ, for the chosen equaliser.
+
+What was not run or modelled:
+- any 16 GBd transistor, so the equaliser is an ideal transfer function
+- the forty samplers' own offsets, so the margin uses the four fitted samplers a subchannel
+- a delay fit at 16 GBd, so each MIC keeps the delay beyond its pole fitted from 1 to 6 GHz at 8 GBd
+
+## 16 GBd version: first-cut leaves
+
+### tx_ser8
+
+The serialiser of one TX leg turns a byte at 2 GHz into eight 62.5 ps slots. Eight master latches are
+open while t0 is high and close on t180 rising, so the logic's launch on t0 never races a slot (R6 at
+twice the rate). Eight slave latches then hold the byte for 500 ps. Slots 4 and 5 run past the next
+capture, so they are re-latched on t270, and slots 6 and 7 on t315. Slot k opens on the phase p = 270 +
+45k degrees. Its branch's n stack is gated by t(p) and t(p + 225) and its p stack by their complements,
+so the slot opens on t(p) rising and closes on t(p + 225) falling 62.5 ps later. The phase spacing alone
+sets the width.
+Slot 0 opens 375 ps after the launching t0 edge. Every phase carries 72 fins of branch gate. The latches
+add 48 clock fins to t0 and t180 and fewer to the other phases, and dummy inverters make up the rest.
+
+| port | direction | function |
+|---|---|---|
+| `d0`..`d7` | in | byte from `tx_gear`, launched on t0, d0 sent first |
+| `t0`..`t315` | in | eight 2 GHz phases from the TX `ck_div4`, 62.5 ps apart |
+| `q` | out | 16 GBd data into `tx_sst`'s pre-driver input (`a` or `b`) |
+
+The figures below come from `build/venv/bin/python -m dahchord.benches.leaf16 tx_ser8 --corner tt --out
+build/leaf16_tx_ser8`, which runs `benches/tx_ser8.sp` on the schematic (transistors) at tt with the
+locked wire load and no mismatch drawn. The phases are ideal sources with 15 ps edges. The byte comes
+through kit inverters 100 ps after t0, as a walking one and then a walking zero, each between runs of
+equal bits. q drives the first inverter of `tx_sst`'s leg A with the gate load of its second inverter.
+A slot is timed from its own leading edge to the next slot's, each edge after at least seven equal bits
+and taken as the mean of the rising and the falling edge, so its width is the window alone.
+
+| figure | tt | budget |
+|---|---|---|
+| slot width, min / max | 62.25 / 62.61 ps | 62.5 ± 1 ps |
+| slot order d0..d7 (152 slots) | 0 errors | in order |
+| output edge, 20 to 80 %, rise / fall | 7.68 / 7.37 ps | ≤ 15 ps at ss |
+| duty error (half the rise-to-fall offset) | 0.40 ps | |
+| isolated one or zero, min / max | 58.69 / 60.56 ps | |
+| latency, phase edge to q at vdd/2 | 22.7 ps | |
+| capture / setup / hold margin, least | 129.0 / 106.5 / 82.1 ps | > 0 |
+| power on its own supply, walking zero | 36.0 µW | |
+
+Every budget is met at tt. An isolated bit is 2 to 4 ps shorter than its slot because qb and q do not
+settle fully within one slot. This is intersymbol interference rather than slot skew, so it belongs in
+the eye and in the model's `tx_ser8` edge fit. Widening the branches from 16 n / 20 p fins to 24 / 30 moved
+the shortest isolated bit by only 0.8 ps in the same bench, while adding 36 fins to every phase's gate
+load.
+
+What was not run:
+- ss, where the 15 ps edge budget applies, and ff
+- mismatch draws (every device but the dummies takes `delvtrand`)
+- phases from `ck_div4`, so the phase error and the clock's own edges are not in these figures
+- the charging power of the phases, which comes from the bench's sources
+
+### ck_div4
+
+The divider is a Johnson ring of four latches of `ck_div`'s kind (an n three-stack on each side, 1-fin
+keepers, a nonoverlapping foot from a NOR) clocked by i and ib at 8 GHz. Latches 1 and 3 open while i
+is high and ib low, latches 2 and 4 while ib is high and i low, and latch 1 takes latch 4's output
+swapped. Each latch copies its neighbour half an input period later, so q1..q4 and their complements
+are eight 2 GHz phases 62.5 ps apart. Latches 1 and 3 open together, so after the first crossing the
+state is (not q4, q2, q2, q4), which is always one of the eight states of the used cycle. Every start
+state is therefore in the cycle within half an 8 GHz period.
+
+rst turns off latch 1's foot and pulls q1 low. The other three latches keep running and fill with zeros
+within four crossings, so the phases stop with p0..p135 low and p180..p315 high, and on release p0 rises
+first. Each phase is driven through three inverters (4, 6 and 12 fins each way) from the complementary
+latch node. It therefore rises on a node that the stack pulls down, and the keepers' offsets reach mainly
+the falling phase edges, which no sampler uses. i and ib each carry 28 fins of gate (two clock-device
+pairs and two NOR inputs), twice `ck_div`'s 14.
+
+| port | direction | function |
+|---|---|---|
+| `i`, `ib` | in | 8 GHz clock and its complement |
+| `rst` | in | asserted high; holds the ring at state 0000 |
+| `p0`..`p315` | out | eight 2 GHz phases, p(45k) rising 62.5·k ps after p0 |
+
+The figures below come from `build/venv/bin/python -m dahchord.benches.leaf16 ck_div4 --corner tt --out
+build/leaf16_ck_div4` (and `--corner ss`, `--corner ff` with their own `--out` folders), which runs
+`benches/ck_div4.sp` on the schematic (transistors) with the locked wire load and no mismatch drawn.
+i and ib are ideal sources with 12 ps edges, both held high for the first 20 ps so that the state set
+by `.ic` is held until the first edge. Each phase carries five `rx_sa` clock pins and the logic's
+clock-tree root as gates (34 + 34 fins), the 3.49 fF route of the longest 8 GBd phase and five wire
+loads. The first run starts from state 1010 with rst held for 360 ps, and the phases are timed over
+their third period after release. Sixteen further runs start from every state with rst low, and the
+state at the pins is read before each of twelve crossings.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| phase spacing, each of eight (ps) | 62.500 | 62.500 | 62.499–62.501 | |
+| largest phase error, spacing against 62.5 ps (ps) | 0.000 | 0.000 | 0.001 | ≤ 2 |
+| duty, every phase (%) | 52.78 | 53.68 | 52.24 | |
+| p0 rising edge, 20 to 80 % (ps) | 10.7 | 15.4 | 8.2 | |
+| start states in the used cycle | 16 of 16 | 16 of 16 | 16 of 16 | 16 |
+| largest settling time (8 GHz periods) | 0.5 | 0.5 | 0.5 | ≤ 2 |
+| reset state, p0 first after release | met | met | met | |
+| release to the first p0 edge (8 GHz periods) | 0.61 | 0.69 | 0.56 | |
+| first p0 period after release (ps) | 497.1 | 495.6 | 497.9 | |
+| power on its own supply, with the phase loads (µW) | 139 | 125 | 164 | |
+
+Every budget is met at all three corners. The phase error is zero only because the circuit and its
+sources are symmetric, so it does not yet measure the divider. It becomes a measurement with mismatch
+drawn and with i and ib from `ck_rx` and `ck_dly16`. Each latch opens on the later of its two clock
+edges, so an i/ib duty error passes one for one into alternate spacings. That error and the forwarded
+clock's slot skew from `tx_ser8` belong to the clock-path run. The duty is 2 to 4 % above half because
+the phases fall on the keeper-driven edge.
+
+What was not run:
+- mismatch draws (every device takes `delvtrand`)
+- i and ib from `ck_rx` and `ck_dly16`, i/ib overlap as in `ck_div_overlap`, and a power-up with the
+  bias live
+- the temperature ends and the crossed corners
+
+### rx_mic16
+
+The three 16 GBd comparators keep the 8 GBd input devices (360 fins a side at SC0 and SC1, 180 + 180
+against 360 at SC2 and SC3, 3 × 120 a side at SC4), so each input gate is the size it was at 8 GBd. The
+existing source resistors Rs (one a side, to the tail node) and a capacitor Cs between the two source
+nodes form the equaliser chosen in the model study. Cs shorts the differential degeneration above the
+zero f_z = 1 / (2π · 2 Rs · Cs), and the pair's full gm returns at the second pole f_p2 = f_z (1 + gm Rs).
+We set gm Rs to 0.78 a side (1.56 in the model study's terms, 5 dB) and f_z to 2.5 GHz. The 8 GBd
+DELAY MATCH capacitors are left out.
+
+With the 8 GBd tail and loads, eight samplers and their route held the bandwidth to 6.4 to 8.8 GHz
+(see the failure notes). The tail (36 fins at the 3.1 µA/fin that vbn sets) and the loads are therefore
+scaled by 1.5 from the 8 GBd leaves, at the same output common mode. In weak inversion gm follows the
+current, so the DC gain stays and the output pole moves up by 1.5. The pair then runs at 0.15 µA/fin
+(nmos_slvt table at tt: gm/ID 35, 10 mV more VGS than at 0.10 µA/fin). The SC2/SC3 loads stay 14 % above
+the others, not 30 % as at 8 GBd, because at 30 % the SC2/SC3 bandwidth was 11.07 GHz at tt in the same
+bench. Rs is 441 Ω and Cs 72 fF in all three.
+
+| port | direction | function |
+|---|---|---|
+| `a`, `b` (`rx_mic16_ab`) | in | a − b (SC0, SC1) |
+| `a`, `b`, `c` (`rx_mic16_avg`) | in | (a + b)/2 − c (SC2, SC3) |
+| `a`..`f` (`rx_mic16_mean`) | in | (a + b + c)/3 − (d + e + f)/3 (SC4) |
+| `vbn` | in | tail bias from `rx_bias` |
+| `op`, `on` | out | to eight `rx_sa` inputs |
+
+The figures below come from `benches/rx_mic16.sp` on the schematic (transistors) at tt, with the
+locked wire load and no mismatch drawn. The three MICs have pins of their own, each driven from an
+ideal source through 50 Ω into `pad` and `rx_term`, with one `rx_bias` for all three. Each output
+carries eight sampler inputs (0.645 fF a side each, device capacitance) and one wire load for each
+sampler's branch of the route. The run is `build/venv/bin/python -m dahchord.benches.leaf16 rx_mic16
+--corner tt --out build/leaf16_rx_mic16` (1.0 CPU seconds). A bench named after a group of leaves takes
+its cells from its includes.
+
+The gain is the slope between differential inputs of +5 and −5 mV at the pins. The zero and the
+second pole are read on the source nodes, where v(s1, s2) / d is gm Rs / (1 + gm Rs) at DC and falls
+3 dB at f_p2. Peaking is the whole response's maximum over its DC value. The edge is that of a step of
+the differential input from −⅔ to +⅔ of the 0.1 V outer level, so the pair leaves its linear range.
+
+| figure (tt) | `rx_mic16_ab` | `rx_mic16_avg` | `rx_mic16_mean` | budget |
+|---|---|---|---|---|
+| DC gain at vtt | 2.086 | 2.362 | 2.086 | ≥ 1.5 |
+| DC gain at vtt − 100 mV / + 100 mV | 1.964 / 2.100 | 2.227 / 2.373 | 1.964 / 2.100 | ≥ 1.5 |
+| output common mode at vtt (mV) | 471.8 | 472.5 | 471.8 | |
+| its shift at vtt − 100 mV / + 100 mV (mV) | +13.95 / −6.39 | +15.88 / −7.28 | +13.95 / −6.39 | ±30 |
+| gm Rs (both sides) | 1.55 | 1.54 | 1.55 | 1.56 in the model |
+| zero (GHz) | 2.55 | 2.58 | 2.55 | 2.5 in the model |
+| second pole (GHz) | 4.53 | 4.57 | 4.53 | 4.45 in the model |
+| peaking over DC (dB) | 1.33 | 1.03 | 1.33 | |
+| −3 dB bandwidth against DC (GHz) | 14.80 | 12.80 | 14.80 | ≥ 11 |
+| capacitance of input a at 4 GHz (fF) | 16.90 | 8.75 | 5.63 | |
+| output edge, 20 to 80 % (ps) | 22.2 | 25.1 | 22.1 | |
+| overshoot of the step (%) | 7.8 | 6.3 | 7.8 | |
+| power on its own supply (µW) | 127.3 | 114.5 | 127.3 | |
+
+The bench prints `mic16_budget_met = 1`: every bandwidth, gain and common-mode budget is met at tt.
+`rx_mic16_mean` gives the same figures as `rx_mic16_ab`, because each of its sides is the same 360 fins
+under the same input. The whole response peaks by only 1.0 to 1.3 dB, against the 5 dB of f_p2 / f_z,
+because the output pole lies not far above f_p2. The bandwidth falls inside the model study's 12.1 to
+17.4 GHz.
+
+The capacitance of input a is measured under the MIC's own differential drive. In the lane w0 drives
+input a of all three, 31.3 fF in all at 4 GHz and tt. Above the zero the source nodes no longer follow
+the gates, so the gate-source capacitance is no longer bootstrapped, and the receive pin carries more
+than at 8 GBd (see the failure notes). The tail node sits at 98.7 mV at vtt − 100 mV, which is where the
+gain falls by 6 %.
+
+What was not run:
+- ss and ff, and the temperature ends, where R8's bars and L4's headroom apply
+- mismatch draws (every input device takes `delvtrand`)
+- the codeword classes of R8, and SC2/SC3 with c at the full outer level
+- clocked `rx_sa` loads with their kickback, and the lane16 return-loss row on the receive pin
+
+### ck_dly16
+
+The delay line of the 16 GBd receive clock keeps the 8 GBd line's form: two chains of 20 current-starved
+inverters, i to o and ib to ob, whose stage headers and footers are shared, so that source mismatch moves
+o and ob alike (L1). Its 7-bit code is unary in rows of eight steps. c6..c3 are thermometer-decoded into
+rows T1..T15 and c2..c0 into seven fine columns F1..F7. Row s sits on stage s + 2 of each chain as a
+coarse load, switched on when the row is full, and as a bank of seven 0.75 fF units on a bus that the
+bank switch puts on the stage only while the row is the partly filled one. A fine step therefore only
+adds one unit. A carry from code 8S + 7 to 8(S + 1) exchanges the full bank for the coarse load on the
+same stage and adds the next row's empty bus on the next stage, so no carry moves load between distant
+stages, which is what makes the 8 GBd binary line step backwards under mismatch. Stages 1, 2, 19 and 20
+carry no load.
+
+To pass 100 ps at ff in 127 steps, the LSB must be about a third of the 8 GBd line's. Each stage
+therefore runs at three times its current (72-fin header and footer at 3 µA/fin, about 220 µA at tt)
+with 18-fin input switches. The coarse load was trimmed at tt to 4.4 units and seven unit wires, because
+the bank acts through its switch and the new bus adds load. The line has 964 devices, so its netlist
+is written by `spice/ck_dly16_gen.py` from the unary line's rows and columns.
+
+| port | direction | function |
+|---|---|---|
+| `i`, `ib` | in | 8 GHz clock and its complement from `ck_rx` |
+| `ibd` | in | footer bias from `rx_bias` (3 µA/fin) |
+| `c0`..`c6` | in | delay code, c6 the most significant bit |
+| `o`, `ob` | out | delayed clock and its complement into `ck_div4` |
+
+The figures below come from `build/venv/bin/python -m dahchord.benches.leaf16 ck_dly16 --corner tt
+--out build/leaf16_ck_dly16`, which runs `benches/ck_dly16.sp` on the schematic (transistors) at tt with
+the locked wire load and no mismatch drawn (12.2 CPU-minutes). i and ib are ideal 8 GHz sources with
+15 ps edges, ibd comes from `rx_bias`, and o and ob each carry `ck_div4`'s clock gates (20 n and 8 p
+fins) and a wire load. Every edge is timed at vdd/2 on the third clock period. The scan holds a
+representative set of 44 codes rather than all 128: codes 0 to 9, 15 to 17, every carry from 8k − 1 to
+8k, 64, 65, 121 and 125 to 127. It contains 28 steps of one code, and the step figures cover those
+steps on all four edges (o and ob, rising and falling). Range and LSB are taken from o's rising delay.
+
+| figure | tt | budget |
+|---|---|---|
+| delay at code 0 | 112.0 ps | |
+| range, code 0 to 127 | 139.2 ps | ≥ 100 ps at ff |
+| mean LSB | 1.10 ps | |
+| largest / smallest step (28 steps) | 1.95 / 0.69 ps | ≤ 4 ps at ss |
+| largest DNL (o rising) | 0.55 LSB | |
+| monotonic over the scanned steps | met | monotonic |
+| o/ob skew, largest over the codes | 0.57 ps | |
+| o/ob half-period split error, largest | 0.37 ps | |
+| rise/fall delay difference, largest | 0.73 ps | |
+| power on its own supply, code 0 / 127 | 721 / 1572 µW | |
+
+The bench prints `dl16_pass = 1`. The largest step is the carry from code 31 to 32, and the smallest
+is the last fine step of row 1 (6 to 7). The other carries step 1.2 to 1.7 ps.
+
+Scratch runs of the same deck through the same corner environment, with only the code set and the
+stop time changed, check the budgets' own corners on a few codes. At ff the range from code 0 to 127 is
+110.6 ps (98.5 to 209.1 ps). At ss (100 °C, 0.9 ns stop time, codes 0, 1, 30 to 33, 126 and 127) the
+range is 290.2 ps, the carry from 31 to 32 steps 4.40 to 5.62 ps and the last fine step before it (30
+to 31) steps −0.07 to 0.16 ps, so both the step budget and monotonicity are missed at ss (see the
+failure notes).
+
+What was not run:
+- the full 128-code scan, and ss, ff and the temperature ends as scans
+- mismatch draws on the line and its bias (every device of the chains and the bias takes `delvtrand`)
+- i and ib from `ck_rx`, and a running `ck_div4` as the load

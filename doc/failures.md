@@ -733,6 +733,54 @@ run that showed it is named (deck and corner); all are schematic (transistor) ru
   crossing, and to take each phase's own delay into the model (review F4's per-phase trim would
   remove the spread in the circuit).
 
+- **The samplers sat late of the two-wire comparators' eyes (row `model_timing_worst`, attempt 4).**
+  The lane prints each offset as the eye's centre less the instant, so a negative figure is an instant
+  after the centre (the notes above that call these samplers early have the sign the wrong way round).
+  In the clean-clone CI run of 75adb7b the means of each subchannel's four samplers at tt were SC0
+  −5.86, SC1 −6.84, SC2 −1.95, SC3 −2.93 and SC4 0.00 ps, and ss and ff lay within 0.5 ps of these. One
+  delay code serves all twenty samplers and the training centres the common window, which SC4's eye
+  (0.742 UI, the narrowest) bounds on both sides, so the eyes of the two-wire and averaging comparators,
+  which centre earlier, took the offset. A perfect model would have trained the same code. The repair
+  is a load on the ab and avg comparator outputs that moves their eyes later, 2.5 fF and 1 fF a side
+  in this attempt. The sizes
+  come from scratch runs of the tt lane deck with that run's codes (transistors, 0 errors each), in
+  which 1.5 and 3 fF on ab moved SC0 and SC1 by 3.9 and 6.8 ps and 1 fF on avg moved SC2 and SC3 by
+  2.9 ps, at a cost of 5 % of SC0's and 2 % of SC2's eye height, with SC4 unchanged. With each lane's
+  own chain (`signoff sim signoff/lane.toml lane --corner X`, transistors and model) the subchannel means
+  came within 2.2 ps of each other at tt, but the training moved every code one step later (44, 24 and
+  21). The row then read −5.86 ps at tt, −7.81 ps at ss and −9.28 ps at ff (missed), with SC4 2 to 4 ps
+  late, and the ss eye fell from 176.2 to 162.3 mV.
+- **The mean comparator 2 ps late in the model (attempt 5, not adopted).** Over the 127 compared UIs of
+  those runs, the model's comparator outputs, aligned on the clock's crossing at the receive pin, lie
+  within 1 ps of the transistor outputs for SC0 to SC3, but SC4's lies 1.6 to 2.2 ps late at tt, ss and
+  ff. The clock path from the pin to p0 agrees within 0.9 ps at tt. The cause is the AC fit's excess
+  delay, which is small-signal and taken along the unit pattern. Fitted instead on a transient of 127
+  PRBS codewords at the pins (0.12 V outer level, 50 ps edges), as the delay whose model output best
+  fits the transistor output, the mean comparator's delay is 2.1 ps shorter at tt and 2.0 ps at ss, and
+  the others move by 0.3 ps or less (scratch runs of the rx fits). With that fit in the chain the lanes
+  trained the same codes as in attempt 4, because the logic's window is found at its own pass level,
+  where the two-wire comparators' wider eyes hold the late edge. At ff the window also touches code 0
+  (codes 0 to 42 at slip 11, the rest at slip 10's codes 47 to 63), and an end-touching run is centred
+  on its visible part, about two codes late. The line's 162.8 ps at ff cannot hold a UI and a window
+  (about 230 ps), which is the range noted under `dl-dnl`.
+- **The full-swing delay fit breaks the ss model agreement (attempt 6).** The same fit with 1.5 fF and
+  0.5 fF of delay match trained codes 44, 23 and 20 and met `model_timing_worst` at every corner (−5.86,
+  −4.88 and −6.84 ps). At ss, though, the worst pattern that the refitted model built for SC4 closed the
+  transistor eye to 145.1 mV against the model's 181.8 mV, so `model_agreement` read 25.3 % against
+  20 %, and the PRBS eye alone was unchanged at 178.7 mV. The model misses some of SC4's
+  pattern-dependence, and the 2 ps shift of its pulse moved the worst-pattern search onto a sequence
+  that exposes it. The fit is therefore not in the product, and the mean comparator's model delay stays
+  the AC fit's, 2 ps late.
+- **The delay match at 1.5 and 0.5 fF with the AC delays (attempt 7, in the product).** With 1.5 fF a
+  side on the ab comparators, 0.5 fF on the avg ones and the mean comparator's model delay left at the AC
+  fit's, the lanes (`signoff sim signoff/lane.toml lane --corner X`, transistors and model, mismatch seed
+  1) trained codes 44, 24 and 20 and met `model_timing_worst` at every corner: −5.86 ps at tt, −7.81 ps
+  at ss and −6.84 ps at ff, with 0 errors and the model within 8.5 % everywhere. The subchannel means
+  now lie within 3.9, 2.4 and 3.9 ps of each other (against 6.8, 6.4 and 6.4 ps). The ss margin is small,
+  since ss trained a step later than before and SC4 sits 2.9 ps late there, which costs its eye 5.9 mV on
+  the worst pattern (170.4 mV against 176.2 mV). What is left is the code grid (3.3 to 4.2 ps), the
+  logic's window found at its own pass level, SC4's 2 ps in the model and the clipped window at ff.
+
 ## CI cost
 
 The runs below were made on the shared 8-core machine at a load average of 7 to 26, which raises CPU
@@ -855,3 +903,70 @@ comparison.
   started 9 minutes later, and every bench shared the cores longer (the unchanged logic bench went from
   20.1 to 32.1 CPU-minutes, the flow from 83.3 to 132.4). Not fixed in this version; the sampler fit's
   decks can run side by side and one fit can serve the lane and blocks benches of a corner.
+
+## 16 GBd version (model)
+
+- **The 8 GBd comparators miss the 16 GBd width target once eight samplers load them.** On the 16 GBd
+  model at ss (`make model16`, seed 1) SC4's eye at 1e-12 is 0.707 UI with the fitted MIC poles, but
+  0.617 UI and 79.4 mV when four more sampler inputs (0.645 fF each) hang on every MIC output. Cause:
+  the fitted output nodes carry only 3.1 to 3.6 fF, so the added 2.6 fF lowers the poles by 42 to 46 %
+  (SC4 from 14.2 to 7.7 GHz), not the 30 % first estimated. Fix: capacitive source degeneration in the
+  version's own comparators, zero at 2.5 GHz and 5 dB of peaking, which gives 0.755 UI and 96.6 mV on
+  SC4 on the same model.
+
+## 16 GBd version (first-cut leaves)
+
+- **`tx_ser8` with `tx_mux4`'s branch sizes shrank every isolated bit to about 49 ps.** The first cut
+  took the 8 GBd branches (three-stacks of 4 n and 5 p fins) and a 6 + 6 fin output inverter. In
+  `benches/tx_ser8.sp` at tt (schematic) isolated ones came out 48.5 to 50.1 ps wide and isolated zeros
+  49.8 to 51.8 ps (71.4 ps for the zero that followed an isolated one) against 62.5 ps slots, with a
+  20 to 80 % edge of 11.7 ps at q. Cause: qb carries eight branches' drains, and three-stacks of 4 fins
+  do not settle it within one slot, so each edge starts from where the last one left qb. Fix: 16 n and
+  20 p fins a branch, an 8 + 8 fin output inverter and 4 + 4 fin outputs on the latches that drive a
+  branch. Isolated bits are now 58.7
+  to 60.6 ps, and the slot windows, timed from edges that follow runs of equal bits, are 62.25 to
+  62.61 ps (`python -m dahchord.benches.leaf16 tx_ser8 --corner tt`). The remaining 2 to 4 ps is
+  intersymbol interference for the model's edge fit. ss is not run yet.
+- **`ck_div4` with `ck_div`'s phase buffers spent its whole 2 ps on its own mismatch.** The first cut
+  drove each phase through two inverters from the latch node of the same polarity, as `ck_div` does.
+  Nominally every spacing was 62.5 ps, but with the lane's seeds 1 to 5 drawn on the divider alone
+  (scratch runs of `benches/ck_div4.sp`'s first run, no draws upstream) the worst spacing error was
+  0.86 to 1.54 ps at tt and 1.08 to 2.07 ps at ss. Drawing one device group at a time put 1.5 ps of it
+  on the 1-fin keepers. Cause: a rising latch node is pulled up by its keeper after the stack has
+  pulled the other node down, so every rising phase edge carried the keeper's offset. Fix: three
+  inverters (4, 6 and 12 fins) from the complementary node, so each phase rises on a falling, stack-driven
+  node. The same scratch runs gave 0.66 to 0.86 ps at tt (seeds 1 to 3) and 0.73 to 1.18 ps at ss (seeds 1
+  to 5), now mostly from the buffers. The keeper still sets the falling phase edges, so the duty is
+  52.8 % at tt. Next step: the clock-path run from `ck_rx` and `ck_dly16` with every seed drawn.
+- **The 8 GBd MIC tail and loads left the 16 GBd MICs at 6.4 to 8.8 GHz.** The first cut of
+  `rx_mic16_*` kept the 8 GBd tail (24 fins, 74 µA) and loads (Thevenin 3.16k, 4.09k at SC2/SC3), with
+  Rs 590 Ω and Cs 54 fF for the zero. In `benches/rx_mic16.sp` at tt (schematic) the −3 dB bandwidth
+  with eight samplers and their route was 8.78 GHz (ab, mean) and 6.38 GHz (avg), against 11 GHz, and
+  the response did not peak (0.3 and 0.0 dB). Cause: the output node carries the pair's own drain
+  capacitance besides 5.2 fF of sampler gates and 2.4 fF of route, so the output pole sat near f_p2.
+  Fix: tail and loads scaled by 1.5 at the same output common mode (the DC gain stays in weak
+  inversion), Rs 441 Ω and Cs 72 fF to keep gm Rs and the zero, and the SC2/SC3 loads 14 % above the
+  others rather than 30 %. The bandwidth is now 14.80 / 12.80 / 14.80 GHz at tt. ss is not run yet.
+- **Capacitive degeneration adds about 12 fF to the receive pin.** The same bench reads input a of the
+  three MICs (what w0 drives in the lane) at 31.3 fF at 4 GHz and tt. A scratch run of the same deck
+  with the 8 GBd leaves (DELAY MATCH capacitors included) in their place read 19.6 fF, and its tail node at vtt − 100 mV 113.4 mV against
+  98.7 mV now. Cause: above the zero Cs holds the source nodes, so the gate-source capacitance of the
+  unchanged input devices is no longer bootstrapped, and the 1.5 times current costs headroom. The pin
+  already carries 37.8 fF of its 50 fF at ss with the 8 GBd MICs. Not fixed: next step is the lane16
+  return-loss row on the pin, and R8's scan at ss 0 °C for the tail, before any resizing.
+- **`ck_dly16` trimmed at tt steps 4.4 to 5.6 ps at ss and loses its seventh fine unit.** The first
+  cut meets every figure at tt (`python -m dahchord.benches.leaf16 ck_dly16 --corner tt`: range 139.2
+  ps, steps 0.69 to 1.95 ps over 44 codes), and a two-code run of the same deck at ff gives a range of
+  110.6 ps. Runs of the same deck at ss (100 °C, stop time 0.9 ns, codes 0, 1, 30 to 33, 126, 127) give
+  −0.07 to 0.16 ps for the fine step from code 30 to 31 and 4.40 to 5.62 ps for the carry from 31 to 32,
+  against monotonic and 4 ps. The range at ss is 290.2 ps, 2.6 times that at ff, where the 8 GBd line
+  has 1.6. The loaded stages at ss still swing rail to rail with 12 to 15 ps edges at code 127, so an
+  unfinished swing is not the cause. Cause: the seven units reach the stage through a 12-fin bank
+  switch and 2-fin unit switches whose RC is close to the stage edge, so each added unit counts for
+  less, most at ss where the switches are weakest, while the coarse load behind its own switch counts
+  in full. At tt the same effect shows as the smallest step (code 6 to 7, 0.69 ps). A scratch copy of
+  the leaf with 36-fin bank and 6-fin unit switches, run on the same deck at ss (codes 29 to 32), steps
+  0.25 to 1.13 ps on the fine codes, so the seventh unit counts again, but its carry reads −0.77 ps,
+  because the untrimmed coarse load is now smaller than a bank. Not fixed in `spice/ck_dly16.sp`. Next
+  step: take the wider switches, trim the coarse load at ss, where the step budget applies, and scan
+  all 128 codes at tt, ss, ff and ss 0 °C.
