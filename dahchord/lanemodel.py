@@ -282,16 +282,18 @@ def load_params(path):
     return check_params(params)
 
 
+def plain(x):
+    """A numpy array or scalar as the list or number json can write; anything else fails."""
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, np.generic):
+        return x.item()
+    raise TypeError(f"cannot write {type(x).__name__}")
+
+
 def save_params(params, path):
     """Write params (checked) as JSON."""
     check_params(params)
-
-    def plain(x):
-        if isinstance(x, np.ndarray):
-            return x.tolist()
-        if isinstance(x, np.generic):
-            return x.item()
-        raise TypeError(f"cannot write {type(x).__name__}")
     with open(path, "w") as f:
         json.dump(params, f, default=plain)
 

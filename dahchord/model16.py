@@ -319,14 +319,6 @@ def summary_lines(result, params8, command):
     return lines
 
 
-def plain(x):
-    if isinstance(x, np.ndarray):
-        return x.tolist()
-    if isinstance(x, np.generic):
-        return x.item()
-    raise TypeError(f"cannot write {type(x).__name__}")
-
-
 def plot(result, model, path, command):
     """The chosen equaliser's 16 GBd eyes: each subchannel's 1e-12 contour with jitter left out, and
     its bathtub at the worst residual offset with the RJ."""
@@ -383,7 +375,7 @@ def run_study(params_path, out, png=None, command=None):
     kept["cases"] = {case: {k: v for k, v in fig.items() if k != "eyes"} for case, fig in result["cases"].items()}
     kept["reference_8g"] = {k: v for k, v in result["reference_8g"].items() if k != "eyes"}
     with open(os.path.join(out, "summary.json"), "w") as f:
-        json.dump(dict(kept, generated_by=command, corner=params8["corner"]), f, indent=1, default=plain)
+        json.dump(dict(kept, generated_by=command, corner=params8["corner"]), f, indent=1, default=lanemodel.plain)
     lanemodel.save_params(models["c"], os.path.join(out, "params16_c.json"))
     if png:
         plot(result, models["c"], png, command)

@@ -456,7 +456,9 @@ part that is built is shown, the rest is listed).
      - high
      - the 16 GBd version starts only after ``model_timing`` is met within 4 ps at 8 GBd
      - ``model_timing``; ``model16_timing``
-     - open (pending ``lane16``)
+     - 8 GBd part met: ``model_timing`` reads −1.86, −3.81 and −1.95 ps at tt, ss and ff in the
+       clean-clone CI run of 4707401, and the worst of the twenty samplers −5.86, −7.81 and −6.84 ps;
+       ``model16_timing`` not run (pending ``lane16``)
    * - N2
      - R7's timing arithmetic at 16 GBd leaves 0.165 UI against the 0.25 UI margin row
      - high
@@ -486,7 +488,10 @@ part that is built is shown, the rest is listed).
      - equalisation in the version's own comparators (``rx_mic16_*``); the driver stays the 8 GBd one
      - the equaliser chosen on the model (``make model16``, ss): capacitive source degeneration in each
        comparator, zero at 2.5 GHz and 5 dB of peaking, with the pair's gm kept so the input gates stay
-       the 8 GBd size and the driver unchanged (datasheet, 16 GBd version: model study);
+       the 8 GBd size and the driver unchanged (datasheet, 16 GBd version: model study); the first-cut
+       ``rx_mic16_*`` leaves at tt (``python3 -m dahchord.benches.leaf16 rx_mic16 --corner tt``) add
+       about 12 fF at the receive pin through the degeneration (31.3 fF of input capacitance at 4 GHz
+       against 19.6 fF for the 8 GBd leaves), so the pin's 50 fF is at risk at ss;
        ``drv16_z_*``, ``inner16_levels``, ``return_loss16`` not run
      - open (pending ``lane16``)
    * - G1
@@ -551,8 +556,11 @@ part that is built is shown, the rest is listed).
        ``sampling_offset_worst_ps`` (row ``model_timing_worst``)
      - ``model_timing_worst`` at tt, ss and ff (clean-clone CI run; datasheet, Sampling instant against
        the transistor eye)
-     - open: the row is printed at every corner; in the clean-clone CI run of 20ce8cf it reads −8.30 ps
-       at tt and −8.79 ps at ss (missed) and −7.81 ps at ff (pending ``lane:spec:model_timing_worst``)
+     - closed: in the clean-clone CI run of 4707401 the row reads −5.86, −7.81 and −6.84 ps at tt, ss
+       and ff (met) after the ab and avg comparators' delay match of 1.5 fF and 0.5 fF, which lines their
+       eyes up with SC4's; without it −8.30, −8.79 and −7.81 ps (20ce8cf). The full-swing MIC delay fit
+       that puts the mean comparator's model 2 ps earlier was tried and is not used, because the ss
+       model agreement then read 25.3 % (failure notes, Model, attempts 4 to 7)
    * - E2
      - one lag for all four phases hid a skew of p0/p180 against p90/p270
      - high

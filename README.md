@@ -6,6 +6,12 @@ wires carries five bits per unit interval in CNRZ-5 at 8 GBd per wire (40 Gb/s p
 differential 4 GHz forwarded clock on two more wires, over a 24 mm route of eight coupled 50 Ω
 microstrips (3 dB loss at 4 GHz, 200 fF of pad and ESD at each end).
 
+A 16 GBd version (80 Gb/s a group on the same wires, route and pads, with a transistor 8:1
+serialiser and an eight-phase receive clock) is in design. Its model study has chosen capacitive
+source degeneration in its own comparators, and its serialiser, divide-by-4, delay line and
+comparators exist as first-cut leaves with block benches at tt (datasheet, 16 GBd version). Its lane,
+logic, flow and sign-off configuration are not built yet.
+
 Each group of five bits maps to one of 32 balanced codewords with wire levels ±1 and ±⅓, sent by a
 four-level 75 Ω source-series-terminated driver (legs of 112.5 Ω and 225 Ω, both made of trimmed slices)
 behind two quarter-rate 4:1 muxes a wire. The receiver terminates each wire in 50 Ω to vdd/2 and forms
@@ -30,7 +36,7 @@ layout stand-in; no analog layout is extracted) unless they say model or logic. 
 the codes that the logic found on the fitted model at the same corner (driver calibration, offset
 calibration, delay training), with mismatch seed 1 on every matched and timing device. Corners: tt
 0.7 V 25 °C; ss 0.665 V 100 °C, R +15 %, C +10 %; ff 0.735 V 0 °C, R −15 %, C −10 %. All figures
-below come from the clean-clone `.ci/run` of commit 20ce8cf (`signoff run signoff/lane.toml`, benches
+below come from the clean-clone `.ci/run` of commit 4707401 (`signoff run signoff/lane.toml`, benches
 `lane`, `blocks`, `logic` and `flow`); the datasheet (`doc/datasheet.md`) has every row at each corner, the block
 figures, the spread over mismatch seeds, the register map and the model's use on another channel.
 
@@ -38,16 +44,16 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, five subchannels | 127 UI each, one latency for all; at ss 60 UI of worst pattern more | 0 | 0 | 0 | 0 | transistors (lane) |
 | Bits compared / codewords sent | | 635 / 32 | 935 / 32 | 635 / 32 | ≥ 635 / 32 | transistors (lane) |
-| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 208.0 mV | 176.2 mV | 226.6 mV | ≥ 50 mV at ss | transistors (lane) |
-| Horizontal eye, worst | | 0.742 UI | 0.719 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
-| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 7.85 % | 8.34 % | 5.51 % | ≤ 20 % | model and transistors (lane) |
-| Trained sampling instant from the transistor eye's centre | mean of the subchannels (their range) | −3.52 ps (−6.84 to 0.00) | −3.32 ps (−6.84 to −0.49) | −3.42 ps (−6.35 to 0.00) | ±8 ps | model and transistors (lane) |
-| Trained sampling instant, worst of the twenty samplers | each phase and sampler timed on its own | −8.30 ps | −8.79 ps | −7.81 ps | ±8 ps (pending) | model and transistors (lane) |
-| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.340 pJ | 0.304 pJ | 0.381 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
+| Vertical eye at the sampler inputs, worst (SC4) | differential, noiseless | 208.0 mV | 170.4 mV | 226.5 mV | ≥ 50 mV at ss | transistors (lane) |
+| Horizontal eye, worst | | 0.742 UI | 0.711 UI | 0.758 UI | ≥ 0.55 UI at ss | transistors (lane) |
+| Model eye against the transistor eye, worst | model noiseless on the lane's sequence | 8.51 % | 8.17 % | 5.93 % | ≤ 20 % | model and transistors (lane) |
+| Trained sampling instant from the transistor eye's centre | mean of the subchannels (their range) | −1.86 ps (−3.91 to 0.00) | −3.81 ps (−5.37 to −2.93) | −1.95 ps (−3.91 to 0.00) | ±8 ps | model and transistors (lane) |
+| Trained sampling instant, worst of the twenty samplers | each phase and sampler timed on its own | −5.86 ps | −7.81 ps | −6.84 ps | ±8 ps | model and transistors (lane) |
+| Energy per delivered bit | all supplies, vtt, clock, TX phases | 0.340 pJ | 0.305 pJ | 0.381 pJ | ≤ 0.8 pJ (stretch) | transistors (lane) |
 | Driver impedance after calibration | four levels | 75.06–75.46 Ω | 74.96–75.58 Ω | 73.84–74.45 Ω | 75 Ω ± 10 % | transistors (blocks) |
 | Inner levels after calibration | largest error against ⅓ | | 0.24 % | | ≤ 10 % at ss | transistors (blocks) |
-| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.717 UI | | ≥ 0.3 UI at ss | model (blocks) |
-| Receiver return loss, worst wire | DC–4 GHz, `lb_sw` off on every pin | 16.97 dB | 15.13 dB | 16.69 dB | ≥ 14 dB | transistors (blocks) |
+| Model horizontal margin at 1e-12 | trained codes, worst sampler | | 0.732 UI | | ≥ 0.3 UI at ss | model (blocks) |
+| Receiver return loss, worst wire | DC–4 GHz, `lb_sw` off on every pin | 16.99 dB | 15.15 dB | 16.70 dB | ≥ 14 dB | transistors (blocks) |
 | Delay-line range / largest / smallest step | | – / – / 1.71 ps | – / 5.93 / 3.30 ps | 162.8 / – / 0.57 ps | ≥ 125 ps at ff / ≤ 8 ps at ss / ≥ 0 | transistors (blocks) |
 | Delay-line largest / smallest step, seed 1 on the line, its bias and its load | | – / −5.52 ps | 7.25 / −0.91 ps | – / −7.43 ps | ≤ 8 ps at ss / ≥ 0 (pending) | transistors (blocks) |
 | Calibration plus training | reset to mission mode | 10,705 | 10,705 | 10,705 | ≤ 20,000 word clocks (stretch) | logic on the model (blocks) |
@@ -58,19 +64,20 @@ figures, the spread over mismatch seeds, the register map and the model's use on
 | Logic size | cells after the flow's synthesis | 10,596 | | | | logic (flow) |
 | Near-end loopback, PRBS7 through `lb_sw` | 160 bits, `make loopback` | 0 errors | | | | transistors (loopback) |
 
-**Verdict of this version: SIGNOFF OPEN, not signed off.** The clean-clone `.ci/run` of 20ce8cf ended
-in SIGNOFF FAIL, on one row that its pending list did not yet name. The lock gained three rows, and two
-of them are missed and listed on `signoff/pending`. `model_timing_worst` (each of the twenty samplers
-timed against its own eye, ±8 ps) reads −8.30, −8.79 and −7.81 ps at tt, ss and ff. The mean row
-`model_timing` is met at −3.52, −3.32 and −3.42 ps. `dl_monotonic_mismatch` (the delay line scanned
-with seed 1 on its own devices) reads −5.52, −0.91 and −7.43 ps, because the binary line's carries swap
-loads between stages. We built a unary line that meets it at every corner, but its ff lane trained too
-far off, so it is not in the product (datasheet, Clock path). `dl_step_mismatch` is met (7.25 ps at
-ss), the other 28 rows are met, and the four faults are caught. The lane and blocks benches now run
-their own fits, model and training. That run took 44.9 minutes and 343.0 CPU-minutes on 8 cores. The
+**Verdict of this version: SIGNOFF OPEN, not signed off.** The clean-clone `.ci/run` of 4707401 ended
+in SIGNOFF OPEN: one row is missed and listed on `signoff/pending`, the other 29 rows are met, and the
+four faults are caught. `model_timing_worst` (each of the twenty samplers timed against its own eye,
+±8 ps) is met at −5.86, −7.81 and −6.84 ps at tt, ss and ff, since the ab and avg comparators carry
+1.5 fF and 0.5 fF of delay match so that their eyes centre with SC4's. `dl_monotonic_mismatch` (the
+delay line scanned with seed 1 on its own devices) reads −5.52, −0.91 and −7.43 ps, because the binary
+line's carries swap loads between stages. We built a unary line that meets it at every corner, but its
+ff lane trained too far off, so it is not in the product (datasheet, Clock path). The lane and blocks
+benches run their own fits, model and training. That run took 59.6 minutes and 453.4 CPU-minutes on 8
+cores, against 44.9 and 343.0 for 20ce8cf; the flow and logic benches, which this version does not
+change, took 25 and 40 % more CPU than then, which points to a slower machine rather than the design. The
 release, commit 94d3631, ended in SIGNOFF PASS with `--release`. Only SIGNOFF PASS is signed off. `make
 check` runs `signoff run` without `--release`. `signoff/pending`, which CI prints, also lists the 16 GBd
-version (not built), the CI cost targets, the logic's cell and power budgets, and design-plan budgets.
+version (first-cut leaves only), the CI cost targets, the logic's cell and power budgets, and design-plan budgets.
 These are the clock path's phase error over mismatch, the delay line's DNL and its steps with its own
 devices drawn, the phase loads' route, the aperture cross-check and the worst data pattern's phase.
 
