@@ -1187,7 +1187,10 @@ Every figure in this section comes from one run of `make model16` at ss (model) 
 4fd5e57. Its fit step (`python3 -m dahchord.model16 fit --corner ss --seed 1 --out build/model16`) took
 21.1 CPU-minutes on two cores. Its study step (`python3 -m dahchord.model16 study --params
 build/model16/model/params.json --out build/model16 --plot doc/plots/model16_eye_ss.png`) took 1.2
-CPU-minutes and writes `build/model16/summary.md` with the whole equaliser grid.
+CPU-minutes and writes `build/model16/summary.md` with the whole equaliser grid. Those netlists come
+before the 8 GBd comparators' delay match. `make model16` on this version fits the ab and avg poles
+with that load and was not run again, so its figures would differ from the ones here; the 16 GBd
+comparators are leaves of their own without the 8 GBd delay match.
 
 ### Channel at 16 GBd
 
