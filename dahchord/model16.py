@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from dahchord import channel, codebook, cost, lanemodel, pulse, stateye
+from dahchord.benches.ngspice import spice_number as spice_value
 
 UI_S = 62.5e-12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -60,16 +61,6 @@ def at_rate(params, mic, ui_s=UI_S):
 
 
 # --- MIC LOADS -------------------------------------------------------------------------------------
-
-def spice_value(text):
-    """A SPICE number with its scale suffix (3.76k, 19.6k, 2meg, 500)."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15}[match.group(2)]
-    return float(match.group(1)) * scale
-
 
 def load_resistance_ohm(cell, rfac, folder=None):
     """Resistance (ohm) from one MIC output (op) to the supplies in spice/<cell>.sp, the resistors
@@ -386,13 +377,13 @@ def run_study(params_path, out, png=None, command=None):
 
 def fit_model(out, corner, seed):
     """The block fits at a locked corner with one mismatch seed, in the lane bench's corner
-    environment, one group after another, and the 8 GBd model made from them: out/model/params.json.
-    No training, since the study samples at the model's own eye centres."""
+    environment, and the 8 GBd model made from them: out/model/params.json. No training, since the
+    study samples at the model's own eye centres."""
     from dahchord import fit
-    from dahchord.benches import clk, lane, rx, tx
+    from dahchord.benches import codes, lane
     start = cost.cpu_seconds()
     env = lane.seed_environment(out, corner, seed)
-    fits = {name: module.fit_runs(env, seed) for name, module in (("tx", tx), ("rx", rx), ("clk", clk))}
+    fits = codes.block_fits(env, seed)
     params = fit.model_params(fits, env, seed)
     folder = os.path.join(out, "model")
     os.makedirs(folder, exist_ok=True)

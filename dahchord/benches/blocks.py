@@ -9,7 +9,7 @@ from dahchord import kitcells, measure, stateye
 from dahchord.cost import Meter
 from dahchord.benches import codes as chain
 from dahchord.benches import rx, tx
-from dahchord.benches.ngspice import SimulationError, corner_env, run_deck
+from dahchord.benches.ngspice import SimulationError, corner_env, run_deck, spice_number
 
 F_RL_MAX_HZ = 4e9
 N_CODES = 64
@@ -251,15 +251,6 @@ def run_ck_dly_mismatch(env, seed=DL_MISMATCH_SEED):
     from dahchord.benches.clk import delay_line_alter, early_edges
     return run_ck_dly(env, delay_line_alter(env, seed, draws="all"), "ck_dly_mm", f", seed {seed}",
                       (DL_OP_OPTIONS, ""), early_edges)
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (f p n u m k meg g), in SI units."""
-    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
 def delay_line_figures(dl):

@@ -1058,23 +1058,32 @@ def row_misses(figures, rows):
     return misses
 
 
-def seed_environment(out, corner, seed):
-    """The variables that signoff sets for the lane bench at a locked corner, with a header and a
-    netlist of the bench's cells of the same content, in out/seed<N>."""
+def corner_environment(folder, corner, cells):
+    """The variables that signoff sets for a command bench at a locked corner, with a header and a
+    netlist of the named cells of the library, in folder. A missing cell file fails."""
     spec = locked_corner(corner)
-    bench = next((b for b in read_toml(BENCH_FILE).get("bench", []) if b.get("name") == "lane"), None)
-    if bench is None:
-        raise ValueError(f"{BENCH_FILE} has no bench lane")
     schematic = read_toml(CONFIG_FILE)["library"]["schematic"]
-    cells = [os.path.join(ROOT, schematic.format(cell=c)) for c in bench["cell"]]
+    paths = [os.path.join(ROOT, schematic.format(cell=c)) for c in cells]
+    for path in paths:
+        if not os.path.isfile(path):
+            raise SimulationError(f"missing cell netlist {path}")
     params = spec["params"]
-    # ngspice's own seed stays at 1 as in signoff's header; the mismatch seed goes to the bench
-    env = corner_env_at(os.path.join(out, f"seed{seed}"), cells, spec["process"], spec["vdd"], spec["temp"],
-                        params["rfac"], params["cfac"], params["cwire"], seed=1, name=corner)
+    # ngspice's own seed stays at 1 as in signoff's header; a mismatch seed goes to the bench
+    env = corner_env_at(folder, paths, spec["process"], spec["vdd"], spec["temp"], params["rfac"],
+                        params["cfac"], params["cwire"], seed=1, name=corner)
     env.update({"SIGNOFF_SEED": "", "SIGNOFF_PROCESS": spec["process"], "SIGNOFF_TEMP": str(spec["temp"]),
                 "OPENBLAS_NUM_THREADS": "1"})
     env.update({f"SIGNOFF_{k.upper()}": str(v) for k, v in params.items()})
     return env
+
+
+def seed_environment(out, corner, seed):
+    """The variables that signoff sets for the lane bench at a locked corner, with a header and a
+    netlist of the bench's cells of the same content, in out/seed<N>."""
+    bench = next((b for b in read_toml(BENCH_FILE).get("bench", []) if b.get("name") == "lane"), None)
+    if bench is None:
+        raise ValueError(f"{BENCH_FILE} has no bench lane")
+    return corner_environment(os.path.join(out, f"seed{seed}"), corner, bench["cell"])
 
 
 def write_summary(out, corner, entries, command):

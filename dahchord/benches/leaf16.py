@@ -6,19 +6,8 @@ import sys
 
 from dahchord import kitcells
 from dahchord.benches.blocks import bench_body
-from dahchord.benches.lane import CONFIG_FILE, ROOT, locked_corner, read_toml
-from dahchord.benches.ngspice import SimulationError, corner_env_at, run_deck
-
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix (1p, 11.7n, 2meg); anything else fails."""
-    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", text.strip(), re.I)
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
-
+from dahchord.benches.lane import ROOT, corner_environment
+from dahchord.benches.ngspice import SimulationError, run_deck, spice_number
 
 def stop_time(lines):
     """The stop time of the deck's one transient (`tran step stop` or `.tran step stop`)."""
@@ -73,23 +62,6 @@ def deck_cells(cell, lines):
     if not cells:
         raise SimulationError(f"the {cell} deck names no cell of spice/")
     return cells
-
-
-def corner_environment(out, corner, cells):
-    """Header and netlist of the cells at a locked corner, made as the lane bench makes its own."""
-    spec = locked_corner(corner)
-    schematic = read_toml(CONFIG_FILE)["library"]["schematic"]
-    paths = [os.path.join(ROOT, schematic.format(cell=c)) for c in cells]
-    for path in paths:
-        if not os.path.isfile(path):
-            raise SimulationError(f"missing cell netlist {path}")
-    params = spec["params"]
-    env = corner_env_at(out, paths, spec["process"], spec["vdd"], spec["temp"], params["rfac"],
-                        params["cfac"], params["cwire"], seed=1, name=corner)
-    env.update({"SIGNOFF_SEED": "", "SIGNOFF_PROCESS": spec["process"], "SIGNOFF_TEMP": str(spec["temp"]),
-                "OPENBLAS_NUM_THREADS": "1"})
-    env.update({f"SIGNOFF_{k.upper()}": str(v) for k, v in params.items()})
-    return env
 
 
 def run(cell, corner, out):

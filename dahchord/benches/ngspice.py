@@ -18,6 +18,19 @@ class SimulationError(RuntimeError):
     """An ngspice run that did not finish as asked."""
 
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1p, 11.7n, 2meg, 3.76k) and a unit after it (10ps), in
+    SI units; anything else fails."""
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?:s|v|a|hz|ohm)?$", text.strip(),
+                 re.I)
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
 def corner_env():
     """The corner variables that signoff sets for a command bench; a missing one is an error."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]

@@ -790,11 +790,9 @@ phases" is the clean-clone CI run of 3a4634e, with the finder re-anchored on the
 delay match" is that of 20ce8cf, and "this version" that of 4707401 (`signoff run signoff/lane.toml`,
 mismatch seed 1, 0 errors at every corner). Both rows are met at every corner in this version.
 
-Without the delay match the samplers of the two-wire comparators sat 5.9 to 6.8 ps after their eyes'
-centres at every corner, and those of the averaging comparators 2 to 3 ps. One delay code serves all
-twenty samplers, and SC4's narrower eye bounds the common window that the training centres on both
-sides, so a perfect model would have trained the same code. The 1.5 fF and 0.5 fF of delay match on the
-ab and avg outputs (Receiver) bring the subchannel means within 3.9, 2.4 and 3.9 ps of each other. What
+The delay match on the ab and avg outputs (Receiver) brings the subchannel means within 3.9, 2.4 and
+3.9 ps of each other, against 6.8, 6.4 and 6.4 ps without it; a perfect model would have trained the
+same codes without it, since SC4's narrower eye bounds the common window on both sides. What
 is left is the code grid (3.3 ps at tt, 4.2 ps at ss), each phase's own eye over its 32 UIs, and SC4
 sitting 2.9 ps late at ss, where the training took code 24 (ss is met by 0.19 ps). At ff the window
 touches code 0 at slip 11 and the rest of it lies at slip 10, so the training centres on the visible
