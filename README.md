@@ -73,8 +73,8 @@ delay line scanned with seed 1 on its own devices) reads −5.52, −0.91 and �
 line's carries swap loads between stages. We built a unary line that meets it at every corner, but its
 ff lane trained too far off, so it is not in the product (datasheet, Clock path). The lane and blocks
 benches run their own fits, model and training. That run took 59.6 minutes and 453.4 CPU-minutes on 8
-cores, against 44.9 and 343.0 for 20ce8cf; the flow and logic benches, which this version does not
-change, took 25 and 40 % more CPU than then, which points to a slower machine rather than the design. The
+cores; a second run, of 7c7a89e, took 46.9 minutes and 357.3 CPU-minutes with the same figures, so
+the first run's machine was slower. The
 release, commit 94d3631, ended in SIGNOFF PASS with `--release`. Only SIGNOFF PASS is signed off. `make
 check` runs `signoff run` without `--release`. `signoff/pending`, which CI prints, also lists the 16 GBd
 version (first-cut leaves only), the CI cost targets, the logic's cell and power budgets, and design-plan budgets.

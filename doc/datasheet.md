@@ -1085,8 +1085,9 @@ The whole `.ci/run` took 59 minutes 34 seconds of wall time and 453.4 CPU-minute
 53 seconds and 343.0 CPU-minutes for 20ce8cf (below). Every bench took about 30 % more CPU. The logic
 bench (40 % more) and the flow (25 % more) run the same RTL and scripts as then, and the lane decks'
 netlists differ only by the four delay-match capacitors, so the rise points to a slower machine during
-this run rather than to the design; it was not run again to confirm. The wall time is within a minute of
-the 60-minute bound.
+this run rather than to the design. A second clean-clone run, of 7c7a89e (the same design after a
+clean-up of the Python), took 46 minutes 54 seconds and 357.3 CPU-minutes, with the flow at 47.1 and
+the logic bench at 13.3 CPU-minutes, and every lane figure the same.
 
 ### Before: the clean-clone run of 20ce8cf
 
